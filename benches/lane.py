@@ -80,7 +80,7 @@ def deck(folder, tstop, wirescale=None, standins=()):
         f".include {header}",
         f".include {cells}",
     ]
-    lines += [f".include {ROOT / 'tests' / 'standins' / (name + '.sp')}" for name in standins]
+    lines += [f".include {ROOT / 'tests' / 'cases' / 'standins' / (name + '.sp')}" for name in standins]
     if "driver" not in standins:
         lines.append(f".include {ROOT / 'circuits' / 'driver.sp'}")
     lines += [

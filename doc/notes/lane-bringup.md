@@ -1,6 +1,6 @@
 # Lane bring-up
 
-We closed the lane first with behavioural stand-ins and then swapped the blocks for transistors one at a time, rerunning the lane at the typical corner after each swap. The stand-ins live in tests/standins/ and are only reachable through `benches/lane.py --standin`. The sign-off lane never uses them.
+We closed the lane first with behavioural stand-ins and then swapped the blocks for transistors one at a time, rerunning the lane at the typical corner after each swap. The stand-ins live in tests/cases/standins/ and are only reachable through `benches/lane.py --standin`. The sign-off lane never uses them.
 
 ## Sequence
 
