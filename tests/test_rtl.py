@@ -1,3 +1,5 @@
+import os
+import re
 import shutil
 import subprocess
 import sys
@@ -97,6 +99,97 @@ def test_testbench_catches_swapped_halves(tmp_path):
     source.write_text(text)
     result = rtl.simulate("tb_ser32to16", tmp_path, rtl_copy)
     assert any(line.startswith("low_half_first") for line in result.failed)
+
+
+def planted(tmp_path, name, old, new):
+    """A copy of rtl/ with one slip in one file."""
+    rtl_copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl_copy)
+    source = rtl_copy / name
+    text = source.read_text()
+    assert old in text
+    source.write_text(text.replace(old, new, 1))
+    return rtl_copy
+
+
+def test_dutyloop_catches_kept_decision(tmp_path):
+    rtl_copy = planted(tmp_path, "dutyloop.sv", "decision_index != '0 && ", "")
+    result = rtl.simulate("tb_dutyloop", tmp_path, rtl_copy)
+    assert result.problems(rtl.TESTBENCHES["tb_dutyloop"]["checks"]) != []
+
+
+def test_dutyloop_catches_short_settling(tmp_path):
+    rtl_copy = planted(tmp_path, "dutyloop.sv", "settle_count <= SETTLE_BITS'(SETTLE_CYCLES);\n        walk",
+                       "settle_count <= SETTLE_BITS'(SETTLE_CYCLES / 2);\n        walk")
+    result = rtl.simulate("tb_dutyloop", tmp_path, rtl_copy)
+    assert any(line.startswith("settled_before_strobe") for line in result.failed)
+
+
+def test_regs_catch_swapped_settings(tmp_path):
+    rtl_copy = planted(tmp_path, "regs.sv", "4'd6:    return {5'd16, 5'd5};",
+                       "4'd6:    return {5'd16, 5'd6};")
+    result = rtl.simulate("tb_regs", tmp_path, rtl_copy)
+    assert any(line.startswith("twelve_settings_decode") for line in result.failed)
+
+
+def test_tscan_catches_unswapped_code(tmp_path):
+    rtl_copy = planted(tmp_path, "tscan.sv", "edge_index[0] ? MID_CODE - 7'(edge_step)",
+                       "edge_index[0] ? MID_CODE + 7'(edge_step)")
+    result = rtl.simulate("tb_tscan", tmp_path, rtl_copy)
+    assert any(line.startswith("offset_plus_codes") for line in result.failed)
+
+
+def test_sequencer_catches_early_tap_load(tmp_path):
+    rtl_copy = planted(tmp_path, "sequencer.sv", "else                    state <= LOAD;",
+                       "else                    state <= DONE;")
+    result = rtl.simulate("tb_sequencer", tmp_path, rtl_copy)
+    assert result.problems(rtl.TESTBENCHES["tb_sequencer"]["checks"]) != []
+
+
+# BRING-UP ON LINEAR DETECTORS
+def test_bringup_within_limit(tmp_path):
+    result = rtl.simulate("tb_logic", tmp_path)
+    counts = dict(re.findall(r"(?m)^(\w+): bringup_word_clocks = (-?\d+)", result.output))
+    assert set(counts) >= {"bench_case", "offsets_reversed", "fine_steps"}, result.output
+    assert all(0 < int(n) <= 4096 for n in counts.values()), counts
+
+
+# RESET BENCH
+def reset_bench(folder, rtl_dir=None):
+    rtl_dir = Path(rtl_dir) if rtl_dir else ROOT / "rtl"
+    vvp = Path(folder) / "logic_reset.vvp"
+    sources = [str(rtl_dir / f) for f in rtl.LOGIC_RTL] + [str(ROOT / "benches" / "logic_reset.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-s", "logic_reset", "-o", str(vvp)] + sources,
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
+    run = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, timeout=60)
+    return dict((k, int(v)) for k, v in re.findall(r"(?m)^(\w+) = (\d+)$", run.stdout))
+
+
+def test_reset_bench_clean(tmp_path):
+    figures = reset_bench(tmp_path)
+    assert figures == {"reset_output_bits": 224, "reset_unknown_outputs": 0}
+
+
+def test_reset_bench_counts_unreset_bits(tmp_path):
+    rtl_copy = planted(tmp_path, "regs.sv", "      tail   <= TAIL_SAFE;\n      taps_applied",
+                       "      taps_applied")
+    assert reset_bench(tmp_path, rtl_copy)["reset_unknown_outputs"] == 5
+
+
+# SYNTHESIS
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not installed")
+def test_yosys_synthesises_logic(tmp_path):
+    sources = " ".join(str(ROOT / "rtl" / f) for f in rtl.LOGIC_RTL)
+    script = f"read_slang {sources} --top llavo_logic; synth -top llavo_logic; stat"
+    proc = subprocess.run(["yosys", "-q", "-p", script, "-l", str(tmp_path / "yosys.log")],
+                          capture_output=True, text=True, timeout=600,
+                          env={**os.environ, "TMPDIR": "/tmp"})
+    log = (tmp_path / "yosys.log").read_text()
+    assert proc.returncode == 0, proc.stderr
+    assert not re.search(r"\$_DLATCH", log)
+    assert re.search(r"\$_DFF", log)
+    assert "Found and reported 0 problems" in log
 
 
 # LINT

@@ -8,6 +8,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
+# Logic top and its modules in compile order
+LOGIC_RTL = ["prbs.sv", "ser32to16.sv", "llavo_txdata.sv", "regs.sv", "sequencer.sv",
+             "dutyloop.sv", "tscan.sv", "llavo_logic.sv"]
+
 # TESTBENCHES
 # Each lists its RTL files in compile order and the checks it must report.
 TESTBENCHES = {
@@ -30,6 +34,50 @@ TESTBENCHES = {
                    "first_word_value", "prbs7_on_d", "prbs31_on_d", "core_words_in_order",
                    "async_reset_clears", "reset_unknown_outputs"],
     },
+    "tb_dutyloop": {
+        "rtl": ["dutyloop.sv"],
+        "checks": ["known_in_reset", "offset_0", "offset_plus_20mv", "offset_minus_20mv",
+                   "offset_independent", "upper_half", "quad_offset_30mv",
+                   "quad_offset_minus_30mv", "restart_from_code", "near_low_end",
+                   "near_high_end", "never_flips_low", "never_flips_high", "beyond_low_end",
+                   "beyond_high_end", "offset_beyond_end", "abort_to_centre", "strobe_timing",
+                   "settled_before_strobe"],
+    },
+    "tb_sequencer": {
+        "rtl": ["sequencer.sv"],
+        "checks": ["known_in_reset", "duty_loops_start_together", "quad_after_both_duty",
+                   "taps_after_quad", "ready_after_taps", "each_loop_once",
+                   "flagged_loop_not_ready", "duty_timeout_flags_q", "duty_timeout_aborts_q",
+                   "quad_runs_after_timeout", "quad_timeout_flags", "quad_timeout_length",
+                   "all_timeouts_finish", "retrain_drops_ready", "retrain_runs_again",
+                   "retrain_mid_quad"],
+    },
+    "tb_regs": {
+        "rtl": ["regs.sv"],
+        "checks": ["known_in_reset", "safe_all_lift", "defaults", "safe_until_taps_load",
+                   "default_16_8_0", "twelve_settings_decode", "setting_saturates",
+                   "tail_written", "unload_back_to_safe", "retrain_one_cycle",
+                   "pattern_change_clears_scan", "scan_start_one_cycle", "control_reads_back",
+                   "scan_phase", "status", "codes", "scan_status", "checker_status",
+                   "unused_reads_zero"],
+    },
+    "tb_tscan": {
+        "rtl": ["tscan.sv"],
+        "checks": ["known_in_reset"]
+                  + [f"{case}_{check}" for case in ("offset_plus", "offset_minus_phase_3",
+                                                    "phase_1", "inward_walk", "before_clear")
+                     for check in ("aligned", "codes", "edges")]
+                  + ["no_edge_beyond_range", "no_edge_at_end_code", "no_alignment",
+                     "clear_stops_scan", "never_code_zero"],
+    },
+    "tb_logic": {
+        "rtl": LOGIC_RTL,
+        "checks": [f"{case}_{check}" for case in ("bench_case", "offsets_reversed",
+                                                  "fine_steps", "before_retrain")
+                   for check in ("ready", "codes", "taps")]
+                  + ["prbs7_on_d", "bad_clock_flags", "stuck_quad_flags", "retrain_unloads_taps",
+                     "retrain_ready_again", "safe_setting_before_taps"],
+    },
 }
 
 # LINT
@@ -39,6 +87,7 @@ LINT_TOPS = {
     "llavo_txdata": ["prbs.sv", "ser32to16.sv", "llavo_txdata.sv"],
     "prbs_check": ["prbs.sv"],
     "llavo_cosim": ["prbs.sv", "ser32to16.sv", "llavo_txdata.sv", "llavo_cosim.sv"],
+    "llavo_logic": LOGIC_RTL,
 }
 LINT_WAIVED = ["DECLFILENAME"]
 
