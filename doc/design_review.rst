@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan later added four cases (C1 to C4). Each finding below keeps its failing case, its severity, the fix taken into the design, and the test or run that covers it. The last column says whether that test exists yet.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan later added four cases (C1 to C4). After the first lane, a second round read the plan for training, the monitor and the flow against the built netlists (R14 to R20), and a review of the built lane added R21. Each finding below keeps its failing case, its severity, the fix taken into the design, and the test or run that covers it. The last column says whether that test exists yet.
 
 Findings
 --------
@@ -49,8 +49,8 @@ Findings
    * - R6
      - The monitor's scan cannot be checked within the lane run (508 UI per code).
      - Serious
-     - A separate scan bench on the same deck, codes from the model's scan.
-     - scan_bracket row.
+     - First a separate scan bench; since R18 the lane goes on from its transistor deck to a replay of the recorded pad into the transistor monitor, both edges in one run.
+     - scan_bracket row (lane replay).
      - No
    * - R7
      - De-emphasis steps were misstated (1.39 dB largest).
@@ -118,3 +118,51 @@ Findings
      - An identical qtrim at its middle code in the I pair (0.2 mW added to the budget); the model must use the absolute delays of both paths.
      - Lane at code 32 on both pairs; the model's part is open in the pending list.
      - Partly
+   * - R14
+     - A deserialiser register loaded on a ckdiv4 edge lands within 20 ps of one of the four monitor phase settings, so at some corner it loads a mix of old and new decisions.
+     - Serious
+     - The 4-bit register loads on the monitor clock itself, once every four decisions, at the edge furthest from the logic's capture edge; only mon[3:0] crosses into ckdiv4, holding 640 ps, and the SDC states its window.
+     - Monitor bench at four phase settings and three corners (capture margin, project row); the flow's SDC.
+     - No (monitor not built)
+   * - R15
+     - A bracket of two fixed adjacent codes fails a healthy monitor, since nothing cancels its offset without a flip in each swap state.
+     - Serious
+     - The replay searches the edge code in each swap state and takes the midpoint; a miss is a scan edge more than 8.5 mV from the edge measured at the monitor's own sampling instant.
+     - scan_bracket at every corner (lane replay).
+     - No (monitor not built)
+   * - R16
+     - The midpoint rule leaves up to one step per loop, and with dcc steps up to 0.64 ps the spread reaches 2.8 ps against 2 ps.
+     - Serious
+     - dcc range trimmed to +-7 ps with its largest step at 0.35 ps or less at every corner; the model characterises each trim at every code near the first-pass code.
+     - Clock-path sweep at three corners (range, largest step); ui_spread at every corner and error case.
+     - RESULT_R16
+   * - R17
+     - The qtrim range has no room for the quadrature detector's offset: a 60 mV offset (4 sigma of an unsized comparator) flags a good clock, and a model without the offset passes.
+     - Serious
+     - StrongARM input devices sized for 4 sigma of offset at 30 mV or less; qtrim range budgeted in codes; the model's detectors carry the clocks bench's 3 sigma offsets.
+     - ui_spread with 3 sigma detector offsets; logic bench case with the largest offset that still locks.
+     - RESULT_R17
+   * - R18
+     - The benches overran their CPU budgets: a full replay, trims re-characterised at nine codes in every run, and detector checks in every clocks run.
+     - Serious
+     - Each bench characterises only what its rows need; the detector check runs once per corner in the model bench; the lane deck is cut to 40 % of the first lane's CPU; budgets restated and re-measured at every change.
+     - Each bench's printed CPU seconds and the CI time, recorded in the datasheet.
+     - RESULT_R18
+   * - R19
+     - The quadrature detector's two XORs load p90 twice and p270 not at all, and a duty detector cannot see the resulting edge delay (about 1.4 ps of spread).
+     - Minor
+     - Dummy XOR inputs, so every phase carries two XOR inputs; the same care for the monitor's phase selector.
+     - Clocks bench with the detectors on the phase drivers.
+     - RESULT_R19
+   * - R20
+     - The slow-corner eye was never run with clock errors; a UI 1 ps short costs about 2 mV against a 1.7 mV margin.
+     - Minor
+     - The lane runs with the bench's clock errors and the codes that the logic finds on the model; margin is made in the circuit if it misses.
+     - eye_height and eye_width at slow.
+     - RESULT_R20
+   * - R21
+     - The lane measured a link that was still starting up: the tail bias charged through the whole run, so the eye and the energy read low.
+     - Serious
+     - The tail bias settles well before the first compared bit, and the lane fails unless the driver current and the far-end levels over the first and last quarters of its window agree within 1 %.
+     - The lane's settling check at every corner, and the lane rows.
+     - RESULT_R21

@@ -253,6 +253,23 @@ module llavo_model;
     if (ready === 1'b1 && ready_word_clocks < 0) ready_word_clocks = word_clocks;
   end
 
+  // TRAINING TRACE
+  // With +trace=FILE, one line a word clock: word clock, codes, swaps, ready
+  int    trace_file = 0;
+  string trace_path;
+
+  initial if ($value$plusargs("trace=%s", trace_path)) begin
+    trace_file = $fopen(trace_path, "w");
+    if (trace_file == 0) $fatal(1, "llavo_model: cannot write %s", trace_path);
+    $fdisplay(trace_file, "# word_clock dcc_i dcc_q qtrim_q swap_i swap_q swap_quad ready");
+  end
+
+  always @(posedge clk) begin
+    if (trace_file != 0 && word_en === 1'b1 && ready_word_clocks < 0)
+      $fdisplay(trace_file, "%0d %0d %0d %0d %0d %0d %0d %0d", word_clocks, dcc_i, dcc_q, qtrim_q,
+                ddi_swap, ddq_swap, qd_swap, ready === 1'b1);
+  end
+
   // UI WIDTHS
   // Mean of the last sixteen periods, taken only after the codes held still
   localparam int WIDTH_PERIODS = 16;
