@@ -38,19 +38,20 @@ def code_bits(value, width=5):
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def segment_selects(cursor, post, lift):
-    """(sel1, sel0) per segment: cursor segments first, then post-cursor, then lift."""
+def segment_kinds(cursor, post, lift):
+    """Leg of every segment, 'c', 'p' or 'l': cursor segments first, then post-cursor, then lift."""
     if min(cursor, post, lift) < 0 or cursor + post + lift != SEGMENTS:
         raise ValueError(f"setting {cursor}/{post}/{lift} does not fill {SEGMENTS} segments")
-    return [(0, 0)] * cursor + [(0, 1)] * post + [(1, 0)] * lift
+    return "c" * cursor + "p" * post + "l" * lift
 
 
 def pin_levels(code, setting):
-    """Static CMOS level (0 or 1) of every code and select pin."""
+    """Static CMOS level (0 or 1) of every code and enable pin."""
     levels = {f"tc{4 - k}": bit for k, bit in enumerate(code_bits(code))}
-    for segment, (sel1, sel0) in enumerate(segment_selects(*setting)):
-        levels[f"s{segment}_1"] = sel1
-        levels[f"s{segment}_0"] = sel0
+    for segment, kind in enumerate(segment_kinds(*setting)):
+        for leg in "cpl":
+            levels[f"e{leg}{segment}"] = int(kind == leg)
+            levels[f"e{leg}b{segment}"] = int(kind != leg)
     return levels
 
 
@@ -100,7 +101,7 @@ def deck(folder, cml_inputs, source_lines):
     """Common part of every deck. source_lines drive the pins and the nodes <stream>_src."""
     leaves = ["drvseg", "taildac", "pad"] + ([] if cml_inputs else ["predrv"])
     cells = spice.cells(folder, leaves)
-    select_pins = " ".join(f"s{k}_1 s{k}_0" for k in range(SEGMENTS))
+    enable_pins = " ".join(f"ec{k} ecb{k} ep{k} epb{k} el{k} elb{k}" for k in range(SEGMENTS))
     lines = [
         "* Llavo driver bench",
         f".include {spice.header(folder)}",
@@ -141,7 +142,7 @@ def deck(folder, cml_inputs, source_lines):
     lines += [
         "",
         "* DRIVER",
-        f"Xdrv cp cn pp pn {select_pins} iref tc4 tc3 tc2 tc1 tc0 txp txn vdrv 0 driver",
+        f"Xdrv cp cn pp pn {enable_pins} iref tc4 tc3 tc2 tc1 tc0 txp txn vdrv 0 driver",
         "",
         "* PADS AND TERMINATION",
         "Xpadp txp 0 pad",

@@ -442,6 +442,31 @@ def test_settled_levels_refuse_garbled_input():
         muxpd.settled_levels(time, side_p, side_n, alternating, FIRST, COUNT, CENTRE)
 
 
+# DRIVER: ENABLE PINS
+
+def test_pin_levels_set_one_leg_a_segment_with_its_complement():
+    levels = driver.pin_levels(25, (15, 6, 3))
+    assert [levels[f"tc{k}"] for k in (4, 3, 2, 1, 0)] == [1, 1, 0, 0, 1]
+    expected = {0: "c", 14: "c", 15: "p", 20: "p", 21: "l", 23: "l"}
+    for segment, kind in expected.items():
+        for leg in "cpl":
+            assert levels[f"e{leg}{segment}"] == int(leg == kind)
+            assert levels[f"e{leg}b{segment}"] == int(leg != kind)
+    assert sum(levels[f"ep{k}"] for k in range(24)) == 6
+    assert len(levels) == 5 + 24 * 6
+
+
+@pytest.mark.parametrize("setting", [(16, 8, 1), (24, 1, -1), (12, 8, 0)])
+def test_pin_levels_refuse_a_setting_that_does_not_fill_the_segments(setting):
+    with pytest.raises(ValueError):
+        driver.pin_levels(25, setting)
+
+
+def test_pin_levels_refuse_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        driver.pin_levels(32, (24, 0, 0))
+
+
 # DRIVER: LEVEL MEASURES
 
 def test_deemphasis_db_known_ratios():

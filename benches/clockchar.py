@@ -1,0 +1,420 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+import spice
+from lanemeas import MeasureError, crossings, scalar, series
+
+PERIOD = 160e-12
+EDGE = 25e-12                  # 0-100 %, so 15 ps from 20 to 80 %
+T_FIRST = 200e-12              # first nominal ck0 rising crossing
+MID = 32
+PHASES = ("p0", "p90", "p180", "p270")
+SOURCES = {"p0": "ck0", "p90": "ck90", "p180": "ck180", "p270": "ck270"}
+PAIR = {"p0": "i", "p180": "i", "p90": "q", "p270": "q"}
+MIN_DELAY = 20e-12             # an output edge closer than this to its source edge belongs to an earlier one
+SETTLE_TOL_PS = 0.05           # about a seventh of the largest dcc step
+COARSE_TOL_PS = 0.15           # the coarse pass only steers the fine pass
+COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+FINE_REACH = 3
+START_PERIODS = 16             # from the operating point to the first window
+AVERAGE_PERIODS = 4            # halves compared, so one period off by a solver step does not trip the check
+DWELL_BASE = 3                 # periods after a dcc code step, before the log term
+COARSE_START = 12
+COARSE_BASE = 3
+QTRIM_DWELL = 1                # qtrim moves no bias, so its delay follows at once
+STEP = 2e-12                   # moves a duty by 0.01 ps against 1 ps, at 65 % of the cost
+DETECTORS = ("sa", "dutydet", "quaddet")
+
+
+# BENCH CLOCKS
+
+def source_edges(duty_i_ps=0.0, duty_q_ps=0.0, quad_ps=0.0):
+    """First rising crossing and high time of each bench phase, in seconds.
+
+    The P phase of a pair is high for T/2 + e, its rise moved by -e/2, and its complement takes
+    the rest of the period. The Q pair's centre is late by q."""
+    ps = 1e-12
+    e_i, e_q, q = duty_i_ps * ps, duty_q_ps * ps, quad_ps * ps
+    half = PERIOD / 2
+    return {
+        "ck0": (T_FIRST - e_i / 2, half + e_i),
+        "ck180": (T_FIRST + half + e_i / 2, half - e_i),
+        "ck90": (T_FIRST + PERIOD / 4 - e_q / 2 + q, half + e_q),
+        "ck270": (T_FIRST + 3 * PERIOD / 4 + e_q / 2 + q, half - e_q),
+    }
+
+
+def clock_sources(vdd, errors, stop):
+    """Bench phases as PWL sources through 50 ohm. Times are written in ps to four decimals, so the
+    edges of ck0 and ck180 that start together give one breakpoint."""
+    text = ""
+    for name, (rise, high) in source_edges(*errors).items():
+        points = [(0.0, 0.0)]
+        for n in range(-1, int(stop / PERIOD) + 2):
+            up = rise + n * PERIOD
+            down = up + high
+            for at, before, after in ((up, 0.0, vdd), (down, vdd, 0.0)):
+                start, end = at - EDGE / 2, at + EDGE / 2
+                if start > 0:
+                    points += [(start, before), (end, after)]
+        points = [(t, v) for t, v in points if t <= stop + PERIOD]
+        body = " ".join(f"{t * 1e12:.4f}p {v:.4g}" for t, v in points)
+        text += f"V{name} {name}_src 0 pwl({body})\nR{name} {name}_src {name} 50\n"
+    return text
+
+
+def source_time(phase, rising, index, errors=(0.0, 0.0, 0.0)):
+    """Crossing of the bench phase that feeds phase, in period index (0 is the first)."""
+    rise, high = source_edges(*errors)[SOURCES[phase]]
+    return rise + index * PERIOD + (0.0 if rising else high)
+
+
+# CODE DRIVERS
+
+def code_driver(prefix, codes, starts, vdd):
+    """Each bit comes from a bench inverter fed by a PWL of the inverted level."""
+    text = ""
+    for bit in range(6):
+        level = [0.0 if (code >> bit) & 1 else vdd for code in codes]
+        points = [f"0 {level[0]}"]
+        for k in range(1, len(codes)):
+            if level[k] != level[k - 1]:
+                points += [f"{starts[k] * 1e12:.4f}p {level[k - 1]}", f"{(starts[k] + 15e-12) * 1e12:.4f}p {level[k]}"]
+        text += f"V{prefix}{bit} {prefix}{bit}_n 0 pwl({' '.join(points)})\n"
+        text += f"X{prefix}{bit} {prefix}{bit}_n {prefix}{bit} vcode 0 bench_inv\n"
+    return text
+
+
+def bus(prefix):
+    return " ".join(f"{prefix}{bit}" for bit in range(5, -1, -1))
+
+
+# NETLIST PIECES
+
+def slice_subckt(name):
+    """A subckt that lives in the slice top (phdrv, ckdummy)."""
+    top = spice.ROOT / "circuits" / "txslice.sp"
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", top.read_text())
+    if not found:
+        raise MeasureError(f"no {name} subckt in {top}")
+    return found.group(0) + "\n"
+
+
+def detectors_present():
+    return all((spice.ROOT / "circuits" / f"{name}.sp").exists() for name in DETECTORS)
+
+
+SNAPSHOT = {}                  # netlist files of the run, once taken
+
+
+def snapshot(folder):
+    """Take the cells, the detector levels and the slice's phase-driver parts once for a whole run,
+    so every deck of one run simulates the same netlist while the circuits are edited."""
+    folder = Path(folder)
+    detectors = detectors_present()
+    cells = ["dcc", "qtrim", "mux4"] + (["sa"] if detectors else [])
+    given = spice.cells(folder, cells)
+    path = folder / "train_cells.spice"
+    path.write_text(Path(given).read_text())
+    levels = folder / "train_levels.spice"
+    text = slice_subckt("phdrv") + slice_subckt("ckdummy")
+    if detectors:
+        text += "".join((spice.ROOT / "circuits" / f"{n}.sp").read_text() + "\n" for n in ("dutydet", "quaddet"))
+    levels.write_text(text)
+    SNAPSHOT.update(cells=path, levels=levels, detectors=detectors)
+    return SNAPSHOT
+
+
+def netlist(folder):
+    """Include lines for the clock path with the slice's loads, and the detectors when built."""
+    taken = SNAPSHOT or snapshot(folder)
+    lines = [f".include {spice.header(folder)}", f".include {taken['cells']}", f".include {taken['levels']}",
+             f".include {spice.ROOT / 'benches' / 'train_loads.sp'}"]
+    return "\n".join(lines) + "\n"
+
+
+BENCH_INV = """.subckt bench_inv a y vdd vss
+Nn y a vss vss nmos_lvt l=20n nfin=2
+Np y a vdd vdd pmos_lvt l=20n nfin=2
+.ends bench_inv
+"""
+
+
+def detector_loads(swap="0", clk="0"):
+    """The three detectors on the phases. Their clocks are low here, so they only load."""
+    return (f"Xddi p0 p180 {swap} {clk} ddi_out vdd 0 dutydet\n"
+            f"Xddq p90 p270 {swap} {clk} ddq_out vdd 0 dutydet\n"
+            f"Xqd p0 p90 p180 p270 {swap} {clk} qd_out vdd 0 quaddet\n")
+
+
+# SWEEP PLAN
+
+def switched_units(a, b):
+    """Trim units whose gate lines switch when a code steps from a to b."""
+    return a ^ b
+
+
+def dwell(previous, segment, base=DWELL_BASE, start=START_PERIODS):
+    """Periods to hold a segment before its window.
+
+    A dcc code step kicks the dcc bias, which then recovers by about 0.45 a period. The kick grows
+    with the units whose gate lines switch, but far less than in proportion (one unit moves the delay
+    by about 0.6 ps, fifteen units by about 4 ps), so the dwell grows with the log of that count.
+    A qtrim step alone needs no recovery."""
+    if previous is None:
+        return start
+    units = max(switched_units(previous[k], segment[k]) for k in (0, 1))
+    return QTRIM_DWELL if units == 0 else base + math.ceil(math.log2(units + 1))
+
+
+def plan(dcc_i, dcc_q, qtrim_q):
+    """Segments (dcc_i, dcc_q, qtrim_q) that measure every requested code.
+
+    The I pair runs its dcc codes while the Q pair first runs its dcc codes with qtrim at 32, then
+    its qtrim codes with dcc at 32. A pair that runs out of codes holds its last one."""
+    for name, codes in (("dcc_i", dcc_i), ("dcc_q", dcc_q), ("qtrim_q", qtrim_q)):
+        if any(not isinstance(c, (int, np.integer)) or not 0 <= c <= 63 for c in codes):
+            raise MeasureError(f"{name} codes must be integers from 0 to 63: {codes}")
+    i_codes = sorted(set(dcc_i))
+    q_codes = [(c, MID) for c in sorted(set(dcc_q))]
+    q_codes += [(MID, c) for c in sorted(set(qtrim_q)) if (MID, c) not in q_codes]
+    count = max(len(i_codes), len(q_codes))
+    if count == 0:
+        raise MeasureError("no codes to characterise")
+    segments = []
+    for k in range(count):
+        i = i_codes[min(k, len(i_codes) - 1)] if i_codes else MID
+        q = q_codes[min(k, len(q_codes) - 1)] if q_codes else (MID, MID)
+        segments.append((int(i), int(q[0]), int(q[1])))
+    return segments
+
+
+def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PERIODS):
+    """Code change times, the window (first and end period index) of every segment, and the stop time.
+
+    Output edges trail their bench edges by up to about 1.3 periods (the ck270 fall plus the path
+    delay), so a code changes 50 ps into the second period after the window it ends."""
+    changes = [0.0]
+    periods = []
+    at = 0
+    previous = None
+    for segment in segments:
+        if previous is not None:
+            changes.append(T_FIRST + at * PERIOD + 50e-12)
+            at += 1
+        first = at + dwell(previous, segment, base, start)
+        periods.append((first, first + average))
+        at = first + average + 1
+        previous = segment
+    stop = T_FIRST + at * PERIOD + 100e-12
+    return changes, periods, stop
+
+
+# DECK
+
+def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP, options=""):
+    detectors = (SNAPSHOT or snapshot(folder))["detectors"]
+    i_codes = [s[0] for s in segments]
+    dq_codes = [s[1] for s in segments]
+    qq_codes = [s[2] for s in segments]
+    text = "clock path with the slice loads, stepped codes\n"
+    text += netlist(folder) + BENCH_INV
+    text += f"\n* SUPPLIES\nVdd vdd 0 {vdd}\nVcode vcode 0 {vdd}\n"
+    text += "\n* CLOCKS\n" + clock_sources(vdd, errors, stop)
+    text += "\n* CODES\n"
+    text += code_driver("di", i_codes, starts, vdd)
+    text += code_driver("dq", dq_codes, starts, vdd)
+    text += code_driver("qq", qq_codes, starts, vdd)
+    text += "\n* CLOCK PATH\n"
+    text += f"Xpath ck0 ck90 ck180 ck270 {bus('di')} {bus('dq')} {bus('qq')} p0 p90 p180 p270 vdd 0 train_clockpath\n"
+    if detectors:
+        text += detector_loads()
+    outs = " ".join(f"v({p})" for p in PHASES)
+    # Without minbreak the code PWLs and the clocks stop the run near 15 ns with a time step of 2.5e-24 s.
+    # rshunt lets the operating point of the current-fed bias diodes converge, and KLU shortens it.
+    text += options + f"""
+.option minbreak=1e-14 rshunt=1e12
+.options klu
+.tran {step:.3e} {stop:.5e}
+.control
+run
+let tlast = time[length(time)-1]
+echo "last_time = $&tlast"
+wrdata wave.dat {outs}
+.endc
+.end
+"""
+    return text
+
+
+# MEASUREMENT
+
+def smooth_crossings(time, v, level, direction, points=64):
+    """Crossings through a cubic on the four samples around each one.
+
+    At a 2 ps step the solver samples a 10 ps edge at a few points, and a straight line between two
+    of them misplaces the crossing by up to 0.07 ps, by where the time grid happens to fall. The cubic
+    takes that to about 0.005 ps."""
+    t, y = series(time, v=v)
+    rough = crossings(t, y, level, direction)
+    above = y >= level
+    index = np.flatnonzero((~above[:-1] & above[1:]) if direction == 1 else (above[:-1] & ~above[1:]))
+    keep = (index >= 1) & (index + 2 < t.size)
+    out = rough.copy()
+    if not np.any(keep):
+        return out
+    k = index[keep]
+    tt = np.stack([t[k - 1], t[k], t[k + 1], t[k + 2]], axis=1)
+    yy = np.stack([y[k - 1], y[k], y[k + 1], y[k + 2]], axis=1)
+    frac = np.linspace(0.0, 1.0, points + 1)
+    sub = tt[:, 1:2] + frac[None, :] * (tt[:, 2:3] - tt[:, 1:2])
+    value = np.zeros_like(sub)
+    for j in range(4):
+        basis = np.ones_like(sub)
+        for m in range(4):
+            if m != j:
+                basis *= (sub - tt[:, m:m + 1]) / (tt[:, j:j + 1] - tt[:, m:m + 1])
+        value += basis * yy[:, j:j + 1]
+    found = rough[keep]
+    for row in range(k.size):
+        d = value[row] - level
+        hit = np.flatnonzero(d[:-1] * d[1:] <= 0)
+        if hit.size:
+            h = hit[0]
+            a, b = d[h], d[h + 1]
+            found[row] = sub[row, h] + (sub[row, h + 1] - sub[row, h]) * (a / (a - b) if a != b else 0.0)
+    out[keep] = found
+    return out
+
+
+def period_delays(t, wave, phase, rising, first, last, vdd, errors=(0.0, 0.0, 0.0)):
+    """Delay of each output edge from its bench edge, for periods first to last - 1."""
+    edges = smooth_crossings(t, wave[phase], vdd / 2, 1 if rising else -1)
+    out = []
+    for index in range(first, last):
+        source = source_time(phase, rising, index, errors)
+        later = edges[edges > source + MIN_DELAY]
+        if later.size == 0:
+            raise MeasureError(f"no {phase} edge after the bench edge at {source * 1e12:.1f} ps")
+        delay = later[0] - source
+        if delay > PERIOD:
+            raise MeasureError(f"{phase} edge {delay * 1e12:.1f} ps after its bench edge, more than a period")
+        out.append(delay)
+    return np.array(out)
+
+
+def settled_mean(values, name, tol_ps=SETTLE_TOL_PS):
+    """Mean of a window, after checking that its first and last halves agree.
+
+    At a 2 ps step one period in a settled run can still sit 0.06 ps off the others, where a
+    breakpoint changes the solver's steps through an edge, so single periods are not compared."""
+    if values is None:
+        raise MeasureError(f"{name}: no values")
+    try:
+        v = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name}: values that are not numbers") from None
+    if v.ndim != 1 or v.size < 2:
+        raise MeasureError(f"{name}: a window needs at least two values, got {v.size}")
+    if not np.all(np.isfinite(v)):
+        raise MeasureError(f"{name}: values that are not finite")
+    half = v.size // 2
+    drift = abs(v[-half:].mean() - v[:half].mean())
+    if drift * 1e12 > tol_ps:
+        raise MeasureError(f"{name} has not settled: first and last half differ by {drift * 1e12:.3f} ps")
+    return float(v.mean())
+
+
+def measure(wave, segments, periods, vdd, errors=(0.0, 0.0, 0.0), tol_ps=SETTLE_TOL_PS):
+    """Settled delays of every segment, keyed (phase, edge, segment index), in ps."""
+    t, *columns = series(wave.get("time"), **{p: wave.get(p) for p in PHASES})
+    wave = dict(zip(PHASES, columns))
+    vdd = scalar(vdd, "vdd", positive=True)
+    if len(periods) != len(segments):
+        raise MeasureError(f"{len(segments)} segments but {len(periods)} windows")
+    out = {}
+    for index, (first, last) in enumerate(periods):
+        if source_time("p270", False, last - 1, errors) + MIN_DELAY > t[-1]:
+            raise MeasureError(f"the window of segment {index} runs past the end of the run")
+        for phase in PHASES:
+            for edge in ("rise", "fall"):
+                values = period_delays(t, wave, phase, edge == "rise", first, last, vdd, errors)
+                name = f"{phase} {edge} delay at codes {segments[index]}"
+                out[(phase, edge, index)] = settled_mean(values, name, tol_ps) * 1e12
+    return out
+
+
+def tables(delays, segments):
+    """Delay keys of the model's parameter file from the measured segments.
+
+    The I phases give the dcc table at dcc_i. The Q phases give the dcc table at dcc_q when their
+    qtrim is at 32, and the qtrim table at qtrim_q when their dcc is at 32."""
+    out = {}
+    for index, (i, dq, qq) in enumerate(segments):
+        for phase in PHASES:
+            for edge in ("rise", "fall"):
+                value = delays[(phase, edge, index)]
+                if PAIR[phase] == "i":
+                    out[f"delay.{phase}.{edge}.dcc.{i}"] = value
+                    continue
+                if qq == MID:
+                    out[f"delay.{phase}.{edge}.dcc.{dq}"] = value
+                if dq == MID:
+                    out[f"delay.{phase}.{edge}.qtrim.{qq}"] = value
+    return out
+
+
+def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS, timeout=3600,
+                 errors=(0.0, 0.0, 0.0)):
+    """One stepped transient over the segments; returns the settled delays of every segment.
+
+    The bench phases carry the run's own duty and quadrature errors, because a phase driver's delay
+    moves by about 1 ps with its input's high time, which an error-free table would leave out."""
+    changes, periods, stop = schedule(segments, base=base, start=start)
+    vdd = spice.vdd()
+    text = deck(folder, segments, changes, stop, vdd, errors=errors)
+    spice.run(folder, "clockchar.cir", text, tstop=stop, timeout=timeout)
+    wave = spice.read_wrdata(folder / "wave.dat", list(PHASES))
+    return measure(wave, segments, periods, vdd, errors=errors, tol_ps=tol_ps)
+
+
+def shifted_pair(table, codes):
+    """dcc delays of the Q phases from the I phases, moved to the Q pair's own delay at code 32.
+
+    Both dccs are the same subckt with the same loads, so the trim of one pair stands for the other
+    in the coarse pass. Every code near the chosen ones is measured on its own pair."""
+    out = {}
+    for source, target in (("p0", "p90"), ("p180", "p270")):
+        for edge in ("rise", "fall"):
+            base = table[f"delay.{target}.{edge}.dcc.{MID}"] - table[f"delay.{source}.{edge}.dcc.{MID}"]
+            for code in codes:
+                out[f"delay.{target}.{edge}.dcc.{code}"] = table[f"delay.{source}.{edge}.dcc.{code}"] + base
+    return out
+
+
+def coarse(folder, codes=COARSE, errors=(0.0, 0.0, 0.0)):
+    """First pass: the I dcc and the Q qtrim step through the coarse codes together."""
+    if MID not in codes:
+        raise MeasureError("the coarse codes must hold 32")
+    segments = [(c, MID, c) for c in codes]
+    table = tables(characterise(folder, segments, COARSE_TOL_PS, COARSE_BASE, COARSE_START, errors=errors),
+                   segments)
+    table.update(shifted_pair(table, codes))
+    return table
+
+
+def fine_codes(code, reach=FINE_REACH):
+    return [c for c in range(code - reach, code + reach + 1) if 0 <= c <= 63]
+
+
+def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0)):
+    """Second pass: every code within reach of the first-pass codes, each pair measured on itself.
+
+    Returns the table and the run (its folder, segments, windows and clock errors) for later replay."""
+    segments = plan(fine_codes(dcc_i), fine_codes(dcc_q), fine_codes(qtrim_q))
+    table = tables(characterise(folder, segments, errors=errors), segments)
+    _, periods, _ = schedule(segments)
+    return table, {"folder": folder, "segments": segments, "periods": periods, "errors": tuple(errors)}

@@ -1,0 +1,368 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import clockchar  # noqa: E402
+import train  # noqa: E402
+from lanemeas import MeasureError  # noqa: E402
+
+PS = 1e-12
+VDD = 0.7
+PHASES = clockchar.PHASES
+
+DETECTOR = {"dutydet.i.gain_mv_per_ps": 8.3, "dutydet.i.offset_mv": -1.2, "dutydet.q.gain_mv_per_ps": 8.1,
+            "dutydet.q.offset_mv": 0.7, "quaddet.gain_mv_per_ps": 16.6, "quaddet.offset_mv": 2.5,
+            "rc.tau1_ns": 1.02, "rc.tau2_ns": 0.93}
+
+
+# HELPERS
+
+def table(trim_ps=0.25, qtrim_ps=0.12, codes=(24, 32, 40)):
+    """Delays (ps) with the dcc moving rise and fall apart about the centre and the qtrim adding to both."""
+    out = {}
+    base = {"p0": 90.0, "p90": 92.0, "p180": 91.0, "p270": 93.0}
+    for phase in PHASES:
+        sign = 1 if phase in ("p0", "p90") else -1
+        for code in codes:
+            out[f"delay.{phase}.rise.dcc.{code}"] = base[phase] - sign * trim_ps * (code - 32)
+            out[f"delay.{phase}.fall.dcc.{code}"] = base[phase] + 1.0 + sign * trim_ps * (code - 32)
+        if phase in ("p90", "p270"):
+            for code in codes:
+                for edge in ("rise", "fall"):
+                    out[f"delay.{phase}.{edge}.qtrim.{code}"] = 50.0 + qtrim_ps * (code - 32)
+    return out
+
+
+MODEL_TEXT = """corner = typical
+bringup_word_clocks = 812
+ready = 1
+locked_i = 1
+locked_q = 1
+locked_quad = 1
+flag_i = 0
+flag_q = 0
+flag_quad = 0
+dcc_i = 17
+dcc_q = 46
+qtrim_q = 35
+tail = 25
+ffe_cursor = 16
+ffe_post = 8
+ffe_lift = 0
+seg = ccccccccccccccccpppppppp
+seg_complement_errors = 0
+ui_w0_ps = 40.210
+ui_w1_ps = 39.880
+ui_w2_ps = 40.020
+ui_w3_ps = 39.890
+"""
+
+
+def rises_for(widths, periods=9, start=300.0):
+    """Rising edges of p0..p270 (ps) with the given four UI widths in every period."""
+    w = list(widths)
+    first = start + np.arange(periods) * sum(w)
+    return {"p0": first, "p90": first + w[0], "p180": first + w[0] + w[1], "p270": first + w[0] + w[1] + w[2]}
+
+
+def square_wave(segments, periods, delays, stop):
+    """Phase outputs as fast ramps at bench edge plus delay, with each segment's own delays."""
+    t = np.arange(0.0, stop, 0.25 * PS)
+    wave = {"time": t}
+    for phase in PHASES:
+        v = np.zeros_like(t)
+        for n in range(int(stop / clockchar.PERIOD) + 2):
+            index = next((k for k, (a, b) in enumerate(periods) if n < b), len(periods) - 1)
+            rise = clockchar.source_time(phase, True, n) + delays[index][(phase, "rise")] * PS
+            fall = clockchar.source_time(phase, False, n) + delays[index][(phase, "fall")] * PS
+            v += np.clip((t - rise) / (4 * PS) + 0.5, 0, 1) - np.clip((t - fall) / (4 * PS) + 0.5, 0, 1)
+        wave[phase] = VDD * np.clip(v, 0, 1)
+    return wave
+
+
+# PARAMETER FILE
+
+def test_params_text_known_lines():
+    text = train.params_text("typical", 0.7, table(), DETECTOR)
+    lines = dict(line.split() for line in text.splitlines())
+    assert lines["corner"] == "typical"
+    assert float(lines["period_ps"]) == 160.0
+    assert float(lines["delay.p0.rise.dcc.40"]) == pytest.approx(88.0)
+    assert float(lines["delay.p180.rise.dcc.40"]) == pytest.approx(93.0)
+    assert float(lines["delay.p270.fall.qtrim.24"]) == pytest.approx(49.04)
+    assert float(lines["quaddet.gain_mv_per_ps"]) == pytest.approx(16.6)
+    assert float(lines["dutydet.i.offset_mv"]) == pytest.approx(-1.2)
+    assert len(text.splitlines()) == 3 + 8 + 4 * 2 * 3 + 2 * 2 * 3
+
+
+def test_write_params(tmp_path):
+    path = train.write_params(tmp_path / "x.params", "slow", 0.665, table(), DETECTOR)
+    assert path.read_text().startswith("corner slow\nvdd_v 0.6650\n")
+
+
+@pytest.mark.parametrize("change", [
+    lambda d, p: d.pop("delay.p90.rise.qtrim.32"),
+    lambda d, p: d.update({"delay.p0.rise.qtrim.32": 80.0}),
+    lambda d, p: d.update({"delay.p0.rise.dcc.64": 80.0}),
+    lambda d, p: d.update({"delay.p45.rise.dcc.3": 80.0}),
+    lambda d, p: d.update({"delay.p0.rise.dcc.12": float("nan")}),
+    lambda d, p: d.update({"delay.p0.rise.dcc.12": -3.0}),
+    lambda d, p: [d.pop(k) for k in list(d) if k.startswith("delay.p180.fall.dcc")],
+    lambda d, p: p.pop("rc.tau2_ns"),
+    lambda d, p: p.update({"quaddet.gain_mv_per_ps": -16.6}),
+    lambda d, p: p.update({"dutydet.q.offset_mv": "low"}),
+])
+def test_params_text_refuses_bad_input(change):
+    delays, detector = table(), dict(DETECTOR)
+    change(delays, detector)
+    with pytest.raises(MeasureError):
+        train.params_text("typical", 0.7, delays, detector)
+
+
+def test_params_text_refuses_bad_corner():
+    with pytest.raises(MeasureError):
+        train.params_text("typ ical", 0.7, table(), DETECTOR)
+
+
+# MODEL OUTPUT
+
+def test_parse_model_known_answer():
+    out = train.parse_model(MODEL_TEXT)
+    assert (out["dcc_i"], out["dcc_q"], out["qtrim_q"]) == (17, 46, 35)
+    assert out["bringup_word_clocks"] == 812
+    assert out["ready"] == 1 and out["flag_i"] == 0
+    assert out["ui_w1_ps"] == pytest.approx(39.88)
+    assert out["seg"] == "c" * 16 + "p" * 8
+
+
+def test_parse_model_flagged_run_has_no_bringup():
+    text = MODEL_TEXT.replace("bringup_word_clocks = 812", "bringup_word_clocks = nan").replace(
+        "ready = 1", "ready = 0").replace("flag_i = 0", "flag_i = 1")
+    out = train.parse_model(text)
+    assert math.isnan(out["bringup_word_clocks"]) and out["flag_i"] == 1
+
+
+@pytest.mark.parametrize("old, new", [
+    ("dcc_i = 17\n", ""),
+    ("seg = ccccccccccccccccpppppppp\n", ""),
+    ("ui_w3_ps = 39.890\n", ""),
+    ("dcc_i = 17", "dcc_i = x"),
+    ("dcc_i = 17", "dcc_i 17"),
+    ("dcc_i = 17", "dcc_i ="),
+    ("dcc_i = 17", "dcc_i = 17.5"),
+    ("dcc_q = 46", "dcc_q = 64"),
+    ("flag_q = 0", "flag_q = 2"),
+    ("ui_w2_ps = 40.020", "ui_w2_ps = nan"),
+    ("ui_w2_ps = 40.020", "ui_w2_ps = -1.0"),
+    ("bringup_word_clocks = 812", "bringup_word_clocks = nan"),
+    ("seg = ccccccccccccccccpppppppp", "seg = ccccccccccccccccppppppp"),
+    ("seg = ccccccccccccccccpppppppp", "seg = ccccccccccccccccpppppppx"),
+    ("tail = 25\n", "tail = 25\ntail = 25\n"),
+    ("corner = typical\n", "ERROR: llavo_model: bad key\n"),
+])
+def test_parse_model_refuses_missing_or_garbled(old, new):
+    assert old in MODEL_TEXT
+    with pytest.raises(train.ModelError):
+        train.parse_model(MODEL_TEXT.replace(old, new))
+
+
+def test_parse_model_refuses_no_text():
+    with pytest.raises(train.ModelError):
+        train.parse_model(None)
+    with pytest.raises(train.ModelError):
+        train.parse_model("")
+
+
+# UI WIDTHS AND SPREAD
+
+def test_ui_widths_known_answer():
+    widths = train.settled_widths(train.ui_widths(rises_for((41.0, 39.0, 40.5, 39.5))))
+    assert widths == pytest.approx([41.0, 39.0, 40.5, 39.5])
+    assert train.spread(widths) == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2, 3), (3, 2, 1, 0), (1, 3, 0, 2)])
+def test_spread_picks_the_worst_in_any_order(order):
+    values = [41.0, 39.0, 40.5, 39.75]
+    assert train.spread([values[k] for k in order]) == pytest.approx(2.0)
+    widths = train.settled_widths(train.ui_widths(rises_for([values[k] for k in order])))
+    assert train.spread(widths) == pytest.approx(2.0)
+
+
+def test_ui_widths_refuses_swapped_phases():
+    rises = rises_for((41.0, 39.0, 40.5, 39.5))
+    rises["p90"], rises["p180"] = rises["p180"], rises["p90"]
+    with pytest.raises(MeasureError):
+        train.ui_widths(rises)
+
+
+@pytest.mark.parametrize("change", [
+    lambda r: r.pop("p270"),
+    lambda r: r.update({"p90": r["p90"][:-1]}),
+    lambda r: r.update({"p0": np.append(r["p0"][:-1], np.nan)}),
+    lambda r: r.update({k: v[:1] for k, v in r.items()}),
+])
+def test_ui_widths_refuses_missing_edges(change):
+    rises = rises_for((40.0, 40.0, 40.0, 40.0))
+    change(rises)
+    with pytest.raises(MeasureError):
+        train.ui_widths(rises)
+
+
+def test_settled_widths_refuses_drift():
+    rises = rises_for((40.0, 40.0, 40.0, 40.0))
+    rises["p90"] = rises["p90"] + np.linspace(0, 0.3, rises["p90"].size)
+    with pytest.raises(MeasureError):
+        train.settled_widths(train.ui_widths(rises))
+
+
+def test_spread_refuses_three_widths():
+    with pytest.raises(MeasureError):
+        train.spread([40.0, 40.0, 40.0])
+
+
+# SETTLING CHECK
+
+def test_settled_mean_known_answer():
+    assert clockchar.settled_mean([90.01e-12, 90.0e-12, 89.99e-12, 90.0e-12], "x") == pytest.approx(90.0e-12)
+
+
+@pytest.mark.parametrize("values", [
+    [90.0e-12, 90.1e-12, 90.2e-12],
+    [90.2e-12, 90.1e-12, 90.0e-12],
+])
+def test_settled_mean_refuses_drift_either_way(values):
+    with pytest.raises(MeasureError):
+        clockchar.settled_mean(values, "x")
+
+
+@pytest.mark.parametrize("values", [None, [90e-12], [90e-12, float("nan")], ["a", "b"]])
+def test_settled_mean_refuses_bad_input(values):
+    with pytest.raises(MeasureError):
+        clockchar.settled_mean(values, "x")
+
+
+# DELAY TABLE FROM A STEPPED RUN
+
+def test_measure_and_tables_known_answer():
+    segments = [(30, 32, 32), (34, 32, 32), (34, 32, 36)]
+    changes, periods, stop = clockchar.schedule(segments)
+    delays = []
+    for i, dq, qq in segments:
+        row = {}
+        for phase in PHASES:
+            sign = 1 if phase in ("p0", "p90") else -1
+            code = i if phase in ("p0", "p180") else dq
+            extra = 0.12 * (qq - 32) if phase in ("p90", "p270") else 0.0
+            row[(phase, "rise")] = 90.0 - sign * 0.3 * (code - 32) + extra
+            row[(phase, "fall")] = 92.0 + sign * 0.3 * (code - 32) + extra
+        delays.append(row)
+    wave = square_wave(segments, periods, delays, stop)
+    measured = clockchar.measure(wave, segments, periods, VDD)
+    out = clockchar.tables(measured, segments)
+    assert out["delay.p0.rise.dcc.30"] == pytest.approx(90.6, abs=0.02)
+    assert out["delay.p0.fall.dcc.34"] == pytest.approx(92.6, abs=0.02)
+    assert out["delay.p180.rise.dcc.34"] == pytest.approx(90.6, abs=0.02)
+    assert out["delay.p90.rise.dcc.32"] == pytest.approx(90.0, abs=0.02)
+    assert out["delay.p270.fall.qtrim.36"] == pytest.approx(92.48, abs=0.02)
+    assert "delay.p90.rise.qtrim.30" not in out
+
+
+def test_measure_refuses_an_unsettled_window():
+    segments = [(30, 32, 32), (34, 32, 32)]
+    changes, periods, stop = clockchar.schedule(segments)
+    delays = [{(p, e): 90.0 for p in PHASES for e in ("rise", "fall")} for _ in segments]
+    wave = square_wave(segments, periods, delays, stop)
+    first, last = periods[1]
+    drift = (wave["time"] > clockchar.T_FIRST + first * clockchar.PERIOD)
+    wave["p0"] = np.where(drift, np.interp(wave["time"] - 0.2 * PS * (wave["time"] - wave["time"][0]) / (
+        clockchar.PERIOD), wave["time"], wave["p0"]), wave["p0"])
+    with pytest.raises(MeasureError):
+        clockchar.measure(wave, segments, periods, VDD)
+
+
+def test_plan_covers_every_code_once():
+    segments = clockchar.plan([20, 21], [43, 44, 45], [31, 32, 33])
+    i_codes = {s[0] for s in segments}
+    dcc_q = {s[1] for s in segments if s[2] == 32}
+    qtrim = {s[2] for s in segments if s[1] == 32}
+    assert i_codes == {20, 21} and dcc_q == {32, 43, 44, 45} and qtrim == {31, 32, 33}
+    assert len(segments) == 6
+    with pytest.raises(MeasureError):
+        clockchar.plan([64], [32], [32])
+
+
+def test_shifted_pair_moves_the_i_trim_to_the_q_base():
+    t = {f"delay.{p}.{e}.dcc.{c}": 0.0 for p in PHASES for e in ("rise", "fall") for c in (8, 32)}
+    t["delay.p0.rise.dcc.8"], t["delay.p0.rise.dcc.32"], t["delay.p90.rise.dcc.32"] = 95.0, 90.0, 93.0
+    t["delay.p180.fall.dcc.8"], t["delay.p180.fall.dcc.32"], t["delay.p270.fall.dcc.32"] = 87.0, 90.0, 91.0
+    out = clockchar.shifted_pair(t, (8,))
+    assert out["delay.p90.rise.dcc.8"] == pytest.approx(98.0)
+    assert out["delay.p270.fall.dcc.8"] == pytest.approx(88.0)
+
+
+# BENCH EDGES, OFFSETS AND DECISIONS
+
+def test_source_edges_follow_the_error_signs():
+    e = clockchar.source_edges(8.0, -8.0, 0.5)
+    base = clockchar.T_FIRST
+    assert e["ck0"][0] == pytest.approx(base - 4 * PS) and e["ck0"][1] == pytest.approx(88 * PS)
+    assert e["ck180"][0] == pytest.approx(base + 84 * PS) and e["ck180"][1] == pytest.approx(72 * PS)
+    assert e["ck90"][0] == pytest.approx(base + 44.5 * PS) and e["ck90"][1] == pytest.approx(72 * PS)
+    assert e["ck270"][0] == pytest.approx(base + 116.5 * PS) and e["ck270"][1] == pytest.approx(88 * PS)
+
+
+@pytest.mark.parametrize("duty_i, sign", [(8.0, -1.0), (-8.0, 1.0)])
+def test_added_offset_opposes_the_correction(duty_i, sign):
+    offsets, added = train.opposing_offsets(table(), (duty_i, -duty_i, 0.5), DETECTOR, 5.3)
+    assert added["i"] == pytest.approx(sign * 15.9)
+    assert added["q"] == pytest.approx(-sign * 15.9)
+    assert added["quad"] == pytest.approx(-15.9)
+    assert offsets["i"] == pytest.approx(-1.2 + sign * 15.9)
+
+
+def test_detector_inputs_known_answer():
+    sense = train.detector_inputs(table(), (32, 32, 32), (8.0, 0.0, 0.5), DETECTOR)
+    assert sense["i"] == pytest.approx(0.5 * 8.3 * 16.0)
+    assert sense["q"] == pytest.approx(0.0, abs=1e-9)
+    assert sense["quad"] == pytest.approx(0.25 * 16.6 * (4 * 2.5 - 2.0))
+
+
+def test_model_decision_signs():
+    assert train.model_decision(5.0, 0, 0.0) == 1
+    assert train.model_decision(5.0, 1, 0.0) == 0
+    assert train.model_decision(5.0, 1, 6.0) == 1
+    assert train.model_decision(-5.0, 0, 4.0) == 0
+
+
+def test_offset_sigma_for_64_fins():
+    assert train.offset_sigma_mv(64) == pytest.approx(5.303, abs=1e-3)
+
+
+# REPLAYED PERIODS
+
+def test_moved_period_moves_each_edge():
+    t = np.arange(160.0)
+    v = VDD * (np.clip((t - 30) / 10 + 0.5, 0, 1) - np.clip((t - 110) / 10 + 0.5, 0, 1))
+    moved = train.moved_period(v, VDD, -4.0, 3.5)
+    assert train.crossing_ps(moved, VDD / 2, True) == pytest.approx(26.0, abs=0.05)
+    assert train.crossing_ps(moved, VDD / 2, False) == pytest.approx(113.5, abs=0.05)
+    assert np.mean(moved) / VDD == pytest.approx((80 + 7.5) / 160, abs=0.002)
+
+
+def test_moved_period_refuses_two_pulses():
+    t = np.arange(160.0)
+    v = VDD * ((t % 80) < 40)
+    with pytest.raises(MeasureError):
+        train.moved_period(v.astype(float), VDD, 1.0, 1.0)
+
+
+def test_dwell_follows_the_switched_dcc_units():
+    assert clockchar.dwell(None, (20, 44, 29)) == clockchar.START_PERIODS
+    assert clockchar.dwell((20, 44, 29), (21, 44, 29)) == clockchar.DWELL_BASE + 1
+    assert clockchar.dwell((20, 31, 29), (20, 32, 29)) == clockchar.DWELL_BASE + 6
+    assert clockchar.dwell((20, 32, 29), (20, 32, 30)) == clockchar.QTRIM_DWELL

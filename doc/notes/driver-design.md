@@ -1,25 +1,29 @@
 # Driver, tail DAC and pads
 
-The driver is 24 identical CML segments on shared 50 ohm loads from txp and txn to vdd. Each segment has three legs, each with its own tail device: cursor, post-cursor and lift. The selects never switch anything in series with the current. They only move one leg's tail gate between the bias line and vss, through a transmission gate and a pull-down, so the switch pair and tail keep the whole headroom below the low pad. The lift leg has a dummy switch with its gate and drain on vdd, so its current returns straight to the supply and the supply current stays nearly constant over the settings.
+The driver is 24 identical CML segments on shared 50 ohm loads from txp and txn to vdd. Each segment has three legs, each with its own tail device: cursor, post-cursor and lift. The enables never switch anything in series with the current. They only move one leg's tail gate between the bias line and vss, through an NMOS pass device and a pull-down, so the switch pair and tail keep the whole headroom below the low pad. The lift leg has a dummy switch with its gate and drain on vdd, so its current returns straight to the supply and the supply current stays nearly constant over the settings.
 
-The tail DAC mirrors the 25 uA reference into a PMOS diode and five binary PMOS sources (1.67 uA a fin) that feed a replica of one segment leg (a 3-fin switch with its gate at vdd over a 4-fin tail). The replica sets the bias line, so the segment tails, which run with only about 0.15 V across them, see the same drain voltage as the replica tail. The bias line is decoupled by 1 pF.
+The select decode sits in the logic's register block, which drives an enable and its complement for each leg of each segment. An earlier segment decoded two select bits itself with 16 static gates, which made up about 400 of the lane's 2,300 devices and cost simulation time without ever switching.
+
+The tail DAC mirrors the 25 uA reference into a PMOS diode and five binary PMOS sources (1.67 uA a fin, two fins an LSB) that feed a replica of one segment leg (a 6-fin switch with its gate at vdd over an 8-fin tail). The replica sets the bias line, so the segment tails, which run with only about 0.15 V across them, see the same drain voltage as the replica tail. The bias line is decoupled by 200 fF (see Tail bias settling).
 
 ## Ports
 
 | Subcircuit | Port order |
 |---|---|
-| drvseg | cp cn pp pn sel1 sel0 bias txp txn vdd vss |
+| drvseg | cp cn pp pn ec ecb ep epb el elb bias txp txn vdd vss |
 | taildac | iref c4 c3 c2 c1 c0 bias vdd vss |
-| driver | cp cn pp pn s0_1 s0_0 ... s23_1 s23_0 iref tc4 tc3 tc2 tc1 tc0 txp txn vdd vss |
+| driver | cp cn pp pn ec0 ecb0 ep0 epb0 el0 elb0 ... ec23 ... elb23 iref tc4 tc3 tc2 tc1 tc0 txp txn vdd vss |
 | pad | pad vss |
 
-| sel1 sel0 | Leg |
+| Enable high | Leg |
 |---|---|
-| 00 | cursor (cp high pulls current from txn) |
-| 01 | post-cursor (pp high pulls current from txp) |
-| 10, 11 | lift |
+| ec | cursor (cp high pulls current from txn) |
+| ep | post-cursor (pp high pulls current from txp) |
+| el | lift |
 
-The default tail code is 25 (8.0 mA at typical). Codes above 27 should not be used at the slow corner, where the tail current compresses as the low pad falls.
+Exactly one of ec, ep and el is high in each segment, and ecb, epb and elb are their complements.
+
+The default tail code is 25 (8.1 mA at typical, 7.7 mA at slow). Codes above 27 should not be used at the slow corner, where the tail current compresses as the low pad falls.
 
 ## Sizing
 
@@ -33,14 +37,16 @@ The driver bench (benches/driver.py) drives the driver from the two real pre-dri
 
 | Figure | Slow | Typical | Fast |
 |---|---|---|---|
-| swing, code 25 (mVppd) | 401 | 398 | 383 |
-| driver supply, code 25 (mA) | 7.62 | 8.05 | 8.71 |
+| swing, code 25 (mVppd) | 401.5 | 397.8 | 383 |
+| driver supply, code 25 (mA) | 7.66 | 8.09 | 8.71 |
 | pad common mode (mV) | 439 | 501 | 563 |
 | low pad after a run (mV) | 339 | 401 | 467 |
 | swing, code 16 / 31 (mVppd) | 278 / 444 | 264 / 475 | 254 / 463 |
 | largest de-emphasis (dB) | 9.40 | 9.50 | 9.52 |
 | largest step (dB) | 1.14 | 1.16 | 1.16 |
-| driver power, code 25 (mW) | 5.06 | 5.62 | 6.39 |
+| driver power, code 25 (mW) | 5.09 | 5.65 | 6.39 |
+
+The slow and typical columns are from the driver with per-leg enables and the faster tail DAC. The fast column is from the earlier driver: with the enables, the static states at fast stop at the first setting with a post-cursor segment (23/1/0), where the operating point fails to converge from scratch (singular matrix at the pre-driver input, then at the DAC reference). This is open.
 
 The specification's rows at the slow corner (300 mVppd, 8 dB, 2 dB steps) are met. The supply figure includes the 25 uA reference and about 60 uA of DAC and replica current. Over the twelve settings the supply current moves by 1.0 % at typical and 3.3 % at slow, mostly because balanced pads give the tails a little more drain voltage in the steady states.
 

@@ -1,0 +1,101 @@
+# Bench script: model, clocks and lane
+
+One script, `benches/train.py`, stands behind the benches `model`, `clocks` and `lane`. Each run characterises what its own rows need at its corner, writes the model's parameter file, runs the real-number model around the real logic and prints its figures as `name = number`, ending with `cpu_s`. Nothing is carried from one run to the next (design review R18). Any failed simulation, unsettled window or unreadable model line stops the run with a non-zero exit.
+
+## Training
+
+Every mode starts the same way:
+
+1. The detector figures at the corner come from `benches/detectors.py` (gain, offset and both RC poles of the duty and quadrature detectors). The I and Q duty detectors are one subckt and share the figures.
+2. The coarse pass (`benches/clockchar.py`) steps the I pair's dcc and the Q pair's qtrim together through codes 0, 8, ..., 56, 63 in one transient, with the Q dcc at 32. The Q pair's coarse dcc table is the I pair's, moved to the Q pair's own delay at code 32. Both dccs are the same subckt with the same loads, so this only steers the fine pass.
+3. The model runs on the coarse table with the run's clock errors and the added detector offsets, and gives the first-pass codes.
+4. The fine pass measures every code within 3 of the first-pass codes, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim with the Q dcc at 32.
+5. The model runs again on the merged table. A final code more than 3 from its first-pass code fails the run, since its neighbours would rest on coarse points.
+
+The characterisation deck is the slice's clock path: both dccs, both qtrims (the I pair's tied to 32 as in the slice), the four phase drivers, the slice's phase loads and the three detectors with their clocks low. The phase loads are both mux4 instances with an alternating bit in the slots, one ckdummy per phase (the divider's clock pin on p0 matches it), and the serialiser's first clock inverter with the fins of its output net (`benches/train_loads.sp`). The bench phases come from PWL sources through 50 ohm with 15 ps 20-80 % edges and no error. The code pins are driven through bench inverters. The netlist is copied once at the start of a run, so every deck of one run sees the same circuits while they are being edited.
+
+Delays are taken from the bench phase's 50 % crossing to the phase driver output's 50 % crossing, each crossing through a cubic on four samples. Each code is held for a dwell and then averaged over a window of four periods, whose two halves must agree within 0.05 ps (0.15 ps in the coarse pass).
+
+| Setting | Value | Reason |
+|---|---|---|
+| Maximum step | 2 ps | Duty within 0.01 ps of a 1 ps run at code 32, at 65 % of its cost. 4 ps moved the duty by 0.17 ps. |
+| Start-up | 16 periods (12 coarse) | The detector averages charge from zero through 10k on each phase, which moves the edges for about 2 ns. |
+| Dwell after a dcc step | 3 + ceil(log2(units + 1)) periods | The dcc bias recovers by about 0.45 a period, and its kick grows with the switched units, far less than in proportion. |
+| Dwell after a qtrim step | 1 period | The qtrim moves no bias, and its delay follows at once. |
+| Window | 4 periods, halves compared | At 2 ps one period can sit 0.06 ps off where a breakpoint changes the solver's steps through an edge. |
+
+The deck needs `.option minbreak=1e-14` (the code PWLs and the clocks otherwise stop the run near 15 ns with a time step of 2.5e-24 s), and `rshunt=1e12` with KLU for the operating point of the current-fed bias diodes.
+
+## Detector offsets
+
+Each detector gets an added offset of 3 sigma, with the sign that opposes the correction: against the sign of its own input at code 32 with the run's clock errors, so the straight decision stops short of the balance. The sigma is that of the sa's input pair, two devices at 30 mV / sqrt(fins) each, so sqrt(2) x 30 mV / sqrt(fins). The fins are read from circuits/sa.sp in every run and the sigma is printed as `offset_sigma_mv`. With 96 fins a device it is 4.33 mV, and 3 sigma is 13.0 mV. The model gets the measured offset plus the added one through its offset plusargs. The transistor detectors get the added one through the sa's dvtp and dvtn.
+
+## Modes
+
+| Mode | After training | Figures |
+|---|---|---|
+| model | A model run with an I duty error of 30 ps, beyond the dcc range (checked on the table), then the transistor detector check | `bringup_word_clocks`, `bad_clock_flagged`, `detector_disagreements`, the codes |
+| clocks | The transistor clock path at the chosen codes and at code 32, with the run's errors as real edges | `ui_spread_ps`, `ui_w0_ps` .. `ui_w3_ps`, `ui_spread_uncorrected_ps`, the model's widths |
+| lane | `lane.run()` with the chosen codes and the bench's errors, and `eyemodel.model_eye()` with the model's widths | the lane's figures, `model_eye_error_pct` |
+
+The model and lane modes use the bench's case (I +8 ps, Q -8 ps, quadrature +0.5 ps). The clocks mode takes its duty errors from `$SIGNOFF_DUTY_I_PS` and `$SIGNOFF_DUTY_Q_PS`, with quadrature +0.5 ps.
+
+The UI widths of the clocks mode are the intervals between the rising edges of p0, p90, p180 and p270, averaged over eight periods after a start-up of 16 periods. Their halves must agree within 0.05 ps.
+
+### Detector check
+
+The check decides with the transistor detectors at the chosen code of each loop and one code either side, in both swap states, and counts the decisions that differ from the model's for the same table, offsets and errors (18 decisions). Driving the detectors from the clock-path transistors through their 1 ns averages would take about 8 ns of the whole path for each code. The check therefore replays the fine pass instead: one settled period of each phase from the window at that code, its edges moved by the bench's errors, and for the Q pair by the qtrim's (or dcc's) change from 32, as the model composes them. The replayed phases are sums of 60 harmonics, since PWL sources put a breakpoint every 2 ps on every source and made the check four times dearer. The duty detectors' averages start from their periodic steady state, computed from the dutydet's own R and C, and the quadrature detector's from the XOR high times. Each detector decides three times after 1.5 ns, the first decision discarded, and a decision counts only while its SA input drifts by less than a quarter of its distance from the threshold. The smallest distance is printed as `detector_check_margin_mv`.
+
+## Results
+
+Both runs were made outside signoff at the typical corner on a loaded machine, while the dcc was still being reworked, so the two runs saw different dcc netlists (their trim at codes 0 and 63 is given).
+
+Clocks run: `SIGNOFF_CORNER=typical SIGNOFF_DUTY_I_PS=8 SIGNOFF_DUTY_Q_PS=-8 python3 benches/train.py clocks`.
+
+| Figure | Value |
+|---|---|
+| dutydet gain, offset | 9.50 mV/ps, 0.016 mV |
+| quaddet gain, offset | 19.99 mV/ps, 0.016 mV |
+| RC poles (dutydet) | 0.76 ns, 1.36 ns |
+| Added offsets (I, Q, quadrature) | -13.0, +13.0, -13.0 mV |
+| dcc trim at codes 0 and 63 (coarse pass) | -6.89 ps, +6.59 ps |
+| Codes, first pass and final (dcc_i, dcc_q, qtrim_q) | 13, 52, 29 and 13, 52, 29 |
+| UI widths at those codes (ps) | 40.75, 40.00, 39.59, 39.65 |
+| ui_spread_ps | 1.16 |
+| UI widths at code 32 (ps) | 49.61, 39.47, 31.37, 39.55 |
+| ui_spread_uncorrected_ps | 18.24 |
+| Model's widths at the chosen codes (ps) | 39.61, 40.03, 40.69, 39.67 |
+
+A second clocks run with I -8 ps and Q 0 ps (the model run's dcc netlist) gave codes 48, 32, 28 in both passes, UI widths of 38.98, 39.01, 40.95 and 41.05 ps, so `ui_spread_ps = 2.07`, which misses the 2 ps row. The model's widths at the same codes were 40.28, 40.37, 39.58 and 39.77 ps (0.79 ps spread), and the uncorrected spread was 12.71 ps. It cost 1147 CPU s (detectors 48, coarse 414, fine 486, widths 195).
+
+Model run: `SIGNOFF_CORNER=typical python3 benches/train.py model`.
+
+| Figure | Value |
+|---|---|
+| dcc delay of p0 at codes 0, 32, 63, rise and fall (ps) | 110.23 and 90.85, 101.16 and 98.67, 92.93 and 106.63 |
+| Codes, first pass and final (dcc_i, dcc_q, qtrim_q) | 17, 48, 30 and 17, 48, 30 |
+| bringup_word_clocks | 664 |
+| bad_clock_flagged (I duty error 30 ps) | 1 |
+| detector_disagreements | 0 of 18 |
+| detector_check_margin_mv | 4.99 |
+
+## Cost
+
+CPU seconds of each part in the two runs above. The characterisation decks cost about 17 to 19 CPU s a simulated ns, so about 3 s a period. The slow corner has not been run.
+
+| Part | Periods simulated | Clocks run (CPU s) | Model run (CPU s) |
+|---|---|---|---|
+| Detector figures (`detectors.py`) | | 40 | 45 |
+| Coarse pass | 126 | 391 | 347 |
+| Model runs and the build | | 2.5 | 4.5 |
+| Fine pass | 148 | 457 | 406 |
+| UI widths, chosen codes and code 32 | 2 x 26 | 191 | |
+| Detector check | 3.4 ns, 18 detectors | | 80 |
+| Whole run | | 1082 | 882 |
+
+## Open points
+
+- The clocks run costs 18 CPU minutes and the model run 15, against 5 each. The two stepped passes are 80 % of it. Every period of the clock path costs the same whether a code is settling or being measured, so the cost follows the dwell, and the dwell follows the dcc's bias recovery. Fewer loads on the phases (equivalent capacitors for the muxes and detectors) would save perhaps a third and would no longer be the slice's loads.
+- The path delay depends on the bench's duty error, which the model does not know. At code 32 with I +8 ps and Q -8 ps, the rising edges of p90 and p180 (the phases with a 72 ps high time) arrive about 1.1 ps later, against p0, than the error-free table and the moved bench edges predict, so w0 reads 1.1 ps wide and w2 1.1 ps narrow on the transistors. The same holds at the chosen codes, so the model's codes leave that error in place, and the spread of 1.16 ps carries it. With I -8 ps and Q 0 ps the p0 rise is the late one by about 1.3 ps, and the spread of 2.07 ps misses the row for that reason alone. Characterising at the run's own clock errors would make the table exact for the case that the run judges. The detector check replays the error-free windows with moved edges, so it cannot see this.
+- We have run only the typical corner, and the clocks mode only with I +8 ps and Q -8 ps. The slow and fast corners, the other three error cases and the lane mode have not been run. The lane mode calls `lane.run()` and `eyemodel.model_eye()` as they stand and has not been tried against them.
+- The model bench's row scan_agreement (model.scan_eye_error_pct) is not printed by this script yet.
