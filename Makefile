@@ -4,7 +4,7 @@ CONFIG = signoff/llavo.toml
 CORNER ?= typical
 export TMPDIR ?= /tmp
 
-.PHONY: deps test lane bench signoff channel eye clockpath clean
+.PHONY: deps test lane bench signoff channel eye clockpath budget crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,12 @@ eye: deps
 
 clockpath: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/clockpath.py
+
+budget:
+	$(PYTHON) benches/budget.py
+
+crossings: deps
+	timeout 10800 $(PYTHON) benches/crossings.py --jobs $(or $(JOBS),2)
 
 clean:
 	rm -rf build

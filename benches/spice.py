@@ -12,6 +12,11 @@ CORNERS = {
     "typical": dict(process="TT", vdd=0.70, temp=25, rfactor=1.0, cfactor=1.0),
     "slow": dict(process="SS", vdd=0.665, temp=105, rfactor=1.2, cfactor=1.2),
     "fast": dict(process="FF", vdd=0.735, temp=0, rfactor=0.8, cfactor=0.8),
+    # crossed corners, run by benches/crossings.py outside signoff
+    "cross_ss_cold": dict(process="SS", vdd=0.665, temp=0, rfactor=1.2, cfactor=1.2),
+    "cross_ff_hot_low": dict(process="FF", vdd=0.665, temp=105, rfactor=0.8, cfactor=0.8),
+    "cross_ss_rc_low": dict(process="SS", vdd=0.665, temp=105, rfactor=0.8, cfactor=0.8),
+    "cross_ff_rc_high": dict(process="FF", vdd=0.735, temp=0, rfactor=1.2, cfactor=1.2),
 }
 
 
