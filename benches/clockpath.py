@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import re
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,7 +13,10 @@ PERIOD = 160e-12
 EDGE = 25e-12                  # 0-100 %, so 15 ps from 20 to 80 %
 LOAD = 12e-15                  # stand-in for muxes, serialiser and divider on each phase
 T_FIRST = 200e-12              # first ck0 rising crossing
-SETTLE_CYCLES = 24
+SETTLE_CYCLES = 16
+CARRY_PERIODS = 16             # held after the 31 to 32 carry
+SETTLE_TOL = 0.05e-12          # a crossing within this of its final delay counts as settled
+BENCH_ERRORS = (8.0, -8.0)     # high-time errors of the bench's P phase (ps)
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 MID = 32
 MIN_DELAY = 20e-12             # output edges closer than this to a source edge belong to an earlier one
@@ -63,11 +67,11 @@ def code_driver(prefix, codes, starts, vdd):
 def gray_sweep(first, last):
     """Codes in Gray order, so one bit moves a step, with the dwell of each code in cycles.
 
-    Turning a gate line of the dcc on draws its charge from iref, and the bias takes about
-    2 ns to recover from a carry into bit 5. A Gray sweep keeps each disturbance to the one bit
-    that moved, and the dwell grows with that bit's weight."""
+    Turning a gate line of the dcc on draws its charge from the bias, which needs eight or nine
+    periods to recover from a carry through all six bits. A Gray sweep keeps each disturbance to
+    the one bit that moved, and the dwell grows with that bit's weight."""
     codes = [i ^ (i >> 1) for i in range(first, last + 1)]
-    dwell = [SETTLE_CYCLES] + [6 + 2 * ((i & -i).bit_length() - 1) for i in range(first + 1, last + 1)]
+    dwell = [SETTLE_CYCLES] + [4 + ((i & -i).bit_length() - 1) for i in range(first + 1, last + 1)]
     return codes, dwell
 
 
@@ -204,6 +208,57 @@ def measure_run(folder, codes, starts, vdd):
     return measure_waves(spice.read_wrdata(folder / "wave.dat", COLUMNS), codes, starts, vdd)
 
 
+def crossing_rows(edges, first, count):
+    """Crossings a (ck0 rise with ck180 fall) and b (ck0 fall with ck180 rise) of the I pair in
+    each of count periods from first."""
+    first = scalar(first, "first period")
+    rows = []
+    for n in range(count):
+        row = edge_delays(edges, first + n * PERIOD)
+        rows.append(((row[("ck0", True)] + row[("ck180", False)]) / 2,
+                     (row[("ck0", False)] + row[("ck180", True)]) / 2))
+    return np.array(rows)
+
+
+def settle_periods(rows, tolerance=SETTLE_TOL):
+    """Periods a code must be held until both crossings stay within tolerance of their last value.
+
+    The last quarter of the rows must already be settled, or the run was too short to tell."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[1] != 2 or rows.shape[0] < 4 or not np.all(np.isfinite(rows)):
+        raise MeasureError(f"crossing rows must be at least 4 finite pairs, got shape {rows.shape}")
+    tolerance = scalar(tolerance, "tolerance", positive=True)
+    off = np.abs(rows - rows[-1]).max(axis=1) > tolerance
+    held = int(np.flatnonzero(off)[-1]) + 2 if off.any() else 1
+    if held > rows.shape[0] - rows.shape[0] // 4:
+        raise MeasureError(f"the crossings settle only after {held} of {rows.shape[0]} periods")
+    return held
+
+
+def measure_carry(wave, starts, vdd):
+    """Settling of the I pair after the code step at starts[1]."""
+    t, *columns = series(wave.get("time"), **{name: wave.get(name) for name in COLUMNS})
+    wave = dict(zip(COLUMNS, columns))
+    vdd = scalar(vdd, "vdd", positive=True)
+    starts = edge_list(starts, "code change times")
+    if len(starts) != 3 or starts[1] < t[0] or starts[2] > t[-1]:
+        raise MeasureError("the carry deck needs one code step inside the run")
+    count = int(round((starts[2] - starts[1]) / PERIOD)) - 1
+    edges = phase_edges(t, wave, vdd / 2)
+    return settle_periods(crossing_rows(edges, starts[1], count))
+
+
+def run_carry():
+    codes, dwell = [MID - 1, MID], [SETTLE_CYCLES, CARRY_PERIODS]
+    starts = segment_starts(dwell)
+    folder = spice.run_dir("clockpath_carry")
+    vdd = spice.vdd()
+    text, tstop = deck(folder, codes, starts, vdd)
+    spice.run(folder, "clockpath.cir", text, tstop)
+    wave = spice.read_wrdata(folder / "wave.dat", COLUMNS)
+    return measure_carry(wave, starts, vdd)
+
+
 def shape_at(t, wave, edges, window, vdd):
     """Duty, 20-80 % edge and UI widths of the phase driver outputs in one period."""
     out = {}
@@ -244,6 +299,11 @@ def run_half(span):
     return measure_run(folder, codes, starts, vdd)
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 # FIGURES
 
 def check_delays(delays):
@@ -274,13 +334,21 @@ def dcc_figures(delays):
 
     # A higher code moves a earlier and b later, so both signed steps are positive when monotonic.
     signed = np.concatenate([-np.diff(a), np.diff(b)])
-    return {
+    fig = {
         "dcc_range_plus_ps": trim[63],
         "dcc_range_minus_ps": -trim[0],
         "dcc_step_max_ps": steps.max(),
         "dcc_step_min_ps": signed.min(),
         "dcc_centre_drift_ps": np.abs(centre).max(),
     }
+
+    # The trim is half the change of the high time, so an error e needs a trim of -e / 2.
+    for error in BENCH_ERRORS:
+        name = f"{'plus' if error > 0 else 'minus'}{abs(error):g}"
+        code = int(np.argmin(np.abs(trim + error / 2)))
+        fig[f"dcc_code_{name}"] = code
+        fig[f"dcc_drift_{name}_ps"] = centre[code]
+    return fig
 
 
 def qtrim_figures(delays):
@@ -330,7 +398,7 @@ def shape_figures(shape):
     return fig
 
 
-def summarise(delays, power):
+def summarise(delays, power, carry_periods):
     check_delays(delays)
     if not isinstance(power, dict):
         raise MeasureError("no power at code 32")
@@ -347,14 +415,19 @@ def summarise(delays, power):
     fig.update(qtrim_figures(delays))
     fig.update(power_figures(power))
     fig.update(shape_figures(power.get("shape")))
+    held = scalar(carry_periods, "carry settling", positive=True)
+    fig["dcc_carry_settle_periods"] = held
+    fig["dcc_carry_settle_ns"] = held * PERIOD * 1e9
     return fig
 
 
 def main():
-    # two decks of 32 codes each, side by side
+    # two decks of 32 codes each and the carry deck, side by side
     halves = [(0, 31), (32, 63)]
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        carry = pool.submit(run_carry)
         results = list(pool.map(run_half, halves))
+        carry_periods = carry.result()
     delays = {}
     power = None
     for part, pw in results:
@@ -362,11 +435,12 @@ def main():
         power = pw or power
     if power is None:
         raise MeasureError("code 32 was not simulated")
-    fig = summarise(delays, power)
+    fig = summarise(delays, power, carry_periods)
     for name, value in fig.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.4f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

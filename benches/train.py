@@ -6,7 +6,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -317,6 +316,16 @@ def settled_widths(widths, tol_ps=0.05):
     if np.any(drift > tol_ps):
         raise MeasureError(f"the UI widths have not settled: halves differ by up to {drift.max():.3f} ps")
     return w.mean(axis=1)
+
+
+def table_widths(delays, codes, errors):
+    """The four UI widths (ps) from the characterised rising-edge delays at the given codes.
+
+    At code 32 every delay was measured in the stepped run at the run's own clock errors, so this
+    gives the widths before correction without a deck of their own."""
+    e = edges_at(delays, codes, errors)
+    rises = {p: np.array([e[(p, "rise")], e[(p, "rise")] + PERIOD_PS]) for p in clockchar.PHASES}
+    return ui_widths(rises)[:, 0]
 
 
 def spread(widths):
@@ -730,13 +739,8 @@ def clocks_mode(folder, fig, log):
     for name in CODE_FIGURES:
         fig[name] = final[name]
 
-    def both():
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            corrected = pool.submit(run_widths, "train_widths", codes, errors)
-            uncorrected = pool.submit(run_widths, "train_widths_32", (MID, MID, MID), errors)
-            return corrected.result(), uncorrected.result()
-
-    widths, widths_32 = timed(log, "widths", both)
+    widths = timed(log, "widths", run_widths, "train_widths", codes, errors)
+    widths_32 = table_widths(merged, (MID, MID, MID), errors)
     for k, w in enumerate(widths):
         fig[f"ui_w{k}_ps"] = w
     fig["ui_spread_ps"] = spread(widths)
@@ -764,8 +768,7 @@ def lane_mode(folder, fig, log):
     codes = {"dcc_i": final["dcc_i"], "dcc_q": final["dcc_q"], "qtrim_q": final["qtrim_q"],
              "tail": final["tail"], "ffe": final["seg"]}
     names = dict(zip(("duty_i_ps", "duty_q_ps", "quad_ps"), errors))
-    lane_figures, _, _ = timed(log, "lane", lane.run, spice.run_dir("train_lane"), codes, names)
-    lane.check_settling(lane_figures)
+    lane_figures = timed(log, "lane", lane.run, spice.run_dir("train_lane"), codes, names)
     model = timed(log, "eyemodel", eyemodel.model_eye, spice.run_dir("train_eyemodel"),
                   [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"])
     for name, value in lane_figures.items():

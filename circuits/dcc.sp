@@ -2,11 +2,12 @@
 
 * BIAS
 * iref is held by its own diode and feeds every NMOS leg gate. vbp is its copy for the PMOS legs.
-Nref iref iref vss vss nmos_lvt l=20n nfin=22    ; about 1.1 uA a fin, one fin is one trim unit
-Nmirror vbp iref vss vss nmos_lvt l=20n nfin=22    ; same density as the diode, 25 uA
-Npdiode vbp vbp vdd vdd pmos_lvt l=20n nfin=22    ; same fin count so a PMOS unit matches an NMOS unit
-Cdec_n iref vss {100f*cfactor}
-Cdec_p vbp vdd {100f*cfactor}
+Nref iref iref vss vss nmos_lvt l=20n nfin=55    ; about 0.45 uA a fin, one fin is one trim unit
+Nmirror vbp iref vss vss nmos_lvt l=20n nfin=55    ; same density as the diode, 25 uA
+Npdiode vbp vbp vdd vdd pmos_lvt l=20n nfin=55    ; same fin count so a PMOS unit matches an NMOS unit
+* Small decoupling, so the bias recovers quickly from the gate charge of a code step.
+Cdec_n iref vss {25f*cfactor}
+Cdec_p vbp vdd {25f*cfactor}
 Cw_vbp vbp vss {0.15f*cfactor*wirescale}
 
 * CODE DECODE AND GATE SWITCHES
@@ -114,12 +115,12 @@ Cw_gpb5 gpb5 vss {0.15f*cfactor*wirescale}
 * stages 1 and 3 and the PMOS legs of stage 2, and the falling edge by the others. The legs on the rising
 * path of outp follow the code and those on its falling path follow the complement, so a higher code
 * raises the duty of outp.
-* The complement side has one extra base unit so that both sides carry 132 units at code 32.
+* The complement side has one extra base unit so that both sides carry 260 units at code 32.
 * outn is the mirror image, so at code 32 both phases carry the same delay.
 * outp
 Nsw_n1p x1p ckp sn1p vss nmos_lvt l=20n nfin=16    ; switch drop small against the leg current
 Nsw_p1p x1p ckp sp1p vdd pmos_lvt l=20n nfin=16    ; switch drop small against the leg current
-Nbase_n1p sn1p iref vss vss nmos_lvt l=20n nfin=1 m=100    ; base current, sets the trim slope and linearity
+Nbase_n1p sn1p iref vss vss nmos_lvt l=20n nfin=1 m=228    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_n1p0 sn1p gn0 vss vss nmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_n1p1 sn1p gn1 vss vss nmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_n1p2 sn1p gn2 vss vss nmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -127,7 +128,7 @@ Ntrim_n1p3 sn1p gn3 vss vss nmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_n1p4 sn1p gn4 vss vss nmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_n1p5 sn1p gn5 vss vss nmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sn1p sn1p vss {0.15f*cfactor*wirescale}
-Nbase_p1p sp1p vbp vdd vdd pmos_lvt l=20n nfin=1 m=101    ; base current, sets the trim slope and linearity
+Nbase_p1p sp1p vbp vdd vdd pmos_lvt l=20n nfin=1 m=229    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_p1p0 sp1p gpb0 vdd vdd pmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_p1p1 sp1p gpb1 vdd vdd pmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_p1p2 sp1p gpb2 vdd vdd pmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -135,13 +136,13 @@ Ntrim_p1p3 sp1p gpb3 vdd vdd pmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_p1p4 sp1p gpb4 vdd vdd pmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_p1p5 sp1p gpb5 vdd vdd pmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sp1p sp1p vss {0.15f*cfactor*wirescale}
-Cx_x1p x1p vss {3f*cfactor}
+Cx_x1p x1p vss {3.6f*cfactor}    ; with the unit current, sets the trim range
 Ncap_n1p vss x1p vss vss nmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Ncap_p1p vdd x1p vdd vdd pmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Cw_x1p x1p vss {0.15f*cfactor*wirescale}
 Nsw_n2p x2p x1p sn2p vss nmos_lvt l=20n nfin=16    ; switch drop small against the leg current
 Nsw_p2p x2p x1p sp2p vdd pmos_lvt l=20n nfin=16    ; switch drop small against the leg current
-Nbase_n2p sn2p iref vss vss nmos_lvt l=20n nfin=1 m=101    ; base current, sets the trim slope and linearity
+Nbase_n2p sn2p iref vss vss nmos_lvt l=20n nfin=1 m=229    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_n2p0 sn2p gnb0 vss vss nmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_n2p1 sn2p gnb1 vss vss nmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_n2p2 sn2p gnb2 vss vss nmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -149,7 +150,7 @@ Ntrim_n2p3 sn2p gnb3 vss vss nmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_n2p4 sn2p gnb4 vss vss nmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_n2p5 sn2p gnb5 vss vss nmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sn2p sn2p vss {0.15f*cfactor*wirescale}
-Nbase_p2p sp2p vbp vdd vdd pmos_lvt l=20n nfin=1 m=100    ; base current, sets the trim slope and linearity
+Nbase_p2p sp2p vbp vdd vdd pmos_lvt l=20n nfin=1 m=228    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_p2p0 sp2p gp0 vdd vdd pmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_p2p1 sp2p gp1 vdd vdd pmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_p2p2 sp2p gp2 vdd vdd pmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -157,13 +158,13 @@ Ntrim_p2p3 sp2p gp3 vdd vdd pmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_p2p4 sp2p gp4 vdd vdd pmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_p2p5 sp2p gp5 vdd vdd pmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sp2p sp2p vss {0.15f*cfactor*wirescale}
-Cx_x2p x2p vss {3f*cfactor}
+Cx_x2p x2p vss {3.6f*cfactor}    ; with the unit current, sets the trim range
 Ncap_n2p vss x2p vss vss nmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Ncap_p2p vdd x2p vdd vdd pmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Cw_x2p x2p vss {0.15f*cfactor*wirescale}
 Nsw_n3p x3p x2p sn3p vss nmos_lvt l=20n nfin=16    ; switch drop small against the leg current
 Nsw_p3p x3p x2p sp3p vdd pmos_lvt l=20n nfin=16    ; switch drop small against the leg current
-Nbase_n3p sn3p iref vss vss nmos_lvt l=20n nfin=1 m=100    ; base current, sets the trim slope and linearity
+Nbase_n3p sn3p iref vss vss nmos_lvt l=20n nfin=1 m=228    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_n3p0 sn3p gn0 vss vss nmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_n3p1 sn3p gn1 vss vss nmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_n3p2 sn3p gn2 vss vss nmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -171,7 +172,7 @@ Ntrim_n3p3 sn3p gn3 vss vss nmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_n3p4 sn3p gn4 vss vss nmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_n3p5 sn3p gn5 vss vss nmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sn3p sn3p vss {0.15f*cfactor*wirescale}
-Nbase_p3p sp3p vbp vdd vdd pmos_lvt l=20n nfin=1 m=101    ; base current, sets the trim slope and linearity
+Nbase_p3p sp3p vbp vdd vdd pmos_lvt l=20n nfin=1 m=229    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_p3p0 sp3p gpb0 vdd vdd pmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_p3p1 sp3p gpb1 vdd vdd pmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_p3p2 sp3p gpb2 vdd vdd pmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -179,7 +180,7 @@ Ntrim_p3p3 sp3p gpb3 vdd vdd pmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_p3p4 sp3p gpb4 vdd vdd pmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_p3p5 sp3p gpb5 vdd vdd pmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sp3p sp3p vss {0.15f*cfactor*wirescale}
-Cx_x3p x3p vss {3f*cfactor}
+Cx_x3p x3p vss {3.6f*cfactor}    ; with the unit current, sets the trim range
 Ncap_n3p vss x3p vss vss nmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Ncap_p3p vdd x3p vdd vdd pmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Cw_x3p x3p vss {0.15f*cfactor*wirescale}
@@ -189,7 +190,7 @@ Nout_pp outp x3p vdd vdd pmos_lvt l=20n nfin=4    ; restores the edge into the q
 * outn
 Nsw_n1n x1n ckn sn1n vss nmos_lvt l=20n nfin=16    ; switch drop small against the leg current
 Nsw_p1n x1n ckn sp1n vdd pmos_lvt l=20n nfin=16    ; switch drop small against the leg current
-Nbase_n1n sn1n iref vss vss nmos_lvt l=20n nfin=1 m=101    ; base current, sets the trim slope and linearity
+Nbase_n1n sn1n iref vss vss nmos_lvt l=20n nfin=1 m=229    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_n1n0 sn1n gnb0 vss vss nmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_n1n1 sn1n gnb1 vss vss nmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_n1n2 sn1n gnb2 vss vss nmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -197,7 +198,7 @@ Ntrim_n1n3 sn1n gnb3 vss vss nmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_n1n4 sn1n gnb4 vss vss nmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_n1n5 sn1n gnb5 vss vss nmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sn1n sn1n vss {0.15f*cfactor*wirescale}
-Nbase_p1n sp1n vbp vdd vdd pmos_lvt l=20n nfin=1 m=100    ; base current, sets the trim slope and linearity
+Nbase_p1n sp1n vbp vdd vdd pmos_lvt l=20n nfin=1 m=228    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_p1n0 sp1n gp0 vdd vdd pmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_p1n1 sp1n gp1 vdd vdd pmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_p1n2 sp1n gp2 vdd vdd pmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -205,13 +206,13 @@ Ntrim_p1n3 sp1n gp3 vdd vdd pmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_p1n4 sp1n gp4 vdd vdd pmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_p1n5 sp1n gp5 vdd vdd pmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sp1n sp1n vss {0.15f*cfactor*wirescale}
-Cx_x1n x1n vss {3f*cfactor}
+Cx_x1n x1n vss {3.6f*cfactor}    ; with the unit current, sets the trim range
 Ncap_n1n vss x1n vss vss nmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Ncap_p1n vdd x1n vdd vdd pmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Cw_x1n x1n vss {0.15f*cfactor*wirescale}
 Nsw_n2n x2n x1n sn2n vss nmos_lvt l=20n nfin=16    ; switch drop small against the leg current
 Nsw_p2n x2n x1n sp2n vdd pmos_lvt l=20n nfin=16    ; switch drop small against the leg current
-Nbase_n2n sn2n iref vss vss nmos_lvt l=20n nfin=1 m=100    ; base current, sets the trim slope and linearity
+Nbase_n2n sn2n iref vss vss nmos_lvt l=20n nfin=1 m=228    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_n2n0 sn2n gn0 vss vss nmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_n2n1 sn2n gn1 vss vss nmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_n2n2 sn2n gn2 vss vss nmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -219,7 +220,7 @@ Ntrim_n2n3 sn2n gn3 vss vss nmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_n2n4 sn2n gn4 vss vss nmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_n2n5 sn2n gn5 vss vss nmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sn2n sn2n vss {0.15f*cfactor*wirescale}
-Nbase_p2n sp2n vbp vdd vdd pmos_lvt l=20n nfin=1 m=101    ; base current, sets the trim slope and linearity
+Nbase_p2n sp2n vbp vdd vdd pmos_lvt l=20n nfin=1 m=229    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_p2n0 sp2n gpb0 vdd vdd pmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_p2n1 sp2n gpb1 vdd vdd pmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_p2n2 sp2n gpb2 vdd vdd pmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -227,13 +228,13 @@ Ntrim_p2n3 sp2n gpb3 vdd vdd pmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_p2n4 sp2n gpb4 vdd vdd pmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_p2n5 sp2n gpb5 vdd vdd pmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sp2n sp2n vss {0.15f*cfactor*wirescale}
-Cx_x2n x2n vss {3f*cfactor}
+Cx_x2n x2n vss {3.6f*cfactor}    ; with the unit current, sets the trim range
 Ncap_n2n vss x2n vss vss nmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Ncap_p2n vdd x2n vdd vdd pmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Cw_x2n x2n vss {0.15f*cfactor*wirescale}
 Nsw_n3n x3n x2n sn3n vss nmos_lvt l=20n nfin=16    ; switch drop small against the leg current
 Nsw_p3n x3n x2n sp3n vdd pmos_lvt l=20n nfin=16    ; switch drop small against the leg current
-Nbase_n3n sn3n iref vss vss nmos_lvt l=20n nfin=1 m=101    ; base current, sets the trim slope and linearity
+Nbase_n3n sn3n iref vss vss nmos_lvt l=20n nfin=1 m=229    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_n3n0 sn3n gnb0 vss vss nmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_n3n1 sn3n gnb1 vss vss nmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_n3n2 sn3n gnb2 vss vss nmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -241,7 +242,7 @@ Ntrim_n3n3 sn3n gnb3 vss vss nmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_n3n4 sn3n gnb4 vss vss nmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_n3n5 sn3n gnb5 vss vss nmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sn3n sn3n vss {0.15f*cfactor*wirescale}
-Nbase_p3n sp3n vbp vdd vdd pmos_lvt l=20n nfin=1 m=100    ; base current, sets the trim slope and linearity
+Nbase_p3n sp3n vbp vdd vdd pmos_lvt l=20n nfin=1 m=228    ; large base, so the code swings the current by only 12 % and the end steps stay even
 Ntrim_p3n0 sp3n gp0 vdd vdd pmos_lvt l=20n nfin=1 m=1    ; bit 0, 1 unit
 Ntrim_p3n1 sp3n gp1 vdd vdd pmos_lvt l=20n nfin=1 m=2    ; bit 1, 2 units
 Ntrim_p3n2 sp3n gp2 vdd vdd pmos_lvt l=20n nfin=1 m=4    ; bit 2, 4 units
@@ -249,7 +250,7 @@ Ntrim_p3n3 sp3n gp3 vdd vdd pmos_lvt l=20n nfin=1 m=8    ; bit 3, 8 units
 Ntrim_p3n4 sp3n gp4 vdd vdd pmos_lvt l=20n nfin=1 m=16    ; bit 4, 16 units
 Ntrim_p3n5 sp3n gp5 vdd vdd pmos_lvt l=20n nfin=1 m=32    ; bit 5, 32 units
 Cw_sp3n sp3n vss {0.15f*cfactor*wirescale}
-Cx_x3n x3n vss {3f*cfactor}
+Cx_x3n x3n vss {3.6f*cfactor}    ; with the unit current, sets the trim range
 Ncap_n3n vss x3n vss vss nmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Ncap_p3n vdd x3n vdd vdd pmos_lvt l=20n nfin=2 m=12    ; gate load, falls from fast to slow against Cx
 Cw_x3n x3n vss {0.15f*cfactor*wirescale}

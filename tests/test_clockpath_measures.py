@@ -45,9 +45,9 @@ def code_at(times, codes, starts):
     return np.asarray(codes)[index]
 
 
-def sweep_waves(codes, dwell):
+def sweep_waves(codes, dwell, recovery=None):
     """Phase driver outputs and supply currents of a sweep, with each output edge set by the code
-    held at its source edge."""
+    held at its source edge, plus recovery(time since the last code change, edge) in ps if given."""
     starts = clockpath.segment_starts(dwell)
     stop = starts[-1] + 2 * PERIOD
     time = grid(stop)
@@ -59,6 +59,9 @@ def sweep_waves(codes, dwell):
             for source, rising in ((rise, True), (rise + PERIOD / 2, False)):
                 code = code_at(source, codes, starts)
                 middle = source + delay_ps(code, (p, rising)) * PS
+                if recovery is not None:
+                    since = source - starts[np.searchsorted(starts, source, side="right") - 1]
+                    middle += recovery(since, (p, rising)) * PS
                 half = (RISE_WIDTH[p] if rising else FALL_WIDTH[p]) * PS / 2
                 knots_t += [middle - half, middle + half]
                 knots_v += [0.0, VDD] if rising else [VDD, 0.0]
@@ -241,6 +244,72 @@ def test_measure_waves_refuses_garbled_codes(sweep):
         clockpath.measure_waves(wave, codes, starts, np.nan)
 
 
+# SETTLING AFTER A CARRY
+
+def decaying_rows(a_error, b_error, ratio=0.25, count=15):
+    n = np.arange(count)
+    return np.column_stack([90e-12 + a_error * ratio ** n, 95e-12 + b_error * ratio ** n])
+
+
+@pytest.mark.parametrize("a_error, b_error", [(3e-12, -0.5e-12), (-0.5e-12, 3e-12)])
+def test_settle_periods_takes_the_slower_crossing(a_error, b_error):
+    # 3 ps falls to 0.047 ps after 3 quarterings, so the fourth period is the first settled one
+    assert clockpath.settle_periods(decaying_rows(a_error, b_error)) == 4
+
+
+def test_settle_periods_known_answers():
+    assert clockpath.settle_periods(decaying_rows(-12e-12, 1e-12)) == 5
+    assert clockpath.settle_periods(decaying_rows(12e-12, 0.0, ratio=0.5)) == 9
+    assert clockpath.settle_periods(decaying_rows(0.04e-12, 0.0)) == 1
+    assert clockpath.settle_periods(decaying_rows(3e-12, 0.0), tolerance=0.2e-12) == 3
+
+
+@pytest.mark.parametrize("rows", [
+    decaying_rows(3e-12, 0.0, ratio=0.9),                         # still moving in the last quarter
+    decaying_rows(3e-12, 0.0)[:3],
+    decaying_rows(3e-12, 0.0)[:, 0],
+    np.where(np.arange(30).reshape(15, 2) == 7, np.nan, decaying_rows(3e-12, 0.0)),
+    None,
+])
+def test_settle_periods_refuses_unsettled_or_garbled_rows(rows):
+    with pytest.raises(MeasureError):
+        clockpath.settle_periods(rows)
+
+
+def test_settle_periods_refuses_a_bad_tolerance():
+    with pytest.raises(MeasureError):
+        clockpath.settle_periods(decaying_rows(3e-12, 0.0), tolerance=-0.05e-12)
+
+
+def carry_waves(a_error, b_error):
+    """A carry from 31 to 32 whose I crossings recover by a quarter each period."""
+    def recovery(since, key):
+        if key not in (("ck0", True), ("ck180", False), ("ck0", False), ("ck180", True)):
+            return 0.0
+        error = a_error if key in (("ck0", True), ("ck180", False)) else b_error
+        return error * 0.25 ** np.floor(since / PERIOD)
+    return sweep_waves([31, 32], [clockpath.SETTLE_CYCLES, clockpath.CARRY_PERIODS], recovery)
+
+
+@pytest.mark.parametrize("a_error, b_error", [(5.0, 0.2), (0.2, -5.0)])
+def test_measure_carry_from_the_waveforms(a_error, b_error):
+    wave, starts = carry_waves(a_error, b_error)
+    # 5 ps falls to 0.078 ps after 3 quarterings and 0.02 ps after 4
+    assert clockpath.measure_carry(wave, starts, VDD) == 5
+
+
+def test_measure_carry_refuses_garbled_input():
+    wave, starts = carry_waves(5.0, 0.2)
+    with pytest.raises(MeasureError):
+        clockpath.measure_carry(wave, starts[:2], VDD)
+    with pytest.raises(MeasureError):
+        clockpath.measure_carry(wave, np.append(starts[:2], starts[2] + 1e-9), VDD)
+    with pytest.raises(MeasureError):
+        clockpath.measure_carry({k: v for k, v in wave.items() if k != "ck180_out"}, starts, VDD)
+    with pytest.raises(MeasureError):
+        clockpath.measure_carry(dict(wave, ck0_out=np.zeros_like(wave["time"])), starts, VDD)
+
+
 # FIGURES FROM THE DELAYS
 
 def dcc_delays(a_steps, b_steps):
@@ -291,6 +360,21 @@ def test_dcc_centre_drift_takes_the_larger_end_of_either_sign(low_end, high_end)
     assert fig["dcc_range_plus_ps"] == pytest.approx(0.34 * 31, abs=1e-9)
     assert fig["dcc_range_minus_ps"] == pytest.approx(0.36 * 32, abs=1e-9)
     assert fig["dcc_step_min_ps"] > 0
+
+
+@pytest.mark.parametrize("lower, upper", [(0.25, 0.2), (0.2, 0.25)])
+def test_dcc_codes_for_the_bench_errors(lower, upper):
+    # trim of 0.25 or 0.2 ps a code on each side, and a centre that bends up by 0.02 ps a code either way
+    trim = np.concatenate([np.full(32, lower), np.full(31, upper)])
+    centre = np.concatenate([np.full(32, -0.02), np.full(31, 0.02)])
+    fig = clockpath.dcc_figures(dcc_delays(centre - trim, centre + trim))
+
+    # +8 ps of high time needs a trim of -4 ps, below code 32
+    plus, minus = 32 - round(4 / lower), 32 + round(4 / upper)
+    assert fig["dcc_code_plus8"] == plus
+    assert fig["dcc_code_minus8"] == minus
+    assert fig["dcc_drift_plus8_ps"] == pytest.approx(0.02 * (32 - plus), abs=1e-9)
+    assert fig["dcc_drift_minus8_ps"] == pytest.approx(0.02 * (minus - 32), abs=1e-9)
 
 
 def qtrim_delays(plus_gains, minus_gains, backward=None):
@@ -433,13 +517,15 @@ def test_shape_figures_refuse_missing_or_garbled_values(name, value):
 
 def test_summarise_prints_every_figure_in_order():
     delays = dcc_case("a")
-    fig = clockpath.summarise(delays, {"dcc": 0.4e-3, "qtrim": 0.15e-3, "phdrv": 0.22e-3, "shape": SHAPE})
+    fig = clockpath.summarise(delays, {"dcc": 0.4e-3, "qtrim": 0.15e-3, "phdrv": 0.22e-3, "shape": SHAPE}, 7)
     names = list(fig)
-    assert len(names) == 64 * 8 + 5 + 5 + 4 + 4 + 3 + 5
+    assert len(names) == 64 * 8 + 9 + 5 + 4 + 4 + 3 + 5 + 2
     assert names[:4] == ["dcc_c00_ck0_rise_ps", "dcc_c00_ck0_fall_ps", "dcc_c00_ck180_rise_ps",
                          "dcc_c00_ck180_fall_ps"]
     assert names[512:514] == ["dcc_range_plus_ps", "dcc_range_minus_ps"]
-    assert names[-1] == "ui_spread_ps"
+    assert names[-3] == "ui_spread_ps"
+    assert names[-2:] == ["dcc_carry_settle_periods", "dcc_carry_settle_ns"]
+    assert fig["dcc_carry_settle_ns"] == pytest.approx(1.12, abs=1e-9)
     assert fig["dcc_c05_ck180_fall_ps"] == pytest.approx(delays[5][("ck180", False)] / PS, abs=1e-9)
     assert fig["qtrim_c63_ck270_rise_ps"] == pytest.approx(89.0, abs=1e-9)
     assert fig["dcc_range_plus_ps"] == pytest.approx(10.1, abs=1e-9)
@@ -447,15 +533,16 @@ def test_summarise_prints_every_figure_in_order():
     assert fig["ui_spread_ps"] == pytest.approx(1.5, abs=1e-9)
 
 
-@pytest.mark.parametrize("fault", DELAY_FAULTS + ["no power", "no shape"])
+@pytest.mark.parametrize("fault", DELAY_FAULTS + ["no power", "no shape", "no carry", "nan carry", "zero carry"])
 def test_summarise_refuses_garbled_input(fault):
     power = {"dcc": 0.4e-3, "qtrim": 0.15e-3, "phdrv": 0.22e-3, "shape": SHAPE}
     delays = dcc_case("a")
+    carry = {"no carry": None, "nan carry": np.nan, "zero carry": 0}.get(fault, 7)
     if fault == "no power":
         power = None
     elif fault == "no shape":
         del power["shape"]
-    else:
+    elif fault in DELAY_FAULTS:
         delays = garbled_delays(fault)
     with pytest.raises(MeasureError):
-        clockpath.summarise(delays, power)
+        clockpath.summarise(delays, power, carry)

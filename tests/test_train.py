@@ -366,3 +366,38 @@ def test_dwell_follows_the_switched_dcc_units():
     assert clockchar.dwell((20, 44, 29), (21, 44, 29)) == clockchar.DWELL_BASE + 1
     assert clockchar.dwell((20, 31, 29), (20, 32, 29)) == clockchar.DWELL_BASE + 6
     assert clockchar.dwell((20, 32, 29), (20, 32, 30)) == clockchar.QTRIM_DWELL
+
+
+def flat_table(delay_ps=50.0, extra=None):
+    table = {}
+    for phase in ("p0", "p90", "p180", "p270"):
+        for edge in ("rise", "fall"):
+            table[f"delay.{phase}.{edge}.dcc.32"] = delay_ps
+            if phase in ("p90", "p270"):
+                table[f"delay.{phase}.{edge}.qtrim.32"] = delay_ps
+    table.update(extra or {})
+    return table
+
+
+def test_table_widths_are_even_with_no_error():
+    widths = train.table_widths(flat_table(), (32, 32, 32), (0.0, 0.0, 0.0))
+    assert np.allclose(widths, [40.0, 40.0, 40.0, 40.0])
+
+
+def test_table_widths_follow_a_late_p90_rise():
+    widths = train.table_widths(flat_table(extra={"delay.p90.rise.dcc.32": 51.5}), (32, 32, 32),
+                                (0.0, 0.0, 0.0))
+    assert np.allclose(widths, [41.5, 38.5, 40.0, 40.0])
+
+
+def test_table_widths_carry_the_bench_duty_error():
+    # I pair +8 ps: p0 rises 4 ps early and p180 4 ps late, so w0 and w1 grow against w2 and w3
+    widths = train.table_widths(flat_table(), (32, 32, 32), (8.0, 0.0, 0.0))
+    assert np.allclose(widths, [44.0, 44.0, 36.0, 36.0])
+
+
+def test_table_widths_refuse_a_missing_phase():
+    table = flat_table()
+    del table["delay.p270.rise.dcc.32"]
+    with pytest.raises(MeasureError):
+        train.table_widths(table, (32, 32, 32), (0.0, 0.0, 0.0))

@@ -11,6 +11,6 @@ With the switch at the rail, the common source node of the legs swings by a few 
 ## Fix
 
 - The legs now sit at the rail and the clock switch sits between the legs and the ramp node, so only the drain node moves and it couples through the much smaller Cgd.
-- iref and vbp each carry 100 fF of decoupling.
+- iref and vbp each carried 100 fF of decoupling. This is now 25 fF, which the legs at the rail allow, so the bias recovers faster from a code step (see the note on settling after a code change).
 
 After the change the bias nodes hold within a few millivolts at a fixed code, and the delay at a fixed code repeats to 0.01 ps from cycle to cycle once settled.
