@@ -18,6 +18,7 @@ MIN_DELAY = 20e-12             # an output edge closer than this to its source e
 SETTLE_TOL_PS = 0.05           # about a seventh of the largest dcc step
 COARSE_TOL_PS = 0.15           # the coarse pass only steers the fine pass
 COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+COARSE_QTRIM = (0, 16, 48, 63)    # qtrim is a plain delay, so fewer codes serve
 FINE_REACH = 3
 START_PERIODS = 16             # from the operating point to the first window
 AVERAGE_PERIODS = 4            # halves compared, so one period off by a solver step does not trip the check
@@ -381,29 +382,17 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
     return measure(wave, segments, periods, vdd, errors=errors, tol_ps=tol_ps)
 
 
-def shifted_pair(table, codes):
-    """dcc delays of the Q phases from the I phases, moved to the Q pair's own delay at code 32.
+def coarse(folder, codes=COARSE, qtrim_codes=COARSE_QTRIM, errors=(0.0, 0.0, 0.0)):
+    """First pass: both dccs step through the coarse codes together with qtrim at 32, then the
+    qtrim steps alone with both dccs at 32.
 
-    Both dccs are the same subckt with the same loads, so the trim of one pair stands for the other
-    in the coarse pass. Every code near the chosen ones is measured on its own pair."""
-    out = {}
-    for source, target in (("p0", "p90"), ("p180", "p270")):
-        for edge in ("rise", "fall"):
-            base = table[f"delay.{target}.{edge}.dcc.{MID}"] - table[f"delay.{source}.{edge}.dcc.{MID}"]
-            for code in codes:
-                out[f"delay.{target}.{edge}.dcc.{code}"] = table[f"delay.{source}.{edge}.dcc.{code}"] + base
-    return out
-
-
-def coarse(folder, codes=COARSE, errors=(0.0, 0.0, 0.0)):
-    """First pass: the I dcc and the Q qtrim step through the coarse codes together."""
+    Each pair is measured on itself, because under the bench's errors the two pairs sit at
+    opposite ends of the dcc range, and one pair's trim stood for the other's by up to 1.5 ps."""
     if MID not in codes:
         raise MeasureError("the coarse codes must hold 32")
-    segments = [(c, MID, c) for c in codes]
-    table = tables(characterise(folder, segments, COARSE_TOL_PS, COARSE_BASE, COARSE_START, errors=errors),
-                   segments)
-    table.update(shifted_pair(table, codes))
-    return table
+    segments = [(c, c, MID) for c in codes] + [(MID, MID, q) for q in qtrim_codes if q != MID]
+    return tables(characterise(folder, segments, COARSE_TOL_PS, COARSE_BASE, COARSE_START, errors=errors),
+                  segments)
 
 
 def fine_codes(code, reach=FINE_REACH):

@@ -106,7 +106,7 @@ def deck(folder, bits, tstop):
 
     # DRIVER LOAD
     # All 24 segments on cursor. The post-cursor inputs sit at the pre-driver high level.
-    selects = " ".join(["0 0"] * 24)
+    selects = " ".join(["vddd 0 0 vddd 0 vddd"] * 24)    # ec ecb ep epb el elb
     tail = " ".join("vddd" if (TAIL_CODE >> b) & 1 else "0" for b in reversed(range(5)))
     lines += [f"Xdrv po_p po_n vddd vddd {selects} tref {tail} txp txn vddd 0 driver",
               f"Itref vddd tref pwl(0 0 {RAMP:.3g} 25u)",

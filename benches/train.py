@@ -17,6 +17,7 @@ from lanemeas import MeasureError, scalar  # noqa: E402
 
 ROOT = spice.ROOT
 PERIOD_PS = 160.0
+FINE_PASSES = 2
 MID = 32
 BENCH_ERRORS = (8.0, -8.0, 0.5)       # duty I, duty Q, quadrature skew (ps)
 QUAD_PS = 0.5
@@ -394,16 +395,22 @@ def train(folder, errors, log):
     if not (first["locked_i"] and first["locked_q"] and first["locked_quad"]):
         raise MeasureError("the model did not lock its three loops on the coarse table")
 
-    fine, record = timed(log, "fine", clockchar.fine, spice.run_dir("train_fine"),
-                         first["dcc_i"], first["dcc_q"], first["qtrim_q"], errors=errors)
+    # The coarse table carries the I pair's dcc for both pairs, so the Q codes can move past the
+    # fine pass's reach once their own delays are known. One more fine pass then centres on them.
     merged = dict(coarse)
-    merged.update(fine)
-    params = write_params(folder / "llavo.params", spice.corner(), spice.vdd(), merged, detector)
-    final = timed(log, "model", run_model, vvp, params, errors, offsets, folder / "model.log")
-    for name in CODE_FIGURES:
-        if abs(final[name] - first[name]) > clockchar.FINE_REACH:
-            raise MeasureError(f"{name} moved from {first[name]} to {final[name]}, outside the fine pass")
-    return merged, detector, offsets, added, vvp, params, final, record
+    centre = first
+    for attempt in range(FINE_PASSES):
+        fine, record = timed(log, "fine", clockchar.fine, spice.run_dir(f"train_fine{attempt}"),
+                             centre["dcc_i"], centre["dcc_q"], centre["qtrim_q"], errors=errors)
+        merged.update(fine)
+        params = write_params(folder / "llavo.params", spice.corner(), spice.vdd(), merged, detector)
+        final = timed(log, "model", run_model, vvp, params, errors, offsets, folder / f"model{attempt}.log")
+        moved = [name for name in CODE_FIGURES if abs(final[name] - centre[name]) > clockchar.FINE_REACH]
+        log["fine_passes"] = attempt + 1
+        if not moved:
+            return merged, detector, offsets, added, vvp, params, final, record
+        centre = final
+    raise MeasureError(f"{', '.join(moved)} moved outside the fine pass {FINE_PASSES} times")
 
 
 # DETECTOR CHECK ON TRANSISTORS

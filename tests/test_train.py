@@ -296,17 +296,6 @@ def test_plan_covers_every_code_once():
         clockchar.plan([64], [32], [32])
 
 
-def test_shifted_pair_moves_the_i_trim_to_the_q_base():
-    t = {f"delay.{p}.{e}.dcc.{c}": 0.0 for p in PHASES for e in ("rise", "fall") for c in (8, 32)}
-    t["delay.p0.rise.dcc.8"], t["delay.p0.rise.dcc.32"], t["delay.p90.rise.dcc.32"] = 95.0, 90.0, 93.0
-    t["delay.p180.fall.dcc.8"], t["delay.p180.fall.dcc.32"], t["delay.p270.fall.dcc.32"] = 87.0, 90.0, 91.0
-    out = clockchar.shifted_pair(t, (8,))
-    assert out["delay.p90.rise.dcc.8"] == pytest.approx(98.0)
-    assert out["delay.p270.fall.dcc.8"] == pytest.approx(88.0)
-
-
-# BENCH EDGES, OFFSETS AND DECISIONS
-
 def test_source_edges_follow_the_error_signs():
     e = clockchar.source_edges(8.0, -8.0, 0.5)
     base = clockchar.T_FIRST

@@ -27,6 +27,7 @@ The data on dp[k] and dn[k] must be stable from 40 ps before slot k opens until 
 - Pass devices are super-low-VT with 12 fins. They pull the output low quickly and pass a higher level before the restorers take over.
 - Restorers are super-low-VT PMOS with 4 fins. They set the rising edge, and the two-device stack still overpowers them on the falling side.
 - Each middle node carries its 0.15 fF wire load. The outputs are loaded by the parent.
+- At the slow corner the far-end eye is best near these sizes. In the eye model, 16-fin pass devices lost 5.1 mV, 10-fin ones gained 0.2 mV, and 3-fin or 6-fin restorers lost 2.2 or 1.4 mV. PMOS pass devices beside the NMOS ones, on the complement phases, gained 0.8 mV alone but nothing with the narrower pre-driver pair, because of the clock load they add.
 
 ## Results
 
@@ -41,6 +42,8 @@ Bench muxpd: 160 PRBS7 bits compared after 32 settling bits, the real pre-driver
 | Clock pin load, one mux (mW) | 0.045 | 0.036 | 0.059 |
 
 The budget is 0.4 mW for each mux with its load at typical.
+
+The table is from the first pre-driver. With the present one (320 ohm loads, 52-fin pair) the slow-corner mux eye is 936 mV against 831.2 mV on the same bench, and the mux power 0.0324 mW.
 
 ## Open points
 

@@ -15,29 +15,27 @@ The pre-driver is a single CML stage with resistor loads to vdd. It takes the ra
 
 ## Design
 
-- Loads are 250 ohm ({R*rfactor}). With the segment gates (24 x 1.6 fF) and the stage's own drain capacitance, the time constant is about 13 ps at the slow corner.
-- The input pair is super-low-VT with 64 fins on each side. Because the inputs swing rail to rail, the pair works as a switch and holds the tail node near 0.15 V at slow.
-- The tail mirrors the reference from a one-fin diode into 120 fins with a 48 ohm source resistor of the load's kind. When the loads rise with rfactor the tail current falls, so the swing stays near 0.33 V at every corner.
+- Loads are 320 ohm ({R*rfactor}). With the segment gates (24 x 1.6 fF) and the stage's own drain capacitance, the time constant is about 16 ps at the slow corner. The loads were 250 ohm (about 13 ps) at first. The larger swing opened more far-end eye at slow than the faster edge had (see the note on the slow-corner eye margin).
+- The input pair is super-low-VT with 52 fins on each side. Because the inputs swing rail to rail, the pair works as a switch. It was narrowed from 64 fins to load the mux less, which matters on short bits, where the mux output does not reach the rails.
+- The tail mirrors the reference from a one-fin diode into 120 fins with a 48 ohm source resistor of the load's kind. When the loads rise with rfactor the tail current falls, so the swing stays nearly constant across corners.
 
 ## Results
 
-Bench muxpd, as in the mux note. Levels are taken at the eye centre on bits that close a run of three or more, so they are settled levels. Power includes the 25 uA reference.
+Bench muxpd, as in the mux note. Levels are taken at the eye centre on bits that close a run of three or more, so they are settled levels. Power includes the 25 uA reference. The slow column is from the present sizes. The typical and fast columns are from the first sizes (250 ohm loads, 64-fin pair) and an earlier driver, and have not been rerun.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Differential eye height at best phase (mV) | 623 | 432 | 654 |
+| Differential eye height at best phase (mV) | 623 | 424.9 | 654 |
 | Bit errors in 160 bits | 0 | 0 | 0 |
-| Settled swing, each side (mV) | 347 | 322 | 333 |
-| High level (V) | 0.700 | 0.666 | 0.734 |
-| Output common mode (V) | 0.53 | 0.51 | 0.57 |
-| Output edge, 20-80 % (ps) | 14 to 17 | 19 to 24 | 13 to 14 |
-| Input capacitance, each side (fF) | 2.5 | 2.0 | 2.9 |
-| Power (mW) | 0.87 | 0.62 | 1.15 |
+| Settled swing, each side (mV) | 347 | 346.9 | 333 |
+| High level (V) | 0.700 | 0.667 | 0.734 |
+| Input capacitance, each side (fF) | 2.5 | 1.74 | 2.9 |
+| Power (mW) | 0.87 | 0.550 | 1.15 |
 
-The swing must be at least 300 mV on each side, and the budget is 1.0 mW at typical. The input capacitance is the charge drawn per rising input edge divided by vdd, so it includes the Miller charge.
+At slow the first sizes gave 371.9 mV of eye, 318.2 mV of swing, 2.00 fF and 0.622 mW on the same bench. The swing must be at least 300 mV on each side, and the budget is 1.0 mW at typical. The input capacitance is the charge drawn per rising input edge divided by vdd, so it includes the Miller charge.
 
 ## Open points
 
 - The mux output crosses near 0.3 V, and at that point both input devices are weakly on. The tail current dips from 1.4 mA to about 0.8 mA at each crossing (typical), so isolated bits reach only part of the settled swing. The eye above includes this.
-- The tail runs close to triode (about 0.09 V across it at slow), so its current also depends on the input crossing level. A mismatch run has not been made.
-- The time constant at slow is about 13 ps rather than 10 ps. A lower load resistor would need more current than the power budget allows.
+- The tail runs close to triode (about 0.07 V across it at slow), so its current also depends on the input crossing level and on the output low level. A mismatch run has not been made.
+- The time constant at slow is about 16 ps rather than the 10 ps of the architecture. Lower loads with more tail current lost eye at slow in every size we tried, because the tail has no headroom left for the extra current and the swing falls.
