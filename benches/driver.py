@@ -190,7 +190,9 @@ def static_levels(cml_inputs):
         control += ["op", "let diff = v(txp) - v(txn)", "let supply = -i(Vdrv)"]
         control += [f'echo "state{index}_{name} = $&{vector}"' for name, vector in
                     (("txp", "v(txp)"), ("txn", "v(txn)"), ("supply", "supply"))]
-    lines = deck(folder, cml_inputs, lines) + [".options klu"] + control + [".endc", ".end"]
+    # The tail DAC's reference diode is current-fed, and without a shunt some states found
+    # no operating point at typical and fast.
+    lines = deck(folder, cml_inputs, lines) + [".options klu rshunt=1e12"] + control + [".endc", ".end"]
     log = spice.run(folder, "static.sp", "\n".join(lines) + "\n")
     for index, state in enumerate(states):
         for key in ("txp", "txn", "supply"):

@@ -12,36 +12,84 @@ import spice  # noqa: E402
 
 ROOT = spice.ROOT
 UI = 40e-12
-LEAF_CELLS = ["dcc", "qtrim", "div", "ser16to4", "mux4", "predrv", "drvseg", "taildac", "pad"]
+PERIOD = 4 * UI
+LEAF_CELLS = ["dcc", "qtrim", "div", "ser16to4", "mux4", "predrv", "drvseg", "taildac", "pad", "sa"]
+LEVELS = ["dutydet", "quaddet", "driver"]
+SEGMENTS = 24
 
 # BENCH SETTINGS
-SETTLE_BITS = 40
+# The slice sends zeros until the logic leaves reset, and the channel's slow tail carries that
+# offset for several ns of PRBS, so the first 80 bits sent are left out. They also give the
+# level check its history.
+SETTLE_BITS = 80
 COMPARED_BITS = 260
 RESET_RELEASE = 0.4e-9
 SUPPLY_RAMP = 100e-12          # the latches have many operating points, so the run starts from zero
 PHASE_EDGE = 25e-12            # 0-100 %, so 15 ps from 20 to 80 %
-TAIL_CODE = 25                 # taildac default, near 8 mA
-MID_CODE = 32
+REFERENCE = 25e-6
 
-# FFE setting chosen by the study at typical (doc/notes/ffe-study.md)
-FFE = (16, 8, 0)
+# Maximum time step by corner. At slow 2 ps cost 67 % of 1 ps and moved the eye by 0.3 mV, with
+# the same errors, width and energy. At fast the 2 ps run stopped with "timestep too small" at
+# 14.1 ns, and at 16.7 ns with minbreak=1e-14 and rshunt=1e12, so fast and any other corner
+# keep 1 ps.
+MAX_STEP = {"typical": 2e-12, "slow": 2e-12}
+DEFAULT_STEP = 1e-12
 
+# The references start at eight times their value for 400 ps to charge the blocks' bias
+# decoupling, so the clocks run after 0.6 ns instead of 2.5 ns at typical. Every figure is
+# taken after the settling check, so this shortens the run and changes no result.
+REFERENCE_BOOST = 8
+REFERENCE_BOOST_TIME = 400e-12
+
+# Start-up allowance to the first far-end bit: clock path bias, four ckdiv4 edges of logic
+# reset, the first word, 786 ps of serialiser and about 1.5 ns of channel
+START_UP = 6.6e-9
+MIN_COMPARED_BITS = 254
+
+DEFAULT_CODES = {"dcc_i": 32, "dcc_q": 32, "qtrim_q": 32, "tail": 25, "ffe": (16, 8, 0)}
+BENCH_ERRORS = {"duty_i_ps": 8.0, "duty_q_ps": -8.0, "quad_ps": 0.5}
+
+# SUPPLY GROUPS: probe name, txslice pin, references fed from it
+GROUPS = [
+    ("clock", "vdd_ck", ["iref_dcci", "iref_dccq", "iref_qti", "iref_qtq"]),
+    ("serialiser", "vdd_ser", []),
+    ("mux", "vdd_mux", []),
+    ("predrv", "vdd_pd", ["iref_pdc", "iref_pdp"]),
+    ("driver", "vdd_drv", ["iref_tail"]),
+    ("detector", "vdd_det", []),
+]
+PHASES = ["p0", "p90", "p180", "p270"]
+SETTLE_LIMIT_PCT = 1.0
+
+# The far-end levels depend on the pattern and on the slot, by up to 15 % between the quarters
+# of the window at slow, so the level check fits both out. It takes this many bits sent before
+# the window as history.
+LEVEL_HISTORY = 64
 
 def code_bits(value, width):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 2 ** width:
+        raise ValueError(f"code {value!r} does not fit {width} bits")
     return [(value >> bit) & 1 for bit in reversed(range(width))]
 
 
-def segment_selects(cursor, post, lift):
-    """sel1 sel0 per segment: 00 cursor, 01 post-cursor, 10 lift."""
-    assert cursor + post + lift == 24
+def segment_string(ffe):
+    """Segment selects as c/p/l characters: cursor segments first, then post-cursor, then lift."""
+    if isinstance(ffe, str):
+        if len(ffe) != SEGMENTS or set(ffe) - set("cpl"):
+            raise ValueError(f"segment selects {ffe!r} are not {SEGMENTS} of c, p and l")
+        return ffe
+    cursor, post, lift = ffe
+    if min(cursor, post, lift) < 0 or cursor + post + lift != SEGMENTS:
+        raise ValueError(f"setting {cursor}/{post}/{lift} does not fill {SEGMENTS} segments")
+    return "c" * cursor + "p" * post + "l" * lift
+
+
+def segment_enables(selects):
+    """ec ecb ep epb el elb per segment, as bits."""
     bits = []
-    for segment in range(24):
-        if segment < cursor:
-            bits += [0, 0]
-        elif segment < cursor + post:
-            bits += [0, 1]
-        else:
-            bits += [1, 0]
+    for kind in segment_string(selects):
+        for leg in "cpl":
+            bits += [int(kind == leg), int(kind != leg)]
     return bits
 
 
@@ -49,40 +97,56 @@ def level(bit):
     return "vdds" if bit else "0"
 
 
-def clock_sources(vdd):
-    period = 160e-12
+def clock_sources(vdd, errors):
+    """Bench phases through 50 ohm, each pair's duty error symmetric about its centre."""
+    duty = {"ck0": errors["duty_i_ps"] * 1e-12, "ck90": errors["duty_q_ps"] * 1e-12}
+    centre = {"ck0": 80e-12, "ck90": 120e-12 + errors["quad_ps"] * 1e-12}
     lines = []
-    for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = index * 40e-12 + 20e-12
-        width = period / 2 - PHASE_EDGE
-        lines.append(f"V{name} {name}_src 0 pulse(0 {vdd} {delay:.4g} {PHASE_EDGE:.4g} "
-                     f"{PHASE_EDGE:.4g} {width:.4g} {period:.4g})")
-        lines.append(f"R{name} {name}_src {name} 50")
+    for positive, negative in (("ck0", "ck180"), ("ck90", "ck270")):
+        high = PERIOD / 2 + duty[positive]
+        rise = centre[positive] - high / 2
+        for name, start, width in ((positive, rise, high), (negative, rise + high, PERIOD - high)):
+            lines.append(f"V{name} {name}_src 0 pulse(0 {vdd} {start - PHASE_EDGE / 2:.5g} "
+                         f"{PHASE_EDGE:.4g} {PHASE_EDGE:.4g} {width - PHASE_EDGE:.5g} {PERIOD:.4g})")
+            lines.append(f"R{name} {name}_src {name} 50")
     return lines
 
 
-def deck(folder, tstop, wirescale=None, standins=()):
+def reference(supply, name):
+    boost = REFERENCE * REFERENCE_BOOST
+    return (f"I{name} {supply} {name} pwl(0 0 {SUPPLY_RAMP:.3g} {boost:.3g} "
+            f"{REFERENCE_BOOST_TIME:.3g} {boost:.3g} {REFERENCE_BOOST_TIME + SUPPLY_RAMP:.3g} {REFERENCE:.3g})")
+
+
+def saved_vectors():
+    names = ["rxdiff", "ckdiv4"] + [f"d{k}" for k in range(16)] + ["txp", "txn"] + PHASES
+    names += [f"i_{group}" for group, _, _ in GROUPS]
+    return names
+
+
+def deck(folder, tstop, codes, errors, wirescale=None, standins=(), step=DEFAULT_STEP):
     vdd = spice.vdd()
     header = spice.header(folder, wirescale)
     replaced = set(standins) | ({"drvseg", "taildac"} if "driver" in standins else set())
     if replaced and os.environ.get("SIGNOFF_NETLIST"):
         raise spice.SimError("stand-ins are for bring-up outside signoff")
     cells = spice.cells(folder, [c for c in LEAF_CELLS if c not in replaced])
-    codes = (code_bits(MID_CODE, 6) + code_bits(MID_CODE, 6) + code_bits(MID_CODE, 6))
-    selects = segment_selects(*FFE)
-    tail = code_bits(TAIL_CODE, 5)
+
+    static = (code_bits(codes["dcc_i"], 6) + code_bits(codes["dcc_q"], 6) + code_bits(codes["qtrim_q"], 6)
+              + segment_enables(codes["ffe"]) + code_bits(codes["tail"], 5))
+    supplies = [pin for _, pin, _ in GROUPS]
     slice_pins = (["ck0", "ck90", "ck180", "ck270", "rstn"] + [f"d{k}" for k in range(16)]
-                  + ["ckdiv4"] + [level(b) for b in codes + selects + tail]
+                  + ["ckdiv4"] + [level(b) for b in static]
+                  + ["0", "0", "ddi_out", "0", "0", "ddq_out", "0", "0", "qd_out"]
                   + ["iref_dcci", "iref_dccq", "iref_qti", "iref_qtq", "iref_pdc", "iref_pdp",
-                     "iref_tail", "txp", "txn", "vdds", "0"])
+                     "iref_tail", "txp", "txn"] + supplies + ["0"])
     lines = [
         "* Llavo lane",
         f".include {header}",
         f".include {cells}",
     ]
     lines += [f".include {ROOT / 'tests' / 'cases' / 'standins' / (name + '.sp')}" for name in standins]
-    if "driver" not in standins:
-        lines.append(f".include {ROOT / 'circuits' / 'driver.sp'}")
+    lines += [f".include {ROOT / 'circuits' / (name + '.sp')}" for name in LEVELS if name not in standins]
     lines += [
         f".include {ROOT / 'circuits' / 'txslice.sp'}",
         f".include {ROOT / 'channel' / 'channel.sp'}",
@@ -90,18 +154,21 @@ def deck(folder, tstop, wirescale=None, standins=()):
         "* SUPPLIES",
         f"Vdds vdds 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})",
         f"Vlog vlog 0 pwl(0 0 {SUPPLY_RAMP:.3g} {{vdd}})",
+        *[f"Vp{group} {pin} vdds 0" for group, pin, _ in GROUPS],
         "",
         "* CLOCKS AND RESET",
-        *clock_sources(vdd),
+        *clock_sources(vdd, errors),
         f"Vrst rstn_src 0 pwl(0 0 {RESET_RELEASE:.4g} 0 {RESET_RELEASE + 30e-12:.4g} {vdd})",
         "Rrst rstn_src rstn 1k",
         "",
         "* REFERENCES",
-        *[f"I{name} vdds {name} pwl(0 0 {SUPPLY_RAMP:.3g} 25u)" for name in
-          ["iref_dcci", "iref_dccq", "iref_qti", "iref_qtq", "iref_pdc", "iref_pdp", "iref_tail"]],
+        *[reference(pin, name) for _, pin, names in GROUPS for name in names],
         "",
         "* SLICE",
         "Xslice " + " ".join(slice_pins) + " txslice",
+        "",
+        "* DETECTOR OUTPUTS (clocks held low, swaps static)",
+        *[f"Rl{name} {name} 0 1meg" for name in ("ddi_out", "ddq_out", "qd_out")],
         "",
         "* LOGIC",
         "Xclkroot ckdiv4 clk_logic vlog 0 logic_buf",
@@ -116,41 +183,50 @@ def deck(folder, tstop, wirescale=None, standins=()):
         "Rtermn rxn ctap 50",
         "Cctap ctap 0 10p",
         "",
+        ".options klu",
         ".control",
-        f"tran 1p {tstop:.4g} 0 1p uic",
+        f"tran {step:.3g} {tstop:.5g} 0 {step:.3g} uic",
         "let tlast = time[length(time)-1]",
         'echo "last_time = $&tlast"',
         "let rxdiff = v(rxp) - v(rxn)",
-        "let isupply = -i(vdds)",
-        "wrdata lane.dat rxdiff isupply v(ckdiv4) " + " ".join(f"v(d{k})" for k in range(16))
-        + " v(txp) v(txn)",
+        *[f"let i_{group} = i(vp{group})" for group, _, _ in GROUPS],
+        "wrdata lane.dat rxdiff v(ckdiv4) " + " ".join(f"v(d{k})" for k in range(16))
+        + " v(txp) v(txn) " + " ".join(f"v(xslice.{p})" for p in PHASES) + " "
+        + " ".join(f"i_{group}" for group, _, _ in GROUPS),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by stand-ins")
-    parser.add_argument("--tstop", type=float, default=None)
-    parser.add_argument("--plot", default="")
-    parser.add_argument("--run", default="lane", help="run folder name")
-    parser.add_argument("--measure-only", action="store_true", help="measure the run folder's last results again")
-    args = parser.parse_args()
-    standins = tuple(s for s in args.standin.split(",") if s)
-    wirescale = os.environ.get("SIGNOFF_WIRESCALE")
+def lane_stop():
+    return START_UP + (SETTLE_BITS + COMPARED_BITS + 4) * UI
 
-    tstop = args.tstop or lane_stop()
-    folder = spice.run_dir(args.run)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    if not args.measure_only:
-        log = spice.run(folder, "lane.sp", deck(folder, tstop, wirescale, standins), tstop=tstop)
-        cosim.check_log(log)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    names = ["rxdiff", "isupply", "ckdiv4"] + [f"d{k}" for k in range(16)] + ["txp", "txn"]
-    data = spice.read_wrdata(folder / "lane.dat", names)
+def check_inputs(codes, errors):
+    merged = dict(DEFAULT_CODES)
+    merged.update(codes or {})
+    unknown = set(merged) - set(DEFAULT_CODES)
+    if unknown:
+        raise ValueError(f"unknown codes {sorted(unknown)}")
+    for name, width in (("dcc_i", 6), ("dcc_q", 6), ("qtrim_q", 6), ("tail", 5)):
+        code_bits(merged[name], width)
+    segment_string(merged["ffe"])
+    given = dict(BENCH_ERRORS)
+    given.update(errors or {})
+    if set(given) != set(BENCH_ERRORS):
+        raise ValueError(f"unknown clock errors {sorted(set(given) - set(BENCH_ERRORS))}")
+    for name, value in given.items():
+        value = lanemeas.scalar(value, name)
+        if abs(value) > 30:
+            raise ValueError(f"{name} of {value} ps is outside the bench's range")
+        given[name] = value
+    return merged, given
+
+
+def measure(folder, tstop):
+    """Figures from the run folder's lane.dat."""
+    data = spice.read_wrdata(folder / "lane.dat", saved_vectors())
     time = data["time"]
     vdd = spice.vdd()
     sent, edges = lanemeas.sent_bits(time, data["ckdiv4"], [data[f"d{k}"] for k in range(16)], vdd / 2)
@@ -162,34 +238,145 @@ def main():
 
     # The first SETTLE_BITS bits sent are left out, so the latency search needs no settled
     # start: window UI k meets sent bit k - shift, and shift is the latency plus SETTLE_BITS.
+    reference = sent[first + SETTLE_BITS:]
     t_stop = tstop - 2 * UI
-    result = lanemeas.lane(time, data["rxdiff"], UI, launch, t_stop, sent[first + SETTLE_BITS:],
+    result = lanemeas.lane(time, data["rxdiff"], UI, launch, t_stop, reference,
                            max_shift=int((t_stop - launch) / UI) - 20)
     t_start = launch + result["shift"] * UI
-    energy = lanemeas.energy_per_bit(time, data["isupply"], vdd, t_start, t_stop, UI)
+    if result["bits"] < MIN_COMPARED_BITS:
+        raise lanemeas.MeasureError(f"only {result['bits']} bits compared, {MIN_COMPARED_BITS} needed")
 
-    print(f"errors = {result['errors']}")
-    print(f"bits = {result['bits']}")
-    print(f"eye_height_mv = {result['eye_height'] * 1e3:.2f}")
-    print(f"eye_width_ui = {result['eye_width_ui']:.3f}")
-    print(f"energy_pj_per_bit = {energy * 1e12:.4f}")
-    print(f"latency_ui = {result['shift'] - SETTLE_BITS}")
-    print(f"cpu_s_per_bit = {cpu / (tstop / UI):.3f}")
-    if args.plot:
-        lanemeas.plot_eye(time, data["rxdiff"], UI, result["centre_time"], t_start, t_stop, args.plot,
+    figures = {
+        "errors": result["errors"],
+        "bits": result["bits"],
+        "eye_height_mv": result["eye_height"] * 1e3,
+        "eye_width_ui": result["eye_width_ui"],
+    }
+
+    # power by block and energy
+    total = 0.0
+    for group, _, _ in GROUPS:
+        power = lanemeas.supply_power(time, data[f"i_{group}"], vdd, t_start, t_stop)
+        figures[f"power_{group}_mw"] = power * 1e3
+        total += power
+    figures["power_total_mw"] = total * 1e3
+    figures["energy_pj_per_bit"] = total * UI * 1e12
+    figures["latency_ui"] = result["shift"] - SETTLE_BITS
+
+    # settling
+    figures["settle_driver_pct"] = lanemeas.quarter_change(time, -data["i_driver"], t_start, t_stop)
+    # reference bit i leaves in slot (SETTLE_BITS + i + 1) mod 4, see the pad widths below
+    start = first + SETTLE_BITS
+    history = sent[start - LEVEL_HISTORY:start + result["bits"]]
+    high, low, misfit = lanemeas.level_drift(time, data["rxdiff"], UI, result["centre_time"], history,
+                                             LEVEL_HISTORY, first_slot=(SETTLE_BITS + 1) % 4)
+    figures["settle_high_pct"], figures["settle_low_pct"] = high, low
+    figures["settle_misfit_mv"] = misfit * 1e3
+
+    # UI widths at the phase drivers and at the pad
+    widths = lanemeas.phase_widths(time, [data[p] for p in PHASES], vdd / 2, t_start, t_stop)
+    for k, width in enumerate(widths):
+        figures[f"ui_w{k}_ps"] = width * 1e12
+    figures["ui_spread_ps"] = (max(widths) - min(widths)) * 1e12
+
+    # d0 of each word leaves in slot 1, so sent bit i of the reference is in slot (SETTLE_BITS + i + 1) mod 4
+    pad = data["txp"] - data["txn"]
+    pad_widths = lanemeas.slot_widths(time, pad, UI, launch, t_stop, reference,
+                                      first_slot=(SETTLE_BITS + 1) % 4, max_shift=int((t_stop - launch) / UI) - 20)
+    for k, width in enumerate(pad_widths):
+        figures[f"pad_w{k}_ps"] = width * 1e12
+    return figures, result, (t_start, t_stop)
+
+
+class SettlingError(lanemeas.MeasureError):
+    """The link moved over the compared window. The figures are kept for printing."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
+def check_settling(figures):
+    """Raise SettlingError when the driver current or the far-end levels moved over the compared window."""
+    moved = [name for name in ("settle_driver_pct", "settle_high_pct", "settle_low_pct")
+             if abs(figures[name]) > SETTLE_LIMIT_PCT]
+    if moved:
+        raise SettlingError(
+            "the link is not settled: " + ", ".join(f"{name} = {figures[name]:.2f}" for name in moved)
+            + f" (limit {SETTLE_LIMIT_PCT} %)", figures)
+
+
+def run(folder, codes=None, errors=None, wirescale=None, standins=(), step=None, tstop=None,
+        measure_only=False, plot=None):
+    """Run the lane with the given codes and bench clock errors; return its figures as a dict.
+
+    codes: dcc_i, dcc_q, qtrim_q (6 bits), tail (5 bits) and ffe, either (cursor, post, lift)
+    or 24 characters of c, p and l. errors: duty_i_ps, duty_q_ps and quad_ps. Missing keys
+    take DEFAULT_CODES and BENCH_ERRORS. Raises SettlingError, which carries the figures,
+    when the link was not settled over the compared window.
+    """
+    codes, errors = check_inputs(codes, errors)
+    folder = Path(folder)
+    tstop = tstop or lane_stop()
+    step = step or MAX_STEP.get(spice.corner(), DEFAULT_STEP)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    if not measure_only:
+        text = deck(folder, tstop, codes, errors, wirescale, standins, step)
+        log = spice.run(folder, "lane.sp", text, tstop=tstop)
+        cosim.check_log(log)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures, result, (t_start, t_stop) = measure(folder, tstop)
+    figures["cpu_s"] = cpu
+    figures["cpu_s_per_ui"] = cpu / (tstop / UI)
+    figures["simulated_ui"] = tstop / UI
+    if plot:
+        data = spice.read_wrdata(folder / "lane.dat", saved_vectors())
+        lanemeas.plot_eye(data["time"], data["rxdiff"], UI, result["centre_time"], t_start, t_stop, plot,
                           f"Far-end eye, {spice.corner()} corner, schematic")
+    check_settling(figures)
+    return figures
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dcc-i", type=int, default=DEFAULT_CODES["dcc_i"])
+    parser.add_argument("--dcc-q", type=int, default=DEFAULT_CODES["dcc_q"])
+    parser.add_argument("--qtrim", type=int, default=DEFAULT_CODES["qtrim_q"])
+    parser.add_argument("--tail", type=int, default=DEFAULT_CODES["tail"])
+    parser.add_argument("--ffe", default="16,8,0", help="cursor,post,lift segments")
+    parser.add_argument("--duty-i", type=float, default=BENCH_ERRORS["duty_i_ps"])
+    parser.add_argument("--duty-q", type=float, default=BENCH_ERRORS["duty_q_ps"])
+    parser.add_argument("--quad", type=float, default=BENCH_ERRORS["quad_ps"])
+    parser.add_argument("--step", type=float, default=None, help="maximum time step in ps, else by corner")
+    parser.add_argument("--standin", default="", help="comma-separated blocks to replace by stand-ins")
+    parser.add_argument("--tstop", type=float, default=None)
+    parser.add_argument("--plot", default="")
+    parser.add_argument("--run", default="lane", help="run folder name")
+    parser.add_argument("--measure-only", action="store_true", help="measure the run folder's last results again")
+    args = parser.parse_args()
+
+    codes = {"dcc_i": args.dcc_i, "dcc_q": args.dcc_q, "qtrim_q": args.qtrim, "tail": args.tail,
+             "ffe": tuple(int(n) for n in args.ffe.split(","))}
+    errors = {"duty_i_ps": args.duty_i, "duty_q_ps": args.duty_q, "quad_ps": args.quad}
+    standins = tuple(s for s in args.standin.split(",") if s)
+    try:
+        figures = run(spice.run_dir(args.run), codes, errors, os.environ.get("SIGNOFF_WIRESCALE"), standins,
+                      args.step and args.step * 1e-12, args.tstop, args.measure_only, args.plot or None)
+    except SettlingError as error:
+        print_figures(error.figures)
+        raise
+    print_figures(figures)
     return 0
-
-
-def lane_stop():
-    # clock-path start-up (about 2.7 ns to the first ckdiv4 edge at typical), logic reset,
-    # serialiser and channel latency, then the settling and compared bits
-    return 9.4e-9 + (SETTLE_BITS + COMPARED_BITS + 4) * UI
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimError, lanemeas.MeasureError, cosim.CosimError) as error:
+    except (spice.SimError, lanemeas.MeasureError, cosim.CosimError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
         sys.exit(1)

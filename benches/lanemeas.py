@@ -375,3 +375,176 @@ def plot_eye(time, v, ui, centre_time, t_start, t_stop, path, title):
     figure.savefig(path)
     plt.close(figure)
     return path
+
+
+# SETTLING
+
+def quarter_change(time, values, t_start, t_stop):
+    """Mean over the last quarter of the window against the first, in percent of the last."""
+    t, y = _series(time, values=values)
+    start, stop = _window(t, t_start, t_stop)
+    quarter = (stop - start) / 4
+    first = _integral(t, y, start, start + quarter) / quarter
+    last = _integral(t, y, stop - quarter, stop) / quarter
+    if last == 0:
+        raise MeasureError("the last quarter's mean is zero")
+    return 100 * (last - first) / abs(last)
+
+
+NEIGHBOURS = (-1, 1, 2)               # following, preceding and second preceding bit, as lags
+LINEAR_HISTORY = 8                    # preceding bits with their own interference term
+TAIL_BANDS = ((9, 16), (17, 32), (33, 64))   # preceding bits averaged into one term each
+
+
+def _pattern_terms(stream, history, count, slots):
+    """Regressors of the interference for samples history .. history + count - 1 of the bits."""
+    k = history + np.arange(count)
+    symbols = 2.0 * stream - 1
+    value = stream[k]
+
+    # The driver and channel respond to the nearest bits nonlinearly, so every combination of
+    # a bit with its NEIGHBOURS gets its own level. The first combination of each bit value is
+    # left to the slot constants.
+    code = sum(stream[k - lag].astype(int) << n for n, lag in enumerate(NEIGHBOURS))
+    columns = [((value == level) & (code == group)).astype(float)
+               for level in (1, 0) for group in range(1, 2 ** len(NEIGHBOURS))]
+
+    # Slot-dependent edges, against slot 0 since the combinations above hold the mean effect
+    for slot in range(1, 4):
+        here = (slots == slot).astype(float)
+        columns += [here * symbols[k - 1], here * symbols[k + 1]]
+
+    # Longer history, linear
+    columns += [symbols[k - lag] for lag in range(max(NEIGHBOURS) + 1, LINEAR_HISTORY + 1)]
+    columns += [np.mean([symbols[k - lag] for lag in range(low, high + 1)], axis=0) for low, high in TAIL_BANDS]
+    return columns
+
+
+def level_drift(time, v, ui, centre_time, bits, history, first_slot):
+    """Change of the 1 and 0 levels at the sampling instants over the window, pattern and slot fitted out.
+
+    bits holds history bits, the sampled bits and one bit after them. Sample k is taken at
+    centre_time + k ui, carries bits[history + k] and leaves in slot (first_slot + k) mod 4.
+    The samples are fitted to slot constants, the pattern terms and a ramp for each bit value.
+    What the fit leaves without its ramps is compared between the first and last quarters.
+    Returns (ones, zeros, misfit): 100 (last - first) / |mean level| for each bit value, and
+    the rms misfit in volts.
+    """
+    t, y = _series(time, v=v)
+    ui = _number(ui, "ui", positive=True)
+    centre = _number(centre_time, "centre_time")
+    stream = _bits(bits, "bits")
+    if isinstance(history, bool) or not isinstance(history, (int, np.integer)) \
+            or history < TAIL_BANDS[-1][1]:
+        raise MeasureError(f"history must be an integer of at least {TAIL_BANDS[-1][1]} bits, got {history!r}")
+    if isinstance(first_slot, bool) or not isinstance(first_slot, (int, np.integer)) \
+            or not 0 <= first_slot < 4:
+        raise MeasureError(f"first_slot must be 0..3, got {first_slot!r}")
+    count = stream.size - history - 1
+    instants = centre + ui * np.arange(max(count, 0))
+    if count < 1 or instants[0] < t[0] or instants[-1] > t[-1]:
+        raise MeasureError("the sampling instants lie outside the data")
+    samples = np.interp(instants, t, y)
+
+    # Design matrix
+    value = stream[history:history + count].astype(float)
+    slots = (first_slot + np.arange(count)) % 4
+    columns = []
+    for level in (value, 1 - value):
+        columns += [level * (slots == slot) for slot in range(4)]
+    columns += _pattern_terms(stream, history, count, slots)
+    ramp = (np.arange(count) - (count - 1) / 2) / count
+    columns += [value * ramp, (1 - value) * ramp]
+    design = np.column_stack(columns)
+
+    # Too few samples would let the fit absorb a drift.
+    if count < 4 * design.shape[1]:
+        raise MeasureError(f"{count} samples are too few for {design.shape[1]} fitted terms")
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise MeasureError("the bits do not separate every slot, bit value and neighbour")
+    fitted, *_ = np.linalg.lstsq(design, samples, rcond=None)
+    left = samples - design[:, :-2] @ fitted[:-2]
+    misfit = float(np.sqrt(np.mean((samples - design @ fitted) ** 2)))
+
+    changes = []
+    quarter = count // 4
+    for level in (1, 0):
+        chosen = value == level
+        first, last = chosen[:quarter], chosen[count - quarter:]
+        if np.count_nonzero(first) < 2 or np.count_nonzero(last) < 2:
+            raise MeasureError(f"fewer than 2 {level}s in a quarter")
+        mean = samples[chosen].mean()
+        if mean == 0 or np.sign(mean) != (1 if level else -1):
+            raise MeasureError(f"the mean {level} level is {mean:.3e} V")
+        before = left[:quarter][first].mean()
+        after = left[count - quarter:][last].mean()
+        changes.append(100 * (after - before) / abs(mean))
+    return changes[0], changes[1], misfit
+
+
+# UI WIDTHS
+
+MIN_PERIODS = 8
+
+
+def phase_widths(time, phases, vth, t_start, t_stop):
+    """Mean intervals between the rising edges of four phases in turn, over whole periods in the window.
+
+    phases are p0, p90, p180, p270. Width k runs from the rise of phase k to the next rise of
+    phase k + 1 (phase 0 of the next period for k = 3).
+    """
+    if phases is None or len(phases) != 4:
+        raise MeasureError(f"expected 4 phases, got {None if phases is None else len(phases)}")
+    t, *waves = _series(time, **{f"phase{k}": p for k, p in enumerate(phases)})
+    start, stop = _window(t, t_start, t_stop)
+    vth = _number(vth, "vth")
+    rises = [c[(c >= start) & (c <= stop)] for c in (crossings(t, w, vth, 1) for w in waves)]
+
+    widths = []
+    for r0 in rises[0][:-1]:
+        edges = [r0]
+        for k in (1, 2, 3, 0):
+            later = rises[k][rises[k] > edges[-1]]
+            if later.size == 0:
+                break
+            edges.append(later[0])
+        if len(edges) < 5:
+            break
+        if edges[4] != rises[0][rises[0] > r0][0]:
+            raise MeasureError(f"the phases rise out of order after {r0 * 1e12:.1f} ps")
+        widths.append(np.diff(edges))
+    if len(widths) < MIN_PERIODS:
+        raise MeasureError(f"{len(widths)} whole periods in the window, {MIN_PERIODS} needed")
+    return [float(w) for w in np.mean(widths, axis=0)]
+
+
+def slot_widths(time, v, ui, t_start, t_stop, sent, first_slot, max_shift):
+    """Widths of the four slots from the mean crossing time of each slot's transitions.
+
+    v carries sent (PRBS7) at some latency that lane() finds. Bit i of sent leaves in slot
+    (first_slot + i) mod 4, and a transition into bit i marks that slot's opening. Width k is
+    the mean opening of slot k + 1 less that of slot k, on the UI grid.
+    """
+    if isinstance(first_slot, bool) or not isinstance(first_slot, (int, np.integer)) \
+            or not 0 <= first_slot < 4:
+        raise MeasureError(f"first_slot must be 0..3, got {first_slot!r}")
+    result = lane(time, v, ui, t_start, t_stop, sent, max_shift)
+    t, y = _series(time, v=v)
+    reference = _bits(sent, "sent")
+    start = _number(t_start, "t_start")
+    grid = start + np.mod(result["crossing_phase"] - start, ui)
+    edges = all_crossings(t, y, 0.0)
+
+    offsets = {slot: [] for slot in range(4)}
+    for i in range(1, result["bits"]):
+        if reference[i] == reference[i - 1]:
+            continue
+        nominal = grid + (result["shift"] + i) * ui
+        near = edges[np.abs(edges - nominal) < ui / 2]
+        if near.size != 1:
+            raise MeasureError(f"{near.size} crossings near the transition at {nominal * 1e12:.1f} ps")
+        offsets[(first_slot + i) % 4].append(near[0] - nominal)
+    if min(len(values) for values in offsets.values()) < MIN_PERIODS:
+        raise MeasureError("a slot has fewer than 8 transitions in the window")
+    means = [np.mean(offsets[slot]) for slot in range(4)]
+    return [float(ui + means[(slot + 1) % 4] - means[slot]) for slot in range(4)]

@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from lanemeas import (MeasureError, crossings, energy_per_bit, lane, plot_eye,  # noqa: E402
+from lanemeas import (MeasureError, crossings, energy_per_bit, lane, level_drift,  # noqa: E402
+                      phase_widths, plot_eye, quarter_change, slot_widths,
                       prbs7_violations, sent_bits)
 from spice import read_wrdata  # noqa: E402
+import lane as lanebench  # noqa: E402
 
 UI = 40e-12
 PS = 1e-12
@@ -433,3 +435,296 @@ wrdata wave.txt vdiff vdd#branch
     assert energy == pytest.approx(0.28e-12, rel=1e-6, abs=0)
     with pytest.raises(MeasureError):
         energy_per_bit(data["time"], data["idd"], 0.7, 10 * UI, 70 * UI, UI)
+
+
+# SETTLING
+
+def test_quarter_change_of_a_ramp_in_both_directions():
+    time = grid(400 * PS)
+    rising = 1.0 + 0.04 * time / time[-1]
+    assert quarter_change(time, rising, 0.0, time[-1]) == pytest.approx(100 * 0.03 / 1.035, rel=1e-3)
+    falling = 1.04 - 0.04 * time / time[-1]
+    assert quarter_change(time, falling, 0.0, time[-1]) == pytest.approx(-100 * 0.03 / 1.005, rel=1e-3)
+
+
+def test_quarter_change_takes_only_the_window():
+    time = grid(400 * PS)
+    step = np.where(time < 100 * PS, 3.3e-3, 7.9e-3)
+    assert quarter_change(time, step, 110 * PS, time[-1]) == pytest.approx(0.0, abs=1e-9)
+    assert quarter_change(time, step, 0.0, 400 * PS) == pytest.approx(100 * 4.6 / 7.9, rel=1e-2)
+
+
+def test_quarter_change_refuses_garbled_input():
+    time = grid(400 * PS)
+    for _, t, y in garbled(time, np.ones_like(time)):
+        with pytest.raises(MeasureError):
+            quarter_change(t, y, 0.0, 300 * PS)
+    with pytest.raises(MeasureError):
+        quarter_change(time, np.ones_like(time), 0.0, 500 * PS)
+    with pytest.raises(MeasureError):
+        quarter_change(time, np.zeros_like(time), 0.0, 300 * PS)
+
+
+LEVEL_COUNT = 254
+HISTORY = 64
+FIRST_SLOT = 1
+CENTRE = 30 * PS
+
+
+def sampled(values):
+    instants = CENTRE + UI * np.arange(values.size)
+    time = np.union1d(grid((values.size + 2) * UI), instants)
+    return time, np.interp(time, instants, values)
+
+
+def link_levels(ramp_ones=0.0, ramp_zeros=0.0, count=LEVEL_COUNT):
+    """PRBS7 bits with history, and the levels of the sampled bits.
+
+    The levels carry slot offsets, nonlinear and slot-dependent interference from the nearest
+    bits, a long tail, and a linear ramp of each bit value over the window (volts end to end).
+    """
+    stream = prbs7(HISTORY + count + 1)
+    symbols = 2.0 * stream - 1
+    k = HISTORY + np.arange(count)
+    value = stream[k]
+    slots = (FIRST_SLOT + np.arange(count)) % 4
+    before, after, second = symbols[k - 1], symbols[k + 1], symbols[k - 2]
+
+    levels = np.where(value == 1, 0.045, -0.040)
+    levels += np.where(value == 1, np.array([0.0015, -0.0010, 0.0020, -0.0005])[slots],
+                       np.array([-0.0010, 0.0005, 0.0015, 0.0])[slots])
+    levels += 0.009 * before - 0.004 * after + 0.003 * second
+    levels += 0.002 * before * after + 0.0015 * symbols[k] * before * second
+    levels += np.array([0.0, 0.001, -0.0015, 0.0005])[slots] * after
+    levels += 0.002 * np.mean([symbols[k - lag] for lag in range(17, 33)], axis=0)
+    ramp = (np.arange(count) - (count - 1) / 2) / count
+    levels += np.where(value == 1, ramp_ones, ramp_zeros) * ramp
+    return stream, levels
+
+
+def quarter_shift(levels, chosen, ramp):
+    """Expected change: the ramp's mean over the chosen samples of the last quarter less the first's."""
+    count = levels.size
+    quarter = count // 4
+    position = (np.arange(count) - (count - 1) / 2) / count * ramp
+    first, last = chosen[:quarter], chosen[count - quarter:]
+    change = position[count - quarter:][last].mean() - position[:quarter][first].mean()
+    return 100 * change / abs(levels[chosen].mean())
+
+
+def test_level_drift_of_a_settled_link_is_zero_although_the_quarters_differ():
+    stream, levels = link_levels()
+    time, v = sampled(levels)
+    ones, zeros, misfit = level_drift(time, v, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
+    assert ones == pytest.approx(0.0, abs=1e-6)
+    assert zeros == pytest.approx(0.0, abs=1e-6)
+    assert misfit < 1e-9
+
+    # plain quarter means of the 1s differ by more than the limit
+    value = stream[HISTORY:-1] == 1
+    quarter = LEVEL_COUNT // 4
+    plain = levels[-quarter:][value[-quarter:]].mean() - levels[:quarter][value[:quarter]].mean()
+    assert abs(plain) / levels[value].mean() > 0.01
+
+
+@pytest.mark.parametrize("ramp_ones, ramp_zeros", [(0.0012, 0.0), (0.0, -0.0011), (-0.0012, 0.0), (0.0, 0.0011)])
+def test_level_drift_finds_the_level_that_moved(ramp_ones, ramp_zeros):
+    stream, levels = link_levels(ramp_ones, ramp_zeros)
+    time, v = sampled(levels)
+    ones, zeros, _ = level_drift(time, v, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
+    value = stream[HISTORY:-1]
+    expected_ones = quarter_shift(levels, value == 1, ramp_ones)
+    expected_zeros = quarter_shift(levels, value == 0, ramp_zeros)
+    assert ones == pytest.approx(expected_ones, abs=1e-6)
+    assert zeros == pytest.approx(expected_zeros, abs=1e-6)
+
+    # about 2 % on the side that moved, with its sign
+    moved = ones if ramp_ones else zeros
+    assert 1.8 < abs(moved) < 2.4
+    assert np.sign(moved) == np.sign(ramp_ones or ramp_zeros)
+    assert abs(zeros if ramp_ones else ones) < 1e-6
+
+
+def test_level_drift_sees_a_drift_under_slot_offsets_and_noise():
+    stream, levels = link_levels(0.0012, 0.0011)
+    levels += np.random.default_rng(3).normal(0.0, 0.0003, levels.size)
+    time, v = sampled(levels)
+    ones, zeros, misfit = level_drift(time, v, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
+    assert 1.5 < ones < 2.7
+    assert 1.5 < zeros < 2.7
+    assert 0.2e-3 < misfit < 0.4e-3
+
+
+def test_level_drift_refuses_garbled_input():
+    stream, levels = link_levels()
+    time, v = sampled(levels)
+    bad = [
+        (time, v, CENTRE, np.where(stream == 1, 2, 0), HISTORY, FIRST_SLOT),
+        (time, v, CENTRE, None, HISTORY, FIRST_SLOT),
+        (time, v, CENTRE, stream, 32, FIRST_SLOT),
+        (time, v, CENTRE, stream, 64.0, FIRST_SLOT),
+        (time, v, CENTRE, stream, HISTORY, 4),
+        (time, v, CENTRE, stream, HISTORY, True),
+        (time, v, CENTRE + 10 * UI, stream, HISTORY, FIRST_SLOT),
+        (time, v, CENTRE, stream[:HISTORY + 100], HISTORY, FIRST_SLOT),
+        (time, -v, CENTRE, stream, HISTORY, FIRST_SLOT),
+        (time, v, CENTRE, np.ones_like(stream), HISTORY, FIRST_SLOT),
+    ]
+    for t, y, centre, bits, history, slot in bad:
+        with pytest.raises(MeasureError):
+            level_drift(t, y, UI, centre, bits, history, slot)
+    for _, t, y in garbled(time, v):
+        with pytest.raises(MeasureError):
+            level_drift(t, y, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
+
+
+@pytest.mark.parametrize("name", ["settle_driver_pct", "settle_high_pct", "settle_low_pct"])
+@pytest.mark.parametrize("moved", [1.2, -1.2])
+def test_lane_settling_fails_on_any_figure_in_either_direction(name, moved):
+    figures = {"settle_driver_pct": 0.3, "settle_high_pct": -0.9, "settle_low_pct": 0.95}
+    lanebench.check_settling(figures)
+    figures[name] = moved
+    with pytest.raises(lanebench.SettlingError) as caught:
+        lanebench.check_settling(figures)
+    assert name in str(caught.value)
+    assert caught.value.figures[name] == moved
+
+
+# UI WIDTHS
+
+PHASE_WIDTHS = (36.0, 44.0, 38.0, 42.0)
+
+
+def phase_wave(time, first_rise, periods=14, edge=10 * PS):
+    rises = first_rise + 160 * PS * np.arange(periods)
+    knots_t = np.column_stack([rises - edge / 2, rises + edge / 2,
+                               rises + 80 * PS - edge / 2, rises + 80 * PS + edge / 2]).ravel()
+    knots_v = np.tile([0.0, 0.7, 0.7, 0.0], periods)
+    return np.interp(time, knots_t, knots_v)
+
+
+def phases_for(time, widths=PHASE_WIDTHS):
+    starts = 20 * PS + np.concatenate([[0.0], np.cumsum(widths[:3])]) * PS
+    return [phase_wave(time, start) for start in starts]
+
+
+def test_phase_widths_known_answer_in_both_orders():
+    time = grid(14 * 160 * PS)
+    found = phase_widths(time, phases_for(time), 0.35, 0.0, time[-1])
+    assert found == pytest.approx([w * PS for w in PHASE_WIDTHS], abs=1e-15)
+    rotated = (44.0, 38.0, 42.0, 36.0)
+    found = phase_widths(time, phases_for(time, rotated), 0.35, 0.0, time[-1])
+    assert found == pytest.approx([w * PS for w in rotated], abs=1e-15)
+
+
+def test_phase_widths_refuse_swapped_phases_and_short_windows():
+    time = grid(14 * 160 * PS)
+    p0, p90, p180, p270 = phases_for(time)
+    with pytest.raises(MeasureError):
+        phase_widths(time, [p0, p270, p180, p90], 0.35, 0.0, time[-1])
+    with pytest.raises(MeasureError):
+        phase_widths(time, [p0, p90, p180, p270], 0.35, 0.0, 6 * 160 * PS)
+    with pytest.raises(MeasureError):
+        phase_widths(time, [p0, p90, p180], 0.35, 0.0, time[-1])
+    with pytest.raises(MeasureError):
+        phase_widths(time, None, 0.35, 0.0, time[-1])
+    for _, t, y in garbled(time, p90):
+        with pytest.raises(MeasureError):
+            phase_widths(t, [p0, y, p180, p270], 0.35, 0.0, 1000 * PS)
+
+
+SLOT_SHIFTS = np.array([0.0, 3.0, -2.0, 1.0]) * PS      # slot openings against the UI grid
+SLOT_FIRST = 3                                         # slot of the reference's first bit
+
+
+def slotted(time, bits, stream_slot, rise=RISE):
+    """NRZ whose bit i starts at DELAY + i UI plus its slot's shift."""
+    slots = (stream_slot + np.arange(bits.size)) % 4
+    starts = DELAY + UI * np.arange(bits.size) + SLOT_SHIFTS[slots]
+    ends = np.append(starts[1:], starts[-1] + UI)
+    knots_t = np.column_stack([starts + rise / 2, ends - rise / 2]).ravel()
+    return np.interp(time, knots_t, np.repeat(levels_for(bits, 0.08, -0.08), 2))
+
+
+def test_slot_widths_known_answer_and_slot_order(link):
+    bits, time = link
+    # sent starts at stream bit FIRST_BIT + SHIFT, in slot SLOT_FIRST
+    v = slotted(time, bits, (SLOT_FIRST - FIRST_BIT - SHIFT) % 4)
+    widths = slot_widths(time, v, UI, START, STOP, sent_for(bits), SLOT_FIRST, 12)
+    expected = [UI + SLOT_SHIFTS[(k + 1) % 4] - SLOT_SHIFTS[k] for k in range(4)]
+    assert widths == pytest.approx(expected, abs=0.05 * PS)
+    rotated = slot_widths(time, v, UI, START, STOP, sent_for(bits), (SLOT_FIRST + 1) % 4, 12)
+    assert rotated == pytest.approx(expected[-1:] + expected[:-1], abs=0.05 * PS)
+
+
+def test_slot_widths_refuse_garbled_input(link):
+    bits, time = link
+    v = slotted(time, bits, 0)
+    for first_slot in (4, -1, 1.0, None, True):
+        with pytest.raises(MeasureError):
+            slot_widths(time, v, UI, START, STOP, sent_for(bits), first_slot, 12)
+    with pytest.raises(MeasureError):
+        slot_widths(time, v, UI, START, START + 30 * UI, sent_for(bits), 0, 12)
+    for _, t, y in garbled(time, v):
+        with pytest.raises(MeasureError):
+            slot_widths(t, y, UI, START, STOP, sent_for(bits), 0, 12)
+
+
+# LANE BENCH SOURCES
+
+
+def source_wave(lines, name, time):
+    """A bench phase's source voltage, from its pulse line."""
+    line = next(item for item in lines if item.startswith(f"V{name} "))
+    low, high, delay, rise, fall, width, period = (float(x) for x in line.split("pulse(")[1].rstrip(")").split())
+    local = np.mod(time - delay, period)
+    knots_t = [0.0, rise, rise + width, rise + width + fall, period]
+    knots_v = [low, high, high, low, low]
+    return np.where(time < delay, low, np.interp(local, knots_t, knots_v))
+
+
+def test_clock_sources_carry_the_duty_and_quadrature_errors():
+    ps = 1e-12
+    time = np.arange(0, 1600 * ps, 0.01 * ps)
+    lines = lanebench.clock_sources(0.7, {"duty_i_ps": 8.0, "duty_q_ps": -6.0, "quad_ps": 0.5})
+    edges = {}
+    for name in ("ck0", "ck90", "ck180", "ck270"):
+        wave = source_wave(lines, name, time)
+        rises, falls = crossings(time, wave, 0.35, 1), crossings(time, wave, 0.35, -1)
+        rise = rises[rises > 800 * ps][0]
+        edges[name] = (rise, falls[falls > rise][0])
+        assert np.diff(rises) == pytest.approx(160 * ps, abs=1e-3 * ps)
+
+        # 20 to 80 % in 15 ps
+        low = crossings(time, wave, 0.14, 1)
+        high = crossings(time, wave, 0.56, 1)
+        assert high[high > rise][0] - low[low < rise][-1] == pytest.approx(15 * ps, abs=0.05 * ps)
+    high_time = {name: fall - rise for name, (rise, fall) in edges.items()}
+    assert high_time["ck0"] == pytest.approx(88 * ps, abs=0.01 * ps)
+    assert high_time["ck180"] == pytest.approx(72 * ps, abs=0.01 * ps)
+    assert high_time["ck90"] == pytest.approx(74 * ps, abs=0.01 * ps)
+    assert high_time["ck270"] == pytest.approx(86 * ps, abs=0.01 * ps)
+    assert edges["ck180"][0] == pytest.approx(edges["ck0"][1], abs=0.01 * ps)
+    assert edges["ck270"][0] == pytest.approx(edges["ck90"][1], abs=0.01 * ps)
+    centre_i = sum(edges["ck0"]) / 2
+    centre_q = sum(edges["ck90"]) / 2
+    assert centre_q - centre_i == pytest.approx(40.5 * ps, abs=0.01 * ps)
+    assert centre_i == pytest.approx(880 * ps, abs=0.01 * ps)
+
+
+def test_segment_enables_one_leg_each_with_complements():
+    bits = lanebench.segment_enables((15, 6, 3))
+    assert len(bits) == 24 * 6
+    assert bits[:6] == [1, 0, 0, 1, 0, 1]
+    assert bits[15 * 6:16 * 6] == [0, 1, 1, 0, 0, 1]
+    assert bits[23 * 6:] == [0, 1, 0, 1, 1, 0]
+    assert lanebench.segment_enables("c" * 16 + "p" * 8) == lanebench.segment_enables((16, 8, 0))
+
+
+@pytest.mark.parametrize("codes, errors", [({"dcc_i": 64}, None), ({"tail": -1}, None),
+                                           ({"ffe": (16, 8, 1)}, None), ({"ffe": "c" * 23 + "x"}, None),
+                                           ({"dcc": 3}, None), (None, {"duty_i_ps": "x"}),
+                                           (None, {"skew_ps": 1.0}), (None, {"quad_ps": 80.0})])
+def test_lane_inputs_refuse_bad_codes_and_errors(codes, errors):
+    with pytest.raises((ValueError, MeasureError)):
+        lanebench.check_inputs(codes, errors)

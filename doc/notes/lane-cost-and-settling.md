@@ -18,14 +18,44 @@ The bench fails unless the link is settled over the compared window:
 | Figure | Compared | Limit |
 |---|---|---|
 | settle_driver_pct | mean driver supply current, last quarter of the window against the first | 1 % |
-| settle_high_pct | mean far-end level of the 1s at the sampling instant, bits one PRBS7 period apart | 1 % |
+| settle_high_pct | far-end level of the 1s at the sampling instant, last quarter against the first, pattern and slot fitted out | 1 % |
 | settle_low_pct | the same for the 0s | 1 % |
 
-The far-end levels are compared between the first 133 compared bits and the same bits one PRBS7 period (127 UI) later, not between the first and last quarters. The quarters of a 260-bit window hold different parts of the pattern, and through this channel and FFE setting the plain mean of the 1s moved by 15 % between them on a link whose bits one period apart agreed within 1.9 %.
+The bench also prints settle_misfit_mv, the rms of what the level fit leaves unexplained.
 
-The first 16 settling bits were too few. The slice sends zeros until the logic leaves reset, and the far-end levels then drift for about 3 ns of PRBS as the link forgets that offset. With 16 settling bits the levels moved by 1.9 % (1s) and 1.6 % (0s) at slow and by 1.2 % and 0.9 % at typical, with the driver current flat within 0.6 %. Starting the comparison 64 bits later brought both to about 0.6 % at slow in the same run, so the bench now leaves out the first 80 bits sent.
+### Far-end levels
 
-With 80 settling bits the check still fails at slow with the hand-set codes (1.6 % for the 1s and 2.1 % for the 0s, driver current within 0.2 %). Here the level differences one period apart do not decay along the window. In blocks of 32 bits they read +0.7, -0.4, +1.9 and +0.5 mV for the 1s, with the 0s moving the same way, and the pad shows the same kind of blocks. Since 127 is not a multiple of 4, each bit's twin one period later leaves in another slot, and with 1.5 ps of spread between the UI widths the slots' levels differ by up to 2 mV. Bits that repeat in the same slot lie 508 UI apart, twice the compared window. So at slow this check cannot yet tell drift from slot-dependent levels at the 1 % level, and it stays open until the codes from the logic reduce the spread or the measure takes the slot into account.
+Plain quarter means of the far-end levels cannot be compared. The quarters of a 254-bit window hold different parts of the PRBS7 pattern, and through this channel and FFE setting the mean of the 1s moved by 15 % between them on a settled link. The slot matters as well. With 1.5 ps of spread between the UI widths at slow, the levels of the four slots differ by up to 2 mV, about 5 % of the level.
+
+We first compared each bit with its twin one PRBS7 period (127 UI) later. This cancels the pattern but not the slot, since 127 mod 4 = 3 puts the twin in another slot, and bits that repeat in the same slot lie 508 UI apart, twice the window. The check read 1.6 % and 2.1 % at slow with the driver current flat within 0.2 %.
+
+The check now fits every sample of the window (sample k at the eye centre plus k UI) by least squares to the following terms:
+
+- a constant for each slot and bit value (8 terms),
+- a level for every combination of the bit with the following, preceding and second preceding bits (14 terms),
+- the following and preceding bits for each slot against slot 0 (6 terms),
+- the preceding bits 3 to 8, one term each, and the means of bits 9 to 16, 17 to 32 and 33 to 64 (9 terms),
+- a linear ramp in k for the 1s and one for the 0s (2 terms).
+
+The fit without the two ramps is subtracted from the samples, and what is left is averaged over the 1s (and over the 0s) of the first and last quarters. The change is given in percent of the mean level over the window. The fit needs 64 bits of history before the window, which the 80 settling bits give, and it refuses a window with fewer than four samples a term.
+
+The nonlinear terms matter. With only linear interference terms the fit left 3.5 mV rms at slow, and the quarter changes ranged from -3.9 % to +2.3 % with the choice of terms. That residual was set by the pattern (0.92 correlation between bits one period apart, and 0.9998 between the 1 ps and 2 ps runs), and grouping it by the bit, the following bit and the two preceding bits showed 11 mV between groups. With the combinations in the fit the misfit fell to 1.0 mV at slow and 0.5 mV at typical and fast. The check's own scatter is then about 0.6 % at slow (1.0 mV over about 32 samples in each quarter, on a 43 mV level).
+
+### Results
+
+Re-measured from the stored runs, same codes and errors as in Results below.
+
+| Run | Driver (%) | 1s (%) | 0s (%) | Misfit (mV) | Check |
+|---|---|---|---|---|---|
+| typical, 2 ps | -0.29 | 0.66 | 0.58 | 0.47 | passes |
+| slow, 2 ps | -0.18 | 1.10 | 1.37 | 1.02 | fails |
+| slow, 1 ps | -0.19 | 1.11 | 1.32 | 1.01 | fails |
+| slow, 2 ps, 9-fin tail diode | -0.07 | 1.07 | 1.46 | 1.05 | fails |
+| fast, 1 ps | -0.60 | 0.76 | 0.56 | 0.43 | passes |
+
+The slow corner still fails, and this is now a drift rather than the pattern or the slot. At every corner both levels move up together, so the far-end differential offset rises between the quarters by about 0.5 mV at slow (levels near 43 mV) and 0.3 mV at typical and fast (near 49 mV). Bits one period apart, compared after the fit, agree with this (+0.37 mV over 127 UI at slow with a standard error of 0.11 mV). The pad shows no such offset: at slow its 1s fall by 0.4 % and its 0s rise by 0.4 % (a slightly shrinking swing), and its common mode moves by 0.06 %. So the offset builds up in the channel. It is most likely the channel's long tail still carrying the zeros sent before the PRBS, which would decay too slowly for a later start to help much. Starting the comparison up to 64 bits later in the same runs left it between 0.95 % and 1.8 % at slow. Terms for bits older than 64 UI did not lower the misfit and trade against the ramps, so the fit cannot separate them from drift.
+
+The fix is open. A balanced start-up pattern from the logic would remove the offset at its source, and a longer settling time costs about 3 % of a run for every 16 bits.
 
 ## Cost
 
@@ -53,7 +83,18 @@ The same deck ran at 1 ps and 2 ps with the same codes and errors.
 | energy (pJ/bit) | 0.2923 | 0.2923 | 0.3953 | |
 | CPU (s) | 1886 | 1263 | 2254 | |
 
-At slow the 2 ps step moved the eye by 0.3 mV and cost 67 % of the 1 ps run. At fast the 2 ps run stopped with "timestep too small" at 14.1 ns, so the bench keeps 1 ps at fast and at every corner other than typical and slow. The 2 ps step at typical rests on the slow result and on the first lane's check (0.27 mV at typical).
+At slow the 2 ps step moved the eye by 0.3 mV and cost 67 % of the 1 ps run. The 2 ps step at typical rests on the slow result and on the first lane's check (0.27 mV at typical).
+
+At fast the 2 ps run stopped with "timestep too small" at 14.1 ns. We ran that deck (with the dcc, sa and dutydet of the 1 ps run) at 2 ps again with the solver options that another deck on this kit needed, and once more with Gear integration:
+
+| Options at 2 ps, fast | Result | CPU (s) |
+|---|---|---|
+| none | stopped at 14.09 ns | |
+| minbreak=1e-14 | stopped at 14.09 ns | 1079 |
+| minbreak=1e-14, rshunt=1e12 | stopped at 16.65 ns | 1138 |
+| minbreak=1e-14, rshunt=1e12, method=gear | completed, 0 / 256 errors, eye 74.5 mV, width 0.855 UI, 0.3956 pJ/bit | 1465 |
+
+Every 2 ps run reported a singular matrix right after the start at an internal node of a dcc gate-load device (xslice.xdcci.ncap_n2p, or ncap_p1p with rshunt), which the 1 ps run did not. All three stops lie about 5.5 ps after a falling ckdiv4 edge, four ckdiv4 periods apart. With Gear integration the run completed at 65 % of the 1 ps run's CPU, with the same errors and energy, but its eye was 3.0 mV lower (74.5 against 77.5 mV) and 0.01 UI narrower. That is well beyond the 0.3 mV that the step moved the eye at slow, so the bench keeps 1 ps at fast and at every corner other than typical and slow.
 
 ## Results
 
@@ -71,7 +112,7 @@ Every run below carries the bench's clock errors and the hand-set codes (dcc I 2
 | pre-drivers (mW) | 1.746 | 1.232 | 2.304 |
 | driver (mW) | 5.687 | 5.241 | 6.443 |
 | detectors (mW) | 0.073 | 0.062 | 0.091 |
-| settle driver / 1s / 0s (%) | -0.29 / 0.77 / 0.74 | -0.18 / 1.58 / 2.09 | -0.60 / 0.62 / 0.33 |
+| settle driver / 1s / 0s (%) | -0.29 / 0.66 / 0.58 | -0.18 / 1.10 / 1.37 | -0.60 / 0.76 / 0.56 |
 | UI widths at the phase drivers (ps) | 39.98 39.73 39.79 40.50 | 40.63 39.94 39.07 40.36 | 39.41 39.70 40.31 40.58 |
 | UI widths at the pad (ps) | 39.84 39.88 39.72 40.56 | 40.70 39.71 38.82 40.77 | 39.21 39.89 40.32 40.57 |
 | CPU (s) | 1294 | 1263 | 2254 |
