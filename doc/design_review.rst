@@ -27,25 +27,25 @@ Findings
      - Serious
      - Centre-preserving dcc, quadrature detector and qtrim with a third loop.
      - ui_spread row of the clocks bench, dcc centre drift from the clock-path bench.
-     - Partly (clock-path bench prints the drift; clocks bench not built)
+     - Yes (clocks bench at 12 points; clock-path sweep prints the drift)
    * - R3
      - Stepping only when both swap states agree turns comparator offset into a dead band, and a zero offset never locks.
      - Serious
      - Find the flip code in each swap state and set the rounded midpoint; lock when both flips lie inside the range.
      - Logic bench cases at 0, +20 and -20 mV and beyond range; clocks bench with 3 sigma detector offset.
-     - No
+     - Yes (logic bench cases at 0, +20, -20 mV, the largest offset and beyond range)
    * - R4
      - A 6-bit current-starved trim cannot hold +-12 ps of range and a 0.4 ps step across corners.
      - Serious
      - Range set at the fast corner, step at the slow corner (0.7 ps), equal-weight units biased from the reference.
      - Clock-path bench prints range and largest step at each corner; the model bench's trim characterisation.
-     - Partly (clock-path bench)
+     - Yes (clock-path sweep; the bench script's coarse and fine trim passes)
    * - R5
      - The logic resets the divider that clocks it, so bring-up deadlocks.
      - Serious
      - Dividers reset by the slice's own pin, synchronised to ck0; div4 runs from ckdiv2; the logic's reset is released a fixed number of ckdiv4 edges later; the lane drives d[15:0] from the RTL clocked by the transistor ckdiv4.
      - Lane bit order at every corner (d_cosim on ckdiv4); a logic bench case on the model.
-     - Partly (lane)
+     - Yes (lane; logic bench case on ckdiv4 toggles through every step)
    * - R6
      - The monitor's scan cannot be checked within the lane run (508 UI per code).
      - Serious
@@ -75,7 +75,7 @@ Findings
      - Minor
      - tscan reports that no edge lies in range, never an end code as an edge.
      - Logic bench case.
-     - No
+     - Yes (logic bench case with no edge in range)
    * - R11
      - The PRBS checker could pass a dead link, and the generator could stick at zero.
      - Minor
@@ -87,13 +87,13 @@ Findings
      - Minor
      - tscan finds the alignment by search for each phase.
      - The model bench's scan at every corner.
-     - No
+     - Partly (logic bench alignment at each phase on the model; the model's scan at every corner waits for the monitor)
    * - R13
      - The clocks bench's cost was understated.
      - Minor
      - Budget of 3 CPU minutes a run, 12 runs.
      - CI time.
-     - No (clocks bench not built)
+     - Partly (clocks bench runs; it costs about 18 CPU minutes a run against 5)
    * - C1
      - The logic samples a 160 ps monitor decision with an untimed 640 ps clock, so one phase setting puts the transition within 20 ps of the capture edge.
      - Serious
@@ -116,8 +116,8 @@ Findings
      - Only the Q pair carries qtrim's base delay, which exceeds its range, so alternate UIs differ by about 18 ps.
      - Serious
      - An identical qtrim at its middle code in the I pair (0.2 mW added to the budget); the model must use the absolute delays of both paths.
-     - Lane at code 32 on both pairs; the model's part is open in the pending list.
-     - Partly
+     - Lane at code 32 on both pairs; the model bench, whose trim tables give both pairs their absolute delays.
+     - Yes (the model uses absolute delays of both pairs, characterised at each corner)
    * - R14
      - A deserialiser register loaded on a ckdiv4 edge lands within 20 ps of one of the four monitor phase settings, so at some corner it loads a mix of old and new decisions.
      - Serious
@@ -135,34 +135,34 @@ Findings
      - Serious
      - dcc range trimmed to +-7 ps with its largest step at 0.35 ps or less at every corner; the model characterises each trim at every code near the first-pass code.
      - Clock-path sweep at three corners (range, largest step); ui_spread at every corner and error case.
-     - RESULT_R16
+     - Partly (range met at three corners; the sweep's largest step is 0.46 to 0.54 ps, open)
    * - R17
      - The qtrim range has no room for the quadrature detector's offset: a 60 mV offset (4 sigma of an unsized comparator) flags a good clock, and a model without the offset passes.
      - Serious
      - StrongARM input devices sized for 4 sigma of offset at 30 mV or less; qtrim range budgeted in codes; the model's detectors carry the clocks bench's 3 sigma offsets.
      - ui_spread with 3 sigma detector offsets; logic bench case with the largest offset that still locks.
-     - RESULT_R17
+     - Yes (sa sized for 4 sigma of 20 to 26 mV; logic bench case with the largest offset; clocks bench with 3 sigma offsets)
    * - R18
      - The benches overran their CPU budgets: a full replay, trims re-characterised at nine codes in every run, and detector checks in every clocks run.
      - Serious
      - Each bench characterises only what its rows need; the detector check runs once per corner in the model bench; the lane deck is cut to 40 % of the first lane's CPU; budgets restated and re-measured at every change.
      - Each bench's printed CPU seconds and the CI time, recorded in the datasheet.
-     - RESULT_R18
+     - Partly (every bench prints its CPU; model and clocks cost about 18 CPU minutes a run against 5)
    * - R19
      - The quadrature detector's two XORs load p90 twice and p270 not at all, and a duty detector cannot see the resulting edge delay (about 1.4 ps of spread).
      - Minor
      - Dummy XOR inputs, so every phase carries two XOR inputs; the same care for the monitor's phase selector.
      - Clocks bench with the detectors on the phase drivers.
-     - RESULT_R19
+     - Yes (quaddet with dummy inputs; the clocks and lane benches carry the detectors on the phases)
    * - R20
      - The slow-corner eye was never run with clock errors; a UI 1 ps short costs about 2 mV against a 1.7 mV margin.
      - Minor
      - The lane runs with the bench's clock errors and the codes that the logic finds on the model; margin is made in the circuit if it misses.
      - eye_height and eye_width at slow.
-     - RESULT_R20
+     - Partly (lane at slow with the bench's errors: 37.9 mV unsigned, since the slow lane fails its settling check)
    * - R21
      - The lane measured a link that was still starting up: the tail bias charged through the whole run, so the eye and the energy read low.
      - Serious
      - The tail bias settles well before the first compared bit, and the lane fails unless the driver current and the far-end levels over the first and last quarters of its window agree within 1 %.
      - The lane's settling check at every corner, and the lane rows.
-     - RESULT_R21
+     - Yes (settling check at every corner; the slow corner fails it and is open)
