@@ -26,6 +26,7 @@ DWELL_BASE = 3                 # periods after a dcc code step, before the log t
 COARSE_START = 12
 COARSE_BASE = 3
 QTRIM_DWELL = 1                # qtrim moves no bias, so its delay follows at once
+RAMP = 100e-12                 # supply ramp of a deck that starts from zero
 STEP = 2e-12                   # moves a duty by 0.01 ps against 1 ps, at 65 % of the cost
 DETECTORS = ("sa", "dutydet", "quaddet")
 
@@ -216,14 +217,15 @@ def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PER
 
 # DECK
 
-def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP, options=""):
+def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP, options="", ramp=False):
     detectors = (SNAPSHOT or snapshot(folder))["detectors"]
     i_codes = [s[0] for s in segments]
     dq_codes = [s[1] for s in segments]
     qq_codes = [s[2] for s in segments]
     text = "clock path with the slice loads, stepped codes\n"
     text += netlist(folder) + BENCH_INV
-    text += f"\n* SUPPLIES\nVdd vdd 0 {vdd}\nVcode vcode 0 {vdd}\n"
+    supply = f"pwl(0 0 {RAMP:.3e} {vdd})" if ramp else f"{vdd}"
+    text += f"\n* SUPPLIES\nVdd vdd 0 {supply}\nVcode vcode 0 {supply}\n"
     text += "\n* CLOCKS\n" + clock_sources(vdd, errors, stop)
     text += "\n* CODES\n"
     text += code_driver("di", i_codes, starts, vdd)
@@ -239,7 +241,7 @@ def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP,
     text += options + f"""
 .option minbreak=1e-14 rshunt=1e12
 .options klu
-.tran {step:.3e} {stop:.5e}
+.tran {step:.3e} {stop:.5e}{f" 0 {step:.3e} uic" if ramp else ""}
 .control
 run
 let tlast = time[length(time)-1]
@@ -377,7 +379,16 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
     changes, periods, stop = schedule(segments, base=base, start=start)
     vdd = spice.vdd()
     text = deck(folder, segments, changes, stop, vdd, errors=errors)
-    spice.run(folder, "clockchar.cir", text, tstop=stop, timeout=timeout)
+    try:
+        spice.run(folder, "clockchar.cir", text, tstop=stop, timeout=timeout)
+    except spice.SimError as error:
+        # At fast some code sets give the stepped deck no operating point. It then starts from
+        # zero with the supplies ramped, and the start-up periods and the settling check still apply.
+        if "operating point" not in str(error) and "initial timepoint" not in str(error):
+            raise
+        text = deck(folder, segments, changes, stop, vdd, errors=errors, ramp=True)
+        spice.run(folder, "clockchar_ramp.cir", text, tstop=stop, timeout=timeout)
+        (folder / "clockchar_ramp.cir").replace(folder / "clockchar.cir")
     wave = spice.read_wrdata(folder / "wave.dat", list(PHASES))
     return measure(wave, segments, periods, vdd, errors=errors, tol_ps=tol_ps)
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import resource
 import sys
 from pathlib import Path
 
@@ -430,6 +431,7 @@ def main():
     figures = measure(w, launches, words, has_mux, spice.vdd())
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

@@ -338,11 +338,11 @@ def spread(widths):
 
 # TRANSISTOR CLOCK PATH AT FIXED CODES
 
-def final_deck(folder, codes, errors, vdd):
+def final_deck(folder, codes, errors, vdd, ramp=False):
     """The clock path at static codes with the bench errors, held for the start-up and the window."""
     segments = [tuple(codes)]
     changes, periods, stop = clockchar.schedule(segments, average=UI_PERIODS + 1)
-    text = clockchar.deck(folder, segments, changes, stop, vdd, errors=errors)
+    text = clockchar.deck(folder, segments, changes, stop, vdd, errors=errors, ramp=ramp)
     return text, periods[0], stop
 
 
@@ -350,7 +350,14 @@ def run_widths(name, codes, errors):
     folder = spice.run_dir(name)
     vdd = spice.vdd()
     text, (first, last), stop = final_deck(folder, codes, errors, vdd)
-    spice.run(folder, "widths.cir", text, tstop=stop, timeout=SIM_TIMEOUT)
+    try:
+        spice.run(folder, "widths.cir", text, tstop=stop, timeout=SIM_TIMEOUT)
+    except spice.SimError as error:
+        # the same fallback as the stepped characterisation: start from zero, supplies ramped
+        if "operating point" not in str(error) and "initial timepoint" not in str(error):
+            raise
+        text, (first, last), stop = final_deck(folder, codes, errors, vdd, ramp=True)
+        spice.run(folder, "widths.cir", text, tstop=stop, timeout=SIM_TIMEOUT)
     wave = spice.read_wrdata(folder / "wave.dat", list(clockchar.PHASES))
     t = wave["time"]
     rises = {}

@@ -8,6 +8,6 @@ An earlier window of a run with the same circuit, starting 64 bits sooner, read 
 
 We raised the tail current by 11 % at every code (a 9-fin DAC diode instead of 10). The driver then drew 8.16 mA at slow instead of 7.66 mA, and the eye fell to 28.2 mV and 0.655 UI with the same codes. The low pad drops by about 20 mV, and the segment switches and tails lose headroom faster than the swing grows, so the slow-corner eye is not limited by swing. The change was taken back.
 
-## Open
+## Fix
 
-The row is not met with these codes. The eye at slow is limited by edge speed and headroom, so the next steps are the pre-driver and mux edges at slow, with the energy still at 0.29 pJ/bit against 1.0. The codes that the logic finds with the redesigned dcc will also move the UI widths, and a smaller spread is worth part of a millivolt.
+The pre-driver's loads went from 250 to 320 ohm and its input pair from 32 to 26 fins a finger (doc/notes/slow-eye-margin.md). With the same codes, errors and dcc the slow lane then opened 37.9 mV and 0.75 UI with no errors in 255 bits, at 0.284 pJ/bit. That run failed the lane's own settling check, so the figure is not signed (doc/notes/lane-slow-settling.md).
