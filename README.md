@@ -1,12 +1,12 @@
 # Llavo
 
-Llavo is a 25 Gb/s NRZ transmitter slice for the point-to-point hops between buffer chips of fully buffered memory modules. It is a quarter-rate CML design on the ASAP7 predictive FinFET kit at 0.7 V, pre-layout, with energy per bit as the first concern. Four 6.25 GHz clock phases from the bench pass through duty-cycle and quadrature trims. A static CMOS serialiser brings the 16-bit word down to four streams, and two 4:1 muxes of series NMOS pass devices, gated by the quadrature phases, form the cursor and the post-cursor one UI late. A CML pre-driver per stream feeds a driver of 24 identical segments, each steered to the cursor, the post-cursor or a common-mode lift, with 50 ohm loads on die and a tail DAC near 8 mA. The transmitter follows the quarter-rate backend of the FBDIMM serial link (A 1.8W 115Gb/s Serial Link for Fully Buffered DIMM with 2.1ns Pass-Through Latency in 90nm CMOS, ISSCC 2008, paper 25.6, transmitter section).
+Llavo is a 25 Gb/s NRZ transmitter slice for the point-to-point hops between buffer chips of fully buffered memory modules. It is a quarter-rate CML design on the ASAP7 predictive FinFET kit at 0.7 V, pre-layout, with energy per bit as the first concern. Four 6.25 GHz clock phases from the bench pass through duty-cycle and quadrature trims. A static CMOS serialiser brings the 16-bit word down to four streams, and two 4:1 muxes of series NMOS pass devices, gated by the quadrature phases, form the cursor and the post-cursor one UI late. A CML pre-driver per stream feeds a driver of 24 identical segments, each steered to the cursor, the post-cursor or a common-mode lift, with 50 ohm loads on die and a tail DAC near 8 mA. The slice trains itself: duty detectors on each phase pair and a quadrature detector, each an RC average into a StrongARM whose inputs the logic swaps, close three loops in the logic, which sets the trim codes at the midpoint of the flips in both swap states so that comparator offset cancels. The transmitter follows the quarter-rate backend of the FBDIMM serial link (A 1.8W 115Gb/s Serial Link for Fully Buffered DIMM with 2.1ns Pass-Through Latency in 90nm CMOS, ISSCC 2008, paper 25.6, transmitter section).
 
 ```
- logic (SystemVerilog, clk_ser = ckdiv4): PRBS7/31, 32:16 --> d[15:0]
-                                                                  |
- ck0/90/180/270 --> [dcc I][dcc Q] --> [qtrim I (code 32)][qtrim Q] --> phase drivers
- (bench, 50 ohm)                                                         |
+ logic (SystemVerilog, clk_ser = ckdiv4): PRBS7/31, 32:16, regs, sequencer, 3 x dutyloop, tscan
+     | d[15:0]        | dcc/qtrim codes, segment enables, tail     ^ detector decisions
+ ck0/90/180/270 --> [dcc I][dcc Q] --> [qtrim I (code 32)][qtrim Q] --> phase drivers p0..p270
+ (bench, 50 ohm)                                        |        +--> [dutydet I][dutydet Q][quaddet]
         +--> [div2 -> div4] --> [ser16to4: 16:8, 8:4, rank on ck270, ck90 register, per-phase latches]
                                     | qc[3:0] cursor, qp[3:0] post-cursor (true and complement)
                          [mux4 cursor]        [mux4 post]
@@ -22,38 +22,40 @@ Llavo is a 25 Gb/s NRZ transmitter slice for the point-to-point hops between buf
 
 ## Results
 
-Every figure below is from the schematic (ngspice on the hand-written transistor netlists with estimated wire loads, no layout), made by the named bench under `signoff run signoff/llavo.toml`. The lane figures are for PRBS7 from the RTL through the whole transistor slice, the channel and the bench receiver, with the bit count compared.
+Every transistor figure below is from the schematic (ngspice on the hand-written netlists with estimated wire loads, no layout), made by the named bench in the sign-off run of this tree (`signoff run signoff/llavo.toml`). Model figures come from the real-number model around the real logic, with parameters from block runs at the same corner in the same bench run. The lane carries PRBS7 from the RTL through the whole transistor slice, the channel and the bench receiver, with the bench's clock errors (I +8 ps, Q -8 ps, quadrature +0.5 ps) and the codes that the logic found on the model.
 
-| Row (specification) | Limit | slow | typical | fast | Bench |
+| Row (specification) | Limit | slow | typical | fast | Bench, source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 273 | 0 / 282 | 0 / 290 | lane |
-| Far-end eye height | 30 mV or more at slow | 31.7 mV | 57.7 mV | 78.4 mV | lane |
-| Far-end eye width | 0.45 UI or more at slow | 0.80 UI | 0.915 UI | 0.89 UI | lane |
-| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.229 pJ/bit | 0.302 pJ/bit | 0.382 pJ/bit | lane |
-| Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 401 mVppd | 398 mVppd | 383 mVppd | driver |
-| Largest de-emphasis | 8 dB or more at slow | 9.40 dB | 9.50 dB | 9.52 dB | driver |
+| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 259 | 0 / 259 | 0 / 256 (earlier run, hand codes) | lane, schematic |
+| Far-end eye height | 30 mV or more at slow | 44.0 mV | 74.1 mV | | lane, schematic |
+| Far-end eye width | 0.45 UI or more at slow | 0.82 UI | 0.90 UI | | lane, schematic |
+| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.285 pJ/bit | 0.328 pJ/bit | | lane, schematic |
+| Model's eye against the transistors | 20 % or less | 5.5 % | 1.4 % | not rerun | lane, model and schematic |
+| Spread of the four UI widths after correction, worst of four error cases | 2 ps or less | 1.36 ps | 0.56 ps | 0.87 ps | clocks, schematic |
+| Cold bring-up | 4096 word clocks or less | 714 | 697 | 648 | model |
+| Clock error beyond range flagged | flag raised, never locks | raised | raised | raised | model |
+| Detector decisions disagreeing with the model (project row) | 0 | 0 of 18 | 0 of 18 | 0 of 18 | model, schematic against model |
+| Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 405.8 mVppd | 398.2 mVppd | 383.2 mVppd | driver |
+| Largest de-emphasis | 8 dB or more at slow | 9.42 dB | 9.50 dB | 9.52 dB | driver |
 | Largest de-emphasis step | 2 dB or less at slow | 1.14 dB | 1.16 dB | 1.16 dB | driver |
 | Serialiser bits out of order (project row) | 0 | 0 | 0 | 0 | serialiser |
-| Serialiser retime margin (project row) | 25 ps or more | 47.0 ps | 48.5 ps | 45.8 ps | serialiser |
-| Eye height with wire loads doubled (stretch) | 30 mV or more at slow | 24.3 mV (missed) | 57.1 mV | not run | lane |
-| Eye width with wire loads doubled | reported | 0.65 UI | 0.92 UI | not run | lane |
-| Energy with wire loads doubled | reported | 0.230 pJ/bit | 0.303 pJ/bit | not run | lane |
-| UI spread after correction, monitor offset, bring-up, scan, model agreement, logic and flow rows | | not built | not built | not built | |
+| Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
+| Monitor offset, scan agreement, scan bracket, flow rows | | not built | | | |
 
-The driver's typical and fast figures come from the same bench run at those corners (`make bench BENCH=driver CORNER=typical`), since its rows sit at slow, and the typical lane figures with doubled wire loads from `signoff sim` at typical. The lane's eye at typical is plotted in doc/plots/eye_far_typical.png and the channel's loss in doc/plots/channel_loss.png. The datasheet (doc/datasheet.md) has the block figures and the power by block.
+In the sign-off run of this tree the fast corner of the lane, clocks and model benches stopped in the trim characterisation, which found no operating point at fast for some code sets. The characterisation now falls back to a ramped start. The fast clocks and model figures above come from the same script run afterwards at fast, and the fast lane has not been rerun with the logic's codes: its figure is from an earlier run with hand-set codes, the previous dcc and the previous pre-driver. The driver's typical and fast figures come from the same bench run at those corners, since its rows sit at slow. The datasheet (doc/datasheet.md) has the block figures, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png and the UI widths before and after correction in doc/plots/ui_widths.png.
 
-No figure comes from the model yet, since the real-number model is not built. Every row that is not met, and every block, bench and fault not built yet, stands in `signoff/pending` with its reason.
+Not met or not built yet, each with its reason and figure in `signoff/pending`: the pad monitor and its three rows, the logic's OpenROAD flow and its six rows, the planted faults, the dcc's largest step (0.46 to 0.54 ps in the sweep against 0.35 ps), the dcc at two crossed corners, and the benches' CPU budgets (about 18 CPU minutes a clocks or model run against 5).
 
 ## Set-up and use
 
-The sign-off command `signoff` must be installed on the machine. It judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The project also needs ngspice 45 with OSDI, Icarus Verilog 13, Verilator and the ASAP7 kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up (they install the Python packages of `requirements.txt`):
+The sign-off command `signoff` must be installed on the machine. It judges every row of the specification, and only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`. The project also needs ngspice 45 with OSDI, Icarus Verilog 13, Verilator, Yosys with read_slang and the ASAP7 kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up (they install the Python packages of `requirements.txt`):
 
 | Command | What it does |
 |---|---|
-| `make lane` | Runs the whole transistor lane at the typical corner through `signoff sim` |
-| `make test` | Runs the project's own tests (measurements, channel, RTL, co-simulation) |
+| `make lane` | Trains the model at the typical corner and runs the whole transistor lane with the logic's codes, through `signoff sim` |
+| `make test` | Runs the project's own tests (measurements, channel, RTL, model, co-simulation) |
 
-`make bench BENCH=driver CORNER=slow` runs one bench at one corner. `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`).
+`make bench BENCH=clocks CORNER=slow` runs one bench at one corner (the clocks bench also needs `SIGNOFF_DUTY_I_PS` and `SIGNOFF_DUTY_Q_PS` outside signoff). `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make budget` prints the power budget worked out from the netlists, and `make crossings` runs each block's short bench at the crossed corners (outside CI).
 
 ## Slice ports
 
@@ -65,19 +67,23 @@ The sign-off command `signoff` must be installed on the machine. It judges every
 | ckdiv4 | out | 1.5625 GHz clock of the logic |
 | dcci5 .. dcci0, dccq5 .. dccq0 | in | Duty trim codes of the I and Q pairs, offset binary, 32 is no trim |
 | qtq5 .. qtq0 | in | Quadrature trim code of the Q pair, 32 is the middle |
-| sK_1, sK_0 (K = 0 .. 23) | in | Segment select: 00 cursor, 01 post-cursor, 10 lift |
+| ecK, ecbK, epK, epbK, elK, elbK (K = 0 .. 23) | in | Segment enables and complements from the register block: cursor, post-cursor, lift |
+| ddi_swap, ddi_clk, ddq_swap, ddq_clk, qd_swap, qd_clk | in | Input swap and StrongARM clock of the I duty, Q duty and quadrature detectors |
+| ddi_out, ddq_out, qd_out | out | Detector decisions |
 | tc4 .. tc0 | in | Tail DAC code |
 | iref_dcci, iref_dccq, iref_qti, iref_qtq, iref_pdc, iref_pdp, iref_tail | in | 25 uA references sourced into the slice |
 | txp, txn | out | Differential output pads |
+| vdd_ck, vdd_ser, vdd_mux, vdd_pd, vdd_drv, vdd_det | supply | Supplies of the clock path, serialiser, muxes, pre-drivers, driver and detectors, kept apart so the lane measures power by block |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file, hand-written SPICE; txslice.sp is the top and driver.sp the driver level |
-| benches/ | ngspice benches run by `signoff` (lane, driver, serialiser) and their measurements |
+| circuits/ | One block a file, hand-written SPICE; txslice.sp is the top, driver.sp, dutydet.sp and quaddet.sp are levels |
+| benches/ | The bench script behind the model, clocks and lane benches (train.py), the driver, serialiser and logic benches, their decks and measurements, the power budget and the crossed corners |
+| model/ | Real-number SystemVerilog of the clock path, detectors, monitor, data path and channel around the real logic |
 | channel/ | The RLGC channel generator, its generated subcircuit and the FFE study |
-| rtl/ | Synthesisable SystemVerilog of the logic's transmit data path |
-| tests/ | pytest tests, Icarus benches, test cases and bring-up stand-ins |
-| doc/ | Design review table, engineering notes and plots |
+| rtl/ | Synthesisable SystemVerilog of the logic: llavo_logic with regs, sequencer, dutyloop, tscan and the data path |
+| tests/ | pytest tests, Icarus benches, test cases (tests/cases) and bring-up stand-ins |
+| doc/ | Datasheet, design review table, engineering notes and plots |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |

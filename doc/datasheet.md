@@ -1,6 +1,6 @@
 # Llavo datasheet
 
-Llavo is a 25 Gb/s NRZ quarter-rate CML transmitter slice on ASAP7 at 0.7 V, pre-layout. Every figure on this page comes from ngspice on the hand-written transistor netlists (schematic, estimated wire loads of 0.15 fF a net, no layout), unless it says otherwise. The real-number model is not built yet, so no figure comes from it and no error rate is estimated. A transient of a few hundred bits proves no low error rate: each lane figure gives the number of bits compared.
+Llavo is a 25 Gb/s NRZ quarter-rate CML transmitter slice on ASAP7 at 0.7 V, pre-layout. Each figure on this page says where it comes from: schematic (ngspice on the hand-written transistor netlists, estimated wire loads of 0.15 fF a net, no layout) or model (the real-number SystemVerilog model around the real logic, with parameters from block runs at the same corner). No figure comes from a layout. A transient of a few hundred bits proves no low error rate, so each lane figure gives the number of bits compared, and an error rate from the model is an estimate with the noise and jitter it assumes.
 
 ## Operating conditions
 
@@ -10,75 +10,133 @@ Llavo is a 25 Gb/s NRZ quarter-rate CML transmitter slice on ASAP7 at 0.7 V, pre
 | slow | SS | 0.665 V | 105 C | 1.2 |
 | fast | FF | 0.735 V | 0 C | 0.8 |
 
-Clocks are four 6.25 GHz phases from 0.7 V sources through 50 ohm with 15 ps edges, with no duty or quadrature error yet. The dcc and qtrim codes sit at their middle (32), the tail DAC at code 25 and the driver at 16/8/0 (16 segments on cursor, 8 on post-cursor), the setting chosen by the FFE study (doc/notes/ffe-study.md). The channel is the project's RLGC model, 14.0 dB at 12.5 GHz, with 200 fF pads at each end and the bench receiver's 100 ohm.
+The bench drives four 6.25 GHz phases from 0.7 V sources through 50 ohm with 15 ps edges. They carry the specification's clock errors: the I pair +8 ps of high time and the Q pair -8 ps, each symmetric about its pair's centre, and a quadrature error of +0.5 ps on the Q pair's centre. The clocks bench also runs I -8 ps and Q 0 ps. The trim codes, the segment enables and the tail code are the ones that the logic finds on the model at the same corner. The channel is the project's RLGC model, 14.0 dB at 12.5 GHz, with 200 fF pads at each end and the bench receiver's 100 ohm.
 
-## Lane
+## Clocking and training
 
-PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor ckdiv4), every block of the data path as transistors, far-end differential at the sampler input. Bench `lane`, 40 settling bits, then the compared bits.
+Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (coarse codes, then every code within three of the model's first codes) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
+
+UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q, qtrim Q), and before correction (all codes at 32):
+
+| Case (I, Q duty error) | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| +8, -8 ps | 0.74 (10, 54, 30), before 23.4 | 0.56 (12, 52, 29), before 21.1 | 0.87 (14, 50, 30), before 20.4 | 2 ps |
+| +8, 0 ps | 0.54 (10, 32, 31), before 14.2 | 0.35 (12, 32, 30), before 12.7 | 0.62 (14, 32, 31), before 12.2 | 2 ps |
+| -8, -8 ps | 1.36 (54, 55, 30), before 23.5 | 0.50 (52, 52, 29), before 21.2 | 0.79 (50, 50, 30), before 20.5 | 2 ps |
+| -8, 0 ps | 0.50 (54, 32, 31), before 14.3 | 0.27 (52, 32, 30), before 12.7 | 0.52 (50, 32, 31), before 12.4 | 2 ps |
+
+Slow and typical are from the sign-off run. In that run the fast cases stopped in the trim characterisation (no operating point for some code sets), and the fast column is from the same script run afterwards outside signoff with the ramped-start fallback (`SIGNOFF_CORNER=fast python3 benches/train.py clocks` with the duty errors set), as is the model's fast column below. The model's own spread at the same codes agrees with the transistors within 0.06 ps in every case.
+
+The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs above: slow and typical from the sign-off run, fast from the later run). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
+
+| Model figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Cold bring-up, reset release to ready | 714 word clocks | 697 word clocks | 648 word clocks | 4096 |
+| Duty error of 30 ps flagged, never locks | yes | yes | yes | flag |
+| Transistor detector decisions against the model (chosen code and either side, both swap states) | 0 of 18 disagree | 0 of 18 disagree | 0 of 18 disagree | 0 (project row) |
+
+| Block figure | typical | slow | fast | Target |
+|---|---|---|---|---|
+| dcc range, plus / minus | 8.06 / 8.25 ps | 8.09 / 8.28 ps | 8.75 / 8.95 ps | 7 ps or more |
+| dcc largest step in the sweep | 0.49 ps | 0.46 ps | 0.54 ps | 0.35 ps or less (missed, see the clock-path note) |
+| dcc step across the 31 to 32 carry, settled | 0.253 ps | 0.255 ps | 0.267 ps | |
+| qtrim range, plus / minus | 3.32 / 3.58 ps | 3.81 / 4.10 ps | 3.33 / 3.61 ps | about 3 ps (R17 budget 2.3 ps) |
+| qtrim largest step | 0.124 ps | 0.133 ps | 0.136 ps | 0.15 ps or less |
+| Duty detector gain | 9.50 mV/ps | 8.91 mV/ps | 10.18 mV/ps | 8.3 mV/ps at slow |
+| Quadrature detector gain | 19.99 mV/ps | 20.15 mV/ps | 21.27 mV/ps | 16.6 mV/ps at slow |
+| Detector RC poles (duty) | 0.76, 1.36 ns | 1.07, 1.97 ns | 0.50, 0.90 ns | two near 1 ns |
+| StrongARM 4 sigma offset, 20 seeds | 24.3 mV | 26.1 mV | not run | 30 mV or less |
+
+The dcc and qtrim figures come from the clock-path sweep (`make clockpath`, doc/notes/clock-path.md), the detector figures from `benches/detectors.py` (doc/notes/detectors.md), all schematic.
+
+## Transmitter timing
+
+The lane prints the four UI widths at the phase drivers and at the pad (mean crossing time of each slot's transitions). Typical, codes from the logic (dcc I 12, dcc Q 52, qtrim Q 29), schematic:
+
+| Width | w0 | w1 | w2 | w3 | Spread |
+|---|---|---|---|---|---|
+| At the phase drivers | 39.79 ps | 39.89 ps | 40.34 ps | 39.98 ps | 0.55 ps |
+| At the pad | 39.53 ps | 40.20 ps | 40.38 ps | 39.89 ps | 0.86 ps |
+
+Latency from the capture edge of the first word to the far-end sampler is 58 UI at typical.
+
+## Eye
+
+Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor ckdiv4), every block of the data path as transistors, far-end differential at the sampler input. 80 settling bits, then the compared bits. The lane fails unless the driver current and the far-end levels (pattern and slot fitted out) over the first and last quarters of the compared window agree within 1 %.
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Errors / bits compared | 0 / 273 | 0 / 282 | 0 / 290 | 0 errors, 254 bits or more |
-| Eye height | 31.7 mV | 57.7 mV | 78.4 mV | 30 mV at slow |
-| Eye width | 0.80 UI | 0.915 UI | 0.89 UI | 0.45 UI at slow |
-| Energy per bit | 0.229 pJ/bit | 0.302 pJ/bit | 0.382 pJ/bit | 1.0 pJ/bit at typical |
-| Latency, capture edge of the first word to the far-end sampler | 57 UI | 58 UI | 58 UI | |
-| Eye height, wire loads doubled | 24.3 mV | 57.1 mV | not run | 30 mV at slow (stretch) |
-| Eye width, wire loads doubled | 0.65 UI | 0.92 UI | not run | |
-| Energy, wire loads doubled | 0.230 pJ/bit | 0.303 pJ/bit | not run | |
-| CPU time a simulated UI | 2.2 s | 2.5 s | 3.4 s | |
+| Codes from the logic (dcc I, dcc Q, qtrim Q) | 10, 54, 30 | 12, 52, 29 | 14, 50, 30 on the model (clocks and model runs) | |
+| Errors / bits compared | 0 / 259 | 0 / 259 | 0 / 256 (see below) | 0 errors, 254 bits or more |
+| Eye height | 44.0 mV | 74.1 mV | 77.5 mV (see below) | 30 mV at slow |
+| Eye width | 0.82 UI | 0.90 UI | 0.865 UI (see below) | 0.45 UI at slow |
+| Energy per bit | 0.285 pJ/bit | 0.328 pJ/bit | 0.395 pJ/bit (see below) | 1.0 pJ/bit at typical (stretch 0.6) |
+| Model's eye height (model) | 46.4 mV | 73.1 mV | not run | |
+| Model against transistors | +5.5 % | -1.4 % | not run | 20 % |
+| Settling: driver current, 1s, 0s | -0.30, 0.57, 0.30 % | -0.32, 0.48, 0.28 % | -0.60, 0.76, 0.56 % (see below) | 1 % |
+| UI spread at the phase drivers | 0.61 ps | 0.55 ps | | |
 
-The energy is the slice's own supply over the compared window, including the clock path, the serialiser, the muxes, the pre-drivers, the driver with its 50 ohm loads, and the 25 uA references. The lane costs 18 to 27 CPU minutes a corner for 479 simulated UI, well above the 8 minutes planned, because every device is a BSIM-CMG instance evaluated at every 1 ps step.
+Slow and typical are from the sign-off run of the lane bench, schematic with the logic's codes. The fast lane of that run stopped in the trim characterisation, because the stepped clock-path deck found no operating point at fast for some code sets. The deck now falls back to a ramped start (doc/notes/clockchar-fast-operating-point.md), and the fast lane with the logic's codes has not been rerun since. The fast column is from an earlier run of the same lane deck with hand-set codes (dcc I 20, dcc Q 43, qtrim Q 28), the previous dcc and the previous pre-driver, at a 1 ps step.
+
+The stretch rows with every wire load doubled (slow and typical) run in CI, and their figures were not recorded for this page. The first lane's were 24.3 mV at slow and 57.1 mV at typical.
+
+The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). At typical it gives 73.1 mV against 74.1 mV on transistors, 1.4 % apart. With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) is 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow (eye-model runs before the pre-driver change). These are estimates from the model, and no bathtub is drawn yet.
+
+The eye at typical is plotted in doc/plots/eye_far_typical.png (from the first lane, with ideal clocks, not rerun).
 
 ## Driver
 
-Bench `driver`: 24 segments with the real pre-drivers into 200 fF pads and 100 ohm, no channel. De-emphasis is taken from the settled levels of the states cursor 1 with post-cursor 0 and cursor 1 with post-cursor 1.
+Bench `driver`: 24 segments with the real pre-drivers into 200 fF pads and 100 ohm, no channel, schematic. De-emphasis is taken from the settled levels of the states cursor 1 with post-cursor 0 and cursor 1 with post-cursor 1.
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Swing, all segments on cursor, code 25 | 401.4 mVppd | 397.7 mVppd | 382.7 mVppd | 300 mVppd at slow |
-| Largest de-emphasis (16/8/0) | 9.40 dB | 9.50 dB | 9.52 dB | 8 dB at slow |
+| Swing, all segments on cursor, code 25 | 405.8 mVppd | 398.2 mVppd | 383.2 mVppd | 300 mVppd at slow |
+| Largest de-emphasis (16/8/0) | 9.42 dB | 9.50 dB | 9.52 dB | 8 dB at slow |
 | Largest step between settings | 1.14 dB | 1.16 dB | 1.16 dB | 2 dB at slow |
-| Pad common mode | 439 mV | 501 mV | 563 mV | |
-| Low pad after a run | 339 mV | 401 mV | 467 mV | |
-| Driver power | 5.06 mW | 5.63 mW | 6.39 mW | |
+| Driver power | 5.07 mW | 5.65 mW | 6.42 mW | |
 
-Swing against tail code (mVppd):
-
-| Code | 16 | 19 | 22 | 25 | 27 | 29 | 31 |
-|---|---|---|---|---|---|---|---|
-| slow | 278 | 325 | 367 | 402 | 420 | 433 | 444 |
-| typical | 264 | 310 | 355 | 398 | 425 | 451 | 475 |
-| fast | 254 | 298 | 341 | 383 | 410 | 437 | 463 |
-
-At slow the tail current compresses above code 27, which is the highest useful code there.
+Slow is from the sign-off run, typical and fast from `benches/driver.py` at those corners.
 
 ## Serialiser
 
-Bench `serialiser`: div and ser16to4 with two mux4 and two pre-drivers as their load, 144 bits.
+Bench `serialiser`: div and ser16to4 with two mux4 and two pre-drivers as their load, 144 bits, schematic.
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
 | Bits out of order | 0 | 0 | 0 | 0 |
 | Post-cursor bits not equal to the previous cursor bit | 0 | 0 | 0 | 0 |
-| Smallest retime margin | 47.0 ps | 48.5 ps | 45.8 ps | 25 ps (project row) |
-| ck270 rank setup / hold (design review R1) | 47.0 / 93.0 ps | 67.7 / 74.5 ps | 82.1 / 65.9 ps | |
+| Smallest retime margin | 47.0 ps | 48.4 ps | 45.8 ps | 25 ps (project row) |
 
-## Power at typical
+## Power
 
-From the block benches at typical, PRBS7 data.
+Measured by block in the lane at typical from the slice's separate supplies (schematic), against the budget worked out from the netlists' sizes, bias currents and switched capacitance (`make budget`, doc/notes/power-budget.md):
 
-| Part | Budget | Measured | Bench |
+| Part | Lane, typical | Budget | Planned |
 |---|---|---|---|
-| Driver, 24 segments at tail code 25, with loads, tail DAC and reference | 5.7 mW | 5.63 mW | driver |
-| Pre-drivers (two) | 2.0 mW | 1.75 mW | muxpd |
-| Muxes (two), data side and clock pins | 0.8 mW | 0.18 mW | muxpd |
-| dcc (two), qtrim (two) and phase drivers with 12 fF each | 2.2 mW | 0.72 mW | clockpath |
-| Serialiser and dividers | 0.65 mW | 0.16 mW | serialiser |
-| Whole slice in the lane, PRBS7 at 25 Gb/s | 11.55 mW | 7.56 mW | lane |
+| Clock path: dccs, qtrims, phase drivers and their loads | 0.70 mW | 0.75 mW | 2.15 mW |
+| Divider and serialiser | 0.17 mW | 0.15 mW | 0.65 mW |
+| Muxes | 0.04 mW | 0.06 mW | 0.8 mW |
+| Pre-drivers | 1.56 mW | 2.59 mW | 2.0 mW |
+| Driver with loads and tail DAC | 5.67 mW | 5.34 mW | 5.75 mW |
+| Detectors | 0.07 mW | 0.08 mW | 0.2 mW |
+| Whole slice | 8.20 mW, 0.328 pJ/bit | 8.97 mW, 0.359 pJ/bit | 11.55 mW, 0.46 pJ/bit |
 
-The block figures come from separate benches with stand-in loads and add up to about 8.4 mW. The lane's figure is the one measurement of the whole slice with its real loads. The budget column is the architecture's, with the I-pair qtrim added (0.2 mW), and leaves out the detectors and the monitor, which are not built.
+The budget's pre-driver figure is high because its tail runs near triode, which the mirror ratio cannot see.
 
-## Not built yet
+## Bench CPU time
 
-The duty and quadrature detectors, the StrongARM, the pad monitor, the logic's sequencer, register block, loops and threshold scan, the real-number model and the power budget script come next. Their rows (ui_spread, monitor_offset, scan_bracket, bringup, bad_clock_flag, scan_agreement, model_eye_agreement, the logic bench and flow rows) stand in signoff/pending.
+CPU seconds of each bench run as printed by the bench in the sign-off run on 8 cores, with every bench side by side. The budgets are the architecture's.
+
+| Bench | Runs | CPU a run | Budget a run | Largest parts |
+|---|---|---|---|---|
+| lane | 3 corners, and 2 with doubled wire loads | 2434 s (slow), 2560 s (typical) | 40 min | lane deck 1267 to 1456 s, trim passes about 1030 s, eye model 77 to 82 s |
+| clocks | 12 | 1040 to 1263 s | 5 min | trim passes about 950 s, widths deck about 100 s |
+| model | 3 | 1101 s (slow), 1144 s (typical) | 5 min | trim passes about 990 s, detector check 90 s |
+| logic | 1 | 69 s | 2 min | |
+| driver, serialiser | 1 and 3 | not printed in that run | 3 and 5 min | |
+
+The lane deck alone costs 45 % of the first lane's at typical (1294 s against 2898 s, doc/notes/lane-cost-and-settling.md), against an aim of 40 %. The clocks and model benches are about four times over their budget, because every period of the stepped trim characterisation costs about 3 CPU s. The fast lane at a 1 ps step cost 2254 s for its deck alone in an earlier run.
+
+## Crossed corners
+
+Each block's short bench ran once outside CI at four crossings that the specification's ranges allow (`make crossings`, doc/notes/crossed-corners.md). The driver, serialiser and qtrim hold their rows at all four. The dcc misses its range at ss with R and C at 0.8 (5.1 ps) and at ff, 105 C, 0.665 V (6.5 ps), and its step at ff with R and C at 1.2 (0.62 ps), because its ramp capacitor follows cfactor while its leg current does not. The quadrature detector's bench misses its own settling check at ff with R and C at 1.2. These stand in signoff/pending.

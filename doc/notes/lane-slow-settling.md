@@ -1,6 +1,6 @@
 # Lane settling at the slow corner
 
-The lane must show that its link has settled before it reports a figure: the driver's current and the far-end levels of the 1s and of the 0s over the first and last quarters of the compared window must agree within 1 % (design review R21). At typical and fast the check passes. At slow it fails, so the slow lane stops with an error and none of its figures is signed. Its rows stand in signoff/pending.
+The lane must show that its link has settled before it reports a figure: the driver's current and the far-end levels of the 1s and of the 0s over the first and last quarters of the compared window must agree within 1 % (design review R21). With hand-set codes on the first dcc the check passed at typical and fast and failed at slow (attempts below). With the codes that the logic finds on the model, the redesigned dcc and the revised pre-driver, the slow lane passes it in the sign-off run: driver -0.30 %, 1s 0.57 %, 0s 0.30 %, misfit 0.66 mV, with a UI spread of 0.61 ps at the phase drivers against 1.56 ps with the hand codes. We have not separated how much of the change comes from the smaller UI spread and how much from the pre-driver.
 
 ## Attempts
 
@@ -13,8 +13,8 @@ The lane must show that its link has settled before it reports a figure: the dri
 
 The driver current is flat within 0.2 % in every slow run, and the pad's levels move by 0.4 % with its common mode within 0.06 %. Both far-end levels rise together, so a differential offset of about 0.5 mV builds up across the window in the channel. The bits one period apart, compared after the fit, give the same drift (+0.37 mV over 127 UI, standard error 0.11 mV).
 
-## Cause and proposed fix
+## Cause of the earlier failures and a further fix
 
 The lane starts from zero and sends a constant level until the dividers run and the first word reaches the driver. The channel's skin-effect tail remembers that level for far longer than the 80 settling bits, and the tail is largest at slow, where the channel's resistance and capacitance are 1.2 times nominal.
 
-In the product the driver sits on lift (no differential current) through the whole bring-up until the tap load, so the channel starts from a balanced history. The lane should do the same: hold every segment on lift until the first PRBS word reaches the driver, then apply the logic's segment enables. This has not been run yet. More settling bits would also help, at about 3 % of a run for every 16 bits.
+In the product the driver sits on lift (no differential current) through the whole bring-up until the tap load, so the channel starts from a balanced history. The lane should do the same: hold every segment on lift until the first PRBS word reaches the driver, then apply the logic's segment enables. This has not been run. It would add margin to a check that now passes at slow with 0.43 % to spare.
