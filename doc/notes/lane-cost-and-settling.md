@@ -59,7 +59,7 @@ The fix is open. A balanced start-up pattern from the logic would remove the off
 
 ## Cost
 
-Both decks ran at typical on this machine from the same start, each from its own copy of the tree, one thread each, with other workers' runs keeping the load near 9 on 8 cores. CPU is ngspice's user time.
+Both decks ran at typical on this machine from the same start, each from its own copy of the tree, one thread each, with other simulations keeping the load near 9 on 8 cores. CPU is ngspice's user time.
 
 | Deck | Simulated UI | Step | CPU (s) | Of the first lane |
 |---|---|---|---|---|
