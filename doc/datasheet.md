@@ -78,7 +78,7 @@ Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor 
 
 Slow and typical are from the sign-off run of the lane bench, schematic with the logic's codes. The fast lane of that run stopped in the trim characterisation, because the stepped clock-path deck found no operating point at fast for some code sets. The deck now falls back to a ramped start (doc/notes/clockchar-fast-operating-point.md), and the fast lane with the logic's codes has not been rerun since. The fast column is from an earlier run of the same lane deck with hand-set codes (dcc I 20, dcc Q 43, qtrim Q 28), the previous dcc and the previous pre-driver, at a 1 ps step.
 
-The stretch rows with every wire load doubled (slow and typical) run in CI, and their figures were not recorded for this page. The first lane's were 24.3 mV at slow and 57.1 mV at typical.
+With every wire load doubled (stretch rows, same sign-off run), the typical lane gave 0 errors in 259 bits, 71.4 mV, 0.885 UI and 0.330 pJ/bit, settled, with the model 0.6 % off. The slow lane with doubled loads failed its settling check (1s at 1.00 % against 1 %), so it printed no figure. The first lane's doubled-load eye at slow was 24.3 mV.
 
 The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). At typical it gives 73.1 mV against 74.1 mV on transistors, 1.4 % apart. With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) is 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow (eye-model runs before the pre-driver change). These are estimates from the model, and no bathtub is drawn yet.
 
