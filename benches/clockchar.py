@@ -17,9 +17,10 @@ PAIR = {"p0": "i", "p180": "i", "p90": "q", "p270": "q"}
 MIN_DELAY = 20e-12             # an output edge closer than this to its source edge belongs to an earlier one
 SETTLE_TOL_PS = 0.05           # about a seventh of the largest dcc step
 COARSE_TOL_PS = 0.15           # the coarse pass only steers the fine pass
-COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+COARSE = (0, 16, 32, 48, 63)      # steers the fine pass within its reach; nine codes cost 50 % more
 COARSE_QTRIM = (0, 16, 48, 63)    # qtrim is a plain delay, so fewer codes serve
-FINE_REACH = 3
+FINE_REACH = 3                    # dcc codes either side of the first-pass code
+QTRIM_REACH = 2                   # qtrim codes either side, every other code
 START_PERIODS = 16             # from the operating point to the first window
 AVERAGE_PERIODS = 4            # halves compared, so one period off by a solver step does not trip the check
 DWELL_BASE = 3                 # periods after a dcc code step, before the log term
@@ -406,15 +407,21 @@ def coarse(folder, codes=COARSE, qtrim_codes=COARSE_QTRIM, errors=(0.0, 0.0, 0.0
                   segments)
 
 
-def fine_codes(code, reach=FINE_REACH):
-    return [c for c in range(code - reach, code + reach + 1) if 0 <= c <= 63]
+def fine_codes(code, reach=FINE_REACH, stride=1):
+    return [c for c in range(code - reach, code + reach + 1, stride) if 0 <= c <= 63]
+
+
+def qtrim_fine_codes(code, reach=QTRIM_REACH):
+    """The qtrim codes of the fine pass: the code and every other code within reach. qtrim moves its
+    delay by 0.15 ps or less a code with no bias to recover, so the table between them is linear."""
+    return fine_codes(code, reach, 2)
 
 
 def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0)):
     """Second pass: every code within reach of the first-pass codes, each pair measured on itself.
 
     Returns the table and the run (its folder, segments, windows and clock errors) for later replay."""
-    segments = plan(fine_codes(dcc_i), fine_codes(dcc_q), fine_codes(qtrim_q))
+    segments = plan(fine_codes(dcc_i), fine_codes(dcc_q), qtrim_fine_codes(qtrim_q))
     table = tables(characterise(folder, segments, errors=errors), segments)
     _, periods, _ = schedule(segments)
     return table, {"folder": folder, "segments": segments, "periods": periods, "errors": tuple(errors)}

@@ -15,6 +15,7 @@ LOAD = 12e-15                  # stand-in for muxes, serialiser and divider on e
 T_FIRST = 200e-12              # first ck0 rising crossing
 SETTLE_CYCLES = 16
 CARRY_PERIODS = 16             # held after the 31 to 32 carry
+DWELL_BASE = 6                 # periods after a step of bit 0; bit j holds DWELL_BASE + j
 SETTLE_TOL = 0.05e-12          # a crossing within this of its final delay counts as settled
 BENCH_ERRORS = (8.0, -8.0)     # high-time errors of the bench's P phase (ps)
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
@@ -71,7 +72,7 @@ def gray_sweep(first, last):
     periods to recover from a carry through all six bits. A Gray sweep keeps each disturbance to
     the one bit that moved, and the dwell grows with that bit's weight."""
     codes = [i ^ (i >> 1) for i in range(first, last + 1)]
-    dwell = [SETTLE_CYCLES] + [4 + ((i & -i).bit_length() - 1) for i in range(first + 1, last + 1)]
+    dwell = [SETTLE_CYCLES] + [DWELL_BASE + ((i & -i).bit_length() - 1) for i in range(first + 1, last + 1)]
     return codes, dwell
 
 

@@ -31,19 +31,30 @@ Cw_mcn mcn 0 {0.15f*cfactor*wirescale}
 Cw_mp mp 0 {0.15f*cfactor*wirescale}
 Cw_mpn mpn 0 {0.15f*cfactor*wirescale}
 
+.include solver.spice
+
+* The first pass runs under KLU, since at fast the dummies' gate-only devices leave the sparse
+* solver a singular matrix at the operating point. KLU gives no noise analysis, so a second pass
+* takes the noise without it, started from the first pass's node voltages.
 .control
-tran 0.25p 400p
-meas tran t20 when v(p0)=$&low rise=2
-meas tran t80 when v(p0)=$&high rise=2
-let slew = (high - low) / (t80 - t20)
-echo "slew_v_per_s = $&slew"
-let tlast = time[length(time)-1]
-echo "last_time = $&tlast"
-dc vin 0.25 0.45 0.002
-meas dc crossing when v(p0)=$&half
-echo "crossing_v = $&crossing"
-alter vin dc = crossing
-noise v(p0) vin dec 5 1meg 100g
-print onoise_total
+if noise_pass > 0
+  alter vin dc = crossing_v
+  noise v(p0) vin dec 5 1meg 100g
+  print onoise_total
+else
+  tran 0.25p 400p
+  meas tran t20 when v(p0)=$&low rise=2
+  meas tran t80 when v(p0)=$&high rise=2
+  let slew = (high - low) / (t80 - t20)
+  echo "slew_v_per_s = $&slew"
+  let tlast = time[length(time)-1]
+  echo "last_time = $&tlast"
+  dc vin 0.25 0.45 0.002
+  meas dc crossing when v(p0)=$&half
+  echo "crossing_v = $&crossing"
+  alter vin dc = crossing
+  op
+  print all
+end
 .endc
 .end

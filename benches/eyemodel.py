@@ -466,9 +466,16 @@ def clock_jitter(folder):
     over the slew there. The dcc and qtrim ahead of it are not in the figure."""
     folder = Path(folder)
     prepare(folder, PATH_CELLS)
-    log = spice.run(folder, "eyejitter.sp", (HERE / "eyejitter.sp").read_text(), tstop=400e-12)
+    deck = (HERE / "eyejitter.sp").read_text()
+    (folder / "solver.spice").write_text(".options klu\n.csparam noise_pass=0\n")
+    first = spice.run(folder, "eyejitter.sp", deck, tstop=400e-12)
+    slew = lanemeas.scalar(printed(first, "slew_v_per_s"), "slew", positive=True)
+    crossing = lanemeas.scalar(printed(first, "crossing_v"), "crossing_v", positive=True)
+    voltages = operating_point(first)
+    (folder / "solver.spice").write_text(f".csparam noise_pass=1\n.csparam crossing_v={crossing:.9g}\n" + "".join(
+        f".nodeset v({name})={value:.9g}\n" for name, value in voltages.items()))
+    log = spice.run(folder, "eyejitter.sp", deck)
     noise = lanemeas.scalar(printed(log, "onoise_total"), "onoise_total", positive=True)
-    slew = lanemeas.scalar(printed(log, "slew_v_per_s"), "slew", positive=True)
     return noise / slew
 
 

@@ -412,7 +412,8 @@ def train(folder, errors, log):
         merged.update(fine)
         params = write_params(folder / "llavo.params", spice.corner(), spice.vdd(), merged, detector)
         final = timed(log, "model", run_model, vvp, params, errors, offsets, folder / f"model{attempt}.log")
-        moved = [name for name in CODE_FIGURES if abs(final[name] - centre[name]) > clockchar.FINE_REACH]
+        reach = {"dcc_i": clockchar.FINE_REACH, "dcc_q": clockchar.FINE_REACH, "qtrim_q": clockchar.QTRIM_REACH}
+        moved = [name for name in CODE_FIGURES if abs(final[name] - centre[name]) > reach[name]]
         log["fine_passes"] = attempt + 1
         if not moved:
             return merged, detector, offsets, added, vvp, params, final, record

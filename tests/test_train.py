@@ -390,3 +390,10 @@ def test_table_widths_refuse_a_missing_phase():
     del table["delay.p270.rise.dcc.32"]
     with pytest.raises(MeasureError):
         train.table_widths(table, (32, 32, 32), (0.0, 0.0, 0.0))
+
+
+def test_fine_codes_reach_and_stride():
+    assert clockchar.fine_codes(20) == [17, 18, 19, 20, 21, 22, 23]
+    assert clockchar.qtrim_fine_codes(29) == [27, 29, 31]
+    assert clockchar.qtrim_fine_codes(1) == [1, 3]
+    assert clockchar.fine_codes(62) == [59, 60, 61, 62, 63]

@@ -7,10 +7,10 @@ One script, `benches/train.py`, stands behind the benches `model`, `clocks` and 
 Every mode starts the same way:
 
 1. The detector figures at the corner come from `benches/detectors.py` (gain, offset and both RC poles of the duty and quadrature detectors). The I and Q duty detectors are one subckt and share the figures.
-2. The coarse pass (`benches/clockchar.py`) steps the I pair's dcc and the Q pair's qtrim together through codes 0, 8, ..., 56, 63 in one transient, with the Q dcc at 32. The Q pair's coarse dcc table is the I pair's, moved to the Q pair's own delay at code 32. Both dccs are the same subckt with the same loads, so this only steers the fine pass.
+2. The coarse pass (`benches/clockchar.py`) steps both dccs together through codes 0, 16, 32, 48 and 63 with qtrim at 32, then the qtrim through 0, 16, 48 and 63 with both dccs at 32, all in one transient. Each pair is measured on itself, since under the bench's errors the two pairs sit at opposite ends of the dcc range. This pass only steers the fine pass.
 3. The model runs on the coarse table with the run's clock errors and the added detector offsets, and gives the first-pass codes.
-4. The fine pass measures every code within 3 of the first-pass codes, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim with the Q dcc at 32.
-5. The model runs again on the merged table. A final code more than 3 from its first-pass code fails the run, since its neighbours would rest on coarse points.
+4. The fine pass measures every dcc code within 3 of the first-pass codes and the qtrim codes 2 below, at and 2 above the first-pass code, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim with the Q dcc at 32. The qtrim moves its delay by 0.15 ps or less a code and has no bias to recover, so its table is linear between every other code.
+5. The model runs again on the merged table. When a final dcc code lies more than 3 from its first-pass code, or the qtrim code more than 2, a second fine pass centres on the new codes, and a second such move fails the run, since its neighbours would rest on coarse points.
 
 The characterisation deck is the slice's clock path: both dccs, both qtrims (the I pair's tied to 32 as in the slice), the four phase drivers, the slice's phase loads and the three detectors with their clocks low. The phase loads are both mux4 instances with an alternating bit in the slots, one ckdummy per phase (the divider's clock pin on p0 matches it), and the serialiser's first clock inverter with the fins of its output net (`benches/train_loads.sp`). The bench phases come from PWL sources through 50 ohm with 15 ps 20-80 % edges and no error. The code pins are driven through bench inverters. The netlist is copied once at the start of a run, so every deck of one run sees the same circuits while they are being edited.
 
@@ -92,6 +92,24 @@ CPU seconds of each part in the two runs above. The characterisation decks cost 
 | UI widths, chosen codes and code 32 | 2 x 26 | 191 | |
 | Detector check | 3.4 ns, 18 detectors | | 80 |
 | Whole run | | 1082 | 882 |
+
+### Shorter passes
+
+The coarse pass first stepped the dccs through nine codes (0, 8, ..., 56, 63), and the fine pass measured every qtrim code within 3. A CI run with every bench side by side took 96 minutes on 8 cores, over its 90, and the two passes were most of every model, clocks and lane run. The coarse pass now takes five dcc codes (0, 16, 32, 48, 63), since it only steers the fine pass, and the fine pass takes every other qtrim code within 2. The dcc codes of the fine pass stay at every code within 3, since the dcc's steps are not even across its carries (doc/notes/clock-dcc-trim-dnl.md) and the duty loops settle on single codes.
+
+Runs outside signoff on this machine, one thread each, with 7 or 8 simulations on its 8 cores, `SIGNOFF_CORNER=C [SIGNOFF_DUTY_I_PS=.. SIGNOFF_DUTY_Q_PS=..] python3 benches/train.py MODE` (schematic). CPU seconds:
+
+| Run | Detectors | Coarse | Fine | Widths or check | Whole run | Before |
+|---|---|---|---|---|---|---|
+| clocks, slow, four cases | 58 to 60 | 365 to 383 | 355 to 362 | 79 to 87 | 871 to 888 | about 1040 to 1350 at the three corners |
+| clocks, typical, four cases | 44 to 53 | 337 to 351 | 332 to 374 | 95 to 99 | 831 to 865 | |
+| clocks, fast, four cases | 55 to 56 | 416 to 425 | 388 to 413 | 98 to 115 | 969 to 995 | |
+| model, slow / typical / fast | 58 / 46 / 54 | 375 / 351 / 410 | 371 / 355 / 402 | 81 / 81 / 77 | 892 / 840 / 949 | 1100 to 1280 |
+| lane, fast (lane deck 2330, eye model 70) | 54 | 409 | 399 | | 3264 | |
+
+Every run needed one fine pass. With the bench's case (I +8 ps, Q -8 ps) the codes (dcc_i, dcc_q, qtrim_q) were 10, 54, 30 at slow, 12, 52, 29 at typical and 14, 50, 30 at fast, in the clocks and model runs alike. The spread of the UI widths, worst of the four cases, is 1.36 ps at slow, 0.56 ps at typical and 0.87 ps at fast, the same to 0.01 ps as the worst cases of the last sign-off and fast runs with the nine-code pass. The model bench gave 0 of 18 detector decisions against the model at each corner, bring-up in 714, 697 and 648 word clocks, and the flag for an I duty error of 30 ps.
+
+The runs still cost 14 to 17 CPU minutes against the 5 planned. A period of the clock-path deck costs about 3.3 CPU s, and half of the periods are dwell after a code step.
 
 ## Open points
 

@@ -36,7 +36,7 @@ All decks include the corner header and the leaf cells through `spice.header` an
 | benches/eyestep.sp with benches/eyepath.sp | bench phases through 50 ohm into four phdrv with two dummy loads each, data inverters, mux4 x2, predrv x2, driver at the FFE setting and tail code, pads, both lines, bench receiver | transient from its operating point, KLU, 1 ps maximum step, 32.5 UI |
 | benches/eyechannel.sp | near-end load and pad, one line, far pad, 50 ohm | AC from 0 to 100 GHz in 50 MHz steps |
 | benches/eyenoise.sp with benches/eyepath.sp | the path held with slot 0 open and both streams high | operating point under KLU, then .noise at v(rxp, rxn) from that nodeset without KLU, 1 MHz to 100 GHz |
-| benches/eyejitter.sp | bench phase through 50 ohm into phdrv, p0 loaded by two dummies and both muxes | transient for the 20-80 % slew of p0, DC sweep to its crossing, .noise at p0 |
+| benches/eyejitter.sp | bench phase through 50 ohm into phdrv, p0 loaded by two dummies and both muxes | under KLU a transient for the 20-80 % slew of p0, a DC sweep to its crossing and the operating point there; then .noise at p0 from that nodeset without KLU |
 
 The step run starts from its operating point with both streams low and slot 0 open, so the tail bias is settled at time 0. After one period each stream steps up and back down once, each step in slot 0 and held for one period. A 1010 burst on the cursor stream and a quiet period follow. The run ends in the state it began in, and the bench fails when the two levels of that state differ by more than 1 % of the level span. The steps are read from the rising 50 % crossing of p0, which is the slot opening that the model places at each slot edge.
 

@@ -57,6 +57,17 @@ The slow corner still fails, and this is now a drift rather than the pattern or 
 
 The fix is open. A balanced start-up pattern from the logic would remove the offset at its source, and a longer settling time costs about 3 % of a run for every 16 bits.
 
+### Taps loaded at the first word: tried and dropped
+
+The register block holds every segment on lift until the taps load (rtl/regs.sv), so a link that loads its taps when data starts sends no differential level before it. We tried that start in the lane deck: the segment enables held every segment on lift until the first word with a 1 reached the driver (a latch on the d pins and an ideal 1 ns delay for the serialiser's latency), then took the logic's setting, so only a few zeros left the pad before the PRBS. Two slow runs with the logic's codes (10, 54, 30), outside signoff:
+
+| Run | Errors / bits | Eye | Driver / 1s / 0s over the window |
+|---|---|---|---|
+| slow | 0 / 259 | 44.1 mV, 0.82 UI | +5.27 / -2.67 / +1.99 % |
+| slow, doubled wire loads | 0 / 259 | 29.5 mV, 0.65 UI | +5.48 / -2.47 / +2.58 % |
+
+The driver's supply current then rose by 5 % over the compared window. A segment on lift returns its current straight to vdd, where the cursor and post-cursor legs send it through the 50 ohm loads, so the tail sees another drain voltage on each side of the load, and the tail bias recovers over more than the 80 settling bits. The eye itself moved by 0.1 mV. A later compared window would cost about 3 % of a run for every 16 bits, so the lane keeps the setting static from the start. At the signoff corners, with the logic's codes, the static start settles within the 1 % limit (0.57 % at slow, 0.48 % at typical, 0.50 % at fast). The doubled-wire run at slow does not (1.00 %), so its stretch rows stay unmeasured.
+
 ## Cost
 
 Both decks ran at typical on this machine from the same start, each from its own copy of the tree, one thread each, with other simulations keeping the load near 9 on 8 cores. CPU is ngspice's user time.
@@ -95,6 +106,8 @@ At fast the 2 ps run stopped with "timestep too small" at 14.1 ns. We ran that d
 | minbreak=1e-14, rshunt=1e12, method=gear | completed, 0 / 256 errors, eye 74.5 mV, width 0.855 UI, 0.3956 pJ/bit | 1465 |
 
 Every 2 ps run reported a singular matrix right after the start at an internal node of a dcc gate-load device (xslice.xdcci.ncap_n2p, or ncap_p1p with rshunt), which the 1 ps run did not. All three stops lie about 5.5 ps after a falling ckdiv4 edge, four ckdiv4 periods apart. With Gear integration the run completed at 65 % of the 1 ps run's CPU, with the same errors and energy, but its eye was 3.0 mV lower (74.5 against 77.5 mV) and 0.01 UI narrower. That is well beyond the 0.3 mV that the step moved the eye at slow, so the bench keeps 1 ps at fast and at every corner other than typical and slow.
+
+Later, with the present circuits, two fast runs side by side with the same hand-set codes (dcc I 20, dcc Q 43, qtrim Q 28, which leave a 7 ps UI spread at fast) compared 1 ps with 1.5 ps. Both completed with 0 / 256 errors, 0.77 UI and 0.388 pJ/bit. The eye was 69.34 mV at 1 ps and 69.17 mV at 1.5 ps, and the 1.5 ps run cost 2127 CPU s against 2415 s (88 %). With those codes both runs failed the settling check alike (1s at 1.33 and 1.34 %). The bench keeps 1 ps at fast: the saving is small, and 1.5 ps has not been run with the logic's codes, where a failed step would stop the bench.
 
 ## Results
 
