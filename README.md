@@ -26,11 +26,11 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 
 | Row (specification) | Limit | slow | typical | fast | Bench, source |
 |---|---|---|---|---|---|
-| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 259 | 0 / 259 | 0 / 256 (earlier run, hand codes) | lane, schematic |
-| Far-end eye height | 30 mV or more at slow | 44.0 mV | 74.1 mV | | lane, schematic |
-| Far-end eye width | 0.45 UI or more at slow | 0.82 UI | 0.90 UI | | lane, schematic |
-| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.285 pJ/bit | 0.328 pJ/bit | | lane, schematic |
-| Model's eye against the transistors | 20 % or less | 5.5 % | 1.4 % | not rerun | lane, model and schematic |
+| PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 259 | 0 / 259 | 0 / 256 | lane, schematic |
+| Far-end eye height | 30 mV or more at slow | 44.0 mV | 74.1 mV | 80.4 mV | lane, schematic |
+| Far-end eye width | 0.45 UI or more at slow | 0.82 UI | 0.90 UI | 0.87 UI | lane, schematic |
+| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.285 pJ/bit | 0.328 pJ/bit | 0.388 pJ/bit | lane, schematic |
+| Model's eye against the transistors | 20 % or less | 5.4 % | 1.6 % | 0.9 % | lane, model and schematic |
 | Spread of the four UI widths after correction, worst of four error cases | 2 ps or less | 1.36 ps | 0.56 ps | 0.87 ps | clocks, schematic |
 | Cold bring-up | 4096 word clocks or less | 714 | 697 | 648 | model |
 | Clock error beyond range flagged | flag raised, never locks | raised | raised | raised | model |
@@ -42,9 +42,9 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Monitor offset, scan agreement, scan bracket, flow rows | | not built | | | |
 
-In the sign-off run of this tree the fast corner of the lane, clocks and model benches stopped in the trim characterisation, which found no operating point at fast for some code sets. The characterisation now falls back to a ramped start. The fast clocks and model figures above come from the same script run afterwards at fast, and the fast lane has not been rerun with the logic's codes: its figure is from an earlier run with hand-set codes, the previous dcc and the previous pre-driver. The driver's typical and fast figures come from the same bench run at those corners, since its rows sit at slow. The datasheet (doc/datasheet.md) has the block figures, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png and the UI widths before and after correction in doc/plots/ui_widths.png.
+Every lane, clocks and model figure above is from that run: `.ci/run` on a clean clone of commit 149dfd8, which ended SIGNOFF OPEN after 84 minutes on 8 cores. The driver's typical and fast figures come from the same bench run at those corners, since its rows sit at slow. The datasheet (doc/datasheet.md) has the block figures, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png and the UI widths before and after correction in doc/plots/ui_widths.png.
 
-Not met or not built yet, each with its reason and figure in `signoff/pending`: the pad monitor and its three rows, the logic's OpenROAD flow and its six rows, the planted faults, the dcc's largest step (0.46 to 0.54 ps in the sweep against 0.35 ps), the dcc at two crossed corners, and the benches' CPU budgets (about 18 CPU minutes a clocks or model run against 5).
+Not met or not built yet, each with its reason and figure in `signoff/pending`: the pad monitor and its three rows, the logic's OpenROAD flow and its six rows, the planted faults, the dcc at three crossed corners and the quadrature detector's bench at one, and the benches' CPU budgets (13 to 16 CPU minutes a clocks or model run against 5).
 
 ## Set-up and use
 

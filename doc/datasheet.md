@@ -14,7 +14,7 @@ The bench drives four 6.25 GHz phases from 0.7 V sources through 50 ohm with 15 
 
 ## Clocking and training
 
-Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (coarse codes, then every code within three of the model's first codes) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
+Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (coarse codes, then every dcc code within three of the model's first codes and every other qtrim code within two) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
 
 UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q, qtrim Q), and before correction (all codes at 32):
 
@@ -25,9 +25,9 @@ UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q,
 | -8, -8 ps | 1.36 (54, 55, 30), before 23.5 | 0.50 (52, 52, 29), before 21.2 | 0.79 (50, 50, 30), before 20.5 | 2 ps |
 | -8, 0 ps | 0.50 (54, 32, 31), before 14.3 | 0.27 (52, 32, 30), before 12.7 | 0.52 (50, 32, 31), before 12.4 | 2 ps |
 
-Slow and typical are from the sign-off run. In that run the fast cases stopped in the trim characterisation (no operating point for some code sets), and the fast column is from the same script run afterwards outside signoff with the ramped-start fallback (`SIGNOFF_CORNER=fast python3 benches/train.py clocks` with the duty errors set), as is the model's fast column below. The model's own spread at the same codes agrees with the transistors within 0.06 ps in every case.
+All twelve cases are from the sign-off run of commit 149dfd8 (`.ci/run` on a clean clone). The model's own spread at the same codes agrees with the transistors within 0.06 ps in every case.
 
-The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs above: slow and typical from the sign-off run, fast from the later run). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
+The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs of the previous sign-off run and a later fast run; the figures above agree with them to 0.01 ps). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
 
 | Model figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
@@ -66,21 +66,21 @@ Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor 
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Codes from the logic (dcc I, dcc Q, qtrim Q) | 10, 54, 30 | 12, 52, 29 | 14, 50, 30 on the model (clocks and model runs) | |
-| Errors / bits compared | 0 / 259 | 0 / 259 | 0 / 256 (see below) | 0 errors, 254 bits or more |
-| Eye height | 44.0 mV | 74.1 mV | 77.5 mV (see below) | 30 mV at slow |
-| Eye width | 0.82 UI | 0.90 UI | 0.865 UI (see below) | 0.45 UI at slow |
-| Energy per bit | 0.285 pJ/bit | 0.328 pJ/bit | 0.395 pJ/bit (see below) | 1.0 pJ/bit at typical (stretch 0.6) |
-| Model's eye height (model) | 46.4 mV | 73.1 mV | not run | |
-| Model against transistors | +5.5 % | -1.4 % | not run | 20 % |
-| Settling: driver current, 1s, 0s | -0.30, 0.57, 0.30 % | -0.32, 0.48, 0.28 % | -0.60, 0.76, 0.56 % (see below) | 1 % |
-| UI spread at the phase drivers | 0.61 ps | 0.55 ps | | |
+| Codes from the logic (dcc I, dcc Q, qtrim Q) | 10, 54, 30 | 12, 52, 29 | 14, 50, 30 | |
+| Errors / bits compared | 0 / 259 | 0 / 259 | 0 / 256 | 0 errors, 254 bits or more |
+| Eye height | 44.0 mV | 74.1 mV | 80.4 mV | 30 mV at slow |
+| Eye width | 0.82 UI | 0.90 UI | 0.87 UI | 0.45 UI at slow |
+| Energy per bit | 0.285 pJ/bit | 0.328 pJ/bit | 0.388 pJ/bit | 1.0 pJ/bit at typical (stretch 0.6) |
+| Model's eye height (model) | 46.4 mV | 72.9 mV | 79.7 mV | |
+| Model against transistors | +5.4 % | -1.6 % | -0.9 % | 20 % |
+| Settling: driver current, 1s, 0s | -0.30, 0.57, 0.30 % | -0.32, 0.48, 0.28 % | -0.64, 0.50, 0.22 % | 1 % |
+| UI spread at the phase drivers | 0.61 ps | 0.55 ps | 0.92 ps | |
 
-Slow and typical are from the sign-off run of the lane bench, schematic with the logic's codes. The fast lane of that run stopped in the trim characterisation, because the stepped clock-path deck found no operating point at fast for some code sets. The deck now falls back to a ramped start (doc/notes/clockchar-fast-operating-point.md), and the fast lane with the logic's codes has not been rerun since. The fast column is from an earlier run of the same lane deck with hand-set codes (dcc I 20, dcc Q 43, qtrim Q 28), the previous dcc and the previous pre-driver, at a 1 ps step.
+Every column is from the sign-off run of commit 149dfd8 (`.ci/run` on a clean clone), schematic with the logic's codes. The fast lane runs at a 1 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md).
 
 With every wire load doubled (stretch rows, same sign-off run), the typical lane gave 0 errors in 259 bits, 71.4 mV, 0.885 UI and 0.330 pJ/bit, settled, with the model 0.6 % off. The slow lane with doubled loads failed its settling check (1s at 1.00 % against 1 %), so it printed no figure. The first lane's doubled-load eye at slow was 24.3 mV.
 
-The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). At typical it gives 73.1 mV against 74.1 mV on transistors, 1.4 % apart. With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) is 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow (eye-model runs before the pre-driver change). These are estimates from the model, and no bathtub is drawn yet.
+The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). In the sign-off run it gives 72.9 mV against 74.1 mV on transistors at typical (1.6 % apart) and 79.7 mV against 80.4 mV at fast (0.9 %). With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, and 0.44 ps at fast from a run of the jitter deck alone, all from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) is 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow (eye-model runs before the pre-driver change). These are estimates from the model, and no bathtub is drawn yet.
 
 The eye at typical is plotted in doc/plots/eye_far_typical.png (from the first lane, with ideal clocks, not rerun).
 
@@ -125,17 +125,18 @@ The budget's pre-driver figure is high because its tail runs near triode, which 
 
 ## Bench CPU time
 
-CPU seconds of each bench run as printed by the bench in the sign-off run on 8 cores, with every bench side by side. The budgets are the architecture's.
+CPU seconds of each bench run as printed by the bench in the sign-off run of commit 149dfd8 on 8 cores (84 minutes for the whole of CI), with every bench side by side. The budgets are the architecture's.
 
 | Bench | Runs | CPU a run | Budget a run | Largest parts |
 |---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 2434 s (slow), 2560 s (typical) | 40 min | lane deck 1267 to 1456 s, trim passes about 1030 s, eye model 77 to 82 s |
-| clocks | 12 | 1040 to 1263 s | 5 min | trim passes about 950 s, widths deck about 100 s |
-| model | 3 | 1101 s (slow), 1144 s (typical) | 5 min | trim passes about 990 s, detector check 90 s |
-| logic | 1 | 69 s | 2 min | |
-| driver, serialiser | 1 and 3 | not printed in that run | 3 and 5 min | |
+| lane | 3 corners, and 2 with doubled wire loads | 1969 s (slow), 2057 s (typical), 3084 s (fast, 1 ps step) | 40 min | lane deck 1147 to 2210 s, trim passes 683 to 757 s, eye model 58 to 76 s |
+| clocks | 12 | 775 to 934 s | 5 min | trim passes 638 to 783 s, widths deck 78 to 124 s |
+| model | 3 | 814 s (slow), 845 s (typical), 884 s (fast) | 5 min | trim passes 667 to 748 s, detector check 77 to 86 s |
+| serialiser | 3 | 452 to 481 s | 5 min | |
+| driver | 1 | 97 s | 3 min | |
+| logic | 1 | 76 s | 2 min | |
 
-The lane deck alone costs 45 % of the first lane's at typical (1294 s against 2898 s, doc/notes/lane-cost-and-settling.md), against an aim of 40 %. The clocks and model benches are about four times over their budget, because every period of the stepped trim characterisation costs about 3 CPU s. The fast lane at a 1 ps step cost 2254 s for its deck alone in an earlier run.
+The lane deck alone costs 45 % of the first lane's at typical (1294 s against 2898 s, doc/notes/lane-cost-and-settling.md), against an aim of 40 %. The clocks and model benches are about three times over their budget, because every period of the stepped trim characterisation costs about 3.3 CPU s. The coarse pass was cut from nine dcc codes to five and the fine pass to every other qtrim code, which took 20 to 30 % off each of these runs (doc/notes/bench-script.md).
 
 ## Crossed corners
 
