@@ -135,7 +135,7 @@ Findings
      - Serious
      - dcc range trimmed to +-7 ps with its largest step at 0.35 ps or less at every corner; the model characterises each trim at every code near the first-pass code.
      - Clock-path sweep at three corners (range, largest step); ui_spread at every corner and error case.
-     - Partly (range met at three corners; the sweep's largest step is 0.46 to 0.54 ps, open)
+     - Yes at the three signoff corners (range 8.0 to 8.7 ps, largest step 0.31 to 0.33 ps with 6 + j periods a code); ui_spread 1.36 ps at worst. At crossed corners the range and step miss (crossing rows)
    * - R17
      - The qtrim range has no room for the quadrature detector's offset: a 60 mV offset (4 sigma of an unsized comparator) flags a good clock, and a model without the offset passes.
      - Serious

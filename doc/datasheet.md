@@ -37,8 +37,8 @@ The UI widths before and after correction are plotted in doc/plots/ui_widths.png
 
 | Block figure | typical | slow | fast | Target |
 |---|---|---|---|---|
-| dcc range, plus / minus | 8.06 / 8.25 ps | 8.09 / 8.28 ps | 8.75 / 8.95 ps | 7 ps or more |
-| dcc largest step in the sweep | 0.49 ps | 0.46 ps | 0.54 ps | 0.35 ps or less (missed, see the clock-path note) |
+| dcc range, plus / minus | 8.01 / 8.27 ps | 8.04 / 8.30 ps | 8.70 / 8.97 ps | 7 ps or more |
+| dcc largest step in the sweep (6 + j periods a code) | 0.311 ps | 0.314 ps | 0.330 ps | 0.35 ps or less |
 | dcc step across the 31 to 32 carry, settled | 0.253 ps | 0.255 ps | 0.267 ps | |
 | qtrim range, plus / minus | 3.32 / 3.58 ps | 3.81 / 4.10 ps | 3.33 / 3.61 ps | about 3 ps (R17 budget 2.3 ps) |
 | qtrim largest step | 0.124 ps | 0.133 ps | 0.136 ps | 0.15 ps or less |
@@ -47,7 +47,7 @@ The UI widths before and after correction are plotted in doc/plots/ui_widths.png
 | Detector RC poles (duty) | 0.76, 1.36 ns | 1.07, 1.97 ns | 0.50, 0.90 ns | two near 1 ns |
 | StrongARM 4 sigma offset, 20 seeds | 24.3 mV | 26.1 mV | not run | 30 mV or less |
 
-The dcc and qtrim figures come from the clock-path sweep (`make clockpath`, doc/notes/clock-path.md), the detector figures from `benches/detectors.py` (doc/notes/detectors.md), all schematic.
+The dcc and qtrim figures come from the clock-path sweep (`make clockpath`, doc/notes/clock-path.md; the dcc range and largest step from its rerun with 6 + j periods a code, the other rows from the first sweep), the detector figures from `benches/detectors.py` (doc/notes/detectors.md), all schematic.
 
 ## Transmitter timing
 

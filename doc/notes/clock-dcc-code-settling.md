@@ -36,7 +36,7 @@ The first dcc's bench runs at typical show the effect of the dwell before this c
 
 ## The sweep's dwell is too short
 
-The revised dcc's sweep at typical and slow, with 4 + j periods a code, still shows a pattern that follows the sweep order and not the code. Against a quadratic fit over codes 0 to 31, crossing a of the codes that the sweep reaches by turning bit 0 on sits 0.09 to 0.12 ps late on average (0.14 ps at worst), those reached by turning bit 0 off within 0.01 ps, and those reached through a higher bit 0.05 to 0.10 ps early. Bit 0 is measured only two periods after its change, and its kick is larger than its weight suggests, probably because the crowbar of the pass and pull-off devices does not scale with the bit. The sweep's largest step is therefore up to about 0.2 ps above the static step. A dwell of 6 + j periods should bring bit 0 within about 0.02 ps, at about 37 % more bench time. It has not been run.
+The revised dcc's sweep at typical and slow, with 4 + j periods a code, still shows a pattern that follows the sweep order and not the code. Against a quadratic fit over codes 0 to 31, crossing a of the codes that the sweep reaches by turning bit 0 on sits 0.09 to 0.12 ps late on average (0.14 ps at worst), those reached by turning bit 0 off within 0.01 ps, and those reached through a higher bit 0.05 to 0.10 ps early. Bit 0 is measured only two periods after its change, and its kick is larger than its weight suggests, probably because the crowbar of the pass and pull-off devices does not scale with the bit. The sweep's largest step is therefore up to about 0.2 ps above the static step. A dwell of 6 + j periods should bring bit 0 within about 0.02 ps, at about 37 % more bench time. The sweep with 6 + j periods gave largest steps of 0.311, 0.314 and 0.330 ps at typical, slow and fast, all steps positive (doc/notes/clock-path.md).
 
 ## Open
 

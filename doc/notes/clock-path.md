@@ -70,7 +70,24 @@ The code for an error takes the bench's duty error alone. An error of +8 ps on t
 | Clock path total (mW) | 0.746 | 0.676 | 0.854 |
 | Bench CPU (minutes) | 46 | 42 | 52 |
 
-The first dcc reached +-11.1 to +-12.6 ps with steps from 0.19 to 0.67 ps, a centre drift of up to 2.6 ps, and about 2 ns of settling after a carry. The revised dcc trades that range for a finer step and a centre that stays within 0.07 ps at the codes the bench's errors need. Its largest step in this sweep misses 0.35 ps, and two steps are slightly negative, but the pattern follows the sweep order and not the code (see the note on settling after a code change). Settled, the carry from 31 to 32 moves each crossing by 0.253 ps at typical, 0.255 ps at slow and 0.267 ps at fast, and the static runs put the end steps about 1.1 times above the middle ones. A sweep with a longer dwell must confirm the step. The qtrim and phase drivers did not change.
+The first dcc reached +-11.1 to +-12.6 ps with steps from 0.19 to 0.67 ps, a centre drift of up to 2.6 ps, and about 2 ns of settling after a carry. The revised dcc trades that range for a finer step and a centre that stays within 0.07 ps at the codes the bench's errors need. Its largest step in this sweep misses 0.35 ps, and two steps are slightly negative, but the pattern follows the sweep order and not the code (see the note on settling after a code change). Settled, the carry from 31 to 32 moves each crossing by 0.253 ps at typical, 0.255 ps at slow and 0.267 ps at fast, and the static runs put the end steps about 1.1 times above the middle ones. The sweep with a longer dwell below confirms the step. The qtrim and phase drivers did not change.
+
+## Sweep with a dwell of 6 + j periods
+
+The sweep ran again at each corner with every code held 6 + j periods after a change of bit j (`DWELL_BASE` in benches/clockpath.py, now the bench's setting), outside signoff, `SIGNOFF_CORNER=C python3 benches/clockpath.py`, schematic. The circuits are those of the table above.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| dcc range, plus / minus (ps) | 8.01 / 8.27 | 8.04 / 8.30 | 8.70 / 8.97 |
+| dcc largest step (ps) | 0.311 | 0.314 | 0.330 |
+| dcc smallest step (ps) | 0.218 | 0.213 | 0.236 |
+| dcc centre drift, whole range (ps) | 0.24 | 0.20 | 0.16 |
+| dcc codes for +8 and -8 ps of error | 16, 48 | 16, 48 | 17, 46 |
+| Periods to settle after the 31 to 32 carry | 8 | 9 | 8 |
+| qtrim largest / smallest step (ps) | 0.124 / 0.105 | 0.133 / 0.120 | 0.136 / 0.106 |
+| Bench CPU (s) | 3366 | 3150 | 3901 |
+
+With the longer dwell the largest dcc step is 0.31 to 0.33 ps, inside the 0.35 ps of the architecture at all three corners, and every step is positive, so the trim is monotonic. The steps of 0.46 to 0.54 ps and the two slightly negative ones in the first sweep came from bit 0 being measured two periods after its change (doc/notes/clock-dcc-code-settling.md), not from the circuit. The ranges moved by 0.05 ps or less. The runs shared the machine with a CI run, so their CPU figures are high.
 
 ## Quadrature trim budget
 
@@ -86,7 +103,7 @@ The needed range is 19 to 21 codes of the 31 on the shorter side, so the qtrim s
 
 ## Open points
 
-- The sweep's dwell of 4 + j periods is too short for bit 0, which inflates the largest dcc step. A rerun with 6 + j periods is needed before the step can be signed off.
+- The sweep's dwell of 4 + j periods was too short for bit 0, which inflated the largest dcc step. The rerun with 6 + j periods (above) meets the step at three corners.
 - At code 32 the duty at the phase driver output is 47.4 to 49.8 % (see the table). The duty loop corrects this offset together with the bench's error, so the codes that the loop finds move by a few codes from those in the table.
 - The range depends steeply on the unit current density, Cx and the bias decoupling, so any change to them needs the sweep at all three corners.
 - No mismatch run, no run with doubled wire loads, and no run with the bench's duty and quadrature errors were made.
