@@ -4,7 +4,7 @@ CONFIG = signoff/llavo.toml
 CORNER ?= typical
 export TMPDIR ?= /tmp
 
-.PHONY: deps test lane bench signoff channel eye clockpath budget crossings clean
+.PHONY: deps test lane wires bench signoff channel eye eye-wires clockpath budget crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,6 +14,10 @@ test: deps
 
 lane: deps
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+
+# Stretch rows with every wire load doubled, one corner a run (make wires CORNER=fast)
+wires: deps
+	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) --at wirescale=2 --out build/signoff/wires-$(CORNER)
 
 bench: deps
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
@@ -28,6 +32,11 @@ channel: deps
 
 eye: deps
 	SIGNOFF_CORNER=typical $(PYTHON) benches/lane.py --plot doc/plots/eye_far_typical.png
+
+# SINGLE and DOUBLED are slow lane run folders (or sign-off point folders) at 1x and 2x wire loads
+eye-wires: deps
+	$(if $(and $(SINGLE),$(DOUBLED)),,$(error give SINGLE=folder DOUBLED=folder))
+	$(PYTHON) benches/plot_eyes.py $(SINGLE) $(DOUBLED) --out doc/plots/eye_slow_wires.png
 
 clockpath: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/clockpath.py

@@ -314,6 +314,8 @@ TOP_NETS = [
     (r"q[cp]n?\d", "ser16to4", data(CLOCK)),
     (r"m[cp]n?", "mux4", data(BIT_RATE)),
     (r"dd[iq]_out|qd_out", "dutydet", data(DECISION)),
+    (r"mon_(swap|thr\d|ph\d)", None, STATIC),
+    (r"mon\d", "monitor", data(CLOCK / 4)),
 ]
 
 # Nets inside one block instance, by the subckt of that instance. Static nets are listed too,
@@ -342,6 +344,16 @@ INTERNAL_NETS = {
     "driver": [(r"bias|xdac\..*|xseg\d+\..*", STATIC)],
     "pad": [],
     "dutydet": DUTYDET_NETS,
+    # The monitor decides once a period. The pad-side and sa-input nets are small-signal copies of
+    # the pads, the DAC and the selects are static, and every other net of the clock selector and
+    # the deserialiser is booked at its clock or decision rate, an upper bound.
+    "monitor": [(r"clk|xclk\.(?!s\d|sb\d|xdec).*", clock(CLOCK)),
+                (r"[sa][pn]|xswap\..*|xdac\..*|xclk\.(s\d|sb\d|xdec\..*)", STATIC),
+                (r"xdes\.(ph\db|q\d|q\db|chg\d)", STATIC),
+                (r"xdes\.(ck[pb]|.*\.m|.*\.x)", clock(CLOCK)),
+                (r"dec|decb|xdes\..*", data(CLOCK))]
+               + [(rf"xsa\.(?:{pattern})", rate) for pattern, rate in
+                  [(r"tail|x[pn]|d[np]|sd[np]", clock(CLOCK)), (r"sr_[pn]", data(CLOCK))]],
     "quaddet": [(r"x(w02|w13|dummy\d)\.(ab|bb|m1|m2|k)", clock(CLOCK)),
                 (r"x(w02|w13|dummy\d)\.yb|w02|w13|y1|y2", clock(2 * CLOCK))]
                + [(rf"xavg\.(?:{pattern})", rate) for pattern, rate in DUTYDET_NETS],
@@ -349,12 +361,13 @@ INTERNAL_NETS = {
 
 BLOCK_OF = {"dcc": "dcc", "qtrim": "qtrim", "phdrv": "phdrv", "ckdummy": "phdrv", "div": "div",
             "ser16to4": "ser16to4", "mux4": "mux4", "predrv": "predrv", "driver": "driver",
-            "pad": "driver", "dutydet": "detectors", "quaddet": "detectors", "sa": "detectors"}
-BLOCKS = ["dcc", "qtrim", "phdrv", "div", "ser16to4", "mux4", "predrv", "driver", "detectors"]
+            "pad": "driver", "dutydet": "detectors", "quaddet": "detectors", "sa": "detectors",
+            "monitor": "monitor"}
+BLOCKS = ["dcc", "qtrim", "phdrv", "div", "ser16to4", "mux4", "predrv", "driver", "detectors", "monitor"]
 
 # Blocks behind each of the slice's supply pins (vdd_ck, vdd_ser, ...), for the lane's probes.
 SUPPLY_GROUPS = {"ck": ["dcc", "qtrim", "phdrv"], "ser": ["div", "ser16to4"], "mux": ["mux4"],
-                 "pd": ["predrv"], "drv": ["driver"], "det": ["detectors"]}
+                 "pd": ["predrv"], "drv": ["driver"], "det": ["detectors"], "mon": ["monitor"]}
 
 
 def switching(net, top_cells, top_nets=TOP_NETS, internal=INTERNAL_NETS):
@@ -463,6 +476,10 @@ def bias_currents(library, counts, code=TAIL_CODE):
         segment = dac * fins(library, "drvseg", "NNtc") / fins(library, "taildac", "NNrt")
         current["driver"] = counts["driver"] * (REFERENCE + mirror + dac) + counts["drvseg"] * segment
         current["tail"] = counts["drvseg"] * segment
+    if counts.get("monitor"):
+        sources = sum(fins(library, "mondac", item.name) for item in library["mondac"].elements
+                      if item.kind == "mos" and item.name.startswith("nsrc"))
+        current["monitor"] = counts["monitor"] * REFERENCE * (1 + sources / fins(library, "mondac", "Nref"))
     return current
 
 
@@ -520,7 +537,7 @@ def budget(library, top="txslice", vdd=VDD, code=TAIL_CODE, wirescale=1.0):
 
 NAMES = {"dcc": "dcc (I and Q)", "qtrim": "qtrim (I and Q)", "phdrv": "phase drivers and clock loads",
          "div": "dividers", "ser16to4": "16:4 serialiser", "mux4": "4:1 muxes", "predrv": "pre-drivers",
-         "driver": "driver, loads and tail DAC", "detectors": "detectors"}
+         "driver": "driver, loads and tail DAC", "detectors": "detectors", "monitor": "pad monitor"}
 
 
 def report(rows, total, tail):

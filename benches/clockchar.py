@@ -1,5 +1,7 @@
 import math
 import re
+import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -118,7 +120,7 @@ def snapshot(folder):
     so every deck of one run simulates the same netlist while the circuits are edited."""
     folder = Path(folder)
     detectors = detectors_present()
-    cells = ["dcc", "qtrim", "mux4"] + (["sa"] if detectors else [])
+    cells = ["dcc", "qtrim", "mux4", "monclk"] + (["sa"] if detectors else [])
     given = spice.cells(folder, cells)
     path = folder / "train_cells.spice"
     path.write_text(Path(given).read_text())
@@ -383,9 +385,10 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
     try:
         spice.run(folder, "clockchar.cir", text, tstop=stop, timeout=timeout)
     except spice.SimError as error:
-        # At fast some code sets give the stepped deck no operating point. It then starts from
-        # zero with the supplies ramped, and the start-up periods and the settling check still apply.
-        if "operating point" not in str(error) and "initial timepoint" not in str(error):
+        # At fast some code sets give the stepped deck no operating point, and some stall the
+        # solver at a code step. The deck then starts from zero with the supplies ramped, and the
+        # start-up periods and the settling check still apply.
+        if not any(sign in str(error) for sign in ("operating point", "initial timepoint", "Timestep too small")):
             raise
         text = deck(folder, segments, changes, stop, vdd, errors=errors, ramp=True)
         spice.run(folder, "clockchar_ramp.cir", text, tstop=stop, timeout=timeout)
@@ -394,17 +397,54 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
     return measure(wave, segments, periods, vdd, errors=errors, tol_ps=tol_ps)
 
 
-def coarse(folder, codes=COARSE, qtrim_codes=COARSE_QTRIM, errors=(0.0, 0.0, 0.0)):
+def characterise_parts(folder, parts, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS,
+                       errors=(0.0, 0.0, 0.0)):
+    """Each part in its own stepped transient, side by side in subfolders of folder.
+
+    The parts run at once so that a bench's wall time shrinks where the machine has idle cores;
+    the CPU time grows only by each extra part's start-up periods. Returns, for every part, its
+    folder, segments, windows and delays."""
+    folder = Path(folder)
+    runs = []
+    for index, segments in enumerate(parts):
+        if not segments:
+            raise MeasureError(f"part {index} has no segments")
+        sub = folder / f"part{index}"
+        sub.mkdir(parents=True, exist_ok=True)
+        if (folder / ".spiceinit").exists():
+            shutil.copy(folder / ".spiceinit", sub / ".spiceinit")
+        runs.append((sub, list(segments)))
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(characterise, sub, segments, tol_ps, base, start, errors=errors)
+                   for sub, segments in runs]
+        delays = [future.result() for future in futures]
+    return [{"folder": sub, "segments": segments, "periods": schedule(segments, base=base, start=start)[1],
+             "delays": found} for (sub, segments), found in zip(runs, delays)]
+
+
+def merged_tables(parts):
+    out = {}
+    for part in parts:
+        out.update(tables(part["delays"], part["segments"]))
+    return out
+
+
+def coarse(folder, codes=COARSE, qtrim_codes=COARSE_QTRIM, errors=(0.0, 0.0, 0.0), split=False):
     """First pass: both dccs step through the coarse codes together with qtrim at 32, then the
-    qtrim steps alone with both dccs at 32.
+    qtrim steps alone with both dccs at 32. With split, the three groups run side by side, which
+    shortens the wall time by about a third for about a quarter more CPU.
 
     Each pair is measured on itself, because under the bench's errors the two pairs sit at
     opposite ends of the dcc range, and one pair's trim stood for the other's by up to 1.5 ps."""
     if MID not in codes:
         raise MeasureError("the coarse codes must hold 32")
-    segments = [(c, c, MID) for c in codes] + [(MID, MID, q) for q in qtrim_codes if q != MID]
-    return tables(characterise(folder, segments, COARSE_TOL_PS, COARSE_BASE, COARSE_START, errors=errors),
-                  segments)
+    dcc = [(c, c, MID) for c in codes]
+    half = (len(dcc) + 1) // 2
+    parts = [dcc[:half], dcc[half:], [(MID, MID, q) for q in qtrim_codes if q != MID]]
+    if not split:
+        parts = [[segment for part in parts for segment in part]]
+    return merged_tables(characterise_parts(folder, [p for p in parts if p], COARSE_TOL_PS, COARSE_BASE,
+                                            COARSE_START, errors=errors))
 
 
 def fine_codes(code, reach=FINE_REACH, stride=1):
@@ -417,11 +457,23 @@ def qtrim_fine_codes(code, reach=QTRIM_REACH):
     return fine_codes(code, reach, 2)
 
 
-def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0)):
+def fine_parts(dcc_i, dcc_q, qtrim_q, split=True):
+    """Segments of the fine pass. Split, in three parts: the lower and upper halves of both dccs'
+    codes, then the qtrim codes with the I pair at its first-pass code. Else in one part."""
+    if not split:
+        return [plan(fine_codes(dcc_i), fine_codes(dcc_q), qtrim_fine_codes(qtrim_q))]
+    i_codes, q_codes = fine_codes(dcc_i), fine_codes(dcc_q)
+    half_i, half_q = (len(i_codes) + 1) // 2, (len(q_codes) + 1) // 2
+    return [plan(i_codes[:half_i], q_codes[:half_q], []), plan(i_codes[half_i:], q_codes[half_q:], []),
+            plan([dcc_i], [], qtrim_fine_codes(qtrim_q))]
+
+
+def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0), split=False):
     """Second pass: every code within reach of the first-pass codes, each pair measured on itself.
 
-    Returns the table and the run (its folder, segments, windows and clock errors) for later replay."""
-    segments = plan(fine_codes(dcc_i), fine_codes(dcc_q), qtrim_fine_codes(qtrim_q))
-    table = tables(characterise(folder, segments, errors=errors), segments)
-    _, periods, _ = schedule(segments)
-    return table, {"folder": folder, "segments": segments, "periods": periods, "errors": tuple(errors)}
+    Returns the table and the runs (their folders, segments and windows, and the clock errors)
+    for later replay."""
+    parts = characterise_parts(folder, fine_parts(dcc_i, dcc_q, qtrim_q, split), errors=errors)
+    record = {"parts": [{key: part[key] for key in ("folder", "segments", "periods")} for part in parts],
+              "errors": tuple(errors)}
+    return merged_tables(parts), record

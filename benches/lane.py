@@ -13,8 +13,9 @@ import spice  # noqa: E402
 ROOT = spice.ROOT
 UI = 40e-12
 PERIOD = 4 * UI
-LEAF_CELLS = ["dcc", "qtrim", "div", "ser16to4", "mux4", "predrv", "drvseg", "taildac", "pad", "sa"]
-LEVELS = ["dutydet", "quaddet", "driver"]
+LEAF_CELLS = ["dcc", "qtrim", "div", "ser16to4", "mux4", "predrv", "drvseg", "taildac", "pad", "sa",
+              "monswap", "mondac", "monclk", "mondes"]
+LEVELS = ["dutydet", "quaddet", "driver", "monitor"]
 SEGMENTS = 24
 
 # BENCH SETTINGS
@@ -57,8 +58,19 @@ GROUPS = [
     ("predrv", "vdd_pd", ["iref_pdc", "iref_pdp"]),
     ("driver", "vdd_drv", ["iref_tail"]),
     ("detector", "vdd_det", []),
+    ("monitor", "vdd_mon", ["iref_mon"]),
 ]
 PHASES = ["p0", "p90", "p180", "p270"]
+
+# PAD MONITOR
+# The monitor decides all along at mid code in slot 0, the logic's phase after reset, so the
+# pads carry its load and kickback. Its outputs see about one logic input each.
+MONITOR_SWAP = 0
+MONITOR_CODE = 64
+MONITOR_PHASE = 0
+MONITOR_LOAD = 1e-15
+MONITOR_OUTPUTS = ["mon3", "mon2", "mon1", "mon0"]
+
 SETTLE_LIMIT_PCT = 1.0
 
 # The far-end levels depend on the pattern and on the slot, by up to 15 % between the quarters
@@ -121,6 +133,7 @@ def reference(supply, name):
 def saved_vectors():
     names = ["rxdiff", "ckdiv4"] + [f"d{k}" for k in range(16)] + ["txp", "txn"] + PHASES
     names += [f"i_{group}" for group, _, _ in GROUPS]
+    names += MONITOR_OUTPUTS
     return names
 
 
@@ -134,12 +147,14 @@ def deck(folder, tstop, codes, errors, wirescale=None, standins=(), step=DEFAULT
 
     static = (code_bits(codes["dcc_i"], 6) + code_bits(codes["dcc_q"], 6) + code_bits(codes["qtrim_q"], 6)
               + segment_enables(codes["ffe"]) + code_bits(codes["tail"], 5))
+    monitor = [MONITOR_SWAP] + code_bits(MONITOR_CODE, 7) + code_bits(MONITOR_PHASE, 2)
     supplies = [pin for _, pin, _ in GROUPS]
     slice_pins = (["ck0", "ck90", "ck180", "ck270", "rstn"] + [f"d{k}" for k in range(16)]
                   + ["ckdiv4"] + [level(b) for b in static]
                   + ["0", "0", "ddi_out", "0", "0", "ddq_out", "0", "0", "qd_out"]
+                  + [level(b) for b in monitor] + MONITOR_OUTPUTS
                   + ["iref_dcci", "iref_dccq", "iref_qti", "iref_qtq", "iref_pdc", "iref_pdp",
-                     "iref_tail", "txp", "txn"] + supplies + ["0"])
+                     "iref_tail", "iref_mon", "txp", "txn"] + supplies + ["0"])
     lines = [
         "* Llavo lane",
         f".include {header}",
@@ -170,6 +185,9 @@ def deck(folder, tstop, codes, errors, wirescale=None, standins=(), step=DEFAULT
         "* DETECTOR OUTPUTS (clocks held low, swaps static)",
         *[f"Rl{name} {name} 0 1meg" for name in ("ddi_out", "ddq_out", "qd_out")],
         "",
+        "* MONITOR OUTPUTS",
+        *[f"Cl{name} {name} 0 {MONITOR_LOAD:.3g}" for name in MONITOR_OUTPUTS],
+        "",
         "* LOGIC",
         "Xclkroot ckdiv4 clk_logic vlog 0 logic_buf",
         cosim.logic_lines(folder, clock="clk_logic", reset="rstn", data="d", supply="vlog", ground="0"),
@@ -192,7 +210,8 @@ def deck(folder, tstop, codes, errors, wirescale=None, standins=(), step=DEFAULT
         *[f"let i_{group} = i(vp{group})" for group, _, _ in GROUPS],
         "wrdata lane.dat rxdiff v(ckdiv4) " + " ".join(f"v(d{k})" for k in range(16))
         + " v(txp) v(txn) " + " ".join(f"v(xslice.{p})" for p in PHASES) + " "
-        + " ".join(f"i_{group}" for group, _, _ in GROUPS),
+        + " ".join(f"i_{group}" for group, _, _ in GROUPS) + " "
+        + " ".join(f"v({name})" for name in MONITOR_OUTPUTS),
         ".endc",
         ".end",
     ]
@@ -224,17 +243,22 @@ def check_inputs(codes, errors):
     return merged, given
 
 
+def sent_reference(data, vdd):
+    """Bits sent, the index of the first word with a 1, and that word's capture edge."""
+    sent, edges = lanemeas.sent_bits(data["time"], data["ckdiv4"], [data[f"d{k}"] for k in range(16)], vdd / 2)
+    first = next((k for k, bit in enumerate(sent) if bit), None)
+    if first is None:
+        raise lanemeas.MeasureError("the logic sent no 1")
+    first -= first % 16
+    return sent, first, edges[first // 16]
+
+
 def measure(folder, tstop):
     """Figures from the run folder's lane.dat."""
     data = spice.read_wrdata(folder / "lane.dat", saved_vectors())
     time = data["time"]
     vdd = spice.vdd()
-    sent, edges = lanemeas.sent_bits(time, data["ckdiv4"], [data[f"d{k}"] for k in range(16)], vdd / 2)
-    first = next((k for k, bit in enumerate(sent) if bit), None)
-    if first is None:
-        raise lanemeas.MeasureError("the logic sent no 1")
-    first -= first % 16
-    launch = edges[first // 16]
+    sent, first, launch = sent_reference(data, vdd)
 
     # The first SETTLE_BITS bits sent are left out, so the latency search needs no settled
     # start: window UI k meets sent bit k - shift, and shift is the latency plus SETTLE_BITS.

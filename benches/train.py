@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 import argparse
+import fcntl
+import hashlib
 import math
 import os
+import pickle
 import re
 import resource
 import subprocess
@@ -378,9 +381,65 @@ def timed(log, part, function, *args, **kwargs):
     return result
 
 
-def train(folder, errors, log):
+# SHARED TRAINING
+# The clocks bench's case with the bench's errors, the model bench and the lane bench train the same
+# model on the same netlist at one corner. The first of them to get there trains, under a lock, and
+# leaves its results for the others, which wait for the lock and read them. The key holds every
+# input of the training, so a changed netlist, corner, script or error case trains afresh.
+CACHE = ROOT / "build" / "train-cache"
+CACHE_INPUTS = ("circuits", "benches", "model", "rtl")
+
+
+def training_key(errors, split):
+    digest = hashlib.sha256()
+    digest.update(repr((spice.corner(), spice.vdd(), tuple(float(e) for e in errors), bool(split))).encode())
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        given = os.environ.get(name)
+        digest.update(name.encode() + (functional_text(Path(given).read_text()).encode() if given else b"-"))
+    if not os.environ.get("SIGNOFF_HEADER"):
+        digest.update(repr(sorted(spice.CORNERS[spice.corner()].items())).encode())
+        digest.update(os.environ.get("SIGNOFF_WIRESCALE", "1").encode())
+    for folder in CACHE_INPUTS:
+        for path in sorted((ROOT / folder).rglob("*")):
+            if path.is_file() and path.suffix in (".py", ".sp", ".sv", ".f", ".txt"):
+                digest.update(str(path.relative_to(ROOT)).encode() + path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def functional_text(text):
+    """A header or netlist without its comment lines and the clock-error parameters, which the key
+    carries on its own, so that the benches' own titles do not part their keys."""
+    return "\n".join(line for line in text.splitlines()
+                     if not line.lstrip().startswith("*") and not re.match(r"(?i)\.param\s+duty_[iq]_ps\s*=", line))
+
+
+def shared_train(folder, errors, log, split=False):
+    """train(), or its results from another bench of this corner that trained first."""
+    CACHE.mkdir(parents=True, exist_ok=True)
+    key = training_key(errors, split)
+    stored = CACHE / f"{key}.pickle"
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            with open(stored, "rb") as handle:
+                result, trained_log = pickle.load(handle)
+            for name, value in trained_log.items():
+                log[name if not name.startswith("cpu_s_") else "shared_" + name] = value
+            log["training_shared"] = 1
+            return result
+        before = dict(log)
+        result = train(folder, errors, log, split)
+        with open(stored.with_suffix(".part"), "wb") as handle:
+            pickle.dump((result, {k: v for k, v in log.items() if k not in before}), handle)
+        stored.with_suffix(".part").replace(stored)
+        log["training_shared"] = 0
+        return result
+
+
+def train(folder, errors, log, split=False):
     """Detectors, coarse trims, model, fine trims, model again. Returns the merged table, the
-    detector parameters, the offsets, the model and its figures on the merged table, and the fine run."""
+    detector parameters, the offsets, the model and its figures on the merged table, and the fine run.
+    With split, each trim pass runs in parts side by side (see clockchar.coarse)."""
     detector, raw = timed(log, "detectors", detector_parameters)
     sigma = offset_sigma_mv(sa_input_fins())
     log["offset_sigma_mv"] = sigma
@@ -389,7 +448,7 @@ def train(folder, errors, log):
             if name in raw[block]:
                 log[f"{block}_{name}"] = raw[block][name]
 
-    coarse = timed(log, "coarse", clockchar.coarse, spice.run_dir("train_coarse"), errors=errors)
+    coarse = timed(log, "coarse", clockchar.coarse, spice.run_dir("train_coarse"), errors=errors, split=split)
     offsets, added = opposing_offsets(coarse, errors, detector, sigma)
     for key, value in added.items():
         log[f"added_offset_{key}_mv"] = value
@@ -408,7 +467,7 @@ def train(folder, errors, log):
     centre = first
     for attempt in range(FINE_PASSES):
         fine, record = timed(log, "fine", clockchar.fine, spice.run_dir(f"train_fine{attempt}"),
-                             centre["dcc_i"], centre["dcc_q"], centre["qtrim_q"], errors=errors)
+                             centre["dcc_i"], centre["dcc_q"], centre["qtrim_q"], errors=errors, split=split)
         merged.update(fine)
         params = write_params(folder / "llavo.params", spice.corner(), spice.vdd(), merged, detector)
         final = timed(log, "model", run_model, vvp, params, errors, offsets, folder / f"model{attempt}.log")
@@ -487,41 +546,42 @@ def bench_shifts(errors, recorded=(0.0, 0.0, 0.0)):
     return out
 
 
-def replay_phases(wave, record, table, codes, errors, vdd):
-    """p0..p270 over one period at the given codes with the bench errors, from the fine pass's run.
+def replay_phases(waves, record, table, codes, errors, vdd):
+    """p0..p270 over one period at the given codes with the bench errors, from the fine pass's runs
+    (waves holds one recorded run a part of the record).
 
     The I phases come from the window at dcc_i. The Q phases come from the window at dcc_q with qtrim
     at 32, their edges moved by the qtrim's change to qtrim_q, or from the window at qtrim_q with dcc
     at 32, moved by the dcc's change to dcc_q, whichever the run holds. The bench errors then move
     the edges as they move the bench phases."""
     ci, cq, qq = codes
-    segments, periods = record["segments"], record["periods"]
 
     def window_of(test):
-        for index, segment in enumerate(segments):
-            if test(segment):
-                return periods[index][1] - 1
-        return None
+        for wave_of_part, part in zip(waves, record["parts"]):
+            for index, segment in enumerate(part["segments"]):
+                if test(segment):
+                    return wave_of_part, part["periods"][index][1] - 1
+        return None, None
 
     shifts = bench_shifts(errors, record.get("errors", (0.0, 0.0, 0.0)))
     out = {}
-    i_window = window_of(lambda s: s[0] == ci)
+    i_wave, i_window = window_of(lambda s: s[0] == ci)
     if i_window is None:
         raise MeasureError(f"the fine pass holds no window at dcc_i {ci}")
     for phase in ("p0", "p180"):
-        out[phase] = moved_period(recorded_period(wave, phase, i_window), vdd, *shifts[phase])
+        out[phase] = moved_period(recorded_period(i_wave, phase, i_window), vdd, *shifts[phase])
 
-    q_window = window_of(lambda s: s[1] == cq and s[2] == MID)
+    q_wave, q_window = window_of(lambda s: s[1] == cq and s[2] == MID)
     kind, code = "qtrim", qq
     if q_window is None:
-        q_window = window_of(lambda s: s[1] == MID and s[2] == qq)
+        q_wave, q_window = window_of(lambda s: s[1] == MID and s[2] == qq)
         kind, code = "dcc", cq
     if q_window is None:
         raise MeasureError(f"the fine pass holds no window at dcc_q {cq} or qtrim_q {qq}")
     for phase in ("p90", "p270"):
         moved = [table_value(table, phase, edge, kind, code) - table_value(table, phase, edge, kind, MID)
                  for edge in ("rise", "fall")]
-        out[phase] = moved_period(recorded_period(wave, phase, q_window), vdd,
+        out[phase] = moved_period(recorded_period(q_wave, phase, q_window), vdd,
                                   moved[0] + shifts[phase][0], moved[1] + shifts[phase][1])
     return out
 
@@ -689,9 +749,10 @@ def read_checks(wave, cases, offsets, vdd):
 def detector_check(folder, record, table, codes, errors, detector, offsets, added):
     """Decisions of the transistor detectors against the model's at the chosen codes and either side."""
     vdd = spice.vdd()
-    wave = spice.read_wrdata(Path(record["folder"]) / "wave.dat", list(clockchar.PHASES))
+    waves = [spice.read_wrdata(Path(part["folder"]) / "wave.dat", list(clockchar.PHASES))
+             for part in record["parts"]]
     cases = check_cases(codes)
-    phases = [replay_phases(wave, record, table, c, errors, vdd) for _, c in cases]
+    phases = [replay_phases(waves, record, table, c, errors, vdd) for _, c in cases]
     text, tstop = check_deck(folder, phases, cases, added, vdd)
     spice.run(folder, "check.cir", text, tstop=tstop, timeout=SIM_TIMEOUT)
     names = ["clk"] + [f"{kind}_{k}_{s}" for k in range(len(cases)) for s in (0, 1) for kind in ("sp", "sn", "out")]
@@ -726,12 +787,15 @@ def beyond_range(table, errors, detector):
 
 def model_mode(folder, fig, log):
     errors = BENCH_ERRORS
-    merged, detector, offsets, added, vvp, params, final, record = train(folder, errors, log)
+    merged, detector, offsets, added, vvp, params, final, record = shared_train(folder, errors, log)
     fig["bringup_word_clocks"] = final["bringup_word_clocks"]
     if not final["ready"]:
         raise MeasureError("the model did not reach ready with the bench's clock errors")
     for name in CODE_FIGURES:
         fig[name] = final[name]
+
+    import scanmodel
+    fig.update(timed(log, "scan", scanmodel.scan_agreement, folder, vvp, params, errors, offsets, final))
 
     bad = (BAD_DUTY_PS, errors[1], errors[2])
     if not beyond_range(merged, bad, detector):
@@ -749,7 +813,7 @@ def model_mode(folder, fig, log):
 
 def clocks_mode(folder, fig, log):
     errors = bench_errors("clocks")
-    merged, detector, offsets, added, vvp, params, final, record = train(folder, errors, log)
+    merged, detector, offsets, added, vvp, params, final, record = shared_train(folder, errors, log)
     codes = tuple(final[name] for name in CODE_FIGURES)
     for name in CODE_FIGURES:
         fig[name] = final[name]
@@ -768,8 +832,11 @@ def clocks_mode(folder, fig, log):
 
 
 def lane_mode(folder, fig, log):
+    # The doubled-wire runs are the last to start in a sign-off run, so their trim passes run in
+    # parts side by side on the cores that the other benches have left.
     errors = BENCH_ERRORS
-    merged, detector, offsets, added, vvp, params, final, record = train(folder, errors, log)
+    trained = shared_train(folder, errors, log, split=doubled_wires())
+    merged, detector, offsets, added, vvp, params, final, record = trained
     for name in CODE_FIGURES:
         fig[name] = final[name]
     try:
@@ -784,14 +851,34 @@ def lane_mode(folder, fig, log):
              "tail": final["tail"], "ffe": final["seg"]}
     names = dict(zip(("duty_i_ps", "duty_q_ps", "quad_ps"), errors))
     lane_figures = timed(log, "lane", lane.run, spice.run_dir("train_lane"), codes, names)
-    model = timed(log, "eyemodel", eyemodel.model_eye, spice.run_dir("train_eyemodel"),
-                  [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"])
     for name, value in lane_figures.items():
         if name != "cpu_s":
             fig[name] = value
+
+    # With doubled wire loads only the eye, width and energy are reported, so the model's eye and
+    # the scan replay, whose rows hold at the corners' own wire loads, are left out of those runs.
+    if doubled_wires():
+        print("train: doubled wire loads, so the model eye and the scan replay are not run", file=sys.stderr)
+        return
+    model = timed(log, "eyemodel", eyemodel.model_eye, spice.run_dir("train_eyemodel"),
+                  [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"])
     fig["model_eye_height_mv"] = model["model_eye_height_mv"]
     transistor = scalar(lane_figures["eye_height_mv"], "eye_height_mv", positive=True)
     fig["model_eye_error_pct"] = 100 * abs(model["model_eye_height_mv"] - transistor) / transistor
+
+    # scan replay on the lane's recorded pads
+    import replay
+    fig.update(timed(log, "replay", replay.run, spice.run_dir("train_lane"), spice.run_dir("train_replay"),
+                     characterise_folder=spice.run_dir("train_monitor")))
+
+
+def doubled_wires():
+    """True in a run with a wirescale other than 1, from signoff's setting or the header it gives."""
+    value = os.environ.get("SIGNOFF_WIRESCALE")
+    if value is None and os.environ.get("SIGNOFF_HEADER"):
+        found = re.findall(r"(?m)^\.param\s+wirescale\s*=\s*(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        value = found[-1] if found else None
+    return value is not None and scalar(value, "wirescale") != 1
 
 
 MODES = {"model": model_mode, "clocks": clocks_mode, "lane": lane_mode}

@@ -12,7 +12,9 @@ Cw_kb kb vss {0.15f*cfactor*wirescale}
 * PHASE LOADS OF THE SLICE
 * Both muxes are real, with an alternating bit in the four slots so their outputs toggle every
 * UI. The divider's clock pin on p0 is matched by the slice's dummy on the other phases, so every
-* phase carries one ckdummy.
+* phase carries one ckdummy. The monitor clock's selectors load every phase alike. Its ph is held
+* at 0 as in the lane, and its output drives only a wire here, since the sa behind it does not
+* reach back to the phases.
 .subckt train_phload p0 p90 p180 p270 vdd vss
 Xmuxc vdd vss vdd vss vss vdd vss vdd p0 p90 p180 p270 mc mcn vdd vss mux4
 Xmuxp vss vdd vss vdd vdd vss vdd vss p0 p90 p180 p270 mp mpn vdd vss mux4
@@ -28,10 +30,12 @@ Xdum0 p0 vss ckdummy
 Xdum90 p90 vss ckdummy
 Xdum180 p180 vss ckdummy
 Xdum270 p270 vss ckdummy
+Xmonclk p0 p90 p180 p270 vss vss monck vdd vss monclk
 Cw_mc mc vss {0.15f*cfactor*wirescale}
 Cw_mcn mcn vss {0.15f*cfactor*wirescale}
 Cw_mp mp vss {0.15f*cfactor*wirescale}
 Cw_mpn mpn vss {0.15f*cfactor*wirescale}
+Cw_monck monck vss {0.15f*cfactor*wirescale}
 .ends train_phload
 
 * CLOCK PATH OF THE SLICE

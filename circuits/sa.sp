@@ -19,10 +19,10 @@ Cw_dn dn vss {0.15f*cfactor*wirescale}
 Cw_dp dp vss {0.15f*cfactor*wirescale}
 
 * RESET
-Nrst_dn dn clk vdd vdd pmos_lvt l=20n nfin=2    ; precharge within the low phase at slow
-Nrst_dp dp clk vdd vdd pmos_lvt l=20n nfin=2    ; precharge within the low phase at slow
-Nrst_xp xp clk vdd vdd pmos_lvt l=20n nfin=2    ; clears the last decision from the pair's drains
-Nrst_xn xn clk vdd vdd pmos_lvt l=20n nfin=2    ; clears the last decision from the pair's drains
+Nrst_dn dn clk vdd vdd pmos_lvt l=20n nfin=4    ; precharge within the monitor's 75 ps low phase at slow
+Nrst_dp dp clk vdd vdd pmos_lvt l=20n nfin=4    ; precharge within the monitor's 75 ps low phase at slow
+Nrst_xp xp clk vdd vdd pmos_lvt l=20n nfin=4    ; clears the last decision from the pair's drains
+Nrst_xn xn clk vdd vdd pmos_lvt l=20n nfin=4    ; clears the last decision from the pair's drains
 
 * SR LATCH
 * Equal inverters isolate dn and dp from the latch. The latch's input load depends on the last

@@ -27,8 +27,9 @@ NP1 vss ck vss vss pmos_lvt l=20n nfin=2
 + ec20 ecb20 ep20 epb20 el20 elb20 ec21 ecb21 ep21 epb21 el21 elb21 ec22 ecb22 ep22 epb22 el22 elb22 ec23 ecb23 ep23 epb23 el23 elb23
 + tc4 tc3 tc2 tc1 tc0
 + ddi_swap ddi_clk ddi_out ddq_swap ddq_clk ddq_out qd_swap qd_clk qd_out
-+ iref_dcci iref_dccq iref_qti iref_qtq iref_pdc iref_pdp iref_tail
-+ txp txn vdd_ck vdd_ser vdd_mux vdd_pd vdd_drv vdd_det vss
++ mon_swap mon_thr6 mon_thr5 mon_thr4 mon_thr3 mon_thr2 mon_thr1 mon_thr0 mon_ph1 mon_ph0 mon3 mon2 mon1 mon0
++ iref_dcci iref_dccq iref_qti iref_qtq iref_pdc iref_pdp iref_tail iref_mon
++ txp txn vdd_ck vdd_ser vdd_mux vdd_pd vdd_drv vdd_det vdd_mon vss
 
 * DUTY CORRECTION
 Xdcci ck0 ck180 dcci5 dcci4 dcci3 dcci2 dcci1 dcci0 iref_dcci ci0 ci180 vdd_ck vss dcc
@@ -79,6 +80,10 @@ Xdrv pc pcn pp ppn
 + iref_tail tc4 tc3 tc2 tc1 tc0 txp txn vdd_drv vss driver
 Xpadp txp vss pad
 Xpadn txn vss pad
+
+* PAD MONITOR
+Xmon txp txn mon_swap mon_thr6 mon_thr5 mon_thr4 mon_thr3 mon_thr2 mon_thr1 mon_thr0 mon_ph1 mon_ph0
++ p0 p90 p180 p270 ckdiv4 rstn iref_mon mon3 mon2 mon1 mon0 vdd_mon vss monitor
 
 * WIRE LOADS
 * Static code and select pins carry none, since they never switch in operation.
@@ -152,4 +157,8 @@ Cw_ddq_out ddq_out vss {0.15f*cfactor*wirescale}
 Cw_qd_swap qd_swap vss {0.15f*cfactor*wirescale}
 Cw_qd_clk qd_clk vss {0.15f*cfactor*wirescale}
 Cw_qd_out qd_out vss {0.15f*cfactor*wirescale}
+Cw_mon3 mon3 vss {0.15f*cfactor*wirescale}
+Cw_mon2 mon2 vss {0.15f*cfactor*wirescale}
+Cw_mon1 mon1 vss {0.15f*cfactor*wirescale}
+Cw_mon0 mon0 vss {0.15f*cfactor*wirescale}
 .ends txslice

@@ -51,7 +51,7 @@ Findings
      - Serious
      - First a separate scan bench; since R18 the lane goes on from its transistor deck to a replay of the recorded pad into the transistor monitor, both edges in one run.
      - scan_bracket row (lane replay).
-     - No
+     - Yes (the lane bench replays the recorded pads into the transistor front end at every corner, see R15)
    * - R7
      - De-emphasis steps were misstated (1.39 dB largest).
      - Minor
@@ -69,7 +69,7 @@ Findings
      - Minor
      - Monitor clock through a replica of the mux-to-pad delay (see C3).
      - Monitor bench, sample position against the pad eye centre.
-     - No
+     - Yes (monitor bench at three corners, project row monitor_sample_point within a quarter UI: +0.75, +6.25 and -2.25 ps at typical, slow and fast before the sign-off run; the selector's CMOS chain moves about twice as much over the corners as the CML path it stands for)
    * - R10
      - The monitor DAC can run out of range at slow with a 10 mA tail.
      - Minor
@@ -87,7 +87,7 @@ Findings
      - Minor
      - tscan finds the alignment by search for each phase.
      - The model bench's scan at every corner.
-     - Partly (logic bench alignment at each phase on the model; the model's scan at every corner waits for the monitor)
+     - Yes (logic bench alignment at each phase on the model; the model bench runs the real tscan on the model's characterised pad at every corner, and the lane's replay uses the monitor's own instants)
    * - R13
      - The clocks bench's cost was understated.
      - Minor
@@ -99,7 +99,7 @@ Findings
      - Serious
      - The monitor decides once per ckdiv4 period so mon_out holds 640 ps, and its arrival window for all four phases is stated in the SDC.
      - Monitor and tscan, with a transistor capture check.
-     - No (open in the pending list)
+     - Yes (mondes loads mon[3:0] on the monitor clock; the monitor bench's capture check at four phase settings, see R14)
    * - C2
      - One retime rank on ck270 cannot feed both cursor and post-cursor latches: slot 0 would need clock-to-q plus latch delay within 40 ps, or the post latch takes the next nibble.
      - Serious
@@ -111,7 +111,7 @@ Findings
      - Serious
      - Interpolate two adjacent phases for the half-UI point, then the replica delay; check the sample against the pad crossings at every corner.
      - Monitor bench.
-     - No (open in the pending list)
+     - Yes (monclk weights phase k and k+1 by 4 to 3 fins; the mux-to-pad delay is only 20 to 30 ps, so the selector and buffer chain stand for it without a separate replica stage; monitor_sample_point at three corners, see R9)
    * - C4
      - Only the Q pair carries qtrim's base delay, which exceeds its range, so alternate UIs differ by about 18 ps.
      - Serious
@@ -123,13 +123,13 @@ Findings
      - Serious
      - The 4-bit register loads on the monitor clock itself, once every four decisions, at the edge furthest from the logic's capture edge; only mon[3:0] crosses into ckdiv4, holding 640 ps, and the SDC states its window.
      - Monitor bench at four phase settings and three corners (capture margin, project row); the flow's SDC.
-     - No (monitor not built)
+     - Yes for the monitor (monitor_capture_margin, 220 ps at worst at slow before the sign-off run, decisions in the order sent); the flow's SDC waits for the flow
    * - R15
      - A bracket of two fixed adjacent codes fails a healthy monitor, since nothing cancels its offset without a flip in each swap state.
      - Serious
      - The replay searches the edge code in each swap state and takes the midpoint; a miss is a scan edge more than 8.5 mV from the edge measured at the monitor's own sampling instant.
      - scan_bracket at every corner (lane replay).
-     - No (monitor not built)
+     - Yes (the replay searches the first-hit code in each swap state from the code the levels predict, one code inside the edge, and converts codes through the corner's decided levels)
    * - R16
      - The midpoint rule leaves up to one step per loop, and with dcc steps up to 0.64 ps the spread reaches 2.8 ps against 2 ps.
      - Serious
@@ -147,13 +147,13 @@ Findings
      - Serious
      - Each bench characterises only what its rows need; the detector check runs once per corner in the model bench; the lane deck is cut to 40 % of the first lane's CPU; budgets restated and re-measured at every change.
      - Each bench's printed CPU seconds and the CI time, recorded in the datasheet.
-     - Partly (every bench prints its CPU; model and clocks cost about 18 CPU minutes a run against 5)
+     - Partly (every bench prints its CPU; the replay runs at the logic's phase without mondes and stops each code at its first hit; the clocks, model, lane and monitor runs stay over their budgets, see the pending list)
    * - R19
      - The quadrature detector's two XORs load p90 twice and p270 not at all, and a duty detector cannot see the resulting edge delay (about 1.4 ps of spread).
      - Minor
      - Dummy XOR inputs, so every phase carries two XOR inputs; the same care for the monitor's phase selector.
-     - Clocks bench with the detectors on the phase drivers.
-     - Yes (quaddet with dummy inputs; the clocks and lane benches carry the detectors on the phases)
+     - Clocks bench with the detectors and the monitor clock on the phase drivers.
+     - Yes (quaddet with dummy inputs; each phase drives one 4-fin and one 3-fin input of monclk's selectors whatever ph is; the clocks and lane benches carry both on the phases)
    * - R20
      - The slow-corner eye was never run with clock errors; a UI 1 ps short costs about 2 mV against a 1.7 mV margin.
      - Minor

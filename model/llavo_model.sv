@@ -176,7 +176,8 @@ module llavo_model;
   quaddet_m quad_detector (.tick, .rise_0, .rise_90, .rise_180, .fall_0, .fall_90, .fall_180,
                            .swap(qd_swap), .clk(qd_clk), .out(qd_out));
 
-  monitor_m monitor (.tick, .clk, .d, .thr(mon_thr), .swap(mon_swap), .ph(mon_ph), .mon);
+  monitor_m monitor (.tick, .clk, .d, .thr(mon_thr), .swap(mon_swap), .ph(mon_ph),
+                     .rise_0, .rise_90, .rise_180, .rise_270, .mon);
 
   llavo_logic logic_top (
     .clk, .rstn, .core_word, .word_en, .d,
@@ -371,7 +372,8 @@ module llavo_model;
   // REGISTER BUS
   // Driven on the falling clk edge, half a cycle from the logic's capture
   localparam logic [3:0] CONTROL = 4'h0, FFE = 4'h1, SCAN = 4'h3;
-  localparam logic [3:0] SCAN_STATUS = 4'h7, EDGES = 4'h8, CHECK_STATUS = 4'hB;
+  localparam logic [3:0] SCAN_STATUS = 4'h7, EDGES = 4'h8, UPPER_CODES = 4'h9, LOWER_CODES = 4'hA;
+  localparam logic [3:0] CHECK_STATUS = 4'hB;
 
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
     @(negedge clk);
@@ -393,18 +395,35 @@ module llavo_model;
   // tscan expects the PRBS7 generator on d, which the reset selects
   int  scan_phase = -1;
   int  scan_cycles = 40000;
-  logic [15:0] scan_status, scan_edges;
+  logic [15:0] scan_status, scan_edges, scan_upper_codes, scan_lower_codes;
   int  scan_start_cycle, scan_end_cycle;
+  string monitor_path = "";
+  string pad_trace_path;
 
   task automatic run_scan();
+    // The characterised pad holds only for the FFE setting and tail code it was run at
+    if (monitor.characterised && ($countones(seg_c) != monitor.char_cursor
+                                  || $countones(seg_p) != monitor.char_post || tail != monitor.char_tail))
+      $error("llavo_model: pad characterised at FFE %0d/%0d tail %0d, logic drives %0d/%0d tail %0d",
+             monitor.char_cursor, monitor.char_post, monitor.char_tail,
+             $countones(seg_c), $countones(seg_p), tail);
     write_register(SCAN, 16'(scan_phase));
+    monitor.sampling = 1;
     write_register(CONTROL, 16'b1100);
     scan_start_cycle = cycles;
+    // The trace starts once tscan has taken the phase, so it holds that slot alone
+    if ($value$plusargs("pad_trace=%s", pad_trace_path)) begin
+      repeat (2) @(posedge clk);
+      monitor.trace_open(pad_trace_path);
+    end
     scan_status = '0;
     while (scan_status[1] !== 1'b1 && cycles - scan_start_cycle < scan_cycles)
       read_register(SCAN_STATUS, scan_status);
     scan_end_cycle = cycles;
+    monitor.trace_close();
     read_register(EDGES, scan_edges);
+    read_register(UPPER_CODES, scan_upper_codes);
+    read_register(LOWER_CODES, scan_lower_codes);
   endtask
 
   // DEAD LINK
@@ -435,7 +454,9 @@ module llavo_model;
     read_register(FFE, setting);
     $display("ffe_setting = %0d", setting);
     if (scan_phase >= 0) begin
-      $display("pad_mv = %0.3f", monitor.amplitude);
+      if (monitor.characterised)
+        $display("mon_sample_after_phase_ps = %0.3f", monitor.sample_after_ps);
+      else $display("pad_mv = %0.3f", monitor.amplitude);
       $display("mon_offset_mv = %0.3f", monitor.offset);
       $display("mon_latency_ui = %0d", monitor.latency);
       $display("scan_phase = %0d", scan_phase);
@@ -450,6 +471,10 @@ module llavo_model;
       if (scan_status[4] === 1'b1)
         $display("scan_lower_mv = %0.2f", 2.5 * $signed(scan_edges[15:8]));
       else $display("scan_lower_mv = nan");
+      $display("scan_upper_straight = %0d", scan_upper_codes[6:0]);
+      $display("scan_upper_swapped = %0d", scan_upper_codes[14:8]);
+      $display("scan_lower_straight = %0d", scan_lower_codes[6:0]);
+      $display("scan_lower_swapped = %0d", scan_lower_codes[14:8]);
     end
     if (dead_link) begin
       $display("check_prbs_pass = %0d", check_prbs[1] === 1'b1);
@@ -489,9 +514,13 @@ module llavo_model;
                           get("rc.tau1_ns"), get("rc.tau2_ns"));
     quad_detector.start(get("period_ps"), get("quaddet.gain_mv_per_ps"), offset_quad,
                         get("rc.tau1_ns"), get("rc.tau2_ns"));
-    monitor.start(option("monitor.pad_mv", "pad_mv", 200.0),
-                  option("monitor.offset_mv", "mon_offset_mv", 0.0),
-                  option("monitor.step_mv", "mon_step_mv", 5.0), latency);
+    // With +monitor_params=FILE the pad and DAC are the characterised ones, else the ISI-free pad
+    if ($value$plusargs("monitor_params=%s", monitor_path))
+      monitor.start_characterised(monitor_path, latency);
+    else
+      monitor.start(option("monitor.pad_mv", "pad_mv", 200.0),
+                    option("monitor.offset_mv", "mon_offset_mv", 0.0),
+                    option("monitor.step_mv", "mon_step_mv", 5.0), latency);
 
     repeat (16) @(posedge tick);
     rstn = 1'b1;

@@ -397,3 +397,107 @@ def test_fine_codes_reach_and_stride():
     assert clockchar.qtrim_fine_codes(29) == [27, 29, 31]
     assert clockchar.qtrim_fine_codes(1) == [1, 3]
     assert clockchar.fine_codes(62) == [59, 60, 61, 62, 63]
+
+
+def covered(segments):
+    return ({s[0] for s in segments}, {s[1] for s in segments if s[2] == 32},
+            {s[2] for s in segments if s[1] == 32})
+
+
+@pytest.mark.parametrize("codes", [(20, 45, 31), (0, 63, 1), (63, 2, 62)])
+def test_fine_parts_cover_the_single_plan(codes):
+    dcc_i, dcc_q, qtrim_q = codes
+    single = clockchar.plan(clockchar.fine_codes(dcc_i), clockchar.fine_codes(dcc_q),
+                            clockchar.qtrim_fine_codes(qtrim_q))
+    parts = clockchar.fine_parts(dcc_i, dcc_q, qtrim_q)
+    assert len(parts) == 3 and all(parts)
+    assert clockchar.fine_parts(dcc_i, dcc_q, qtrim_q, split=False) == [single]
+    joined = covered([s for part in parts for s in part])
+    want = covered(single)
+    assert joined[0] == want[0] and joined[2] >= want[2] and joined[1] >= want[1]
+    assert not covered(parts[0])[0] & covered(parts[1])[0]
+
+
+def test_characterise_parts_refuses_an_empty_part(tmp_path):
+    with pytest.raises(MeasureError):
+        clockchar.characterise_parts(tmp_path, [[(32, 32, 32)], []])
+
+
+def test_replay_finds_windows_in_any_part():
+    segments_a, segments_b = [(20, 44, 32), (21, 45, 32)], [(21, 32, 30), (21, 32, 32)]
+    record = {"parts": [{"segments": segments_a, "periods": [(16, 20), (26, 30)]},
+                        {"segments": segments_b, "periods": [(16, 20), (22, 26)]}],
+              "errors": (0.0, 0.0, 0.0)}
+    t = np.arange(0, 40 * clockchar.PERIOD, 1e-12)
+    square = lambda shift: np.where(((t - shift) % clockchar.PERIOD) < clockchar.PERIOD / 2, VDD, 0.0)
+    wave_a = {"time": t, **{p: square(k * 40e-12) for k, p in enumerate(PHASES)}}
+    wave_b = {"time": t, **{p: square(k * 40e-12 + 10e-12) for k, p in enumerate(PHASES)}}
+    table = {f"delay.{p}.{e}.{kind}.{c}": 0.0 for p in PHASES for e in ("rise", "fall")
+             for kind in ("dcc", "qtrim") for c in range(64)}
+    out = train.replay_phases([wave_a, wave_b], record, table, (21, 45, 32), (0.0, 0.0, 0.0), VDD)
+    assert np.allclose(out["p0"], train.recorded_period(wave_a, "p0", 29), atol=0.05)
+    assert not np.allclose(out["p0"], train.recorded_period(wave_b, "p0", 29), atol=0.05)
+    # dcc_q 32 with qtrim at 32 is held only in the second segment of part b
+    out = train.replay_phases([wave_a, wave_b], record, table, (21, 32, 30), (0.0, 0.0, 0.0), VDD)
+    assert np.allclose(out["p90"], train.recorded_period(wave_b, "p90", 25), atol=0.05)
+    assert not np.allclose(out["p90"], train.recorded_period(wave_a, "p90", 25), atol=0.05)
+    with pytest.raises(MeasureError):
+        train.replay_phases([wave_a, wave_b], record, table, (22, 45, 32), (0.0, 0.0, 0.0), VDD)
+
+
+def test_doubled_wires_from_signoff_setting_or_header(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_WIRESCALE", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert not train.doubled_wires()
+    monkeypatch.setenv("SIGNOFF_WIRESCALE", "2")
+    assert train.doubled_wires()
+    monkeypatch.setenv("SIGNOFF_WIRESCALE", "1")
+    assert not train.doubled_wires()
+    monkeypatch.delenv("SIGNOFF_WIRESCALE")
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n.param wirescale=2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert train.doubled_wires()
+    monkeypatch.setenv("SIGNOFF_WIRESCALE", "two")
+    with pytest.raises(MeasureError):
+        train.doubled_wires()
+
+
+def test_functional_text_drops_titles_and_error_parameters():
+    clocks = "* typical duty_i_ps=8 duty_q_ps=-8\n.include x.pm\n.param vdd=0.7\n.param duty_i_ps=8\n.param duty_q_ps=-8\n"
+    model = "* typical\n.include x.pm\n.param vdd=0.7\n"
+    assert train.functional_text(clocks) == train.functional_text(model)
+    assert train.functional_text(model) != train.functional_text(model.replace("0.7", "0.665"))
+
+
+def test_shared_train_trains_once_and_shares(monkeypatch, tmp_path):
+    calls = []
+
+    def fake_train(folder, errors, log, split=False):
+        calls.append(folder)
+        log["cpu_s_coarse"] = 5.0
+        log["first_dcc_i"] = 12
+        return ("table", folder)
+
+    monkeypatch.setattr(train, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(train, "train", fake_train)
+    monkeypatch.setattr(train, "training_key", lambda errors, split: f"k{errors[0]}")
+    first, second, other = {}, {}, {}
+    assert train.shared_train("a", (8.0, -8.0, 0.5), first) == ("table", "a")
+    assert train.shared_train("b", (8.0, -8.0, 0.5), second) == ("table", "a")
+    assert train.shared_train("c", (-8.0, -8.0, 0.5), other) == ("table", "c")
+    assert calls == ["a", "c"]
+    assert first["training_shared"] == 0 and second["training_shared"] == 1
+    assert second["shared_cpu_s_coarse"] == 5.0 and second["first_dcc_i"] == 12 and "cpu_s_coarse" not in second
+
+
+def test_shared_train_leaves_nothing_when_training_fails(monkeypatch, tmp_path):
+    def failing(folder, errors, log, split=False):
+        raise MeasureError("no lock")
+
+    monkeypatch.setattr(train, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(train, "train", failing)
+    monkeypatch.setattr(train, "training_key", lambda errors, split: "k")
+    with pytest.raises(MeasureError):
+        train.shared_train("a", (8.0, -8.0, 0.5), {})
+    assert not list((tmp_path / "cache").glob("*.pickle"))

@@ -1,0 +1,679 @@
+#!/usr/bin/env python3
+import re
+import resource
+import sys
+
+import numpy as np
+
+import spice
+from lanemeas import MeasureError, scalar
+
+PERIOD = 160e-12               # one decision a quarter-rate period
+CLK_HIGH = 80e-12
+CLK_EDGE = 15e-12              # 0-100 %
+FIRST_RISE = 400e-12
+READ_BEFORE_RISE = 5e-12       # a decision is read just before the next rising clk edge
+LEVEL_BEFORE_RISE = 2e-12      # the pad level a decision saw
+STEP_FROM, STEP_TO = 65e-12, 110e-12    # after the rising edge, so the sa has decided and the input settles by the next
+CHANGE_BEFORE = 60e-12         # code, swap and start level change this long before a segment's first edge
+SETTLE_CLOCKS = 3              # decisions discarded after a change of code or swap
+RESOLUTION_MV = 0.5
+IREF = 25e-6
+MAX_STEP = 2e-12
+
+# A segment searches the flip level by halving steps from its start level. Scan runs start at the
+# characterised level with +-128 mV of range, enough for the sa offset at the pad (about 22 mV sigma).
+SCAN_FIRST_MV, SCAN_DECISIONS = 64.0, 10
+
+SIGMA_VT_MV = 30.0             # per device, divided by sqrt(nfin x m)
+SEEDS = range(1, 21)
+LEVEL_CODES = (34, 64, 94)     # about -150, 0 and +150 mV, where the scan meets the pad eye's inner edges
+BITS = 7
+ZERO_CODE = 64
+# Pad common mode of the lane at each corner; the slow figure is the driver's, the others are its range ends.
+PAD_CM = {"typical": 0.50, "slow": 0.425, "fast": 0.56}
+BIAS_SETTLE_MV = 0.1           # DAC bias, first against last quarter of a segment's last four decisions
+CM_SETTLE_MV = 1.0             # sa input common mode, the same window
+
+# The DAC and the level shift are a static network, and operating points with the sa in reset give
+# the level of every code. The sa's kick meets a DAC admittance that changes with the code, though,
+# so its decisions fall about 15 % inside those levels, by a ratio that moves slowly with the code.
+# The sa therefore decides the level at grid codes, dense where the pad eye's edges lie, and the
+# ratio to the static level is interpolated between them. Two codes off the grid check it. The
+# ratio steps where a large bit turns over, so the map is good to about 1.5 mV between grid codes,
+# about 1 % of a pad eye, while the level codes of the offset check are on the grid.
+GRID_CODES = (0, 8) + tuple(range(16, 113, 4)) + (120, 127)
+CHECK_CODES = (30, 98)
+CHECK_LIMIT_MV = 2.0
+LEVEL_FIRST_MV, LEVEL_DECISIONS = 64.0, 11
+SECANT_MV = 0.5                # half the spacing of the two operating points about a level
+SECANT_PASSES = 4
+SECANT_CONVERGED_MV = 0.05
+GAIN_RANGE = (0.05, 1.0)       # pad to sa input at DC, about 0.37
+
+FRONT_CELLS = ("monswap", "mondac", "sa")
+FRONT_INSTANCES = {"monswap": "xswap", "mondac": "xdac", "sa": "xsa"}
+
+
+# NETLIST PIECES
+
+def subckt_text(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", text)
+    if not found:
+        raise MeasureError(f"no {name} subckt in the cell text")
+    return found.group(0)
+
+
+def devices(text, name):
+    """Device lines of a subckt as (name, fins), the fin count multiplied by m."""
+    out = []
+    for line in subckt_text(text, name).splitlines():
+        if re.match(r"(?i)^N\w+\s", line):
+            nfin = re.search(r"(?i)\bnfin=(\d+)", line)
+            mult = re.search(r"(?i)\bm=(\d+)", line)
+            if not nfin:
+                raise MeasureError(f"no nfin on {line.split()[0]} in {name}")
+            out.append((line.split()[0], int(nfin.group(1)) * (int(mult.group(1)) if mult else 1)))
+    if not out:
+        raise MeasureError(f"the {name} subckt holds no devices")
+    return out
+
+
+def variant(text, name, new_name, shifts):
+    """A copy of subckt `name` called `new_name`, with delvtrand (volts) set on the devices given."""
+    known = {device for device, _ in devices(text, name)}
+    unknown = set(shifts) - known
+    if unknown:
+        raise MeasureError(f"no device {sorted(unknown)} in {name}")
+    lines = []
+    for line in subckt_text(text, name).splitlines():
+        device = line.split()[0] if line.strip() else ""
+        if re.match(rf"(?i)^\.subckt\s+{name}\b", line):
+            line = re.sub(rf"(?i)^\.subckt\s+{name}\b", f".subckt {new_name}", line)
+        elif re.match(r"(?i)^\.ends\b", line):
+            line = f".ends {new_name}"
+        elif device in shifts:
+            line = re.sub(r"(?i)\s+delvtrand=\S+", "", line.split(";")[0])
+            line = f"{line.rstrip()} delvtrand={shifts[device]:.6e}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_draw(text, seed):
+    """delvtrand of every front-end device for one seed, in file order, sigma 30 mV / sqrt(fins)."""
+    rng = np.random.default_rng(seed)
+    return {cell: {device: rng.normal(0.0, SIGMA_VT_MV * 1e-3 / np.sqrt(fins))
+                   for device, fins in devices(text, cell)} for cell in FRONT_CELLS}
+
+
+def front_end(monitor_text, names):
+    """The monitor level's swap, DAC and sa with their wire caps, as subckt monfront, and the sa's
+    two input nets.
+
+    monclk and mondes are left out, so clk and the sa's outp become pins. names maps each cell
+    to the subckt used for it (a mismatch variant or the cell itself)."""
+    body = subckt_text(monitor_text, "monitor").splitlines()
+    instances = {}
+    for line in body:
+        words = line.split()
+        if words and words[0].lower() in FRONT_INSTANCES.values():
+            instances[words[0].lower()] = words
+    for cell, instance in FRONT_INSTANCES.items():
+        if instance not in instances or instances[instance][-1].lower() != cell:
+            raise MeasureError(f"the monitor level has no {instance} of {cell}")
+    sa_nodes = [node.lower() for node in instances["xsa"][1:-1]]
+    clk, decision = sa_nodes[2], sa_nodes[3]
+    nets = {node.lower() for words in instances.values() for node in words[1:-1]}
+    lines = [f".subckt monfront padp padn swap thr6 thr5 thr4 thr3 thr2 thr1 thr0 iref {clk} {decision} vdd vss"]
+    for cell, instance in FRONT_INSTANCES.items():
+        lines.append(" ".join(instances[instance][:-1] + [names[cell]]))
+    for line in body:
+        words = line.split()
+        if words and re.match(r"(?i)^Cw_", words[0]) and words[1].lower() in nets:
+            lines.append(line)
+    lines.append(".ends monfront")
+    return "\n".join(lines) + "\n", sa_nodes[:2]
+
+
+# SEGMENT DECK
+
+def code_bits(code):
+    if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** BITS:
+        raise MeasureError(f"a code is an integer from 0 to 127, got {code!r}")
+    return [(int(code) >> bit) & 1 for bit in range(BITS)]
+
+
+def rise_time(n):
+    return FIRST_RISE + n * PERIOD
+
+
+def segment_plan(segments):
+    """Start index of each segment's edges and the run's stop time."""
+    starts, n = [], 0
+    for code, swap, start_mv, first_mv, count in segments:
+        code_bits(code)
+        if swap not in (0, 1):
+            raise MeasureError(f"swap must be 0 or 1, got {swap!r}")
+        if count < 2 or scalar(first_mv, "first step", positive=True) <= 0:
+            raise MeasureError("a segment needs at least two decisions")
+        scalar(start_mv, "start level")
+        starts.append(n)
+        n += SETTLE_CLOCKS + count
+    return starts, rise_time(n) + PERIOD / 2
+
+
+def held_pwl(changes, tstop, edge=10e-12):
+    """PWL that holds each value from its time on, (time, value) with the first at time 0."""
+    points = []
+    for k, (t, value) in enumerate(changes):
+        if k == 0:
+            points.append((0.0, value))
+        else:
+            points += [(t, changes[k - 1][1]), (t + edge, value)]
+    points.append((tstop, changes[-1][1]))
+    return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
+
+
+def pulses_pwl(pulses, tstop, ramp=5e-12):
+    """PWL of flat-topped pulses (start, stop, value), zero elsewhere."""
+    points = [(0.0, 0.0)]
+    for start, stop, value in pulses:
+        points += [(start, 0.0), (start + ramp, value), (stop - ramp, value), (stop, 0.0)]
+    points.append((tstop, 0.0))
+    return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
+
+
+def segment_deck(folder, segments, cell_text, front, vdd, cm):
+    """One transient of the front end running the segments (code, swap, start_mv, first_mv, decisions).
+
+    The differential pad level vd is the segment's start level plus an accumulator that the sa's own
+    decisions drive, a halving step after each one, down when the pad reads high. The pads are ideal
+    sources about a static common mode, so every level is the pad-pin level itself."""
+    front_text, (inp, inn) = front
+    starts, tstop = segment_plan(segments)
+    changes = {"base": [], "pol": [], "swap": []} | {f"thr{bit}": [] for bit in range(BITS)}
+    steps, resets = [], []
+    for (code, swap, start_mv, first_mv, count), n0 in zip(segments, starts):
+        t = rise_time(n0) - CHANGE_BEFORE
+        for bit, level in enumerate(code_bits(code)):
+            changes[f"thr{bit}"].append((t, level * vdd))
+        changes["swap"].append((t, swap * vdd))
+        changes["base"].append((t, start_mv * 1e-3))
+        changes["pol"].append((t, 1.0 if swap == 0 else -1.0))
+        resets.append((t - 20e-12, t + 30e-12, 1.0))
+        for j in range(count - 1):
+            rise = rise_time(n0 + SETTLE_CLOCKS + j)
+            steps.append((rise + STEP_FROM, rise + STEP_TO, first_mv * 1e-3 / 2 ** j))
+    for name in changes:
+        changes[name][0] = (0.0, changes[name][0][1])
+    width = STEP_TO - STEP_FROM - 5e-12
+    clk = (f"pulse(0 {vdd} {FIRST_RISE - CLK_EDGE / 2:.5e} {CLK_EDGE:.4e} {CLK_EDGE:.4e} "
+           f"{CLK_HIGH - CLK_EDGE:.4e} {PERIOD:.4e})")
+    text = f"""monitor front end segments
+.include {spice.header(folder)}
+.include cells.spice
+.include front.spice
+
+* SUPPLIES, REFERENCE AND CLOCK
+Vdd vdd 0 {vdd}
+Vss vssm 0 0
+Iref vdd iref {IREF}
+Vclk clk 0 {clk}
+
+* CODE AND SWAP
+"""
+    for name, values in changes.items():
+        text += f"V{name} {name} 0 {held_pwl(values, tstop)}\n"
+    text += f"""
+* PAD LEVEL SEARCH
+Vstep step 0 {pulses_pwl(steps, tstop)}
+Vrst rst 0 {pulses_pwl(resets, tstop)}
+Cacc acc 0 1p
+Racc acc 0 1e12
+Bacc 0 acc I = 1p/{width:.4e}*(-v(pol)*v(step)*tanh((v(dec)-{vdd / 2})/0.02)) - 0.2*v(rst)*v(acc)
+Bpadp padp 0 V = {cm} + (v(base) + v(acc))/2
+Bpadn padn 0 V = {cm} - (v(base) + v(acc))/2
+
+Xfront padp padn swap thr6 thr5 thr4 thr3 thr2 thr1 thr0 iref clk dec vdd vssm monfront
+
+.tran 0.5p {tstop:.5e} 0 {MAX_STEP:.1e}
+.control
+run
+let tlast = time[length(time)-1]
+echo "last_time = $&tlast"
+let vd = v(padp) - v(padn)
+let cm = (v(xfront.{inp}) + v(xfront.{inn}))/2
+let ivss = i(vss)
+wrdata wave.dat v(clk) vd v(dec) v(iref) cm ivss
+.endc
+.end
+"""
+    (folder / "cells.spice").write_text(cell_text)
+    (folder / "front.spice").write_text(front_text)
+    return text, tstop, starts
+
+
+WAVE = ["clk", "vd", "dec", "bias", "cm", "i_vss"]
+
+
+def run_segments(folder, segments, cell_text, front):
+    vdd, cm = spice.vdd(), PAD_CM[spice.corner()]
+    text, tstop, starts = segment_deck(folder, segments, cell_text, front, vdd, cm)
+    spice.run(folder, "front.cir", text, tstop, timeout=1800)
+    wave = spice.read_wrdata(folder / "wave.dat", WAVE)
+    return wave, starts, vdd
+
+
+# MEASUREMENTS
+
+def flip_level(levels_mv, decisions, resolution_mv=RESOLUTION_MV):
+    """Pad level (mV) where the decisions change, from (level, decision) pairs; 1 means read high.
+
+    Every level read low must lie below every level read high, and the gap between the two groups
+    sets the resolution. The flip level is the middle of that gap."""
+    levels = np.asarray(levels_mv, dtype=float)
+    reads = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != reads.shape or levels.size < 2:
+        raise MeasureError("levels and decisions must be 1-D, of equal length, at least two")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("a level is not finite")
+    if not np.all((reads == 0) | (reads == 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    low, high = levels[reads == 0], levels[reads == 1]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("no flip: the decisions never change, the level lies outside the search range")
+    below, above = float(np.max(low)), float(np.min(high))
+    if below >= above:
+        raise MeasureError(f"decisions overlap: read low at {below:.3f} mV and high at {above:.3f} mV")
+    if above - below > resolution_mv:
+        raise MeasureError(f"flip bracketed to {above - below:.3f} mV, coarser than {resolution_mv} mV")
+    return (below + above) / 2
+
+
+def crosses(t, y, level, direction):
+    above = y >= level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if direction > 0 else np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1, y0, y1 = t[index], t[index + 1], y[index], y[index + 1]
+    return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+
+def window_mean(t, y, start, stop):
+    inside = (t > start) & (t < stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the window")
+    ts = np.concatenate([[start], t[inside], [stop]])
+    ys = np.interp(ts, t, y)
+    return float(np.sum((ys[1:] + ys[:-1]) * np.diff(ts)) / 2 / (stop - start))
+
+
+def settled(t, y, start, stop, limit, name):
+    """Mean of y over [start, stop]; its first and last quarter must agree within limit (volts)."""
+    quarter = (stop - start) / 4
+    first = window_mean(t, y, start, start + quarter)
+    last = window_mean(t, y, stop - quarter, stop)
+    if abs(last - first) > limit:
+        raise MeasureError(f"{name} has not settled: first and last quarter differ by {(last - first) * 1e3:.3f} mV")
+    return window_mean(t, y, start, stop)
+
+
+def segment_flips(wave, segments, starts, vdd):
+    """Flip level (mV, pad differential) of each segment, with the decisions oriented to the pad."""
+    t = wave["time"]
+    rises = crosses(t, wave["clk"], vdd / 2, 1)
+    out = []
+    for k, ((code, swap, _, _, count), n0) in enumerate(zip(segments, starts)):
+        first, last = n0 + SETTLE_CLOCKS, n0 + SETTLE_CLOCKS + count - 1
+        if rises.size < last + 2:
+            raise MeasureError(f"segment {k}: {rises.size} clk edges, expected {last + 2}")
+        edges = rises[first:last + 1]
+        reads = np.interp(rises[first + 1:last + 2] - READ_BEFORE_RISE, t, wave["dec"])
+        if np.any(np.abs(reads - vdd / 2) < 0.3 * vdd):
+            raise MeasureError(f"segment {k}: the sa output is between levels when it is read")
+        decisions = (reads > vdd / 2).astype(int)
+        if swap == 1:
+            decisions = 1 - decisions
+        levels = np.interp(edges - LEVEL_BEFORE_RISE, t, wave["vd"]) * 1e3
+        # the common mode follows the pad level a little, so both are checked over the last four
+        # decisions, where the steps are small
+        if count < 5:
+            raise MeasureError(f"segment {k} has too few decisions for its settling check")
+        settled(t, wave["cm"], edges[-5], edges[-1], CM_SETTLE_MV * 1e-3, f"segment {k} common mode")
+        settled(t, wave["bias"], edges[-5], edges[-1], BIAS_SETTLE_MV * 1e-3, f"segment {k} DAC bias")
+        try:
+            out.append(flip_level(levels, decisions))
+        except MeasureError as error:
+            raise MeasureError(f"segment {k} (code {code}, swap {swap}): {error}") from None
+    return out
+
+
+def zero_crossing(levels_mv, differentials_mv):
+    """Pad level (mV) where the sa input differential (mV) is zero, on the line through two points.
+
+    The sa input must rise with the pad level, at a DC gain inside GAIN_RANGE."""
+    x = np.asarray(levels_mv, dtype=float)
+    y = np.asarray(differentials_mv, dtype=float)
+    if x.shape != (2,) or y.shape != (2,) or not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MeasureError("a zero crossing needs two finite levels and two finite differentials")
+    if x[1] <= x[0]:
+        raise MeasureError("the two pad levels must rise")
+    gain = (y[1] - y[0]) / (x[1] - x[0])
+    if not GAIN_RANGE[0] <= gain <= GAIN_RANGE[1]:
+        raise MeasureError(f"pad to sa gain {gain:.3f}, outside {GAIN_RANGE}")
+    return float(x[0] - y[0] / gain)
+
+
+def residuals(levels_mv, flips, codes=LEVEL_CODES):
+    """Residual (mV) at each level code after swap averaging, from one instance's flip levels.
+
+    flips maps (code, swap) to the pad flip level. At code c in swap 0 the scan expects L(c), and at
+    code 128 - c in swap 1 it expects -L(128 - c), about the same pad level. The residual is the mean of
+    the two flip errors, the error of (L(c0) - L(c1)) / 2 as the scan reports it."""
+    levels = np.asarray(levels_mv, dtype=float)
+    if levels.shape != (2 ** BITS,) or not np.all(np.isfinite(levels)):
+        raise MeasureError("levels_mv must hold 128 finite levels")
+    out = []
+    for code in codes:
+        other = 2 * ZERO_CODE - code
+        try:
+            straight, crossed = flips[(code, 0)], flips[(other, 1)]
+        except KeyError as error:
+            raise MeasureError(f"no flip level for (code, swap) {error}") from None
+        error0 = scalar(straight, "flip level") - levels[code]
+        error1 = scalar(crossed, "flip level") + levels[other]
+        out.append((error0 + error1) / 2)
+    return out
+
+
+def worst_abs(values):
+    """Largest magnitude of a list of figures, sign dropped."""
+    array = np.asarray(values, dtype=float)
+    if array.size == 0 or not np.all(np.isfinite(array)):
+        raise MeasureError("no figures, or one that is not finite")
+    return float(np.max(np.abs(array)))
+
+
+# BENCH PARTS
+
+def read_cells(folder):
+    """Cell text of the front end (signoff's netlist where given) and the monitor level."""
+    cells = spice.cells(folder, list(FRONT_CELLS)).read_text()
+    level = spice.ROOT / "circuits" / "monitor.sp"
+    if not level.exists():
+        raise MeasureError("no circuits/monitor.sp")
+    for cell in FRONT_CELLS:
+        subckt_text(cells, cell)
+    return cells, level.read_text()
+
+
+def operating_deck(points, vdd, cm, inputs):
+    """Operating points of the front end, sa in reset, at each (code, pad differential in mV)."""
+    inp, inn = inputs
+    lines = []
+    for k, (code, level_mv) in enumerate(points):
+        for bit, level in enumerate(code_bits(code)):
+            lines.append(f"alter vthr{bit} dc = {level * vdd}")
+        lines += [f"alter vpadp dc = {cm + level_mv * 5e-4:.9f}",
+                  f"alter vpadn dc = {cm - level_mv * 5e-4:.9f}",
+                  "op",
+                  f"let d = v(xfront.{inp}) - v(xfront.{inn})",
+                  f'echo "point {k} $&d"']
+    sources = "\n".join(f"Vthr{bit} thr{bit} 0 dc 0" for bit in range(BITS))
+    return f"""monitor front end operating points
+.include corner.spice
+.include cells.spice
+.include front.spice
+
+Vdd vdd 0 {vdd}
+Vss vssm 0 0
+Iref vdd iref {IREF}
+Vclk clk 0 0
+Vswap swap 0 0
+Vpadp padp 0 dc {cm}
+Vpadn padn 0 dc {cm}
+{sources}
+Xfront padp padn swap thr6 thr5 thr4 thr3 thr2 thr1 thr0 iref clk dec vdd vssm monfront
+
+.control
+""" + "\n".join(lines) + """
+.endc
+.end
+"""
+
+
+def read_points(log_text, count):
+    """sa input differentials (V) echoed by the operating deck, in point order."""
+    found = dict(re.findall(r"(?m)^point\s+(\d+)\s+(\S+)", log_text))
+    values = []
+    for k in range(count):
+        if str(k) not in found:
+            raise MeasureError(f"operating point {k} is missing from the log")
+        try:
+            values.append(float(found[str(k)]))
+        except ValueError:
+            raise MeasureError(f"operating point {k} reads {found[str(k)]!r}") from None
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("an operating point is not finite")
+    return values
+
+
+def static_levels(folder, cells, front):
+    """Level of every code (mV, pad differential, swap 0) where the sa input differential is zero.
+
+    Each pass solves two operating points a millivolt apart about the last estimate, until no level
+    moves by more than SECANT_CONVERGED_MV."""
+    front_text, inputs = front
+    spice.header(folder)
+    (folder / "cells.spice").write_text(cells)
+    (folder / "front.spice").write_text(front_text)
+    vdd, cm = spice.vdd(), PAD_CM[spice.corner()]
+    factor = float(spice.CORNERS[spice.corner()]["rfactor"]) if spice.corner() in spice.CORNERS else 1.0
+    codes = range(2 ** BITS)
+    levels = np.array([5.0 * (code - ZERO_CODE) * factor for code in codes])
+    for _ in range(SECANT_PASSES):
+        points = [(code, levels[code] + side * SECANT_MV) for code in codes for side in (-1, 1)]
+        log = spice.run(folder, "levels.cir", operating_deck(points, vdd, cm, inputs))
+        values = np.array(read_points(log, len(points))) * 1e3
+        new = np.array([zero_crossing([points[2 * code][1], points[2 * code + 1][1]],
+                                      values[2 * code:2 * code + 2]) for code in codes])
+        moved = float(np.max(np.abs(new - levels)))
+        levels = new
+        if moved <= SECANT_CONVERGED_MV:
+            break
+    else:
+        raise MeasureError(f"the static levels still moved by {moved:.3f} mV after {SECANT_PASSES} passes")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the static levels are not monotonic in the code")
+    return levels
+
+
+def worst_difference(measured, expected):
+    """Largest |measured - expected| over the codes in measured, a dict of code to level (mV)."""
+    if not measured:
+        raise MeasureError("no measured codes")
+    return worst_abs([scalar(value, "level") - expected[code] for code, value in measured.items()])
+
+
+def dynamic_gain(static, measured):
+    """Ratio of decided to static level span, from the two end codes."""
+    low, high = 0, 2 ** BITS - 1
+    if low not in measured or high not in measured:
+        raise MeasureError("the decided levels must include codes 0 and 127")
+    gain = (measured[high] - measured[low]) / (static[high] - static[low])
+    if not 0.5 < gain < 1.5:
+        raise MeasureError(f"decided levels span {gain:.3f} of the static ones")
+    return float(gain)
+
+
+def interpolated_levels(static, measured):
+    """Level of every code from the static levels and the decided levels at grid codes.
+
+    About the zero code, the ratio of decided to static level is interpolated linearly in the code;
+    the zero code itself is taken as decided."""
+    static = np.asarray(static, dtype=float)
+    if static.shape != (2 ** BITS,) or not np.all(np.isfinite(static)):
+        raise MeasureError("static levels must hold 128 finite values")
+    if ZERO_CODE not in measured or 0 not in measured or 2 ** BITS - 1 not in measured:
+        raise MeasureError("the grid must include codes 0, 64 and 127")
+    zero = scalar(measured[ZERO_CODE], "zero-code level")
+    codes = np.array(sorted(c for c in measured if c != ZERO_CODE))
+    span = static[codes] - static[ZERO_CODE]
+    if np.any(np.abs(span) < 1.0):
+        raise MeasureError("a grid code lies within 1 mV of the zero code's static level")
+    ratio = (np.array([scalar(measured[c], "level") for c in codes]) - zero) / span
+    levels = zero + np.interp(np.arange(2 ** BITS), codes, ratio) * (static - static[ZERO_CODE])
+    levels[ZERO_CODE] = zero
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the decided levels are not monotonic in the code")
+    return levels
+
+
+def front_end_levels(folder, grid=GRID_CODES, checks=CHECK_CODES):
+    """DAC levels, zero offset, step and power of the front end on nominal devices at the corner.
+
+    The levels are decided at the grid codes and the level codes, and interpolated between them;
+    the check codes, when given, measure the interpolation."""
+    cells, level = read_cells(folder)
+    front = front_end(level, {cell: cell for cell in FRONT_CELLS})
+    static = static_levels(folder, cells, front)
+
+    grid_codes = tuple(sorted(set(grid) | set(LEVEL_CODES) | {0, ZERO_CODE, 2 ** BITS - 1}))
+    codes = grid_codes + tuple(checks)
+    guess = 0.85 * (static - static[ZERO_CODE]) + static[ZERO_CODE]
+    segments = [(code, 0, guess[code], LEVEL_FIRST_MV, LEVEL_DECISIONS) for code in codes]
+    wave, starts, vdd = run_segments(folder, segments, cells, front)
+    decided = dict(zip(codes, segment_flips(wave, segments, starts, vdd)))
+    grid = {code: decided[code] for code in grid_codes}
+    levels = interpolated_levels(static, grid)
+    check = worst_difference({code: decided[code] for code in checks}, levels) if checks else float("nan")
+    if check > CHECK_LIMIT_MV:
+        raise MeasureError(f"levels between grid codes miss the decided ones by {check:.2f} mV")
+
+    # power over the zero-code segment, everything that the front end returns to vss
+    t = wave["time"]
+    index = codes.index(ZERO_CODE)
+    start = rise_time(starts[index] + SETTLE_CLOCKS)
+    stop = rise_time(starts[index] + SETTLE_CLOCKS + LEVEL_DECISIONS - 1)
+    power = vdd * window_mean(t, wave["i_vss"], start, stop)
+    if power <= 0:
+        raise MeasureError("the front end draws no power")
+
+    shift = decided[ZERO_CODE] - static[ZERO_CODE]
+    return {
+        "levels_mv": [float(x) for x in levels],
+        "static_levels_mv": [float(x) for x in static],
+        "offset_mv": float(levels[ZERO_CODE]),
+        "step_mv": float((levels[-1] - levels[0]) / (2 ** BITS - 1)),
+        "char_check_mv": check,
+        "static_gap_mv": worst_difference(grid, static + shift),
+        "dynamic_gain": dynamic_gain(static, grid),
+        "power_uw": power * 1e6,
+    }
+
+
+def timing():
+    """The montiming module, which must be there whenever the bench needs it."""
+    try:
+        import montiming
+    except ImportError as error:
+        raise MeasureError(f"benches/montiming.py cannot be imported: {error}") from error
+    return montiming
+
+
+def characterise(folder=None):
+    """The corner's monitor figures on nominal devices, as the model and the replay use them."""
+    folder = spice.run_dir("monitor_characterise") if folder is None else folder
+    out = front_end_levels(folder)
+    instant = timing().sample_instant(folder)
+    for name in ("sample_after_phase_ps", "mux_to_pad_ps"):
+        if name not in instant:
+            raise MeasureError(f"montiming.sample_instant gives no {name}")
+        out[name] = scalar(instant[name], name)
+    return out
+
+
+def seed_flips(folder, seed, cells, level, levels_mv):
+    """Flip levels of one mismatch instance at the level codes in both swap states."""
+    draw = mismatch_draw(cells, seed)
+    names = {cell: f"{cell}_seed{seed}" for cell in FRONT_CELLS}
+    text = cells + "".join(variant(cells, cell, names[cell], draw[cell]) for cell in FRONT_CELLS)
+    front = front_end(level, names)
+    segments = []
+    for code in LEVEL_CODES:
+        segments.append((code, 0, levels_mv[code], SCAN_FIRST_MV, SCAN_DECISIONS))
+        segments.append((code, 1, -levels_mv[code], SCAN_FIRST_MV, SCAN_DECISIONS))
+    wave, starts, vdd = run_segments(folder, segments, text, front)
+    flips = segment_flips(wave, segments, starts, vdd)
+    return {(code, swap): flip for (code, swap, _, _, _), flip in zip(segments, flips)}
+
+
+def offset_figures(base, nominal):
+    cells, level = read_cells(base)
+    all_residuals, raw = [], []
+    for seed in SEEDS:
+        folder = spice.run_dir(f"monitor/seed{seed}")
+        flips = seed_flips(folder, seed, cells, level, nominal["levels_mv"])
+        all_residuals += residuals(nominal["levels_mv"], flips)
+        raw.append(flips[(ZERO_CODE, 0)] - nominal["levels_mv"][ZERO_CODE])
+    return {
+        "offset_residual_mv": worst_abs(all_residuals),
+        "offset_residual_rms_mv": float(np.sqrt(np.mean(np.square(all_residuals)))),
+        "raw_offset_sigma_mv": float(np.std(raw, ddof=1)),
+        "raw_offset_max_mv": worst_abs(raw),
+    }
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def show(name, value):
+    value = scalar(value, name)
+    print(f"{name} = {value:.4f}", flush=True)
+
+
+def main():
+    # The offset check needs the nominal levels at the level codes only, and the end codes give the
+    # range. The map between them is characterised where it is used, in the model and lane benches.
+    folder = spice.run_dir("monitor")
+    nominal = front_end_levels(folder, grid=(), checks=())
+    figures = {
+        "dac_step_mv": nominal["step_mv"],
+        "dac_range_low_mv": nominal["levels_mv"][0],
+        "dac_range_high_mv": nominal["levels_mv"][-1],
+        "offset_mv": nominal["offset_mv"],
+        "static_gap_mv": nominal["static_gap_mv"],
+        "dynamic_gain": nominal["dynamic_gain"],
+        "power_uw": nominal["power_uw"],
+    }
+    for name, value in figures.items():
+        show(name, value)
+    show("char_cpu_s", cpu_seconds())
+
+    # resistors are ideal, and monclk and mondes stay nominal since they only set timing
+    for name, value in offset_figures(folder, nominal).items():
+        figures[name] = value
+        show(name, value)
+    show("offset_cpu_s", cpu_seconds())
+
+    montiming = timing()
+    for function in (montiming.sample_instant, montiming.capture_margins):
+        try:
+            returned = function(spice.run_dir(f"monitor/{function.__name__}"))
+        except Exception as error:
+            raise MeasureError(f"montiming.{function.__name__} failed: {type(error).__name__}: {error}") from error
+        for name, value in returned.items():
+            if name in figures:
+                raise MeasureError(f"montiming gives {name}, which the front end prints already")
+            figures[name] = value
+            show(name, value)
+    show("cpu_s", cpu_seconds())
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimError, MeasureError, OSError, ValueError) as err:
+        print(f"monitor: {err}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,513 @@
+#!/usr/bin/env python3
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import eyemodel  # noqa: E402
+import lanemeas  # noqa: E402
+import spice  # noqa: E402
+from lanemeas import MeasureError  # noqa: E402
+
+ROOT = spice.ROOT
+UI = 40e-12
+PERIOD = 160e-12
+FRAME = 4 * PERIOD             # one ckdiv4 period
+PHASES = ["ck0", "ck90", "ck180", "ck270"]
+PHASE_EDGE = 25e-12            # 0-100 %, so 15 ps from 20 to 80 %
+FIRST_RISE = 100e-12           # first 50 % rise of ck0
+MAX_STEP = 1e-12
+
+# PATH RUN
+# The lane's codes, PRBS7 in the slice's slot order. Transitions of the first PATH_SKIP bits
+# are left out while the data drivers and restorers leave their start state.
+LANE_FFE = (16, 8, 0)
+LANE_TAIL = 25
+PATH_BITS = 36
+PATH_SKIP = 6
+PATH_TAIL_PS = 60
+PATH_STEP = 2e-12
+CM_SETTLE_PCT = 1.0            # pad common mode, first against last quarter
+
+# SAMPLING INSTANT
+# Each cycle the sa input steps from -STEP_MV to +STEP_MV at its own offset from the target
+# (half a UI after the slot opens at the pad) and steps back STEP_BACK after the target.
+# A coarse pass finds the flip and a fine pass resolves it.
+VCM = 0.5                      # pad common mode
+STEP_MV = 40.0
+STEP_EDGE = 4e-12
+STEP_BACK = 70e-12
+LEAD_CYCLES = 3                # clk settles before the first step counts
+COARSE_OFFSETS_PS = np.arange(-12.0, 12.01, 3.0)
+FINE_SPAN_PS = 4.0
+FINE_COUNT = 9
+CLK_SETTLE_PS = 0.2            # clk delay, first against last quarter of the cycles
+READ_BEFORE = 5e-12            # a decision is read this long before the next clk rise
+PRECHARGED = ["dn", "dp", "xp", "xn"]    # sa nodes reset high while clk is low
+
+# CAPTURE
+# The sa is replaced by an ideal CMOS source (din) that changes DIN_AFTER_PHASE after each rise
+# of phase ph. clk rises 35 to 55 ps after that phase edge at the three corners, so din stands
+# for an sa output that settles 28 to 48 ps after clk and is held until the next decision.
+RESET_RELEASE = 0.4e-9         # as the lane
+CAPTURE_FRAMES = 5             # ckdiv4 periods after reset release
+SKIP_FRAMES = 2                # alignment and the first load
+DIN_AFTER_PHASE = 83e-12
+DIN_EDGE = 8e-12
+MARGIN_SETTLE_PS = 2.0
+MARKER_EDGE = {0: -1, 1: -1, 2: 1, 3: 1}    # clk edge of mondes that samples ckdiv4, per ph
+CHECK_STEP = 2e-12
+SUPPLY_RAMP = 100e-12
+
+
+class MonTimingError(RuntimeError):
+    pass
+
+
+# MEASUREMENTS
+
+def flip_offset(offsets, decisions):
+    """Offset where the decisions flip from 1 (step well before the sample) to 0, the midpoint
+    of the last 1 and the first 0. Offsets must rise and the decisions flip exactly once."""
+    x = lanemeas.edge_list(offsets, "offsets")
+    d = lanemeas.bit_array(decisions, "decisions")
+    if x.size != d.size or x.size < 2:
+        raise MeasureError(f"{x.size} offsets for {d.size} decisions")
+    if d[0] != 1 or d[-1] != 0:
+        raise MeasureError("the flip lies outside the offsets swept")
+    changes = np.flatnonzero(np.diff(d) != 0)
+    if changes.size != 1:
+        raise MeasureError(f"the decisions flip {changes.size} times")
+    k = int(changes[0])
+    return float((x[k] + x[k + 1]) / 2)
+
+
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    v = np.asarray([lanemeas.scalar(x, "value") for x in values], dtype=float)
+    if v.size == 0:
+        raise MeasureError("no values")
+    return float(v[int(np.argmax(np.abs(v)))])
+
+
+def slot_delays(time, pad, phase_rises, start, stop, min_count=2):
+    """Mean time from the rise of phase k to the pad's zero crossing, for every slot k that has
+    crossings in [start, stop], and the mean over every crossing. phase_rises is a list of four
+    arrays of 50 % rise times."""
+    t, v = lanemeas.series(time, pad=pad)
+    if len(phase_rises) != 4:
+        raise MeasureError("four phases are needed")
+    owners = []
+    for k, rises in enumerate(phase_rises):
+        owners += [(r, k) for r in lanemeas.edge_list(rises, f"phase {k} rises")]
+    if not owners:
+        raise MeasureError("no phase edges")
+    owners.sort()
+    opens = np.array([r for r, _ in owners])
+    delays = {k: [] for k in range(4)}
+    for c in lanemeas.all_crossings(t, v, 0.0):
+        if not start <= c <= stop:
+            continue
+        # the crossing belongs to the last slot that opened at least a quarter UI before it
+        index = int(np.searchsorted(opens, c - UI / 4)) - 1
+        if index < 0:
+            raise MeasureError("a pad crossing comes before any slot opens")
+        delay = c - opens[index]
+        if delay > UI:
+            raise MeasureError(f"a pad crossing lies {delay * 1e12:.1f} ps after its slot opens")
+        delays[owners[index][1]].append(delay)
+    short = [k for k, d in delays.items() if len(d) < min_count]
+    if short:
+        raise MeasureError(f"too few pad crossings in slots {short}")
+    pooled = float(np.mean(np.concatenate([delays[k] for k in range(4)])))
+    return [float(np.mean(delays[k])) for k in range(4)], pooled
+
+
+def capture_margin(changes, rises):
+    """Least time from a change to the next rise (before) and from a rise to the next change
+    (after). Every change must lie between two rises."""
+    c = np.sort(np.asarray(lanemeas.edge_list(np.unique(np.asarray(changes, dtype=float)), "changes")))
+    r = lanemeas.edge_list(rises, "rises")
+    if c.size == 0:
+        raise MeasureError("no change to measure")
+    if r.size < 2 or c[0] <= r[0] or c[-1] >= r[-1]:
+        raise MeasureError("the changes are not enclosed by clock rises")
+    index = np.searchsorted(r, c)
+    before = r[index] - c
+    after = c - r[index - 1]
+    return float(before.min()), float(after.min())
+
+
+def phase_drift(edges):
+    """Place of the last edge within the phase period against that of the first."""
+    e = lanemeas.edge_list(edges, "edges")
+    if e.size < 2:
+        raise MeasureError("two edges are needed")
+    places = (e - FIRST_RISE) % PERIOD
+    drift = places[-1] - places[0]
+    return float((drift + PERIOD / 2) % PERIOD - PERIOD / 2)
+
+
+def nearest_gap(samples, edges):
+    """Least time between any sample and its nearest edge, either side."""
+    x = lanemeas.edge_list(np.sort(np.asarray(samples, dtype=float)), "samples")
+    e = lanemeas.edge_list(np.sort(np.asarray(edges, dtype=float)), "edges")
+    if x.size == 0 or e.size == 0:
+        raise MeasureError("no samples or no edges")
+    gaps = np.abs(x[:, None] - e[None, :]).min(axis=1)
+    return float(gaps.min())
+
+
+def word_alignment(words, decisions):
+    """Decision index of mon0 in the first word, the same for every word (mon0 earliest).
+
+    words is a list of (mon0, mon1, mon2, mon3) read at successive rising ckdiv4 edges and
+    decisions the known stream. Exactly one alignment must fit every word."""
+    w = np.asarray(words)
+    if w.ndim != 2 or w.shape[1] != 4 or w.shape[0] < 2:
+        raise MeasureError(f"words of shape {w.shape}, expected (n >= 2, 4)")
+    w = lanemeas.bit_array(w.reshape(-1), "words").reshape(-1, 4)
+    d = lanemeas.bit_array(decisions, "decisions")
+    fits = []
+    for first in range(d.size - 4 * w.shape[0] + 1):
+        if np.array_equal(d[first:first + 4 * w.shape[0]].reshape(-1, 4), w):
+            fits.append(first)
+    if len(fits) != 1:
+        raise MeasureError(f"{len(fits)} alignments fit the words")
+    return fits[0]
+
+
+# NETLIST PIECES
+
+def phase_sources(vdd, complements=False):
+    """Pulse sources for the four phases, or for ck0 and ck90 with ck180 and ck270 as their
+    complements."""
+    lines = []
+    pulsed = PHASES[:2] if complements else PHASES
+    for k, name in enumerate(pulsed):
+        first = FIRST_RISE + k * UI
+        lines.append(f"V{name} {name} 0 pulse(0 {vdd} {(first - PHASE_EDGE / 2) * 1e12:.4g}p "
+                     f"{PHASE_EDGE * 1e12:g}p {PHASE_EDGE * 1e12:g}p {(PERIOD / 2 - PHASE_EDGE) * 1e12:g}p "
+                     f"{PERIOD * 1e12:g}p)")
+    if complements:
+        for name, source in zip(PHASES[2:], PHASES[:2]):
+            lines.append(f"E{name} {name} vdd 0 {source} 1")
+    return lines
+
+
+def ph_pins(ph):
+    return ("vdd" if ph & 2 else "0"), ("vdd" if ph & 1 else "0")
+
+
+def differential_pwl(name, points, vcm):
+    """Two sources name_p and name_n from (time, differential volts) points."""
+    p = " ".join(f"{t * 1e12:.4f}p {vcm + v / 2:.5f}" for t, v in points)
+    n = " ".join(f"{t * 1e12:.4f}p {vcm - v / 2:.5f}" for t, v in points)
+    return [f"V{name}p {name}p 0 pwl({p})", f"V{name}n {name}n 0 pwl({n})"]
+
+
+def phase_rise(ph, cycle):
+    return FIRST_RISE + ph * UI + cycle * PERIOD
+
+
+def deck(folder, name, cells, body, stop, step, probes, from_zero=False, options=""):
+    header = spice.header(folder)
+    netlist = spice.cells(folder, cells)
+
+    # the latches have many operating points, so a deck with them starts from zero
+    supply = f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})" if from_zero else "Vdd vdd 0 {vdd}"
+    start = " uic" if from_zero else ""
+    lines = [f"* monitor timing, {name}", f".include {header}", f".include {netlist}", supply] + body + [
+        f".options klu{options}", ".control", f"tran {step * 1e12:g}p {stop * 1e12:.4f}p 0 {step * 1e12:g}p{start}",
+        "let tlast = time[length(time)-1]", 'echo "last_time = $&tlast"',
+        f"wrdata {name}.dat " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+    spice.run(folder, f"{name}.sp", "\n".join(lines) + "\n", tstop=stop, timeout=1800)
+    return spice.read_wrdata(Path(folder) / f"{name}.dat", probes)
+
+
+def precharge_left(time, clk, nodes, vdd, starts):
+    """Worst shortfall of the precharged nodes below vdd, and worst difference between the first
+    two, where clk first rises through 10 % of vdd after each start."""
+    t, c = lanemeas.series(time, clk=clk)
+    waves = [lanemeas.series(time, node=node)[1] for node in nodes]
+    if len(waves) < 2:
+        raise MeasureError("two precharged nodes are needed")
+    vdd = lanemeas.scalar(vdd, "vdd", positive=True)
+    rises = lanemeas.crossings(t, c, 0.1 * vdd, 1)
+    shortfall, imbalance = [], []
+    for start in lanemeas.edge_list(starts, "starts"):
+        later = rises[rises > start]
+        if later.size == 0:
+            raise MeasureError(f"clk does not rise after {start * 1e12:.0f} ps")
+        levels = [float(np.interp(later[0], t, v)) for v in waves]
+        shortfall.append(vdd - min(levels))
+        imbalance.append(abs(levels[0] - levels[1]))
+    if not shortfall:
+        raise MeasureError("no clk edge to check")
+    return float(max(shortfall)), float(max(imbalance))
+
+
+# MUX TO PAD
+
+def mux_to_pad(folder):
+    """Mean delay from each phase's 50 % rise at the mux to the pad's zero crossing, per slot."""
+    folder = Path(folder)
+    eyemodel.prepare(folder, eyemodel.PATH_CELLS)
+    ports = eyemodel.subckt_ports((ROOT / "circuits" / "driver.sp").read_text(), "driver")
+    bits = lanemeas.prbs7(PATH_BITS)
+    text, stop_ps = eyemodel.prbs_stimulus(ports, LANE_FFE, LANE_TAIL, spice.vdd(), bits, PATH_TAIL_PS)
+    (folder / "stimulus.spice").write_text(text.replace(".tran 0.5p", "* .tran 0.5p"))
+    stop = stop_ps * 1e-12
+    probes = ["txp", "txn", "p0", "p90", "p180", "p270"]
+    lines = ["* monitor timing, path", ".include corner.spice", ".include cells.spice",
+             ".include levels.spice", ".option rshunt=1e12", ".options klu", ".include path.spice",
+             ".include stimulus.spice", ".control", f"tran 0.5p {stop_ps:g}p 0 {PATH_STEP * 1e12:g}p",
+             "let tlast = time[length(time)-1]", 'echo "last_time = $&tlast"',
+             "wrdata path.dat " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
+    spice.run(folder, "path.sp", "\n".join(lines) + "\n", tstop=stop, timeout=1800)
+    w = spice.read_wrdata(folder / "path.dat", probes)
+    vdd = spice.vdd()
+    rises = [lanemeas.crossings(w["time"], w[p], vdd / 2, 1) for p in probes[2:]]
+
+    # bit PATH_SKIP opens its slot one lead period and its own nibble after ck0's first rise
+    period, slot = divmod(PATH_SKIP + 1, 4)
+    start = rises[0][0] + (period + eyemodel.LEAD_PERIODS) * PERIOD + slot * UI
+    stop_window = w["time"][-1] - PATH_TAIL_PS * 1e-12 / 2
+    common = (w["txp"] + w["txn"]) / 2
+    drift = lanemeas.quarter_change(w["time"], common, start, stop_window)
+    if abs(drift) > CM_SETTLE_PCT:
+        raise MonTimingError(f"the pad common mode moved by {drift:.2f} % over the path run")
+    return slot_delays(w["time"], w["txp"] - w["txn"], rises, start, stop_window)
+
+
+# SAMPLING INSTANT
+
+def step_points(ph, targets, offsets):
+    """Differential input of one sa: a step at target + offset in each measured cycle."""
+    amplitude = STEP_MV * 1e-3
+    points = [(0.0, -amplitude)]
+    for target, offset in zip(targets, offsets):
+        rise = target + offset * 1e-12
+        back = target + STEP_BACK
+        points += [(rise - STEP_EDGE / 2, -amplitude), (rise + STEP_EDGE / 2, amplitude),
+                   (back - STEP_EDGE / 2, amplitude), (back + STEP_EDGE / 2, -amplitude)]
+    return points
+
+
+def sweep(folder, name, targets_by_ph, offsets_by_ph):
+    """One run with four monclk and sa pairs; decisions per ph and clk delays after the phase."""
+    vdd = spice.vdd()
+    cycles = len(next(iter(offsets_by_ph.values())))
+    stop = FIRST_RISE + (LEAD_CYCLES + cycles + 1.5) * PERIOD
+    body = ["* PHASES"] + phase_sources(vdd)
+    for ph in range(4):
+        high, low = ph_pins(ph)
+        body += [f"* PH {ph}", f"Xclk{ph} ck0 ck90 ck180 ck270 {high} {low} clk{ph} vdd 0 monclk",
+                 f"Xsa{ph} in{ph}p in{ph}n clk{ph} out{ph} outb{ph} vdd 0 sa"]
+        body += differential_pwl(f"in{ph}", step_points(ph, targets_by_ph[ph], offsets_by_ph[ph]), VCM)
+    internal = [f"xsa{ph}.{node}" for ph in range(4) for node in PRECHARGED]
+    probes = [f"clk{ph}" for ph in range(4)] + [f"out{ph}" for ph in range(4)] + internal
+    w = deck(folder, name, ["monclk", "sa"], body, stop, MAX_STEP, probes)
+
+    results = {}
+    for ph in range(4):
+        clk = lanemeas.crossings(w["time"], w[f"clk{ph}"], vdd / 2, 1)
+        fall = lanemeas.crossings(w["time"], w[f"clk{ph}"], vdd / 2, -1)
+        measured = [phase_rise(ph, LEAD_CYCLES + n) for n in range(cycles)]
+        edges, decisions = [], []
+        for rise in measured:
+            later = clk[(clk > rise) & (clk < rise + PERIOD)]
+            if later.size != 1:
+                raise MonTimingError(f"ph {ph}: {later.size} clk rises in the period after {rise * 1e12:.0f} ps")
+            edges.append(later[0])
+            read = later[0] + PERIOD - READ_BEFORE
+            if read > w["time"][-1]:
+                raise MonTimingError("the run ends before the last decision is read")
+            decisions.append(int(np.interp(read, w["time"], w[f"out{ph}"]) > vdd / 2))
+        delays = np.array(edges) - np.array(measured)
+        quarter = max(len(delays) // 4, 1)
+        if abs(delays[:quarter].mean() - delays[-quarter:].mean()) > CLK_SETTLE_PS * 1e-12:
+            raise MonTimingError(f"ph {ph}: the clk delay has not settled")
+        falls = fall[fall > edges[0]]
+        if falls.size == 0:
+            raise MonTimingError(f"ph {ph}: clk never falls")
+        shortfall, imbalance = precharge_left(w["time"], w[f"clk{ph}"],
+                                              [w[f"xsa{ph}.{node}"] for node in PRECHARGED], vdd, measured)
+        results[ph] = {"decisions": decisions, "clk_ps": float(delays.mean() * 1e12),
+                       "high_ps": float((falls[0] - edges[0]) * 1e12),
+                       "shortfall_mv": shortfall * 1e3, "imbalance_mv": imbalance * 1e3}
+    return results
+
+
+def sample_instant(folder):
+    """Effective sampling instant of the sa on monclk for each ph, against the pad's slot opening."""
+    folder = Path(folder)
+    path_delays, pooled = mux_to_pad(spice_folder(folder, "path"))
+    cycles_coarse = len(COARSE_OFFSETS_PS)
+
+    # Every slot aims at the mean over all pad crossings. The slot means of a short run differ
+    # by the mix of transitions that falls in each slot, not by the slot itself.
+    goal = {ph: pooled + UI / 2 for ph in range(4)}
+
+    def targets(count):
+        return {ph: [phase_rise(ph, LEAD_CYCLES + n) + goal[ph] for n in range(count)] for ph in range(4)}
+
+    coarse = sweep(spice_folder(folder, "coarse"), "coarse", targets(cycles_coarse),
+                   {ph: COARSE_OFFSETS_PS for ph in range(4)})
+    centres = {ph: flip_offset(COARSE_OFFSETS_PS, coarse[ph]["decisions"]) for ph in range(4)}
+    fine_offsets = {ph: centres[ph] + np.linspace(-FINE_SPAN_PS / 2, FINE_SPAN_PS / 2, FINE_COUNT)
+                    for ph in range(4)}
+    fine = sweep(spice_folder(folder, "fine"), "fine", targets(FINE_COUNT), fine_offsets)
+
+    figures = {}
+    errors, after = [], []
+    for ph in range(4):
+        error = flip_offset(fine_offsets[ph], fine[ph]["decisions"])
+        instant = goal[ph] * 1e12 + error
+        after.append(instant)
+        errors.append(error)
+        figures[f"sample_after_phase_ph{ph}_ps"] = instant
+        figures[f"sample_from_ui_middle_ph{ph}_ps"] = error
+        figures[f"mux_to_pad_slot{ph}_ps"] = path_delays[ph] * 1e12
+        figures[f"clk_after_phase_ph{ph}_ps"] = fine[ph]["clk_ps"]
+    figures["sample_after_phase_ps"] = float(np.mean(after))
+    figures["mux_to_pad_ps"] = pooled * 1e12
+    figures["sample_from_slot_middle_ps"] = worst_signed(
+        [after[ph] - (path_delays[ph] + UI / 2) * 1e12 for ph in range(4)])
+    figures["sample_from_ui_middle_ps"] = worst_signed(errors)
+    figures["clk_high_ps"] = float(np.mean([fine[ph]["high_ps"] for ph in range(4)]))
+    figures["sa_precharge_short_mv"] = float(max(fine[ph]["shortfall_mv"] for ph in range(4)))
+    figures["sa_precharge_imbalance_mv"] = float(max(fine[ph]["imbalance_mv"] for ph in range(4)))
+    return figures
+
+
+# CAPTURE
+
+def decision_bits(ph, count):
+    """The known decisions of each ph, a PRBS7 stretch of its own."""
+    return lanemeas.prbs7(count, skip=17 * ph + 5)
+
+
+def din_points(ph, bits, vdd):
+    """Stand-in for the sa's outp: bit n from DIN_AFTER_PHASE after rise n of phase ph to the next."""
+    points = [(0.0, vdd * bits[0])]
+    for n in range(1, len(bits)):
+        change = phase_rise(ph, n) + DIN_AFTER_PHASE
+        if bits[n] != bits[n - 1]:
+            points += [(change - DIN_EDGE / 2, vdd * bits[n - 1]), (change + DIN_EDGE / 2, vdd * bits[n])]
+    return points
+
+
+def capture_margins(folder):
+    """Margins of mon[3:0] against rising ckdiv4, and the decision order, at each ph."""
+    folder = Path(folder)
+    vdd = spice.vdd()
+    stop = RESET_RELEASE + CAPTURE_FRAMES * FRAME
+    cycles = int(np.ceil(stop / PERIOD)) + 1
+    waves, streams = {}, {}
+
+    # One short run a ph, each with its own divider. rstn is released as in the lane but driven
+    # stiffly, because the lane's 1 kohm source on a bare wire cap stopped the transient. Four
+    # pulse sources put pairs of breakpoints a rounding error apart, so ck180 and ck270 are the
+    # complements of ck0 and ck90 here.
+    for ph in range(4):
+        high, low = ph_pins(ph)
+        streams[ph] = decision_bits(ph, cycles)
+        din = " ".join(f"{t * 1e12:.4f}p {v:.4f}" for t, v in din_points(ph, streams[ph], vdd))
+        body = ["* PHASES"] + phase_sources(vdd, complements=True) + [
+            "* RESET AND DIVIDER",
+            f"Vrst rstn 0 pwl(0 0 {RESET_RELEASE * 1e12:g}p 0 {RESET_RELEASE * 1e12 + 30:g}p {vdd})",
+            "Xdiv ck0 rstn ckdiv2 ckdiv4 vdd 0 div",
+            f"* PH {ph}",
+            f"Xclk ck0 ck90 ck180 ck270 {high} {low} clk vdd 0 monclk",
+            f"Vdin din 0 pwl({din})",
+            f"Xdes din clk ckdiv4 {high} {low} rstn mon3 mon2 mon1 mon0 vdd 0 mondes"]
+        probes = ["ckdiv4", "clk", "mon0", "mon1", "mon2", "mon3"]
+        run = spice_folder(folder, f"capture{ph}")
+
+        # Gear integration and a 2 ps maximum step, because the trapezoidal rule or a 5 ps step
+        # stopped the transient with a time step too small near ck0 edges at typical.
+        waves[ph] = deck(run, "capture", ["monclk", "mondes", "div"], body, stop, CHECK_STEP, probes,
+                         from_zero=True, options=" method=gear")
+    return capture_figures(waves, streams, vdd)
+
+
+def capture_figures(waves, streams, vdd):
+    """Margins, word order and marker sample gaps from the capture runs, one wave dict a ph
+    (time, ckdiv4, clk, mon0 to mon3)."""
+    figures = {}
+    for ph in range(4):
+        w = waves[ph]
+        t = w["time"]
+        rises = lanemeas.crossings(t, w["ckdiv4"], vdd / 2, 1)
+        rises = rises[rises > RESET_RELEASE]
+        if rises.size < SKIP_FRAMES + 3:
+            raise MonTimingError(f"ph {ph}: ckdiv4 rose {rises.size} times after reset release")
+        start, end = rises[SKIP_FRAMES], rises[-1]
+        changes = np.concatenate([lanemeas.all_crossings(t, w[f"mon{b}"], vdd / 2) for b in range(4)])
+        inside = np.sort(changes[(changes > start) & (changes < end)])
+        before, after = capture_margin(inside, rises)
+
+        # Settled when clk and ckdiv4 keep their place against the phases over the window. A mon
+        # bit rises and falls with unequal delays, so the margins of two loads are not compared.
+        if inside.size == 0:
+            raise MonTimingError(f"ph {ph}: mon does not change in the window")
+        clk = lanemeas.crossings(t, w["clk"], vdd / 2, 1)
+        for name, edges in (("clk", clk[(clk > start) & (clk < end)]), ("ckdiv4", rises)):
+            if edges.size < 2:
+                raise MonTimingError(f"ph {ph}: {edges.size} {name} rises in the window")
+            moved = abs(phase_drift(edges))
+            if moved > MARGIN_SETTLE_PS * 1e-12:
+                raise MonTimingError(f"ph {ph}: {name} moved by {moved * 1e12:.1f} ps against the phases")
+
+        # words read at every rising ckdiv4 in the window, against the decisions made
+        reads = rises[SKIP_FRAMES:]
+        words = [[int(np.interp(r, t, w[f"mon{b}"]) > vdd / 2) for b in range(4)] for r in reads]
+        first = word_alignment(words, streams[ph])
+
+        # where mondes samples ckdiv4 for its frame marker
+        samples = lanemeas.crossings(t, w["clk"], vdd / 2, MARKER_EDGE[ph])
+        samples = samples[(samples > start) & (samples < end)]
+        gap = nearest_gap(samples, lanemeas.all_crossings(t, w["ckdiv4"], vdd / 2))
+
+        figures[f"capture_before_ph{ph}_ps"] = before * 1e12
+        figures[f"capture_after_ph{ph}_ps"] = after * 1e12
+        figures[f"capture_margin_ph{ph}_ps"] = min(before, after) * 1e12
+        figures[f"capture_words_ph{ph}"] = float(len(words))
+        figures[f"capture_first_decision_ph{ph}"] = float(first)
+        figures[f"marker_gap_ph{ph}_ps"] = gap * 1e12
+    for name in ("capture_margin", "capture_before", "capture_after", "marker_gap"):
+        figures[f"{name}_ps"] = float(min(figures[f"{name}_ph{ph}_ps"] for ph in range(4)))
+    figures["capture_order_ok"] = 1.0
+    return figures
+
+
+# RUN FOLDERS AND MAIN
+
+def spice_folder(base, name):
+    return eyemodel.spice_folder(base, name)
+
+
+def cpu_seconds():
+    use = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return use.ru_utime + use.ru_stime
+
+
+def main():
+    folder = spice.run_dir("montiming")
+    figures = sample_instant(folder)
+    figures.update(capture_margins(folder))
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, MeasureError, MonTimingError, eyemodel.EyeModelError, OSError) as error:
+        print(f"montiming: {error}", file=sys.stderr)
+        sys.exit(1)

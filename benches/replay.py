@@ -1,0 +1,601 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import lane  # noqa: E402
+import lanemeas  # noqa: E402
+import spice  # noqa: E402
+from lanemeas import MeasureError  # noqa: E402
+
+ROOT = spice.ROOT
+UI = lane.UI
+PERIOD = lane.PERIOD
+SLOT = lane.MONITOR_PHASE
+MID = 64
+LAST_STEP = 63                 # tscan's walk ends beyond 64 +- 63
+SOURCE_OHM = 25                # driver's 50 ohm in parallel with the line
+MISS_MV = 8.5                  # residual-offset row plus half a DAC step
+SEARCHES = [("upper", 0), ("upper", 1), ("lower", 0), ("lower", 1)]
+FRONT_END = ["monswap", "mondac", "monclk", "sa"]
+
+# REPLAY SETTINGS
+START_PERIODS = 2              # deck start-up ahead of the first code
+SETTLE_PERIODS = 2             # after every code change
+CODES_A_ROUND = 2              # each search takes its next code and one beyond
+MAX_CODES = 12                 # codes judged a search
+MIN_SAMPLES = 8                # 1s and 0s each, in the window
+CODE_EDGE = 10e-12
+CLOCK_TOLERANCE = 20e-12       # replayed monitor clock against the characterised instant
+REPLAY_SKEW = 2e-12            # replayed p0 against the recording
+SETTLE_LIMIT_MV = 0.3          # DAC reference node, a tenth of a step at full scale
+
+# Joins between replayed segments sit 20 ps ahead of a rising p0, midway between two phase
+# edges, so every phase is flat where the recording restarts.
+JOIN_BEFORE_P0 = 20e-12
+
+
+class Pending(Exception):
+    """A walk needs a code that has not been replayed yet."""
+
+    def __init__(self, code, ahead):
+        super().__init__(f"code {code} not replayed")
+        self.code = code
+        self.ahead = ahead
+
+
+# PAD EDGES
+
+def sample_instants(time, phase, vth, delay, t_start, t_stop):
+    """Rising crossings of phase whose instant (crossing plus delay) lies in [t_start, t_stop], and those instants."""
+    t, p = lanemeas.series(time, phase=phase)
+    delay = lanemeas.scalar(delay, "delay")
+    start, stop = lanemeas.scalar(t_start, "t_start"), lanemeas.scalar(t_stop, "t_stop")
+    if not stop > start:
+        raise MeasureError(f"empty window [{start}, {stop}]")
+    rises = lanemeas.crossings(t, p, vth, 1)
+    instants = rises + delay
+    inside = (instants >= start) & (instants <= stop)
+    if np.count_nonzero(inside) < 2 * MIN_SAMPLES:
+        raise MeasureError(f"{np.count_nonzero(inside)} sampling instants in the window, {2 * MIN_SAMPLES} needed")
+    if np.any(np.abs(np.diff(rises[inside]) - PERIOD) > PERIOD / 8):
+        raise MeasureError("the phase does not rise once a period in the window")
+    return rises[inside], instants[inside]
+
+
+def instant_bits(instants, grid, ui, shift, reference, first_slot):
+    """Bit and slot under each instant.
+
+    Pad UI u runs from grid + u ui and carries reference[u - shift], which leaves in slot
+    (first_slot + u - shift) mod 4."""
+    times = lanemeas.edge_list(instants, "instants")
+    bits = lanemeas.bit_array(reference, "reference")
+    grid = lanemeas.scalar(grid, "grid")
+    ui = lanemeas.scalar(ui, "ui", positive=True)
+    if times.size == 0:
+        raise MeasureError("no instants")
+    index = np.floor((times - grid) / ui).astype(int) - int(shift)
+    if index.min() < 0 or index.max() >= bits.size:
+        raise MeasureError("an instant lies outside the bits that the pad carries")
+    return bits[index], (int(first_slot) + index) % 4
+
+
+def pad_edges(time, pad, instants, bits):
+    """Upper edge (lowest 1) and lower edge (highest 0) of the pad differential at the instants."""
+    t, v = lanemeas.series(time, pad=pad)
+    times = lanemeas.edge_list(instants, "instants")
+    labels = lanemeas.bit_array(bits, "bits")
+    if labels.size != times.size:
+        raise MeasureError(f"{labels.size} bits for {times.size} instants")
+    if times.size == 0 or times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError("the instants lie outside the data")
+    samples = np.interp(times, t, v)
+    ones, zeros = samples[labels == 1], samples[labels == 0]
+    if ones.size < MIN_SAMPLES or zeros.size < MIN_SAMPLES:
+        raise MeasureError(f"{ones.size} 1s and {zeros.size} 0s sampled, {MIN_SAMPLES} of each needed")
+    return float(ones.min()), float(zeros.max())
+
+
+# SCAN WALK
+
+def outward(edge, swap):
+    """Code direction away from the eye. tscan mirrors the code about 64 in swap 1."""
+    if edge not in ("upper", "lower") or swap not in (0, 1):
+        raise MeasureError(f"no search for edge {edge!r} in swap {swap!r}")
+    direction = 1 if edge == "upper" else -1
+    return -direction if swap else direction
+
+
+def hits(edge, swap, bits, decisions):
+    """Decisions that count for the edge: a 1 read as 0 for the upper edge, a 0 read as 1 for the lower."""
+    outward(edge, swap)
+    labels = lanemeas.bit_array(bits, "bits")
+    decided = lanemeas.bit_array(decisions, "decisions")
+    if labels.size != decided.size:
+        raise MeasureError(f"{decided.size} decisions for {labels.size} bits")
+    read = decided ^ swap
+    if edge == "upper":
+        return (labels == 1) & (read == 0)
+    return (labels == 0) & (read == 1)
+
+
+def first_hit(found):
+    """Index of the first hit, or None for a clean code."""
+    marks = np.asarray(found, dtype=bool)
+    if marks.ndim != 1 or marks.size == 0:
+        raise MeasureError("no decisions to judge")
+    index = np.flatnonzero(marks)
+    return int(index[0]) if index.size else None
+
+
+def walk(judge, direction, start=MID):
+    """tscan's walk from start: outward while the code is clean, inward while it hits.
+
+    judge(code, ahead) tells whether a code hits. ahead is the code the walk will want next if
+    this one goes as expected. Returns the first code that hits, seen from the eye. An edge
+    beyond 64 +- 62 lies outside the DAC's range and raises."""
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be +1 or -1, got {direction!r}")
+    if abs(start - MID) >= LAST_STEP:
+        raise MeasureError(f"start code {start} is at the end of the range")
+    code = start
+    if judge(code, code + direction):
+        while True:
+            inner = code - direction
+            if abs(inner - MID) > LAST_STEP:
+                raise MeasureError("the count never returns to zero walking inward: no edge in the DAC's range")
+            if not judge(inner, inner - direction):
+                edge = code
+                break
+            code = inner
+    else:
+        while True:
+            outer = code + direction
+            if abs(outer - MID) > LAST_STEP:
+                raise MeasureError("no code hits walking outward: no edge in the DAC's range")
+            if judge(outer, outer + direction):
+                edge = outer
+                break
+            code = outer
+    if abs(edge - MID) >= LAST_STEP:
+        raise MeasureError(f"edge code {edge} is at the end of the DAC's range")
+    return edge
+
+
+def threshold_mv(levels, code, swap):
+    """Pad-referred threshold of a code. In swap 1 the sa sees the pad reversed."""
+    return -levels[code] if swap else levels[code]
+
+
+def predicted_code(levels, edge, swap, edge_mv):
+    """First-hit code that the characterised levels give for a pad edge."""
+    def judge(code, _):
+        threshold = threshold_mv(levels, code, swap)
+        return threshold > edge_mv if edge == "upper" else threshold < edge_mv
+    return walk(judge, outward(edge, swap))
+
+
+def scan_edge_mv(levels, straight, swapped):
+    """Midpoint of the two swap states' first-hit codes through the levels, offset cancelled."""
+    return 0.5 * (levels[straight] - levels[swapped])
+
+
+def check_levels(levels):
+    values = np.asarray(levels, dtype=float)
+    if values.shape != (128,) or not np.all(np.isfinite(values)):
+        raise MeasureError(f"expected 128 finite levels, got shape {values.shape}")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError("the characterised levels do not rise with the code")
+    return values
+
+
+# DECISIONS
+
+def decisions(time, clk, outp, outn, vdd):
+    """Rising clk edges and the sa's output difference at the next falling edge."""
+    t, ck, p, n = lanemeas.series(time, clk=clk, outp=outp, outn=outn)
+    rises = lanemeas.crossings(t, ck, vdd / 2, 1)
+    falls = lanemeas.crossings(t, ck, vdd / 2, -1)
+    edges, outputs = [], []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        edges.append(rise)
+        outputs.append(np.interp(later[0], t, p - n))
+    if len(edges) < 2:
+        raise MeasureError("the monitor clock has fewer than 2 whole pulses")
+    return np.array(edges), np.array(outputs)
+
+
+def nearest_index(edges, times):
+    """Index of the edge nearest each time, edges sorted."""
+    if edges.size < 2:
+        raise MeasureError("fewer than 2 edges")
+    index = np.clip(np.searchsorted(edges, times), 1, edges.size - 1)
+    return index - ((times - edges[index - 1]) < (edges[index] - times))
+
+
+def decision_at(instants, clock_edges, outputs, vdd, tolerance=CLOCK_TOLERANCE):
+    """The decision whose clock edge lies nearest each sampling instant."""
+    edges = lanemeas.edge_list(clock_edges, "clock edges")
+    times = lanemeas.edge_list(instants, "instants")
+    differences = np.asarray(outputs, dtype=float)
+    if edges.size == 0 or edges.shape != differences.shape:
+        raise MeasureError("clock edges and decisions disagree")
+    nearest = nearest_index(edges, times)
+    apart = np.abs(edges[nearest] - times)
+    if np.any(apart > tolerance):
+        raise MeasureError(f"the monitor clock lies {apart.max() * 1e12:.1f} ps from its characterised instant")
+    chosen = differences[nearest]
+    if np.any(np.abs(chosen) < vdd / 2):
+        raise MeasureError(f"the sa has not decided ({np.abs(chosen).min() * 1e3:.0f} mV at the falling clock)")
+    return (chosen > 0).astype(np.int8)
+
+
+def quarter_shift(time, values, start, stop):
+    """Mean over the last quarter of [start, stop] less the mean over the first."""
+    quarter = (stop - start) / 4
+    return (lanemeas.window_mean(time, values, stop - quarter, stop)
+            - lanemeas.window_mean(time, values, start, start + quarter))
+
+
+# FRONT END
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line:
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def subckt_lines(text, name):
+    """Header and body lines of one subckt, continuation lines joined and comments dropped."""
+    lines = logical_lines(text)
+    heads = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{name}\b", line)]
+    if len(heads) != 1:
+        raise MeasureError(f"no single {name} subckt")
+    head = heads[0]
+    ends = next((k for k in range(head, len(lines)) if re.match(r"(?i)^\.ends\b", lines[k])), None)
+    if ends is None:
+        raise MeasureError(f"the {name} subckt has no .ends")
+    return lines[head], [line for line in lines[head + 1:ends] if line.strip() and not line.startswith("*")]
+
+
+def clock_loads(deserialiser_text, clk):
+    """The deserialiser's own devices gated by its clock pin, as gate-only loads on clk."""
+    head, body = subckt_lines(deserialiser_text, "mondes")
+    pin = head.split()[3]
+    loads = []
+    for line in body:
+        words = line.split()
+        if words[0][0] in "nN" and len(words) > 5 and words[2] == pin:
+            rail = "vdd" if "pmos" in words[5].lower() else "vss"
+            loads.append(f"Nld_{words[0][1:]} {rail} {clk} {rail} {rail} " + " ".join(words[5:]))
+    if not loads:
+        raise MeasureError("the deserialiser has no device on its clock pin")
+    return loads
+
+
+def front_end(monitor_text, deserialiser_text):
+    """The monitor level without its deserialiser, as subckt monfront on the same ports, and the
+    nets of the sa and the DAC inside it.
+
+    The deserialiser's clock devices stay on the monitor clock as gate-only loads, so the sa is
+    clocked as in the monitor. Its data input is a pass gate and is left out."""
+    head, lines = subckt_lines(monitor_text, "monitor")
+    body, nets = [], {}
+    for line in lines:
+        words = line.split()
+        if words[0][0] in "xX":
+            pins = [w for w in words[1:] if "=" not in w]
+            model = pins[-1].lower()
+            if model == "mondes":
+                continue
+            if model == "sa":
+                nets["sa"] = pins[:5]
+            if model == "mondac":
+                nets["dac"] = pins[:2] + pins[10:12]
+        body.append(line)
+    if set(nets) != {"sa", "dac"}:
+        raise MeasureError("the monitor holds no sa or no mondac")
+    body += clock_loads(deserialiser_text, nets["sa"][2])
+    ports = head.split()[2:]
+    text = "\n".join([".subckt monfront " + " ".join(ports)] + body + [".ends monfront"]) + "\n"
+    return text, ports, nets
+
+
+# DECK
+
+def read_margin():
+    """Recording needed after a sampling instant: the sa decides on the clock's high half, and
+    the span ends just ahead of a rising p0."""
+    return PERIOD / 2 + UI + JOIN_BEFORE_P0
+
+
+def segment_span(rises, first, last, delay):
+    """Recording times [a, b) replayed for each code, joins just ahead of rising p0.
+
+    first and last index the p0 rises of the window's samples. The span starts SETTLE_PERIODS
+    ahead and ends after the last decision has been read."""
+    if first - SETTLE_PERIODS - START_PERIODS < 0:
+        raise MeasureError("the recording is too short ahead of the window for the replay")
+    later = np.flatnonzero(rises >= rises[last] + delay + read_margin())
+    if later.size == 0:
+        raise MeasureError("the recording is too short after the window for the replay")
+    return rises[first - SETTLE_PERIODS] - JOIN_BEFORE_P0, rises[later[0]] - JOIN_BEFORE_P0
+
+
+def source_table(time, columns, a, b, lead, segments):
+    """Replay time and values: lead seconds of recording ahead of a, then [a, b) once a segment."""
+    t = np.asarray(time)
+    pieces_t, pieces_v = [], []
+    for n in range(segments):
+        start = a - lead if n == 0 else a
+        grid = np.concatenate([[start], t[(t > start) & (t < b)]])
+        pieces_t.append(grid + lead + n * (b - a) - a)
+        pieces_v.append(np.column_stack([np.interp(grid, t, column) for column in columns]))
+    replay_time = np.concatenate(pieces_t)
+    if np.any(np.diff(replay_time) <= 0):
+        raise MeasureError("the replayed segments overlap")
+    return replay_time, np.vstack(pieces_v)
+
+
+def code_source(name, codes, bit, vdd, joins):
+    level = [vdd * ((code >> bit) & 1) for code in codes]
+    points = [(0.0, level[0])]
+    for join, before, after in zip(joins, level[:-1], level[1:]):
+        if before != after:
+            points += [(join, before), (join + CODE_EDGE, after)]
+    return f"V{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
+
+
+def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, table):
+    """One transient: an own front end for every search, each replaying its codes in turn.
+
+    The deck starts from its operating point rather than from zero. The DAC's reference carries
+    its decoupling, which a ramped start leaves several ns from settled."""
+    phase = {"ph1": "vdd" if SLOT & 2 else "0", "ph0": "vdd" if SLOT & 1 else "0"}
+    lines = ["* Llavo scan replay", f".include {header}", f".include {cells}", front,
+             "* RECORDED PADS AND PHASES",
+             f".model recorded filesource (file=\"{table}\" amploffset=[0 0 0 0 0 0] "
+             "amplscale=[1 1 1 1 1 1] timeoffset=0 timescale=1 timerelative=false amplstep=false)",
+             "Arec %v([srcp srcn p0 p90 p180 p270]) recorded",
+             f"Vdd vdd 0 {vdd}", ""]
+    saved = ["v(p0)"]
+    for k, (edge, swap, codes) in enumerate(plans):
+        pins = {"padp": f"padp{k}", "padn": f"padn{k}", "swap": f"swap{k}", "ck0": "p0", "ck90": "p90",
+                "ck180": "p180", "ck270": "p270", "ckdiv4": "0", "rstn": "0", "iref": f"iref{k}",
+                "vdd": "vdd", "vss": "0", **phase}
+        pins.update({f"thr{b}": f"thr{k}_{b}" for b in range(7)})
+        pins.update({f"mon{b}": "0" for b in range(4)})
+        missing = [name for name in ports if name not in pins]
+        if missing:
+            raise MeasureError(f"the monitor has ports that the replay does not drive: {missing}")
+        lines += [f"* {edge.upper()} EDGE, SWAP {swap}",
+                  f"Rp{k} srcp padp{k} {SOURCE_OHM}",
+                  f"Rn{k} srcn padn{k} {SOURCE_OHM}",
+                  f"Vswap{k} swap{k} 0 {vdd * swap}",
+                  *[code_source(f"thr{k}_{b}", codes, b, vdd, joins) for b in range(7)],
+                  f"Iref{k} vdd iref{k} {lane.REFERENCE:.3g}",
+                  f"Xfe{k} " + " ".join(pins[name] for name in ports) + " monfront", ""]
+        _, _, clk, outp, outn = nets["sa"]
+        saved += [f"v(xfe{k}.{net})" for net in (clk, outp, outn)] + [f"v(iref{k})"]
+    lines += [".options klu rshunt=1e12",
+              ".control",
+              f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}",
+              "let tlast = time[length(time)-1]",
+              'echo "last_time = $&tlast"',
+              "wrdata " + table.replace(".txt", ".dat") + " " + " ".join(saved),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", saved
+
+
+def write_table(path, replay_time, values):
+    rows = np.column_stack([replay_time, values])
+    np.savetxt(path, rows, fmt="%.6e")
+
+
+# RUN
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class Recording:
+    """What the replay takes from the lane's run folder."""
+
+    def __init__(self, lane_folder, tstop, delay):
+        vdd = spice.vdd()
+        data = spice.read_wrdata(Path(lane_folder) / "lane.dat", lane.saved_vectors())
+        _, _, (t_start, t_stop) = lane.measure(Path(lane_folder), tstop)
+        sent, first, launch = lane.sent_reference(data, vdd)
+        reference = sent[first + lane.SETTLE_BITS:]
+        time = data["time"]
+        pad = data["txp"] - data["txn"]
+        aligned = lanemeas.lane(time, pad, UI, launch, t_stop, reference,
+                                max_shift=int((t_stop - launch) / UI) - 20)
+        if aligned["errors"]:
+            raise MeasureError(f"the pad carries {aligned['errors']} wrong bits at its own eye centre")
+        grid = launch + np.mod(aligned["crossing_phase"] - launch, UI)
+
+        # instants too close to the end of the recording for their decision are left out
+        self.all_rises = lanemeas.crossings(time, data["p0"], vdd / 2, 1)
+        t_stop = min(t_stop, self.all_rises[-1] - read_margin())
+        self.rises, self.instants = sample_instants(time, data["p0"], vdd / 2, delay, t_start, t_stop)
+        self.bits, slots = instant_bits(self.instants, grid, UI, aligned["shift"], reference,
+                                        (lane.SETTLE_BITS + 1) % 4)
+        if np.any(slots != SLOT):
+            raise MeasureError(f"the monitor's instants fall in slots {sorted(set(slots.tolist()))}, not slot {SLOT}")
+        self.upper, self.lower = pad_edges(time, pad, self.instants, self.bits)
+        first_rise = int(np.argmin(np.abs(self.all_rises - self.rises[0])))
+        last_rise = int(np.argmin(np.abs(self.all_rises - self.rises[-1])))
+        self.a, self.b = segment_span(self.all_rises, first_rise, last_rise, delay)
+        self.window = (t_start, t_stop)
+        self.time = time
+        self.columns = [data["txp"], data["txn"]] + [data[p] for p in lane.PHASES]
+
+
+def replay_round(folder, number, recording, plans, front, vdd, delay):
+    """Replay one round of codes. Returns, for each plan, the first hit index of each code
+    (None when clean), the largest move of a DAC reference node over a code's window, and the
+    front-end time simulated."""
+    folder = Path(folder)
+    text, ports, nets = front
+    lead = START_PERIODS * PERIOD
+    span = recording.b - recording.a
+    segments = max(len(codes) for _, _, codes in plans)
+    plans = [(edge, swap, codes + codes[-1:] * (segments - len(codes))) for edge, swap, codes in plans]
+    joins = [lead + n * span for n in range(1, segments)]
+    tstop = lead + segments * span
+
+    table = f"replay{number}.txt"
+    replay_time, values = source_table(recording.time, recording.columns, recording.a, recording.b, lead, segments)
+    write_table(folder / table, replay_time, values)
+    header = spice.header(folder)
+    cells = spice.cells(folder, FRONT_END)
+    step = lane.MAX_STEP.get(spice.corner(), lane.DEFAULT_STEP)
+    text_deck, saved = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table)
+    spice.run(folder, f"replay{number}.sp", text_deck, tstop=tstop)
+    data = spice.read_wrdata(folder / table.replace(".txt", ".dat"), saved)
+    t = data["time"]
+
+    # replayed p0 against the recording
+    replay_rises = lanemeas.crossings(t, data["v(p0)"], vdd / 2, 1)
+    results, drift = [], 0.0
+    for k, (edge, swap, codes) in enumerate(plans):
+        _, _, clk, outp, outn = nets["sa"]
+        clock_edges, outputs = decisions(t, data[f"v(xfe{k}.{clk})"], data[f"v(xfe{k}.{outp})"],
+                                         data[f"v(xfe{k}.{outn})"], vdd)
+        found = {}
+        for n, code in enumerate(codes):
+            offset = lead + n * span - recording.a
+            expected = recording.rises + offset
+            if np.any(np.abs(replay_rises[nearest_index(replay_rises, expected)] - expected) > REPLAY_SKEW):
+                raise MeasureError("the replayed p0 does not follow the recording")
+            instants = recording.instants + offset
+            read = decision_at(instants, clock_edges, outputs, vdd)
+            index = first_hit(hits(edge, swap, recording.bits, read))
+            if code not in found:
+                found[code] = index
+            moved = quarter_shift(t, data[f"v(iref{k})"], instants[0], instants[-1])
+            drift = max(drift, abs(moved) * 1e3)
+        results.append(found)
+    return results, drift, tstop * len(plans)
+
+
+def run(lane_folder, folder, tstop=None, characterised=None, characterise_folder=None):
+    """Scan replay on the lane's recorded pads. Returns its figures.
+
+    characterised is the monitor's characterisation at the corner, taken from
+    monitor.characterise() when not given."""
+    before = cpu_seconds()
+    folder = Path(folder)
+    vdd = spice.vdd()
+    if characterised is None:
+        try:
+            import monitor
+        except ImportError as error:
+            raise MeasureError(f"the replay needs benches/monitor.py: {error}") from None
+        if not hasattr(monitor, "characterise"):
+            raise MeasureError("benches/monitor.py has no characterise()")
+        characterised = monitor.characterise(characterise_folder or spice.run_dir("replay_monitor"))
+    missing = [key for key in ("levels_mv", "sample_after_phase_ps") if key not in characterised]
+    if missing:
+        raise MeasureError(f"the monitor's characterisation gives no {', '.join(missing)}")
+    levels = check_levels(characterised["levels_mv"])
+    delay = lanemeas.scalar(characterised["sample_after_phase_ps"], "sample_after_phase_ps", positive=True) * 1e-12
+    characterise_cpu = cpu_seconds() - before
+
+    recording = Recording(lane_folder, tstop or lane.lane_stop(), delay)
+    pad = {"upper": recording.upper * 1e3, "lower": recording.lower * 1e3}
+    front = front_end((ROOT / "circuits" / "monitor.sp").read_text(), (ROOT / "circuits" / "mondes.sp").read_text())
+
+    # walks, each starting just inside the edge that the levels predict
+    starts = {key: predicted_code(levels, *key, pad[key[0]]) - outward(*key) for key in SEARCHES}
+    judged = {key: {} for key in SEARCHES}
+    edges, rounds, drift, simulated = {}, 0, 0.0, 0.0
+    while len(edges) < len(SEARCHES):
+        plans = []
+        for key in SEARCHES:
+            if key in edges:
+                continue
+
+            def judge(code, ahead, key=key):
+                if code in judged[key]:
+                    return judged[key][code] is not None
+                raise Pending(code, ahead)
+            try:
+                edges[key] = walk(judge, outward(*key), starts[key])
+            except Pending as need:
+                codes = [c for c in (need.code, need.ahead)[:CODES_A_ROUND]
+                         if abs(c - MID) <= LAST_STEP and c not in judged[key]]
+                if len(judged[key]) + len(codes) > MAX_CODES:
+                    raise MeasureError(f"the {key[0]} edge in swap {key[1]} needs more than {MAX_CODES} codes")
+                plans.append((*key, codes))
+        if not plans:
+            break
+        rounds += 1
+        found, moved, length = replay_round(folder, rounds, recording, plans, front, vdd, delay)
+        drift = max(drift, moved)
+        simulated += length
+        for (edge, swap, _), codes in zip(plans, found):
+            judged[(edge, swap)].update(codes)
+    if drift > SETTLE_LIMIT_MV:
+        raise MeasureError(f"the DAC reference moved by {drift:.3f} mV over a code's window "
+                           f"(limit {SETTLE_LIMIT_MV} mV)")
+
+    figures = {}
+    misses = 0
+    for edge in ("upper", "lower"):
+        straight, swapped = edges[(edge, 0)], edges[(edge, 1)]
+        scan = scan_edge_mv(levels, straight, swapped)
+        misses += abs(scan - pad[edge]) > MISS_MV
+        figures[f"scan_{edge}_mv"] = scan
+        figures[f"pad_{edge}_mv"] = pad[edge]
+        figures[f"scan_{edge}_error_mv"] = scan - pad[edge]
+        figures[f"scan_code_{edge}_straight"] = straight
+        figures[f"scan_code_{edge}_swapped"] = swapped
+    codes_replayed = sum(len(found) for found in judged.values())
+    figures = {"scan_bracket_misses": int(misses), **figures,
+               "replay_samples": int(recording.instants.size),
+               "replay_rounds": rounds,
+               "replay_codes": codes_replayed,
+               "replay_windows": simulated / (recording.window[1] - recording.window[0]),
+               "replay_settle_mv": drift,
+               "replay_characterise_cpu_s": characterise_cpu,
+               "replay_cpu_s": cpu_seconds() - before}
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--lane-run", default="lane", help="run folder of the lane whose pads are replayed")
+    parser.add_argument("--run", default="replay", help="run folder name")
+    parser.add_argument("--tstop", type=float, default=None, help="the lane's stop time, else its default")
+    args = parser.parse_args()
+    figures = run(spice.run_dir(args.lane_run), spice.run_dir(args.run), args.tstop)
+    lane.print_figures(figures)
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimError, MeasureError, ValueError) as error:
+        print(f"replay: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,322 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import replay  # noqa: E402
+from lanemeas import MeasureError, prbs7  # noqa: E402
+from spice import SimError  # noqa: E402
+
+PS = 1e-12
+UI = 40 * PS
+PERIOD = 4 * UI
+VDD = 0.7
+
+
+# SYNTHETIC PAD AND PHASE
+# p0 rises 10 ps into every period and the monitor samples 50 ps later, in the middle of
+# pad UI 4k + 1. With shift 3 and first slot 2 that UI carries slot 0.
+RISE_AT = 10 * PS
+DELAY = 50 * PS
+SHIFT = 3
+FIRST_SLOT = 2
+PERIODS = 60
+
+
+def square(time, start, high, edge=8 * PS):
+    phase = np.mod(time - start, PERIOD)
+    up = np.clip((phase + edge / 2) / edge, 0, 1)
+    down = np.clip((high + edge / 2 - phase) / edge, 0, 1)
+    return VDD * np.minimum(up, down) * (phase < high + edge)
+
+
+@pytest.fixture(scope="module")
+def pad_link():
+    time = np.arange(0, PERIODS * PERIOD, 0.5 * PS)
+    reference = prbs7(PERIODS * 4)
+    uis = PERIODS * 4
+    # 1s between 80 and 120 mV and 0s between -50 and -110 mV, by UI
+    spread = np.linspace(0, 1, uis) ** 2
+    bits = np.zeros(uis, dtype=int)
+    bits[SHIFT:] = reference[:uis - SHIFT]
+    levels = np.where(bits == 1, 0.120 - 0.040 * spread, -0.050 - 0.060 * spread)
+    knots = np.column_stack([UI * np.arange(uis) + 4 * PS, UI * np.arange(uis) + UI - 4 * PS]).ravel()
+    pad = np.interp(time, knots, np.repeat(levels, 2))
+    phase = square(time, RISE_AT, PERIOD / 2)
+    return time, pad, phase, reference, bits, levels
+
+
+def test_edges_of_a_known_pad(pad_link):
+    time, pad, phase, reference, bits, levels = pad_link
+    start, stop = 20 * PERIOD, 50 * PERIOD
+    rises, instants = replay.sample_instants(time, phase, VDD / 2, DELAY, start, stop)
+    assert np.allclose(instants - rises, DELAY)
+    sampled, slots = replay.instant_bits(instants, 0.0, UI, SHIFT, reference, FIRST_SLOT)
+    assert np.all(slots == 0)
+    upper, lower = replay.pad_edges(time, pad, instants, sampled)
+
+    uis = (np.floor(instants / UI)).astype(int)
+    assert np.all(uis % 4 == 1)
+    ones = levels[uis][bits[uis] == 1]
+    zeros = levels[uis][bits[uis] == 0]
+    assert upper == pytest.approx(ones.min(), abs=1e-6)
+    assert lower == pytest.approx(zeros.max(), abs=1e-6)
+    assert upper > 0.080 and lower < -0.050
+
+
+def test_edges_follow_the_bits_not_the_sign(pad_link):
+    time, pad, phase, reference, _, _ = pad_link
+    _, instants = replay.sample_instants(time, phase, VDD / 2, DELAY, 20 * PERIOD, 50 * PERIOD)
+    sampled, _ = replay.instant_bits(instants, 0.0, UI, SHIFT, reference, FIRST_SLOT)
+    upper, lower = replay.pad_edges(time, pad, instants, sampled)
+    flipped_upper, flipped_lower = replay.pad_edges(time, -pad, instants, 1 - sampled)
+    assert flipped_upper == pytest.approx(-lower)
+    assert flipped_lower == pytest.approx(-upper)
+
+
+def test_wrong_slot_shows(pad_link):
+    time, _, phase, reference, _, _ = pad_link
+    _, instants = replay.sample_instants(time, phase, VDD / 2, DELAY + UI, 20 * PERIOD, 50 * PERIOD)
+    _, slots = replay.instant_bits(instants, 0.0, UI, SHIFT, reference, FIRST_SLOT)
+    assert np.all(slots == 1)
+
+
+def test_garbled_pad_fails(pad_link):
+    time, pad, phase, reference, _, _ = pad_link
+    _, instants = replay.sample_instants(time, phase, VDD / 2, DELAY, 20 * PERIOD, 50 * PERIOD)
+    sampled, _ = replay.instant_bits(instants, 0.0, UI, SHIFT, reference, FIRST_SLOT)
+    broken = pad.copy()
+    broken[len(pad) // 2] = np.nan
+    with pytest.raises(MeasureError):
+        replay.pad_edges(time, broken, instants, sampled)
+    with pytest.raises(MeasureError):
+        replay.pad_edges(time, pad[:-1], instants, sampled)
+    with pytest.raises(MeasureError):
+        replay.pad_edges(time, pad, instants, sampled[:-1])
+    with pytest.raises(MeasureError):
+        replay.pad_edges(time, pad, instants, np.ones_like(sampled))
+    with pytest.raises(MeasureError):
+        replay.instant_bits(instants, 0.0, UI, SHIFT, reference[:20], FIRST_SLOT)
+    with pytest.raises(MeasureError):
+        replay.instant_bits(instants, 0.0, UI, SHIFT, np.full(reference.size, 2), FIRST_SLOT)
+
+
+def test_missing_phase_edges_fail(pad_link):
+    time, _, phase, _, _, _ = pad_link
+    gapped = phase.copy()
+    gapped[(time > 30 * PERIOD) & (time < 32 * PERIOD)] = 0.0
+    with pytest.raises(MeasureError):
+        replay.sample_instants(time, gapped, VDD / 2, DELAY, 20 * PERIOD, 50 * PERIOD)
+    with pytest.raises(MeasureError):
+        replay.sample_instants(time, np.zeros_like(phase), VDD / 2, DELAY, 20 * PERIOD, 50 * PERIOD)
+
+
+# HITS AND WALK
+
+def test_hits_by_edge_and_swap():
+    bits = np.array([1, 1, 0, 0])
+    decided = np.array([1, 0, 0, 1])
+    assert replay.hits("upper", 0, bits, decided).tolist() == [False, True, False, False]
+    assert replay.hits("upper", 1, bits, 1 - decided).tolist() == [False, True, False, False]
+    assert replay.hits("lower", 0, bits, decided).tolist() == [False, False, False, True]
+    assert replay.hits("lower", 1, bits, 1 - decided).tolist() == [False, False, False, True]
+    assert replay.first_hit(replay.hits("lower", 0, bits, decided)) == 3
+    assert replay.first_hit(np.zeros(4, dtype=bool)) is None
+    with pytest.raises(MeasureError):
+        replay.hits("upper", 0, bits, decided[:3])
+    with pytest.raises(MeasureError):
+        replay.hits("middle", 0, bits, decided)
+
+
+def test_outward_mirrors_in_swap_one():
+    assert replay.outward("upper", 0) == 1
+    assert replay.outward("upper", 1) == -1
+    assert replay.outward("lower", 0) == -1
+    assert replay.outward("lower", 1) == 1
+
+
+def counted(counts):
+    """A judge on synthetic counts: code -> number of hits in the window."""
+    seen = []
+
+    def judge(code, _):
+        seen.append(code)
+        return counts(code) > 0
+    return judge, seen
+
+
+def test_walk_finds_the_first_hit_in_both_swap_states():
+    # upper edge at code 81 in swap 0 and code 46 in swap 1, counts growing beyond
+    straight, seen = counted(lambda code: max(0, code - 80))
+    assert replay.walk(straight, replay.outward("upper", 0)) == 81
+    assert seen == list(range(64, 82))
+    swapped, _ = counted(lambda code: max(0, 47 - code))
+    assert replay.walk(swapped, replay.outward("upper", 1)) == 46
+
+
+def test_walk_from_either_side_of_the_edge():
+    # lower edge in swap 0 at code 52: walking down from 60 and walking up from 45
+    judge, _ = counted(lambda code: max(0, 53 - code))
+    assert replay.walk(judge, -1, start=60) == 52
+    judge, seen = counted(lambda code: max(0, 53 - code))
+    assert replay.walk(judge, -1, start=45) == 52
+    assert seen[-1] == 53
+
+
+def test_walk_without_an_edge_in_range_fails():
+    clean, _ = counted(lambda code: 0)
+    with pytest.raises(MeasureError):
+        replay.walk(clean, 1)
+    always, _ = counted(lambda code: 5)
+    with pytest.raises(MeasureError):
+        replay.walk(always, -1)
+    at_end, _ = counted(lambda code: 1 if code >= 127 else 0)
+    with pytest.raises(MeasureError):
+        replay.walk(at_end, 1)
+
+
+def test_scan_edge_cancels_the_offset():
+    codes = np.arange(128)
+    for offset in (-9.0, 0.0, 7.0):
+        levels = replay.check_levels(5.0 * (codes - 64) + offset)
+        straight = replay.predicted_code(levels, "upper", 0, 82.0)
+        swapped = replay.predicted_code(levels, "upper", 1, 82.0)
+        scan = replay.scan_edge_mv(levels, straight, swapped)
+        assert 82.0 <= scan < 87.0
+        straight = replay.predicted_code(levels, "lower", 0, -61.0)
+        swapped = replay.predicted_code(levels, "lower", 1, -61.0)
+        scan = replay.scan_edge_mv(levels, straight, swapped)
+        assert -66.0 < scan <= -61.0
+
+
+def test_levels_must_rise_and_be_whole():
+    levels = 5.0 * (np.arange(128) - 64)
+    with pytest.raises(MeasureError):
+        replay.check_levels(levels[:100])
+    bent = levels.copy()
+    bent[70] = bent[69]
+    with pytest.raises(MeasureError):
+        replay.check_levels(bent)
+    with pytest.raises(MeasureError):
+        replay.check_levels(levels[::-1])
+
+
+# DECISIONS
+
+def clocked(decided, start=100 * PS):
+    time = np.arange(0, start + PERIOD * len(decided), 0.5 * PS)
+    clk = square(time, start, PERIOD / 2)
+    outp = np.full(time.size, VDD)
+    for k, bit in enumerate(decided):
+        inside = (time >= start + k * PERIOD + 20 * PS) & (time < start + (k + 1) * PERIOD + 20 * PS)
+        outp[inside] = VDD if bit else 0.0
+    return time, clk, outp, VDD - outp
+
+
+def test_decisions_read_at_the_falling_clock():
+    decided = [1, 0, 0, 1, 0, 1, 1, 0]
+    time, clk, outp, outn = clocked(decided)
+    edges, outputs = replay.decisions(time, clk, outp, outn, VDD)
+    assert np.allclose(np.diff(edges), PERIOD)
+    read = replay.decision_at(edges + 3 * PS, edges, outputs, VDD)
+    assert read.tolist() == decided
+    picked = replay.decision_at(edges[[2, 5]] - 3 * PS, edges, outputs, VDD)
+    assert picked.tolist() == [0, 1]
+    with pytest.raises(MeasureError):
+        replay.decision_at(edges[[2]] + 60 * PS, edges, outputs, VDD)
+
+
+def test_undecided_sa_fails():
+    time, clk, outp, outn = clocked([1, 0, 1, 0])
+    outp[time > 300 * PS] = VDD / 2
+    outn[time > 300 * PS] = VDD / 2
+    edges, outputs = replay.decisions(time, clk, outp, outn, VDD)
+    assert replay.decision_at(edges[:1], edges, outputs, VDD).tolist() == [1]
+    with pytest.raises(MeasureError):
+        replay.decision_at(edges[2:], edges, outputs, VDD)
+
+
+def test_quarter_shift_sees_a_ramp_and_not_a_ripple():
+    time = np.linspace(0, 10e-9, 5001)
+    ripple = 0.4 + 0.01 * np.sin(2 * np.pi * time / PERIOD)
+    assert abs(replay.quarter_shift(time, ripple, 0.0, 60 * PERIOD)) < 1e-5
+    ramp = ripple + 1e-3 * time / 10e-9
+    assert replay.quarter_shift(time, ramp, 0.0, 10e-9) == pytest.approx(0.75e-3, rel=0.02)
+    with pytest.raises(MeasureError):
+        replay.quarter_shift(time, ramp, 0.0, 20e-9)
+
+
+# NETLIST
+
+MONITOR = """.subckt monitor padp padn swap thr6 thr5 thr4 thr3 thr2 thr1 thr0 ph1 ph0 ck0 ck90 ck180 ck270
++ ckdiv4 rstn iref mon3 mon2 mon1 mon0 vdd vss
+Xswap padp padn swap sp sn vdd vss monswap
+Xdac sp sn thr6 thr5 thr4 thr3 thr2 thr1 thr0 iref ap an vdd vss mondac
+Xsa ap an clk dec decb vdd vss sa
+Xclk ck0 ck90 ck180 ck270 ph1 ph0 clk vdd vss monclk
+Xdes dec clk ckdiv4 ph1 ph0 rstn mon3 mon2 mon1 mon0 vdd vss mondes
+Cw_clk clk vss {0.15f*cfactor*wirescale}
+.ends monitor
+"""
+
+DESERIALISER = """.subckt mondes din clk ckdiv4 ph1 ph0 rstn mon3 mon2 mon1 mon0 vdd vss
+NPcb ckb clk vdd vdd pmos_rvt l=20n nfin=3    ; buffer
+NNcb ckb clk vss vss nmos_rvt l=20n nfin=3
+NPcp ckp ckb vdd vdd pmos_rvt l=20n nfin=3
+.ends mondes
+"""
+
+
+def test_front_end_drops_the_deserialiser_and_keeps_its_clock_load():
+    text, ports, nets = replay.front_end(MONITOR, DESERIALISER)
+    assert "mondes" not in text
+    assert nets["sa"] == ["ap", "an", "clk", "dec", "decb"]
+    assert nets["dac"] == ["sp", "sn", "ap", "an"]
+    assert ports[:3] == ["padp", "padn", "swap"] and ports[-1] == "vss" and len(ports) == 25
+    assert "Nld_Pcb vdd clk vdd vdd pmos_rvt l=20n nfin=3" in text
+    assert "Nld_Ncb vss clk vss vss nmos_rvt l=20n nfin=3" in text
+    assert "ckp" not in text
+
+
+def test_front_end_without_an_sa_fails():
+    with pytest.raises(MeasureError):
+        replay.front_end(MONITOR.replace(" sa\n", " other\n"), DESERIALISER)
+    with pytest.raises(MeasureError):
+        replay.front_end(MONITOR.replace(".ends monitor", ""), DESERIALISER)
+
+
+def test_garbled_recording_fails(tmp_path):
+    (tmp_path / "lane.dat").write_text("0 1 2\nnot numbers\n")
+    with pytest.raises((SimError, MeasureError)):
+        replay.Recording(tmp_path, 20e-9, DELAY)
+
+
+# REPLAY TIMING
+
+def test_segments_repeat_the_recording():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = np.sin(time * 1e9)
+    replay_time, values = replay.source_table(time, [wave], 5e-9, 7e-9, 1e-9, 3)
+    assert replay_time[0] == 0.0 and np.all(np.diff(replay_time) > 0)
+    assert values[0, 0] == pytest.approx(np.sin(4.0))
+    for n in range(3):
+        at = 1e-9 + n * 2e-9 + 0.5e-9
+        assert np.interp(at, replay_time, values[:, 0]) == pytest.approx(np.sin(5.5), abs=1e-5)
+
+
+def test_segment_span_needs_recording_around_the_window():
+    rises = RISE_AT + PERIOD * np.arange(40)
+    a, b = replay.segment_span(rises, 20, 30, DELAY)
+    assert a == pytest.approx(rises[20 - replay.SETTLE_PERIODS] - replay.JOIN_BEFORE_P0)
+    assert rises[30] + DELAY + PERIOD / 2 < b < rises[30] + DELAY + 2 * PERIOD
+    with pytest.raises(MeasureError):
+        replay.segment_span(rises, replay.SETTLE_PERIODS + replay.START_PERIODS - 1, 30, DELAY)
+    with pytest.raises(MeasureError):
+        replay.segment_span(rises, 20, 39, DELAY)
+
+
+def test_missing_characterisation_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        replay.run(tmp_path, tmp_path, characterised={"levels_mv": list(5.0 * (np.arange(128) - 64))})

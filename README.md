@@ -1,6 +1,6 @@
 # Llavo
 
-Llavo is a 25 Gb/s NRZ transmitter slice for the point-to-point hops between buffer chips of fully buffered memory modules. It is a quarter-rate CML design on the ASAP7 predictive FinFET kit at 0.7 V, pre-layout, with energy per bit as the first concern. Four 6.25 GHz clock phases from the bench pass through duty-cycle and quadrature trims. A static CMOS serialiser brings the 16-bit word down to four streams, and two 4:1 muxes of series NMOS pass devices, gated by the quadrature phases, form the cursor and the post-cursor one UI late. A CML pre-driver per stream feeds a driver of 24 identical segments, each steered to the cursor, the post-cursor or a common-mode lift, with 50 ohm loads on die and a tail DAC near 8 mA. The slice trains itself: duty detectors on each phase pair and a quadrature detector, each an RC average into a StrongARM whose inputs the logic swaps, close three loops in the logic, which sets the trim codes at the midpoint of the flips in both swap states so that comparator offset cancels. The transmitter follows the quarter-rate backend of the FBDIMM serial link (A 1.8W 115Gb/s Serial Link for Fully Buffered DIMM with 2.1ns Pass-Through Latency in 90nm CMOS, ISSCC 2008, paper 25.6, transmitter section).
+Llavo is a 25 Gb/s NRZ transmitter slice for the point-to-point hops between buffer chips of fully buffered memory modules. It is a quarter-rate CML design on the ASAP7 predictive FinFET kit at 0.7 V, pre-layout, with energy per bit as the first concern. Four 6.25 GHz clock phases from the bench pass through duty-cycle and quadrature trims. A static CMOS serialiser brings the 16-bit word down to four streams, and two 4:1 muxes of series NMOS pass devices, gated by the quadrature phases, form the cursor and the post-cursor one UI late. A CML pre-driver per stream feeds a driver of 24 identical segments, each steered to the cursor, the post-cursor or a common-mode lift, with 50 ohm loads on die and a tail DAC near 8 mA. The slice trains itself: duty detectors on each phase pair and a quadrature detector, each an RC average into a StrongARM whose inputs the logic swaps, close three loops in the logic, which sets the trim codes at the midpoint of the flips in both swap states so that comparator offset cancels. A pad monitor (swap gates, a 7-bit threshold DAC and the same StrongARM) decides once per quarter-rate period in the middle of a chosen slot at the pads, and the logic's threshold scan measures the pad eye with it, the swap again cancelling the comparator's offset. The transmitter follows the quarter-rate backend of the FBDIMM serial link (A 1.8W 115Gb/s Serial Link for Fully Buffered DIMM with 2.1ns Pass-Through Latency in 90nm CMOS, ISSCC 2008, paper 25.6, transmitter section).
 
 ```
  logic (SystemVerilog, clk_ser = ckdiv4): PRBS7/31, 32:16, regs, sequencer, 3 x dutyloop, tscan
@@ -14,7 +14,7 @@ Llavo is a 25 Gb/s NRZ transmitter slice for the point-to-point hops between buf
                          [predrv cursor]     [predrv post]
                                +--------+----------+
                  [driver: 24 segments C/P/lift, 2 x 50 ohm to vdd, tail DAC]
-                                        | txp/txn, 200 fF pad each
+                                        | txp/txn, 200 fF pad each --> [monitor: swap, 7-bit DAC, sa, monclk, mondes] --> mon[3:0] to tscan
                  [channel: package, connector, board, connector, package; 14 dB at 12.5 GHz]
                                         | 200 fF pad each
                  [bench receiver: 2 x 50 ohm to a centre tap on 10 pF, sampler in post-processing]
@@ -70,17 +70,19 @@ The sign-off command `signoff` must be installed on the machine. It judges every
 | ecK, ecbK, epK, epbK, elK, elbK (K = 0 .. 23) | in | Segment enables and complements from the register block: cursor, post-cursor, lift |
 | ddi_swap, ddi_clk, ddq_swap, ddq_clk, qd_swap, qd_clk | in | Input swap and StrongARM clock of the I duty, Q duty and quadrature detectors |
 | ddi_out, ddq_out, qd_out | out | Detector decisions |
+| mon_swap, mon_thr6 .. mon_thr0, mon_ph1, mon_ph0 | in | Monitor input swap, threshold code (64 is zero) and slot |
+| mon3 .. mon0 | out | Four monitor decisions 4 UI apart, mon0 the earliest, loaded once per ckdiv4 period |
 | tc4 .. tc0 | in | Tail DAC code |
-| iref_dcci, iref_dccq, iref_qti, iref_qtq, iref_pdc, iref_pdp, iref_tail | in | 25 uA references sourced into the slice |
+| iref_dcci, iref_dccq, iref_qti, iref_qtq, iref_pdc, iref_pdp, iref_tail, iref_mon | in | 25 uA references sourced into the slice |
 | txp, txn | out | Differential output pads |
-| vdd_ck, vdd_ser, vdd_mux, vdd_pd, vdd_drv, vdd_det | supply | Supplies of the clock path, serialiser, muxes, pre-drivers, driver and detectors, kept apart so the lane measures power by block |
+| vdd_ck, vdd_ser, vdd_mux, vdd_pd, vdd_drv, vdd_det, vdd_mon | supply | Supplies of the clock path, serialiser, muxes, pre-drivers, driver, detectors and monitor, kept apart so the lane measures power by block |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One block a file, hand-written SPICE; txslice.sp is the top, driver.sp, dutydet.sp and quaddet.sp are levels |
-| benches/ | The bench script behind the model, clocks and lane benches (train.py), the driver, serialiser and logic benches, their decks and measurements, the power budget and the crossed corners |
+| circuits/ | One block a file, hand-written SPICE; txslice.sp is the top, driver.sp, dutydet.sp, quaddet.sp and monitor.sp are levels |
+| benches/ | The bench script behind the model, clocks and lane benches (train.py) with the model's scan and the lane's scan replay, the driver, serialiser, monitor and logic benches, their decks and measurements, the plots, the power budget and the crossed corners |
 | model/ | Real-number SystemVerilog of the clock path, detectors, monitor, data path and channel around the real logic |
 | channel/ | The RLGC channel generator, its generated subcircuit and the FFE study |
 | rtl/ | Synthesisable SystemVerilog of the logic: llavo_logic with regs, sequencer, dutyloop, tscan and the data path |

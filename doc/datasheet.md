@@ -107,6 +107,64 @@ Bench `serialiser`: div and ser16to4 with two mux4 and two pre-drivers as their 
 | Post-cursor bits not equal to the previous cursor bit | 0 | 0 | 0 | 0 |
 | Smallest retime margin | 47.0 ps | 48.4 ps | 45.8 ps | 25 ps (project row) |
 
+## Pad monitor
+
+The monitor reads the pads through swap gates, a resistive level shift and the shared StrongARM. Each pad passes a transmission gate (monswap) and a 2.7k series resistor to the sa input, which a 2k resistor pulls to vdd. A 7-bit current-steering DAC (mondac) sinks 128 units of 0.83 uA between the two sa inputs through one cascode a side, so a code moves the threshold by about 5 mV at the pads at typical. The monitor clock (monclk) selects phase ph and phase ph + 1 and blends them 4 to 3, so the sa decides once per 160 ps in the middle of slot ph at the pad. The deserialiser (mondes) shifts four decisions and loads mon[3:0] on the monitor clock once every four, at the edge furthest from rising ckdiv4 for the chosen ph. The scan (tscan in the logic) takes the midpoint of the first-hit codes in the two swap states, which cancels the sa's offset.
+
+| Port | Function |
+|---|---|
+| padp, padn | txp, txn |
+| swap | exchanges the pads ahead of the DAC |
+| thr[6:0] | threshold code, 64 is zero, offset binary |
+| ph[1:0] | slot sampled |
+| ck0..ck270 | the slice's corrected phases p0..p270 |
+| ckdiv4, rstn | alignment of the load edge, reset |
+| iref | 25 uA reference |
+| mon[3:0] | four decisions 4 UI apart, mon[0] the earliest, each held 640 ps |
+
+Bench `monitor`, schematic, nominal monclk and mondes, 20 fixed mismatch seeds on every swap, DAC and sa device (sigma_vt = 30 mV / sqrt(fins), resistors ideal):
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Residual offset after swap averaging, worst of 20 seeds at -160, 0 and +160 mV | 3.75 mV | 2.63 mV | 2.75 mV | 6 mV |
+| Residual offset, rms | 1.44 mV | 1.23 mV | 1.28 mV | |
+| sa offset at the pads before swap averaging, sigma | 26.1 mV | 29.4 mV | 35.9 mV | |
+| DAC step, mean | 6.11 mV | 5.39 mV | 4.36 mV | |
+| DAC range | -390.7 to +385.6 mV | -345.2 to +339.6 mV | -279.7 to +273.7 mV | +-320 mV at typical |
+| Sampling instant after the rising edge of phase ph | 55.5 ps | 45.1 ps | 38.2 ps | |
+| Mux-to-pad delay, mean over the pad crossings | 29.2 ps | 24.4 ps | 20.4 ps | |
+| Sampling instant against the middle of the pad UI | +6.25 ps | +0.75 ps | -2.25 ps | 10 ps (project row) |
+| Capture margin of mon[3:0] against rising ckdiv4, worst of four ph | 220.2 ps | 229.5 ps | 238.5 ps | 200 ps (project row) |
+| Front-end power | 0.113 mW | 0.126 mW | 0.142 mW | 0.1 mW for the monitor (plan) |
+
+The figures are from bench runs of this tree before the sign-off run (notes monitor-front-end.md and monitor-clock.md). The DAC step follows rfactor, since it is a resistor times a current mirrored from the ideal reference, so the scan converts codes through the levels characterised at the corner. In the lane the whole monitor draws about 0.22 mW (0.009 pJ/bit), over the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5 mV step from that resistance sets the DAC current.
+
+### Scan on the model
+
+Bench `model`: the real tscan scans slot 0 of the model's pad, built from the pad's own step responses in a path run at the codes the logic chose, with the DAC levels, offset and sampling instant characterised at the corner (model).
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Pad eye at the monitor's instant, model | 131.1 mV | 135.2 mV | 127.3 mV | |
+| Scan's eye | 136.9 mV | 141.6 mV | 132.4 mV | |
+| Scan against pad | 4.4 % | 4.7 % | 4.0 % | 20 % |
+
+The scan reads about one step wider than the pad eye, as the first-hit rule makes it.
+
+### Scan replay on transistors
+
+Bench `lane`: the lane records the pads and phases with the monitor on the pads deciding at code 64, then drives the transistor front end (monswap, mondac, monclk, sa) with each recorded pad through 25 ohm and the recorded phases, at ph 0. Each swap state searches the first-hit code of each edge over the UIs of slot 0 in the compared window. The measured edge E is the lowest 1 and the highest 0 of the recorded pad at the monitor's own instants, and a miss is a scan edge more than 8.5 mV from E.
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Upper edge: scan, pad | 69.97 mV, 62.14 mV | 69.42 mV, 63.50 mV | | |
+| Lower edge: scan, pad | -63.77 mV, -62.79 mV | -64.03 mV, -61.96 mV | | |
+| First-hit codes, upper and lower (swap 0, swap 1) | 75, 52 and 53, 74 | 77, 51 and 52, 76 | | |
+| Edges missed | 0 | 0 | | 0 |
+| Replay CPU, characterisation included | 633 s | 516 s | | |
+
+The scan's edges lie outside the pad's by up to 7.8 mV at slow, against the 8.5 mV that the row allows: each swap state stops at the first code that hits, so the midpoint lies up to a DAC step (6.1 mV at slow) outside the edge, and the residual offset adds to it. These columns are from lane runs of this tree before the sign-off run.
+
 ## Power
 
 Measured by block in the lane at typical from the slice's separate supplies (schematic), against the budget worked out from the netlists' sizes, bias currents and switched capacitance (`make budget`, doc/notes/power-budget.md):

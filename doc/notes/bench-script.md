@@ -111,9 +111,16 @@ Every run needed one fine pass. With the bench's case (I +8 ps, Q -8 ps) the cod
 
 The runs still cost 14 to 17 CPU minutes against the 5 planned. A period of the clock-path deck costs about 3.3 CPU s, and half of the periods are dwell after a code step.
 
+### Shared training and parts side by side
+
+The clocks bench's case with the bench's own errors (I +8 ps, Q -8 ps), the model bench and the lane bench train exactly the same model on the same netlist at a corner, about 750 CPU s each. `shared_train` keys the training by every input it reads (the corner's header and netlist without their titles, the clock errors, and the files under circuits/, benches/, model/ and rtl/), and the first of these benches to get there trains under a file lock in build/train-cache. The others wait for the lock and take its results, with the trained run's CPU parts printed under shared_cpu_s_*. The doubled-wire runs and the other three clocks cases have keys of their own. In a trial at typical a second model run started 20 s after the first waited on the lock and took the first's training.
+
+The trim passes can also run in parts side by side (`clockchar.characterise_parts`): the coarse pass in three parts, and the fine pass as the lower and the upper halves of both dccs' codes and the qtrim codes. A clocks run at typical with the bench's case then took 662 s of wall time against about 1050 s in the sign-off run, with the same codes and a UI spread of 0.570 ps against 0.558 ps, but its passes cost about a quarter more CPU (coarse 446 s, fine 508 s, on a machine shared with seven other runs), since each part has its own start-up periods. A part also starts from another code set than the single deck. At fast one such start found no operating point and its ramped restart stalled at a code step. Only the lane runs with doubled wire loads use the parts, since they start last in a sign-off run and find idle cores. They also leave out the model's eye and the scan replay, whose rows hold at the drawn loads.
+
+At fast, after the mux's data-side PMOS and the monitor clock's load were added to the phases, the stepped coarse deck stalled at its first code step ("Timestep too small" on ck180 at 3.125 ns) where it had run before. A stepped deck that stalls now restarts from zero with the supplies ramped, as one without an operating point already did.
+
 ## Open points
 
 - The clocks run costs 18 CPU minutes and the model run 15, against 5 each. The two stepped passes are 80 % of it. Every period of the clock path costs the same whether a code is settling or being measured, so the cost follows the dwell, and the dwell follows the dcc's bias recovery. Fewer loads on the phases (equivalent capacitors for the muxes and detectors) would save perhaps a third and would no longer be the slice's loads.
 - The path delay depends on the bench's duty error, which the model does not know. At code 32 with I +8 ps and Q -8 ps, the rising edges of p90 and p180 (the phases with a 72 ps high time) arrive about 1.1 ps later, against p0, than the error-free table and the moved bench edges predict, so w0 reads 1.1 ps wide and w2 1.1 ps narrow on the transistors. The same holds at the chosen codes, so the model's codes leave that error in place, and the spread of 1.16 ps carries it. With I -8 ps and Q 0 ps the p0 rise is the late one by about 1.3 ps, and the spread of 2.07 ps misses the row for that reason alone. Characterising at the run's own clock errors would make the table exact for the case that the run judges. The detector check replays the error-free windows with moved edges, so it cannot see this.
 - We have run only the typical corner, and the clocks mode only with I +8 ps and Q -8 ps. The slow and fast corners, the other three error cases and the lane mode have not been run. The lane mode calls `lane.run()` and `eyemodel.model_eye()` as they stand and has not been tried against them.
-- The model bench's row scan_agreement (model.scan_eye_error_pct) is not printed by this script yet.

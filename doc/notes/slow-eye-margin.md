@@ -73,3 +73,87 @@ Other benches with the new sizes. The muxpd bench now drives the driver's per-se
 - The typical and fast columns of muxpd were not rerun, and the lane was not rerun at typical, so the typical energy with the new sizes is not measured. The tail current falls with the change, so it should not rise above 0.335 pJ/bit.
 - The lane was run with hand codes and the old dcc. It must be rerun with the codes that the logic finds and with the wire-load corner, where the first lane opened only 24.3 mV.
 - The pre-driver tail now has about 0.07 V across it at slow. A mismatch run has not been made.
+
+## Doubled wire loads
+
+With every wire load doubled the slow eye is lost in the mux, on its middle nodes and outputs (see the note on doubled wire loads). The data-side NMOS charges a middle node that carries a 1 to only about 0.49 V at slow before the slot opens, so the output's rising edge is slow and the first 1 of a 1010 burst comes out short. We tried changes to the mux and the pre-driver in the eye model at slow with doubled loads and ran the best one in the transistor lane. Nothing was adopted.
+
+### Eye model
+
+Eye model at slow with doubled wire loads (`SIGNOFF_CORNER=slow SIGNOFF_WIRESCALE=2 python3 benches/eyemodel.py`), with the leaf cells read from a scratch netlist through SIGNOFF_NETLIST. Four 40 ps slots, 260 bits, no errors in any run, 75 to 80 CPU s each.
+
+| Change | Model eye height (mV) | Model eye width (UI) | Edge advance (ps) |
+|---|---|---|---|
+| none | 40.83 | 0.800 | 6.2 |
+| mux pass devices 10 fins | 41.15 | 0.800 | 6.2 |
+| mux pass devices 8 fins | 40.01 | 0.790 | 6.5 |
+| PMOS pass devices (6 fins) beside both NMOS devices, restorers 2 fins | 40.99 | 0.805 | 5.8 |
+| predrv 360 ohm | 42.81 | 0.805 | 6.5 |
+| PMOS (2 fins) beside the data-side NMOS only | 46.40 | 0.845 | 5.0 |
+| PMOS (4 fins) beside the data-side NMOS only | 47.64 | 0.855 | 4.8 |
+| PMOS (6 fins) beside the data-side NMOS only | 47.79 | 0.855 | 4.8 |
+| data-side PMOS 6 fins, restorers 3 fins | 46.36 | 0.850 | 4.8 |
+| data-side PMOS 4 fins, restorers 3 fins | 46.21 | 0.850 | 4.8 |
+| data-side PMOS 4 fins, pass devices 10 fins | 48.06 | 0.855 | 4.8 |
+| data-side PMOS 4 fins, predrv 360 ohm | 49.31 | 0.855 | 5.0 |
+
+The data-side PMOS of slot k takes the complement of the data-side NMOS's phase (ck90 beside ck270 in slot 0, ck180 beside ck0, ck270 beside ck90, ck0 beside ck180), so it needs no new clock. It charges the middle node to 0.58 V instead of 0.49 V before the slot opens and adds nothing to the output node. On the burst of the step deck the first 1 at the mux output is then 34.4 ps wide against 32.6 ps, and the pre-driver's peak on it is 252 mV against 241 mV. A PMOS beside the output-side device as well adds its drain to the output, the node that the doubled loads already slow, and the weaker restorers it allowed cost more than the PMOS gave. Above 4 fins the data-side PMOS gains little, and any cut in the restorers loses.
+
+The 4-fin data-side PMOS at the drawn loads:
+
+| Corner | Model eye without (mV, UI) | Model eye with (mV, UI) |
+|---|---|---|
+| slow | 47.54, 0.850 | 53.14, 0.885 |
+| typical | 74.29, 0.915 | 75.16, 0.905 |
+| fast | 81.63, 0.895 | 81.87, 0.885 |
+
+At typical with doubled loads the model gives 74.33 mV and 0.915 UI with the PMOS against 73.45 mV and 0.935 UI without. The eye width falls by 0.01 to 0.02 UI at typical and fast.
+
+### Block bench
+
+Bench muxpd at slow with doubled wire loads (160 PRBS7 bits, no errors), leaf cells from the same scratch netlists:
+
+| Figure | As committed | Data-side PMOS, 4 fins |
+|---|---|---|
+| Mux eye (mV) | 824.9 | 863.7 |
+| Pre-driver eye (mV) | 373.3 | 418.1 |
+| Pre-driver settled swing (mV) | 344.5 | 344.6 |
+| Mux power (mW) | 0.0353 | 0.0359 |
+| Mux clock pin load (mW) | 0.0377 | 0.0441 |
+| Pre-driver power (mW) | 0.541 | 0.553 |
+
+With the drawn loads the same bench gave 424.9 mV of pre-driver eye (Results above), so the PMOS takes back nearly all that the doubled loads cost there.
+
+### Lane
+
+Lane at slow with doubled wire loads, the bench's clock errors and the codes that the logic found at slow with the drawn loads (dcc I 10, dcc Q 54, qtrim Q 30, tail 25, FFE 16/8/0), from a scratch copy of the circuits. Both runs failed the lane's own settling check, so the figures are read from their output.
+
+| Figure | base2x (as committed) | dp4_2x (data-side PMOS, 4 fins) |
+|---|---|---|
+| Errors / bits | 0 / 259 | 0 / 259 |
+| Eye height (mV) | 29.39 | 33.78 |
+| Eye width (UI) | 0.65 | 0.68 |
+| Energy (pJ/bit) | 0.2877 | 0.2883 |
+| Clock path (mW) | 0.636 | 0.641 |
+| Serialiser (mW) | 0.177 | 0.184 |
+| Muxes (mW) | 0.032 | 0.028 |
+| Pre-drivers (mW) | 1.077 | 1.102 |
+| Driver (mW) | 5.194 | 5.177 |
+| Settling: driver, 1s, 0s (%) | -0.28, 1.00, 0.78 | -0.32, 1.71, 1.72 |
+| Misfit of the level fit (mV) | 1.14 | 1.40 |
+| UI spread at the phase drivers (ps) | 0.92 | 0.96 |
+| Slot widths at the pad (ps) | 40.35, 39.30, 41.17, 39.18 | 40.42, 39.26, 41.35, 38.98 |
+| CPU (s) | about 1200 | 1197 |
+
+The lane gained 4.4 mV (15 %) against 6.8 mV (17 %) in the model. The PMOS costs 0.0006 pJ/bit at slow in the lane, and the power budget worked out from the netlists rises from 0.3586 to 0.3592 pJ/bit at typical, because each phase carries about 1 fF more gate.
+
+Both levels rose by about 0.55 mV between the quarters of the dp4_2x window, and the slot widths at the pad spread a little more (2.37 ps against 1.99 ps). This is most likely because each slot's middle node now also depends on the complement phase, so the remaining duty error of each pair reaches the pad, and because the codes were not retrained for the added phase load. The larger misfit then widens the check's scatter (see the note on doubled wire loads).
+
+### Open
+
+- The 360 ohm pre-driver load adds 1.7 mV more in the model with doubled loads. It takes tail headroom at slow, for the reasons given under Fix above, and was not taken.
+- Mismatch has not been run with the change.
+
+### Adopted
+
+The 4-fin data-side PMOS went into circuits/mux4.sp. A lane at slow with the drawn wire loads, the bench's clock errors and the same hand-set codes (dcc I 10, dcc Q 54, qtrim Q 30, tail 25, FFE 16/8/0), from a scratch copy of the circuits with only this change, gave 0 errors in 259 bits, 50.42 mV and 0.87 UI at 0.286 pJ/bit, and passed its settling check (driver -0.34 %, 1s 0.63 %, 0s 0.35 %, misfit 0.60 mV). The sign-off run of this tree gave 44.0 mV and 0.82 UI at 0.285 pJ/bit without it, so the change buys about 6 mV and 0.05 UI at slow for less than 0.001 pJ/bit, and it meets the aim of 45 mV at 0.35 pJ/bit or less. Its figures with the logic's own codes are in the datasheet, from the sign-off run.
