@@ -69,7 +69,7 @@ Findings
      - Minor
      - Monitor clock through a replica of the mux-to-pad delay (see C3).
      - Monitor bench, sample position against the pad eye centre.
-     - Yes (monitor bench at three corners, project row monitor_sample_point within a quarter UI: +0.75, +6.25 and -2.25 ps at typical, slow and fast before the sign-off run; the selector's CMOS chain moves about twice as much over the corners as the CML path it stands for)
+     - Yes (monitor bench at three corners, project row monitor_sample_point within a quarter UI: +0.75, +6.25 and -2.25 ps at typical, slow and fast in the sign-off run of 4b6a588; the selector's CMOS chain moves about twice as much over the corners as the CML path it stands for)
    * - R10
      - The monitor DAC can run out of range at slow with a 10 mA tail.
      - Minor
@@ -123,7 +123,7 @@ Findings
      - Serious
      - The 4-bit register loads on the monitor clock itself, once every four decisions, at the edge furthest from the logic's capture edge; only mon[3:0] crosses into ckdiv4, holding 640 ps, and the SDC states its window.
      - Monitor bench at four phase settings and three corners (capture margin, project row); the flow's SDC.
-     - Yes for the monitor (monitor_capture_margin, 220 ps at worst at slow before the sign-off run, decisions in the order sent); the flow's SDC waits for the flow
+     - Yes for the monitor (monitor_capture_margin, 220 ps at worst at slow in the sign-off run of 4b6a588, decisions in the order sent); the flow's SDC waits for the flow
    * - R15
      - A bracket of two fixed adjacent codes fails a healthy monitor, since nothing cancels its offset without a flip in each swap state.
      - Serious

@@ -27,24 +27,42 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Row (specification) | Limit | slow | typical | fast | Bench, source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 259 | 0 / 259 | 0 / 256 | lane, schematic |
-| Far-end eye height | 30 mV or more at slow | 44.0 mV | 74.1 mV | 80.4 mV | lane, schematic |
-| Far-end eye width | 0.45 UI or more at slow | 0.82 UI | 0.90 UI | 0.87 UI | lane, schematic |
-| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.285 pJ/bit | 0.328 pJ/bit | 0.388 pJ/bit | lane, schematic |
-| Model's eye against the transistors | 20 % or less | 5.4 % | 1.6 % | 0.9 % | lane, model and schematic |
-| Spread of the four UI widths after correction, worst of four error cases | 2 ps or less | 1.36 ps | 0.56 ps | 0.87 ps | clocks, schematic |
+| Far-end eye height | 30 mV or more at slow | 50.3 mV | 74.2 mV | 80.3 mV | lane, schematic |
+| Far-end eye width | 0.45 UI or more at slow | 0.87 UI | 0.89 UI | 0.86 UI | lane, schematic |
+| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.292 pJ/bit | 0.336 pJ/bit | 0.399 pJ/bit | lane, schematic |
+| Model's eye against the transistors | 20 % or less | 3.4 % | 0.7 % | 0.1 % | lane, model and schematic |
+| Spread of the four UI widths after correction, worst of four error cases | 2 ps or less | 1.30 ps | 0.52 ps | 0.86 ps | clocks, schematic |
 | Cold bring-up | 4096 word clocks or less | 714 | 697 | 648 | model |
 | Clock error beyond range flagged | flag raised, never locks | raised | raised | raised | model |
 | Detector decisions disagreeing with the model (project row) | 0 | 0 of 18 | 0 of 18 | 0 of 18 | model, schematic against model |
+| Monitor's residual offset after swap averaging, worst of 20 seeds | 6 mV or less | 3.75 mV | 2.87 mV | 3.00 mV | monitor, schematic |
+| Threshold scan against the model's pad eye | 20 % or less | 4.4 % | 4.7 % | 4.0 % | model |
+| Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 | 0 | 0 | lane, schematic replay |
+| Monitor sampling instant against the middle of the pad UI (project row) | 10 ps or less | +6.25 ps | +0.75 ps | -2.25 ps | monitor, schematic |
+| Monitor capture margin against rising ckdiv4, four phase settings (project row) | 200 ps or more | 220 ps | 229 ps | 239 ps | monitor, schematic |
 | Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 405.8 mVppd | 398.2 mVppd | 383.2 mVppd | driver |
 | Largest de-emphasis | 8 dB or more at slow | 9.42 dB | 9.50 dB | 9.52 dB | driver |
 | Largest de-emphasis step | 2 dB or less at slow | 1.14 dB | 1.16 dB | 1.16 dB | driver |
 | Serialiser bits out of order (project row) | 0 | 0 | 0 | 0 | serialiser |
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
-| Monitor offset, scan agreement, scan bracket, flow rows | | not built | | | |
+| Flow rows | | not built | | | |
 
-Every lane, clocks and model figure above is from that run: `.ci/run` on a clean clone of commit 149dfd8, which ended SIGNOFF OPEN after 84 minutes on 8 cores. The driver's typical and fast figures come from the same bench run at those corners, since its rows sit at slow. The datasheet (doc/datasheet.md) has the block figures, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png and the UI widths before and after correction in doc/plots/ui_widths.png.
+Every figure above is from one run: `.ci/run` on a clean clone of commit 4b6a588 with an empty HOME, which ended SIGNOFF OPEN (every failed row is a flow row in `signoff/pending`) after 101 minutes on 8 cores, with two of our own lane runs sharing the machine for its first 45 minutes. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png.
 
-Not met or not built yet, each with its reason and figure in `signoff/pending`: the pad monitor and its three rows, the logic's OpenROAD flow and its six rows, the planted faults, the dcc at three crossed corners and the quadrature detector's bench at one, and the benches' CPU budgets (13 to 16 CPU minutes a clocks or model run against 5).
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the dcc at three crossed corners and the quadrature detector's bench at one, the benches' CPU budgets, the lane's cost against the first lane's, and the time of CI itself (101 minutes against 90). The monitor has not been run at the crossed corners.
+
+### Doubled wire loads
+
+Every wire load doubled (wirescale 2), lane bench with the bench's clock errors and the codes that the logic found at those loads, schematic:
+
+| Figure | slow, drawn | slow, doubled | typical, drawn | typical, doubled | fast, drawn | fast, doubled |
+|---|---|---|---|---|---|---|
+| Errors / bits | 0 / 259 | 0 / 259 | 0 / 259 | 0 / 259 | 0 / 256 | 0 / 256 |
+| Eye height | 50.3 mV | 34.4 mV | 74.2 mV | 72.3 mV | 80.3 mV | 80.0 mV |
+| Eye width | 0.87 UI | 0.69 UI | 0.89 UI | 0.88 UI | 0.86 UI | 0.87 UI |
+| Energy | 0.292 pJ/bit | 0.295 pJ/bit | 0.336 pJ/bit | 0.339 pJ/bit | 0.399 pJ/bit | 0.401 pJ/bit |
+
+The drawn columns and the slow and typical doubled columns are from the sign-off run above. The slow doubled run failed its own settling check (1s at 1.78 %, 0s at 1.93 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured; its figures here are read from that run's data. Its 34.4 mV would meet the 30 mV stretch row. The fast doubled column is from `make wires CORNER=fast` on the same tree. Doubling the loads costs 16 mV and 0.18 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), 2 mV at typical and nothing at fast.
 
 ## Set-up and use
 

@@ -15,17 +15,19 @@ Each target runs `signoff sim` on the lane bench with `--at wirescale=2`, so one
 
 ## Results
 
-| Figure | slow, drawn loads | slow, doubled | typical, drawn loads | typical, doubled |
-|---|---|---|---|---|
-| Errors / bits | 0 / 259 | 0 / 259 | 0 / 259 | 0 / 259 |
-| Eye height (mV) | 44.0 | 29.4 | 74.1 | 71.4 |
-| Eye width (UI) | 0.82 | 0.65 | 0.90 | 0.885 |
-| Energy (pJ/bit) | 0.285 | 0.288 | 0.328 | 0.330 |
-| Settling, 1s level (%) | 0.57 | 1.00 (fails) | 0.48 | passes |
+Sign-off run of commit 4b6a588 (mux with the data-side PMOS, monitor on the pads), schematic, with the codes that the logic found at each load; the fast doubled column from `make wires CORNER=fast` on the same tree:
 
-All figures are schematic. The slow doubled column comes from a lane run outside the sign-off (run base2x below), with the codes that the logic found at slow with the drawn loads (dcc I 10, dcc Q 54, qtrim Q 30, tail 25, FFE 16/8/0). The other columns are from the sign-off run of commit 149dfd8. In that run the slow lane with doubled loads failed its settling check at the same 1.00 % and printed no figure. The fast corner with doubled loads has not been run.
+| Figure | slow, drawn | slow, doubled | typical, drawn | typical, doubled | fast, drawn | fast, doubled |
+|---|---|---|---|---|---|---|
+| Errors / bits | 0 / 259 | 0 / 259 | 0 / 259 | 0 / 259 | 0 / 256 | 0 / 256 |
+| Eye height (mV) | 50.3 | 34.4 | 74.2 | 72.3 | 80.3 | 80.0 |
+| Eye width (UI) | 0.87 | 0.69 | 0.89 | 0.88 | 0.86 | 0.87 |
+| Energy (pJ/bit) | 0.292 | 0.295 | 0.336 | 0.339 | 0.399 | 0.401 |
+| Settling, 1s / 0s level (%) | 0.60 / 0.33 | 1.78 / 1.93 (fails) | 0.43 / 0.22 | 0.39 / -0.03 | 0.52 / 0.23 | passes |
 
-At typical the doubled loads cost 2.7 mV of eye and 0.002 pJ/bit. At slow they cost 14.6 mV, which leaves the stretch row (30 mV) missed by 0.6 mV.
+The slow doubled run failed its own settling check, so signoff took no figure from it and the two stretch rows at slow stay unmeasured. Its figures above are read from the run's data with the lane's own measurement. The 34.4 mV would meet the 30 mV stretch row. The `make wires` target exits with an error even when the lane passes, because the doubled-wire run leaves out the rows that hold at the drawn loads (the model's eye and the scan replay), which `signoff sim` then reports as unmeasured.
+
+The earlier runs before the mux change (sign-off run of 149dfd8 and run base2x) gave 44.0 and 29.4 mV at slow, 74.1 and 71.4 mV at typical.
 
 ## Where the slow eye goes
 

@@ -86,17 +86,16 @@ At slow the same bench read 12.0 mV worst and 4.6 mV rms. Several seeds returned
 
 ## Bench figures
 
-Bench runs of `benches/monitor.py` with the final cells (runs under build/lead/mon4_CORNER, schematic, 20 seeds, sigma_vt = 30 mV / sqrt(fins) on every swap, DAC and sa device, resistors ideal).
+Sign-off run of commit 4b6a588, bench `monitor`, schematic, 20 seeds, sigma_vt = 30 mV / sqrt(fins) on every swap, DAC and sa device, resistors ideal. The nominal levels there are decided at the level and end codes only, which moved the typical residual from 2.63 mV (full characterisation, run build/lead/mon4_typical) to 2.87 mV.
 
 | Figure | Typical | Slow | Fast | Limit |
 |---|---|---|---|---|
-| offset_residual_mv (worst of 20 seeds and three levels) | 2.63 | 3.75 | 2.75 | 6 mV |
-| offset_residual_rms_mv | 1.23 | 1.44 | 1.28 | |
-| raw_offset_sigma_mv (before swap averaging) | 29.4 | 26.1 | 35.9 | |
+| offset_residual_mv (worst of 20 seeds and three levels) | 2.87 | 3.75 | 3.00 | 6 mV |
+| offset_residual_rms_mv | 1.31 | 1.52 | 1.35 | |
+| raw_offset_sigma_mv (before swap averaging) | 29.4 | 26.0 | 35.9 | |
 | dac_step_mv | 5.39 | 6.11 | 4.36 | |
 | dac_range_low_mv / dac_range_high_mv | -345.2 / 339.6 | -390.7 / 385.6 | -279.7 / 273.7 | +-320 mV at typical |
 | offset_mv (nominal, code 64) | 0.86 | 1.23 | 0.36 | |
-| static_gap_mv | 7.3 | 3.9 | 6.9 | |
 | power_uw (front end) | 126 | 113 | 142 | 100 for the whole monitor (plan) |
 
 The step follows rfactor, because the threshold is a resistor times a current mirrored from the ideal iref, so the DAC spans +-390 mV at slow and +-277 mV at fast. The scan converts codes through the corner's characterised levels, so this costs range, not accuracy. The front end alone takes 0.11 to 0.14 mW, over the 0.1 mW planned for the whole monitor: a 5 ps pole at the sa input with about 4 fF there asks for about 1.5k, and a 5 mV step from that resistance sets the DAC current. In the lane the whole monitor draws about 0.22 mW (about 0.009 pJ/bit).

@@ -115,3 +115,7 @@ In the second run both scan edges lie outside their pad edges, by 5.4 mV above a
 The start code from the characterised levels was one code off in three of the four searches of the first run and in one of the second, and every such search took a second round. One round of four front ends with two codes each is about 8.5 windows of the compared length. A second round for one search adds about 2, so the second run came to 10.6 windows.
 
 With the characterisation, the replay costs about 510 CPU s at typical, 18 % of the first lane's 2,898 s. The lane deck with the monitor alone cost 1,564 s under this load (54 %), so a lane run with its training, the monitor and the replay stays well above the 50 % aim.
+
+## Sign-off run
+
+In the sign-off run of commit 4b6a588 (schematic) the replay missed no edge at any corner. The upper scan edge lay 7.83, 5.92 and 4.01 mV outside the measured edge at slow, typical and fast, and the lower 0.98, 2.07 and -0.07 mV, against 8.5 mV. The replay with its characterisation cost 709, 584 and 960 CPU s.
