@@ -73,7 +73,7 @@ The sign-off command `signoff` must be installed on the machine. It judges every
 | `make lane` | Trains the model at the typical corner and runs the whole transistor lane with the logic's codes, through `signoff sim` |
 | `make test` | Runs the project's own tests (measurements, channel, RTL, model, co-simulation) |
 
-`make bench BENCH=clocks CORNER=slow` runs one bench at one corner (the clocks bench also needs `SIGNOFF_DUTY_I_PS` and `SIGNOFF_DUTY_Q_PS` outside signoff). `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make budget` prints the power budget worked out from the netlists, and `make crossings` runs each block's short bench at the crossed corners (outside CI).
+`make bench BENCH=clocks CORNER=slow` runs one bench at one corner (the clocks bench also needs `SIGNOFF_DUTY_I_PS` and `SIGNOFF_DUTY_Q_PS` outside signoff). `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make budget` prints the power budget worked out from the netlists, `make crossings` runs each block's short bench at the crossed corners, and `make wires CORNER=fast` runs the lane bench with every wire load doubled (all outside CI).
 
 ## Slice ports
 
