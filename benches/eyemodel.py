@@ -630,8 +630,9 @@ def model_eye_figures(time, far, bits, edges, arrival_s, ui_s):
 
 # BENCH FUNCTION
 
-def model_eye(folder, ui_widths_ps, ffe=(16, 8, 0), tail=25):
-    """Model far-end eye at the current corner, from block runs made here and now.
+def model_eye(folder, ui_widths_ps, ffe=(16, 8, 0), tail=25, path_result=None):
+    """Model far-end eye at the current corner, from block runs made here and now; path_result,
+    when given, is characterise_path's result at this ffe and tail, which is then not run again.
 
     Returns a dict of figures: model_eye_height_mv, model_eye_width_ui, model_eye_height_noise_mv,
     model_eye_width_jitter_ui, noise_mv_rms, jitter_ps_rms, model_errors, model_bits, settling_pct,
@@ -650,7 +651,8 @@ def model_eye(folder, ui_widths_ps, ffe=(16, 8, 0), tail=25):
         spent[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
         return result
 
-    path_result = timed("path", characterise_path, spice_folder(folder, "eye_path"), ffe, tail)
+    if path_result is None:
+        path_result = timed("path", characterise_path, spice_folder(folder, "eye_path"), ffe, tail)
     if path_result["settling"] > SETTLE_LIMIT:
         raise EyeModelError(f"the start level moved by {path_result['settling']:.2%} of the swing over the run")
     channel_result = timed("channel", characterise_channel, spice_folder(folder, "eye_channel"))

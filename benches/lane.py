@@ -5,6 +5,8 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cosim  # noqa: E402
 import lanemeas  # noqa: E402
@@ -27,14 +29,25 @@ COMPARED_BITS = 260
 RESET_RELEASE = 0.4e-9
 SUPPLY_RAMP = 100e-12          # the latches have many operating points, so the run starts from zero
 PHASE_EDGE = 25e-12            # 0-100 %, so 15 ps from 20 to 80 %
+# The phases are sums of cosines up to 375 GHz. Against pulse sources at typical the lane cost
+# 80 % of the CPU, with the same errors and energy and the eye 0.25 mV higher. The cut harmonics
+# leave 3.8 mV of ripple near the ramps' corners.
+CLOCK_HARMONICS = 60
+CLOCK_SAMPLES = 16000
 REFERENCE = 25e-6
 
 # Maximum time step by corner. At slow 2 ps cost 67 % of 1 ps and moved the eye by 0.3 mV, with
-# the same errors, width and energy. At fast the 2 ps run stopped with "timestep too small" at
-# 14.1 ns, and at 16.7 ns with minbreak=1e-14 and rshunt=1e12, so fast and any other corner
-# keep 1 ps.
+# the same errors, width and energy. At fast 2 ps is a coin toss: runs stopped with "timestep too
+# small" part-way (pulse phases under trtol 1 at 3.2 ns, cosine phases under trtol 7 at 4.5 ns)
+# where others of the same deck completed, so fast and the crossed corners keep 1 ps (note on lane
+# cost, settling and time step).
 MAX_STEP = {"typical": 2e-12, "slow": 2e-12}
 DEFAULT_STEP = 1e-12
+
+# The logic's co-simulation makes ngspice lower trtol from 7 to 1 for the whole deck, which only
+# tightens the analog time-step control. At typical trtol 7 gave the same errors, eye, width and
+# energy at the same CPU (settling figures within 0.02 %).
+XTRTOL = 7
 
 # The references start at eight times their value for 400 ps to charge the blocks' bias
 # decoupling, so the clocks run after 0.6 ns instead of 2.5 ns at typical. Every figure is
@@ -109,8 +122,20 @@ def level(bit):
     return "vdds" if bit else "0"
 
 
+def phase_period(start, width, vdd, samples=CLOCK_SAMPLES):
+    """One period of a bench phase from time 0: 0-100 % ramps of PHASE_EDGE centred on start
+    (rising) and on start + width (falling), repeated every PERIOD."""
+    t = np.arange(samples) * PERIOD / samples
+    u = np.mod(t - start + PHASE_EDGE / 2, PERIOD) - PHASE_EDGE / 2
+    rising = np.clip(u / PHASE_EDGE + 0.5, 0.0, 1.0)
+    falling = np.clip((width - u) / PHASE_EDGE + 0.5, 0.0, 1.0)
+    return vdd * np.minimum(rising, falling)
+
+
 def clock_sources(vdd, errors):
-    """Bench phases through 50 ohm, each pair's duty error symmetric about its centre."""
+    """Bench phases through 50 ohm, each pair's duty error symmetric about its centre. Each phase is
+    a sum of cosines of its trapezoid (see spice.cosine_series), since a pulse source's corners cut
+    the time step at sixteen breakpoints a period."""
     duty = {"ck0": errors["duty_i_ps"] * 1e-12, "ck90": errors["duty_q_ps"] * 1e-12}
     centre = {"ck0": 80e-12, "ck90": 120e-12 + errors["quad_ps"] * 1e-12}
     lines = []
@@ -118,8 +143,8 @@ def clock_sources(vdd, errors):
         high = PERIOD / 2 + duty[positive]
         rise = centre[positive] - high / 2
         for name, start, width in ((positive, rise, high), (negative, rise + high, PERIOD - high)):
-            lines.append(f"V{name} {name}_src 0 pulse(0 {vdd} {start - PHASE_EDGE / 2:.5g} "
-                         f"{PHASE_EDGE:.4g} {PHASE_EDGE:.4g} {width - PHASE_EDGE:.5g} {PERIOD:.4g})")
+            series = spice.cosine_series(phase_period(start, width, vdd), PERIOD, CLOCK_HARMONICS)
+            lines.append(f"B{name} {name}_src 0 {series}")
             lines.append(f"R{name} {name}_src {name} 50")
     return lines
 
@@ -203,7 +228,8 @@ def deck(folder, tstop, codes, errors, wirescale=None, standins=(), step=DEFAULT
         "",
         ".options klu",
         ".control",
-        f"tran {step:.3g} {tstop:.5g} 0 {step:.3g} uic",
+        f"set xtrtol={XTRTOL}",
+        f"tran {step:.3g} {run_stop(tstop, step):.6g} 0 {step:.3g} uic",
         "let tlast = time[length(time)-1]",
         'echo "last_time = $&tlast"',
         "let rxdiff = v(rxp) - v(rxn)",
@@ -216,6 +242,13 @@ def deck(folder, tstop, codes, errors, wirescale=None, standins=(), step=DEFAULT
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def run_stop(tstop, step):
+    """The transient's stop time, half a step past tstop. Once the sources are smooth the solver
+    walks on whole steps, and a stop time on a whole number of steps left it a last step of
+    1e-24 s, which ngspice refuses as "timestep too small" (seen at slow with doubled wire loads)."""
+    return tstop + step / 2
 
 
 def lane_stop():

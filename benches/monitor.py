@@ -580,7 +580,8 @@ def timing():
 
 
 def characterise(folder=None):
-    """The corner's monitor figures on nominal devices, as the model and the replay use them."""
+    """The corner's monitor figures on nominal devices, as the bench, the model and the replay use
+    them: the front end's levels and the sampling instant, whose own figures come under "instant"."""
     folder = spice.run_dir("monitor_characterise") if folder is None else folder
     out = front_end_levels(folder)
     instant = timing().sample_instant(folder)
@@ -588,7 +589,15 @@ def characterise(folder=None):
         if name not in instant:
             raise MeasureError(f"montiming.sample_instant gives no {name}")
         out[name] = scalar(instant[name], name)
+    out["instant"] = {name: scalar(value, name) for name, value in instant.items()}
     return out
+
+
+def shared_characterisation(folder):
+    """characterise(folder), or the result that another bench of this corner stored, and whether
+    it was stored (see shared.py)."""
+    import shared
+    return shared.once(shared.input_key("monitor"), lambda: characterise(folder))
 
 
 def seed_flips(folder, seed, cells, level, levels_mv):
@@ -634,18 +643,20 @@ def show(name, value):
 
 
 def main():
-    # The offset check needs the nominal levels at the level codes only, and the end codes give the
-    # range. The map between them is characterised where it is used, in the model and lane benches.
+    # The characterisation decides the levels at the grid codes, the level codes among them, and
+    # times the sampling instant. The model and lane benches of this corner read the same result.
     folder = spice.run_dir("monitor")
-    nominal = front_end_levels(folder, grid=(), checks=())
+    nominal, was_shared = shared_characterisation(spice.run_dir("monitor/characterise"))
     figures = {
         "dac_step_mv": nominal["step_mv"],
         "dac_range_low_mv": nominal["levels_mv"][0],
         "dac_range_high_mv": nominal["levels_mv"][-1],
         "offset_mv": nominal["offset_mv"],
+        "char_check_mv": nominal["char_check_mv"],
         "static_gap_mv": nominal["static_gap_mv"],
         "dynamic_gain": nominal["dynamic_gain"],
         "power_uw": nominal["power_uw"],
+        "characterisation_shared": int(was_shared),
     }
     for name, value in figures.items():
         show(name, value)
@@ -657,17 +668,15 @@ def main():
         show(name, value)
     show("offset_cpu_s", cpu_seconds())
 
-    montiming = timing()
-    for function in (montiming.sample_instant, montiming.capture_margins):
-        try:
-            returned = function(spice.run_dir(f"monitor/{function.__name__}"))
-        except Exception as error:
-            raise MeasureError(f"montiming.{function.__name__} failed: {type(error).__name__}: {error}") from error
-        for name, value in returned.items():
-            if name in figures:
-                raise MeasureError(f"montiming gives {name}, which the front end prints already")
-            figures[name] = value
-            show(name, value)
+    try:
+        margins = timing().capture_margins(spice.run_dir("monitor/capture_margins"))
+    except Exception as error:
+        raise MeasureError(f"montiming.capture_margins failed: {type(error).__name__}: {error}") from error
+    for name, value in list(nominal["instant"].items()) + list(margins.items()):
+        if name in figures:
+            raise MeasureError(f"montiming gives {name} twice, or one that the front end prints already")
+        figures[name] = value
+        show(name, value)
     show("cpu_s", cpu_seconds())
 
 

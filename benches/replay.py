@@ -394,7 +394,8 @@ def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, tabl
         saved += [f"v(xfe{k}.{net})" for net in (clk, outp, outn)] + [f"v(iref{k})"]
     lines += [".options klu rshunt=1e12",
               ".control",
-              f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}",
+              f"set xtrtol={lane.XTRTOL}",
+              f"tran {step:.3g} {lane.run_stop(tstop, step):.6g} 0 {step:.3g}",
               "let tlast = time[length(time)-1]",
               'echo "last_time = $&tlast"',
               "wrdata " + table.replace(".txt", ".dat") + " " + " ".join(saved),

@@ -244,11 +244,12 @@ def eye_error_pct(scan_mv, pad_mv):
 
 # BENCH FUNCTION
 
-def scan_agreement(folder, vvp, params, errors, offsets, final):
+def scan_agreement(folder, vvp, params, errors, offsets, final, path=None, characterised=None):
     """Threshold scan of the real tscan on the model's characterised pad, against that pad's own eye.
 
     The pad comes from one path run at the FFE setting and tail code the logic chose, and the DAC,
-    offset and sampling instant from the monitor's characterisation at the corner."""
+    offset and sampling instant from the monitor's characterisation at the corner. Either run is
+    made here unless given (eyemodel.characterise_path and monitor.characterise results)."""
     folder = Path(folder)
     spent = {}
 
@@ -268,9 +269,12 @@ def scan_agreement(folder, vvp, params, errors, offsets, final):
 
     ffe = (final["ffe_cursor"], final["ffe_post"], final["ffe_lift"])
     tail = final["tail"]
-    path = timed("path", eyemodel.characterise_path, spice.run_dir("train_scanpath"), ffe, tail)
+    if path is None:
+        path = timed("path", eyemodel.characterise_path, spice.run_dir("train_scanpath"), ffe, tail)
     pad = pad_characterisation(path)
-    characterised = checked_monitor(timed("monitor", monitor.characterise, spice.run_dir("train_monitor")))
+    if characterised is None:
+        characterised = timed("monitor", monitor.characterise, spice.run_dir("train_monitor"))
+    characterised = checked_monitor(characterised)
 
     monitor_file = folder / "monitor.params"
     monitor_file.write_text(monitor_params_text(pad, characterised, ffe, tail))

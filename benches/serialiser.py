@@ -28,6 +28,9 @@ PRBS_SEED = 0x7F
 MIN_COMPARED = 64
 PREDRIVER_LOAD = 38.4e-15      # 24 segment switch gates of 1.6 fF
 LOGIC_CLOCK_FINS = 4
+# Maximum time step. At typical 2 ps moved every setup and hold margin by 0.2 ps or less against
+# 1 ps, with the same bits, at 62 % of the CPU (537 against 332 s).
+MAX_STEP = 2e-12
 
 # Design latency: the nibble reaches the 8:4 outputs four quarter-rate periods after the ck0
 # edge that made the capturing ckdiv4 fall, the ck270 rank takes it 120 ps later, and slot 1
@@ -191,7 +194,7 @@ def deck(folder, tstop, launches, words, probes, output):
     else:
         print("serialiser: no mux4 cell, so each output is loaded with 1 fF instead", file=sys.stderr)
         lines += [f"Cload_{net} {net} 0 1f" for net in outputs]
-    lines += ["", ".control", f"tran 0.5p {tstop:.6g} 0 1p",
+    lines += ["", ".control", f"tran 0.5p {tstop:.6g} 0 {MAX_STEP:.3g}",
               "let tlast = time[length(time)-1]",
               'echo "last_time = $&tlast"',
               "let iser = -i(vser)", "let idiv = -i(vdiv)"]

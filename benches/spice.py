@@ -3,6 +3,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 
@@ -125,3 +127,20 @@ def read_wrdata(path, names):
     for k, name in enumerate(names):
         out[name] = data[:, 2 * k + 1]
     return out
+
+
+def cosine_series(values, period, harmonics):
+    """B-source expression (V=...) of a periodic waveform from its samples, taken evenly over one
+    period from time 0: the mean and the first harmonics. A sum of cosines puts no breakpoints in a
+    transient, where a PWL or pulse source restarts the time step small at each of its corners."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or v.size < 2 * harmonics + 2 or not np.all(np.isfinite(v)):
+        raise ValueError("a cosine series needs finite samples, more than two a harmonic")
+    if not period > 0:
+        raise ValueError("the period must be positive")
+    c = np.fft.rfft(v) / v.size
+    w = 2 * np.pi / period
+    terms = [f"{c[0].real:.6f}"]
+    for k in range(1, harmonics + 1):
+        terms.append(f"{2 * abs(c[k]):.6f}*cos({k * w:.6e}*time+{np.angle(c[k]):.6f})")
+    return "V=" + "+".join(terms)

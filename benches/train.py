@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 import argparse
-import fcntl
-import hashlib
 import math
 import os
-import pickle
 import re
 import resource
 import subprocess
@@ -15,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockchar  # noqa: E402
+import shared  # noqa: E402
 import spice  # noqa: E402
 from lanemeas import MeasureError, scalar  # noqa: E402
 
@@ -381,66 +379,57 @@ def timed(log, part, function, *args, **kwargs):
     return result
 
 
-# SHARED TRAINING
-# The clocks bench's case with the bench's errors, the model bench and the lane bench train the same
-# model on the same netlist at one corner. The first of them to get there trains, under a lock, and
-# leaves its results for the others, which wait for the lock and read them. The key holds every
-# input of the training, so a changed netlist, corner, script or error case trains afresh.
-CACHE = ROOT / "build" / "train-cache"
-CACHE_INPUTS = ("circuits", "benches", "model", "rtl")
-
+# SHARED RESULTS (see shared.py)
 
 def training_key(errors, split):
-    digest = hashlib.sha256()
-    digest.update(repr((spice.corner(), spice.vdd(), tuple(float(e) for e in errors), bool(split))).encode())
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        given = os.environ.get(name)
-        digest.update(name.encode() + (functional_text(Path(given).read_text()).encode() if given else b"-"))
-    if not os.environ.get("SIGNOFF_HEADER"):
-        digest.update(repr(sorted(spice.CORNERS[spice.corner()].items())).encode())
-        digest.update(os.environ.get("SIGNOFF_WIRESCALE", "1").encode())
-    for folder in CACHE_INPUTS:
-        for path in sorted((ROOT / folder).rglob("*")):
-            if path.is_file() and path.suffix in (".py", ".sp", ".sv", ".f", ".txt"):
-                digest.update(str(path.relative_to(ROOT)).encode() + path.read_bytes())
-    return digest.hexdigest()[:24]
-
-
-def functional_text(text):
-    """A header or netlist without its comment lines and the clock-error parameters, which the key
-    carries on its own, so that the benches' own titles do not part their keys."""
-    return "\n".join(line for line in text.splitlines()
-                     if not line.lstrip().startswith("*") and not re.match(r"(?i)\.param\s+duty_[iq]_ps\s*=", line))
+    return shared.input_key("train", tuple(float(e) for e in errors), bool(split))
 
 
 def shared_train(folder, errors, log, split=False):
     """train(), or its results from another bench of this corner that trained first."""
-    CACHE.mkdir(parents=True, exist_ok=True)
-    key = training_key(errors, split)
-    stored = CACHE / f"{key}.pickle"
-    with open(CACHE / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if stored.exists():
-            with open(stored, "rb") as handle:
-                result, trained_log = pickle.load(handle)
-            for name, value in trained_log.items():
-                log[name if not name.startswith("cpu_s_") else "shared_" + name] = value
-            log["training_shared"] = 1
-            return result
+    def compute():
         before = dict(log)
         result = train(folder, errors, log, split)
-        with open(stored.with_suffix(".part"), "wb") as handle:
-            pickle.dump((result, {k: v for k, v in log.items() if k not in before}), handle)
-        stored.with_suffix(".part").replace(stored)
-        log["training_shared"] = 0
-        return result
+        return result, {k: v for k, v in log.items() if k not in before}
+
+    (result, trained_log), was_shared = shared.once(training_key(errors, split), compute)
+    if was_shared:
+        for name, value in trained_log.items():
+            log[name if not name.startswith("cpu_s_") else "shared_" + name] = value
+    log["training_shared"] = int(was_shared)
+    return result
+
+
+def shared_monitor(folder, log):
+    """The monitor's characterisation at this corner (monitor.characterise), computed once."""
+    import monitor
+    if not hasattr(monitor, "shared_characterisation"):
+        raise MeasureError("benches/monitor.py has no shared_characterisation()")
+    before = cpu_seconds()
+    result, was_shared = monitor.shared_characterisation(folder)
+    log["monitor_shared"] = int(was_shared)
+    log["cpu_s_monitor_characterise"] = cpu_seconds() - before
+    return result
+
+
+def shared_path(folder, ffe, tail, log):
+    """The driver path's step responses at this FFE setting and tail code, computed once."""
+    import eyemodel
+    ffe, tail = tuple(int(n) for n in ffe), int(tail)
+    before = cpu_seconds()
+    result, was_shared = shared.once(shared.input_key("path", ffe, tail),
+                                     lambda: eyemodel.characterise_path(folder, ffe, tail))
+    log["path_shared"] = int(was_shared)
+    log["cpu_s_path"] = cpu_seconds() - before
+    return result
 
 
 def train(folder, errors, log, split=False):
     """Detectors, coarse trims, model, fine trims, model again. Returns the merged table, the
     detector parameters, the offsets, the model and its figures on the merged table, and the fine run.
     With split, each trim pass runs in parts side by side (see clockchar.coarse)."""
-    detector, raw = timed(log, "detectors", detector_parameters)
+    # The detectors see no clock error, so the four clocks cases of a corner share their runs.
+    (detector, raw), _ = timed(log, "detectors", shared.once, shared.input_key("detectors"), detector_parameters)
     sigma = offset_sigma_mv(sa_input_fins())
     log["offset_sigma_mv"] = sigma
     for block in ("dutydet", "quaddet"):
@@ -587,18 +576,12 @@ def replay_phases(waves, record, table, codes, errors, vdd):
 
 
 def fourier(values, harmonics=HARMONICS):
-    """A replayed phase as a B-source expression of its first harmonics.
+    """A replayed phase, sampled at 1 ps, as a B-source expression of its first harmonics.
 
     PWL replay put a breakpoint every 2 ps on every source, and the solver restarted with small steps
     at each, which made the check cost 57 CPU s a ns. A sum of cosines has no breakpoints."""
-    v = np.asarray(values, dtype=float)
-    n = v.size
-    c = np.fft.rfft(v) / n
-    w = 2 * np.pi / (n * 1e-12)
-    terms = [f"{c[0].real:.6f}"]
-    for k in range(1, min(harmonics, n // 2 - 1) + 1):
-        terms.append(f"{2 * abs(c[k]):.6f}*cos({k * w:.6e}*time+{np.angle(c[k]):.6f})")
-    return "V=" + "+".join(terms)
+    values = np.asarray(values, dtype=float)
+    return spice.cosine_series(values, values.size * 1e-12, min(harmonics, values.size // 2 - 1))
 
 
 def clk_pwl(vdd, tstop):
@@ -795,7 +778,11 @@ def model_mode(folder, fig, log):
         fig[name] = final[name]
 
     import scanmodel
-    fig.update(timed(log, "scan", scanmodel.scan_agreement, folder, vvp, params, errors, offsets, final))
+    ffe = (final["ffe_cursor"], final["ffe_post"], final["ffe_lift"])
+    path = shared_path(spice.run_dir("train_scanpath"), ffe, final["tail"], log)
+    characterised = shared_monitor(spice.run_dir("train_monitor"), log)
+    fig.update(timed(log, "scan", scanmodel.scan_agreement, folder, vvp, params, errors, offsets, final,
+                     path, characterised))
 
     bad = (BAD_DUTY_PS, errors[1], errors[2])
     if not beyond_range(merged, bad, detector):
@@ -860,16 +847,18 @@ def lane_mode(folder, fig, log):
     if doubled_wires():
         print("train: doubled wire loads, so the model eye and the scan replay are not run", file=sys.stderr)
         return
+    path = shared_path(spice.run_dir("train_eyepath"), ffe, final["tail"], log)
     model = timed(log, "eyemodel", eyemodel.model_eye, spice.run_dir("train_eyemodel"),
-                  [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"])
+                  [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"], path)
     fig["model_eye_height_mv"] = model["model_eye_height_mv"]
     transistor = scalar(lane_figures["eye_height_mv"], "eye_height_mv", positive=True)
     fig["model_eye_error_pct"] = 100 * abs(model["model_eye_height_mv"] - transistor) / transistor
 
     # scan replay on the lane's recorded pads
     import replay
+    characterised = shared_monitor(spice.run_dir("train_monitor"), log)
     fig.update(timed(log, "replay", replay.run, spice.run_dir("train_lane"), spice.run_dir("train_replay"),
-                     characterise_folder=spice.run_dir("train_monitor")))
+                     characterised=characterised))
 
 
 def doubled_wires():

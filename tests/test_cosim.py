@@ -119,8 +119,9 @@ echo "last_time = $&tlast"
 .end
 """
     with pytest.raises((cosim.CosimError, spice.SimError)):
-        # ngspice can hang in the co-simulator's thread here, so a time-out counts as the failure
-        cosim.check_log(spice.run(folder, "missing.sp", deck, 200e-12, timeout=60))
+        # ngspice can hang in the co-simulator's thread here, so a time-out counts as the failure;
+        # the deck takes well under a second when it does not hang
+        cosim.check_log(spice.run(folder, "missing.sp", deck, 200e-12, timeout=15))
 
 
 def test_prbs7_through_cosim():

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -674,13 +675,16 @@ def test_slot_widths_refuse_garbled_input(link):
 
 
 def source_wave(lines, name, time):
-    """A bench phase's source voltage, from its pulse line."""
-    line = next(item for item in lines if item.startswith(f"V{name} "))
-    low, high, delay, rise, fall, width, period = (float(x) for x in line.split("pulse(")[1].rstrip(")").split())
-    local = np.mod(time - delay, period)
-    knots_t = [0.0, rise, rise + width, rise + width + fall, period]
-    knots_v = [low, high, high, low, low]
-    return np.where(time < delay, low, np.interp(local, knots_t, knots_v))
+    """A bench phase's source voltage, from its B-source line (a mean and a sum of cosines)."""
+    line = next(item for item in lines if item.startswith(f"B{name} "))
+    expression = line.split(" V=", 1)[1]
+    mean = float(expression.split("+", 1)[0])
+    terms = re.findall(r"([-\d.e]+)\*cos\(([-+\d.e]+)\*time\+([-+\d.e]+)\)", expression)
+    assert len(terms) == lanebench.CLOCK_HARMONICS
+    wave = np.full_like(time, mean)
+    for amplitude, omega, phase in terms:
+        wave += float(amplitude) * np.cos(float(omega) * time + float(phase))
+    return wave
 
 
 def test_clock_sources_carry_the_duty_and_quadrature_errors():
@@ -728,3 +732,10 @@ def test_segment_enables_one_leg_each_with_complements():
 def test_lane_inputs_refuse_bad_codes_and_errors(codes, errors):
     with pytest.raises((ValueError, MeasureError)):
         lanebench.check_inputs(codes, errors)
+
+
+def test_run_stops_half_a_step_past_the_window():
+    assert lanebench.run_stop(20.36e-9, 2e-12) == pytest.approx(20.361e-9, abs=1e-18)
+    assert lanebench.run_stop(20.36e-9, 1e-12) == pytest.approx(20.3605e-9, abs=1e-18)
+    steps = lanebench.run_stop(lanebench.lane_stop(), 2e-12) / 2e-12
+    assert abs(steps - round(steps)) == pytest.approx(0.5, abs=1e-6)

@@ -47,3 +47,20 @@ def test_run_times_out(tmp_path):
     deck = "* endless\nV1 a 0 1\nR1 a 0 1k\n.control\nshell sleep 30\n.endc\n.end\n"
     with pytest.raises(spice.SimError, match="no result"):
         spice.run(tmp_path, "endless.sp", deck, timeout=2)
+
+
+def test_cosine_series_gives_mean_amplitude_and_phase():
+    period = 160e-12
+    t = np.arange(400) * period / 400
+    values = 0.35 + 0.2 * np.cos(2 * np.pi * t / period - 0.5) + 0.05 * np.cos(2 * np.pi * 3 * t / period + 1.0)
+    expression = spice.cosine_series(values, period, 4)
+    assert expression.startswith("V=0.350000+0.200000*cos(3.926991e+10*time+-0.500000)")
+    assert "0.050000*cos(1.178097e+11*time+1.000000)" in expression
+    assert expression.count("cos(") == 4
+
+
+def test_cosine_series_refuses_garbled_input():
+    for values, period in (([0.1] * 5, 1e-12), ([0.1, float("nan")] * 10, 1e-12), ([0.1] * 20, 0.0),
+                           ([[0.1] * 20], 1e-12)):
+        with pytest.raises(ValueError):
+            spice.cosine_series(values, period, 4)

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import clockchar  # noqa: E402
+import shared  # noqa: E402
 import train  # noqa: E402
 from lanemeas import MeasureError  # noqa: E402
 
@@ -466,8 +467,8 @@ def test_doubled_wires_from_signoff_setting_or_header(monkeypatch, tmp_path):
 def test_functional_text_drops_titles_and_error_parameters():
     clocks = "* typical duty_i_ps=8 duty_q_ps=-8\n.include x.pm\n.param vdd=0.7\n.param duty_i_ps=8\n.param duty_q_ps=-8\n"
     model = "* typical\n.include x.pm\n.param vdd=0.7\n"
-    assert train.functional_text(clocks) == train.functional_text(model)
-    assert train.functional_text(model) != train.functional_text(model.replace("0.7", "0.665"))
+    assert shared.functional_text(clocks) == shared.functional_text(model)
+    assert shared.functional_text(model) != shared.functional_text(model.replace("0.7", "0.665"))
 
 
 def test_shared_train_trains_once_and_shares(monkeypatch, tmp_path):
@@ -479,7 +480,7 @@ def test_shared_train_trains_once_and_shares(monkeypatch, tmp_path):
         log["first_dcc_i"] = 12
         return ("table", folder)
 
-    monkeypatch.setattr(train, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
     monkeypatch.setattr(train, "train", fake_train)
     monkeypatch.setattr(train, "training_key", lambda errors, split: f"k{errors[0]}")
     first, second, other = {}, {}, {}
@@ -495,9 +496,48 @@ def test_shared_train_leaves_nothing_when_training_fails(monkeypatch, tmp_path):
     def failing(folder, errors, log, split=False):
         raise MeasureError("no lock")
 
-    monkeypatch.setattr(train, "CACHE", tmp_path / "cache")
+    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
     monkeypatch.setattr(train, "train", failing)
     monkeypatch.setattr(train, "training_key", lambda errors, split: "k")
     with pytest.raises(MeasureError):
         train.shared_train("a", (8.0, -8.0, 0.5), {})
     assert not list((tmp_path / "cache").glob("*.pickle"))
+
+
+def test_once_computes_once_a_key(monkeypatch, tmp_path):
+    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
+    calls = []
+
+    def compute(value):
+        def work():
+            calls.append(value)
+            return {"levels": [value, value + 1]}
+        return work
+
+    assert shared.once("a", compute(1)) == ({"levels": [1, 2]}, False)
+    assert shared.once("a", compute(5)) == ({"levels": [1, 2]}, True)
+    assert shared.once("b", compute(7)) == ({"levels": [7, 8]}, False)
+    assert calls == [1, 7]
+
+
+def test_once_stores_nothing_when_compute_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
+
+    def failing():
+        raise MeasureError("no decision")
+
+    with pytest.raises(MeasureError):
+        shared.once("a", failing)
+    assert shared.once("a", lambda: 3) == (3, False)
+
+
+def test_input_key_parts_corner_and_inputs(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    base = shared.input_key("path", (16, 8, 0), 25)
+    assert base == shared.input_key("path", (16, 8, 0), 25)
+    assert base != shared.input_key("path", (16, 8, 0), 24)
+    assert base != shared.input_key("monitor")
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    assert base != shared.input_key("path", (16, 8, 0), 25)

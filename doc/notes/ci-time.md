@@ -13,6 +13,13 @@ Signoff starts the benches in the order of their rows, eight at a time. The two 
 | Doubled-wire lanes leave out the model eye and the scan replay, whose rows hold at the drawn loads | about 75 s and 580 to 960 s of each run | yes |
 | Coarse trim pass at a 4 ps step instead of 2 ps | the stepped deck stalled with "Timestep too small" at 0.35 ns at typical | no |
 | Monitor bench decides its nominal levels at five codes instead of 33 | characterisation fell from about 150 to 87 CPU s | yes |
+| Lane and scan replay at 2 ps at fast too, with trtol 7 under the co-simulation (note on lane cost, settling and time step) | the fast lane deck fell from 2830 to 1891 CPU s, eye 0.5 mV lower, but with cosine phases the same setting stopped part-way | no: fast keeps 1 ps |
+| Lane phases as sums of cosines instead of pulse sources | the lane deck cost 80 % at typical (1352 against 1696 CPU s), eye 0.25 mV higher | yes |
+| Serialiser at 2 ps instead of 1 ps | 332 against 537 CPU s at typical, every margin within 0.2 ps; slow 348 s, fast 317 s | yes |
+| One monitor characterisation a corner, made by whichever of the monitor, model and lane benches comes first, under the same keyed lock as the training; one driver path run for the model's scan and the lane's model eye; one detector characterisation for the four clocks runs | about 260 CPU s in each of two benches a corner, 61 s for the path, 45 s in three clocks runs | yes |
+| Clock trim decks with sums of cosines instead of PWL sources | a coarse part cost 85 % (146 against 171 CPU s) but stopped with "timestep too small" at its last point, which a stop time half a step past the window would avoid (as in the lane) | no: small gain for a change of every trim table |
+| Coarse trim map taken once a corner with the bench's errors and shared by the four error cases | not run: one pair's trim stood for the other's by up to 1.5 ps under opposite duty errors, so a shared map would steer the fine pass off and cost a second fine pass | no |
+| The co-simulation test's time-out cut from 60 to 15 s | the suite fell from about 3.5 to 2.3 minutes | yes |
 
 ## Open
 

@@ -41,7 +41,7 @@ The fit without the two ramps is subtracted from the samples, and what is left i
 
 The nonlinear terms matter. With only linear interference terms the fit left 3.5 mV rms at slow, and the quarter changes ranged from -3.9 % to +2.3 % with the choice of terms. That residual was set by the pattern (0.92 correlation between bits one period apart, and 0.9998 between the 1 ps and 2 ps runs), and grouping it by the bit, the following bit and the two preceding bits showed 11 mV between groups. With the combinations in the fit the misfit fell to 1.0 mV at slow and 0.5 mV at typical and fast. The check's own scatter is then about 0.6 % at slow (1.0 mV over about 32 samples in each quarter, on a 43 mV level).
 
-### Results
+## Results
 
 Re-measured from the stored runs, same codes and errors as in Results below.
 
@@ -108,6 +108,29 @@ At fast the 2 ps run stopped with "timestep too small" at 14.1 ns. We ran that d
 Every 2 ps run reported a singular matrix right after the start at an internal node of a dcc gate-load device (xslice.xdcci.ncap_n2p, or ncap_p1p with rshunt), which the 1 ps run did not. All three stops lie about 5.5 ps after a falling ckdiv4 edge, four ckdiv4 periods apart. With Gear integration the run completed at 65 % of the 1 ps run's CPU, with the same errors and energy, but its eye was 3.0 mV lower (74.5 against 77.5 mV) and 0.01 UI narrower. That is well beyond the 0.3 mV that the step moved the eye at slow, so the bench keeps 1 ps at fast and at every corner other than typical and slow.
 
 Later, with the present circuits, two fast runs side by side with the same hand-set codes (dcc I 20, dcc Q 43, qtrim Q 28, which leave a 7 ps UI spread at fast) compared 1 ps with 1.5 ps. Both completed with 0 / 256 errors, 0.77 UI and 0.388 pJ/bit. The eye was 69.34 mV at 1 ps and 69.17 mV at 1.5 ps, and the 1.5 ps run cost 2127 CPU s against 2415 s (88 %). With those codes both runs failed the settling check alike (1s at 1.33 and 1.34 %). The bench keeps 1 ps at fast: the saving is small, and 1.5 ps has not been run with the logic's codes, where a failed step would stop the bench.
+
+### trtol, cosine phases and the 2 ps step at fast
+
+The logic's co-simulation is an XSPICE device, and with any XSPICE device in a deck ngspice lowers trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every lane log). That tightens only the analog time-step control; the logic's events keep their own queue. `set xtrtol=7` in the control section restores the usual value.
+
+The phase sources were pulse sources, whose corners put sixteen breakpoints in each 160 ps period, and the solver restarts small after each. They are now sums of cosines of the same trapezoids (60 harmonics, 3.8 mV of ripple near the corners; the bench's test checks every crossing to 0.01 ps and the 20 to 80 % time to 0.05 ps).
+
+Lane runs with the codes of the sign-off run of 4b6a588 (typical: dcc I 12, dcc Q 52, qtrim Q 29; fast: 14, 50, 30; tail 25, FFE 16/8/0), each on its own core beside the others:
+
+| Run | Result | Eye (mV) | Width (UI) | Energy (pJ/bit) | CPU (s) |
+|---|---|---|---|---|---|
+| typical, 2 ps, pulse, trtol 1 | 0 / 259 | 74.25 | 0.89 | 0.3364 | 1696 |
+| typical, 2 ps, pulse, trtol 7 | 0 / 259 | 74.25 | 0.89 | 0.3364 | 1674 |
+| typical, 2 ps, cosines, trtol 1 | 0 / 259 | 74.50 | 0.88 | 0.3364 | 1352 |
+| fast, 2 ps, pulse, trtol 1 | stopped, "timestep too small" at 3.22 ns | | | | |
+| fast, 2 ps, pulse, trtol 7 | 0 / 256 | 79.82 | 0.86 | 0.3988 | 1891 |
+| fast, 2 ps, cosines, trtol 1 | 0 / 256 | 79.42 | 0.86 | 0.3988 | 1413 |
+| fast, 2 ps, cosines, trtol 7 (`signoff sim`, trained afresh to the same codes) | stopped at 4.50 ns | | | | |
+| fast, 2 ps, cosines, trtol 7, doubled wire loads (`signoff sim`) | stopped at 8.35 ns | | | | |
+
+The fast run at 1 ps in the sign-off run of 4b6a588 read 80.34 mV, 0.86 UI and 0.3987 pJ/bit for 2830 CPU s. At fast the 2 ps step completes or stops with "timestep too small" from one variant to the next, so fast keeps 1 ps. At typical trtol changed nothing but the settling figures (0s: 0.2249 against 0.2087 %); the lane and the scan replay run with trtol 7, the setting of the sign-off runs since.
+
+With cosine phases the solver walks on whole steps, and a stop time on a whole number of steps left a last step of 2.5e-24 s, which ngspice refused as "timestep too small" at the very end of a slow run with doubled wire loads (its data rows reach the stop time). The transient now stops half a step past the measured window.
 
 ## Results
 
