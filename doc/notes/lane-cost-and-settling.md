@@ -127,6 +127,7 @@ Lane runs with the codes of the sign-off run of 4b6a588 (typical: dcc I 12, dcc 
 | fast, 2 ps, cosines, trtol 1 | 0 / 256 | 79.42 | 0.86 | 0.3988 | 1413 |
 | fast, 2 ps, cosines, trtol 7 (`signoff sim`, trained afresh to the same codes) | stopped at 4.50 ns | | | | |
 | fast, 2 ps, cosines, trtol 7, doubled wire loads (`signoff sim`) | stopped at 8.35 ns | | | | |
+| fast, 1 ps, cosines, trtol 7 (the bench as it stands) | 0 / 256 | 80.31 | 0.86 | 0.3987 | 2252 |
 
 The fast run at 1 ps in the sign-off run of 4b6a588 read 80.34 mV, 0.86 UI and 0.3987 pJ/bit for 2830 CPU s. At fast the 2 ps step completes or stops with "timestep too small" from one variant to the next, so fast keeps 1 ps. At typical trtol changed nothing but the settling figures (0s: 0.2249 against 0.2087 %); the lane and the scan replay run with trtol 7, the setting of the sign-off runs since.
 
