@@ -27,15 +27,15 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Row (specification) | Limit | slow | typical | fast | Bench, source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 259 | 0 / 259 | 0 / 256 | lane, schematic |
-| Far-end eye height | 30 mV or more at slow | 50.3 mV | 74.2 mV | 80.3 mV | lane, schematic |
-| Far-end eye width | 0.45 UI or more at slow | 0.87 UI | 0.89 UI | 0.86 UI | lane, schematic |
+| Far-end eye height | 30 mV or more at slow | 50.4 mV | 74.5 mV | 80.3 mV | lane, schematic |
+| Far-end eye width | 0.45 UI or more at slow | 0.87 UI | 0.88 UI | 0.86 UI | lane, schematic |
 | Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.292 pJ/bit | 0.336 pJ/bit | 0.399 pJ/bit | lane, schematic |
-| Model's eye against the transistors | 20 % or less | 3.4 % | 0.7 % | 0.1 % | lane, model and schematic |
+| Model's eye against the transistors | 20 % or less | 3.2 % | 1.0 % | 0.1 % | lane, model and schematic |
 | Spread of the four UI widths after correction, worst of four error cases | 2 ps or less | 1.30 ps | 0.52 ps | 0.86 ps | clocks, schematic |
 | Cold bring-up | 4096 word clocks or less | 714 | 697 | 648 | model |
 | Clock error beyond range flagged | flag raised, never locks | raised | raised | raised | model |
 | Detector decisions disagreeing with the model (project row) | 0 | 0 of 18 | 0 of 18 | 0 of 18 | model, schematic against model |
-| Monitor's residual offset after swap averaging, worst of 20 seeds | 6 mV or less | 3.75 mV | 2.87 mV | 3.00 mV | monitor, schematic |
+| Monitor's residual offset after swap averaging, worst of 20 seeds | 6 mV or less | 3.75 mV | 2.63 mV | 2.75 mV | monitor, schematic |
 | Threshold scan against the model's pad eye | 20 % or less | 4.4 % | 4.7 % | 4.0 % | model |
 | Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 | 0 | 0 | lane, schematic replay |
 | Monitor sampling instant against the middle of the pad UI (project row) | 10 ps or less | +6.25 ps | +0.75 ps | -2.25 ps | monitor, schematic |
@@ -47,9 +47,9 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Flow rows | | not built | | | |
 
-Every figure above is from one run: `.ci/run` on a clean clone of commit 4b6a588 with an empty HOME, which ended SIGNOFF OPEN (every failed row is a flow row in `signoff/pending`) after 101 minutes on 8 cores, with two of our own lane runs sharing the machine for its first 45 minutes. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png.
+Every figure above is from one run: `.ci/run` on a clean clone of commit d6efab0 with an empty HOME, which ended SIGNOFF OPEN (every failed row is a flow row in `signoff/pending`) after 88 minutes on 8 cores, with nothing else on the machine. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png.
 
-Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the dcc at three crossed corners and the quadrature detector's bench at one, the benches' CPU budgets, the lane's cost against the first lane's, and the time of CI itself (101 minutes against 90). The monitor has not been run at the crossed corners.
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the dcc at three crossed corners and the quadrature detector's bench at one, the benches' CPU budgets, the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run at the crossed corners.
 
 ### Doubled wire loads
 
@@ -58,11 +58,11 @@ Every wire load doubled (wirescale 2), lane bench with the bench's clock errors 
 | Figure | slow, drawn | slow, doubled | typical, drawn | typical, doubled | fast, drawn | fast, doubled |
 |---|---|---|---|---|---|---|
 | Errors / bits | 0 / 259 | 0 / 259 | 0 / 259 | 0 / 259 | 0 / 256 | 0 / 256 |
-| Eye height | 50.3 mV | 34.4 mV | 74.2 mV | 72.3 mV | 80.3 mV | 80.0 mV |
-| Eye width | 0.87 UI | 0.69 UI | 0.89 UI | 0.88 UI | 0.86 UI | 0.87 UI |
+| Eye height | 50.4 mV | 34.4 mV | 74.5 mV | 72.5 mV | 80.3 mV | 80.0 mV |
+| Eye width | 0.87 UI | 0.69 UI | 0.88 UI | 0.88 UI | 0.86 UI | 0.87 UI |
 | Energy | 0.292 pJ/bit | 0.295 pJ/bit | 0.336 pJ/bit | 0.339 pJ/bit | 0.399 pJ/bit | 0.401 pJ/bit |
 
-The drawn columns and the slow and typical doubled columns are from the sign-off run above. The slow doubled run failed its own settling check (1s at 1.78 %, 0s at 1.93 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured; its figures here are read from that run's data. Its 34.4 mV would meet the 30 mV stretch row. The fast doubled column is from `make wires CORNER=fast` on the same tree. Doubling the loads costs 16 mV and 0.18 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), 2 mV at typical and nothing at fast.
+The drawn columns and the slow and typical doubled columns are from the sign-off run above. The slow doubled run failed its own settling check (1s at 1.77 %, 0s at 1.83 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured; its figures here are read from that run's data (`benches/lane.py --measure-only`). Its 34.4 mV would meet the 30 mV stretch row. The fast doubled column is from `make wires CORNER=fast` on commit 4b6a588, before the lane's phase sources became sums of cosines, which moved the eye by 0.4 mV or less in side-by-side runs. Doubling the loads costs 16 mV and 0.18 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), 2 mV at typical and nothing at fast.
 
 ## Set-up and use
 

@@ -25,7 +25,7 @@ UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q,
 | -8, -8 ps | 1.30 (54, 55, 30), before 23.5 | 0.47 (52, 52, 29), before 21.2 | 0.78 (50, 50, 30), before 20.5 | 2 ps |
 | -8, 0 ps | 0.46 (54, 32, 31), before 14.2 | 0.24 (52, 32, 30), before 12.7 | 0.51 (50, 32, 31), before 12.4 | 2 ps |
 
-All twelve cases are from the sign-off run of commit 4b6a588 (`.ci/run` on a clean clone), with the monitor clock's selectors and the mux's data-side PMOS on the phases. The model's own spread at the same codes agrees with the transistors within 0.07 ps in every case.
+All twelve cases are from the sign-off run of commit d6efab0 (`.ci/run` on a clean clone), which read the same spreads as that of 4b6a588, with the monitor clock's selectors and the mux's data-side PMOS on the phases. The model's own spread at the same codes agrees with the transistors within 0.07 ps in every case.
 
 The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs of an earlier sign-off run and a later fast run, before the monitor and the mux change, which moved the spreads by up to 0.06 ps). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
 
@@ -68,26 +68,26 @@ Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor 
 |---|---|---|---|---|
 | Codes from the logic (dcc I, dcc Q, qtrim Q) | 10, 54, 30 | 12, 52, 29 | 14, 50, 30 | |
 | Errors / bits compared | 0 / 259 | 0 / 259 | 0 / 256 | 0 errors, 254 bits or more |
-| Eye height | 50.3 mV | 74.2 mV | 80.3 mV | 30 mV at slow |
-| Eye width | 0.87 UI | 0.89 UI | 0.86 UI | 0.45 UI at slow |
+| Eye height | 50.4 mV | 74.5 mV | 80.3 mV | 30 mV at slow |
+| Eye width | 0.87 UI | 0.88 UI | 0.86 UI | 0.45 UI at slow |
 | Energy per bit | 0.292 pJ/bit | 0.336 pJ/bit | 0.399 pJ/bit | 1.0 pJ/bit at typical (stretch 0.6) |
 | Model's eye height (model) | 52.1 mV | 73.7 mV | 80.2 mV | |
-| Model against transistors | +3.4 % | -0.7 % | -0.1 % | 20 % |
-| Settling: driver current, 1s, 0s | -0.24, 0.60, 0.33 % | -0.18, 0.43, 0.22 % | -0.54, 0.52, 0.23 % | 1 % |
-| UI spread at the phase drivers | 0.55 ps | 0.55 ps | 0.91 ps | |
+| Model against transistors | +3.2 % | -1.0 % | -0.1 % | 20 % |
+| Settling: driver current, 1s, 0s | -0.24, 0.57, 0.30 % | -0.18, 0.41, 0.24 % | -0.54, 0.52, 0.23 % | 1 % |
+| UI spread at the phase drivers | 0.57 ps | 0.58 ps | 0.92 ps | |
 | Monitor power in the lane | 0.19 mW | 0.22 mW | 0.27 mW | |
 
-Every column is from the sign-off run of commit 4b6a588 (`.ci/run` on a clean clone), schematic with the logic's codes. The fast lane runs at a 1 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md). Against the previous sign-off run the slow eye gained 6.3 mV and 0.05 UI from the mux's data-side PMOS (doc/notes/slow-eye-margin.md), and the monitor on the pads added 0.2 to 0.27 mW.
+Every column is from the sign-off run of commit d6efab0 (`.ci/run` on a clean clone), schematic with the logic's codes. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md). Against the run of 4b6a588, with pulse sources, the eyes moved by 0.3 mV or less and the typical width by 0.01 UI. Against the previous sign-off run the slow eye gained 6.3 mV and 0.05 UI from the mux's data-side PMOS (doc/notes/slow-eye-margin.md), and the monitor on the pads added 0.2 to 0.27 mW.
 
-With every wire load doubled, from the same sign-off run at slow and typical and from `make wires CORNER=fast` on the same tree:
+With every wire load doubled, from the same sign-off run at slow and typical and from `make wires CORNER=fast` on commit 4b6a588:
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| Eye height, drawn and doubled | 50.3, 34.4 mV | 74.2, 72.3 mV | 80.3, 80.0 mV |
-| Eye width, drawn and doubled | 0.87, 0.69 UI | 0.89, 0.88 UI | 0.86, 0.87 UI |
+| Eye height, drawn and doubled | 50.4, 34.4 mV | 74.5, 72.5 mV | 80.3, 80.0 mV |
+| Eye width, drawn and doubled | 0.87, 0.69 UI | 0.88, 0.88 UI | 0.86, 0.87 UI |
 | Energy, drawn and doubled | 0.292, 0.295 pJ/bit | 0.336, 0.339 pJ/bit | 0.399, 0.401 pJ/bit |
 
-The slow run with doubled loads failed the lane's settling check (1s 1.78 %, 0s 1.93 % against 1 %), so signoff took no figure from it and the stretch rows at slow are unmeasured; its figures are read from the run's data (doc/notes/doubled-wires.md).
+The slow run with doubled loads failed the lane's settling check (1s 1.77 %, 0s 1.83 % against 1 %), so signoff took no figure from it and the stretch rows at slow are unmeasured; its figures are read from the run's data (doc/notes/doubled-wires.md).
 
 The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). Its path run carries no monitor on the pads (about 4 fF a pad, 2 % of the pad capacitance). With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, and 0.44 ps at fast from a run of the jitter deck alone, all from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) was 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow, in eye-model runs before the pre-driver and mux changes. These are estimates from the model, and no bathtub is drawn yet.
 
@@ -135,18 +135,18 @@ Bench `monitor`, schematic, nominal monclk and mondes, 20 fixed mismatch seeds o
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Residual offset after swap averaging, worst of 20 seeds at -160, 0 and +160 mV | 3.75 mV | 2.87 mV | 3.00 mV | 6 mV |
-| Residual offset, rms | 1.52 mV | 1.31 mV | 1.35 mV | |
-| sa offset at the pads before swap averaging, sigma | 26.0 mV | 29.4 mV | 35.9 mV | |
+| Residual offset after swap averaging, worst of 20 seeds at -160, 0 and +160 mV | 3.75 mV | 2.63 mV | 2.75 mV | 6 mV |
+| Residual offset, rms | 1.44 mV | 1.23 mV | 1.28 mV | |
+| sa offset at the pads before swap averaging, sigma | 26.1 mV | 29.4 mV | 35.9 mV | |
 | DAC step, mean | 6.11 mV | 5.39 mV | 4.36 mV | |
-| DAC range | -390.7 to +385.7 mV | -345.2 to +339.7 mV | -279.7 to +273.8 mV | +-320 mV at typical |
+| DAC range | -390.7 to +385.6 mV | -345.2 to +339.6 mV | -279.7 to +273.7 mV | +-320 mV at typical |
 | Sampling instant after the rising edge of phase ph | 55.5 ps | 45.1 ps | 38.2 ps | |
 | Mux-to-pad delay, mean over the pad crossings | 29.2 ps | 24.4 ps | 20.4 ps | |
 | Sampling instant against the middle of the pad UI | +6.25 ps | +0.75 ps | -2.25 ps | 10 ps (project row) |
 | Capture margin of mon[3:0] against rising ckdiv4, worst of four ph | 220.2 ps | 229.5 ps | 238.5 ps | 200 ps (project row) |
 | Front-end power | 0.113 mW | 0.126 mW | 0.143 mW | 0.1 mW for the monitor (plan) |
 
-The figures are from the sign-off run of commit 4b6a588 (notes monitor-front-end.md and monitor-clock.md). The DAC step follows rfactor, since it is a resistor times a current mirrored from the ideal reference, so the scan converts codes through the levels characterised at the corner. In the lane the whole monitor draws about 0.22 mW (0.009 pJ/bit), over the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5 mV step from that resistance sets the DAC current.
+The figures are from the sign-off run of commit d6efab0 (notes monitor-front-end.md and monitor-clock.md). The levels behind the offset check now come from the characterisation that the model and lane benches use (decisions at 33 grid codes, in one run), where they came from a run at five codes, so the residual offsets moved by up to 0.25 mV. The DAC step follows rfactor, since it is a resistor times a current mirrored from the ideal reference, so the scan converts codes through the levels characterised at the corner. In the lane the whole monitor draws about 0.22 mW (0.009 pJ/bit), over the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5 mV step from that resistance sets the DAC current.
 
 ### Scan on the model
 
@@ -166,13 +166,13 @@ Bench `lane`: the lane records the pads and phases with the monitor on the pads 
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Upper edge: scan, pad | 69.97 mV, 62.14 mV | 69.42 mV, 63.50 mV | 64.09 mV, 60.09 mV | |
-| Lower edge: scan, pad | -63.77 mV, -62.79 mV | -64.03 mV, -61.96 mV | -59.78 mV, -59.86 mV | |
+| Upper edge: scan, pad | 69.97 mV, 62.12 mV | 69.42 mV, 63.48 mV | 64.09 mV, 60.06 mV | |
+| Lower edge: scan, pad | -63.77 mV, -62.82 mV | -64.03 mV, -61.95 mV | -59.78 mV, -59.85 mV | |
 | First-hit codes, upper and lower (swap 0, swap 1) | 75, 52 and 53, 74 | 77, 51 and 52, 76 | 79, 49 and 50, 78 | |
 | Edges missed | 0 | 0 | 0 | 0 |
-| Replay CPU, characterisation included | 709 s | 584 s | 960 s | |
+| Replay CPU, the monitor's characterisation not included (it is shared, see Bench CPU time) | 438 s | 325 s | 617 s | |
 
-The scan's edges lie outside the pad's by up to 7.8 mV at slow, against the 8.5 mV that the row allows: each swap state stops at the first code that hits, so the midpoint lies up to a DAC step (6.1 mV at slow) outside the edge, and the residual offset adds to it. The columns are from the sign-off run of commit 4b6a588; the model columns above too.
+The scan's edges lie outside the pad's by up to 7.8 mV at slow, against the 8.5 mV that the row allows: each swap state stops at the first code that hits, so the midpoint lies up to a DAC step (6.1 mV at slow) outside the edge, and the residual offset adds to it. The columns are from the sign-off run of commit d6efab0; the model columns above too.
 
 ## Power
 
@@ -193,19 +193,19 @@ The lane column is from the sign-off run of this tree. The budget's pre-driver f
 
 ## Bench CPU time
 
-CPU seconds of each bench run as printed by the bench in the sign-off run of commit 4b6a588 on 8 cores (101 minutes for the whole of CI, with two of our own lane runs on the machine for its first 45 minutes), with every bench side by side. The budgets are the architecture's.
+CPU seconds of each bench run as printed by the bench in the sign-off run of commit d6efab0 on 8 cores, with every bench side by side and nothing else on the machine. The whole of CI took 88 minutes: set-up and tests 3, the sign-off stage 80 and the planted fault 6. The budgets are the architecture's.
 
 | Bench | Runs | CPU a run | Budget a run | Largest parts |
 |---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 3223 s (slow), 3177 s (typical), 4815 s (fast, 1 ps step), 2515 s (typical, doubled loads) | 40 min | lane deck 1586 to 2832 s, trim passes 765 to 916 s, scan replay with its characterisation 581 to 957 s, eye model 59 to 96 s |
-| clocks | 12 | 918 to 1108 s; 111 to 137 s for the three runs that took their training from the lane bench | 5 min | trim passes |
-| model | 3 | 429 to 467 s, every one with its training taken from the lane or clocks bench | 5 min | scan with the monitor's characterisation 342 to 383 s, detector check 80 to 84 s |
-| monitor | 3 | 818 to 835 s | 5 min | 20 mismatch seeds about 375 s, capture margins about 200 s, sampling instant about 130 s |
-| serialiser | 3 | 474 to 532 s | 5 min | |
-| driver | 1 | 86 s | 3 min | |
-| logic | 1 | 79 s | 2 min | |
+| lane | 3 corners, and 2 with doubled wire loads | 3029 s (slow), 2546 s (typical), 4169 s (fast, 1 ps step), 2329 s (typical, doubled loads) | 40 min | lane deck 1325 to 2506 s, trim passes 814 to 981 s, scan replay 324 to 615 s, monitor characterisation 325 s and driver path 47 s in the one lane that came first to them (slow), eye model 14 to 24 s |
+| clocks | 12 | 907 to 1067 s; 105 to 134 s for the three runs that took their training from the lane bench | 5 min | trim passes |
+| model | 3 | 439 s (typical) and 457 s (fast), which made the monitor characterisation and the driver path run; 98 s (slow), which took them from the lane | 5 min | monitor characterisation 296 to 314 s, detector check 85 to 88 s |
+| monitor | 3 | 867 to 893 s | 5 min | 20 mismatch seeds 353 to 388 s, characterisation with the sampling instant 270 to 293 s, capture margins 213 to 235 s |
+| serialiser | 3 | 311 to 334 s | 5 min | |
+| driver | 1 | 95 s | 3 min | |
+| logic | 1 | 83 s | 2 min | |
 
-The clocks bench's run with the bench's own errors, the model bench and the lane bench train the same model at a corner, and the first to start trains for all three (doc/notes/bench-script.md). With the monitor on the pads the lane deck costs about 52 % of the first lane's at typical (1497 s against 2898 s in a run beside other benches), against 40 %, and with the replay about 69 %, against the 50 % allowed for the monitor and replay. CI took 101 minutes against 90. The doubled-wire lanes start last, at about 52 minutes, and take about 36 minutes, so they set the end of the sign-off stage.
+Results computed alike by several benches of a corner are made once, by the first bench to get there, under a file lock keyed by every input (doc/notes/bench-script.md, doc/notes/ci-time.md): the training (the clocks case with the bench's errors, the model and the lane), the detectors' characterisation (the four clocks cases), the monitor's characterisation and the driver path run (the model and the lane). The monitor bench gets a netlist of fewer cells from signoff than the model and lane benches do, so its key differs and its characterisation is made again by the model or the lane. With the monitor on the pads the lane deck costs 1380 s at typical in this run, 48 % of the first lane's 2898 s, and with the replay 1704 s, 59 %, against the 50 % allowed for the monitor and replay. The doubled-wire lanes start last, at 48 minutes, and take about 32, so they and the fast lane set the end of the sign-off stage.
 
 ## Crossed corners
 

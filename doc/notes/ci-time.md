@@ -1,8 +1,10 @@
 # CI time
 
-CI must finish within 90 minutes on 8 cores. With the monitor, the model's scan and the lane's replay added, the clean-clone run of commit 4b6a588 took 101 minutes (sign-off stage 88 minutes, faults 9, tests and set-up 4). Two of our own lane runs shared the machine for its first 45 minutes, so a run on its own would take somewhat less, most likely still more than 90.
+CI must finish within 90 minutes on 8 cores. With the monitor, the model's scan and the lane's replay added, the clean-clone run of commit 4b6a588 took 101 minutes (sign-off stage 88 minutes, faults 9, tests and set-up 4), with two of our own lane runs on the machine for its first 45 minutes.
 
-Signoff starts the benches in the order of their rows, eight at a time. The two lane runs with doubled wire loads come last among the long ones. In this run they started at 52 minutes and took about 36, so they set the end of the sign-off stage. Their start follows the CPU of everything queued before them: twelve clocks runs of 15 to 18 CPU minutes, three monitor runs of about 14, three model runs and the three lanes at the drawn loads (53 to 80 CPU minutes each).
+After the attempts below, the clean-clone run of commit d6efab0 took 88 minutes with nothing else on the machine: set-up and tests 3 minutes, the sign-off stage 80 and the planted fault 6. That meets the 90 minutes, with little to spare.
+
+Signoff starts the benches in the order of their rows, eight at a time. In the run of d6efab0 the two lane runs with doubled wire loads started at 48 minutes, when the twelve clocks runs, the monitor and model runs had left slots, and took about 32; the fast lane (1 ps step) started at once and took 72. From about 58 minutes on only those three were left, so five cores stood idle while they finished.
 
 ## Attempts
 
@@ -19,10 +21,11 @@ Signoff starts the benches in the order of their rows, eight at a time. The two 
 | One monitor characterisation a corner, made by whichever of the monitor, model and lane benches comes first, under the same keyed lock as the training; one driver path run for the model's scan and the lane's model eye; one detector characterisation for the four clocks runs | about 260 CPU s in each of two benches a corner, 61 s for the path, 45 s in three clocks runs | yes |
 | Clock trim decks with sums of cosines instead of PWL sources | a coarse part cost 85 % (146 against 171 CPU s) but stopped with "timestep too small" at its last point, which a stop time half a step past the window would avoid (as in the lane) | no: small gain for a change of every trim table |
 | Coarse trim map taken once a corner with the bench's errors and shared by the four error cases | not run: one pair's trim stood for the other's by up to 1.5 ps under opposite duty errors, so a shared map would steer the fine pass off and cost a second fine pass | no |
-| The co-simulation test's time-out cut from 60 to 15 s | the suite fell from about 3.5 to 2.3 minutes | yes |
+| The co-simulation test's time-out cut from 60 to 15 s | the suite took 2.5 minutes in CI, against about 3.5 | yes |
 
 ## Open
 
-- The monitor's characterisation (decided levels at 33 codes and the sampling instant, with its own path run) runs in both the model and the lane bench at every corner, and the model bench runs a second path run of its own for the pad. Sharing it as the training is shared would save about 250 CPU s in one of the two, and the path run could serve both.
-- The detectors' characterisation is the same for the four clocks runs of a corner.
+- The monitor bench gets a netlist of fewer cells from signoff than the model and lane benches, so the key of its characterisation differs and the model or lane bench makes it again (about 300 CPU s a corner). Listing the same cells for the monitor bench would share it.
+- The fast lane runs at 1 ps, since 2 ps stops part-way at fast (note on lane cost, settling and time step); its deck cost 2506 CPU s in CI and its replay 615 s.
 - The lane deck grew by about a quarter with the monitor deciding on the pads.
+- The clock trim decks keep PWL phase sources; sums of cosines cost 85 % in one trial.
