@@ -541,3 +541,31 @@ def test_input_key_parts_corner_and_inputs(monkeypatch):
     assert base != shared.input_key("monitor")
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
     assert base != shared.input_key("path", (16, 8, 0), 25)
+
+
+def test_shared_path_runs_once_for_each_setting(monkeypatch, tmp_path):
+    import eyemodel
+    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    runs = []
+
+    def fake_path(folder, ffe, tail):
+        runs.append((folder, ffe, tail))
+        return {"levels": [tail], "settling": 0.0}
+
+    monkeypatch.setattr(eyemodel, "characterise_path", fake_path)
+    first, second, third = {}, {}, {}
+    assert train.shared_path("a", (16, 8, 0), 25, first) == {"levels": [25], "settling": 0.0}
+    assert train.shared_path("b", [16, 8, 0], 25.0, second) == {"levels": [25], "settling": 0.0}
+    assert train.shared_path("c", (16, 8, 0), 24, third) == {"levels": [24], "settling": 0.0}
+    assert runs == [("a", (16, 8, 0), 25), ("c", (16, 8, 0), 24)]
+    assert (first["path_shared"], second["path_shared"], third["path_shared"]) == (0, 1, 0)
+
+
+def test_shared_monitor_needs_the_monitor_entry(monkeypatch):
+    import monitor
+    monkeypatch.delattr(monitor, "shared_characterisation")
+    with pytest.raises(MeasureError):
+        train.shared_monitor("a", {})
