@@ -324,7 +324,7 @@ TOP_NETS = [
 DUTYDET_NETS = SA_NETS + [(r"[abs][pn]|swapb", STATIC)]
 INTERNAL_NETS = {
     "dcc": [(r"x[123][pn]", clock(CLOCK)),
-            (r"vbp|cb\d|g[np]b?\d|s[np][123][pn]", STATIC)],
+            (r"vbp|c[bt]\d|s[np][123][pn]|t[np][123][pn]\d|d[np][123][pn]", STATIC)],
     "qtrim": [(r"x[pn]", clock(CLOCK)),
               (r"vbp|lnb\d|lp\d|s[np][pn]", STATIC)],
     "phdrv": [(r"mid", clock(CLOCK))],
@@ -338,7 +338,8 @@ INTERNAL_NETS = {
                  (r"k\d+[bp]", clock(CLOCK)),
                  (r"x[cp]\d+\..*|[cp]\d+", data(CLOCK / 4)),
                  (r"x[efg]\d+\..*|[efg]\d+", data(CLOCK / 2)),
-                 (r"x[srt]\d+\..*|xh3\..*|xq[cp]\d+\..*|[srt]\d+|h3", data(CLOCK))],
+                 (r"x[srt]\d+\..*|xh3\..*|xq[cp]\d+\..*|[srt]\d+|h3", data(CLOCK)),
+                 (r"d[np]\d+[bp]", STATIC)],
     "mux4": [(r"m[pn]\d", data(CLOCK))],
     "predrv": [(r"tail|src", STATIC)],
     "driver": [(r"bias|xdac\..*|xseg\d+\..*", STATIC)],

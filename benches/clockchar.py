@@ -6,31 +6,36 @@ from pathlib import Path
 
 import numpy as np
 
+import lane
 import spice
 from lanemeas import MeasureError, crossings, scalar, series
 
-PERIOD = 160e-12
-EDGE = 25e-12                  # 0-100 %, so 15 ps from 20 to 80 %
+PERIOD = lane.PERIOD
 T_FIRST = 200e-12              # first nominal ck0 rising crossing
 MID = 32
 PHASES = ("p0", "p90", "p180", "p270")
 SOURCES = {"p0": "ck0", "p90": "ck90", "p180": "ck180", "p270": "ck270"}
 PAIR = {"p0": "i", "p180": "i", "p90": "q", "p270": "q"}
 MIN_DELAY = 20e-12             # an output edge closer than this to its source edge belongs to an earlier one
-SETTLE_TOL_PS = 0.05           # about a seventh of the largest dcc step
+SETTLE_TOL_PS = 0.03           # between the two periods of a window, so about 0.025 ps on their mean
 COARSE_TOL_PS = 0.15           # the coarse pass only steers the fine pass
 COARSE = (0, 16, 32, 48, 63)      # steers the fine pass within its reach; nine codes cost 50 % more
 COARSE_QTRIM = (0, 16, 48, 63)    # qtrim is a plain delay, so fewer codes serve
 FINE_REACH = 3                    # dcc codes either side of the first-pass code
 QTRIM_REACH = 2                   # qtrim codes either side, every other code
-START_PERIODS = 16             # from the operating point to the first window
-AVERAGE_PERIODS = 4            # halves compared, so one period off by a solver step does not trip the check
-DWELL_BASE = 3                 # periods after a dcc code step, before the log term
+START_PERIODS = 22             # from the operating point, whose delays drift with a 1 ns tail
+AVERAGE_PERIODS = 2            # the window's periods are its halves
+DWELL_BASE = 2                 # periods after any dcc code step
+TAIL_PS = 0.006                # detector load tail a code moved, one period after the step
+TAIL_RATIO = 0.75              # of that tail from one period to the next
+FINE_ACCURACY_PS = 0.02
+COARSE_ACCURACY_PS = 0.1
 COARSE_START = 12
-COARSE_BASE = 3
+COARSE_BASE = 2
 QTRIM_DWELL = 1                # qtrim moves no bias, so its delay follows at once
 RAMP = 100e-12                 # supply ramp of a deck that starts from zero
-STEP = 2e-12                   # moves a duty by 0.01 ps against 1 ps, at 65 % of the cost
+CODE_EDGE = 10e-12             # code step, 10 to 90 % in 11 ps
+STEP = 2e-12                   # duties and UI widths within 0.04 ps of a 0.5 ps step, at 33 to 42 % of its CPU
 DETECTORS = ("sa", "dutydet", "quaddet")
 
 
@@ -52,22 +57,14 @@ def source_edges(duty_i_ps=0.0, duty_q_ps=0.0, quad_ps=0.0):
     }
 
 
-def clock_sources(vdd, errors, stop):
-    """Bench phases as PWL sources through 50 ohm. Times are written in ps to four decimals, so the
-    edges of ck0 and ck180 that start together give one breakpoint."""
+def clock_sources(vdd, errors):
+    """Bench phases through 50 ohm, as sums of cosines of their trapezoids (the lane's sources).
+    A PWL phase puts four breakpoints a period in the transient, and the solver restarts small at each."""
     text = ""
     for name, (rise, high) in source_edges(*errors).items():
-        points = [(0.0, 0.0)]
-        for n in range(-1, int(stop / PERIOD) + 2):
-            up = rise + n * PERIOD
-            down = up + high
-            for at, before, after in ((up, 0.0, vdd), (down, vdd, 0.0)):
-                start, end = at - EDGE / 2, at + EDGE / 2
-                if start > 0:
-                    points += [(start, before), (end, after)]
-        points = [(t, v) for t, v in points if t <= stop + PERIOD]
-        body = " ".join(f"{t * 1e12:.4f}p {v:.4g}" for t, v in points)
-        text += f"V{name} {name}_src 0 pwl({body})\nR{name} {name}_src {name} 50\n"
+        wave = lane.phase_period(rise % PERIOD, high, vdd)
+        text += f"B{name} {name}_src 0 {spice.cosine_series(wave, PERIOD, lane.CLOCK_HARMONICS)}\n"
+        text += f"R{name} {name}_src {name} 50\n"
     return text
 
 
@@ -80,15 +77,17 @@ def source_time(phase, rising, index, errors=(0.0, 0.0, 0.0)):
 # CODE DRIVERS
 
 def code_driver(prefix, codes, starts, vdd):
-    """Each bit comes from a bench inverter fed by a PWL of the inverted level."""
+    """Each bit comes from a bench inverter fed by the inverted level. Its steps are tanh ramps, which
+    put no breakpoints in the transient."""
     text = ""
     for bit in range(6):
         level = [0.0 if (code >> bit) & 1 else vdd for code in codes]
-        points = [f"0 {level[0]}"]
+        terms = [f"{level[0]:.4g}"]
         for k in range(1, len(codes)):
             if level[k] != level[k - 1]:
-                points += [f"{starts[k] * 1e12:.4f}p {level[k - 1]}", f"{(starts[k] + 15e-12) * 1e12:.4f}p {level[k]}"]
-        text += f"V{prefix}{bit} {prefix}{bit}_n 0 pwl({' '.join(points)})\n"
+                centre = starts[k] + CODE_EDGE
+                terms.append(f"{(level[k] - level[k - 1]) / 2:+.4g}*(1+tanh((time-{centre:.6e})/{CODE_EDGE / 2:.3e}))")
+        text += f"B{prefix}{bit} {prefix}{bit}_n 0 V={''.join(terms)}\n"
         text += f"X{prefix}{bit} {prefix}{bit}_n {prefix}{bit} vcode 0 bench_inv\n"
     return text
 
@@ -157,22 +156,20 @@ def detector_loads(swap="0", clk="0"):
 
 # SWEEP PLAN
 
-def switched_units(a, b):
-    """Trim units whose gate lines switch when a code steps from a to b."""
-    return a ^ b
-
-
-def dwell(previous, segment, base=DWELL_BASE, start=START_PERIODS):
+def dwell(previous, segment, base=DWELL_BASE, start=START_PERIODS, accuracy_ps=FINE_ACCURACY_PS):
     """Periods to hold a segment before its window.
 
-    A dcc code step kicks the dcc bias, which then recovers by about 0.45 a period. The kick grows
-    with the units whose gate lines switch, but far less than in proportion (one unit moves the delay
-    by about 0.6 ps, fifteen units by about 4 ps), so the dwell grows with the log of that count.
-    A qtrim step alone needs no recovery."""
+    The dcc's bias settles within two periods of any code step. A jump then leaves a tail of about
+    TAIL_PS for every code moved, which shrinks by TAIL_RATIO a period, most likely the duty
+    detectors' averages following the pair's new duty while they load the phase. A long jump holds
+    until the tail on the window's mean is within the accuracy. A qtrim step alone moves no duty."""
     if previous is None:
         return start
-    units = max(switched_units(previous[k], segment[k]) for k in (0, 1))
-    return QTRIM_DWELL if units == 0 else base + math.ceil(math.log2(units + 1))
+    moved = max(abs(previous[k] - segment[k]) for k in (0, 1))
+    if moved == 0:
+        return QTRIM_DWELL
+    tail = TAIL_PS * moved * (1 + TAIL_RATIO) / 2
+    return max(base, 1 + math.ceil(math.log(tail / accuracy_ps) / math.log(1 / TAIL_RATIO)))
 
 
 def plan(dcc_i, dcc_q, qtrim_q):
@@ -197,7 +194,8 @@ def plan(dcc_i, dcc_q, qtrim_q):
     return segments
 
 
-def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PERIODS):
+def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PERIODS,
+             accuracy_ps=FINE_ACCURACY_PS):
     """Code change times, the window (first and end period index) of every segment, and the stop time.
 
     Output edges trail their bench edges by up to about 1.3 periods (the ck270 fall plus the path
@@ -210,7 +208,7 @@ def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PER
         if previous is not None:
             changes.append(T_FIRST + at * PERIOD + 50e-12)
             at += 1
-        first = at + dwell(previous, segment, base, start)
+        first = at + dwell(previous, segment, base, start, accuracy_ps)
         periods.append((first, first + average))
         at = first + average + 1
         previous = segment
@@ -229,7 +227,7 @@ def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP,
     text += netlist(folder) + BENCH_INV
     supply = f"pwl(0 0 {RAMP:.3e} {vdd})" if ramp else f"{vdd}"
     text += f"\n* SUPPLIES\nVdd vdd 0 {supply}\nVcode vcode 0 {supply}\n"
-    text += "\n* CLOCKS\n" + clock_sources(vdd, errors, stop)
+    text += "\n* CLOCKS\n" + clock_sources(vdd, errors)
     text += "\n* CODES\n"
     text += code_driver("di", i_codes, starts, vdd)
     text += code_driver("dq", dq_codes, starts, vdd)
@@ -239,12 +237,13 @@ def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP,
     if detectors:
         text += detector_loads()
     outs = " ".join(f"v({p})" for p in PHASES)
-    # Without minbreak the code PWLs and the clocks stop the run near 15 ns with a time step of 2.5e-24 s.
+    # minbreak stopped runs near 15 ns with a 2.5e-24 s step while the clocks and codes were PWL
+    # sources. It is kept for the supply ramp of a start from zero.
     # rshunt lets the operating point of the current-fed bias diodes converge, and KLU shortens it.
     text += options + f"""
 .option minbreak=1e-14 rshunt=1e12
 .options klu
-.tran {step:.3e} {stop:.5e}{f" 0 {step:.3e} uic" if ramp else ""}
+.tran {step:.3e} {lane.run_stop(stop, step):.6e}{f" 0 {step:.3e} uic" if ramp else ""}
 .control
 run
 let tlast = time[length(time)-1]
@@ -315,8 +314,8 @@ def period_delays(t, wave, phase, rising, first, last, vdd, errors=(0.0, 0.0, 0.
 def settled_mean(values, name, tol_ps=SETTLE_TOL_PS):
     """Mean of a window, after checking that its first and last halves agree.
 
-    At a 2 ps step one period in a settled run can still sit 0.06 ps off the others, where a
-    breakpoint changes the solver's steps through an edge, so single periods are not compared."""
+    In a two-period window the halves are single periods. The two periods of a settled window
+    differed by 0.015 ps at most, so the tolerance catches a bias still recovering from its step."""
     if values is None:
         raise MeasureError(f"{name}: no values")
     try:
@@ -374,12 +373,12 @@ def tables(delays, segments):
 
 
 def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS, timeout=3600,
-                 errors=(0.0, 0.0, 0.0)):
+                 errors=(0.0, 0.0, 0.0), accuracy_ps=FINE_ACCURACY_PS):
     """One stepped transient over the segments; returns the settled delays of every segment.
 
     The bench phases carry the run's own duty and quadrature errors, because a phase driver's delay
     moves by about 1 ps with its input's high time, which an error-free table would leave out."""
-    changes, periods, stop = schedule(segments, base=base, start=start)
+    changes, periods, stop = schedule(segments, base=base, start=start, accuracy_ps=accuracy_ps)
     vdd = spice.vdd()
     text = deck(folder, segments, changes, stop, vdd, errors=errors)
     try:
@@ -398,7 +397,7 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
 
 
 def characterise_parts(folder, parts, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS,
-                       errors=(0.0, 0.0, 0.0)):
+                       errors=(0.0, 0.0, 0.0), accuracy_ps=FINE_ACCURACY_PS):
     """Each part in its own stepped transient, side by side in subfolders of folder.
 
     The parts run at once so that a bench's wall time shrinks where the machine has idle cores;
@@ -415,11 +414,12 @@ def characterise_parts(folder, parts, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, sta
             shutil.copy(folder / ".spiceinit", sub / ".spiceinit")
         runs.append((sub, list(segments)))
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = [pool.submit(characterise, sub, segments, tol_ps, base, start, errors=errors)
-                   for sub, segments in runs]
+        futures = [pool.submit(characterise, sub, segments, tol_ps, base, start, errors=errors,
+                               accuracy_ps=accuracy_ps) for sub, segments in runs]
         delays = [future.result() for future in futures]
-    return [{"folder": sub, "segments": segments, "periods": schedule(segments, base=base, start=start)[1],
-             "delays": found} for (sub, segments), found in zip(runs, delays)]
+    windows = [schedule(segments, base=base, start=start, accuracy_ps=accuracy_ps)[1] for _, segments in runs]
+    return [{"folder": sub, "segments": segments, "periods": periods, "delays": found}
+            for (sub, segments), periods, found in zip(runs, windows, delays)]
 
 
 def merged_tables(parts):
@@ -444,7 +444,7 @@ def coarse(folder, codes=COARSE, qtrim_codes=COARSE_QTRIM, errors=(0.0, 0.0, 0.0
     if not split:
         parts = [[segment for part in parts for segment in part]]
     return merged_tables(characterise_parts(folder, [p for p in parts if p], COARSE_TOL_PS, COARSE_BASE,
-                                            COARSE_START, errors=errors))
+                                            COARSE_START, errors=errors, accuracy_ps=COARSE_ACCURACY_PS))
 
 
 def fine_codes(code, reach=FINE_REACH, stride=1):

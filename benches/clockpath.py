@@ -14,10 +14,11 @@ EDGE = 25e-12                  # 0-100 %, so 15 ps from 20 to 80 %
 LOAD = 12e-15                  # stand-in for muxes, serialiser and divider on each phase
 T_FIRST = 200e-12              # first ck0 rising crossing
 SETTLE_CYCLES = 16
-CARRY_PERIODS = 16             # held after the 31 to 32 carry
-DWELL_BASE = 6                 # periods after a step of bit 0; bit j holds DWELL_BASE + j
+STEP_PERIODS = 12              # held after each step of the settling deck
+DWELL_BASE = 4                 # periods a code is held in the sweep; its last two are compared
 SETTLE_TOL = 0.05e-12          # a crossing within this of its final delay counts as settled
 BENCH_ERRORS = (8.0, -8.0)     # high-time errors of the bench's P phase (ps)
+STEP_CODES = (31, 32, 31, 15, 16, 15, 47, 48, 47)    # the loop's steps at the carries of bits 5, 4 and 3
 PHASES = ["ck0", "ck90", "ck180", "ck270"]
 MID = 32
 MIN_DELAY = 20e-12             # output edges closer than this to a source edge belong to an earlier one
@@ -66,13 +67,9 @@ def code_driver(prefix, codes, starts, vdd):
 
 
 def gray_sweep(first, last):
-    """Codes in Gray order, so one bit moves a step, with the dwell of each code in cycles.
-
-    Turning a gate line of the dcc on draws its charge from the bias, which needs eight or nine
-    periods to recover from a carry through all six bits. A Gray sweep keeps each disturbance to
-    the one bit that moved, and the dwell grows with that bit's weight."""
+    """Codes in Gray order, so one bit moves a step, with the dwell of each code in cycles."""
     codes = [i ^ (i >> 1) for i in range(first, last + 1)]
-    dwell = [SETTLE_CYCLES] + [DWELL_BASE + ((i & -i).bit_length() - 1) for i in range(first + 1, last + 1)]
+    dwell = [SETTLE_CYCLES] + [DWELL_BASE] * (last - first)
     return codes, dwell
 
 
@@ -195,9 +192,16 @@ def measure_waves(wave, codes, starts, vdd):
     delays = {}
     power = None
     for index, code in enumerate(codes):
-        # the last full period before the next code change
+        # the last full period before the next code change, checked against the one before
         window = starts[index + 1] - 2 * PERIOD + 40e-12
+        if window - PERIOD < starts[index]:
+            raise MeasureError(f"code {code} is held for less than three periods")
         delays[code] = edge_delays(edges, window)
+        earlier = edge_delays(edges, window - PERIOD)
+        moved = max(abs(delays[code][key] - earlier[key]) for key in EDGES)
+        if moved > SETTLE_TOL:
+            raise MeasureError(f"code {code} has not settled: an edge moved {moved * 1e12:.3f} ps "
+                               "in its last period")
         if code == MID:
             lo, hi = starts[index + 1] - 4 * PERIOD + 50e-12, starts[index + 1] + 50e-12
             power = {k: supply_power(t, wave[f"i_{k}"], vdd, lo, hi) for k in SUPPLIES}
@@ -236,28 +240,47 @@ def settle_periods(rows, tolerance=SETTLE_TOL):
     return held
 
 
-def measure_carry(wave, starts, vdd):
-    """Settling of the I pair after the code step at starts[1]."""
+def measure_steps(wave, starts, vdd):
+    """Periods to settle in every segment of a stepped deck, the first one (from the operating
+    point) included."""
     t, *columns = series(wave.get("time"), **{name: wave.get(name) for name in COLUMNS})
     wave = dict(zip(COLUMNS, columns))
     vdd = scalar(vdd, "vdd", positive=True)
     starts = edge_list(starts, "code change times")
-    if len(starts) != 3 or starts[1] < t[0] or starts[2] > t[-1]:
-        raise MeasureError("the carry deck needs one code step inside the run")
-    count = int(round((starts[2] - starts[1]) / PERIOD)) - 1
+    if len(starts) < 2 or starts[0] < t[0] or starts[-1] > t[-1]:
+        raise MeasureError("the stepped deck needs its code changes inside the run")
     edges = phase_edges(t, wave, vdd / 2)
-    return settle_periods(crossing_rows(edges, starts[1], count))
+    held = []
+    for first, last in zip(starts[:-1], starts[1:]):
+        count = int(round((last - first) / PERIOD)) - 1
+        held.append(settle_periods(crossing_rows(edges, first, count)))
+    return held
 
 
-def run_carry():
-    codes, dwell = [MID - 1, MID], [SETTLE_CYCLES, CARRY_PERIODS]
+def step_figures(codes, held):
+    """Periods to settle after each step of the deck and the worst of them."""
+    codes = list(codes)
+    if not isinstance(held, (list, tuple)) or len(held) != len(codes) or len(codes) < 2:
+        raise MeasureError(f"{len(codes)} codes need as many settling counts, got {held!r}")
+    counts = [scalar(h, "settling periods", positive=True) for h in held]
+    fig = {"dcc_settle_start_periods": counts[0]}
+    for before, after, count in zip(codes[:-1], codes[1:], counts[1:]):
+        fig[f"dcc_settle_{before:02d}_{after:02d}_periods"] = count
+    fig["dcc_settle_max_periods"] = max(counts[1:])
+    fig["dcc_settle_max_ns"] = fig["dcc_settle_max_periods"] * PERIOD * 1e9
+    return fig
+
+
+def run_steps():
+    codes = list(STEP_CODES)
+    dwell = [SETTLE_CYCLES] + [STEP_PERIODS] * (len(codes) - 1)
     starts = segment_starts(dwell)
-    folder = spice.run_dir("clockpath_carry")
+    folder = spice.run_dir("clockpath_steps")
     vdd = spice.vdd()
     text, tstop = deck(folder, codes, starts, vdd)
     spice.run(folder, "clockpath.cir", text, tstop)
     wave = spice.read_wrdata(folder / "wave.dat", COLUMNS)
-    return measure_carry(wave, starts, vdd)
+    return measure_steps(wave, starts, vdd)
 
 
 def shape_at(t, wave, edges, window, vdd):
@@ -301,8 +324,7 @@ def run_half(span):
 
 
 def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+    return spice.cpu_seconds()
 
 
 # FIGURES
@@ -399,7 +421,7 @@ def shape_figures(shape):
     return fig
 
 
-def summarise(delays, power, carry_periods):
+def summarise(delays, power, held):
     check_delays(delays)
     if not isinstance(power, dict):
         raise MeasureError("no power at code 32")
@@ -416,19 +438,17 @@ def summarise(delays, power, carry_periods):
     fig.update(qtrim_figures(delays))
     fig.update(power_figures(power))
     fig.update(shape_figures(power.get("shape")))
-    held = scalar(carry_periods, "carry settling", positive=True)
-    fig["dcc_carry_settle_periods"] = held
-    fig["dcc_carry_settle_ns"] = held * PERIOD * 1e9
+    fig.update(step_figures(STEP_CODES, held))
     return fig
 
 
 def main():
-    # two decks of 32 codes each and the carry deck, side by side
+    # two decks of 32 codes each and the stepped deck, side by side
     halves = [(0, 31), (32, 63)]
     with ThreadPoolExecutor(max_workers=3) as pool:
-        carry = pool.submit(run_carry)
+        steps = pool.submit(run_steps)
         results = list(pool.map(run_half, halves))
-        carry_periods = carry.result()
+        held = steps.result()
     delays = {}
     power = None
     for part, pw in results:
@@ -436,7 +456,7 @@ def main():
         power = pw or power
     if power is None:
         raise MeasureError("code 32 was not simulated")
-    fig = summarise(delays, power, carry_periods)
+    fig = summarise(delays, power, held)
     for name, value in fig.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

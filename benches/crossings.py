@@ -151,7 +151,7 @@ def clock_check():
     figures.update(clockpath.power_figures(power))
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 class SerialPool:
@@ -205,12 +205,6 @@ def driver_check():
     driver.deck = lambda *args, **kwargs: plain(*args, **kwargs) + [".option rshunt=1e12"]
     print("rshunt_rerun = 1")
     return driver.main()
-
-
-def cpu_seconds():
-    import resource
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # RUNS

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import re
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -785,11 +784,6 @@ def sa_sensitivity(folder=None, shift_mv=10.0):
     return out
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main(argv):
     fig = {}
     for block, function in (("dutydet", dutydet_figures), ("quaddet", quaddet_figures)):
@@ -801,7 +795,7 @@ def main(argv):
         offsets = sa_mismatch()
         fig["sa_mismatch_sigma_mv"] = float(np.std(offsets, ddof=1))
         fig["sa_mismatch_max_mv"] = float(np.max(np.abs(offsets)))
-    fig["cpu_s"] = cpu_seconds()
+    fig["cpu_s"] = spice.cpu_seconds()
     for name, value in fig.items():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")

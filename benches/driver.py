@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -328,7 +327,7 @@ def main():
     figures["driver_power_mw"] = transient_values["driver_power_mw"]
     for name, value in figures.items():
         print(figure_line(name, value))
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

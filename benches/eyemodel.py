@@ -2,7 +2,6 @@
 import argparse
 import math
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -645,10 +644,9 @@ def model_eye(folder, ui_widths_ps, ffe=(16, 8, 0), tail=25, path_result=None):
     spent = {}
 
     def timed(name, work, *args):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = spice.cpu_seconds()
         result = work(*args)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        spent[name] = spice.cpu_seconds() - before
         return result
 
     if path_result is None:
@@ -739,13 +737,12 @@ def main():
     if args.check:
         bits, _ = read_model_bits(folder / "eye_bits.txt")
         arrival = int(channel_params_arrival(folder / "eye_channel.txt"))
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = spice.cpu_seconds()
         check = check_against_transistors(spice_folder(folder, "eye_check"), bits, (16, 8, 0), 25, arrival)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
         figures.update({"check_eye_height_mv": check["eye_height"] * 1e3,
                         "check_eye_width_ui": check["eye_width_ui"], "check_errors": check["errors"],
-                        "check_bits": check["bits"],
-                        "check_cpu_s": after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime})
+                        "check_bits": check["bits"], "check_cpu_s": spice.cpu_seconds() - before})
+    figures["cpu_s"] = spice.cpu_seconds()
     decimals = {"mv": 2, "ui": 3, "pct": 3, "rms": 3, "s": 1}
     for name, value in figures.items():
         if isinstance(value, int):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -37,11 +36,10 @@ CLOCK_SAMPLES = 16000
 REFERENCE = 25e-6
 
 # Maximum time step by corner. At slow 2 ps cost 67 % of 1 ps and moved the eye by 0.3 mV, with
-# the same errors, width and energy. At fast 2 ps is a coin toss: runs stopped with "timestep too
-# small" part-way (pulse phases under trtol 1 at 3.2 ns, cosine phases under trtol 7 at 4.5 ns)
-# where others of the same deck completed, so fast and the crossed corners keep 1 ps (note on lane
-# cost, settling and time step).
-MAX_STEP = {"typical": 2e-12, "slow": 2e-12}
+# the same errors, width and energy. At fast, with the gate-only loads held off their rails, 2 ps
+# completes but moves the eye by 0.9 mV, and 1.5 ps moves it by 0.3 mV for about two thirds of the
+# CPU. The crossed corners keep 1 ps (note on lane cost, settling and time step).
+MAX_STEP = {"typical": 2e-12, "slow": 2e-12, "fast": 1.5e-12}
 DEFAULT_STEP = 1e-12
 
 # The logic's co-simulation makes ngspice lower trtol from 7 to 1 for the whole deck, which only
@@ -376,12 +374,12 @@ def run(folder, codes=None, errors=None, wirescale=None, standins=(), step=None,
     folder = Path(folder)
     tstop = tstop or lane_stop()
     step = step or MAX_STEP.get(spice.corner(), DEFAULT_STEP)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    before = spice.cpu_seconds()
     if not measure_only:
         text = deck(folder, tstop, codes, errors, wirescale, standins, step)
         log = spice.run(folder, "lane.sp", text, tstop=tstop)
         cosim.check_log(log)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    cpu = spice.cpu_seconds() - before
     figures, result, (t_start, t_stop) = measure(folder, tstop)
     figures["cpu_s"] = cpu
     figures["cpu_s_per_ui"] = cpu / (tstop / UI)

@@ -1,10 +1,10 @@
 import math
 import re
-import resource
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ROOT / "model" / "sources.f"
@@ -266,45 +266,40 @@ def reset_unknowns(folder):
     return int(found[0])
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # MAIN
 # A case that fails is counted and the bench goes on. A run that gives no
 # result stops the bench before the counts, so no partial count is printed.
 def main():
     failures = cases = 0
-    with tempfile.TemporaryDirectory() as folder:
-        try:
-            vvp = build(folder)
-            for run_name, plusargs, checks in RUNS:
-                run = Run(simulate(vvp, plusargs))
-                for case_name, check in checks:
-                    reasons = check(run)
-                    cases += 1
-                    failures += bool(reasons)
-                    print(f"case_{case_name} = {0 if reasons else 1}", flush=True)
-                    for reason in reasons:
-                        print(f"{case_name} ({run_name}): {reason}", file=sys.stderr)
-                if run_name == "typical":
-                    print(f"bringup_word_clocks = {run.text('bringup_word_clocks')}")
-        except (ModelError, subprocess.TimeoutExpired) as error:
-            print(f"logic bench: {error}", file=sys.stderr)
-            print(f"cpu_s = {cpu_seconds():.1f}")
-            return 2
+    folder = spice.run_dir("logic")
+    try:
+        vvp = build(folder)
+        for run_name, plusargs, checks in RUNS:
+            run = Run(simulate(vvp, plusargs))
+            for case_name, check in checks:
+                reasons = check(run)
+                cases += 1
+                failures += bool(reasons)
+                print(f"case_{case_name} = {0 if reasons else 1}", flush=True)
+                for reason in reasons:
+                    print(f"{case_name} ({run_name}): {reason}", file=sys.stderr)
+            if run_name == "typical":
+                print(f"bringup_word_clocks = {run.text('bringup_word_clocks')}")
+    except (ModelError, subprocess.TimeoutExpired) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        return 2
 
-        print(f"failures = {failures}")
-        print(f"cases = {cases}")
-        try:
-            print(f"reset_unknown_outputs = {reset_unknowns(folder)}")
-        except (ModelError, subprocess.TimeoutExpired) as error:
-            print(f"logic bench: {error}", file=sys.stderr)
-            print(f"cpu_s = {cpu_seconds():.1f}")
-            return 2
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    try:
+        print(f"reset_unknown_outputs = {reset_unknowns(folder)}")
+    except (ModelError, subprocess.TimeoutExpired) as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        return 2
 
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

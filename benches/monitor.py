@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import re
-import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -35,16 +35,13 @@ PAD_CM = {"typical": 0.50, "slow": 0.425, "fast": 0.56}
 BIAS_SETTLE_MV = 0.1           # DAC bias, first against last quarter of a segment's last four decisions
 CM_SETTLE_MV = 1.0             # sa input common mode, the same window
 
-# The DAC and the level shift are a static network, and operating points with the sa in reset give
-# the level of every code. The sa's kick meets a DAC admittance that changes with the code, though,
-# so its decisions fall about 15 % inside those levels, by a ratio that moves slowly with the code.
-# The sa therefore decides the level at grid codes, dense where the pad eye's edges lie, and the
-# ratio to the static level is interpolated between them. Two codes off the grid check it. The
-# ratio steps where a large bit turns over, so the map is good to about 1.5 mV between grid codes,
-# about 1 % of a pad eye, while the level codes of the offset check are on the grid.
-GRID_CODES = (0, 8) + tuple(range(16, 113, 4)) + (120, 127)
-CHECK_CODES = (30, 98)
-CHECK_LIMIT_MV = 2.0
+# The sa decides a code's level in a transient, which costs about 2 ns of the front end a code, so
+# a bench decides only the codes that its figures read. Operating points with the sa in reset give
+# the static level of a code, which steers the searches. A code that was not decided has no level.
+BENCH_CODES = (0,) + LEVEL_CODES + (127,)
+ANCHOR_CODES = LEVEL_CODES            # static levels that steer the first round of a bracket search
+BRACKET_ROUNDS = 5
+LAST_STEP = 63                        # tscan walks no further than 64 +- 63
 LEVEL_FIRST_MV, LEVEL_DECISIONS = 64.0, 11
 SECANT_MV = 0.5                # half the spacing of the two operating points about a level
 SECANT_PASSES = 4
@@ -368,9 +365,7 @@ def residuals(levels_mv, flips, codes=LEVEL_CODES):
     flips maps (code, swap) to the pad flip level. At code c in swap 0 the scan expects L(c), and at
     code 128 - c in swap 1 it expects -L(128 - c), about the same pad level. The residual is the mean of
     the two flip errors, the error of (L(c0) - L(c1)) / 2 as the scan reports it."""
-    levels = np.asarray(levels_mv, dtype=float)
-    if levels.shape != (2 ** BITS,) or not np.all(np.isfinite(levels)):
-        raise MeasureError("levels_mv must hold 128 finite levels")
+    levels = checked_levels(levels_mv)
     out = []
     for code in codes:
         other = 2 * ZERO_CODE - code
@@ -456,34 +451,41 @@ def read_points(log_text, count):
     return values
 
 
-def static_levels(folder, cells, front):
-    """Level of every code (mV, pad differential, swap 0) where the sa input differential is zero.
+def static_levels(folder, cells, front, codes):
+    """Level of each code (mV, pad differential, swap 0) where the sa input differential is zero.
 
     Each pass solves two operating points a millivolt apart about the last estimate, until no level
     moves by more than SECANT_CONVERGED_MV."""
+    codes = [int(code) for code in codes]
+    for code in codes:
+        code_bits(code)
     front_text, inputs = front
     spice.header(folder)
     (folder / "cells.spice").write_text(cells)
     (folder / "front.spice").write_text(front_text)
     vdd, cm = spice.vdd(), PAD_CM[spice.corner()]
-    factor = float(spice.CORNERS[spice.corner()]["rfactor"]) if spice.corner() in spice.CORNERS else 1.0
-    codes = range(2 ** BITS)
-    levels = np.array([5.0 * (code - ZERO_CODE) * factor for code in codes])
+    levels = np.array([nominal_level(code) for code in codes])
     for _ in range(SECANT_PASSES):
-        points = [(code, levels[code] + side * SECANT_MV) for code in codes for side in (-1, 1)]
+        points = [(code, levels[k] + side * SECANT_MV) for k, code in enumerate(codes) for side in (-1, 1)]
         log = spice.run(folder, "levels.cir", operating_deck(points, vdd, cm, inputs))
         values = np.array(read_points(log, len(points))) * 1e3
-        new = np.array([zero_crossing([points[2 * code][1], points[2 * code + 1][1]],
-                                      values[2 * code:2 * code + 2]) for code in codes])
+        new = np.array([zero_crossing([points[2 * k][1], points[2 * k + 1][1]], values[2 * k:2 * k + 2])
+                        for k in range(len(codes))])
         moved = float(np.max(np.abs(new - levels)))
         levels = new
         if moved <= SECANT_CONVERGED_MV:
             break
     else:
         raise MeasureError(f"the static levels still moved by {moved:.3f} mV after {SECANT_PASSES} passes")
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("the static levels are not monotonic in the code")
-    return levels
+    out = dict(zip(codes, (float(x) for x in levels)))
+    checked_levels(out)
+    return out
+
+
+def nominal_level(code):
+    """About 5 mV a code from code 64, scaled like the series resistor."""
+    factor = float(spice.CORNERS[spice.corner()]["rfactor"]) if spice.corner() in spice.CORNERS else 1.0
+    return 5.0 * (code - ZERO_CODE) * factor
 
 
 def worst_difference(measured, expected):
@@ -491,6 +493,15 @@ def worst_difference(measured, expected):
     if not measured:
         raise MeasureError("no measured codes")
     return worst_abs([scalar(value, "level") - expected[code] for code, value in measured.items()])
+
+
+def dac_reach(levels):
+    """The smaller of the highest threshold and the magnitude of the lowest (mV)."""
+    levels = checked_levels(levels)
+    low, high = levels[0], levels[2 ** BITS - 1]
+    if not low < 0 < high:
+        raise MeasureError(f"the DAC's range {low:.1f} to {high:.1f} mV does not span zero")
+    return min(high, -low)
 
 
 def dynamic_gain(static, measured):
@@ -504,70 +515,163 @@ def dynamic_gain(static, measured):
     return float(gain)
 
 
-def interpolated_levels(static, measured):
-    """Level of every code from the static levels and the decided levels at grid codes.
+# LEVELS BY CODE
 
-    About the zero code, the ratio of decided to static level is interpolated linearly in the code;
-    the zero code itself is taken as decided."""
-    static = np.asarray(static, dtype=float)
-    if static.shape != (2 ** BITS,) or not np.all(np.isfinite(static)):
-        raise MeasureError("static levels must hold 128 finite values")
-    if ZERO_CODE not in measured or 0 not in measured or 2 ** BITS - 1 not in measured:
-        raise MeasureError("the grid must include codes 0, 64 and 127")
-    zero = scalar(measured[ZERO_CODE], "zero-code level")
-    codes = np.array(sorted(c for c in measured if c != ZERO_CODE))
-    span = static[codes] - static[ZERO_CODE]
-    if np.any(np.abs(span) < 1.0):
-        raise MeasureError("a grid code lies within 1 mV of the zero code's static level")
-    ratio = (np.array([scalar(measured[c], "level") for c in codes]) - zero) / span
-    levels = zero + np.interp(np.arange(2 ** BITS), codes, ratio) * (static - static[ZERO_CODE])
-    levels[ZERO_CODE] = zero
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("the decided levels are not monotonic in the code")
-    return levels
+class Levels(dict):
+    """Flip levels (mV, pad differential, swap 0) of the codes characterised. Reading any other
+    code fails, so no figure can rest on a level that was not decided."""
+
+    def __missing__(self, code):
+        raise MeasureError(f"the monitor was not characterised at code {code}")
 
 
-def front_end_levels(folder, grid=GRID_CODES, checks=CHECK_CODES):
-    """DAC levels, zero offset, step and power of the front end on nominal devices at the corner.
+def checked_levels(levels):
+    """Levels from a dict of code to level, or from a list of all 128; the codes must be whole
+    numbers from 0 to 127 and the levels finite and rising with the code."""
+    if isinstance(levels, dict):
+        items = list(levels.items())
+    else:
+        try:
+            values = np.asarray(levels, dtype=float)
+        except (TypeError, ValueError):
+            raise MeasureError("levels are neither a dict of codes nor a list of numbers") from None
+        if values.shape != (2 ** BITS,):
+            raise MeasureError(f"a list of levels needs {2 ** BITS} values, got shape {values.shape}")
+        items = list(enumerate(values))
+    out = Levels()
+    for code, value in items:
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 2 ** BITS:
+            raise MeasureError(f"level code {code!r} is not a code from 0 to 127")
+        out[int(code)] = scalar(value, f"level of code {code}")
+    if not out:
+        raise MeasureError("no levels")
+    ordered = [out[code] for code in sorted(out)]
+    if np.any(np.diff(ordered) <= 0):
+        raise MeasureError("the levels do not rise with the code")
+    return out
 
-    The levels are decided at the grid codes and the level codes, and interpolated between them;
-    the check codes, when given, measure the interpolation."""
-    cells, level = read_cells(folder)
-    front = front_end(level, {cell: cell for cell in FRONT_CELLS})
-    static = static_levels(folder, cells, front)
 
-    grid_codes = tuple(sorted(set(grid) | set(LEVEL_CODES) | {0, ZERO_CODE, 2 ** BITS - 1}))
-    codes = grid_codes + tuple(checks)
-    guess = 0.85 * (static - static[ZERO_CODE]) + static[ZERO_CODE]
-    segments = [(code, 0, guess[code], LEVEL_FIRST_MV, LEVEL_DECISIONS) for code in codes]
-    wave, starts, vdd = run_segments(folder, segments, cells, front)
-    decided = dict(zip(codes, segment_flips(wave, segments, starts, vdd)))
-    grid = {code: decided[code] for code in grid_codes}
-    levels = interpolated_levels(static, grid)
-    check = worst_difference({code: decided[code] for code in checks}, levels) if checks else float("nan")
-    if check > CHECK_LIMIT_MV:
-        raise MeasureError(f"levels between grid codes miss the decided ones by {check:.2f} mV")
+def first_beyond(levels, target_mv, direction):
+    """The first code from 64 in direction (+1 or -1) whose level lies at or beyond target_mv, as
+    tscan's walk finds it, and whether the codes characterised settle it.
 
-    # power over the zero-code segment, everything that the front end returns to vss
-    t = wave["time"]
-    index = codes.index(ZERO_CODE)
-    start = rise_time(starts[index] + SETTLE_CLOCKS)
-    stop = rise_time(starts[index] + SETTLE_CLOCKS + LEVEL_DECISIONS - 1)
-    power = vdd * window_mean(t, wave["i_vss"], start, stop)
-    if power <= 0:
-        raise MeasureError("the front end draws no power")
+    The answer is settled when that code and the one before it were both decided. A monotonic DAC
+    then puts every code nearer 64 inside the target as well. Otherwise the code is an estimate,
+    interpolated between the nearest decided codes, or None when no decided code lies beyond the
+    target."""
+    if direction not in (1, -1):
+        raise MeasureError(f"direction must be +1 or -1, got {direction!r}")
+    target = scalar(target_mv, "target level")
+    levels = checked_levels(levels)
+    if ZERO_CODE not in levels:
+        raise MeasureError("the levels need code 64, where the walk starts")
+    if (levels[ZERO_CODE] - target) * direction >= 0:
+        raise MeasureError(f"the target {target:.2f} mV lies on the wrong side of the level of code 64")
+    codes = sorted(levels, reverse=direction < 0)
+    codes = [code for code in codes if (code - ZERO_CODE) * direction >= 0]
+    inside = [code for code in codes if (levels[code] - target) * direction < 0]
+    beyond = [code for code in codes if (levels[code] - target) * direction >= 0]
+    last_inside = inside[-1]
+    if not beyond:
+        return None, False
+    first = beyond[0]
+    if abs(first - last_inside) == 1:
+        return first, True
+    fraction = (target - levels[last_inside]) / (levels[first] - levels[last_inside])
+    estimate = last_inside + direction * max(1, int(np.ceil(fraction * abs(first - last_inside))))
+    return estimate, False
 
-    shift = decided[ZERO_CODE] - static[ZERO_CODE]
-    return {
-        "levels_mv": [float(x) for x in levels],
-        "static_levels_mv": [float(x) for x in static],
-        "offset_mv": float(levels[ZERO_CODE]),
-        "step_mv": float((levels[-1] - levels[0]) / (2 ** BITS - 1)),
-        "char_check_mv": check,
-        "static_gap_mv": worst_difference(grid, static + shift),
-        "dynamic_gain": dynamic_gain(static, grid),
-        "power_uw": power * 1e6,
-    }
+
+class Characterisation:
+    """The monitor's front end on nominal devices at the corner, decided at the codes asked for,
+    one transient for each set of new codes in a folder of its own."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.cells, level = read_cells(self.folder)
+        self.front = front_end(level, {cell: cell for cell in FRONT_CELLS})
+        self.levels = Levels()
+        self.static = {}
+        self.runs = 0
+        self.power_uw = None
+
+    def statics(self, codes):
+        missing = sorted(set(int(code) for code in codes) - set(self.static))
+        if missing:
+            folder = subfolder(self.folder, f"static{len(self.static)}")
+            self.static.update(static_levels(folder, self.cells, self.front, missing))
+        return {code: self.static[int(code)] for code in codes}
+
+    def guess(self, code):
+        """Start level of a code's search, from the decided and static levels nearest it."""
+        known = self.levels if len(self.levels) >= 2 else self.static
+        if len(known) < 2:
+            return nominal_level(code)
+        codes = sorted(known)
+        values = [known[c] for c in codes]
+        if codes[0] <= code <= codes[-1]:
+            return float(np.interp(code, codes, values))
+        pair = codes[:2] if code < codes[0] else codes[-2:]
+        slope = (known[pair[1]] - known[pair[0]]) / (pair[1] - pair[0])
+        return float(known[pair[0]] + slope * (code - pair[0]))
+
+    def decide(self, codes):
+        """Decide the codes not decided yet, in one transient."""
+        new = sorted(set(int(code) for code in codes) - set(self.levels))
+        if not new:
+            return self.levels
+        segments = [(code, 0, self.guess(code), LEVEL_FIRST_MV, LEVEL_DECISIONS) for code in new]
+        folder = subfolder(self.folder, f"levels{self.runs}")
+        self.runs += 1
+        wave, starts, vdd = run_segments(folder, segments, self.cells, self.front)
+        self.levels.update(zip(new, segment_flips(wave, segments, starts, vdd)))
+        checked_levels(self.levels)
+
+        # power over the zero-code segment, everything that the front end returns to vss
+        if ZERO_CODE in new:
+            index = new.index(ZERO_CODE)
+            start = rise_time(starts[index] + SETTLE_CLOCKS)
+            stop = rise_time(starts[index] + SETTLE_CLOCKS + LEVEL_DECISIONS - 1)
+            power = vdd * window_mean(wave["time"], wave["i_vss"], start, stop)
+            if power <= 0:
+                raise MeasureError("the front end draws no power")
+            self.power_uw = power * 1e6
+        return self.levels
+
+    def bracket(self, targets):
+        """Decide codes until each (target_mv, direction) has its first code beyond settled, as
+        first_beyond gives it. Returns those codes in the order of the targets."""
+        self.statics((ZERO_CODE,) + ANCHOR_CODES)
+        self.decide([ZERO_CODE])
+        for _ in range(BRACKET_ROUNDS):
+            wanted, found = set(), []
+            for target, direction in targets:
+                code, settled = first_beyond(self.levels, target, direction)
+                if code is None:
+                    code = self.extrapolated(target, direction)
+                found.append(code)
+                if not settled:
+                    wanted |= {code, code - direction}
+            if not wanted:
+                return found
+            self.decide([code for code in wanted if 0 <= code < 2 ** BITS])
+        raise MeasureError(f"the codes of {len(targets)} targets were not settled in {BRACKET_ROUNDS} rounds")
+
+    def extrapolated(self, target, direction):
+        """Estimated first code beyond a target that lies past every decided code, from the
+        static levels' slope; it must lie inside tscan's walk."""
+        outer = max(self.levels, key=lambda code: code * direction)
+        slope = (self.static[ANCHOR_CODES[-1]] - self.static[ANCHOR_CODES[0]]) / (ANCHOR_CODES[-1] - ANCHOR_CODES[0])
+        code = outer + direction * max(1, int(np.ceil((target - self.levels[outer]) / slope * direction)))
+        if abs(code - ZERO_CODE) >= LAST_STEP:
+            raise MeasureError(f"a level of {target:.1f} mV lies beyond the DAC's range")
+        return code
+
+
+def subfolder(base, name):
+    """A run folder inside another, with the same ngspice start-up file."""
+    import eyemodel
+    return eyemodel.spice_folder(base, name)
 
 
 def timing():
@@ -579,25 +683,29 @@ def timing():
     return montiming
 
 
-def characterise(folder=None):
-    """The corner's monitor figures on nominal devices, as the bench, the model and the replay use
-    them: the front end's levels and the sampling instant, whose own figures come under "instant"."""
-    folder = spice.run_dir("monitor_characterise") if folder is None else folder
-    out = front_end_levels(folder)
+def sample_instant(folder):
+    """The monitor's sampling instant after the phase edge (montiming), checked."""
     instant = timing().sample_instant(folder)
     for name in ("sample_after_phase_ps", "mux_to_pad_ps"):
         if name not in instant:
             raise MeasureError(f"montiming.sample_instant gives no {name}")
-        out[name] = scalar(instant[name], name)
-    out["instant"] = {name: scalar(value, name) for name, value in instant.items()}
-    return out
+    return {name: scalar(value, name) for name, value in instant.items()}
 
 
-def shared_characterisation(folder):
-    """characterise(folder), or the result that another bench of this corner stored, and whether
-    it was stored (see shared.py)."""
-    import shared
-    return shared.once(shared.input_key("monitor"), lambda: characterise(folder))
+def bench_levels(folder):
+    """DAC levels, zero offset, step and power of the front end at the level and end codes."""
+    characterisation = Characterisation(folder)
+    static = characterisation.statics(BENCH_CODES)
+    levels = characterisation.decide(BENCH_CODES)
+    shift = levels[ZERO_CODE] - static[ZERO_CODE]
+    return {
+        "levels_mv": levels,
+        "offset_mv": levels[ZERO_CODE],
+        "step_mv": (levels[2 ** BITS - 1] - levels[0]) / (2 ** BITS - 1),
+        "static_gap_mv": worst_difference(levels, {code: value + shift for code, value in static.items()}),
+        "dynamic_gain": dynamic_gain(static, levels),
+        "power_uw": characterisation.power_uw,
+    }
 
 
 def seed_flips(folder, seed, cells, level, levels_mv):
@@ -631,53 +739,47 @@ def offset_figures(base, nominal):
     }
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def show(name, value):
     value = scalar(value, name)
     print(f"{name} = {value:.4f}", flush=True)
 
 
 def main():
-    # The characterisation decides the levels at the grid codes, the level codes among them, and
-    # times the sampling instant. The model and lane benches of this corner read the same result.
     folder = spice.run_dir("monitor")
-    nominal, was_shared = shared_characterisation(spice.run_dir("monitor/characterise"))
+    nominal = bench_levels(spice.run_dir("monitor/characterise"))
     figures = {
         "dac_step_mv": nominal["step_mv"],
         "dac_range_low_mv": nominal["levels_mv"][0],
-        "dac_range_high_mv": nominal["levels_mv"][-1],
+        "dac_range_high_mv": nominal["levels_mv"][2 ** BITS - 1],
+        "dac_reach_mv": dac_reach(nominal["levels_mv"]),
         "offset_mv": nominal["offset_mv"],
-        "char_check_mv": nominal["char_check_mv"],
         "static_gap_mv": nominal["static_gap_mv"],
         "dynamic_gain": nominal["dynamic_gain"],
         "power_uw": nominal["power_uw"],
-        "characterisation_shared": int(was_shared),
     }
     for name, value in figures.items():
         show(name, value)
-    show("char_cpu_s", cpu_seconds())
+    show("char_cpu_s", spice.cpu_seconds())
 
     # resistors are ideal, and monclk and mondes stay nominal since they only set timing
     for name, value in offset_figures(folder, nominal).items():
         figures[name] = value
         show(name, value)
-    show("offset_cpu_s", cpu_seconds())
+    show("offset_cpu_s", spice.cpu_seconds())
 
     try:
+        instant = sample_instant(spice.run_dir("monitor/sample_instant"))
         margins = timing().capture_margins(spice.run_dir("monitor/capture_margins"))
+    except (MeasureError, spice.SimError):
+        raise
     except Exception as error:
-        raise MeasureError(f"montiming.capture_margins failed: {type(error).__name__}: {error}") from error
-    for name, value in list(nominal["instant"].items()) + list(margins.items()):
+        raise MeasureError(f"montiming failed: {type(error).__name__}: {error}") from error
+    for name, value in list(instant.items()) + list(margins.items()):
         if name in figures:
             raise MeasureError(f"montiming gives {name} twice, or one that the front end prints already")
         figures[name] = value
         show(name, value)
-    show("cpu_s", cpu_seconds())
+    show("cpu_s", spice.cpu_seconds())
 
 
 if __name__ == "__main__":

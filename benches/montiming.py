@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import resource
 import sys
 from pathlib import Path
 
@@ -490,18 +489,13 @@ def spice_folder(base, name):
     return eyemodel.spice_folder(base, name)
 
 
-def cpu_seconds():
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return use.ru_utime + use.ru_stime
-
-
 def main():
     folder = spice.run_dir("montiming")
     figures = sample_instant(folder)
     figures.update(capture_margins(folder))
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -167,17 +166,21 @@ def walk(judge, direction, start=MID):
     return edge
 
 
-def threshold_mv(levels, code, swap):
-    """Pad-referred threshold of a code. In swap 1 the sa sees the pad reversed."""
-    return -levels[code] if swap else levels[code]
+def search_target(edge, swap, edge_mv):
+    """The swap-0 level and the code direction at which a search meets a pad edge: the first code
+    outward whose threshold lies at or beyond the edge."""
+    return (-edge_mv if swap else edge_mv), outward(edge, swap)
 
 
 def predicted_code(levels, edge, swap, edge_mv):
-    """First-hit code that the characterised levels give for a pad edge."""
-    def judge(code, _):
-        threshold = threshold_mv(levels, code, swap)
-        return threshold > edge_mv if edge == "upper" else threshold < edge_mv
-    return walk(judge, outward(edge, swap))
+    """First-hit code that the characterised levels give for a pad edge. The code and the one
+    before it on the walk must both have been characterised."""
+    code, settled = monitor_module().first_beyond(levels, *search_target(edge, swap, edge_mv))
+    if not settled:
+        raise MeasureError(f"the levels characterised do not settle the {edge} edge in swap {swap}")
+    if abs(code - MID) >= LAST_STEP:
+        raise MeasureError(f"edge code {code} is at the end of the DAC's range")
+    return code
 
 
 def scan_edge_mv(levels, straight, swapped):
@@ -186,12 +189,15 @@ def scan_edge_mv(levels, straight, swapped):
 
 
 def check_levels(levels):
-    values = np.asarray(levels, dtype=float)
-    if values.shape != (128,) or not np.all(np.isfinite(values)):
-        raise MeasureError(f"expected 128 finite levels, got shape {values.shape}")
-    if np.any(np.diff(values) <= 0):
-        raise MeasureError("the characterised levels do not rise with the code")
-    return values
+    return monitor_module().checked_levels(levels)
+
+
+def monitor_module():
+    try:
+        import monitor
+    except ImportError as error:
+        raise MeasureError(f"the replay needs benches/monitor.py: {error}") from None
+    return monitor
 
 
 # DECISIONS
@@ -274,15 +280,22 @@ def subckt_lines(text, name):
 
 
 def clock_loads(deserialiser_text, clk):
-    """The deserialiser's own devices gated by its clock pin, as gate-only loads on clk."""
+    """The deserialiser's own devices gated by its clock pin, as gate loads on clk.
+
+    Each load's drain sits on a node of its own, held just off the rail by a 1-fin device of the
+    same type that never turns on, because a load with every terminal on one rail gave the solver
+    a singular matrix at fast (as in the dcc)."""
     head, body = subckt_lines(deserialiser_text, "mondes")
     pin = head.split()[3]
     loads = []
     for line in body:
         words = line.split()
         if words[0][0] in "nN" and len(words) > 5 and words[2] == pin:
-            rail = "vdd" if "pmos" in words[5].lower() else "vss"
-            loads.append(f"Nld_{words[0][1:]} {rail} {clk} {rail} {rail} " + " ".join(words[5:]))
+            pmos = "pmos" in words[5].lower()
+            rail, other = ("vdd", "vss") if pmos else ("vss", "vdd")
+            name = words[0][1:]
+            loads.append(f"Nld_{name} ld_{name} {clk} {rail} {rail} " + " ".join(words[5:]))
+            loads.append(f"Nhold_{name} ld_{name} {rail} {other} {rail} {words[5]} l=20n nfin=1")
     if not loads:
         raise MeasureError("the deserialiser has no device on its clock pin")
     return loads
@@ -410,12 +423,6 @@ def write_table(path, replay_time, values):
 
 # RUN
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 class Recording:
     """What the replay takes from the lane's run folder."""
 
@@ -450,6 +457,19 @@ class Recording:
         self.columns = [data["txp"], data["txn"]] + [data[p] for p in lane.PHASES]
 
 
+def unique_times(data):
+    """The samples of a wrdata file with each repeated time point dropped, the last one kept.
+
+    ngspice can end a transient with a step shorter than wrdata prints, which repeats the stop
+    time (seen in the lane bench at typical)."""
+    t = np.asarray(data["time"], dtype=float)
+    steps = np.diff(t)
+    if t.size < 2 or np.any(steps < 0):
+        raise MeasureError("the replay's time runs backwards or holds fewer than two points")
+    keep = np.append(steps > 0, True)
+    return {name: np.asarray(values)[keep] for name, values in data.items()}
+
+
 def replay_round(folder, number, recording, plans, front, vdd, delay):
     """Replay one round of codes. Returns, for each plan, the first hit index of each code
     (None when clean), the largest move of a DAC reference node over a code's window, and the
@@ -468,10 +488,11 @@ def replay_round(folder, number, recording, plans, front, vdd, delay):
     write_table(folder / table, replay_time, values)
     header = spice.header(folder)
     cells = spice.cells(folder, FRONT_END)
-    step = lane.MAX_STEP.get(spice.corner(), lane.DEFAULT_STEP)
+    # The replay stays at 1 ps at fast, since no longer step was compared on its own deck.
+    step = lane.DEFAULT_STEP if spice.corner() == "fast" else lane.MAX_STEP.get(spice.corner(), lane.DEFAULT_STEP)
     text_deck, saved = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table)
     spice.run(folder, f"replay{number}.sp", text_deck, tstop=tstop)
-    data = spice.read_wrdata(folder / table.replace(".txt", ".dat"), saved)
+    data = unique_times(spice.read_wrdata(folder / table.replace(".txt", ".dat"), saved))
     t = data["time"]
 
     # replayed p0 against the recording
@@ -498,35 +519,33 @@ def replay_round(folder, number, recording, plans, front, vdd, delay):
     return results, drift, tstop * len(plans)
 
 
-def run(lane_folder, folder, tstop=None, characterised=None, characterise_folder=None):
+def run(lane_folder, folder, tstop=None, monitor_folder=None):
     """Scan replay on the lane's recorded pads. Returns its figures.
 
-    characterised is the monitor's characterisation at the corner, taken from
-    monitor.characterise() when not given."""
-    before = cpu_seconds()
+    The monitor's sampling instant and its levels on nominal devices are characterised here, in
+    monitor_folder, the levels only at the codes that the searches need."""
+    if not (Path(lane_folder) / "lane.dat").is_file():
+        raise MeasureError(f"no lane recording in {lane_folder}")
+    before = spice.cpu_seconds()
     folder = Path(folder)
     vdd = spice.vdd()
-    if characterised is None:
-        try:
-            import monitor
-        except ImportError as error:
-            raise MeasureError(f"the replay needs benches/monitor.py: {error}") from None
-        if not hasattr(monitor, "characterise"):
-            raise MeasureError("benches/monitor.py has no characterise()")
-        characterised = monitor.characterise(characterise_folder or spice.run_dir("replay_monitor"))
-    missing = [key for key in ("levels_mv", "sample_after_phase_ps") if key not in characterised]
-    if missing:
-        raise MeasureError(f"the monitor's characterisation gives no {', '.join(missing)}")
-    levels = check_levels(characterised["levels_mv"])
-    delay = lanemeas.scalar(characterised["sample_after_phase_ps"], "sample_after_phase_ps", positive=True) * 1e-12
-    characterise_cpu = cpu_seconds() - before
+    monitor = monitor_module()
+    base = Path(monitor_folder) if monitor_folder else spice.run_dir("replay_monitor")
+    instant = monitor.sample_instant(monitor.subfolder(base, "sample_instant"))
+    delay = lanemeas.scalar(instant["sample_after_phase_ps"], "sample_after_phase_ps", positive=True) * 1e-12
+    characterise_cpu = spice.cpu_seconds() - before
 
     recording = Recording(lane_folder, tstop or lane.lane_stop(), delay)
     pad = {"upper": recording.upper * 1e3, "lower": recording.lower * 1e3}
     front = front_end((ROOT / "circuits" / "monitor.sp").read_text(), (ROOT / "circuits" / "mondes.sp").read_text())
 
     # walks, each starting just inside the edge that the levels predict
-    starts = {key: predicted_code(levels, *key, pad[key[0]]) - outward(*key) for key in SEARCHES}
+    mark = spice.cpu_seconds()
+    characterisation = monitor.Characterisation(base)
+    predicted = characterisation.bracket([search_target(*key, pad[key[0]]) for key in SEARCHES])
+    starts = {key: code - outward(*key) for key, code in zip(SEARCHES, predicted)}
+    characterise_cpu += spice.cpu_seconds() - mark
+
     judged = {key: {} for key in SEARCHES}
     edges, rounds, drift, simulated = {}, 0, 0.0, 0.0
     while len(edges) < len(SEARCHES):
@@ -559,6 +578,11 @@ def run(lane_folder, folder, tstop=None, characterised=None, characterise_folder
         raise MeasureError(f"the DAC reference moved by {drift:.3f} mV over a code's window "
                            f"(limit {SETTLE_LIMIT_MV} mV)")
 
+    # the levels of the edges found, which may lie off the predicted codes
+    mark = spice.cpu_seconds()
+    levels = characterisation.decide(edges.values())
+    characterise_cpu += spice.cpu_seconds() - mark
+
     figures = {}
     misses = 0
     for edge in ("upper", "lower"):
@@ -577,8 +601,9 @@ def run(lane_folder, folder, tstop=None, characterised=None, characterise_folder
                "replay_codes": codes_replayed,
                "replay_windows": simulated / (recording.window[1] - recording.window[0]),
                "replay_settle_mv": drift,
+               "replay_monitor_codes": len(levels),
                "replay_characterise_cpu_s": characterise_cpu,
-               "replay_cpu_s": cpu_seconds() - before}
+               "replay_cpu_s": spice.cpu_seconds() - before}
     return figures
 
 
@@ -590,7 +615,7 @@ def main():
     args = parser.parse_args()
     figures = run(spice.run_dir(args.lane_run), spice.run_dir(args.run), args.tstop)
     lane.print_figures(figures)
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

@@ -1,5 +1,4 @@
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +20,8 @@ HALF_UI_PS = 20.0
 SETTLE_MV = 1.0                # pad eye edges, first against last quarter of the scan
 OFFSET_MATCH_MV = 0.01
 MODEL_TIMEOUT = 900
+OUTSIDE_MV = 1000.0            # stand-in step a code beyond the characterised codes
+SCAN_RUNS = 3                  # model runs on characterised levels
 
 SCAN_BITS = ("ready", "scan_done", "scan_aligned", "scan_upper_valid", "scan_lower_valid")
 SCAN_COUNTS = ("scan_phase", "scan_cycles", "scan_upper_straight", "scan_upper_swapped",
@@ -69,23 +70,19 @@ def half_rise_ps(step):
 # MONITOR CHARACTERISATION
 
 def checked_monitor(figures):
-    """DAC levels, offset and sampling instant from monitor.characterise, refused when garbled.
+    """DAC levels, offset and sampling instant of the monitor, refused when garbled.
 
-    The levels are the pad levels where the decision flips in swap 0, so they hold the sampler's
-    offset, and offset_mv must be the level of code 64."""
+    The levels are the pad levels where the decision flips in swap 0 at the codes characterised,
+    so they hold the sampler's offset, and offset_mv must be the level of code 64."""
+    import monitor
     if not isinstance(figures, dict):
         raise MeasureError("the monitor characterisation is not a dict")
     for key in ("levels_mv", "offset_mv", "sample_after_phase_ps"):
         if key not in figures:
             raise MeasureError(f"the monitor characterisation has no {key}")
-    try:
-        levels = np.asarray(figures["levels_mv"], dtype=float)
-    except (TypeError, ValueError):
-        raise MeasureError("levels_mv is not a list of numbers") from None
-    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
-        raise MeasureError(f"levels_mv needs {CODES} finite values")
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("levels_mv does not rise with the code")
+    levels = monitor.checked_levels(figures["levels_mv"])
+    if MID_CODE not in levels:
+        raise MeasureError(f"the monitor was not characterised at code {MID_CODE}")
     offset = scalar(figures["offset_mv"], "offset_mv")
     if abs(offset - levels[MID_CODE]) > OFFSET_MATCH_MV:
         raise MeasureError(f"offset_mv {offset:.3f} is not the level of code {MID_CODE} ({levels[MID_CODE]:.3f} mV)")
@@ -95,13 +92,43 @@ def checked_monitor(figures):
                                             positive=True)}
 
 
+def model_levels(levels):
+    """All 128 thresholds of the model file from the codes characterised.
+
+    The codes between characterised ones get a straight line, and the codes beyond the outermost
+    rise by OUTSIDE_MV a code, so a walk that runs past the characterised codes hits at once. Both
+    are stand-ins that only keep the DAC monotonic, and scan_edges reads none of them."""
+    import monitor
+    levels = monitor.checked_levels(levels)
+    codes = np.array(sorted(levels))
+    values = np.array([levels[code] for code in codes])
+    every = np.arange(CODES)
+    out = np.interp(every, codes, values)
+    out = np.where(every < codes[0], values[0] - OUTSIDE_MV * (codes[0] - every), out)
+    return np.where(every > codes[-1], values[-1] + OUTSIDE_MV * (every - codes[-1]), out)
+
+
+def edge_codes(scan):
+    """Each valid edge's first-hit code and the code before it on tscan's walk."""
+    out = {}
+    for side in ("upper", "lower"):
+        if scan.get(f"scan_{side}_valid") != 1:
+            continue
+        for kind, swap in (("straight", 0), ("swapped", 1)):
+            code = scan.get(f"scan_{side}_{kind}")
+            if isinstance(code, (int, np.integer)) and not isinstance(code, bool):
+                outward = (1 if side == "upper" else -1) * (-1 if swap else 1)
+                out[(side, kind)] = (int(code), int(code) - outward)
+    return out
+
+
 # MODEL FILE
 
 def monitor_params_text(pad, monitor, ffe, tail):
     """The model file. monitor_m adds its offset to the sampler's input, so the flip levels are
     split into the DAC's own thresholds, zero at code 64, and an offset of minus the level there.
     Either swap state then flips where the characterised level says."""
-    flip = monitor["levels_mv"]
+    flip = model_levels(monitor["levels_mv"])
     fit = eyemodel.bilinear(pad["levels"])
     lines = ["# pad and monitor model, characterised at this corner", f"step_ps {eyemodel.GRID_PS}",
              f"ffe.cursor {int(ffe[0])}", f"ffe.post {int(ffe[1])}", f"tail {int(tail)}",
@@ -219,18 +246,25 @@ def scan_edges(scan, levels_mv):
 
     tscan applies 64 + s in swap 0 and mirrors the code to 64 - s in swap 1, and it returns the
     codes as applied. The swapped state reads the inverted pad against the same DAC, so each edge
-    is (L(straight) - L(swapped)) / 2, which drops the sampler's offset."""
-    levels = np.asarray(levels_mv, dtype=float)
-    if levels.shape != (CODES,) or not np.all(np.isfinite(levels)):
-        raise MeasureError(f"{CODES} finite levels are needed")
+    is (L(straight) - L(swapped)) / 2, which drops the sampler's offset. The first-hit code and the
+    code before it on the walk must both have been characterised: with a monotonic DAC every code
+    nearer 64 then lies inside the eye too, whatever stand-in level it had."""
+    import monitor
+    levels = monitor.checked_levels(levels_mv)
+    codes = edge_codes(scan)
     out = {}
     for side in ("upper", "lower"):
         if scan.get(f"scan_{side}_valid") != 1:
             raise MeasureError(f"the scan found no {side} edge inside the DAC's range")
-        codes = [scan.get(f"scan_{side}_straight"), scan.get(f"scan_{side}_swapped")]
-        if not all(isinstance(c, (int, np.integer)) and 1 <= c < CODES for c in codes):
-            raise MeasureError(f"{side} edge codes {codes} outside 1..{CODES - 1}")
-        out[f"{side}_mv"] = (levels[codes[0]] - levels[codes[1]]) / 2
+        pair = [scan.get(f"scan_{side}_{kind}") for kind in ("straight", "swapped")]
+        if not all(isinstance(c, (int, np.integer)) and 1 <= c < CODES for c in pair):
+            raise MeasureError(f"{side} edge codes {pair} outside 1..{CODES - 1}")
+        for kind in ("straight", "swapped"):
+            for code in codes[(side, kind)]:
+                if code not in levels:
+                    raise MeasureError(f"the {side} {kind} edge needs code {code}, where the monitor "
+                                       "was not characterised")
+        out[f"{side}_mv"] = (levels[pair[0]] - levels[pair[1]]) / 2
     out["height_mv"] = out["upper_mv"] - out["lower_mv"]
     return out
 
@@ -244,51 +278,62 @@ def eye_error_pct(scan_mv, pad_mv):
 
 # BENCH FUNCTION
 
-def scan_agreement(folder, vvp, params, errors, offsets, final, path=None, characterised=None):
+def scan_agreement(folder, vvp, params, errors, offsets, final):
     """Threshold scan of the real tscan on the model's characterised pad, against that pad's own eye.
 
-    The pad comes from one path run at the FFE setting and tail code the logic chose, and the DAC,
-    offset and sampling instant from the monitor's characterisation at the corner. Either run is
-    made here unless given (eyemodel.characterise_path and monitor.characterise results)."""
+    The pad comes from one path run at the FFE setting and tail code the logic chose, and the
+    sampling instant and DAC levels from the monitor on nominal devices at the corner. The levels
+    are decided only at the codes that the scan's edges need."""
+    import monitor
     folder = Path(folder)
     spent = {}
 
     def timed(name, work, *args):
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        before = spice.cpu_seconds()
         result = work(*args)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        spent[name] = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+        spent[name] = spent.get(name, 0.0) + spice.cpu_seconds() - before
         return result
-
-    try:
-        import monitor
-    except ImportError as error:
-        raise MeasureError(f"the scan needs benches/monitor.py: {error}") from None
-    if not hasattr(monitor, "characterise"):
-        raise MeasureError("benches/monitor.py has no characterise()")
 
     ffe = (final["ffe_cursor"], final["ffe_post"], final["ffe_lift"])
     tail = final["tail"]
-    if path is None:
-        path = timed("path", eyemodel.characterise_path, spice.run_dir("train_scanpath"), ffe, tail)
+    path = timed("path", eyemodel.characterise_path, spice.run_dir("train_scanpath"), ffe, tail)
     pad = pad_characterisation(path)
-    if characterised is None:
-        characterised = timed("monitor", monitor.characterise, spice.run_dir("train_monitor"))
-    characterised = checked_monitor(characterised)
+    base = spice.run_dir("train_monitor")
+    instant = timed("monitor", monitor.sample_instant, monitor.subfolder(base, "sample_instant"))
+    characterisation = timed("monitor", monitor.Characterisation, base)
 
-    monitor_file = folder / "monitor.params"
-    monitor_file.write_text(monitor_params_text(pad, characterised, ffe, tail))
-    trace_file = folder / "pad_trace.txt"
-    scan = timed("model", run_scan_model, vvp, params, errors, offsets, monitor_file, trace_file,
-                 folder / "model_scan.log")
-    for name in ("ready", "scan_done", "scan_aligned"):
-        if scan[name] != 1:
-            raise MeasureError(f"the scan on the model ended with {name} = 0")
-    if scan["scan_phase"] != SCAN_PHASE:
-        raise MeasureError(f"the model scanned phase {scan['scan_phase']}, not {SCAN_PHASE}")
+    def scan_run(name, levels):
+        characterised = checked_monitor({"levels_mv": levels, "offset_mv": levels[MID_CODE],
+                                         "sample_after_phase_ps": instant["sample_after_phase_ps"]})
+        monitor_file = folder / f"monitor_{name}.params"
+        monitor_file.write_text(monitor_params_text(pad, characterised, ffe, tail))
+        trace_file = folder / f"pad_trace_{name}.txt"
+        scan = timed("model", run_scan_model, vvp, params, errors, offsets, monitor_file, trace_file,
+                     folder / f"model_scan_{name}.log")
+        for flag in ("ready", "scan_done", "scan_aligned"):
+            if scan[flag] != 1:
+                raise MeasureError(f"the scan on the model ended with {flag} = 0")
+        if scan["scan_phase"] != SCAN_PHASE:
+            raise MeasureError(f"the model scanned phase {scan['scan_phase']}, not {SCAN_PHASE}")
+        return scan, pad_eye(read_trace(trace_file), SCAN_PHASE)
 
-    eye = pad_eye(read_trace(trace_file), SCAN_PHASE)
-    edges = scan_edges(scan, characterised["levels_mv"])
+    # The pad does not depend on the thresholds, so a first run on a nominal DAC gives the eye
+    # whose edges set the codes to characterise.
+    nominal = monitor.Levels({code: monitor.nominal_level(code) for code in range(CODES)})
+    _, eye = scan_run("nominal", nominal)
+    targets = [(eye["upper_mv"], 1), (-eye["upper_mv"], -1), (eye["lower_mv"], -1), (-eye["lower_mv"], 1)]
+    timed("monitor", characterisation.bracket, targets)
+    for attempt in range(SCAN_RUNS):
+        scan, eye = scan_run(f"run{attempt}", characterisation.levels)
+        wanted = {code for pair in edge_codes(scan).values() for code in pair if 0 <= code < CODES}
+        missing = wanted - set(characterisation.levels)
+        if not missing:
+            break
+        timed("monitor", characterisation.decide, missing)
+    else:
+        raise MeasureError(f"the scan's edges still needed uncharacterised codes after {SCAN_RUNS} runs")
+
+    edges = scan_edges(scan, characterisation.levels)
     figures = {
         "model_pad_eye_mv": eye["height_mv"],
         "model_pad_upper_mv": eye["upper_mv"],
@@ -301,9 +346,9 @@ def scan_agreement(folder, vvp, params, errors, offsets, final, path=None, chara
         "scan_phase": scan["scan_phase"],
         "scan_cycles": scan["scan_cycles"],
         "scan_decisions": eye["decisions"],
+        "scan_monitor_codes": len(characterisation.levels),
         "pad_delay_ps": pad["delay_ps"],
-        "pad_sample_from_ui_middle_ps": (characterised["sample_after_phase_ps"] - pad["delay_ps"]
-                                         - HALF_UI_PS),
+        "pad_sample_from_ui_middle_ps": (instant["sample_after_phase_ps"] - pad["delay_ps"] - HALF_UI_PS),
         "pad_edge_advance_ps": pad["advance_ps"],
     }
     figures.update({f"cpu_s_scan_{name}": value for name, value in spent.items()})

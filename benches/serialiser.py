@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
-import resource
+import os
+import re
+import struct
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -8,12 +11,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 from lanemeas import (MeasureError, all_crossings, bit_array, crossings, prbs7,  # noqa: E402
-                      scalar, series, window_mean)
+                      scalar, sent_bits, series, window_mean)
 
-ROOT = spice.ROOT
+DECK = Path(__file__).resolve().parent / "serialiser.sp"
 UI = 40e-12
 PERIOD = 160e-12
 PHASES = ["p0", "p90", "p180", "p270"]
+CELLS = ["div", "ser16to4", "mux4", "predrv"]
 
 # BENCH SETTINGS
 SUPPLY_RAMP = 100e-12
@@ -23,14 +27,21 @@ FIRST_EDGE = 50e-12            # 50 % crossing of the first ck0 rise at the sour
 RESET_RELEASE = FIRST_EDGE + 6 * PERIOD + 80e-12
 LAUNCH_DELAY = 100e-12         # data after each rising ckdiv4 edge
 DATA_EDGE = 20e-12
+BRIDGE_DELAY = 1e-12
+SETTLE_WORDS = 1               # sent ahead of the compared words
 WORDS = 9
 PRBS_SEED = 0x7F
+PRBS_PERIOD = 127
 MIN_COMPARED = 64
-PREDRIVER_LOAD = 38.4e-15      # 24 segment switch gates of 1.6 fF
-LOGIC_CLOCK_FINS = 4
 # Maximum time step. At typical 2 ps moved every setup and hold margin by 0.2 ps or less against
 # 1 ps, with the same bits, at 62 % of the CPU (537 against 332 s).
 MAX_STEP = 2e-12
+# The first rising ckdiv4 edge comes about 3 periods after the reset release, and the last
+# compared slot closes about 11 periods after the last launch.
+STOP = RESET_RELEASE + (4 * (SETTLE_WORDS + WORDS) + 12) * PERIOD
+SETTLE_LIMIT = 0.5e-12         # clock-edge drift, last quarter of the window against the first
+RUN_TIMEOUT = 1800
+PROGRESS_SECONDS = 30
 
 # Design latency: the nibble reaches the 8:4 outputs four quarter-rate periods after the ck0
 # edge that made the capturing ckdiv4 fall, the ck270 rank takes it 120 ps later, and slot 1
@@ -101,126 +112,120 @@ def margins(data_edges, clock_edges, window):
     return min(setup), min(hold)
 
 
-# DECK
+# DECK FILES
 
-def phase_driver():
-    # Same sizes as the slice's phase driver.
-    return """.subckt bench_phdrv in out vdd vss
-NP1 mid in vdd vdd pmos_lvt l=20n nfin=3
-NN1 mid in vss vss nmos_lvt l=20n nfin=2
-NP2 out mid vdd vdd pmos_lvt l=20n nfin=12
-NN2 out mid vss vss nmos_lvt l=20n nfin=9
-Cw_mid mid vss {0.15f*cfactor*wirescale}
-.ends bench_phdrv
-
-.subckt bench_inv in out vdd vss
-NP1 out in vdd vdd pmos_rvt l=20n nfin=2
-NN1 out in vss vss nmos_rvt l=20n nfin=2
-.ends bench_inv
-"""
+def stream():
+    """Settling words then compared words, 16 bits each, d0 first. The settling words are the
+    PRBS7 bits just ahead of the compared ones, so the pattern runs on without a seam."""
+    skip = PRBS_PERIOD - 16 * SETTLE_WORDS % PRBS_PERIOD
+    bits = prbs7(16 * (SETTLE_WORDS + WORDS), PRBS_SEED, skip)
+    return [bits[16 * w:16 * w + 16] for w in range(SETTLE_WORDS + WORDS)]
 
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+def state_table(words):
+    """d_state table: state 0 is the reset state with every pin low, state n holds word n-1, and
+    the last state holds itself. Outputs carry the complement, for the inverters at the pins."""
+    if not words:
+        raise MeasureError("no words to send")
+    rows = [bit_array(word, f"word {n}") for n, word in enumerate(words)]
+    if any(row.size != 16 for row in rows):
+        raise MeasureError("every word needs 16 bits")
+    levels = [np.zeros(16, np.int8)] + rows
+    lines = ["* serialiser bench words, complemented"]
+    for state, level in enumerate(levels):
+        following = min(state + 1, len(levels) - 1)
+        outputs = " ".join("0s" if bit else "1s" for bit in level)
+        lines.append(f"{state} {outputs} 0 -> {following}")
+        lines.append(f"1 -> {following}")
+    return "\n".join(lines) + "\n"
 
 
-def bit_source(name, levels, times, vdd):
-    """PWL into an inverter: the source carries the complement of the bit."""
-    points = [(0.0, vdd * (1 - levels[0]))]
-    for time, level in zip(times, levels[1:]):
-        points.append((time - DATA_EDGE / 2, points[-1][1]))
-        points.append((time + DATA_EDGE / 2, vdd * (1 - level)))
-    return [f"V{name} {name}_src 0 {pwl(points)}", f"X{name} {name}_src {name} vdd 0 bench_inv"]
+def parameters():
+    values = {
+        "ui": UI, "period": PERIOD, "supply_ramp": SUPPLY_RAMP, "clock_level": CLOCK_LEVEL,
+        "clock_edge": CLOCK_EDGE, "first_edge": FIRST_EDGE, "reset_release": RESET_RELEASE,
+        "launch_delay": LAUNCH_DELAY, "data_edge": DATA_EDGE, "bridge_delay": BRIDGE_DELAY,
+        "tstop": STOP, "max_step": MAX_STEP,
+    }
+    return "".join(f".param {name}={value:.6g}\n" for name, value in values.items())
 
 
-def deck(folder, tstop, launches, words, probes, output):
-    vdd = spice.vdd()
-    header = spice.header(folder)
-    cells = spice.cells(folder, ["div", "ser16to4", "mux4"])
-    text = cells.read_text()
-    has_mux = ".subckt mux4" in text.lower()
-    lines = ["* Llavo serialiser bench", f".include {header}", f".include {cells}"]
-    if has_mux and ".subckt predrv" not in text.lower():
-        lines.append(f".include {ROOT / 'circuits' / 'predrv.sp'}")
-    # The supplies ramp up from zero, because the operating point of the whole deck at full
-    # supply did not converge (gmin and source stepping both failed).
-    ramp = f"pwl(0 0 {SUPPLY_RAMP:.4g} {{vdd}})"
-    lines += [phase_driver(), "", "* SUPPLIES",
-              f"Vdd vdd 0 {ramp}", f"Vdiv vddiv 0 {ramp}", f"Vser vdser 0 {ramp}", ""]
-
-    lines.append("* CLOCKS")
-    width = PERIOD / 2 - CLOCK_EDGE
-    for index, name in enumerate(["ck0", "ck90", "ck180", "ck270"]):
-        delay = FIRST_EDGE + index * UI - CLOCK_EDGE / 2
-        lines.append(f"V{name} {name}_src 0 pulse(0 {CLOCK_LEVEL} {delay:.6g} {CLOCK_EDGE:.4g} "
-                     f"{CLOCK_EDGE:.4g} {width:.6g} {PERIOD:.6g})")
-        lines.append(f"R{name} {name}_src {name} 50")
-        lines.append(f"Xph{index} {name} {PHASES[index]} vdd 0 bench_phdrv")
-        lines.append(f"Cw_{PHASES[index]} {PHASES[index]} 0 {{0.15f*cfactor*wirescale}}")
-    lines.append("")
-
-    lines.append("* RESET")
-    lines += bit_source("rstn", [0, 1], [RESET_RELEASE], vdd)
-    lines.append("")
-
-    lines.append("* DATA")
-    for bit in range(16):
-        levels = [0] + [word[bit] for word in words]
-        lines += bit_source(f"d{bit}", levels, launches[:len(words)], vdd)
-    lines.append("")
-
-    lines += ["* DIVIDER AND SERIALISER",
-              "Xdiv p0 rstn ckdiv2 ckdiv4 vddiv 0 div",
-              "Xser " + " ".join(f"d{k}" for k in range(16)) + " ckdiv4 ckdiv2 p0 p90 p180 p270",
-              "+ qc0 qc1 qc2 qc3 qcn0 qcn1 qcn2 qcn3 qp0 qp1 qp2 qp3 qpn0 qpn1 qpn2 qpn3 vdser 0 ser16to4",
-              "Cw_ckdiv2 ckdiv2 0 {0.15f*cfactor*wirescale}",
-              "Cw_ckdiv4 ckdiv4 0 {0.15f*cfactor*wirescale}",
-              f"NPlog clk_logic ckdiv4 vdd vdd pmos_rvt l=20n nfin={LOGIC_CLOCK_FINS}",
-              f"NNlog clk_logic ckdiv4 0 0 nmos_rvt l=20n nfin={LOGIC_CLOCK_FINS}",
-              "Clog clk_logic 0 1f", ""]
-    outputs = [f"{s}{k}" for s in ["qc", "qcn", "qp", "qpn"] for k in range(4)]
-    lines += [f"Cw_{net} {net} 0 {{0.15f*cfactor*wirescale}}" for net in outputs]
-    if has_mux:
-        lines += ["", "* MUXES AND PRE-DRIVER LOAD",
-                  "Xmuxc qc0 qc1 qc2 qc3 qcn0 qcn1 qcn2 qcn3 p0 p90 p180 p270 mc mcn vdd 0 mux4",
-                  "Xmuxp qp0 qp1 qp2 qp3 qpn0 qpn1 qpn2 qpn3 p0 p90 p180 p270 mp mpn vdd 0 mux4",
-                  "Xpdc mc mcn pc pcn bias_c vdd 0 predrv",
-                  "Xpdp mp mpn pp ppn bias_p vdd 0 predrv",
-                  "Ibias_c vdd bias_c 25u", "Ibias_p vdd bias_p 25u"]
-        for net in ["mc", "mcn", "mp", "mpn"]:
-            lines.append(f"Cw_{net} {net} 0 {{0.15f*cfactor*wirescale}}")
-        for net in ["pc", "pcn", "pp", "ppn"]:
-            lines.append(f"Cseg_{net} {net} 0 {{{PREDRIVER_LOAD:.4g}*cfactor}}")
-    else:
-        print("serialiser: no mux4 cell, so each output is loaded with 1 fF instead", file=sys.stderr)
-        lines += [f"Cload_{net} {net} 0 1f" for net in outputs]
-    lines += ["", ".control", f"tran 0.5p {tstop:.6g} 0 {MAX_STEP:.3g}",
-              "let tlast = time[length(time)-1]",
-              'echo "last_time = $&tlast"',
-              "let iser = -i(vser)", "let idiv = -i(vdiv)"]
-    if has_mux:
-        lines += ["let mux_c = v(mc) - v(mcn)", "let mux_p = v(mp) - v(mpn)"]
-    lines += [f"wrdata {output} " + " ".join(expr for _, expr in probes),
-              ".endc", ".end"]
-    return "\n".join(lines) + "\n", has_mux
+def columns_of(deck_text):
+    """Column names of the deck's wrdata line: v(x) and v(xser.x) read as x."""
+    found = re.findall(r"(?m)^wrdata\s+ser\.dat\s+(.+)$", deck_text)
+    if len(found) != 1:
+        raise MeasureError("the deck needs exactly one wrdata line for ser.dat")
+    names = []
+    for token in found[0].split():
+        match = re.fullmatch(r"v\((?:xser\.)?(\w+)\)|(\w+)", token)
+        if not match:
+            raise MeasureError(f"unexpected wrdata column {token!r}")
+        names.append(match.group(1) or match.group(2))
+    if len(set(names)) != len(names):
+        raise MeasureError("wrdata columns repeat a name")
+    return names
 
 
-def probe_list(full, has_mux):
-    probes = [("p0", "v(p0)"), ("ckdiv2", "v(ckdiv2)"), ("ckdiv4", "v(ckdiv4)")]
-    if not full:
-        return probes
-    probes += [(p, f"v({p})") for p in PHASES[1:]]
-    probes += [(f"d{k}", f"v(d{k})") for k in range(16)]
-    probes += [(f"{s}{k}", f"v({s}{k})") for s in ["qc", "qp"] for k in range(4)]
-    internal = ([f"s{j}" for j in range(4)] + [f"r{j}" for j in range(4)]
-                + [f"t{j}" for j in range(1, 4)] + ["h3"] + [f"e{n}" for n in range(8)]
-                + ["c4b", "c4p", "c2b", "c2p"]
-                + [f"k{ph}{s}" for ph in ["0", "90", "180", "270"] for s in "bp"])
-    probes += [(net, f"v(xser.{net})") for net in internal]
-    if has_mux:
-        probes += [("mux_c", "mux_c"), ("mux_p", "mux_p")]
-    probes += [("iser", "iser"), ("idiv", "idiv")]
-    return probes
+def write_inputs(folder):
+    spice.header(folder)
+    netlist = spice.cells(folder, CELLS)
+    text = netlist.read_text().lower()
+    missing = [name for name in CELLS if f".subckt {name} " not in text]
+    if missing:
+        raise spice.SimError(f"{netlist}: no subcircuit {', '.join(missing)}")
+    (folder / "ser_cells.spice").write_text(f".include {netlist}\n")
+    (folder / "ser_params.spice").write_text(parameters())
+    words = stream()
+    (folder / "ser_words.state").write_text(state_table(words))
+    return words
+
+
+# PROGRESS
+
+def simulated_time(raw):
+    """Last time point written so far to a binary ngspice raw file, or None while there is none
+    or the file cannot be read."""
+    try:
+        with open(raw, "rb") as file:
+            head = file.read(65536)
+            marker = head.find(b"Binary:\n")
+            count = re.search(rb"No\. Variables:\s*(\d+)", head)
+            if marker < 0 or not count or not re.search(rb"Flags:\s*real", head):
+                return None
+            row = 8 * int(count.group(1))
+            start = marker + len(b"Binary:\n")
+            if row == 0 or os.path.getsize(raw) < start + row:
+                return None
+            rows = (os.path.getsize(raw) - start) // row
+            file.seek(start + (rows - 1) * row)
+            time = struct.unpack("<d", file.read(8))[0]
+    except (OSError, struct.error):
+        return None
+    return time if np.isfinite(time) else None
+
+
+def run_with_progress(folder, text, tstop):
+    """spice.run in a thread, with the simulated time on stderr every PROGRESS_SECONDS."""
+    outcome = {}
+
+    def work():
+        try:
+            outcome["log"] = spice.run(folder, "serialiser.sp", text, tstop=tstop, timeout=RUN_TIMEOUT)
+        except Exception as error:      # handed to the caller below
+            outcome["error"] = error
+
+    worker = threading.Thread(target=work)
+    worker.start()
+    while True:
+        worker.join(PROGRESS_SECONDS)
+        if not worker.is_alive():
+            break
+        now = simulated_time(folder / "ser.raw")
+        if now is not None:
+            print(f"serialiser: {now * 1e9:.2f} of {tstop * 1e9:.2f} ns", file=sys.stderr, flush=True)
+    if "error" in outcome:
+        raise outcome["error"]
+    return outcome["log"]
 
 
 # MEASUREMENTS
@@ -292,58 +297,82 @@ def slot_errors(cursor, post, expected):
 
 
 def simulate():
-    vdd = spice.vdd()
-    bits = prbs7(16 * WORDS, PRBS_SEED)
-    words = [bits[16 * w:16 * w + 16] for w in range(WORDS)]
-
-    # The data must follow ckdiv4, so a short run with static data finds its first rising edge.
     folder = spice.run_dir("ser-bench")
-    stop = RESET_RELEASE + 12 * PERIOD
-    probes = probe_list(False, False)
-    text, has_mux = deck(folder, stop, [stop + 1e-9], words[:0], probes, "ser_start.dat")
-    spice.run(folder, "ser_start.sp", text, tstop=stop)
-    launches = launch_times(spice.read_wrdata(folder / "ser_start.dat", [n for n, _ in probes]), vdd)
-
-    tstop = launches[-1] + 4 * PERIOD + 1.2e-9
-    probes = probe_list(True, has_mux)
-    text, has_mux = deck(folder, tstop, launches, words, probes, "ser.dat")
-    spice.run(folder, "ser.sp", text, tstop=tstop)
-    w = spice.read_wrdata(folder / "ser.dat", [n for n, _ in probes])
-    return w, launches, words, has_mux
+    for name in ("ser.raw", "ser.dat"):
+        (folder / name).unlink(missing_ok=True)
+    words = write_inputs(folder)
+    text = DECK.read_text()
+    run_with_progress(folder, text, STOP)
+    w = spice.read_wrdata(folder / "ser.dat", columns_of(text))
+    return w, words
 
 
-def launch_times(w, vdd):
-    first = rising_after(crossings(w["time"], w["ckdiv4"], vdd / 2, 1), RESET_RELEASE)[0]
-    return [first + n * 4 * PERIOD + LAUNCH_DELAY for n in range(WORDS)]
+def capture_edges(w, words, vdd):
+    """Falling ckdiv4 edges that capture each word, after checking that the pins carried it."""
+    t, div4, *pins = columns(w, "ckdiv4", *[f"d{k}" for k in range(16)])
+    vdd = scalar(vdd, "vdd", positive=True)
+    sent = np.concatenate([bit_array(word, "word") for word in words])
+    late = t > RESET_RELEASE
+    bits, edges = sent_bits(t[late], div4[late], [pin[late] for pin in pins], vdd / 2)
+    if bits.size < sent.size:
+        raise MeasureError(f"{edges.size} capture edges for {len(words)} words")
+    wrong = int(np.count_nonzero(bits[:sent.size] != sent))
+    if wrong:
+        raise MeasureError(f"{wrong} bits at the data pins differ from the words sent")
+    return edges[:len(words)]
 
 
-def measure(w, launches, words, has_mux, vdd):
+def edge_drift(edges, period, start, stop):
+    """Mean offset of an edge train from its own period grid over the last quarter of
+    [start, stop], less that over the first quarter."""
+    times = edge_times(edges, "edges")
+    period = scalar(period, "period", positive=True)
+    start, stop = scalar(start, "start"), scalar(stop, "stop")
+    if not stop > start:
+        raise MeasureError("empty settling window")
+    times = np.sort(times[(times >= start) & (times <= stop)])
+    if times.size < 2:
+        raise MeasureError("too few edges to check settling")
+    offsets = times - times[0] - period * np.round((times - times[0]) / period)
+    if np.any(np.abs(offsets) > period / 4):
+        raise MeasureError("the edges do not repeat once a period")
+    quarter = (stop - start) / 4
+    first = offsets[times < start + quarter]
+    last = offsets[times > stop - quarter]
+    if not first.size or not last.size:
+        raise MeasureError("no edge in the first or last quarter of the window")
+    return float(last.mean() - first.mean())
+
+
+def measure(w, words, vdd):
     t = w["time"]
     half = vdd / 2
 
     div_ok = check_divider(w, vdd)
 
     # launch offset and the capturing edges
+    captures = capture_edges(w, words, vdd)
     up4 = crossings(t, w["ckdiv4"], half, 1)
-    down4 = crossings(t, w["ckdiv4"], half, -1)
     data_edges = np.sort(np.concatenate([all_crossings(t, w[f"d{k}"], half) for k in range(16)]))
     if data_edges.size == 0:
         raise MeasureError("the data inputs never switch")
+    if not up4.size or data_edges[0] <= up4[0]:
+        raise MeasureError("the data inputs switch before the first ckdiv4 edge")
     launch = min(e - up4[up4 < e].max() for e in data_edges)
     launch_max = max(e - up4[up4 < e].max() for e in data_edges)
-    captures = [rising_after(down4, launch_time)[0] for launch_time in launches]
+    first = captures[SETTLE_WORDS]
 
     # expected bit at each slot, from the design latency
     up0 = crossings(t, w["p0"], half, 1)
-    first_period = up0[up0 < captures[0]].max() + D0_SLOT_PERIODS * PERIOD
+    first_period = up0[up0 < first].max() + D0_SLOT_PERIODS * PERIOD
     periods, slots = slot_times(w, vdd, first_period, D0_SLOT + 16 * WORDS)
     expected = {}
-    for index, capture in enumerate(captures):
-        start = up0[up0 < capture].max() + D0_SLOT_PERIODS * PERIOD
+    for index in range(SETTLE_WORDS, len(words)):
+        start = up0[up0 < captures[index]].max() + D0_SLOT_PERIODS * PERIOD
         base = 4 * int(np.argmin(np.abs(periods - start))) + D0_SLOT
         for bit in range(16):
             expected[base + bit] = words[index][bit]
-    latency = slots[D0_SLOT][0] - captures[0]
+    latency = slots[D0_SLOT][0] - first
 
     # cursor and post-cursor at the per-phase latches, mid-slot
     mids = slots.mean(axis=1)
@@ -352,10 +381,9 @@ def measure(w, launches, words, has_mux, vdd):
     compared, order_errors, post_errors = slot_errors(cursor, post, expected)
 
     # the same at the mux outputs, sampled 10 ps past mid-slot for the pass stack
-    if has_mux:
-        mux_c = np.array([sample(t, w["mux_c"], m + 10e-12) > 0 for m in mids], int)
-        mux_p = np.array([sample(t, w["mux_p"], m + 10e-12) > 0 for m in mids], int)
-        _, mux_errors, mux_post_errors = slot_errors(mux_c, mux_p, expected)
+    mux_c = np.array([sample(t, w["mux_c"], m + 10e-12) > 0 for m in mids], int)
+    mux_p = np.array([sample(t, w["mux_p"], m + 10e-12) > 0 for m in mids], int)
+    _, mux_errors, mux_post_errors = slot_errors(mux_c, mux_p, expected)
 
     # per-phase outputs must have settled before their slot opens
     settle = []
@@ -370,7 +398,7 @@ def measure(w, launches, words, has_mux, vdd):
         raise MeasureError("the per-phase outputs never switch")
 
     # retime margins over the pipeline's running time
-    window = (captures[0], t[-1] - PERIOD)
+    window = (first, t[-1] - PERIOD)
     closing = {}
     for phase in ["0", "90", "180", "270"]:
         edges = pair_edges(t, w[f"k{phase}b"], w[f"k{phase}p"], half, -1)
@@ -384,6 +412,13 @@ def measure(w, launches, words, has_mux, vdd):
         print(f"  {name:6s} {net:3s} ck{phase:3s} setup {setup * 1e12:6.1f} ps  hold {hold * 1e12:6.1f} ps",
               file=sys.stderr)
 
+    # settling of the clock edges that the margins and the slots are read against
+    drift = [edge_drift(closing[phase], PERIOD, *window) for phase in closing]
+    drift += [edge_drift(crossings(t, w[p], half, 1), PERIOD, *window) for p in PHASES]
+    settle_drift = max(abs(d) for d in drift)
+    if settle_drift > SETTLE_LIMIT:
+        raise MeasureError(f"clock edges drift by {settle_drift * 1e12:.2f} ps across the window")
+
     # 16:8 capture of d and 8:4 capture of the 16:8 outputs, at the local falling edges
     def falling_edges(b, p):
         edges = pair_edges(t, w[b], w[p], half, 1)
@@ -395,20 +430,16 @@ def measure(w, launches, words, has_mux, vdd):
     tree_hold = min(h for _, h in tree)
 
     # power over whole ckdiv4 periods with data running
-    start = captures[0]
-    stop = start + 4 * PERIOD * int((t[-1] - start) / (4 * PERIOD))
-    ser_power = vdd * window_mean(t, w["iser"], start, stop)
-    div_power = vdd * window_mean(t, w["idiv"], start, stop)
+    stop = first + 4 * PERIOD * int((t[-1] - first) / (4 * PERIOD))
+    ser_power = vdd * window_mean(t, w["iser"], first, stop)
+    div_power = vdd * window_mean(t, w["idiv"], first, stop)
 
-    figures = {
+    return {
         "bits_compared": len(compared),
         "order_errors": order_errors,
         "post_errors": post_errors,
-    }
-    if has_mux:
-        figures["mux_errors"] = mux_errors
-        figures["mux_post_errors"] = mux_post_errors
-    figures.update({
+        "mux_errors": mux_errors,
+        "mux_post_errors": mux_post_errors,
         "retime_margin_ps": min(worst.values()) * 1e12,
         "rank_setup_ps": worst["rank_setup"] * 1e12,
         "rank_hold_ps": worst["rank_hold"] * 1e12,
@@ -422,19 +453,19 @@ def measure(w, launches, words, has_mux, vdd):
         "launch_min_ps": launch * 1e12,
         "launch_max_ps": launch_max * 1e12,
         "latency_ps": latency * 1e12,
+        "settle_drift_ps": settle_drift * 1e12,
         "div_ok": div_ok,
         "ser_power_mw": ser_power * 1e3,
         "div_power_mw": div_power * 1e3,
-    })
-    return figures
+    }
 
 
 def main():
-    w, launches, words, has_mux = simulate()
-    figures = measure(w, launches, words, has_mux, spice.vdd())
+    w, words = simulate()
+    figures = measure(w, words, spice.vdd())
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

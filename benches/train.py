@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +11,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import clockchar  # noqa: E402
-import shared  # noqa: E402
 import spice  # noqa: E402
 from lanemeas import MeasureError, scalar  # noqa: E402
 
@@ -33,11 +31,6 @@ SIM_TIMEOUT = 3600
 
 class ModelError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    use = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return use.ru_utime + use.ru_stime
 
 
 # PARAMETER FILE
@@ -372,55 +365,10 @@ def run_widths(name, codes, errors):
 # TRAINING
 
 def timed(log, part, function, *args, **kwargs):
-    """Run one part and add its ngspice and model CPU seconds to the log."""
-    before = cpu_seconds()
+    """Run one part and add its CPU seconds, the bench's own and its children's, to the log."""
+    before = spice.cpu_seconds()
     result = function(*args, **kwargs)
-    log[f"cpu_s_{part}"] = log.get(f"cpu_s_{part}", 0.0) + cpu_seconds() - before
-    return result
-
-
-# SHARED RESULTS (see shared.py)
-
-def training_key(errors, split):
-    return shared.input_key("train", tuple(float(e) for e in errors), bool(split))
-
-
-def shared_train(folder, errors, log, split=False):
-    """train(), or its results from another bench of this corner that trained first."""
-    def compute():
-        before = dict(log)
-        result = train(folder, errors, log, split)
-        return result, {k: v for k, v in log.items() if k not in before}
-
-    (result, trained_log), was_shared = shared.once(training_key(errors, split), compute)
-    if was_shared:
-        for name, value in trained_log.items():
-            log[name if not name.startswith("cpu_s_") else "shared_" + name] = value
-    log["training_shared"] = int(was_shared)
-    return result
-
-
-def shared_monitor(folder, log):
-    """The monitor's characterisation at this corner (monitor.characterise), computed once."""
-    import monitor
-    if not hasattr(monitor, "shared_characterisation"):
-        raise MeasureError("benches/monitor.py has no shared_characterisation()")
-    before = cpu_seconds()
-    result, was_shared = monitor.shared_characterisation(folder)
-    log["monitor_shared"] = int(was_shared)
-    log["cpu_s_monitor_characterise"] = cpu_seconds() - before
-    return result
-
-
-def shared_path(folder, ffe, tail, log):
-    """The driver path's step responses at this FFE setting and tail code, computed once."""
-    import eyemodel
-    ffe, tail = tuple(int(n) for n in ffe), int(tail)
-    before = cpu_seconds()
-    result, was_shared = shared.once(shared.input_key("path", ffe, tail),
-                                     lambda: eyemodel.characterise_path(folder, ffe, tail))
-    log["path_shared"] = int(was_shared)
-    log["cpu_s_path"] = cpu_seconds() - before
+    log[f"cpu_s_{part}"] = log.get(f"cpu_s_{part}", 0.0) + spice.cpu_seconds() - before
     return result
 
 
@@ -428,8 +376,7 @@ def train(folder, errors, log, split=False):
     """Detectors, coarse trims, model, fine trims, model again. Returns the merged table, the
     detector parameters, the offsets, the model and its figures on the merged table, and the fine run.
     With split, each trim pass runs in parts side by side (see clockchar.coarse)."""
-    # The detectors see no clock error, so the four clocks cases of a corner share their runs.
-    (detector, raw), _ = timed(log, "detectors", shared.once, shared.input_key("detectors"), detector_parameters)
+    detector, raw = timed(log, "detectors", detector_parameters)
     sigma = offset_sigma_mv(sa_input_fins())
     log["offset_sigma_mv"] = sigma
     for block in ("dutydet", "quaddet"):
@@ -770,7 +717,7 @@ def beyond_range(table, errors, detector):
 
 def model_mode(folder, fig, log):
     errors = BENCH_ERRORS
-    merged, detector, offsets, added, vvp, params, final, record = shared_train(folder, errors, log)
+    merged, detector, offsets, added, vvp, params, final, record = train(folder, errors, log)
     fig["bringup_word_clocks"] = final["bringup_word_clocks"]
     if not final["ready"]:
         raise MeasureError("the model did not reach ready with the bench's clock errors")
@@ -778,11 +725,7 @@ def model_mode(folder, fig, log):
         fig[name] = final[name]
 
     import scanmodel
-    ffe = (final["ffe_cursor"], final["ffe_post"], final["ffe_lift"])
-    path = shared_path(spice.run_dir("train_scanpath"), ffe, final["tail"], log)
-    characterised = shared_monitor(spice.run_dir("train_monitor"), log)
-    fig.update(timed(log, "scan", scanmodel.scan_agreement, folder, vvp, params, errors, offsets, final,
-                     path, characterised))
+    fig.update(timed(log, "scan", scanmodel.scan_agreement, folder, vvp, params, errors, offsets, final))
 
     bad = (BAD_DUTY_PS, errors[1], errors[2])
     if not beyond_range(merged, bad, detector):
@@ -800,7 +743,7 @@ def model_mode(folder, fig, log):
 
 def clocks_mode(folder, fig, log):
     errors = bench_errors("clocks")
-    merged, detector, offsets, added, vvp, params, final, record = shared_train(folder, errors, log)
+    merged, detector, offsets, added, vvp, params, final, record = train(folder, errors, log)
     codes = tuple(final[name] for name in CODE_FIGURES)
     for name in CODE_FIGURES:
         fig[name] = final[name]
@@ -822,7 +765,7 @@ def lane_mode(folder, fig, log):
     # The doubled-wire runs are the last to start in a sign-off run, so their trim passes run in
     # parts side by side on the cores that the other benches have left.
     errors = BENCH_ERRORS
-    trained = shared_train(folder, errors, log, split=doubled_wires())
+    trained = train(folder, errors, log, split=doubled_wires())
     merged, detector, offsets, added, vvp, params, final, record = trained
     for name in CODE_FIGURES:
         fig[name] = final[name]
@@ -842,23 +785,22 @@ def lane_mode(folder, fig, log):
         if name != "cpu_s":
             fig[name] = value
 
-    # With doubled wire loads only the eye, width and energy are reported, so the model's eye and
-    # the scan replay, whose rows hold at the corners' own wire loads, are left out of those runs.
+    # With doubled wire loads only the eye, width and energy are reported, so the model's eye with
+    # its driver path run and the scan replay with its monitor characterisation, whose rows hold
+    # at the corners' own wire loads, are left out of those runs.
     if doubled_wires():
         print("train: doubled wire loads, so the model eye and the scan replay are not run", file=sys.stderr)
         return
-    path = shared_path(spice.run_dir("train_eyepath"), ffe, final["tail"], log)
     model = timed(log, "eyemodel", eyemodel.model_eye, spice.run_dir("train_eyemodel"),
-                  [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"], path)
+                  [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"])
     fig["model_eye_height_mv"] = model["model_eye_height_mv"]
     transistor = scalar(lane_figures["eye_height_mv"], "eye_height_mv", positive=True)
     fig["model_eye_error_pct"] = 100 * abs(model["model_eye_height_mv"] - transistor) / transistor
 
     # scan replay on the lane's recorded pads
     import replay
-    characterised = shared_monitor(spice.run_dir("train_monitor"), log)
     fig.update(timed(log, "replay", replay.run, spice.run_dir("train_lane"), spice.run_dir("train_replay"),
-                     characterised=characterised))
+                     monitor_folder=spice.run_dir("train_monitor")))
 
 
 def doubled_wires():
@@ -887,7 +829,7 @@ def main():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.4f}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
 
 

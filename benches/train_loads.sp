@@ -4,8 +4,10 @@
 .subckt train_serck ck vdd vss
 NP kb ck vdd vdd pmos_lvt l=20n nfin=3    ; as the serialiser's kNb inverter
 NN kb ck vss vss nmos_lvt l=20n nfin=3
-NLN vss kb vss vss nmos_rvt l=20n nfin=16    ; latch clocks and dummies on kNb
-NLP vdd kb vdd vdd pmos_rvt l=20n nfin=14
+NLN dn kb vss vss nmos_rvt l=20n nfin=16    ; latch clocks and dummies on kNb
+NHN dn vss vdd vss nmos_rvt l=20n nfin=1    ; never on, holds the load's drain just off its rail for the solver
+NLP dp kb vdd vdd pmos_rvt l=20n nfin=14
+NHP dp vdd vss vdd pmos_rvt l=20n nfin=1
 Cw_kb kb vss {0.15f*cfactor*wirescale}
 .ends train_serck
 

@@ -117,19 +117,33 @@ NNk270p k270p k270b vss vss nmos_lvt l=20n nfin=3
 
 * CLOCK LOAD DUMMIES
 * Gate-only fins that bring each phase's local nets to the ck270 load (16n+14p on kNb,
-* 14n+16p on kNp), so the four phases keep equal delay.
-NDN0b vss k0b vss vss nmos_rvt l=20n nfin=10    ; fills to the ck270 count
-NDP0b vdd k0b vdd vdd pmos_rvt l=20n nfin=11
-NDN0p vss k0p vss vss nmos_rvt l=20n nfin=11    ; fills to the ck270 count
-NDP0p vdd k0p vdd vdd pmos_rvt l=20n nfin=10
-NDN90b vss k90b vss vss nmos_rvt l=20n nfin=3    ; fills to the ck270 count
-NDP90b vdd k90b vdd vdd pmos_rvt l=20n nfin=3
-NDN90p vss k90p vss vss nmos_rvt l=20n nfin=3    ; fills to the ck270 count
-NDP90p vdd k90p vdd vdd pmos_rvt l=20n nfin=3
-NDN180b vss k180b vss vss nmos_rvt l=20n nfin=12    ; fills to the ck270 count
-NDP180b vdd k180b vdd vdd pmos_rvt l=20n nfin=12
-NDN180p vss k180p vss vss nmos_rvt l=20n nfin=12    ; fills to the ck270 count
-NDP180p vdd k180p vdd vdd pmos_rvt l=20n nfin=12
+* 14n+16p on kNp), so the four phases keep equal delay. Each dummy's drain is held just off its
+* rail by a 1-fin device that never turns on (NH*), because a dummy with source, drain and bulk on
+* one rail gave the solver a singular matrix at fast.
+NDN0b dn0b k0b vss vss nmos_rvt l=20n nfin=10    ; fills to the ck270 count
+NHN0b dn0b vss vdd vss nmos_rvt l=20n nfin=1
+NDP0b dp0b k0b vdd vdd pmos_rvt l=20n nfin=11
+NHP0b dp0b vdd vss vdd pmos_rvt l=20n nfin=1
+NDN0p dn0p k0p vss vss nmos_rvt l=20n nfin=11    ; fills to the ck270 count
+NHN0p dn0p vss vdd vss nmos_rvt l=20n nfin=1
+NDP0p dp0p k0p vdd vdd pmos_rvt l=20n nfin=10
+NHP0p dp0p vdd vss vdd pmos_rvt l=20n nfin=1
+NDN90b dn90b k90b vss vss nmos_rvt l=20n nfin=3    ; fills to the ck270 count
+NHN90b dn90b vss vdd vss nmos_rvt l=20n nfin=1
+NDP90b dp90b k90b vdd vdd pmos_rvt l=20n nfin=3
+NHP90b dp90b vdd vss vdd pmos_rvt l=20n nfin=1
+NDN90p dn90p k90p vss vss nmos_rvt l=20n nfin=3    ; fills to the ck270 count
+NHN90p dn90p vss vdd vss nmos_rvt l=20n nfin=1
+NDP90p dp90p k90p vdd vdd pmos_rvt l=20n nfin=3
+NHP90p dp90p vdd vss vdd pmos_rvt l=20n nfin=1
+NDN180b dn180b k180b vss vss nmos_rvt l=20n nfin=12    ; fills to the ck270 count
+NHN180b dn180b vss vdd vss nmos_rvt l=20n nfin=1
+NDP180b dp180b k180b vdd vdd pmos_rvt l=20n nfin=12
+NHP180b dp180b vdd vss vdd pmos_rvt l=20n nfin=1
+NDN180p dn180p k180p vss vss nmos_rvt l=20n nfin=12    ; fills to the ck270 count
+NHN180p dn180p vss vdd vss nmos_rvt l=20n nfin=1
+NDP180p dp180p k180p vdd vdd pmos_rvt l=20n nfin=12
+NHP180p dp180p vdd vss vdd pmos_rvt l=20n nfin=1
 
 * 16:8 ON CKDIV4
 * Capture on the falling edge. The d8..d15 half waits one more half-cycle, so each mux sends

@@ -9,10 +9,11 @@ Cw_mid mid vss {0.15f*cfactor*wirescale}
 .ends phdrv
 
 * CLOCK LOAD DUMMY
-* Gate-only load that levels the divider's clock pin on ck90, ck180 and ck270.
+* Gate-only load that levels the divider's clock pin on ck90, ck180 and ck270. An ideal capacitor
+* stands for the two gates, because with source, drain and bulk on vss they gave the solver a
+* singular matrix at fast, and the dummy has no vdd to hold a drain off the rail.
 .subckt ckdummy ck vss
-NN1 vss ck vss vss nmos_lvt l=20n nfin=2    ; matches the divider's input gates
-NP1 vss ck vss vss pmos_lvt l=20n nfin=2
+Cgate ck vss {0.137f*cfactor}    ; charge of a 2-fin nmos_lvt and pmos_lvt gate over the swing at typical
 .ends ckdummy
 
 .subckt txslice ck0 ck90 ck180 ck270 rstn

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan later added four cases (C1 to C4). After the first lane, a second round read the plan for training, the monitor and the flow against the built netlists (R14 to R20), and a review of the built lane added R21. Each finding below keeps its failing case, its severity, the fix taken into the design, and the test or run that covers it. The last column says whether that test exists yet.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan later added four cases (C1 to C4). After the first lane, a second round read the plan for training, the monitor and the flow against the built netlists (R14 to R20), and a review of the built lane added R21. A third round read the trained lane with its monitor four times, once for each kind of failure (circuits, logic and model, bench cost, provenance of the printed figures), and ran small decks of its own beside a clean-clone CI run (R22 to R39). Each finding below keeps its failing case, its severity, the fix taken into the design, and the test or run that covers it. The last column says whether that test exists yet.
 
 Findings
 --------
@@ -166,3 +166,111 @@ Findings
      - The tail bias settles well before the first compared bit, and the lane fails unless the driver current and the far-end levels over the first and last quarters of its window agree within 1 %.
      - The lane's settling check at every corner, and the lane rows.
      - Yes (settling check at every corner; the slow corner fails it and is open)
+   * - R22
+     - Benches shared results through a keyed file cache in build/train-cache, across benches of a corner and across runs, so the model bench's bring-up count could be the lane's, and the key missed files that the decks include (a doubled resistor in channel/channel.sp left the path and monitor keys unchanged).
+     - Serious
+     - No bench reads another bench's results or any earlier run's. Each computes what its rows read in its own run folder, and the CPU is recovered by doing less work.
+     - A test that a bench's characterisation writes nothing outside its run folder; the clean-clone CI run with every bench on its own runs.
+     - @R22
+   * - R23
+     - With every bench on its own runs the CI costs about 590 CPU minutes, half of it in 20 trainings whose fine passes spend 38 of 115 periods waiting for the dcc bias after code steps; the fast lane runs at 1 ps; the serialiser starts twice; the monitor is characterised at 33 codes in every bench that reads it.
+     - Serious
+     - dcc bias settled within two periods after a code step; trim windows of two periods on smooth phase sources; the fast lane at 2 ps once no device has source, drain and bulk on one rail; one serialiser start; a monitor grid for each bench. Budget 360 CPU minutes and 60 minutes on 8 cores, no bench run over 40 minutes.
+     - Each bench's printed CPU (its own process included), the CI time, the datasheet's bench CPU table.
+     - @R23
+   * - R24
+     - Threshold offsets alone move the I/Q skew and the four edges of the clock path beyond what the three loops can correct: one sigma on a dcc's reference diode moves the pair's centre about 7 ps, and eight seeds at typical all missed the 2 ps spread row.
+     - Serious
+     - Bias shared so that its error is common to I and Q, devices sized for matching, legs in strong inversion or degenerated; a mismatch bench over fixed seeds with the loops' codes found by the logic for each seed.
+     - ui_spread_mismatch and false_flags_mismatch at every corner (mismatch bench).
+     - No (mismatch bench not built; rows in the pending list)
+   * - R25
+     - The tail DAC sets 8 mA through 2- and 3-fin mirrors: over 20 seeds at slow two seeds gave 137 and 188 mVppd against 300.
+     - Serious
+     - Reference mirror and replica sized for matching at the same currents.
+     - swing_mismatch at slow (mismatch bench).
+     - No (pending)
+   * - R26
+     - The logic cannot close timing at 640 ps: the PRBS checker's path arrives at 2185 ps at the slow library, 217 endpoints fail, and ORFS maps the adders to ripple chains.
+     - Serious
+     - Register the lock difference and its count, a 16-bit error count with a sticky overflow, checked bits counted in words with a registered carry, tscan's edge sum in a state of its own.
+     - The flow's setup and hold rows; a pre-placement OpenSTA run recorded in the logic's note.
+     - No (flow rows pending)
+   * - R27
+     - The sequencer's time-out can never fire: a retrain recentres every code, so the longest search (3104 cycles) ends before the 3400-cycle time-out, and the bad clock flags at a code end.
+     - Serious
+     - A retrain resumes from the present code without recentring, so the time-out can fire; the bad clock is flagged by the time-out.
+     - A logic bench case that locks near code 60, moves the balance to code 2 and retrains; bad_clock_flag.
+     - No
+   * - R28
+     - The arithmetic behind several rows has no test with a known answer: halving the energy factor passed every test, as did a swapped swap index, a worst taken over one seed, a doubled bracket tolerance and a sampling target moved by a UI.
+     - Serious
+     - Each row's arithmetic in the measurement library with short tests: a known answer, the worst in both orders, a missing or garbled input that fails.
+     - Those tests.
+     - No
+   * - R29
+     - The monitor's sampling instant is timed at the StrongARM, leaving out the swap gates and level shift, and the DAC step follows rfactor, so its reach at fast is -279.7 to +273.7 mV against +-320 mV.
+     - Serious
+     - The sweep steps the pads through the real front end; the DAC's unit current tracks its resistor; tscan places each edge midway between the last clean and the first hit code.
+     - monitor_sample_point, monitor_range, a replay at slow with the worst seed's offsets.
+     - Partly (monitor_sample_point exists at the StrongARM; monitor_range pending)
+   * - R30
+     - The dcc's gain follows cfactor alone: range 5.1 ps at ss with R and C at 0.8, step 0.62 ps at ff with R and C at 1.2.
+     - Serious
+     - A reference current that tracks the ramp capacitor.
+     - The crossed-corner runs (make crossings) and the clocks rows.
+     - Partly (make crossings runs; the dcc rows miss, in the pending list)
+   * - R31
+     - The locked ui_spread points never put +8 ps on the Q pair, so the Q dcc's reach in one direction was never run.
+     - Serious
+     - The lock runs I +-8 ps against Q +-8 ps.
+     - ui_spread at its twelve points (clocks bench).
+     - @R31
+   * - R32
+     - The PRBS checker is not cleared on a change of source, so errors counted across the switch stick.
+     - Minor
+     - Clear it on every change of pattern or source.
+     - A logic bench case.
+     - No
+   * - R33
+     - The model checks its inputs but asserts nothing about its behaviour.
+     - Minor
+     - Immediate assertions: codes inside their range, ready only with every loop locked, the flag never with lock.
+     - The model bench runs with the assertions.
+     - No
+   * - R34
+     - The logic bench's parameter file carries the planned gains and poles, not the typical block runs.
+     - Minor
+     - Take it from the typical block runs, committed with its generator.
+     - The logic bench.
+     - No
+   * - R35
+     - A missing Yosys turns an RTL test into a skip.
+     - Minor
+     - It fails.
+     - tests/test_rtl.py.
+     - No
+   * - R36
+     - Each bench's printed CPU counts its child processes only, not its own Python.
+     - Minor
+     - Count both.
+     - Every bench's cpu_s and its test.
+     - @R36
+   * - R37
+     - Every segment carries a cursor and a post-cursor switch pair, so each pre-driver always drives 48 pairs, where the seed paper drives each segment from one stream.
+     - Minor
+     - A design choice with its bandwidth cost, recorded in the driver's note.
+     - The driver note.
+     - No
+   * - R38
+     - A duty detector cannot see an error common to both phases of a pair (47.4 % on each at fast), yet the clock-path note says the loop corrects it.
+     - Minor
+     - The note says what the loops can and cannot see; the common error is measured at three corners.
+     - Clock-path sweep at three corners.
+     - No
+   * - R39
+     - The model's near end lacks the driver's output admittance: on a channel with connector discontinuities the model read 38.0 mV against the transistors' 31.9 mV at slow.
+     - Minor
+     - The model's channel response includes the driver's output admittance, characterised at the corner.
+     - A channel variant with discontinuities in tests/cases/, run once at slow and recorded.
+     - No

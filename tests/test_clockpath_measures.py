@@ -47,7 +47,7 @@ def code_at(times, codes, starts):
 
 def sweep_waves(codes, dwell, recovery=None):
     """Phase driver outputs and supply currents of a sweep, with each output edge set by the code
-    held at its source edge, plus recovery(time since the last code change, edge) in ps if given."""
+    held at its source edge, plus recovery(segment, time since its code change, edge) in ps if given."""
     starts = clockpath.segment_starts(dwell)
     stop = starts[-1] + 2 * PERIOD
     time = grid(stop)
@@ -60,8 +60,8 @@ def sweep_waves(codes, dwell, recovery=None):
                 code = code_at(source, codes, starts)
                 middle = source + delay_ps(code, (p, rising)) * PS
                 if recovery is not None:
-                    since = source - starts[np.searchsorted(starts, source, side="right") - 1]
-                    middle += recovery(since, (p, rising)) * PS
+                    segment = np.searchsorted(starts, source, side="right") - 1
+                    middle += recovery(segment, source - starts[segment], (p, rising)) * PS
                 half = (RISE_WIDTH[p] if rising else FALL_WIDTH[p]) * PS / 2
                 knots_t += [middle - half, middle + half]
                 knots_v += [0.0, VDD] if rising else [VDD, 0.0]
@@ -195,6 +195,36 @@ def test_a_deck_without_code_32_gives_no_power():
     assert delays[40][("ck90", False)] / PS == pytest.approx(delay_ps(40, ("ck90", False)), abs=1e-6)
 
 
+def recovering(segment_errors, ratio):
+    """Every edge of a segment off by its error (ps), shrinking by ratio each period."""
+    def recovery(segment, since, key):
+        return segment_errors.get(segment, 0.0) * ratio ** np.floor(since / PERIOD)
+    return recovery
+
+
+def test_measure_waves_reads_the_last_period_of_a_settling_code():
+    # 2 ps shrinking fourfold leaves 0.0005 ps in the seventh period of code 40
+    wave, starts = sweep_waves([7, 40, 32], [6, 8, 6], recovering({1: 2.0}, 0.25))
+    delays, _ = clockpath.measure_waves(wave, [7, 40, 32], starts, VDD)
+    for key in EDGES:
+        assert delays[40][key] / PS == pytest.approx(delay_ps(40, key), abs=1e-3), key
+
+
+@pytest.mark.parametrize("segment", [0, 1, 2])
+def test_measure_waves_refuses_a_code_still_moving(segment):
+    # 0.8 ** 5 - 0.8 ** 6 of 1 ps is 0.066 ps between the last two periods of code 40
+    codes, dwell = [7, 40, 32], [8, 8, 8]
+    wave, starts = sweep_waves(codes, dwell, recovering({segment: 1.0}, 0.8))
+    with pytest.raises(MeasureError, match="not settled"):
+        clockpath.measure_waves(wave, codes, starts, VDD)
+
+
+def test_measure_waves_refuses_a_dwell_too_short_to_check():
+    wave, starts = sweep_waves([7, 40, 32], [6, 2, 6])
+    with pytest.raises(MeasureError, match="three periods"):
+        clockpath.measure_waves(wave, [7, 40, 32], starts, VDD)
+
+
 def test_power_window_needs_code_32_last():
     # The power window ends 50 ps after the last code change time, where the deck changes no code.
     wave, starts = sweep_waves([7, 32, 40], [6, 8, 6])
@@ -281,33 +311,90 @@ def test_settle_periods_refuses_a_bad_tolerance():
         clockpath.settle_periods(decaying_rows(3e-12, 0.0), tolerance=-0.05e-12)
 
 
-def carry_waves(a_error, b_error):
-    """A carry from 31 to 32 whose I crossings recover by a quarter each period."""
-    def recovery(since, key):
-        if key not in (("ck0", True), ("ck180", False), ("ck0", False), ("ck180", True)):
-            return 0.0
-        error = a_error if key in (("ck0", True), ("ck180", False)) else b_error
-        return error * 0.25 ** np.floor(since / PERIOD)
-    return sweep_waves([31, 32], [clockpath.SETTLE_CYCLES, clockpath.CARRY_PERIODS], recovery)
+# Crossing a (ck0 rise, ck180 fall) and crossing b (ck0 fall, ck180 rise) of each segment are off
+# by these errors (ps), shrinking fourfold each period. 5 ps is 0.078 ps after 3 quarterings, so it
+# needs 5 periods; 20 ps needs 6, 1 ps 4, 0.3 ps 3, 0.1 ps 2, and 0.04 ps settles at once.
+STEP_ERRORS = [(20.0, 0.0), (0.1, -1.0), (5.0, 0.3), (0.04, 0.0), (0.0, -0.3), (0.1, 0.04),
+               (-5.0, 0.0), (0.3, 0.1), (0.0, 0.04)]
+STEP_HELD = [6, 4, 5, 1, 3, 2, 5, 3, 1]
 
 
-@pytest.mark.parametrize("a_error, b_error", [(5.0, 0.2), (0.2, -5.0)])
-def test_measure_carry_from_the_waveforms(a_error, b_error):
-    wave, starts = carry_waves(a_error, b_error)
-    # 5 ps falls to 0.078 ps after 3 quarterings and 0.02 ps after 4
-    assert clockpath.measure_carry(wave, starts, VDD) == 5
+def step_waves(errors):
+    def recovery(segment, since, key):
+        a_error, b_error = errors[segment] if segment < len(errors) else (0.0, 0.0)
+        if key in (("ck0", True), ("ck180", False)):
+            return a_error * 0.25 ** np.floor(since / PERIOD)
+        if key in (("ck0", False), ("ck180", True)):
+            return b_error * 0.25 ** np.floor(since / PERIOD)
+        return 0.0
+    codes = list(clockpath.STEP_CODES)
+    dwell = [clockpath.SETTLE_CYCLES] + [clockpath.STEP_PERIODS] * (len(codes) - 1)
+    return sweep_waves(codes, dwell, recovery)
 
 
-def test_measure_carry_refuses_garbled_input():
-    wave, starts = carry_waves(5.0, 0.2)
+@pytest.fixture(scope="module")
+def steps():
+    return step_waves(STEP_ERRORS)
+
+
+def test_measure_steps_counts_every_segment(steps):
+    wave, starts = steps
+    assert clockpath.measure_steps(wave, starts, VDD) == STEP_HELD
+
+
+def test_measure_steps_sees_either_crossing():
+    swapped = [(b, a) for a, b in STEP_ERRORS]
+    wave, starts = step_waves(swapped)
+    assert clockpath.measure_steps(wave, starts, VDD) == STEP_HELD
+
+
+def test_measure_steps_refuses_a_segment_still_moving():
+    errors = list(STEP_ERRORS)
+    errors[4] = (0.0, 1e6)          # 1 us shrinking fourfold is still 0.24 ps after 11 periods
+    wave, starts = step_waves(errors)
     with pytest.raises(MeasureError):
-        clockpath.measure_carry(wave, starts[:2], VDD)
+        clockpath.measure_steps(wave, starts, VDD)
+
+
+def test_measure_steps_refuses_garbled_input(steps):
+    wave, starts = steps
     with pytest.raises(MeasureError):
-        clockpath.measure_carry(wave, np.append(starts[:2], starts[2] + 1e-9), VDD)
+        clockpath.measure_steps(wave, starts[:1], VDD)
     with pytest.raises(MeasureError):
-        clockpath.measure_carry({k: v for k, v in wave.items() if k != "ck180_out"}, starts, VDD)
+        clockpath.measure_steps(wave, np.append(starts[:-1], starts[-1] + 1e-9), VDD)
     with pytest.raises(MeasureError):
-        clockpath.measure_carry(dict(wave, ck0_out=np.zeros_like(wave["time"])), starts, VDD)
+        clockpath.measure_steps(wave, starts[::-1], VDD)
+    with pytest.raises(MeasureError):
+        clockpath.measure_steps({k: v for k, v in wave.items() if k != "ck180_out"}, starts, VDD)
+    with pytest.raises(MeasureError):
+        clockpath.measure_steps(dict(wave, ck0_out=np.zeros_like(wave["time"])), starts, VDD)
+    with pytest.raises(MeasureError):
+        clockpath.measure_steps(wave, starts, np.nan)
+
+
+def test_step_figures_name_each_step_and_take_the_worst():
+    fig = clockpath.step_figures(clockpath.STEP_CODES, STEP_HELD)
+    assert fig["dcc_settle_start_periods"] == 6
+    assert fig["dcc_settle_31_32_periods"] == 4
+    assert fig["dcc_settle_32_31_periods"] == 5
+    assert fig["dcc_settle_15_16_periods"] == 3
+    assert fig["dcc_settle_48_47_periods"] == 1
+    # the start from the operating point is no code step, so its 6 periods are not the worst
+    assert fig["dcc_settle_max_periods"] == 5
+    assert fig["dcc_settle_max_ns"] == pytest.approx(0.8, abs=1e-9)
+
+
+@pytest.mark.parametrize("held, worst", [([3, 7, 2, 2, 2, 2, 2, 2, 1], 7), ([3, 1, 2, 2, 2, 2, 2, 2, 7], 7),
+                                         ([9, 2, 2, 2, 2, 2, 2, 2, 2], 2)])
+def test_step_figures_worst_in_either_order(held, worst):
+    assert clockpath.step_figures(clockpath.STEP_CODES, held)["dcc_settle_max_periods"] == worst
+
+
+@pytest.mark.parametrize("held", [None, [], [2] * 8, [2] * 10, [2, 2, np.nan, 2, 2, 2, 2, 2, 2],
+                                  [2, 2, 2, 0, 2, 2, 2, 2, 2], [2, 2, 2, 2, "x", 2, 2, 2, 2]])
+def test_step_figures_refuse_missing_or_garbled_counts(held):
+    with pytest.raises(MeasureError):
+        clockpath.step_figures(clockpath.STEP_CODES, held)
 
 
 # FIGURES FROM THE DELAYS
@@ -517,15 +604,17 @@ def test_shape_figures_refuse_missing_or_garbled_values(name, value):
 
 def test_summarise_prints_every_figure_in_order():
     delays = dcc_case("a")
-    fig = clockpath.summarise(delays, {"dcc": 0.4e-3, "qtrim": 0.15e-3, "phdrv": 0.22e-3, "shape": SHAPE}, 7)
+    fig = clockpath.summarise(delays, {"dcc": 0.4e-3, "qtrim": 0.15e-3, "phdrv": 0.22e-3, "shape": SHAPE},
+                              STEP_HELD)
     names = list(fig)
-    assert len(names) == 64 * 8 + 9 + 5 + 4 + 4 + 3 + 5 + 2
+    assert len(names) == 64 * 8 + 9 + 5 + 4 + 4 + 3 + 5 + 11
     assert names[:4] == ["dcc_c00_ck0_rise_ps", "dcc_c00_ck0_fall_ps", "dcc_c00_ck180_rise_ps",
                          "dcc_c00_ck180_fall_ps"]
     assert names[512:514] == ["dcc_range_plus_ps", "dcc_range_minus_ps"]
-    assert names[-3] == "ui_spread_ps"
-    assert names[-2:] == ["dcc_carry_settle_periods", "dcc_carry_settle_ns"]
-    assert fig["dcc_carry_settle_ns"] == pytest.approx(1.12, abs=1e-9)
+    assert names[-12] == "ui_spread_ps"
+    assert names[-11] == "dcc_settle_start_periods"
+    assert names[-2:] == ["dcc_settle_max_periods", "dcc_settle_max_ns"]
+    assert fig["dcc_settle_max_ns"] == pytest.approx(0.8, abs=1e-9)
     assert fig["dcc_c05_ck180_fall_ps"] == pytest.approx(delays[5][("ck180", False)] / PS, abs=1e-9)
     assert fig["qtrim_c63_ck270_rise_ps"] == pytest.approx(89.0, abs=1e-9)
     assert fig["dcc_range_plus_ps"] == pytest.approx(10.1, abs=1e-9)
@@ -533,11 +622,13 @@ def test_summarise_prints_every_figure_in_order():
     assert fig["ui_spread_ps"] == pytest.approx(1.5, abs=1e-9)
 
 
-@pytest.mark.parametrize("fault", DELAY_FAULTS + ["no power", "no shape", "no carry", "nan carry", "zero carry"])
+@pytest.mark.parametrize("fault", DELAY_FAULTS + ["no power", "no shape", "no steps", "nan step", "zero step",
+                                                   "short steps"])
 def test_summarise_refuses_garbled_input(fault):
     power = {"dcc": 0.4e-3, "qtrim": 0.15e-3, "phdrv": 0.22e-3, "shape": SHAPE}
     delays = dcc_case("a")
-    carry = {"no carry": None, "nan carry": np.nan, "zero carry": 0}.get(fault, 7)
+    held = {"no steps": None, "nan step": STEP_HELD[:4] + [np.nan] + STEP_HELD[5:],
+            "zero step": STEP_HELD[:4] + [0] + STEP_HELD[5:], "short steps": STEP_HELD[1:]}.get(fault, STEP_HELD)
     if fault == "no power":
         power = None
     elif fault == "no shape":
@@ -545,4 +636,4 @@ def test_summarise_refuses_garbled_input(fault):
     elif fault in DELAY_FAULTS:
         delays = garbled_delays(fault)
     with pytest.raises(MeasureError):
-        clockpath.summarise(delays, power, carry)
+        clockpath.summarise(delays, power, held)

@@ -84,12 +84,18 @@ def test_residual_keeps_a_gain_error():
     assert monitor.residuals(levels, flips) == pytest.approx([-3.0, 0.0, 3.0])
 
 
-def test_residual_needs_every_flip_and_128_levels():
+def test_residual_needs_every_flip_and_its_levels():
     levels = ideal_levels()
     with pytest.raises(MeasureError):
         monitor.residuals(levels, {(34, 0): 1.0})
     with pytest.raises(MeasureError):
         monitor.residuals(levels[:100], {})
+    flips = {(code, swap): 0.0 for code in monitor.LEVEL_CODES for swap in (0, 1)}
+    sparse = {code: levels[code] for code in (0, 34, 64, 94, 127)}
+    assert len(monitor.residuals(sparse, flips)) == 3
+    del sparse[94]
+    with pytest.raises(MeasureError):
+        monitor.residuals(sparse, flips)
 
 
 def test_worst_abs_in_both_orders():
@@ -197,26 +203,109 @@ def test_mismatch_draw_is_fixed_and_scaled():
         monitor.variant(cells, "mondac", "mondac_x", {"Nmissing": 1e-3})
 
 
-def test_interpolated_levels_follow_the_ratio():
-    static = 5.0 * (np.arange(128) - 64) + 0.3
-    ratio = 0.85 + 0.0002 * np.arange(128)
-    decided = 1.0 + ratio * (static - static[64])
-    grid = {c: decided[c] for c in (0, 32, 64, 96, 127)}
-    levels = monitor.interpolated_levels(static, grid)
-    assert levels[64] == pytest.approx(1.0)
-    assert np.max(np.abs(levels - decided)) < 0.01
-    # the static levels carry the code's own steps, which the interpolation keeps
-    bumped = static.copy()
-    bumped[65:] += 2.0
-    levels = monitor.interpolated_levels(bumped, {c: 1.0 + 0.85 * (bumped[c] - bumped[64]) for c in grid})
-    assert levels[70] - levels[64] == pytest.approx(0.85 * (bumped[70] - bumped[64]), abs=1e-9)
+# LEVELS BY CODE
+
+def dac(code):
+    """A DAC of 5.3 mV a code with a step of 2 mV where bit 5 turns over, offset 1.2 mV."""
+    code = np.asarray(code)
+    return 1.2 + 5.3 * (code - 64) + 2.0 * (code >= 64) - 2.0 * (code >= 96) + 2.0 * (code < 32)
 
 
-def test_interpolated_levels_refuse_bad_input():
-    static = 5.0 * (np.arange(128) - 64)
+def test_levels_read_only_where_characterised():
+    levels = monitor.checked_levels({64: 1.0, 94: 150.0})
+    assert levels[94] == 150.0
     with pytest.raises(MeasureError):
-        monitor.interpolated_levels(static, {0: -280.0, 127: 270.0})
+        levels[93]
     with pytest.raises(MeasureError):
-        monitor.interpolated_levels(static[:100], {0: -280.0, 64: 0.0, 127: 270.0})
+        levels[-1]
+
+
+def test_checked_levels_from_a_dict_or_all_codes():
+    assert len(monitor.checked_levels(list(dac(np.arange(128))))) == 128
+    assert monitor.checked_levels({np.int64(3): -300.0, 64: 1.0})[3] == -300.0
+
+
+@pytest.mark.parametrize("levels", [
+    {64: 1.0, 94: 1.0},
+    {64: 1.0, 34: 5.0},
+    {64: 1.0, 128: 400.0},
+    {64: 1.0, True: -300.0},
+    {64: 1.0, 94.0: 150.0},
+    {64: float("nan")},
+    {},
+    list(range(127)),
+    None,
+])
+def test_checked_levels_garbled_fail(levels):
     with pytest.raises(MeasureError):
-        monitor.interpolated_levels(static, {0: 280.0, 64: 0.0, 127: -270.0})
+        monitor.checked_levels(levels)
+
+
+def test_first_beyond_on_every_code():
+    levels = monitor.checked_levels(list(dac(np.arange(128))))
+    # 1.2 + 5.3 (c - 64) + 2 >= 82 from code 79 on, and <= -61 at code 52 and below
+    assert monitor.first_beyond(levels, 82.0, 1) == (79, True)
+    assert monitor.first_beyond(levels, -61.0, -1) == (52, True)
+    # twice the level lies twice as far out
+    assert monitor.first_beyond(levels, 164.0, 1) == (95, True)
+
+
+def test_first_beyond_on_a_few_codes():
+    truth = {c: float(dac(c)) for c in range(128)}
+    some = {c: truth[c] for c in (64, 78, 79)}
+    assert monitor.first_beyond(some, 82.0, 1) == (79, True)
+    # a gap between the decided codes gives an estimate that is not settled
+    wide = {c: truth[c] for c in (64, 70, 90)}
+    code, settled = monitor.first_beyond(wide, 82.0, 1)
+    assert not settled and 70 < code <= 90
+    assert monitor.first_beyond({c: truth[c] for c in (64, 70)}, 82.0, 1) == (None, False)
+    with pytest.raises(MeasureError):
+        monitor.first_beyond({c: truth[c] for c in (70, 90)}, 82.0, 1)
+    with pytest.raises(MeasureError):
+        monitor.first_beyond(some, -82.0, 1)
+
+
+class FakeCharacterisation(monitor.Characterisation):
+    """The bracket search on a known DAC, with no simulation, counting the codes decided."""
+
+    def __init__(self):
+        self.levels = monitor.Levels()
+        self.static = {}
+        self.decided = []
+
+    def statics(self, codes):
+        self.static.update({c: float(dac(c)) - 6.0 * (c - 64) / 64 for c in codes})
+        return {c: self.static[c] for c in codes}
+
+    def decide(self, codes):
+        new = sorted(set(codes) - set(self.levels))
+        self.decided.append(new)
+        self.levels.update({c: float(dac(c)) for c in new})
+        return self.levels
+
+
+def test_bracket_decides_only_near_the_targets():
+    fake = FakeCharacterisation()
+    targets = [(150.0, 1), (-150.0, -1), (-140.0, -1), (140.0, 1)]
+    found = fake.bracket(targets)
+    every = monitor.checked_levels(list(dac(np.arange(128))))
+    assert found == [monitor.first_beyond(every, *target)[0] for target in targets]
+    assert found[0] != found[3] and found[1] != found[2]
+    for (_, direction), code in zip(targets, found):
+        assert code in fake.levels and code - direction in fake.levels
+    assert len(fake.levels) <= 13
+    assert all(abs(code - 64) < 25 or 86 <= code <= 100 or 28 <= code <= 42 for code in fake.levels)
+
+
+def test_dac_reach_is_the_nearer_end():
+    assert monitor.dac_reach({0: -345.2, 64: 0.9, 127: 339.6}) == pytest.approx(339.6)
+    assert monitor.dac_reach({0: -279.7, 64: 0.4, 127: 283.7}) == pytest.approx(279.7)
+    with pytest.raises(MeasureError):
+        monitor.dac_reach({0: 10.0, 64: 20.0, 127: 339.6})
+    with pytest.raises(MeasureError):
+        monitor.dac_reach({0: -345.2, 64: 0.9})
+
+
+def test_bracket_beyond_the_dac_fails():
+    with pytest.raises(MeasureError):
+        FakeCharacterisation().bracket([(400.0, 1)])

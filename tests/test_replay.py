@@ -191,6 +191,19 @@ def test_scan_edge_cancels_the_offset():
         assert -66.0 < scan <= -61.0
 
 
+def test_predicted_code_on_the_codes_characterised():
+    every = replay.check_levels(5.0 * (np.arange(128) - 64) + 1.0)
+    assert replay.predicted_code(every, "upper", 0, 82.0) == 81
+    assert replay.predicted_code(every, "upper", 1, 82.0) == 47
+    assert replay.predicted_code(every, "lower", 0, -61.0) == 51
+    assert replay.predicted_code(every, "lower", 1, -61.0) == 76
+    assert replay.predicted_code({c: every[c] for c in (64, 80, 81)}, "upper", 0, 82.0) == 81
+    with pytest.raises(MeasureError):
+        replay.predicted_code({c: every[c] for c in (64, 79, 81)}, "upper", 0, 82.0)
+    with pytest.raises(MeasureError):
+        replay.predicted_code({c: every[c] for c in (64, 80, 81)}, "upper", 1, 82.0)
+
+
 def test_levels_must_rise_and_be_whole():
     levels = 5.0 * (np.arange(128) - 64)
     with pytest.raises(MeasureError):
@@ -275,8 +288,10 @@ def test_front_end_drops_the_deserialiser_and_keeps_its_clock_load():
     assert nets["sa"] == ["ap", "an", "clk", "dec", "decb"]
     assert nets["dac"] == ["sp", "sn", "ap", "an"]
     assert ports[:3] == ["padp", "padn", "swap"] and ports[-1] == "vss" and len(ports) == 25
-    assert "Nld_Pcb vdd clk vdd vdd pmos_rvt l=20n nfin=3" in text
-    assert "Nld_Ncb vss clk vss vss nmos_rvt l=20n nfin=3" in text
+    assert "Nld_Pcb ld_Pcb clk vdd vdd pmos_rvt l=20n nfin=3" in text
+    assert "Nhold_Pcb ld_Pcb vdd vss vdd pmos_rvt l=20n nfin=1" in text
+    assert "Nld_Ncb ld_Ncb clk vss vss nmos_rvt l=20n nfin=3" in text
+    assert "Nhold_Ncb ld_Ncb vss vdd vss nmos_rvt l=20n nfin=1" in text
     assert "ckp" not in text
 
 
@@ -294,6 +309,16 @@ def test_garbled_recording_fails(tmp_path):
 
 
 # REPLAY TIMING
+
+def test_repeated_stop_time_is_dropped():
+    data = {"time": np.array([0.0, 1e-12, 2e-12, 2e-12]), "v(p0)": np.array([0.0, 0.1, 0.2, 0.3])}
+    out = replay.unique_times(data)
+    assert list(out["time"]) == [0.0, 1e-12, 2e-12] and list(out["v(p0)"]) == [0.0, 0.1, 0.3]
+    with pytest.raises(MeasureError):
+        replay.unique_times({"time": np.array([0.0, 2e-12, 1e-12]), "v(p0)": np.zeros(3)})
+    with pytest.raises(MeasureError):
+        replay.unique_times({"time": np.array([0.0]), "v(p0)": np.zeros(1)})
+
 
 def test_segments_repeat_the_recording():
     time = np.linspace(0, 10e-9, 10001)
@@ -317,6 +342,7 @@ def test_segment_span_needs_recording_around_the_window():
         replay.segment_span(rises, 20, 39, DELAY)
 
 
-def test_missing_characterisation_fails(tmp_path):
+def test_missing_recording_fails_before_any_run(tmp_path):
     with pytest.raises(MeasureError):
-        replay.run(tmp_path, tmp_path, characterised={"levels_mv": list(5.0 * (np.arange(128) - 64))})
+        replay.run(tmp_path / "lane", tmp_path / "replay", monitor_folder=tmp_path / "monitor")
+    assert not (tmp_path / "monitor").exists()

@@ -14,7 +14,7 @@ from lanemeas import MeasureError  # noqa: E402
 
 PS = 1e-12
 
-# Stand-in for monitor.characterise, used by these tests alone. The levels bend a little, so a
+# Stand-in for the monitor's characterisation at every code, used by these tests alone. The levels bend a little, so a
 # conversion through nominal 5 mV steps gives other edges, and they hold a 1.5 mV offset.
 STAND_IN_MONITOR = {
     "levels_mv": [4.0 * (c - 64) + 0.01 * (c - 64) ** 2 + 1.5 for c in range(128)],
@@ -150,6 +150,42 @@ def test_scan_edges_refuse_bad_levels(levels):
         scanmodel.scan_edges(scan_result(), levels)
 
 
+def sparse(codes):
+    return {code: STAND_IN_MONITOR["levels_mv"][code] for code in codes}
+
+
+def test_edge_codes_with_the_code_before_each():
+    assert scanmodel.edge_codes(scan_result()) == {("upper", "straight"): (90, 89), ("upper", "swapped"): (40, 41),
+                                                   ("lower", "straight"): (38, 39), ("lower", "swapped"): (92, 91)}
+    assert ("lower", "straight") not in scanmodel.edge_codes(scan_result(scan_lower_valid=0))
+
+
+def test_scan_edges_on_the_codes_characterised():
+    every = scanmodel.scan_edges(scan_result(), STAND_IN_MONITOR["levels_mv"])
+    few = scanmodel.scan_edges(scan_result(), sparse((38, 39, 40, 41, 64, 89, 90, 91, 92)))
+    assert few == pytest.approx(every)
+
+
+@pytest.mark.parametrize("missing", [38, 39, 41, 89, 90, 91])
+def test_scan_edges_need_the_edge_and_the_code_before_it(missing):
+    codes = {38, 39, 40, 41, 64, 89, 90, 91, 92} - {missing}
+    with pytest.raises(MeasureError):
+        scanmodel.scan_edges(scan_result(), sparse(codes))
+
+
+def test_model_levels_stand_in_off_the_characterised_codes():
+    levels = sparse((40, 41, 64, 90, 91))
+    out = scanmodel.model_levels(levels)
+    assert out.shape == (128,) and np.all(np.diff(out) > 0)
+    for code, value in levels.items():
+        assert out[code] == pytest.approx(value)
+    assert out[50] == pytest.approx(levels[41] + (levels[64] - levels[41]) * 9 / 23)
+    # past the outermost codes every stand-in lies far outside any pad eye
+    assert out[92] > levels[91] + 900 and out[39] < levels[40] - 900
+    with pytest.raises(MeasureError):
+        scanmodel.model_levels({64: 1.0, 70: float("nan")})
+
+
 def test_eye_error_either_side():
     assert scanmodel.eye_error_pct(210.0, 200.0) == pytest.approx(5.0)
     assert scanmodel.eye_error_pct(190.0, 200.0) == pytest.approx(5.0)
@@ -164,11 +200,11 @@ def test_eye_error_either_side():
 
 def test_monitor_figures_pass():
     checked = scanmodel.checked_monitor(STAND_IN_MONITOR)
-    assert checked["levels_mv"].shape == (128,)
+    assert len(checked["levels_mv"]) == 128
     assert checked["sample_after_phase_ps"] == 50.0
 
 
-@pytest.mark.parametrize("damage", ["short", "falling", "offset", "sign", "sample", "missing", "type"])
+@pytest.mark.parametrize("damage", ["short", "falling", "offset", "sign", "sample", "missing", "type", "no_mid"])
 def test_monitor_figures_garbled_fail(damage):
     figures = dict(STAND_IN_MONITOR)
     if damage == "short":
@@ -184,6 +220,8 @@ def test_monitor_figures_garbled_fail(damage):
         figures["sample_after_phase_ps"] = -3.0
     elif damage == "missing":
         del figures["sample_after_phase_ps"]
+    elif damage == "no_mid":
+        figures["levels_mv"] = {code: figures["levels_mv"][code] for code in (40, 41, 90, 91)}
     else:
         figures = [figures]
     with pytest.raises(MeasureError):

@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -7,9 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import clockchar  # noqa: E402
-import shared  # noqa: E402
 import train  # noqa: E402
-from lanemeas import MeasureError  # noqa: E402
+from lanemeas import MeasureError, crossings  # noqa: E402
 
 PS = 1e-12
 VDD = 0.7
@@ -241,6 +241,13 @@ def test_settled_mean_refuses_drift_either_way(values):
         clockchar.settled_mean(values, "x")
 
 
+def test_settled_mean_of_two_periods():
+    assert clockchar.settled_mean([90.0e-12, 90.02e-12], "x") == pytest.approx(90.01e-12)
+    for values in ([90.0e-12, 90.04e-12], [90.04e-12, 90.0e-12]):
+        with pytest.raises(MeasureError):
+            clockchar.settled_mean(values, "x")
+
+
 @pytest.mark.parametrize("values", [None, [90e-12], [90e-12, float("nan")], ["a", "b"]])
 def test_settled_mean_refuses_bad_input(values):
     with pytest.raises(MeasureError):
@@ -306,6 +313,55 @@ def test_source_edges_follow_the_error_signs():
     assert e["ck270"][0] == pytest.approx(base + 116.5 * PS) and e["ck270"][1] == pytest.approx(88 * PS)
 
 
+def source_wave(text, name, time):
+    """A bench phase's source voltage from its B line: a mean and a sum of cosines."""
+    line = next(item for item in text.splitlines() if item.startswith(f"B{name} "))
+    expression = line.split(" V=", 1)[1]
+    wave = np.full_like(time, float(expression.split("+", 1)[0]))
+    for amplitude, omega, phase in re.findall(r"([-\d.e]+)\*cos\(([-+\d.e]+)\*time\+([-+\d.e]+)\)", expression):
+        wave += float(amplitude) * np.cos(float(omega) * time + float(phase))
+    return wave
+
+
+@pytest.mark.parametrize("errors", [(8.0, -8.0, 0.5), (-8.0, 8.0, -0.5)])
+def test_clock_sources_cross_at_the_bench_edges(errors):
+    time = np.arange(0, 900 * PS, 0.01 * PS)
+    text = clockchar.clock_sources(VDD, errors)
+    assert "pwl" not in text.lower()
+    for phase, name in clockchar.SOURCES.items():
+        wave = source_wave(text, name, time)
+        for rising in (True, False):
+            found = crossings(time, wave, VDD / 2, 1 if rising else -1)
+            assert np.diff(found) == pytest.approx(clockchar.PERIOD, abs=0.001 * PS)
+            for n in range(4):
+                want = clockchar.source_time(phase, rising, n, errors)
+                assert np.min(np.abs(found - want)) < 0.01 * PS
+
+
+def test_deck_stops_half_a_step_past_the_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(clockchar, "SNAPSHOT", {"cells": tmp_path / "cells", "levels": tmp_path / "levels",
+                                                "detectors": False})
+    segments = [(30, 32, 32), (34, 32, 32)]
+    changes, periods, stop = clockchar.schedule(segments)
+    text = clockchar.deck(tmp_path, segments, changes, stop, VDD, step=2 * PS)
+    tran = next(line.split() for line in text.splitlines() if line.startswith(".tran"))
+    assert float(tran[2]) == pytest.approx(stop + 1 * PS, abs=1e-18)
+    assert stop > clockchar.source_time("p270", False, periods[-1][1] - 1)
+
+
+def test_code_driver_levels_follow_each_bit():
+    text = clockchar.code_driver("di", [5, 6, 6, 32], [0.0, 1e-9, 2e-9, 3e-9], VDD)
+    levels = {}
+    for line in text.splitlines():
+        if line.startswith("B"):
+            name, expression = line.split()[0][1:], line.split(" V=", 1)[1]
+            levels[name] = [eval(expression, {"tanh": np.tanh, "time": at}) for at in (0.9e-9, 1.9e-9, 2.9e-9, 3.9e-9)]
+    assert len(levels) == 6
+    for bit in range(6):
+        want = [0.0 if (code >> bit) & 1 else VDD for code in (5, 6, 6, 32)]
+        assert levels[f"di{bit}"] == pytest.approx(want, abs=1e-6)
+
+
 @pytest.mark.parametrize("duty_i, sign", [(8.0, -1.0), (-8.0, 1.0)])
 def test_added_offset_opposes_the_correction(duty_i, sign):
     offsets, added = train.opposing_offsets(table(), (duty_i, -duty_i, 0.5), DETECTOR, 5.3)
@@ -351,11 +407,23 @@ def test_moved_period_refuses_two_pulses():
         train.moved_period(v.astype(float), VDD, 1.0, 1.0)
 
 
-def test_dwell_follows_the_switched_dcc_units():
+def test_dwell_follows_the_codes_moved():
     assert clockchar.dwell(None, (20, 44, 29)) == clockchar.START_PERIODS
-    assert clockchar.dwell((20, 44, 29), (21, 44, 29)) == clockchar.DWELL_BASE + 1
-    assert clockchar.dwell((20, 31, 29), (20, 32, 29)) == clockchar.DWELL_BASE + 6
+    assert clockchar.dwell((20, 44, 29), (21, 44, 29)) == 2
+    assert clockchar.dwell((20, 31, 29), (20, 32, 29)) == 2
+    assert clockchar.dwell((20, 50, 32), (20, 32, 27)) == 7
+    assert clockchar.dwell((20, 32, 27), (20, 50, 32)) == 7
     assert clockchar.dwell((20, 32, 29), (20, 32, 30)) == clockchar.QTRIM_DWELL
+    # the tail of 18 codes after 7 periods, on a two-period mean
+    tail = 0.006 * 18 * 0.75 ** 6 * (1 + 0.75) / 2
+    assert tail < clockchar.FINE_ACCURACY_PS < tail / 0.75
+
+
+def test_coarse_dwell_is_shorter():
+    coarse = (clockchar.COARSE_BASE, clockchar.COARSE_START, clockchar.COARSE_ACCURACY_PS)
+    assert clockchar.dwell((0, 0, 32), (16, 16, 32), *coarse) == 2
+    assert clockchar.dwell((63, 63, 32), (32, 32, 0), *coarse) == 3
+    assert clockchar.dwell((16, 16, 32), (0, 0, 32), *coarse) == 2
 
 
 def flat_table(delay_ps=50.0, extra=None):
@@ -464,108 +532,58 @@ def test_doubled_wires_from_signoff_setting_or_header(monkeypatch, tmp_path):
         train.doubled_wires()
 
 
-def test_functional_text_drops_titles_and_error_parameters():
-    clocks = "* typical duty_i_ps=8 duty_q_ps=-8\n.include x.pm\n.param vdd=0.7\n.param duty_i_ps=8\n.param duty_q_ps=-8\n"
-    model = "* typical\n.include x.pm\n.param vdd=0.7\n"
-    assert shared.functional_text(clocks) == shared.functional_text(model)
-    assert shared.functional_text(model) != shared.functional_text(model.replace("0.7", "0.665"))
+def lane_run(monkeypatch, tmp_path, wirescale):
+    """lane_mode on stand-ins for the training and every later part, returning the parts called."""
+    import eyemodel
+    import lane
+    import replay
+    import scanmodel
+    called = []
+    final = {"dcc_i": 12, "dcc_q": 52, "qtrim_q": 29, "tail": 25, "ffe_cursor": 16, "ffe_post": 8, "ffe_lift": 0,
+             "seg": "c" * 16 + "p" * 8, "ui_w0_ps": 40.0, "ui_w1_ps": 40.0, "ui_w2_ps": 40.0, "ui_w3_ps": 40.0}
 
-
-def test_shared_train_trains_once_and_shares(monkeypatch, tmp_path):
-    calls = []
-
-    def fake_train(folder, errors, log, split=False):
-        calls.append(folder)
-        log["cpu_s_coarse"] = 5.0
-        log["first_dcc_i"] = 12
-        return ("table", folder)
-
-    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
-    monkeypatch.setattr(train, "train", fake_train)
-    monkeypatch.setattr(train, "training_key", lambda errors, split: f"k{errors[0]}")
-    first, second, other = {}, {}, {}
-    assert train.shared_train("a", (8.0, -8.0, 0.5), first) == ("table", "a")
-    assert train.shared_train("b", (8.0, -8.0, 0.5), second) == ("table", "a")
-    assert train.shared_train("c", (-8.0, -8.0, 0.5), other) == ("table", "c")
-    assert calls == ["a", "c"]
-    assert first["training_shared"] == 0 and second["training_shared"] == 1
-    assert second["shared_cpu_s_coarse"] == 5.0 and second["first_dcc_i"] == 12 and "cpu_s_coarse" not in second
-
-
-def test_shared_train_leaves_nothing_when_training_fails(monkeypatch, tmp_path):
-    def failing(folder, errors, log, split=False):
-        raise MeasureError("no lock")
-
-    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
-    monkeypatch.setattr(train, "train", failing)
-    monkeypatch.setattr(train, "training_key", lambda errors, split: "k")
-    with pytest.raises(MeasureError):
-        train.shared_train("a", (8.0, -8.0, 0.5), {})
-    assert not list((tmp_path / "cache").glob("*.pickle"))
-
-
-def test_once_computes_once_a_key(monkeypatch, tmp_path):
-    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
-    calls = []
-
-    def compute(value):
-        def work():
-            calls.append(value)
-            return {"levels": [value, value + 1]}
+    def part(name, result):
+        def work(*args, **kwargs):
+            called.append(name)
+            return result
         return work
 
-    assert shared.once("a", compute(1)) == ({"levels": [1, 2]}, False)
-    assert shared.once("a", compute(5)) == ({"levels": [1, 2]}, True)
-    assert shared.once("b", compute(7)) == ({"levels": [7, 8]}, False)
-    assert calls == [1, 7]
-
-
-def test_once_stores_nothing_when_compute_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
-
-    def failing():
-        raise MeasureError("no decision")
-
-    with pytest.raises(MeasureError):
-        shared.once("a", failing)
-    assert shared.once("a", lambda: 3) == (3, False)
-
-
-def test_input_key_parts_corner_and_inputs(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
-    base = shared.input_key("path", (16, 8, 0), 25)
-    assert base == shared.input_key("path", (16, 8, 0), 25)
-    assert base != shared.input_key("path", (16, 8, 0), 24)
-    assert base != shared.input_key("monitor")
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
-    assert base != shared.input_key("path", (16, 8, 0), 25)
-
-
-def test_shared_path_runs_once_for_each_setting(monkeypatch, tmp_path):
-    import eyemodel
-    monkeypatch.setattr(shared, "CACHE", tmp_path / "cache")
-    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
-    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    runs = []
-
-    def fake_path(folder, ffe, tail):
-        runs.append((folder, ffe, tail))
-        return {"levels": [tail], "settling": 0.0}
-
-    monkeypatch.setattr(eyemodel, "characterise_path", fake_path)
-    first, second, third = {}, {}, {}
-    assert train.shared_path("a", (16, 8, 0), 25, first) == {"levels": [25], "settling": 0.0}
-    assert train.shared_path("b", [16, 8, 0], 25.0, second) == {"levels": [25], "settling": 0.0}
-    assert train.shared_path("c", (16, 8, 0), 24, third) == {"levels": [24], "settling": 0.0}
-    assert runs == [("a", (16, 8, 0), 25), ("c", (16, 8, 0), 24)]
-    assert (first["path_shared"], second["path_shared"], third["path_shared"]) == (0, 1, 0)
-
-
-def test_shared_monitor_needs_the_monitor_entry(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_WIRESCALE", str(wirescale))
+    monkeypatch.setattr(train, "train", part("train", (None, None, None, None, None, None, final, None)))
+    monkeypatch.setattr(lane, "run", part("lane", {"eye_height_mv": 50.0, "cpu_s": 1.0}))
+    monkeypatch.setattr(eyemodel, "model_eye", part("eyemodel", {"model_eye_height_mv": 52.0}))
+    monkeypatch.setattr(eyemodel, "characterise_path", part("path", {}))
+    monkeypatch.setattr(replay, "run", part("replay", {"scan_bracket_misses": 0}))
+    monkeypatch.setattr(scanmodel, "scan_agreement", part("scan", {}))
     import monitor
-    monkeypatch.delattr(monitor, "shared_characterisation")
-    with pytest.raises(MeasureError):
-        train.shared_monitor("a", {})
+    for name in ("Characterisation", "sample_instant", "bench_levels"):
+        monkeypatch.setattr(monitor, name, part("monitor", None))
+    fig, log = {}, {}
+    train.lane_mode(tmp_path, fig, log)
+    return called, fig
+
+
+def test_doubled_wire_lane_runs_only_the_training_and_the_lane(monkeypatch, tmp_path):
+    called, fig = lane_run(monkeypatch, tmp_path, 2)
+    assert called == ["train", "lane"]
+    assert fig["eye_height_mv"] == 50.0 and "model_eye_error_pct" not in fig and "cpu_s" not in fig
+
+
+def test_lane_at_drawn_wires_runs_the_model_eye_and_the_replay(monkeypatch, tmp_path):
+    called, fig = lane_run(monkeypatch, tmp_path, 1)
+    assert called == ["train", "lane", "eyemodel", "replay"]
+    assert fig["model_eye_error_pct"] == pytest.approx(4.0)
+
+
+def test_timed_counts_the_bench_process_too():
+    log = {}
+
+    def spin():
+        total = 0
+        for n in range(2_000_000):
+            total += n
+        return total
+
+    train.timed(log, "work", spin)
+    assert log["cpu_s_work"] > 0.01

@@ -34,9 +34,9 @@ Each detector gets an added offset of 3 sigma, with the sign that opposes the co
 
 | Mode | After training | Figures |
 |---|---|---|
-| model | A model run with an I duty error of 30 ps, beyond the dcc range (checked on the table), then the transistor detector check | `bringup_word_clocks`, `bad_clock_flagged`, `detector_disagreements`, the codes |
+| model | The scan on the model's characterised pad, a model run with an I duty error of 30 ps, beyond the dcc range (checked on the table), then the transistor detector check | `bringup_word_clocks`, `scan_eye_error_pct`, `bad_clock_flagged`, `detector_disagreements`, the codes |
 | clocks | The transistor clock path at the chosen codes and at code 32, with the run's errors as real edges | `ui_spread_ps`, `ui_w0_ps` .. `ui_w3_ps`, `ui_spread_uncorrected_ps`, the model's widths |
-| lane | `lane.run()` with the chosen codes and the bench's errors, and `eyemodel.model_eye()` with the model's widths | the lane's figures, `model_eye_error_pct` |
+| lane | `lane.run()` with the chosen codes and the bench's errors, `eyemodel.model_eye()` with the model's widths, and the scan replay on the lane's pads | the lane's figures, `model_eye_error_pct`, `scan_bracket_misses` |
 
 The model and lane modes use the bench's case (I +8 ps, Q -8 ps, quadrature +0.5 ps). The clocks mode takes its duty errors from `$SIGNOFF_DUTY_I_PS` and `$SIGNOFF_DUTY_Q_PS`, with quadrature +0.5 ps.
 
@@ -111,13 +111,39 @@ Every run needed one fine pass. With the bench's case (I +8 ps, Q -8 ps) the cod
 
 The runs still cost 14 to 17 CPU minutes against the 5 planned. A period of the clock-path deck costs about 3.3 CPU s, and half of the periods are dwell after a code step.
 
-### Shared training and parts side by side
+### Own results in every run
 
-The clocks bench's case with the bench's own errors (I +8 ps, Q -8 ps), the model bench and the lane bench train exactly the same model on the same netlist at a corner, about 750 CPU s each. `shared_train` keys the training by every input it reads (the corner's header and netlist without their titles, the clock errors, and the files under circuits/, benches/, model/ and rtl/), and the first of these benches to get there trains under a file lock in build/train-cache. The others wait for the lock and take its results, with the trained run's CPU parts printed under shared_cpu_s_*. The doubled-wire runs and the other three clocks cases have keys of their own. In a trial at typical a second model run started 20 s after the first waited on the lock and took the first's training.
+Every run of the model, clocks and lane benches computes all that its rows read, in its own run folder under `$SIGNOFF_DIR`, and reads nothing that another bench or an earlier run made. The clocks case with the bench's errors, the model bench and the lane bench therefore each train the same model at a corner, about 750 CPU s each, and `make lane` run twice trains twice. The detector figures are measured again in each of the four clocks cases. Nothing is written outside the run folder, which a unit test checks on a copy of the sources with a short monitor characterisation and the model's build.
 
-The trim passes can also run in parts side by side (`clockchar.characterise_parts`): the coarse pass in three parts, and the fine pass as the lower and the upper halves of both dccs' codes and the qtrim codes. A clocks run at typical with the bench's case then took 662 s of wall time against about 1050 s in the sign-off run, with the same codes and a UI spread of 0.570 ps against 0.558 ps, but its passes cost about a quarter more CPU (coarse 446 s, fine 508 s, on a machine shared with seven other runs), since each part has its own start-up periods. A part also starts from another code set than the single deck. At fast one such start found no operating point and its ramped restart stalled at a code step. Only the lane runs with doubled wire loads use the parts, since they start last in a sign-off run and find idle cores. They also leave out the model's eye and the scan replay, whose rows hold at the drawn loads.
+The model bench runs its own driver path for the scan, and the lane bench its own for the model eye. Each of the monitor, model and lane benches times the monitor's sampling instant (`montiming.sample_instant`, about 130 CPU s) and decides the monitor's levels at the codes that its own figures read, as listed below. A decided code costs about 3 CPU s of the front-end transient. Operating points with the sa in reset give the static level of a code in well under a second, and they only steer the searches.
 
-At fast, after the mux's data-side PMOS and the monitor clock's load were added to the phases, the stepped coarse deck stalled at its first code step ("Timestep too small" on ck180 at 3.125 ns) where it had run before. A stepped deck that stalls now restarts from zero with the supplies ramped, as one without an operating point already did.
+| Bench | Codes decided | Figures that read them |
+|---|---|---|
+| monitor | 0, 34, 64, 94 and 127 | the offset check at the level codes 34, 64 and 94 (each with its mirror), the step, range and gain from the end codes |
+| model | 64, and for each of the four scan searches the first code that hits and the one before it | `scan_eye_error_pct` through the levels at the edge codes |
+| lane | 64, the same pairs for the lane's own pad edges, and the edge codes that the replay finds | `scan_bracket_misses` through the levels at the edge codes |
+
+A search over the codes (`monitor.Characterisation.bracket`) places the pairs. Each round decides the two codes about the estimated crossing of every pad edge not yet bracketed, interpolated between the codes already decided, until each first-hit code and the one before it are both decided. The levels are held by code, and reading a code that was not decided fails, so no figure can rest on an interpolated or extrapolated level. The model still needs a threshold for all 128 codes. Its file carries straight lines between the decided codes and, past the outermost, a rise of 1 V a code, so a walk that ran past the decided codes would hit at once and stop on a code without a level. A monotonic DAC puts every code nearer 64 than a decided clean code inside the eye as well, so the stand-ins cannot move an edge. The model bench first runs the scan on a nominal DAC of 5 mV a code (scaled by rfactor) to find its pad eye, since the pad does not depend on the thresholds, then decides the codes and runs the scan again. It repeats the run, up to three times, if an edge lands on a code that was not decided.
+
+Every bench prints `cpu_s` as the user and system time of its own process and of every child process it waited for (`spice.cpu_seconds`), and the parts of a run (`cpu_s_coarse`, `cpu_s_scan_monitor` ...) are taken the same way.
+
+Runs at typical with `signoff sim` (schematic), while the dcc and the serialiser netlists were being reworked, so the codes differ from the tables above:
+
+| Figure | model bench | monitor bench |
+|---|---|---|
+| Run folder | build/signoff/own-model-typical | build/signoff/own-monitor-typical2 |
+| Codes decided | 6 (50, 51, 52, 64, 76, 77) in two transients | 5 (0, 34, 64, 94, 127) in one transient |
+| Rows | `scan_eye_error_pct` 2.88 (pad eye 135.20 mV, scan eye 139.10 mV), `bringup_word_clocks` 582, `bad_clock_flagged` 1, `detector_disagreements` 0 | `offset_residual_mv` 2.87, `dac_reach_mv` 339.6, `sample_from_ui_middle_ps` 0.75, `capture_margin_ps` 229.5 |
+| CPU s, whole run | 1013 | 687 |
+| CPU s, parts | detectors 45, coarse 302, fine 351, model runs 5, scan 227 (path 57, monitor 157, model 13), detector check 83 | levels 21, 20 seeds 364, sampling instant and capture margins 302 |
+
+The scan edges sit on decided codes now, where they sat on interpolated levels before. At typical the scan eye went from 141.57 mV (sign-off run of 4b6a588, 4.7 %) to 139.10 mV on the same pad eye (135.21 and 135.20 mV), a change of 1.2 mV an edge, inside the 2 mV that the interpolation check allowed. The monitor bench's levels and offset figures are those of the 4b6a588 run to 0.01 mV, since it decided the same five codes then. The monitor's characterisation in the model bench cost 157 CPU s, against 296 to 314 s for the 33 codes and the sampling instant, and its levels alone 21 s in the monitor bench.
+
+The lane bench at typical (build/signoff/own-lane-typical) trained, ran the lane deck, the model eye and the replay's monitor characterisation, and then stopped in the first replay round: the replay deck ended on a repeated stop time, which the replay now drops before it measures. The replay was then run again on that lane's recording with the bench's header and netlist (`replay.py`, build/signoff/own-replay-typical, schematic). It decided 7 codes in three transients, the last for an edge code that the transistor walk found one code off the prediction, and missed no edge: the upper scan edge lay 6.04 mV outside the pad's and the lower 2.22 mV, against 8.5 mV, in two rounds. It cost 443 CPU s, of which 158 s went to the monitor's characterisation.
+
+### Parts side by side
+
+The trim passes can also run in parts side by side (`clockchar.characterise_parts`): the coarse pass in three parts, and the fine pass as the lower and the upper halves of both dccs' codes and the qtrim codes. A clocks run at typical with the bench's case then took 662 s of wall time against about 1050 s in the sign-off run, with the same codes and a UI spread of 0.570 ps against 0.558 ps, but its passes cost about a quarter more CPU (coarse 446 s, fine 508 s, on a machine shared with seven other runs), since each part has its own start-up periods. A part also starts from another code set than the single deck. At fast one such start found no operating point and its ramped restart stalled at a code step. Only the lane runs with doubled wire loads use the parts, since they start last in a sign-off run and find idle cores. They report only the eye height, eye width and energy, so they leave out the model's eye with its driver path run and the scan replay with its monitor characterisation, whose rows hold at the drawn loads.
 
 ## Open points
 

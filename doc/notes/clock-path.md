@@ -4,13 +4,13 @@ Each clock pair passes a dcc, then a qtrim, then one phase driver per phase. The
 
 ## dcc
 
-The dcc has three current-starved inverters and an output inverter for each phase. The starving legs sit at the rails with the clock switch between the legs and the ramp node. Every NMOS leg gate is biased from iref, and every PMOS leg gate from vbp, its copy. A leg is one fin at about 0.45 uA, and the code adds binary groups of 1 to 32 legs to a base of 228 legs.
+The dcc has three current-starved inverters and an output inverter for each phase. The starving legs sit at the rails with the clock switch between the legs and the ramp node. Every NMOS leg gate is biased from iref, and every PMOS leg gate from vbp, its copy. A leg is one fin at about 0.45 uA, and the code adds binary groups of 1 to 32 legs to a base of 300 legs.
 
-For outp the legs on the rising path (the NMOS legs of stages 1 and 3 and the PMOS legs of stage 2) follow the code, and the legs on the falling path follow its complement. A higher code therefore moves the rising edge of outp earlier and its falling edge later by the same amount, which raises the duty of outp and keeps the pair's centre in place. outn is the mirror image. The complement side has one extra base leg, so both sides carry 260 legs at code 32 and the two phases have the same delay.
+For outp the legs on the rising path (the NMOS legs of stages 1 and 3 and the PMOS legs of stage 2) follow the code, and the legs on the falling path follow its complement. A higher code therefore moves the rising edge of outp earlier and its falling edge later by the same amount, which raises the duty of outp and keeps the pair's centre in place. outn is the mirror image. The complement side has one extra base leg, so both sides carry 332 legs at code 32 and the two phases have the same delay.
 
-The large base keeps the code's swing of each side's current to about 12 %. The delay of a starved stage goes as 1/I, so a larger swing makes the steps at the code ends much coarser than those in the middle (see the note on a finer step at the code ends). The low unit current keeps the starved delay, and so the range, large enough with the small swing.
+The large base keeps the code's swing of each side's current to about 10 %. The delay of a starved stage goes as 1/I, so a larger swing makes the steps at the code ends much coarser than those in the middle (see the note on a finer step at the code ends). The low unit current keeps the starved delay, and so the range, large enough with the small swing.
 
-The code switches the leg gates between the bias and the rail. Nothing code-dependent sits on the ramp nodes, and the pass devices scale with the bit weight (see the note on DNL of the trim units). Each ramp node carries 3.6 fF of capacitor and 24 fins of NMOS and PMOS gate, because the capacitor grows from fast to slow while the gate capacitance shrinks, which keeps the trim range nearly flat over corners. The bias nodes carry 25 fF of decoupling each, small so that the bias recovers within about nine periods after a code step (see the note on settling after a code change).
+Every leg gate stays on the bias. Each trim group is switched by a series device between its legs and the starved node, with one fin for each leg, driven by the code bit or its complement. Both are buffered inside the block, so a code pin sees one small inverter. A code step therefore moves no charge on the bias, and the clock settles within two periods after any one-code step (see the note on settling after a code change). An enabled group's inner node shares charge with the ramp, which raises the gain and makes the end steps coarser than 1/I alone would, so the base and the ramp capacitor are larger than in the earlier dcc. Each ramp node carries 4.8 fF of capacitor and 24 fins of NMOS and PMOS gate, because the capacitor grows from fast to slow while the gate capacitance shrinks, which keeps the trim range nearly flat over corners. The bias nodes carry 25 fF of decoupling each, and the bias settles within about eight periods of start-up.
 
 ## qtrim
 
@@ -41,53 +41,42 @@ A higher dcc code raises the duty of outp and lowers that of outn. A higher qtri
 
 ## Results
 
-Bench clockpath: both pairs from 50 ohm sources with 15 ps edges, each phase driver loaded by 12 fF. The I dcc and the Q qtrim sweep all 64 codes in Gray order in two decks of 32 codes, while the Q dcc and the I qtrim stay at 32. A code is held for 4 + j periods after a change of bit j. Ranges and steps are read at the phase driver outputs. A dcc crossing is the mean of the two phase edges that share it, and the trim is half the difference of the two crossings' moves. The qtrim figures take the worst of the four Q edges. Power is at code 32 and includes the 25 uA references. A third deck steps the I dcc from 31 to 32, a carry through all six bits, and counts the periods until both crossings stay within 0.05 ps of their final delay.
+Bench clockpath: both pairs from 50 ohm sources with 15 ps edges, each phase driver loaded by 12 fF. The I dcc and the Q qtrim sweep all 64 codes in Gray order in two decks of 32 codes, while the Q dcc and the I qtrim stay at 32. Each deck starts with 16 periods at its first code, and every later code is held for four periods. The figures are read in the last of them, and the bench fails when any edge moved by more than 0.05 ps from the period before. Ranges and steps are read at the phase driver outputs. A dcc crossing is the mean of the two phase edges that share it, and the trim is half the difference of the two crossings' moves. The qtrim figures take the worst of the four Q edges. Power is at code 32 and includes the 25 uA references.
+
+A third deck steps the I dcc through the loop's steps at the carries of bits 5, 4 and 3 (31 to 32 and back, 15 to 16 and back, 47 to 48 and back), with jumps of bit 4 alone (31 to 15) and bit 5 alone (15 to 47) between them. It holds each code for 12 periods and counts, after each step, the periods until both crossings stay within 0.05 ps of their final delay. A count of two means that the second period after the step is settled. The code changes 50 ps before a ck0 rising edge.
 
 The code for an error takes the bench's duty error alone. An error of +8 ps on the P phase's high time needs a trim of -4 ps, and -8 ps needs +4 ps. The centre drift at those codes is what the quadrature trim must absorb.
 
-| Figure | Typical | Slow | Fast |
-|---|---|---|---|
-| dcc range, plus (ps) | 8.06 | 8.09 | 8.75 |
-| dcc range, minus (ps) | 8.25 | 8.28 | 8.95 |
-| dcc largest step (ps) | 0.491 | 0.463 | 0.541 |
-| dcc smallest step (ps) | -0.006 | 0.004 | -0.014 |
-| dcc centre drift, whole range (ps) | 0.29 | 0.24 | 0.22 |
-| dcc code for +8 ps of error | 16 | 16 | 17 |
-| dcc code for -8 ps of error | 48 | 48 | 46 |
-| dcc centre drift at the +8 ps code (ps) | +0.066 | +0.064 | -0.013 |
-| dcc centre drift at the -8 ps code (ps) | -0.043 | -0.049 | -0.010 |
-| Periods to settle after the 31 to 32 carry | 8 | 9 | 8 |
-| qtrim range, plus (ps) | 3.32 | 3.81 | 3.33 |
-| qtrim range, minus (ps) | 3.58 | 4.10 | 3.61 |
-| qtrim largest step (ps) | 0.124 | 0.133 | 0.136 |
-| qtrim smallest step (ps) | 0.105 | 0.120 | 0.105 |
-| Phase driver duty at code 32 (%) | 48.5 to 48.6 | 49.7 to 49.8 | 47.4 to 47.5 |
-| Phase driver 20-80 % edge, worst (ps) | 8.9 | 13.0 | 6.8 |
-| UI widths at code 32 (ps) | 37.54 to 37.74 | 39.51 to 39.71 | 35.85 to 36.07 |
-| dcc power, each (mW) | 0.201 | 0.186 | 0.228 |
-| qtrim power, each (mW) | 0.073 | 0.064 | 0.086 |
-| Four phase drivers with their loads (mW) | 0.199 | 0.176 | 0.227 |
-| Clock path total (mW) | 0.746 | 0.676 | 0.854 |
-| Bench CPU (minutes) | 46 | 42 | 52 |
-
-The first dcc reached +-11.1 to +-12.6 ps with steps from 0.19 to 0.67 ps, a centre drift of up to 2.6 ps, and about 2 ns of settling after a carry. The revised dcc trades that range for a finer step and a centre that stays within 0.07 ps at the codes the bench's errors need. Its largest step in this sweep misses 0.35 ps, and two steps are slightly negative, but the pattern follows the sweep order and not the code (see the note on settling after a code change). Settled, the carry from 31 to 32 moves each crossing by 0.253 ps at typical, 0.255 ps at slow and 0.267 ps at fast, and the static runs put the end steps about 1.1 times above the middle ones. The sweep with a longer dwell below confirms the step. The qtrim and phase drivers did not change.
-
-## Sweep with a dwell of 6 + j periods
-
-The sweep ran again at each corner with every code held 6 + j periods after a change of bit j (`DWELL_BASE` in benches/clockpath.py, now the bench's setting), outside signoff, `SIGNOFF_CORNER=C python3 benches/clockpath.py`, schematic. The circuits are those of the table above.
+The table holds the dcc with series switches, 300 base legs and 4.8 fF ramp capacitors. The whole sweep was run at typical only (schematic, `SIGNOFF_CORNER=typical python3 benches/clockpath.py`, run folder build/signoff/dcc-clockpath-typical). At slow and fast only the stepped deck and a short deck at codes 32, 31, 0, 1, 63 and 62 were run, which give the settling, the range and the end steps but not every step.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| dcc range, plus / minus (ps) | 8.01 / 8.27 | 8.04 / 8.30 | 8.70 / 8.97 |
-| dcc largest step (ps) | 0.311 | 0.314 | 0.330 |
-| dcc smallest step (ps) | 0.218 | 0.213 | 0.236 |
-| dcc centre drift, whole range (ps) | 0.24 | 0.20 | 0.16 |
-| dcc codes for +8 and -8 ps of error | 16, 48 | 16, 48 | 17, 46 |
-| Periods to settle after the 31 to 32 carry | 8 | 9 | 8 |
-| qtrim largest / smallest step (ps) | 0.124 / 0.105 | 0.133 / 0.120 | 0.136 / 0.106 |
-| Bench CPU (s) | 3366 | 3150 | 3901 |
+| dcc range, plus (ps) | 7.05 | 6.37 | 7.78 |
+| dcc range, minus (ps) | 7.29 | 6.59 | 8.06 |
+| dcc largest step (ps) | 0.310 | 0.262 | 0.399 |
+| dcc smallest step (ps) | 0.172 | not run | not run |
+| dcc centre drift, whole range (ps) | 1.07 | 0.66 | 1.60 |
+| dcc code for +8 ps of error | 14 | not run | not run |
+| dcc code for -8 ps of error | 50 | not run | not run |
+| dcc centre drift at the +8 ps code (ps) | +0.335 | not run | not run |
+| dcc centre drift at the -8 ps code (ps) | +0.350 | not run | not run |
+| Periods to settle after a one-code step, worst | 2 | 2 | 2 |
+| Periods to settle after a jump of bit 4 or bit 5 alone, worst | 2 | 3 | 3 |
+| Periods to settle from the operating point | 8 | 8 | 8 |
+| qtrim range, plus / minus (ps) | 3.32 / 3.58 | not run | not run |
+| qtrim largest / smallest step (ps) | 0.124 / 0.105 | not run | not run |
+| Phase driver duty at code 32 (%) | 49.2 to 49.3 | not run | not run |
+| Phase driver 20-80 % edge, worst (ps) | 8.9 | not run | not run |
+| UI widths at code 32 (ps) | 38.74 to 38.91 | not run | not run |
+| dcc power, each (mW) | 0.220 | not run | not run |
+| qtrim power, each (mW) | 0.073 | not run | not run |
+| Four phase drivers with their loads (mW) | 0.199 | not run | not run |
+| Clock path total (mW) | 0.785 | not run | not run |
+| Bench CPU (s) | 3517 | | |
 
-With the longer dwell the largest dcc step is 0.31 to 0.33 ps, inside the 0.35 ps of the architecture at all three corners, and every step is positive, so the trim is monotonic. The steps of 0.46 to 0.54 ps and the two slightly negative ones in the first sweep came from bit 0 being measured two periods after its change (doc/notes/clock-dcc-code-settling.md), not from the circuit. The ranges moved by 0.05 ps or less. The runs shared the machine with a CI run, so their CPU figures are high.
+At slow and fast the largest step is that of the end codes (0 to 1 and 62 to 63), which is the largest step of the sweep at typical. Every step of the typical sweep is positive, so the trim is monotonic. The range at slow, 6.37 ps, misses the 7 ps of the architecture, and the end step at fast, 0.399 ps, misses 0.35 ps. The range grows by 1.22 times from slow to fast, against 1.08 times for the earlier dcc, so the dcc with series switches does not yet meet its rows at every corner.
+
+The earlier dcc switched the leg gates between the bias and the rail. Its sweep with a dwell of 6 + j periods after a change of bit j gave +8.01 / -8.27 ps at typical, +8.04 / -8.30 ps at slow and +8.70 / -8.97 ps at fast, largest steps of 0.311, 0.314 and 0.330 ps, a centre drift of 0.16 to 0.24 ps, and needed 8 to 9 periods after the carry from 31 to 32. The series switches cut the settling to two periods, at the cost of a range close to the 7 ps limit and a centre drift four times larger (see the note on settling after a code change). The qtrim did not change.
 
 ## Quadrature trim budget
 
@@ -95,15 +84,14 @@ Design review R17 asks the qtrim range to hold the bench's 0.5 ps skew, the dcc 
 
 | Corner | Offset (ps) | Drift (ps) | Needed (ps) | qtrim range, smaller side (ps) | Margin (ps) | Margin (codes) |
 |---|---|---|---|---|---|---|
-| Typical | 1.71 | 0.11 | 2.32 | 3.32 | 0.99 | 9 |
-| Slow | 1.80 | 0.11 | 2.42 | 3.81 | 1.39 | 11 |
-| Fast | 1.63 | 0.02 | 2.16 | 3.33 | 1.18 | 10 |
+| Typical | 1.71 | 0.69 | 2.90 | 3.32 | 0.42 | 3 |
 
-The needed range is 19 to 21 codes of the 31 on the shorter side, so the qtrim stays as it is.
+The needed range is 24 codes of the 31 on the shorter side at typical. With the earlier dcc's drift it was 19 to 21 codes at all three corners. Slow and fast need the whole sweep.
 
 ## Open points
 
-- The sweep's dwell of 4 + j periods was too short for bit 0, which inflated the largest dcc step. The rerun with 6 + j periods (above) meets the step at three corners.
-- At code 32 the duty at the phase driver output is 47.4 to 49.8 % (see the table). The duty loop corrects this offset together with the bench's error, so the codes that the loop finds move by a few codes from those in the table.
-- The range depends steeply on the unit current density, Cx and the bias decoupling, so any change to them needs the sweep at all three corners.
+- The whole sweep has not been run at slow and fast with the series switches, so the smallest step, the codes for the bench's errors, their drift and the qtrim budget are known at typical only.
+- The range is 6.37 ps at slow against 7 ps, the largest step 0.399 ps at fast against 0.35 ps, and the centre drift grew from 0.24 to 1.07 ps at typical. A larger fixed capacitance on the starved nodes improves the ratio of range to step but costs gain (see the note on settling after a code change).
+- At code 32 the duty at the phase driver output is below 50 % (see the table). The duty loop corrects this offset together with the bench's error, so the codes that the loop finds move by a few codes from those in the table.
+- The range depends steeply on the unit current density, the base, Cx and the bias decoupling, so any change to them needs the sweep at all three corners.
 - No mismatch run, no run with doubled wire loads, and no run with the bench's duty and quadrature errors were made.

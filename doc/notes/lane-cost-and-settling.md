@@ -7,7 +7,7 @@ The lane deck was rebuilt to cost less and to be measured on a settled link, and
 - The driver segments take per-leg enables from the logic's register block, so the select decode left the slice. The slice holds about 1,860 BSIM-CMG devices before the detectors, against 2,320 in the first lane.
 - The tail DAC settles within about 2.5 ns of power-up (see Tail bias settling).
 - The bench's reference currents start at eight times their value for 400 ps. The clocks run from 0.6 ns instead of 2.5 ns at typical, so the first word reaches the far end about 2 ns earlier.
-- KLU is the linear solver, and the maximum time step is 2 ps at typical and slow (see Time step).
+- KLU is the linear solver, and the maximum time step is 2 ps at typical and slow and 1.5 ps at fast (see Time step).
 - Each block group has its own zero-volt supply probe: clock path (dccs, qtrims, phase drivers), divider and serialiser, muxes, pre-drivers, driver with its loads and tail DAC, and detectors. Each group's reference current is drawn from its own probe.
 - The clock sources carry the bench's duty and quadrature errors as real edges, and the codes and errors are arguments of the bench.
 
@@ -132,6 +132,26 @@ Lane runs with the codes of the sign-off run of 4b6a588 (typical: dcc I 12, dcc 
 The fast run at 1 ps in the sign-off run of 4b6a588 read 80.34 mV, 0.86 UI and 0.3987 pJ/bit for 2830 CPU s. At fast the 2 ps step completes or stops with "timestep too small" from one variant to the next, so fast keeps 1 ps. At typical trtol changed nothing but the settling figures (0s: 0.2249 against 0.2087 %); the lane and the scan replay run with trtol 7, the setting of the sign-off runs since.
 
 With cosine phases the solver walks on whole steps, and a stop time on a whole number of steps left a last step of 2.5e-24 s, which ngspice refused as "timestep too small" at the very end of a slow run with doubled wire loads (its data rows reach the stop time). The transient now stops half a step past the measured window.
+
+### Held gate loads and the step at fast
+
+The singular matrix came from the gate-only loads, whose source, drain and bulk sat on one rail (see Gate-only loads and the solver at fast). With their drains held just off the rail, and the slice's ckdummy replaced by an ideal capacitor, the fast lane ran at 1 ps, 1.5 ps and 2 ps from one netlist and the codes of one training (dcc I 14, dcc Q 50, qtrim Q 30, tail 25, FFE 16/8/0), schematic, fast corner. The 1 ps and 2 ps decks ran side by side, and the 1.5 ps deck and a repeat at 2 ps ran later beside each other at a lighter load, so the CPU figures are not from one load.
+
+| Figure | 1 ps | 1.5 ps | 2 ps |
+|---|---|---|---|
+| errors / bits | 0 / 256 | 0 / 256 | 0 / 256 |
+| eye height (mV) | 80.62 | 80.35 | 79.69 |
+| eye width (UI) | 0.870 | 0.870 | 0.865 |
+| energy (pJ/bit) | 0.3985 | 0.3986 | 0.3986 |
+| settle driver / 1s / 0s (%) | -0.54 / 0.54 / 0.25 | -0.54 / 0.54 / 0.27 | -0.54 / 0.59 / 0.18 |
+| UI spread at the phase drivers (ps) | 0.81 | 0.82 | 0.85 |
+| lane deck CPU (s) | 2684 | 1763 | 1372 (repeat), about 1530 (first) |
+
+No run reported a singular matrix, where every earlier 2 ps run at fast had reported one right after the start. The repeat at 2 ps gave the same figures to the last digit. The 2 ps step moved the eye by 0.93 mV, three times what it moved at slow, and 1.5 ps moved it by 0.27 mV, so the lane runs at 1.5 ps at fast. The first 2 ps deck's CPU is taken from its wall time, because its bench stopped later in the replay.
+
+The scan replay at fast keeps 1 ps. At 1 ps on the 1 ps lane it gave no bracket miss (scan upper 64.09 mV against the pad's 60.09 mV, lower -59.78 against -59.86 mV) for 628 CPU s. At 2 ps on the 2 ps lane its first deck ended on two equal time points, which the measurement refused, and both steps gave singular-matrix warnings at its operating point at the gate-only clock loads of its front end (nld_pcb). On the 1.5 ps lane the 1 ps replay gave the same codes and scan levels, with the pad's edges within 0.04 mV (60.13 and -59.83 mV), for 595 CPU s. The replay at 1.5 ps was not run.
+
+Runs: build/signoff/fast-lane-2ps (`signoff sim` of the lane bench with 2 ps at fast, which trained and stopped in the replay), and fast-lane-1ps, fast-lane-1p5ps and fast-lane-2ps-repeat beside it (the lane deck run from that training). The typical and slow lanes were not rerun with the held loads.
 
 ## Results
 

@@ -1,0 +1,121 @@
+# Trim passes: smooth phases, two-period windows, shorter dwell
+
+The training characterises the clock path in two stepped transients, the coarse pass and the fine pass (benches/clockchar.py). Each segment holds a set of dcc and qtrim codes, waits for the circuit to settle and then averages the delay of every edge over a window. The passes run in every training, so their cost is most of a training's CPU.
+
+We cut that cost with the following levers:
+
+- The bench phases are sums of cosines of the same 25 ps trapezoids as the lane's phases (60 harmonics), so they put no breakpoints in the transient. The transient stops half a step past the window for the reason given in the note on lane cost, settling and time step.
+- The code drivers step through tanh ramps (10 to 90 % in 11 ps) instead of PWL corners.
+- A window is two periods instead of four.
+- The dwell after a dcc step follows the number of codes moved instead of the gate lines switched, since the new dcc takes no gate charge from its bias.
+
+The start from the operating point could not be cut (see Start-up). All figures below are schematic, from the trim passes run alone at the bench's clock errors (I +8 ps, Q -8 ps, quadrature +0.5 ps) with a 2 ps step.
+
+## Phase sources and time step
+
+On the present dcc we ran the clock path at fixed codes with PWL and with cosine phases, at 2 ps and at 0.5 ps (typical, codes 9, 49, 32 and 15, 55, 32, a four-period window after 16 periods of start).
+
+| Figure, against the same source at 0.5 ps | PWL, 2 ps | Cosines, 2 ps |
+|---|---|---|
+| Delay of an edge | +0.08 to +0.22 ps | +0.19 to +0.23 ps |
+| High time of a phase | -0.04 to -0.12 ps | -0.02 to -0.04 ps |
+| UI width (rising edges against each other) | up to 0.036 ps | up to 0.014 ps |
+| Trim range over six codes | up to 0.069 ps | up to 0.014 ps |
+
+A run of about 23 periods cost 90 to 96 CPU s with PWL phases and 66 to 71 s with cosines at 2 ps (249 to 254 s and 170 to 203 s at 0.5 ps).
+
+At 2 ps the cosine phases are later by a nearly even amount, which cancels in the UI widths and in the duty. The PWL phases restart the time step at every corner, and their error differs from edge to edge by up to 0.14 ps. At 0.5 ps the two sources give the same trim range within 0.002 ps, and the delays differ by up to 0.074 ps on the falling edges of p180 and p270 (up to 0.05 ps the other way on their rising edges). The lane runs on the same cosine phases, so the trim tables now describe the phases that the lane sees.
+
+## Agreement with the previous tables
+
+On the present dcc, at typical, we ran both passes with the previous settings and with the new phases and windows, at the same dwell and start (fine pass about codes 12, 52, 29). The new tables differ from the previous ones as follows.
+
+| Table | Entries | Difference | Mean |
+|---|---|---|---|
+| Coarse | 60 | -0.066 to +0.137 ps | +0.033 ps |
+| Fine | 68 | -0.027 to +0.172 ps | +0.048 ps |
+| Fine, step between adjacent codes | 48 | up to 0.056 ps | |
+
+This is more than 0.02 ps, and it comes from the phase sources alone:
+
+- The first two periods of each previous four-period window agree with the whole window within 0.007 ps, so the shorter window moves no entry by more than that.
+- The largest changes are on the falling edges at codes far from 32 (p180 and p270 up to +0.17 ps, p90 +0.12 ps), which is where the PWL deck's step error is largest. The fine table's steps moved by up to 0.056 ps, in the direction of the 0.5 ps runs.
+- The tanh code drivers against PWL code drivers changed no entry by more than 0.019 ps, at the same CPU within the spread between runs.
+
+## Settling tolerance
+
+With two periods, the halves that settled_mean compares are single periods. The two periods of a window differed by 0.015 ps at most on the present dcc, with either kind of phase source, and by 0.006 ps at most in the fine pass on the new dcc. We set the tolerance to 0.03 ps. A bias that recovers by a factor r a period leaves an error on the two-period mean of (1 + r) / (2 (1 - r)) times the difference between the periods. For r = 0.25, a one-code step's first recovery, 0.03 ps bounds that error to 0.025 ps, about what 0.05 ps on the halves of a four-period window allowed. The coarse pass keeps 0.15 ps.
+
+A slow tail is not caught by comparing two periods, so the dwell itself has to cover it (see Dwell).
+
+## Dwell
+
+We ran both passes on the new dcc at typical with every segment held for 14 periods after its step, and took the mean of the last four periods as the settled value (fine pass about codes 17, 47, 29). Counting periods from the first whole period after the code step:
+
+| Step | First period | Second period | Then |
+|---|---|---|---|
+| One dcc code on both pairs | up to 0.058 ps off | up to 0.014 ps | settled |
+| qtrim alone | up to 0.008 ps | | settled |
+| Q dcc from 50 to 32 with qtrim to 27 (18 codes) | 0.073 ps | 0.055 ps | falls by about 0.75 a period |
+| 16 codes on both dccs (coarse pass) | up to 0.88 ps | up to 0.093 ps | falls by about 0.7 a period |
+
+A jump leaves a tail of about 0.006 ps for each code moved, which falls by about 0.75 a period. It most likely comes from the duty detectors' averages, which follow a pair's new duty with a 1 ns pole while their first resistor loads the phase. So the dwell after a dcc step is two periods, or longer for a jump, until the tail on the window's mean is within the pass's accuracy (0.02 ps for the fine pass, 0.1 ps for the coarse pass). A one-code step waits two periods, the fine pass's jump back to 32 waits seven or eight, and a coarse step waits two or three. A qtrim step alone still waits one.
+
+With these dwells the new tables agree with the long-hold run as follows.
+
+| Table | Entries | Largest difference | Mean |
+|---|---|---|---|
+| Fine, typical | 68 | 0.011 ps | +0.000 ps |
+| Coarse, typical | 60 | 0.058 ps | +0.002 ps |
+| Fine, slow | 68 | 0.034 ps | +0.000 ps |
+
+At slow the long-hold run needed six periods after the jump (five at typical) and one after a one-code step, within the dwells set, but the start-up tail is about twice as large (see Start-up). The largest differences are on the first two segments, so the fine table at slow carries up to about 0.03 ps of start-up error.
+
+## Start-up
+
+From the operating point the delays drift with a tail that falls by about 0.85 a period, common to both kinds of phase source. At typical, after 16 periods, an edge still sat 0.03 ps off its mean over periods 26 to 29, and that mean had not quite settled either. We tried two ways to shorten it:
+
+- `.ic` at the phases' means on the duty detectors' averages made the operating point fail at typical, and the fallback from zero then held the clocks for about 1.2 ns.
+- Phases that open from their means over 100 ps left the same drift.
+
+The likely cause is that the bias nodes' average under the clocks' kickback differs from their level at the operating point, so they settle with their own time constant. At slow the worst edge sat 0.066 ps off after 16 periods. The fine pass therefore starts its first window after 22 periods instead of 16, which holds 0.02 ps at typical but not at slow (about 26 periods would), and the coarse pass keeps 12. The widths deck of the clocks bench uses the same start.
+
+## Cost
+
+CPU seconds of one training's trim passes (coarse, then one fine pass), run alone at the bench's clock errors:
+
+| Corner | dcc | Settings | Fine pass about codes | Coarse | Fine | Periods simulated |
+|---|---|---|---|---|---|---|
+| typical | present | previous | 12, 52, 29 | 405 | 410 | 110 + 115 |
+| typical | present | cosines, two-period windows | 12, 52, 29 | 281 | 306 | 92 + 95 |
+| typical | new | previous | 17, 47, 29 | 475 | 493 | 110 + 121 |
+| typical | new | new | 17, 47, 29 | 208 | 334 | 63 + 84 |
+| slow | new | new | 17, 47, 29 | 210 | 310 | 63 + 84 |
+| fast | new | new | 17, 47, 29 | 219 | 305 | 63 + 84 |
+
+On the new dcc the passes cost 56 % of the previous settings at typical, with 64 % of the periods. At fast the fine deck found no operating point and ran the fallback from zero with ramped supplies (note on trim characterisation at fast), whose first window still passed its settling check after 22 periods. The CPU seconds a period moved by up to about 20 % between runs of similar decks with the machine's load, so only runs made side by side compare closely.
+
+The clocks bench (`signoff sim`, schematic, with the dcc as it stood when each run started) passed its four ui_spread points at typical and at slow:
+
+| Corner | Duty error I, Q | ui_spread | Codes (dcc I, dcc Q, qtrim Q) | Coarse CPU s | Fine CPU s | Bench CPU s |
+|---|---|---|---|---|---|---|
+| typical | +8, -8 | 0.999 ps | 13, 52, 29 | 247 | 322 | 759 |
+| typical | +8, +8 | 0.519 ps | 13, 13, 26 | 240 | 315 | 734 |
+| typical | -8, -8 | 1.167 ps | 52, 52, 30 | 216 | 306 | 681 |
+| typical | -8, +8 | 0.944 ps | 52, 13, 27 | 204 | 296 | 656 |
+| slow | +8, -8 | 1.308 ps | 7, 58, 30 | 217 | 266 | 647 |
+| slow | +8, +8 | 1.034 ps | 7, 6, 26 | 210 | 255 | 630 |
+| slow | -8, -8 | 1.368 ps | 58, 58, 30 | 188 | 271 | 638 |
+| slow | -8, +8 | 1.276 ps | 58, 6, 27 | 191 | 274 | 639 |
+
+The widths deck of the bench starts after START_PERIODS as well, so it grew by six periods (about 25 CPU s a run).
+
+## Not run
+
+- The clocks bench at fast.
+- A long-hold run at fast, so the dwell and its tail model are checked at typical and slow only.
+- A fine pass at slow with a longer start, to confirm the 0.02 ps there.
+- A long-hold check of the fallback start from zero, which the fine deck at fast took.
+- The previous settings on the new dcc at slow and fast.
+- The new dcc was still being revised during this work. The pass runs used the version of the dcc at the start of the new-dcc runs, and the two clocks bench runs later ones.
+- The split passes of the doubled-wire lanes use the same settings but were not run.
