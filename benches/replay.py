@@ -183,9 +183,17 @@ def predicted_code(levels, edge, swap, edge_mv):
     return code
 
 
-def scan_edge_mv(levels, straight, swapped):
-    """Midpoint of the two swap states' first-hit codes through the levels, offset cancelled."""
-    return 0.5 * (levels[straight] - levels[swapped])
+def clean_code(edge, swap, code):
+    """The last clean code before a first hit, one code back toward the eye."""
+    return code - outward(edge, swap)
+
+
+def scan_edge_mv(levels, edge, straight, swapped):
+    """The scan's edge as tscan places it: in each swap state midway between the last clean code
+    and the first hit, then the midpoint of the two states through the levels, offset cancelled."""
+    state = [(levels[code] + levels[clean_code(edge, swap, code)]) / 2
+             for swap, code in ((0, straight), (1, swapped))]
+    return 0.5 * (state[0] - state[1])
 
 
 def check_levels(levels):
@@ -580,14 +588,15 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None):
 
     # the levels of the edges found, which may lie off the predicted codes
     mark = spice.cpu_seconds()
-    levels = characterisation.decide(edges.values())
+    levels = characterisation.decide([c for (edge, swap), code in edges.items()
+                                      for c in (code, clean_code(edge, swap, code))])
     characterise_cpu += spice.cpu_seconds() - mark
 
     figures = {}
     misses = 0
     for edge in ("upper", "lower"):
         straight, swapped = edges[(edge, 0)], edges[(edge, 1)]
-        scan = scan_edge_mv(levels, straight, swapped)
+        scan = scan_edge_mv(levels, edge, straight, swapped)
         misses += abs(scan - pad[edge]) > MISS_MV
         figures[f"scan_{edge}_mv"] = scan
         figures[f"pad_{edge}_mv"] = pad[edge]

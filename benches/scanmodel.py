@@ -245,8 +245,9 @@ def scan_edges(scan, levels_mv):
     """Upper and lower edge of the scan (mV) through the characterised levels.
 
     tscan applies 64 + s in swap 0 and mirrors the code to 64 - s in swap 1, and it returns the
-    codes as applied. The swapped state reads the inverted pad against the same DAC, so each edge
-    is (L(straight) - L(swapped)) / 2, which drops the sampler's offset. The first-hit code and the
+    codes as applied. Each state's edge lies midway between its first-hit code and the last clean
+    code before it, as tscan places it. The swapped state reads the inverted pad against the same
+    DAC, so each edge is (E(straight) - E(swapped)) / 2, which drops the sampler's offset. The first-hit code and the
     code before it on the walk must both have been characterised: with a monotonic DAC every code
     nearer 64 then lies inside the eye too, whatever stand-in level it had."""
     import monitor
@@ -264,7 +265,9 @@ def scan_edges(scan, levels_mv):
                 if code not in levels:
                     raise MeasureError(f"the {side} {kind} edge needs code {code}, where the monitor "
                                        "was not characterised")
-        out[f"{side}_mv"] = (levels[pair[0]] - levels[pair[1]]) / 2
+        state = [(levels[codes[(side, kind)][0]] + levels[codes[(side, kind)][1]]) / 2
+                 for kind in ("straight", "swapped")]
+        out[f"{side}_mv"] = (state[0] - state[1]) / 2
     out["height_mv"] = out["upper_mv"] - out["lower_mv"]
     return out
 

@@ -418,7 +418,10 @@ def train(folder, errors, log, split=False):
 
 # DETECTOR CHECK ON TRANSISTORS
 
-CHECK_SETTLE = 1.5e-9          # from the preset averages to the first decision
+# The quadrature detector's averages start from the XOR means that the edge times give, which lie
+# up to about 9 mV from where the transistor XORs settle at fast, so the first decision waits 3.5 ns
+# (about 3.5 poles) for the creep to fall well inside the check's drift limit.
+CHECK_SETTLE = 3.5e-9          # from the preset averages to the first decision
 CHECK_CLOCKS = 3               # decisions a case, the first discarded
 CLK_PERIOD = 640e-12
 CLK_HIGH = 320e-12

@@ -171,13 +171,13 @@ Findings
      - Serious
      - No bench reads another bench's results or any earlier run's. Each computes what its rows read in its own run folder, and the CPU is recovered by doing less work.
      - A test that a bench's characterisation writes nothing outside its run folder; the clean-clone CI run with every bench on its own runs.
-     - @R22
+     - Yes (benches/shared.py removed; tests/test_bench_folders.py runs a monitor characterisation and the model build on a copy of the sources and checks that nothing is written outside the run folder; clean-clone CI run of 911e706)
    * - R23
      - With every bench on its own runs the CI costs about 590 CPU minutes, half of it in 20 trainings whose fine passes spend 38 of 115 periods waiting for the dcc bias after code steps; the fast lane runs at 1 ps; the serialiser starts twice; the monitor is characterised at 33 codes in every bench that reads it.
      - Serious
      - dcc bias settled within two periods after a code step; trim windows of two periods on smooth phase sources; the fast lane at 2 ps once no device has source, drain and bulk on one rail; one serialiser start; a monitor grid for each bench. Budget 360 CPU minutes and 60 minutes on 8 cores, no bench run over 40 minutes.
      - Each bench's printed CPU (its own process included), the CI time, the datasheet's bench CPU table.
-     - @R23
+     - Partly (every lever built; the clean-clone CI run of 911e706 took 65.2 minutes and about 419 CPU minutes, and the fast lane 54 minutes, in the pending list)
    * - R24
      - Threshold offsets alone move the I/Q skew and the four edges of the clock path beyond what the three loops can correct: one sigma on a dcc's reference diode moves the pair's centre about 7 ps, and eight seeds at typical all missed the 2 ps spread row.
      - Serious
@@ -213,7 +213,7 @@ Findings
      - Serious
      - The sweep steps the pads through the real front end; the DAC's unit current tracks its resistor; tscan places each edge midway between the last clean and the first hit code.
      - monitor_sample_point, monitor_range, a replay at slow with the worst seed's offsets.
-     - Partly (monitor_sample_point exists at the StrongARM; monitor_range pending)
+     - Partly (monitor_sample_point exists at the StrongARM; the monitor bench prints the DAC's reach, 273.8 mV at fast, pending; tscan, the replay and the model's scan place each edge midway between the last clean and the first hit code)
    * - R30
      - The dcc's gain follows cfactor alone: range 5.1 ps at ss with R and C at 0.8, step 0.62 ps at ff with R and C at 1.2.
      - Serious
@@ -225,7 +225,7 @@ Findings
      - Serious
      - The lock runs I +-8 ps against Q +-8 ps.
      - ui_spread at its twelve points (clocks bench).
-     - @R31
+     - Yes (clocks bench at twelve points in the CI run of 911e706, worst 1.37 ps at slow with I -8 and Q -8 ps)
    * - R32
      - The PRBS checker is not cleared on a change of source, so errors counted across the switch stick.
      - Minor
@@ -255,7 +255,7 @@ Findings
      - Minor
      - Count both.
      - Every bench's cpu_s and its test.
-     - @R36
+     - Yes (spice.cpu_seconds counts the bench's own process and its children; its tests in tests/test_bench_folders.py)
    * - R37
      - Every segment carries a cursor and a post-cursor switch pair, so each pre-driver always drives 48 pairs, where the seed paper drives each segment from one stream.
      - Minor

@@ -93,7 +93,9 @@ module tscan #(
 
   // WALK
   // The walk starts at mid threshold, goes outward while the code is clean and
-  // inward while it hits. The edge is the first code that hits, seen from the eye.
+  // inward while it hits. The edge code is the first code that hits, seen from the
+  // eye. Each state's edge is placed midway between the last clean code and that
+  // code, half a step inward, so the sum of the two states drops one step.
   assign outward    = upper ? 8'sd1 : -8'sd1;
   assign next_out   = walk_started ? walk_out : !hit;
   assign next_step  = next_out ? step + outward : step - outward;
@@ -101,7 +103,7 @@ module tscan #(
   assign edge_step  = walk_out ? step : step + outward;
   assign walk_ends  = (next_step > LAST_STEP) || (next_step < -LAST_STEP);
   assign edge_valid = edge_found && edge_step < LAST_STEP && edge_step > -LAST_STEP;
-  assign edge_sum   = straight_step + edge_step;
+  assign edge_sum   = straight_step + edge_step - outward;
   assign both_valid = straight_valid && edge_valid;
   assign edge_code  = !edge_valid ? 7'd0 : edge_index[0] ? MID_CODE - 7'(edge_step) : MID_CODE + 7'(edge_step);
 

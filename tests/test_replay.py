@@ -183,12 +183,12 @@ def test_scan_edge_cancels_the_offset():
         levels = replay.check_levels(5.0 * (codes - 64) + offset)
         straight = replay.predicted_code(levels, "upper", 0, 82.0)
         swapped = replay.predicted_code(levels, "upper", 1, 82.0)
-        scan = replay.scan_edge_mv(levels, straight, swapped)
-        assert 82.0 <= scan < 87.0
+        scan = replay.scan_edge_mv(levels, "upper", straight, swapped)
+        assert 79.5 <= scan < 84.5
         straight = replay.predicted_code(levels, "lower", 0, -61.0)
         swapped = replay.predicted_code(levels, "lower", 1, -61.0)
-        scan = replay.scan_edge_mv(levels, straight, swapped)
-        assert -66.0 < scan <= -61.0
+        scan = replay.scan_edge_mv(levels, "lower", straight, swapped)
+        assert -63.5 < scan <= -58.5
 
 
 def test_predicted_code_on_the_codes_characterised():

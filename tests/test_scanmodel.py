@@ -121,9 +121,10 @@ def scan_result(**changes):
 
 def test_scan_edges_through_the_levels():
     edges = scanmodel.scan_edges(scan_result(), STAND_IN_MONITOR["levels_mv"])
-    assert edges["upper_mv"] == pytest.approx(100.5)
-    assert edges["lower_mv"] == pytest.approx(-108.54)
-    assert edges["height_mv"] == pytest.approx(209.04)
+    # each state's edge half a step inside its first-hit code (4.02 mV a step here)
+    assert edges["upper_mv"] == pytest.approx(98.49)
+    assert edges["lower_mv"] == pytest.approx(-106.53)
+    assert edges["height_mv"] == pytest.approx(205.02)
 
 
 def test_scan_edges_keep_the_offset_out():
@@ -131,9 +132,9 @@ def test_scan_edges_keep_the_offset_out():
     shifted = scan_result(scan_upper_straight=92, scan_upper_swapped=42, scan_lower_straight=40,
                           scan_lower_swapped=94)
     linear = [5.0 * (c - 64) for c in range(128)]
-    assert scanmodel.scan_edges(shifted, linear)["upper_mv"] == pytest.approx(125.0)
-    assert scanmodel.scan_edges(scan_result(), linear)["upper_mv"] == pytest.approx(125.0)
-    assert scanmodel.scan_edges(shifted, linear)["lower_mv"] == pytest.approx(-135.0)
+    assert scanmodel.scan_edges(shifted, linear)["upper_mv"] == pytest.approx(122.5)
+    assert scanmodel.scan_edges(scan_result(), linear)["upper_mv"] == pytest.approx(122.5)
+    assert scanmodel.scan_edges(shifted, linear)["lower_mv"] == pytest.approx(-132.5)
 
 
 @pytest.mark.parametrize("changes", [{"scan_upper_valid": 0}, {"scan_lower_valid": 0}, {"scan_upper_straight": 0},

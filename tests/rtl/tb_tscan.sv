@@ -132,7 +132,7 @@ module tb_tscan;
            && lower_straight == 7'(64 + t0) && lower_swapped == 7'(64 - t1),
            $sformatf("want %0d %0d %0d %0d", 64 + s0, 64 - s1, 64 + t0, 64 - t1));
     report({name, "_edges"}, upper_valid && lower_valid
-           && $signed(upper_edge) == s0 + s1 && $signed(lower_edge) == t0 + t1
+           && $signed(upper_edge) == s0 + s1 - 1 && $signed(lower_edge) == t0 + t1 + 1
            && 2.5 * $signed(upper_edge) - upper_inner <= 5.0
            && 2.5 * $signed(upper_edge) - upper_inner >= -5.0
            && 2.5 * $signed(lower_edge) - lower_inner <= 5.0

@@ -118,7 +118,7 @@ Bench `serialiser`: div and ser16to4 with two mux4 and two pre-drivers as their 
 
 ## Pad monitor
 
-The monitor reads the pads through swap gates, a resistive level shift and the shared StrongARM. Each pad passes a transmission gate (monswap) and a 2.7k series resistor to the sa input, which a 2k resistor pulls to vdd. A 7-bit current-steering DAC (mondac) sinks 128 units of 0.83 uA between the two sa inputs through one cascode a side, so a code moves the threshold by about 5 mV at the pads at typical. The monitor clock (monclk) selects phase ph and phase ph + 1 and blends them 4 to 3, so the sa decides once per 160 ps in the middle of slot ph at the pad. The deserialiser (mondes) shifts four decisions and loads mon[3:0] on the monitor clock once every four, at the edge furthest from rising ckdiv4 for the chosen ph. The scan (tscan in the logic) takes the midpoint of the first-hit codes in the two swap states, which cancels the sa's offset.
+The monitor reads the pads through swap gates, a resistive level shift and the shared StrongARM. Each pad passes a transmission gate (monswap) and a 2.7k series resistor to the sa input, which a 2k resistor pulls to vdd. A 7-bit current-steering DAC (mondac) sinks 128 units of 0.83 uA between the two sa inputs through one cascode a side, so a code moves the threshold by about 5 mV at the pads at typical. The monitor clock (monclk) selects phase ph and phase ph + 1 and blends them 4 to 3, so the sa decides once per 160 ps in the middle of slot ph at the pad. The deserialiser (mondes) shifts four decisions and loads mon[3:0] on the monitor clock once every four, at the edge furthest from rising ckdiv4 for the chosen ph. The scan (tscan in the logic) places each swap state's edge midway between its last clean code and its first hit, and takes the midpoint of the two states, which cancels the sa's offset.
 
 | Port | Function |
 |---|---|
@@ -154,25 +154,25 @@ Bench `model`: the real tscan scans slot 0 of the model's pad, built from the pa
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Pad eye at the monitor's instant, model | 131.1 mV | 135.2 mV | 127.3 mV | |
-| Scan's eye | 136.9 mV | 141.6 mV | 132.4 mV | |
-| Scan against pad | 4.4 % | 4.7 % | 4.0 % | 20 % |
+| Pad eye at the monitor's instant, model | 130.6 mV | 135.2 mV | 127.4 mV | |
+| Scan's eye | 129.9 mV | 133.6 mV | 128.3 mV | |
+| Scan against pad | 0.5 % | 1.2 % | 0.7 % | 20 % |
 
-The scan reads about one step wider than the pad eye, as the first-hit rule makes it.
+These are reruns of the model bench at each corner on the tree after the CI run of commit 911e706 (build/signoff/lead-model2-*, model). With each swap state's edge midway between its last clean code and its first hit, the scan reads within about half a step of the pad eye, where the first-hit codes alone read about one step wide (4.0 to 4.7 % in the sign-off run of d6efab0).
 
 ### Scan replay on transistors
 
-Bench `lane`: the lane records the pads and phases with the monitor on the pads deciding at code 64, then drives the transistor front end (monswap, mondac, monclk, sa) with each recorded pad through 25 ohm and the recorded phases, at ph 0. Each swap state searches the first-hit code of each edge over the UIs of slot 0 in the compared window. The measured edge E is the lowest 1 and the highest 0 of the recorded pad at the monitor's own instants, and a miss is a scan edge more than 8.5 mV from E.
+Bench `lane`: the lane records the pads and phases with the monitor on the pads deciding at code 64, then drives the transistor front end (monswap, mondac, monclk, sa) with each recorded pad through 25 ohm and the recorded phases, at ph 0. Each swap state searches the first-hit code of each edge over the UIs of slot 0 in the compared window, and its edge lies midway between that code and the last clean one, as tscan places it. The measured edge E is the lowest 1 and the highest 0 of the recorded pad at the monitor's own instants, and a miss is a scan edge more than 8.5 mV from E.
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Upper edge: scan, pad | 69.97 mV, 62.12 mV | 69.42 mV, 63.48 mV | 64.09 mV, 60.06 mV | |
-| Lower edge: scan, pad | -63.77 mV, -62.82 mV | -64.03 mV, -61.95 mV | -59.78 mV, -59.85 mV | |
-| First-hit codes, upper and lower (swap 0, swap 1) | 75, 52 and 53, 74 | 77, 51 and 52, 76 | 79, 49 and 50, 78 | |
+| Upper edge: scan, pad | 69.69 mV, 62.21 mV | 66.80 mV, 63.57 mV | 62.05 mV, 60.08 mV | |
+| Lower edge: scan, pad | -60.53 mV, -62.62 mV | -61.24 mV, -61.82 mV | -57.79 mV, -59.96 mV | |
+| First-hit codes, upper and lower (swap 0, swap 1) | 76, 52 and 53, 74 | 77, 51 and 52, 76 | 79, 49 and 50, 78 | |
 | Edges missed | 0 | 0 | 0 | 0 |
-| Replay CPU, the monitor's characterisation not included (it is shared, see Bench CPU time) | 438 s | 325 s | 617 s | |
+| Replay CPU, with its own monitor levels | 421 s | 342 s | 598 s | |
 
-The scan's edges lie outside the pad's by up to 7.8 mV at slow, against the 8.5 mV that the row allows: each swap state stops at the first code that hits, so the midpoint lies up to a DAC step (6.1 mV at slow) outside the edge, and the residual offset adds to it. The columns are from the sign-off run of commit d6efab0; the model columns above too.
+The scan's upper edge lies 7.5 mV outside the pad's at slow, against the 8.5 mV that the row allows. The columns are from the replay alone on the lane recordings of the CI run of commit 911e706, with the midpoint rule (schematic, doc/notes/scan-replay.md). In that CI run itself the replay still took the first-hit codes alone and placed the slow upper edge 10.75 mV outside.
 
 ## Power
 
@@ -193,19 +193,19 @@ The lane column is from the sign-off run of this tree. The budget's pre-driver f
 
 ## Bench CPU time
 
-CPU seconds of each bench run as printed by the bench in the sign-off run of commit d6efab0 on 8 cores, with every bench side by side and nothing else on the machine. The whole of CI took 88 minutes: set-up and tests 3, the sign-off stage 80 and the planted fault 6. The budgets are the architecture's.
+CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 911e706 on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 65.2 minutes: set-up and tests 3, the sign-off stage 59.5 and the planted fault 3. The budgets are the architecture's.
 
-| Bench | Runs | CPU a run | Budget a run | Largest parts |
-|---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 3029 s (slow), 2546 s (typical), 4169 s (fast, 1 ps step), 2329 s (typical, doubled loads) | 40 min | lane deck 1325 to 2506 s, trim passes 814 to 981 s, scan replay 324 to 615 s, monitor characterisation 325 s and driver path 47 s in the one lane that came first to them (slow), eye model 14 to 24 s |
-| clocks | 12 | 907 to 1067 s; 105 to 134 s for the three runs that took their training from the lane bench | 5 min | trim passes |
-| model | 3 | 439 s (typical) and 457 s (fast), which made the monitor characterisation and the driver path run; 98 s (slow), which took them from the lane | 5 min | monitor characterisation 296 to 314 s, detector check 85 to 88 s |
-| monitor | 3 | 867 to 893 s | 5 min | 20 mismatch seeds 353 to 388 s, characterisation with the sampling instant 270 to 293 s, capture margins 213 to 235 s |
-| serialiser | 3 | 311 to 334 s | 5 min | |
-| driver | 1 | 95 s | 3 min | |
-| logic | 1 | 83 s | 2 min | |
+| Bench | Runs | CPU a run | Wall a run | Budget a run | Largest parts |
+|---|---|---|---|---|---|
+| lane | 3 corners, and 2 with doubled wire loads | 2377 s (slow), 2334 s (typical), 3108 s (fast, 1.5 ps deck, 1 ps replay), 1846 s (typical, doubled loads) | 40 to 54 min; 25 min doubled | 40 min | lane deck, training (coarse and fine passes about 540 s), scan replay with its monitor levels |
+| clocks | 12 | 602 to 728 s | 11 to 12 min | 5 min | trim passes, UI widths deck about 110 s |
+| model | 3 | 824 s (slow), 867 s (typical); the fast run stopped in its detector check | 15 to 16 min | 5 min | training, scan with its monitor levels, detector check |
+| monitor | 3 | 607 to 655 s | 10 to 11 min | 5 min | 20 mismatch seeds, sampling instant, capture margins |
+| serialiser | 3, and 3 for the planted fault | 236 to 258 s; 171 to 182 s with the fault | 3 to 4 min | 5 min | |
+| driver | 1 | 77 s | | 3 min | |
+| logic | 1 | 73 s | | 2 min | |
 
-Results computed alike by several benches of a corner are made once, by the first bench to get there, under a file lock keyed by every input (doc/notes/bench-script.md, doc/notes/ci-time.md): the training (the clocks case with the bench's errors, the model and the lane), the detectors' characterisation (the four clocks cases), the monitor's characterisation and the driver path run (the model and the lane). The monitor bench gets a netlist of fewer cells from signoff than the model and lane benches do, so its key differs and its characterisation is made again by the model or the lane. With the monitor on the pads the lane deck costs 1380 s at typical in this run, 48 % of the first lane's 2898 s, and with the replay 1704 s, 59 %, against the 50 % allowed for the monitor and replay. The doubled-wire lanes start last, at 48 minutes, and take about 32, so they and the fast lane set the end of the sign-off stage.
+The benches printed 365 CPU minutes; the slow doubled-wire lane, which failed its settling check after its whole deck, and the fast model run, which stopped in its check, printed none and add about 45. With the fault's 9 minutes the run cost about 419 CPU minutes against the 360 budgeted. The levers and their side-by-side figures are in doc/notes/ci-time.md. The model bench's detector check now waits 3.5 ns before deciding, and reruns of the model bench cost 588 to 642 CPU s a run on a quiet machine.
 
 ## Crossed corners
 

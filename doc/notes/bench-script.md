@@ -12,19 +12,19 @@ Every mode starts the same way:
 4. The fine pass measures every dcc code within 3 of the first-pass codes and the qtrim codes 2 below, at and 2 above the first-pass code, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim with the Q dcc at 32. The qtrim moves its delay by 0.15 ps or less a code and has no bias to recover, so its table is linear between every other code.
 5. The model runs again on the merged table. When a final dcc code lies more than 3 from its first-pass code, or the qtrim code more than 2, a second fine pass centres on the new codes, and a second such move fails the run, since its neighbours would rest on coarse points.
 
-The characterisation deck is the slice's clock path: both dccs, both qtrims (the I pair's tied to 32 as in the slice), the four phase drivers, the slice's phase loads and the three detectors with their clocks low. The phase loads are both mux4 instances with an alternating bit in the slots, one ckdummy per phase (the divider's clock pin on p0 matches it), and the serialiser's first clock inverter with the fins of its output net (`benches/train_loads.sp`). The bench phases come from PWL sources through 50 ohm with 15 ps 20-80 % edges and no error. The code pins are driven through bench inverters. The netlist is copied once at the start of a run, so every deck of one run sees the same circuits while they are being edited.
+The characterisation deck is the slice's clock path: both dccs, both qtrims (the I pair's tied to 32 as in the slice), the four phase drivers, the slice's phase loads and the three detectors with their clocks low. The phase loads are both mux4 instances with an alternating bit in the slots, one ckdummy per phase (the divider's clock pin on p0 matches it), and the serialiser's first clock inverter with the fins of its output net (`benches/train_loads.sp`). The bench phases are sums of cosines of 25 ps trapezoids (15 ps 20-80 %) through 50 ohm, with the run's own clock errors, and the transient stops half a step past the last window. The code pins are driven through bench inverters from tanh steps. The netlist is copied once at the start of a run, so every deck of one run sees the same circuits while they are being edited.
 
-Delays are taken from the bench phase's 50 % crossing to the phase driver output's 50 % crossing, each crossing through a cubic on four samples. Each code is held for a dwell and then averaged over a window of four periods, whose two halves must agree within 0.05 ps (0.15 ps in the coarse pass).
+Delays are taken from the bench phase's 50 % crossing to the phase driver output's 50 % crossing, each crossing through a cubic on four samples. Each code is held for a dwell and then averaged over a window of two periods, which must agree within 0.03 ps (0.15 ps in the coarse pass).
 
 | Setting | Value | Reason |
 |---|---|---|
 | Maximum step | 2 ps | Duty within 0.01 ps of a 1 ps run at code 32, at 65 % of its cost. 4 ps moved the duty by 0.17 ps. |
-| Start-up | 16 periods (12 coarse) | The detector averages charge from zero through 10k on each phase, which moves the edges for about 2 ns. |
-| Dwell after a dcc step | 3 + ceil(log2(units + 1)) periods | The dcc bias recovers by about 0.45 a period, and its kick grows with the switched units, far less than in proportion. |
+| Start-up | 22 periods (12 coarse) | From the operating point the delays drift with a tail that falls by about 0.85 a period (note on the trim passes). |
+| Dwell after a dcc step | 2 periods, longer for a jump of several codes | The dcc's series-switched trim groups settle within two periods after a one-code step; a jump leaves a tail of about 0.006 ps a code that falls by about 0.75 a period. |
 | Dwell after a qtrim step | 1 period | The qtrim moves no bias, and its delay follows at once. |
-| Window | 4 periods, halves compared | At 2 ps one period can sit 0.06 ps off where a breakpoint changes the solver's steps through an edge. |
+| Window | 2 periods, compared | On smooth phases the two periods of a settled window agree within 0.015 ps. |
 
-The deck needs `.option minbreak=1e-14` (the code PWLs and the clocks otherwise stop the run near 15 ns with a time step of 2.5e-24 s), and `rshunt=1e12` with KLU for the operating point of the current-fed bias diodes.
+The deck keeps `.option minbreak=1e-14` and `rshunt=1e12` with KLU for the operating point of the current-fed bias diodes.
 
 ## Detector offsets
 
@@ -40,13 +40,17 @@ Each detector gets an added offset of 3 sigma, with the sign that opposes the co
 
 The model and lane modes use the bench's case (I +8 ps, Q -8 ps, quadrature +0.5 ps). The clocks mode takes its duty errors from `$SIGNOFF_DUTY_I_PS` and `$SIGNOFF_DUTY_Q_PS`, with quadrature +0.5 ps.
 
-The UI widths of the clocks mode are the intervals between the rising edges of p0, p90, p180 and p270, averaged over eight periods after a start-up of 16 periods. Their halves must agree within 0.05 ps.
+The UI widths of the clocks mode are the intervals between the rising edges of p0, p90, p180 and p270, averaged over eight periods after the trim passes' start-up (22 periods). Their halves must agree within 0.05 ps.
 
 ### Detector check
 
-The check decides with the transistor detectors at the chosen code of each loop and one code either side, in both swap states, and counts the decisions that differ from the model's for the same table, offsets and errors (18 decisions). Driving the detectors from the clock-path transistors through their 1 ns averages would take about 8 ns of the whole path for each code. The check therefore replays the fine pass instead: one settled period of each phase from the window at that code, its edges moved by the bench's errors, and for the Q pair by the qtrim's (or dcc's) change from 32, as the model composes them. The replayed phases are sums of 60 harmonics, since PWL sources put a breakpoint every 2 ps on every source and made the check four times dearer. The duty detectors' averages start from their periodic steady state, computed from the dutydet's own R and C, and the quadrature detector's from the XOR high times. Each detector decides three times after 1.5 ns, the first decision discarded, and a decision counts only while its SA input drifts by less than a quarter of its distance from the threshold. The smallest distance is printed as `detector_check_margin_mv`.
+The check decides with the transistor detectors at the chosen code of each loop and one code either side, in both swap states, and counts the decisions that differ from the model's for the same table, offsets and errors (18 decisions). Driving the detectors from the clock-path transistors through their 1 ns averages would take about 8 ns of the whole path for each code. The check therefore replays the fine pass instead: one settled period of each phase from the window at that code, its edges moved by the bench's errors, and for the Q pair by the qtrim's (or dcc's) change from 32, as the model composes them. The replayed phases are sums of 60 harmonics, since PWL sources put a breakpoint every 2 ps on every source and made the check four times dearer. The duty detectors' averages start from their periodic steady state, computed from the dutydet's own R and C, and the quadrature detector's from the XOR high times. Each detector decides three times after 3.5 ns, the first decision discarded, and a decision counts only while its SA input drifts by less than a quarter of its distance from the threshold. The smallest distance is printed as `detector_check_margin_mv`.
+
+The check first waited 1.5 ns. In the clean-clone CI run of commit 911e706 the model bench stopped at fast because the quadrature detector's SA input moved by 3.36 mV over the decisions, 9.79 mV from its threshold, against a quarter of that distance. The quadrature averages start from the XOR means that the replayed edge times give, and at fast the transistor XORs settle up to about 9 mV away from them (the same deck without its clock, run to 7 ns, schematic), so the averages were still creeping when the decisions began. The decisions themselves did not change sign. The check now waits 3.5 ns, about 3.5 of the 1 ns poles. Reruns of the model bench at the three corners then met every row with 0 of 18 decisions in disagreement and margins of 5.7 mV (typical), 7.0 mV (slow) and 7.2 mV (fast), for 588 to 642 CPU s a run (build/signoff/lead-model-typical, -slow and -fast, schematic).
 
 ## Results
+
+The figures of this section and of Cost are from the first built script, before the dcc's series switches and the trim passes on smooth phases; the note on the trim passes and the datasheet have the present figures.
 
 Both runs were made outside signoff at the typical corner on a loaded machine, while the dcc was still being reworked, so the two runs saw different dcc netlists (their trim at codes 0 and 63 is given).
 

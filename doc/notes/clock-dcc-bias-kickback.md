@@ -1,5 +1,7 @@
 # dcc: bias kickback from the starved legs
 
+This note describes the dcc whose code switched the leg gates between the bias and the rail. The dcc now keeps every leg gate on the bias and switches each trim group with a series device (note on dcc settling after a code change).
+
 ## What we saw
 
 The first cut of the dcc placed the clock switch at the rail and the starved legs between the switch and the ramp node. At the slow corner the iref node moved by about 100 mV every half period and vbp by a similar amount. The trim was not monotonic, and in a code sweep the delays drifted until the outputs stopped toggling.

@@ -1,5 +1,7 @@
 # dcc: a finer step at the code ends
 
+This note describes the dcc whose code switched the leg gates between the bias and the rail. The dcc now keeps every leg gate on the bias and switches each trim group with a series device (note on dcc settling after a code change).
+
 The first dcc had a range of about +-11 to +-12.6 ps and a largest step of 0.64 ps in the clock path sweep. Design review R16 needs 0.35 ps or less at every corner, with a range of +-7 ps. We met two failures on the way there.
 
 ## The end steps follow 1/I

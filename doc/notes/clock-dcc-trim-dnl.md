@@ -1,5 +1,7 @@
 # dcc: DNL of the trim units
 
+This note describes the dcc whose code switched the leg gates between the bias and the rail. The dcc now keeps every leg gate on the bias and switches each trim group with a series device (note on dcc settling after a code change).
+
 ## Keyed legs
 
 We first switched each binary group of legs with a series key, once on the drain side and once on the source side. Both versions showed DNL at the carries, and the drain-keyed one was not monotonic at the fast corner (31 to 32 moved the trim by -0.73 ps).

@@ -107,7 +107,7 @@ At fast the 2 ps run stopped with "timestep too small" at 14.1 ns. We ran that d
 
 Every 2 ps run reported a singular matrix right after the start at an internal node of a dcc gate-load device (xslice.xdcci.ncap_n2p, or ncap_p1p with rshunt), which the 1 ps run did not. All three stops lie about 5.5 ps after a falling ckdiv4 edge, four ckdiv4 periods apart. With Gear integration the run completed at 65 % of the 1 ps run's CPU, with the same errors and energy, but its eye was 3.0 mV lower (74.5 against 77.5 mV) and 0.01 UI narrower. That is well beyond the 0.3 mV that the step moved the eye at slow, so the bench keeps 1 ps at fast and at every corner other than typical and slow.
 
-Later, with the present circuits, two fast runs side by side with the same hand-set codes (dcc I 20, dcc Q 43, qtrim Q 28, which leave a 7 ps UI spread at fast) compared 1 ps with 1.5 ps. Both completed with 0 / 256 errors, 0.77 UI and 0.388 pJ/bit. The eye was 69.34 mV at 1 ps and 69.17 mV at 1.5 ps, and the 1.5 ps run cost 2127 CPU s against 2415 s (88 %). With those codes both runs failed the settling check alike (1s at 1.33 and 1.34 %). The bench keeps 1 ps at fast: the saving is small, and 1.5 ps has not been run with the logic's codes, where a failed step would stop the bench.
+Later, with the present circuits, two fast runs side by side with the same hand-set codes (dcc I 20, dcc Q 43, qtrim Q 28, which leave a 7 ps UI spread at fast) compared 1 ps with 1.5 ps. Both completed with 0 / 256 errors, 0.77 UI and 0.388 pJ/bit. The eye was 69.34 mV at 1 ps and 69.17 mV at 1.5 ps, and the 1.5 ps run cost 2127 CPU s against 2415 s (88 %). With those codes both runs failed the settling check alike (1s at 1.33 and 1.34 %). At the time the bench kept 1 ps at fast: the saving was small, and 1.5 ps had not been run with the logic's codes. The gate-load change below settled it.
 
 ### trtol, cosine phases and the 2 ps step at fast
 
@@ -149,7 +149,7 @@ The singular matrix came from the gate-only loads, whose source, drain and bulk 
 
 No run reported a singular matrix, where every earlier 2 ps run at fast had reported one right after the start. The repeat at 2 ps gave the same figures to the last digit. The 2 ps step moved the eye by 0.93 mV, three times what it moved at slow, and 1.5 ps moved it by 0.27 mV, so the lane runs at 1.5 ps at fast. The first 2 ps deck's CPU is taken from its wall time, because its bench stopped later in the replay.
 
-The scan replay at fast keeps 1 ps. At 1 ps on the 1 ps lane it gave no bracket miss (scan upper 64.09 mV against the pad's 60.09 mV, lower -59.78 against -59.86 mV) for 628 CPU s. At 2 ps on the 2 ps lane its first deck ended on two equal time points, which the measurement refused, and both steps gave singular-matrix warnings at its operating point at the gate-only clock loads of its front end (nld_pcb). On the 1.5 ps lane the 1 ps replay gave the same codes and scan levels, with the pad's edges within 0.04 mV (60.13 and -59.83 mV), for 595 CPU s. The replay at 1.5 ps was not run.
+The scan replay at fast keeps 1 ps. At 1 ps on the 1 ps lane it gave no bracket miss (scan upper 64.09 mV against the pad's 60.09 mV, lower -59.78 against -59.86 mV) for 628 CPU s. At 2 ps on the 2 ps lane its first deck ended on two equal time points, which the measurement refused, and both steps gave singular-matrix warnings at its operating point at the gate-only clock loads of its front end (nld_pcb). On the 1.5 ps lane the 1 ps replay gave the same codes and scan levels, with the pad's edges within 0.04 mV (60.13 and -59.83 mV), for 595 CPU s. The replay at 1.5 ps was not run. The replay's front end now holds the drains of those clock loads off their rails as well, like the slice's loads; that change was first run in the sign-off run that the datasheet names.
 
 Runs: build/signoff/fast-lane-2ps (`signoff sim` of the lane bench with 2 ps at fast, which trained and stopped in the replay), and fast-lane-1ps, fast-lane-1p5ps and fast-lane-2ps-repeat beside it (the lane deck run from that training). The typical and slow lanes were not rerun with the held loads.
 

@@ -60,7 +60,9 @@ Sign-off run of commit 4b6a588, model bench, with the monitor's characterisation
 | typical | 135.21 | 141.57 | 4.7 % |
 | fast | 127.34 | 132.44 | 4.0 % |
 
-The scan adds about 340 to 380 CPU s to a model run, most of it the monitor's characterisation (the decided levels at 33 codes and the sampling instant).
+With each swap state's edge midway between its last clean code and its first hit (note on the scan replay), reruns of the model bench after the CI run of commit 911e706 read 0.5 %, 1.2 % and 0.7 % at slow, typical and fast (scan eyes 129.9, 133.6 and 128.3 mV against pad eyes of 130.6, 135.2 and 127.4 mV, build/signoff/lead-model2-*, model).
+
+The scan added about 340 to 380 CPU s to a model run in that run, most of it the monitor's characterisation at 33 codes. The model bench now decides levels only at code 64 and at the scan's edge codes with the codes before them, and the scan cost about 227 CPU s at typical (note on the bench script).
 
 ### First runs with a stand-in monitor
 

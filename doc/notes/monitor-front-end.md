@@ -39,7 +39,7 @@ The bench finds the levels in two ways on nominal devices:
 - Static levels come from operating points with the sa in reset. For each code, two points 1 mV apart about the last estimate give the pad differential at which the sa input differential is zero, and the passes repeat until no level moves by more than 0.05 mV. All 128 codes take one ngspice run a pass.
 - Decided levels come from a transient in which the sa decides once per 160 ps and a halving search moves the pad level, three decisions discarded after every code change.
 
-The map that the model and the lane's scan replay use (`monitor.characterise`) takes decided levels at 31 grid codes (every 4 codes from 16 to 112, and 0, 8, 120, 127, 34 and 94) and interpolates the ratio of decided to static level between them, so the static map carries the DAC's own bit steps. Two codes off the grid (30 and 98) check it, and the bench fails if they miss by more than 2 mV. The monitor bench itself needs the levels at the level codes 34, 64 and 94 and the end codes only.
+Each bench decides levels only at the codes its own rows read, and a read at any other code fails. The monitor bench decides codes 0, 34, 64, 94 and 127. The model bench decides code 64 and each scan edge's code with the code before it. The lane's replay decides the codes of its pad edges and of the edges its search finds. An earlier map took decided levels at 31 grid codes and interpolated between them, which cost about 300 CPU s in every bench that read it.
 
 ## Design failures
 

@@ -119,3 +119,19 @@ With the characterisation, the replay costs about 510 CPU s at typical, 18 % of 
 ## Sign-off run
 
 In the sign-off run of commit 4b6a588 (schematic) the replay missed no edge at any corner. The upper scan edge lay 7.83, 5.92 and 4.01 mV outside the measured edge at slow, typical and fast, and the lower 0.98, 2.07 and -0.07 mV, against 8.5 mV. The replay with its characterisation cost 709, 584 and 960 CPU s.
+
+## Edge midway between the last clean code and the first hit
+
+In the clean-clone CI run of commit 911e706 (schematic) the replay at slow missed the upper edge: the scan read 72.95 mV against the pad's 62.21 mV, 10.75 mV outside against 8.5 mV. The straight state's first hit had moved from code 75 to 76 since the sign-off run of d6efab0, with the pad's edge unchanged within 0.1 mV. The same replay on that lane's recording with the front end's earlier clock loads gave the same codes, so the loads were not the cause.
+
+The first-hit rule puts each state's edge up to a whole DAC step (6.1 mV at slow) outside the pad's edge, so with the 8.5 mV allowed the slow corner had only 0.65 mV to spare before. tscan now places each state's edge midway between its last clean code and its first hit, half a step inside the first hit, and the replay and the model's scan convert the codes the same way through the decided levels of both codes. The replay decides the level of each last clean code as well.
+
+Replay alone on the recordings of that CI run's lanes, with the midpoint rule (schematic, `replay.py` with the bench's header and netlist):
+
+| Corner | Upper edge error | Lower edge error | Misses | CPU |
+|---|---|---|---|---|
+| slow | 7.48 mV | 2.09 mV | 0 | 421 s |
+| typical | 3.23 mV | 0.57 mV | 0 | 342 s |
+| fast | 1.97 mV | 2.18 mV | 0 | 598 s |
+
+A positive lower error lies inside the eye. The first-hit codes are unchanged (slow 76, 52 and 53, 74), since only the conversion moved.

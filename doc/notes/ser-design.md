@@ -46,7 +46,7 @@ The four phases present equal loads. Each phase pin drives one inverter of 3 low
 
 ## Results
 
-Serialiser bench, div and ser16to4 with two mux4 and two predrv as load, 144 PRBS7 bits after reset at each corner. Schematic, wire loads at 1x.
+Serialiser bench, div and ser16to4 with two mux4 and two predrv as load, 144 PRBS7 bits after reset at each corner (the bench as first built, which started twice; since then it starts once and sends one settling word first, see the note on the serialiser bench's single start). Schematic, wire loads at 1x.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -69,4 +69,4 @@ Margins are from the last data transition to the latch's local closing edge (the
 
 - The bench drives d[15:0] from inverters that switch about 106 ps after each rising ckdiv4 edge. The logic's own window of 0 to 250 ps was not swept.
 - No mismatch run and no run with doubled wire loads were made.
-- The bench's measurement helpers have no unit tests yet.
+- The bench's measurement helpers had no unit tests when these figures were taken; tests/test_serialiser.py now covers them.
