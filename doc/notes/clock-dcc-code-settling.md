@@ -47,3 +47,30 @@ More fixed capacitance on the starved node, or switches at the source, which kee
 
 - The dcc rows fail at two corners. Short stepped decks (codes 32, 31, 0, 1, 63, 62, schematic, run folders build/signoff/dcc-ends-slow and build/signoff/dcc-ends-fast) gave +6.37 / -6.59 ps with a largest step of 0.262 ps at slow, and +7.78 / -8.06 ps with a largest step of 0.399 ps at fast. The range grows by 1.22 times from slow to fast, against 1.08 times for the earlier dcc, and the ratio of range to largest step is 19.5 at fast. The shared charge of the inner nodes probably follows the corner differently from the leg current. No choice of gain meets both corners, so the next step is a ramp whose charge sharing does not depend on the code, with the linearity and corner spread of the earlier dcc. The whole sweep at slow and fast is still to be run.
 - The centre drift at the codes that the bench's errors need grew from 0.07 to 0.35 ps at typical, which takes three to five more qtrim codes from the quadrature budget.
+
+## Second attempt
+
+We tried to make the charge that the ramp shares with the trim legs independent of the code, with every leg gate still on the bias and the groups still switched at the drain. Each variant was run as a short stepped deck of the clock-path testbench (codes 32, 31, 0, 1, 63 and 62, schematic) with the I pair alone, because the Q path has its own bias and supplies. On the present dcc this deck gives exactly the figures of the earlier short decks (+6.37 / -6.59 ps and 0.262 ps at slow, +7.78 / -8.06 ps and 0.399 ps at fast). The largest step is taken over the steps 31 to 32, 0 to 1 and 62 to 63 of both crossings. The settling after the carry was run as a deck of codes 31, 32 and 31 at slow.
+
+- Steering. Each group has one set of legs, switched by the bit to the starved node of one phase and by its complement to the starved node of the other phase of the same stage, so every leg always conducts. The second phase's own trim legs are removed.
+- Dummy stacks, reset by the complementary input. A disabled group's place on the starved node is taken by a dummy stack of the same size (switch on the complement, leg with its gate on the rail), whose inner node is pulled to the rail by a one-fin device driven by the other phase's input of the stage (ckn, x1n, x2n for outp).
+- Dummy stacks, reset by the next stage's output. As above, but the reset is driven by the output of the next stage of the same phase (x2p, x3p, outp for outp), with 1, 1, 1, 1, 2 and 4 fins for bits 0 to 5, so it turns on only after the crossing it could disturb.
+
+| Variant | Corner | Range, plus / minus (ps) | Largest step (ps) | Centre drift at the ends (ps) | Carry settling, 31 to 32 / 32 to 31 (periods) |
+|---|---|---|---|---|---|
+| Present dcc, 300 base legs | slow | 6.37 / 6.59 | 0.262 | 0.66 | 2 / 2 (stepped deck above) |
+| | fast | 7.78 / 8.06 | 0.399 | 1.60 | 2 / 2 (stepped deck above) |
+| Steering | slow | 6.61 / 6.82 | 0.265 | 0.74 | 3 / 3 |
+| | fast | 8.06 / 8.33 | 0.376 | 1.77 | 3 (32 to 31 in the ends deck) |
+| Dummy, complementary-input reset | slow | 3.65 / 4.11 | 0.454 | 0.10 | 2 (32 to 31 in the ends deck) |
+| | fast | 2.16 / 2.73 | 0.578 | 0.13 | 2 (32 to 31 in the ends deck) |
+| Dummy, next-stage reset | slow | 4.17 / 4.37 | 0.198 | 0.20 | 2 (32 to 31 in the ends deck) |
+| | fast | 2.92 / 3.02 | 0.166 | 0.36 | 2 (32 to 31 in the ends deck) |
+
+None of them meets both corners.
+
+- Steering keeps the charge sharing and its corner spread (1.22 times from slow to fast, as before). The carry took three periods at slow, with 0.061 and 0.088 ps left in the second period.
+- With the complementary-input reset, the carry from 31 to 32 moves each crossing by 0.45 to 0.58 ps while the end steps are below 0.07 ps, and the steps from 0 to 1 and from 62 to 63 have the wrong sign at fast. The reset switch is fully driven and still on while the ramp starts, so every disabled group draws a burst that depends on the number of disabled groups and not on their weight.
+- With the next-stage reset, the trim is close to 1/I at slow (range over largest step 21.1), but the gain falls to about 0.65 of the present dcc's at slow, and the range at fast is 0.70 of that at slow. The gain that the present dcc gets from the shared charge is thus roughly a third of its range. Lowering the base to 176/177 legs to win the gain back slowed the stages at slow, and the reset was then probably still on at the start of the next ramp. The carry from 31 to 32 then moved each crossing by about 3 ps and took 6 periods to settle, and the ends deck did not settle within its dwell at either corner.
+
+A dummy stack needs a reset that is off from the start of the ramp to its crossing at every corner. With the next stage's output as the reset, that holds only while two stage delays stay well inside half a period, which the slow corner no longer gave at 176 base legs. These are scratch runs, kept under /tmp/dcc2/build/runs as dcc2-base-slow, dcc2-base-fast, dcc2-steer-slow, dcc2-steer-fast, dcc2-steer-settle-slow, dcc2-dummy-slow, dcc2-dummy-fast, dcc2-dummy2-slow, dcc2-dummy2-fast, dcc2-dummy3-slow, dcc2-dummy3-fast and dcc2-dummy3-settle-slow.
