@@ -267,6 +267,12 @@ def reset_unknowns(folder):
 
 
 # MAIN
+def stopped(error):
+    print(f"logic bench: {error}", file=sys.stderr)
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
+    return 2
+
+
 # A case that fails is counted and the bench goes on. A run that gives no
 # result stops the bench before the counts, so no partial count is printed.
 def main():
@@ -286,18 +292,14 @@ def main():
             if run_name == "typical":
                 print(f"bringup_word_clocks = {run.text('bringup_word_clocks')}")
     except (ModelError, subprocess.TimeoutExpired) as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        print(f"cpu_s = {spice.cpu_seconds():.1f}")
-        return 2
+        return stopped(error)
 
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     try:
         print(f"reset_unknown_outputs = {reset_unknowns(folder)}")
     except (ModelError, subprocess.TimeoutExpired) as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        print(f"cpu_s = {spice.cpu_seconds():.1f}")
-        return 2
+        return stopped(error)
 
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
