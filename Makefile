@@ -4,13 +4,26 @@ CONFIG = signoff/llavo.toml
 CORNER ?= typical
 export TMPDIR ?= /tmp
 
-.PHONY: deps test lane wires bench signoff channel eye eye-wires clockpath budget crossings clean
+.PHONY: deps test test-cosim test-long test-rest lane wires bench signoff channel eye eye-wires clockpath budget crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# The co-simulation and the channel tests take most of the suite's time, so three pytest runs share it.
+TESTS_COSIM = tests/test_cosim.py
+TESTS_LONG = tests/test_channel.py tests/test_scanmodel.py tests/test_rtl.py
+
 test: deps
-	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory -j3 test-cosim test-long test-rest
+
+test-cosim:
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_COSIM)
+
+test-long:
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_LONG)
+
+test-rest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests $(foreach f,$(TESTS_COSIM) $(TESTS_LONG),--ignore=$(f))
 
 lane: deps
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)

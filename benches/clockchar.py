@@ -20,21 +20,26 @@ MIN_DELAY = 20e-12             # an output edge closer than this to its source e
 SETTLE_TOL_PS = 0.03           # between the two periods of a window, so about 0.025 ps on their mean
 COARSE_TOL_PS = 0.15           # the coarse pass only steers the fine pass
 COARSE = (0, 16, 32, 48, 63)      # steers the fine pass within its reach; nine codes cost 50 % more
-COARSE_QTRIM = (0, 16, 48, 63)    # qtrim is a plain delay, so fewer codes serve
-FINE_REACH = 3                    # dcc codes either side of the first-pass code
-QTRIM_REACH = 2                   # qtrim codes either side, every other code
-START_PERIODS = 22             # from the operating point, whose delays drift with a 1 ns tail
+COARSE_QTRIM = (0, 63)            # qtrim is a plain delay, within 0.03 ps of a line through 0, 32 and 63
+FINE_REACH = 2                    # dcc codes either side of the first-pass code
+QTRIM_SPAN = 1                    # qtrim codes either side of the one measured that the table serves
+START_PERIODS = 10             # from the operating point, with the detector averages held at first
 AVERAGE_PERIODS = 2            # the window's periods are its halves
 DWELL_BASE = 2                 # periods after any dcc code step
 TAIL_PS = 0.006                # detector load tail a code moved, one period after the step
 TAIL_RATIO = 0.75              # of that tail from one period to the next
 FINE_ACCURACY_PS = 0.02
 COARSE_ACCURACY_PS = 0.1
-COARSE_START = 12
+COARSE_START = 7
 COARSE_BASE = 2
 QTRIM_DWELL = 1                # qtrim moves no bias, so its delay follows at once
 RAMP = 100e-12                 # supply ramp of a deck that starts from zero
 CODE_EDGE = 10e-12             # code step, 10 to 90 % in 11 ps
+HOLD_PERIODS = 4               # detector averages held at mid-supply, from T_FIRST
+RAMP_EXTRA = 7                 # start and hold of a deck from zero, which passes no clock for 7 periods
+HOLD_SIEMENS = 1e-3            # ten times the first resistor of an average
+AVERAGES = ("xddi.ap", "xddi.an", "xddi.bp", "xddi.bn", "xddq.ap", "xddq.an", "xddq.bp", "xddq.bn",
+            "xqd.xavg.ap", "xqd.xavg.an", "xqd.xavg.bp", "xqd.xavg.bn")
 STEP = 2e-12                   # duties and UI widths within 0.04 ps of a 0.5 ps step, at 33 to 42 % of its CPU
 DETECTORS = ("sa", "dutydet", "quaddet")
 
@@ -154,6 +159,34 @@ def detector_loads(swap="0", clk="0"):
             f"Xqd p0 p90 p180 p270 {swap} {clk} qd_out vdd 0 quaddet\n")
 
 
+def average_hold(vdd, levels_text, periods=HOLD_PERIODS):
+    """Bench-side hold of the detector averages at mid-supply until the given periods after T_FIRST.
+
+    The first resistor of each average loads its phase, and from the operating point the averages
+    need about 1 ns a pole to reach the phases' mean, which the delays followed for 20 periods. The
+    first periods out of the operating point carry duty errors of a few picoseconds, so the averages
+    are held until they are over and then released on a 20 ps tanh."""
+    nodes = set(re.findall(r"(?m)^R\w*\s+\S+\s+(\S+)\s", subckt_text(levels_text, "dutydet")))
+    missing = sorted({name.rsplit(".", 1)[1] for name in AVERAGES} - nodes)
+    if missing:
+        raise MeasureError(f"the dutydet has no average node {', '.join(missing)} to hold")
+    if not re.search(r"(?m)^Xavg\s.*\sdutydet\b", subckt_text(levels_text, "quaddet")):
+        raise MeasureError("the quaddet has no Xavg dutydet, whose averages the deck holds")
+    release = T_FIRST + periods * PERIOD
+    text = ".ic " + " ".join(f"v({node})={vdd / 2:.4g}" for node in AVERAGES) + "\n"
+    for node in AVERAGES:
+        text += (f"Bhold_{node.replace('.', '_')} {node} 0 I=(V({node})-{vdd / 2:.4g})*{HOLD_SIEMENS:.3g}"
+                 f"*0.5*(1-tanh((time-{release:.4e})/20e-12))\n")
+    return text
+
+
+def subckt_text(text, name):
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\b.*?^\.ends\b", text)
+    if not found:
+        raise MeasureError(f"no {name} subckt among the detector netlists")
+    return found.group(0)
+
+
 # SWEEP PLAN
 
 def dwell(previous, segment, base=DWELL_BASE, start=START_PERIODS, accuracy_ps=FINE_ACCURACY_PS):
@@ -236,6 +269,8 @@ def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP,
     text += f"Xpath ck0 ck90 ck180 ck270 {bus('di')} {bus('dq')} {bus('qq')} p0 p90 p180 p270 vdd 0 train_clockpath\n"
     if detectors:
         text += detector_loads()
+        hold = HOLD_PERIODS + (RAMP_EXTRA if ramp else 0)
+        text += average_hold(vdd, Path((SNAPSHOT or snapshot(folder))["levels"]).read_text(), hold)
     outs = " ".join(f"v({p})" for p in PHASES)
     # minbreak stopped runs near 15 ns with a 2.5e-24 s step while the clocks and codes were PWL
     # sources. It is kept for the supply ramp of a start from zero.
@@ -385,15 +420,16 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
         spice.run(folder, "clockchar.cir", text, tstop=stop, timeout=timeout)
     except spice.SimError as error:
         # At fast some code sets give the stepped deck no operating point, and some stall the
-        # solver at a code step. The deck then starts from zero with the supplies ramped, and the
-        # start-up periods and the settling check still apply.
+        # solver at a code step. The deck then starts from zero with the supplies ramped, and its
+        # start and detector hold are longer by the periods the clock path takes to pass a clock.
         if not any(sign in str(error) for sign in ("operating point", "initial timepoint", "Timestep too small")):
             raise
+        changes, periods, stop = schedule(segments, base=base, start=start + RAMP_EXTRA, accuracy_ps=accuracy_ps)
         text = deck(folder, segments, changes, stop, vdd, errors=errors, ramp=True)
         spice.run(folder, "clockchar_ramp.cir", text, tstop=stop, timeout=timeout)
         (folder / "clockchar_ramp.cir").replace(folder / "clockchar.cir")
     wave = spice.read_wrdata(folder / "wave.dat", list(PHASES))
-    return measure(wave, segments, periods, vdd, errors=errors, tol_ps=tol_ps)
+    return measure(wave, segments, periods, vdd, errors=errors, tol_ps=tol_ps), periods
 
 
 def characterise_parts(folder, parts, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS,
@@ -416,10 +452,9 @@ def characterise_parts(folder, parts, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, sta
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = [pool.submit(characterise, sub, segments, tol_ps, base, start, errors=errors,
                                accuracy_ps=accuracy_ps) for sub, segments in runs]
-        delays = [future.result() for future in futures]
-    windows = [schedule(segments, base=base, start=start, accuracy_ps=accuracy_ps)[1] for _, segments in runs]
+        results = [future.result() for future in futures]
     return [{"folder": sub, "segments": segments, "periods": periods, "delays": found}
-            for (sub, segments), periods, found in zip(runs, windows, delays)]
+            for (sub, segments), (found, periods) in zip(runs, results)]
 
 
 def merged_tables(parts):
@@ -451,21 +486,16 @@ def fine_codes(code, reach=FINE_REACH, stride=1):
     return [c for c in range(code - reach, code + reach + 1, stride) if 0 <= c <= 63]
 
 
-def qtrim_fine_codes(code, reach=QTRIM_REACH):
-    """The qtrim codes of the fine pass: the code and every other code within reach. qtrim moves its
-    delay by 0.15 ps or less a code with no bias to recover, so the table between them is linear."""
-    return fine_codes(code, reach, 2)
-
-
 def fine_parts(dcc_i, dcc_q, qtrim_q, split=True):
-    """Segments of the fine pass. Split, in three parts: the lower and upper halves of both dccs'
-    codes, then the qtrim codes with the I pair at its first-pass code. Else in one part."""
-    if not split:
-        return [plan(fine_codes(dcc_i), fine_codes(dcc_q), qtrim_fine_codes(qtrim_q))]
+    """Segments of the fine pass: the dcc codes within reach of the first-pass codes, and the first-pass
+    qtrim code alone. qtrim is a plain delay with no bias to recover, within 0.09 ps of a line through
+    0, 32 and 63 at slow, so between its measured code and 32 or a coarse end the table is linear.
+    Split, in two parts of about the same length, else in one."""
     i_codes, q_codes = fine_codes(dcc_i), fine_codes(dcc_q)
+    if not split:
+        return [plan(i_codes, q_codes, [qtrim_q])]
     half_i, half_q = (len(i_codes) + 1) // 2, (len(q_codes) + 1) // 2
-    return [plan(i_codes[:half_i], q_codes[:half_q], []), plan(i_codes[half_i:], q_codes[half_q:], []),
-            plan([dcc_i], [], qtrim_fine_codes(qtrim_q))]
+    return [plan(i_codes[:half_i], q_codes[:half_q], []), plan(i_codes[half_i:], q_codes[half_q:], [qtrim_q])]
 
 
 def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0), split=False):

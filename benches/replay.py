@@ -478,7 +478,7 @@ def unique_times(data):
     return {name: np.asarray(values)[keep] for name, values in data.items()}
 
 
-def replay_round(folder, number, recording, plans, front, vdd, delay):
+def replay_round(folder, number, recording, plans, front, vdd, delay, step=None):
     """Replay one round of codes. Returns, for each plan, the first hit index of each code
     (None when clean), the largest move of a DAC reference node over a code's window, and the
     front-end time simulated."""
@@ -496,8 +496,8 @@ def replay_round(folder, number, recording, plans, front, vdd, delay):
     write_table(folder / table, replay_time, values)
     header = spice.header(folder)
     cells = spice.cells(folder, FRONT_END)
-    # The replay stays at 1 ps at fast, since no longer step was compared on its own deck.
-    step = lane.DEFAULT_STEP if spice.corner() == "fast" else lane.MAX_STEP.get(spice.corner(), lane.DEFAULT_STEP)
+    # The lane's step. At fast, 1.5 ps found the same codes and edges as 1 ps on one recording.
+    step = step or lane.MAX_STEP.get(spice.corner(), lane.DEFAULT_STEP)
     text_deck, saved = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table)
     spice.run(folder, f"replay{number}.sp", text_deck, tstop=tstop)
     data = unique_times(spice.read_wrdata(folder / table.replace(".txt", ".dat"), saved))
@@ -527,11 +527,20 @@ def replay_round(folder, number, recording, plans, front, vdd, delay):
     return results, drift, tstop * len(plans)
 
 
-def run(lane_folder, folder, tstop=None, monitor_folder=None):
+def sample_instant(monitor_folder=None):
+    """The monitor's sampling instant, characterised in monitor_folder. It needs no recording,
+    so a bench can run it beside its lane deck."""
+    monitor = monitor_module()
+    base = Path(monitor_folder) if monitor_folder else spice.run_dir("replay_monitor")
+    return monitor.sample_instant(monitor.subfolder(base, "sample_instant"))
+
+
+def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant=None):
     """Scan replay on the lane's recorded pads. Returns its figures.
 
-    The monitor's sampling instant and its levels on nominal devices are characterised here, in
-    monitor_folder, the levels only at the codes that the searches need."""
+    The monitor's sampling instant (unless given, from sample_instant) and its levels on nominal
+    devices are characterised here, in monitor_folder, the levels only at the codes that the
+    searches need."""
     if not (Path(lane_folder) / "lane.dat").is_file():
         raise MeasureError(f"no lane recording in {lane_folder}")
     before = spice.cpu_seconds()
@@ -539,7 +548,8 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None):
     vdd = spice.vdd()
     monitor = monitor_module()
     base = Path(monitor_folder) if monitor_folder else spice.run_dir("replay_monitor")
-    instant = monitor.sample_instant(monitor.subfolder(base, "sample_instant"))
+    if instant is None:
+        instant = sample_instant(base)
     delay = lanemeas.scalar(instant["sample_after_phase_ps"], "sample_after_phase_ps", positive=True) * 1e-12
     characterise_cpu = spice.cpu_seconds() - before
 
@@ -577,7 +587,7 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None):
         if not plans:
             break
         rounds += 1
-        found, moved, length = replay_round(folder, rounds, recording, plans, front, vdd, delay)
+        found, moved, length = replay_round(folder, rounds, recording, plans, front, vdd, delay, step)
         drift = max(drift, moved)
         simulated += length
         for (edge, swap, _), codes in zip(plans, found):
@@ -621,8 +631,10 @@ def main():
     parser.add_argument("--lane-run", default="lane", help="run folder of the lane whose pads are replayed")
     parser.add_argument("--run", default="replay", help="run folder name")
     parser.add_argument("--tstop", type=float, default=None, help="the lane's stop time, else its default")
+    parser.add_argument("--step", type=float, default=None, help="maximum time step in ps, else the lane's")
     args = parser.parse_args()
-    figures = run(spice.run_dir(args.lane_run), spice.run_dir(args.run), args.tstop)
+    figures = run(spice.run_dir(args.lane_run), spice.run_dir(args.run), args.tstop,
+                  step=args.step and args.step * 1e-12)
     lane.print_figures(figures)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0

@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -64,8 +65,16 @@ def header(folder, wirescale=None):
     if wirescale is not None:
         text = re.sub(r"(?m)^\.param wirescale=.*$", f".param wirescale={wirescale}", text)
     path = Path(folder) / "corner.spice"
-    path.write_text(text)
+    write_whole(path, text)
     return path
+
+
+def write_whole(path, text):
+    """Write a file that another thread's deck may be reading: a reader sees the old text or the new."""
+    path = Path(path)
+    part = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    part.write_text(text)
+    os.replace(part, path)
 
 
 def vdd():
@@ -80,7 +89,7 @@ def cells(folder, names):
     if given:
         return Path(given)
     path = Path(folder) / "cells.spice"
-    path.write_text("".join((ROOT / "circuits" / f"{n}.sp").read_text() + "\n" for n in names))
+    write_whole(path, "".join((ROOT / "circuits" / f"{n}.sp").read_text() + "\n" for n in names))
     return path
 
 

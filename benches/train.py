@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +24,7 @@ QUAD_PS = 0.5
 BAD_DUTY_PS = 30.0                    # I duty error for the flag row, far outside the trim range
 OFFSET_SIGMAS = 3.0
 SIGMA_VT_MV = 30.0                    # per device, divided by sqrt(fins)
-UI_PERIODS = 8
+UI_PERIODS = 4                        # widths over five periods, within 0.0004 ps of nine at typical
 MODEL_SOURCES = ROOT / "model" / "sources.f"
 MODEL_TIMEOUT = 900
 SIM_TIMEOUT = 3600
@@ -335,7 +336,8 @@ def spread(widths):
 def final_deck(folder, codes, errors, vdd, ramp=False):
     """The clock path at static codes with the bench errors, held for the start-up and the window."""
     segments = [tuple(codes)]
-    changes, periods, stop = clockchar.schedule(segments, average=UI_PERIODS + 1)
+    start = clockchar.START_PERIODS + (clockchar.RAMP_EXTRA if ramp else 0)
+    changes, periods, stop = clockchar.schedule(segments, average=UI_PERIODS + 1, start=start)
     text = clockchar.deck(folder, segments, changes, stop, vdd, errors=errors, ramp=ramp)
     return text, periods[0], stop
 
@@ -370,6 +372,13 @@ def timed(log, part, function, *args, **kwargs):
     result = function(*args, **kwargs)
     log[f"cpu_s_{part}"] = log.get(f"cpu_s_{part}", 0.0) + spice.cpu_seconds() - before
     return result
+
+
+def outside_fine(final, centre):
+    """Codes the fine pass about centre does not cover well enough for final. The detector check
+    replays the chosen dcc codes and one code either side from the fine pass's windows."""
+    reach = {"dcc_i": clockchar.FINE_REACH - 1, "dcc_q": clockchar.FINE_REACH - 1, "qtrim_q": clockchar.QTRIM_SPAN}
+    return [name for name in CODE_FIGURES if abs(final[name] - centre[name]) > reach[name]]
 
 
 def train(folder, errors, log, split=False):
@@ -407,8 +416,7 @@ def train(folder, errors, log, split=False):
         merged.update(fine)
         params = write_params(folder / "llavo.params", spice.corner(), spice.vdd(), merged, detector)
         final = timed(log, "model", run_model, vvp, params, errors, offsets, folder / f"model{attempt}.log")
-        reach = {"dcc_i": clockchar.FINE_REACH, "dcc_q": clockchar.FINE_REACH, "qtrim_q": clockchar.QTRIM_REACH}
-        moved = [name for name in CODE_FIGURES if abs(final[name] - centre[name]) > reach[name]]
+        moved = outside_fine(final, centre)
         log["fine_passes"] = attempt + 1
         if not moved:
             return merged, detector, offsets, added, vvp, params, final, record
@@ -765,45 +773,54 @@ def clocks_mode(folder, fig, log):
 
 
 def lane_mode(folder, fig, log):
-    # The doubled-wire runs are the last to start in a sign-off run, so their trim passes run in
-    # parts side by side on the cores that the other benches have left.
+    # The model eye and the monitor's sampling instant need no recording, so they run beside the
+    # lane deck. The fast lane is the longest run of a sign-off and the doubled-wire lanes start
+    # last, so these run their trim passes in parts side by side, for about 150 CPU s more.
     errors = BENCH_ERRORS
-    trained = train(folder, errors, log, split=doubled_wires())
+    trained = train(folder, errors, log, split=doubled_wires() or spice.corner() == "fast")
     merged, detector, offsets, added, vvp, params, final, record = trained
     for name in CODE_FIGURES:
         fig[name] = final[name]
     try:
         import eyemodel
         import lane
+        import replay
     except ImportError as error:
-        raise MeasureError(f"the lane needs benches/lane.py and benches/eyemodel.py: {error}") from None
+        raise MeasureError(f"the lane needs benches/lane.py, eyemodel.py and replay.py: {error}") from None
     if not hasattr(lane, "run") or not hasattr(eyemodel, "model_eye"):
         raise MeasureError("benches/lane.py has no run() or benches/eyemodel.py no model_eye()")
     ffe = (final["ffe_cursor"], final["ffe_post"], final["ffe_lift"])
     codes = {"dcc_i": final["dcc_i"], "dcc_q": final["dcc_q"], "qtrim_q": final["qtrim_q"],
              "tail": final["tail"], "ffe": final["seg"]}
     names = dict(zip(("duty_i_ps", "duty_q_ps", "quad_ps"), errors))
-    lane_figures = timed(log, "lane", lane.run, spice.run_dir("train_lane"), codes, names)
-    for name, value in lane_figures.items():
-        if name != "cpu_s":
-            fig[name] = value
 
     # With doubled wire loads only the eye, width and energy are reported, so the model's eye with
     # its driver path run and the scan replay with its monitor characterisation, whose rows hold
     # at the corners' own wire loads, are left out of those runs.
-    if doubled_wires():
+    doubled = doubled_wires()
+    before = spice.cpu_seconds()
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = {"lane": pool.submit(lane.run, spice.run_dir("train_lane"), codes, names)}
+        if not doubled:
+            jobs["eyemodel"] = pool.submit(eyemodel.model_eye, spice.run_dir("train_eyemodel"),
+                                           [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"])
+            jobs["instant"] = pool.submit(replay.sample_instant, spice.run_dir("train_monitor"))
+        done = {name: job.result() for name, job in jobs.items()}
+    log["cpu_s_lane_model_instant"] = spice.cpu_seconds() - before
+    for name, value in done["lane"].items():
+        if name != "cpu_s":
+            fig[name] = value
+    if doubled:
         print("train: doubled wire loads, so the model eye and the scan replay are not run", file=sys.stderr)
         return
-    model = timed(log, "eyemodel", eyemodel.model_eye, spice.run_dir("train_eyemodel"),
-                  [final[f"ui_w{k}_ps"] for k in range(4)], ffe, final["tail"])
-    fig["model_eye_height_mv"] = model["model_eye_height_mv"]
-    transistor = scalar(lane_figures["eye_height_mv"], "eye_height_mv", positive=True)
-    fig["model_eye_error_pct"] = 100 * abs(model["model_eye_height_mv"] - transistor) / transistor
+
+    fig["model_eye_height_mv"] = done["eyemodel"]["model_eye_height_mv"]
+    transistor = scalar(done["lane"]["eye_height_mv"], "eye_height_mv", positive=True)
+    fig["model_eye_error_pct"] = 100 * abs(done["eyemodel"]["model_eye_height_mv"] - transistor) / transistor
 
     # scan replay on the lane's recorded pads
-    import replay
     fig.update(timed(log, "replay", replay.run, spice.run_dir("train_lane"), spice.run_dir("train_replay"),
-                     monitor_folder=spice.run_dir("train_monitor")))
+                     monitor_folder=spice.run_dir("train_monitor"), instant=done["instant"]))
 
 
 def doubled_wires():

@@ -64,3 +64,31 @@ def test_cosine_series_refuses_garbled_input():
                            ([[0.1] * 20], 1e-12)):
         with pytest.raises(ValueError):
             spice.cosine_series(values, period, 4)
+
+
+def test_a_header_written_from_many_threads_is_always_whole(tmp_path):
+    import threading
+    texts = [f"* corner {k}\n" + "x" * 200_000 + "\n" for k in range(4)]
+    path = tmp_path / "corner.spice"
+    spice.write_whole(path, texts[0])
+    seen, stop = [], threading.Event()
+
+    def read():
+        while not stop.is_set():
+            seen.append(path.read_text())
+
+    def write(text):
+        for _ in range(30):
+            spice.write_whole(path, text)
+
+    reader = threading.Thread(target=read)
+    reader.start()
+    writers = [threading.Thread(target=write, args=(text,)) for text in texts]
+    for w in writers:
+        w.start()
+    for w in writers:
+        w.join()
+    stop.set()
+    reader.join()
+    assert seen and all(text in texts for text in seen)
+    assert [p.name for p in tmp_path.iterdir()] == ["corner.spice"]

@@ -462,10 +462,10 @@ def test_table_widths_refuse_a_missing_phase():
 
 
 def test_fine_codes_reach_and_stride():
-    assert clockchar.fine_codes(20) == [17, 18, 19, 20, 21, 22, 23]
-    assert clockchar.qtrim_fine_codes(29) == [27, 29, 31]
-    assert clockchar.qtrim_fine_codes(1) == [1, 3]
-    assert clockchar.fine_codes(62) == [59, 60, 61, 62, 63]
+    assert clockchar.fine_codes(20) == [18, 19, 20, 21, 22]
+    assert clockchar.fine_codes(20, reach=3) == [17, 18, 19, 20, 21, 22, 23]
+    assert clockchar.fine_codes(62) == [60, 61, 62, 63]
+    assert clockchar.fine_codes(0) == [0, 1, 2]
 
 
 def covered(segments):
@@ -476,10 +476,11 @@ def covered(segments):
 @pytest.mark.parametrize("codes", [(20, 45, 31), (0, 63, 1), (63, 2, 62)])
 def test_fine_parts_cover_the_single_plan(codes):
     dcc_i, dcc_q, qtrim_q = codes
-    single = clockchar.plan(clockchar.fine_codes(dcc_i), clockchar.fine_codes(dcc_q),
-                            clockchar.qtrim_fine_codes(qtrim_q))
+    single = clockchar.plan(clockchar.fine_codes(dcc_i), clockchar.fine_codes(dcc_q), [qtrim_q])
     parts = clockchar.fine_parts(dcc_i, dcc_q, qtrim_q)
-    assert len(parts) == 3 and all(parts)
+    assert len(parts) == 2 and all(parts)
+    assert abs(len(parts[0]) - len(parts[1])) <= 1
+    assert qtrim_q in covered(single)[2]
     assert clockchar.fine_parts(dcc_i, dcc_q, qtrim_q, split=False) == [single]
     joined = covered([s for part in parts for s in part])
     want = covered(single)
@@ -572,7 +573,8 @@ def test_doubled_wire_lane_runs_only_the_training_and_the_lane(monkeypatch, tmp_
 
 def test_lane_at_drawn_wires_runs_the_model_eye_and_the_replay(monkeypatch, tmp_path):
     called, fig = lane_run(monkeypatch, tmp_path, 1)
-    assert called == ["train", "lane", "eyemodel", "replay"]
+    assert called[0] == "train" and called[-1] == "replay"
+    assert sorted(called[1:-1]) == ["eyemodel", "lane", "monitor"]
     assert fig["model_eye_error_pct"] == pytest.approx(4.0)
 
 
@@ -587,3 +589,89 @@ def test_timed_counts_the_bench_process_too():
 
     train.timed(log, "work", spin)
     assert log["cpu_s_work"] > 0.01
+
+
+# DETECTOR AVERAGE HOLD
+
+LEVELS = (Path(__file__).resolve().parent.parent / "circuits" / "dutydet.sp").read_text() + "\n" + \
+    (Path(__file__).resolve().parent.parent / "circuits" / "quaddet.sp").read_text()
+
+
+def hold_terms(text):
+    return {line.split()[1]: line.split(" I=", 1)[1] for line in text.splitlines() if line.startswith("Bhold_")}
+
+
+def test_average_hold_pulls_every_average_to_mid_supply_and_lets_go():
+    terms = hold_terms(clockchar.average_hold(VDD, LEVELS, periods=4))
+    assert set(terms) == set(clockchar.AVERAGES)
+    release = clockchar.T_FIRST + 4 * clockchar.PERIOD
+    for node, expression in terms.items():
+        def current(volts, at):
+            return eval(expression.replace(f"V({node})", repr(volts)), {"tanh": math.tanh, "time": at})
+        assert current(VDD / 2 + 0.1, 0.0) == pytest.approx(0.1 * clockchar.HOLD_SIEMENS, rel=1e-6)
+        assert current(VDD / 2 - 0.1, release - 100 * PS) == pytest.approx(-0.1 * clockchar.HOLD_SIEMENS, rel=1e-3)
+        assert abs(current(VDD / 2 + 0.1, release + 150 * PS)) < 1e-6 * clockchar.HOLD_SIEMENS
+        assert current(VDD / 2 + 0.1, release) == pytest.approx(0.05 * clockchar.HOLD_SIEMENS, rel=1e-6)
+
+
+def test_average_hold_starts_the_averages_at_mid_supply():
+    text = clockchar.average_hold(0.665, LEVELS)
+    ic = next(line for line in text.splitlines() if line.startswith(".ic"))
+    values = dict(re.findall(r"v\((\S+?)\)=(\S+)", ic))
+    assert set(values) == set(clockchar.AVERAGES)
+    assert all(float(v) == pytest.approx(0.3325, abs=1e-4) for v in values.values())
+
+
+def test_a_later_release_for_a_start_from_zero():
+    early = hold_terms(clockchar.average_hold(VDD, LEVELS, periods=4))
+    late = hold_terms(clockchar.average_hold(VDD, LEVELS, periods=10))
+    node = clockchar.AVERAGES[0]
+    assert f"{clockchar.T_FIRST + 4 * clockchar.PERIOD:.4e}" in early[node]
+    assert f"{clockchar.T_FIRST + 10 * clockchar.PERIOD:.4e}" in late[node]
+
+
+def test_average_hold_refuses_a_detector_without_its_nodes():
+    with pytest.raises(MeasureError):
+        clockchar.average_hold(VDD, LEVELS.replace("R2p ap bp", "R2p ap bq"))
+    with pytest.raises(MeasureError):
+        clockchar.average_hold(VDD, LEVELS.replace("Xavg", "Xmean"))
+    with pytest.raises(MeasureError):
+        clockchar.average_hold(VDD, "")
+
+
+def test_a_start_from_zero_moves_the_windows_later(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(folder, name, text, tstop=None, timeout=None):
+        calls.append(text)
+        if len(calls) == 1:
+            raise clockchar.spice.SimError("The operating point could not be simulated successfully")
+        (Path(folder) / "clockchar_ramp.cir").write_text(text)
+
+    monkeypatch.setattr(clockchar.spice, "run", fake_run)
+    monkeypatch.setattr(clockchar.spice, "vdd", lambda: VDD)
+    monkeypatch.setattr(clockchar.spice, "read_wrdata", lambda path, names: {})
+    monkeypatch.setattr(clockchar, "measure", lambda wave, segments, periods, vdd, errors, tol_ps: "measured")
+    monkeypatch.setattr(clockchar, "deck", lambda folder, segments, changes, stop, vdd, errors, ramp=False:
+                        f"ramp={ramp} stop={stop}")
+    segments = [(30, 32, 32), (31, 32, 32)]
+    found, periods = clockchar.characterise(tmp_path, segments)
+    assert found == "measured"
+    assert periods[0][0] == clockchar.START_PERIODS + clockchar.RAMP_EXTRA
+    assert calls[0].startswith("ramp=False") and calls[1].startswith("ramp=True")
+    assert periods == clockchar.schedule(segments, start=clockchar.START_PERIODS + clockchar.RAMP_EXTRA)[1]
+
+
+def test_a_chosen_code_at_the_edge_of_the_fine_pass_takes_another_pass():
+    centre = {"dcc_i": 20, "dcc_q": 44, "qtrim_q": 29}
+    assert train.outside_fine(dict(centre), centre) == []
+    assert train.outside_fine({"dcc_i": 21, "dcc_q": 43, "qtrim_q": 30}, centre) == []
+    assert train.outside_fine({"dcc_i": 21, "dcc_q": 43, "qtrim_q": 28}, centre) == []
+    assert train.outside_fine({"dcc_i": 22, "dcc_q": 44, "qtrim_q": 29}, centre) == ["dcc_i"]
+    assert train.outside_fine({"dcc_i": 20, "dcc_q": 42, "qtrim_q": 29}, centre) == ["dcc_q"]
+    assert train.outside_fine({"dcc_i": 20, "dcc_q": 44, "qtrim_q": 27}, centre) == ["qtrim_q"]
+    assert train.outside_fine({"dcc_i": 20, "dcc_q": 44, "qtrim_q": 31}, centre) == ["qtrim_q"]
+    for code in range(64):
+        final = dict(centre, dcc_i=code)
+        if not train.outside_fine(final, centre):
+            assert {code - 1, code, code + 1} <= set(clockchar.fine_codes(centre["dcc_i"]))

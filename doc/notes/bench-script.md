@@ -7,10 +7,12 @@ One script, `benches/train.py`, stands behind the benches `model`, `clocks` and 
 Every mode starts the same way:
 
 1. The detector figures at the corner come from `benches/detectors.py` (gain, offset and both RC poles of the duty and quadrature detectors). The I and Q duty detectors are one subckt and share the figures.
-2. The coarse pass (`benches/clockchar.py`) steps both dccs together through codes 0, 16, 32, 48 and 63 with qtrim at 32, then the qtrim through 0, 16, 48 and 63 with both dccs at 32, all in one transient. Each pair is measured on itself, since under the bench's errors the two pairs sit at opposite ends of the dcc range. This pass only steers the fine pass.
+2. The coarse pass (`benches/clockchar.py`) steps both dccs together through codes 0, 16, 32, 48 and 63 with qtrim at 32, then the qtrim to 0 and 63 with both dccs at 32, all in one transient. The qtrim is a plain delay, within 0.03 ps (typical) and 0.09 ps (slow) of a line through codes 0, 32 and 63 in the earlier coarse tables with five qtrim codes. Each pair is measured on itself, since under the bench's errors the two pairs sit at opposite ends of the dcc range. This pass only steers the fine pass.
 3. The model runs on the coarse table with the run's clock errors and the added detector offsets, and gives the first-pass codes.
-4. The fine pass measures every dcc code within 3 of the first-pass codes and the qtrim codes 2 below, at and 2 above the first-pass code, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim with the Q dcc at 32. The qtrim moves its delay by 0.15 ps or less a code and has no bias to recover, so its table is linear between every other code.
-5. The model runs again on the merged table. When a final dcc code lies more than 3 from its first-pass code, or the qtrim code more than 2, a second fine pass centres on the new codes, and a second such move fails the run, since its neighbours would rest on coarse points.
+4. The fine pass measures every dcc code within 2 of the first-pass codes and the first-pass qtrim code, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim with the Q dcc at 32. Between the measured qtrim code and 32 or a coarse end its table is linear.
+5. The model runs again on the merged table. When a final dcc code lies more than 1 from its first-pass code, or the qtrim code more than 1, a second fine pass centres on the new codes, and a second such move fails the run. The detector check replays the chosen dcc codes and one code either side from the fine pass's windows, so they must all lie in it. In 19 earlier trainings (clocks, model and lane runs at the three corners, with a reach of 3), no final code lay more than 1 from its first-pass code.
+
+The fast lane and the doubled-wire lanes run each pass in parts side by side (three coarse, two fine), which shortens their wall time for the start-up periods of the extra parts.
 
 The characterisation deck is the slice's clock path: both dccs, both qtrims (the I pair's tied to 32 as in the slice), the four phase drivers, the slice's phase loads and the three detectors with their clocks low. The phase loads are both mux4 instances with an alternating bit in the slots, one ckdummy per phase (the divider's clock pin on p0 matches it), and the serialiser's first clock inverter with the fins of its output net (`benches/train_loads.sp`). The bench phases are sums of cosines of 25 ps trapezoids (15 ps 20-80 %) through 50 ohm, with the run's own clock errors, and the transient stops half a step past the last window. The code pins are driven through bench inverters from tanh steps. The netlist is copied once at the start of a run, so every deck of one run sees the same circuits while they are being edited.
 
@@ -19,7 +21,7 @@ Delays are taken from the bench phase's 50 % crossing to the phase driver output
 | Setting | Value | Reason |
 |---|---|---|
 | Maximum step | 2 ps | Duty within 0.01 ps of a 1 ps run at code 32, at 65 % of its cost. 4 ps moved the duty by 0.17 ps. |
-| Start-up | 22 periods (12 coarse) | From the operating point the delays drift with a tail that falls by about 0.85 a period (note on the trim passes). |
+| Start-up | 10 periods (7 coarse), with the detector averages held at mid-supply for the first 4 | The averages' first resistors load the phases with a 1 ns pole from the operating point (note on the trim passes). A deck that starts from zero waits 7 periods more. |
 | Dwell after a dcc step | 2 periods, longer for a jump of several codes | The dcc's series-switched trim groups settle within two periods after a one-code step; a jump leaves a tail of about 0.006 ps a code that falls by about 0.75 a period. |
 | Dwell after a qtrim step | 1 period | The qtrim moves no bias, and its delay follows at once. |
 | Window | 2 periods, compared | On smooth phases the two periods of a settled window agree within 0.015 ps. |
@@ -36,11 +38,11 @@ Each detector gets an added offset of 3 sigma, with the sign that opposes the co
 |---|---|---|
 | model | The scan on the model's characterised pad, a model run with an I duty error of 30 ps, beyond the dcc range (checked on the table), then the transistor detector check | `bringup_word_clocks`, `scan_eye_error_pct`, `bad_clock_flagged`, `detector_disagreements`, the codes |
 | clocks | The transistor clock path at the chosen codes and at code 32, with the run's errors as real edges | `ui_spread_ps`, `ui_w0_ps` .. `ui_w3_ps`, `ui_spread_uncorrected_ps`, the model's widths |
-| lane | `lane.run()` with the chosen codes and the bench's errors, `eyemodel.model_eye()` with the model's widths, and the scan replay on the lane's pads | the lane's figures, `model_eye_error_pct`, `scan_bracket_misses` |
+| lane | `lane.run()` with the chosen codes and the bench's errors, beside it `eyemodel.model_eye()` with the model's widths and the monitor's sampling instant, then the scan replay on the lane's pads | the lane's figures, `model_eye_error_pct`, `scan_bracket_misses` |
 
 The model and lane modes use the bench's case (I +8 ps, Q -8 ps, quadrature +0.5 ps). The clocks mode takes its duty errors from `$SIGNOFF_DUTY_I_PS` and `$SIGNOFF_DUTY_Q_PS`, with quadrature +0.5 ps.
 
-The UI widths of the clocks mode are the intervals between the rising edges of p0, p90, p180 and p270, averaged over eight periods after the trim passes' start-up (22 periods). Their halves must agree within 0.05 ps.
+The UI widths of the clocks mode are the intervals between the rising edges of p0, p90, p180 and p270, averaged over five periods after the trim passes' start-up. Their halves must agree within 0.05 ps. Over five periods they lie within 0.0004 ps of nine at typical (four cases, build/signoff/hold-clocks-typical).
 
 ### Detector check
 

@@ -9,7 +9,7 @@ We cut that cost with the following levers:
 - A window is two periods instead of four.
 - The dwell after a dcc step follows the number of codes moved instead of the gate lines switched, since the new dcc takes no gate charge from its bias.
 
-The start from the operating point could not be cut (see Start-up). All figures below are schematic, from the trim passes run alone at the bench's clock errors (I +8 ps, Q -8 ps, quadrature +0.5 ps) with a 2 ps step.
+A hold on the detector averages cut the start from the operating point (see Start-up). All figures below are schematic, from the trim passes run alone at the bench's clock errors (I +8 ps, Q -8 ps, quadrature +0.5 ps) with a 2 ps step.
 
 ## Phase sources and time step
 
@@ -73,12 +73,29 @@ At slow the long-hold run needed six periods after the jump (five at typical) an
 
 ## Start-up
 
-From the operating point the delays drift with a tail that falls by about 0.85 a period, common to both kinds of phase source. At typical, after 16 periods, an edge still sat 0.03 ps off its mean over periods 26 to 29, and that mean had not quite settled either. We tried two ways to shorten it:
+From the operating point the delays drift with a tail that falls by about 0.85 a period. At the operating point the bench phases sit at their values at time zero, so every detector average starts at a rail, and each average's first resistor (10k) loads its phase until the average has reached the phase's mean, with a pole of about 1 ns. In a widths deck at typical (codes 13, 13, 26, bench errors I +8 ps and Q +8 ps) an edge was still 0.10 ps off its final delay 10 periods from the first bench edge, and 0.02 ps off after 22.
 
-- `.ic` at the phases' means on the duty detectors' averages made the operating point fail at typical, and the fallback from zero then held the clocks for about 1.2 ns.
-- Phases that open from their means over 100 ps left the same drift.
+Two earlier tries did not shorten it. Phases that opened from their means over 100 ps left the same drift, and `.ic` at the phases' means on the duty detectors' averages made the operating point fail at typical with the dcc of the time.
 
-The likely cause is that the bias nodes' average under the clocks' kickback differs from their level at the operating point, so they settle with their own time constant. At slow the worst edge sat 0.066 ps off after 16 periods. The fine pass therefore starts its first window after 22 periods instead of 16, which holds 0.02 ps at typical but not at slow (about 26 periods would), and the coarse pass keeps 12. The widths deck of the clocks bench uses the same start.
+The decks now hold the twelve averages of the three detectors at mid-supply from the operating point to four periods after the first bench edge, through a 1 mS bench-side conductance that is released on a 20 ps tanh (`average_hold` in benches/clockchar.py). The phases' first periods out of the operating point carry duty errors of a few picoseconds, and an average released at once picked them up and gave them back with its own 1 ns pole. The deck also sets `.ic` on the same nodes. Widths decks, schematic, scratch runs beside each other (largest offset of any edge from its final delay, ps):
+
+| Corner, start | Period 8 | Period 10 | Period 12 | Period 14 | Period 16 |
+|---|---|---|---|---|---|
+| typical, free averages | 0.135 | 0.097 | 0.072 | 0.055 | 0.041 |
+| typical, `.ic` only | 0.015 | 0.007 | 0.006 | 0.004 | 0.003 |
+| typical, held for 4 periods | 0.009 | 0.004 | 0.003 | 0.002 | 0.002 |
+| slow, free averages | 0.291 | 0.222 | 0.175 | 0.139 | 0.110 |
+| slow, `.ic` only | 0.049 | 0.026 | 0.018 | 0.013 | 0.010 |
+| slow, held for 4 periods | 0.023 | 0.006 | 0.002 | 0.001 | 0.001 |
+| fast, from zero, free averages | 4.05 | 0.348 | 0.065 | 0.035 | 0.024 |
+| fast, from zero, held for 4 periods | 4.07 | 0.361 | 0.058 | 0.031 | 0.022 |
+| fast, from zero, held for 11 periods | 3.93 | 0.278 | 0.026 | 0.009 | 0.003 |
+
+The typical and slow decks held codes 13, 13, 26 and 7, 58, 30 under bench errors of I +8 ps with Q +8 ps and -8 ps. The fast deck, codes 15, 49, 30, is the fallback from zero that the clocks bench ran there.
+
+What is left after the hold falls by about half a period, the dcc bias recovering from the operating point. The fine pass and the widths deck now start their first window after 10 periods instead of 22, and the coarse pass after 7 instead of 12.
+
+At fast about half the decks find no operating point and start from zero with ramped supplies. The clock path then passes no edge for about 7 periods, so such a deck holds the averages for 11 periods and starts its first window after 17 (14 in the coarse pass). Its windows are those of the schedule it ran, which the fine pass's record keeps for the detector check of the model bench.
 
 ## Cost
 
