@@ -2,6 +2,7 @@
 import argparse
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -535,6 +536,25 @@ def sample_instant(monitor_folder=None):
     return monitor.sample_instant(monitor.subfolder(base, "sample_instant"))
 
 
+def replay_searches(folder, number, recording, plans, front, vdd, delay, step=None):
+    """One round, a deck for each search side by side, so the round takes the wall time of one
+    front end. At fast a deck with one front end sometimes finds no operating point (a floating
+    DAC source drain), which the deck with every search of the round has always found, so the
+    round then runs in that deck."""
+    try:
+        with ThreadPoolExecutor(max_workers=len(plans)) as pool:
+            jobs = [pool.submit(replay_round, folder, f"{number}_{k}", recording, [plan], front, vdd, delay, step)
+                    for k, plan in enumerate(plans)]
+            results = [job.result() for job in jobs]
+    except spice.SimError as error:
+        if "operating point" not in str(error):
+            raise
+        print(f"replay: round {number} in one deck, a search alone found no operating point", file=sys.stderr)
+        return replay_round(folder, number, recording, plans, front, vdd, delay, step)
+    return ([found[0] for found, _, _ in results], max(moved for _, moved, _ in results),
+            sum(length for _, _, length in results))
+
+
 def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant=None):
     """Scan replay on the lane's recorded pads. Returns its figures.
 
@@ -587,7 +607,7 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant
         if not plans:
             break
         rounds += 1
-        found, moved, length = replay_round(folder, rounds, recording, plans, front, vdd, delay, step)
+        found, moved, length = replay_searches(folder, rounds, recording, plans, front, vdd, delay, step)
         drift = max(drift, moved)
         simulated += length
         for (edge, swap, _), codes in zip(plans, found):

@@ -346,3 +346,45 @@ def test_missing_recording_fails_before_any_run(tmp_path):
     with pytest.raises(MeasureError):
         replay.run(tmp_path / "lane", tmp_path / "replay", monitor_folder=tmp_path / "monitor")
     assert not (tmp_path / "monitor").exists()
+
+
+# ROUNDS, A DECK A SEARCH
+
+def fake_rounds(monkeypatch, fail=None):
+    calls = []
+
+    def replay_round(folder, number, recording, plans, front, vdd, delay, step=None):
+        calls.append((number, [p[:2] for p in plans]))
+        if fail and len(plans) == 1 and plans[0][:2] == fail[0]:
+            raise SimError(fail[1])
+        found = [{code: (None if code % 2 else 5) for code in p[2]} for p in plans]
+        moved = {"upper": 0.01, "lower": 0.02}
+        return found, max(moved[p[0]] + 0.1 * p[1] for p in plans), 1e-9 * len(plans)
+
+    monkeypatch.setattr(replay, "replay_round", replay_round)
+    return calls
+
+
+PLANS = [("upper", 0, [70, 71]), ("upper", 1, [50]), ("lower", 0, [58, 57]), ("lower", 1, [77])]
+
+
+def test_a_round_runs_a_deck_a_search_and_merges_them(monkeypatch):
+    calls = fake_rounds(monkeypatch)
+    found, moved, length = replay.replay_searches("f", 3, None, PLANS, None, 0.7, 1e-11)
+    assert sorted(number for number, _ in calls) == ["3_0", "3_1", "3_2", "3_3"]
+    assert found == [{70: 5, 71: None}, {50: 5}, {58: 5, 57: None}, {77: None}]
+    assert moved == pytest.approx(0.12)
+    assert length == pytest.approx(4e-9)
+
+
+def test_a_search_without_an_operating_point_runs_the_round_in_one_deck(monkeypatch):
+    calls = fake_rounds(monkeypatch, fail=(("lower", 0), "The operating point could not be simulated"))
+    found, moved, length = replay.replay_searches("f", 2, None, PLANS, None, 0.7, 1e-11)
+    assert calls[-1] == (2, [p[:2] for p in PLANS])
+    assert found == [{70: 5, 71: None}, {50: 5}, {58: 5, 57: None}, {77: None}]
+
+
+def test_any_other_failure_of_a_search_stops_the_replay(monkeypatch):
+    fake_rounds(monkeypatch, fail=(("upper", 1), "no such vector"))
+    with pytest.raises(SimError):
+        replay.replay_searches("f", 1, None, PLANS, None, 0.7, 1e-11)

@@ -53,7 +53,7 @@ The table holds the dcc with series switches, 300 base legs and 4.8 fF ramp capa
 |---|---|---|---|
 | dcc range, plus (ps) | 7.05 | 6.37 | 7.78 |
 | dcc range, minus (ps) | 7.29 | 6.59 | 8.06 |
-| dcc largest step (ps) | 0.310 | 0.262 | 0.399 |
+| dcc largest step (ps) | 0.310 | 0.262 (0.257) | 0.399 (0.369) |
 | dcc smallest step (ps) | 0.172 | not run | not run |
 | dcc centre drift, whole range (ps) | 1.07 | 0.66 | 1.60 |
 | dcc code for +8 ps of error | 14 | not run | not run |
@@ -73,6 +73,8 @@ The table holds the dcc with series switches, 300 base legs and 4.8 fF ramp capa
 | Four phase drivers with their loads (mW) | 0.199 | not run | not run |
 | Clock path total (mW) | 0.785 | not run | not run |
 | Bench CPU (s) | 3517 | | |
+
+In the short deck codes 0 and 63 are held for five periods after the jumps from 31 and from 1, and at fast the crossings still moved by up to 0.08 ps in the last of them. The figures in parentheses come from the same deck with the end codes held for nine periods (scratch runs of the third dcc attempt, note on dcc settling after a code change).
 
 At slow and fast the largest step is that of the end codes (0 to 1 and 62 to 63), which is the largest step of the sweep at typical. Every step of the typical sweep is positive, so the trim is monotonic. The range at slow, 6.37 ps, misses the 7 ps of the architecture, and the end step at fast, 0.399 ps, misses 0.35 ps. The range grows by 1.22 times from slow to fast, against 1.08 times for the earlier dcc, so the dcc with series switches does not yet meet its rows at every corner.
 
