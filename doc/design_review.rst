@@ -177,7 +177,7 @@ Findings
      - Serious
      - dcc bias settled within two periods after a code step; trim windows of two periods on smooth phase sources; the fast lane at 2 ps once no device has source, drain and bulk on one rail; one serialiser start; a monitor grid for each bench. Budget 360 CPU minutes and 60 minutes on 8 cores, no bench run over 40 minutes.
      - Each bench's printed CPU (its own process included), the CI time, the datasheet's bench CPU table.
-     - Partly (every lever built; the clean-clone CI run of 911e706 took 65.2 minutes and about 419 CPU minutes, and the fast lane 54 minutes, in the pending list)
+     - Partly (every lever built, and the trim decks' start cut with a hold on the detector averages; the clean-clone CI run of bcfee44 took 68.9 minutes and about 412 CPU minutes, and the fast lane 46.7 minutes, in the pending list)
    * - R24
      - Threshold offsets alone move the I/Q skew and the four edges of the clock path beyond what the three loops can correct: one sigma on a dcc's reference diode moves the pair's centre about 7 ps, and eight seeds at typical all missed the 2 ps spread row.
      - Serious
@@ -225,7 +225,7 @@ Findings
      - Serious
      - The lock runs I +-8 ps against Q +-8 ps.
      - ui_spread at its twelve points (clocks bench).
-     - Yes (clocks bench at twelve points in the CI run of 911e706, worst 1.37 ps at slow with I -8 and Q -8 ps)
+     - Yes (clocks bench at twelve points in the CI runs of 911e706 and bcfee44, worst 1.21 ps at typical with I -8 and Q -8 ps in the latter)
    * - R32
      - The PRBS checker is not cleared on a change of source, so errors counted across the switch stick.
      - Minor

@@ -14,18 +14,18 @@ The bench drives four 6.25 GHz phases from 0.7 V sources through 50 ohm with 15 
 
 ## Clocking and training
 
-Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (coarse codes, then every dcc code within three of the model's first codes and every other qtrim code within two) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
+Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (coarse codes, then every dcc code within two of the model's first codes and the first qtrim code) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
 
 UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q, qtrim Q), and before correction (all codes at 32):
 
 | Case (I, Q duty error) | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| +8, -8 ps | 0.71 (10, 54, 30), before 23.5 | 0.52 (12, 52, 29), before 21.1 | 0.86 (14, 50, 30), before 20.4 | 2 ps |
-| +8, 0 ps | 0.51 (10, 32, 31), before 14.2 | 0.33 (12, 32, 30), before 12.7 | 0.62 (14, 32, 31), before 12.2 | 2 ps |
-| -8, -8 ps | 1.30 (54, 55, 30), before 23.5 | 0.47 (52, 52, 29), before 21.2 | 0.78 (50, 50, 30), before 20.5 | 2 ps |
-| -8, 0 ps | 0.46 (54, 32, 31), before 14.2 | 0.24 (52, 32, 30), before 12.7 | 0.51 (50, 32, 31), before 12.4 | 2 ps |
+| +8, -8 ps | 0.83 (7, 57, 30), before 21.6 | 1.02 (13, 52, 29), before 18.0 | 1.03 (15, 49, 30), before 16.8 | 2 ps |
+| +8, +8 ps | 0.52 (7, 7, 27), before 21.6 | 0.50 (13, 13, 26), before 18.1 | 0.66 (15, 15, 27), before 17.0 | 2 ps |
+| -8, -8 ps | 0.82 (57, 57, 30), before 21.4 | 1.21 (52, 52, 30), before 17.8 | 1.06 (49, 49, 30), before 16.6 | 2 ps |
+| -8, +8 ps | 0.64 (57, 7, 27), before 21.3 | 0.96 (52, 13, 27), before 17.9 | 0.94 (49, 15, 27), before 16.7 | 2 ps |
 
-All twelve cases are from the sign-off run of commit d6efab0 (`.ci/run` on a clean clone), which read the same spreads as that of 4b6a588, with the monitor clock's selectors and the mux's data-side PMOS on the phases. The model's own spread at the same codes agrees with the transistors within 0.07 ps in every case.
+All twelve cases are from the clean-clone CI run of commit bcfee44. The model's own spread at the same codes agrees with the transistors within 0.15 ps in every case.
 
 The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs of an earlier sign-off run and a later fast run, before the monitor and the mux change, which moved the spreads by up to 0.06 ps). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
 
@@ -66,28 +66,28 @@ Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor 
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Codes from the logic (dcc I, dcc Q, qtrim Q) | 10, 54, 30 | 12, 52, 29 | 14, 50, 30 | |
-| Errors / bits compared | 0 / 259 | 0 / 259 | 0 / 256 | 0 errors, 254 bits or more |
-| Eye height | 50.4 mV | 74.5 mV | 80.3 mV | 30 mV at slow |
-| Eye width | 0.87 UI | 0.88 UI | 0.86 UI | 0.45 UI at slow |
-| Energy per bit | 0.292 pJ/bit | 0.336 pJ/bit | 0.399 pJ/bit | 1.0 pJ/bit at typical (stretch 0.6) |
-| Model's eye height (model) | 52.1 mV | 73.7 mV | 80.2 mV | |
-| Model against transistors | +3.2 % | -1.0 % | -0.1 % | 20 % |
-| Settling: driver current, 1s, 0s | -0.24, 0.57, 0.30 % | -0.18, 0.41, 0.24 % | -0.54, 0.52, 0.23 % | 1 % |
-| UI spread at the phase drivers | 0.57 ps | 0.58 ps | 0.92 ps | |
+| Codes from the logic (dcc I, dcc Q, qtrim Q) | 7, 57, 30 | 13, 52, 29 | 15, 49, 30 | |
+| Errors / bits compared | 0 / 259 | 0 / 260 | 0 / 256 | 0 errors, 254 bits or more |
+| Eye height | 49.6 mV | 71.8 mV | 79.1 mV | 30 mV at slow |
+| Eye width | 0.87 UI | 0.88 UI | 0.87 UI | 0.45 UI at slow |
+| Energy per bit | 0.294 pJ/bit | 0.338 pJ/bit | 0.400 pJ/bit | 1.0 pJ/bit at typical (stretch 0.6) |
+| Model's eye height (model) | 52.0 mV | 71.4 mV | 79.2 mV | |
+| Model against transistors | +4.8 % | -0.6 % | +0.1 % | 20 % |
+| Settling: driver current, 1s, 0s | -0.23, 0.51, 0.22 % | -0.18, 0.28, 0.14 % | -0.53, 0.47, 0.22 % | 1 % |
+| UI spread at the phase drivers | 0.82 ps | 1.02 ps | 1.04 ps | |
 | Monitor power in the lane | 0.19 mW | 0.22 mW | 0.27 mW | |
 
-Every column is from the sign-off run of commit d6efab0 (`.ci/run` on a clean clone), schematic with the logic's codes. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md). Against the run of 4b6a588, with pulse sources, the eyes moved by 0.3 mV or less and the typical width by 0.01 UI. Against the previous sign-off run the slow eye gained 6.3 mV and 0.05 UI from the mux's data-side PMOS (doc/notes/slow-eye-margin.md), and the monitor on the pads added 0.2 to 0.27 mW.
+Every column is from the clean-clone CI run of commit bcfee44, schematic with the logic's codes. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1.5 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md).
 
-With every wire load doubled, from the same sign-off run at slow and typical and from `make wires CORNER=fast` on commit 4b6a588:
+With every wire load doubled, from the same CI run at slow and typical and from `make wires CORNER=fast` on commit 4b6a588:
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| Eye height, drawn and doubled | 50.4, 34.4 mV | 74.5, 72.5 mV | 80.3, 80.0 mV |
-| Eye width, drawn and doubled | 0.87, 0.69 UI | 0.88, 0.88 UI | 0.86, 0.87 UI |
-| Energy, drawn and doubled | 0.292, 0.295 pJ/bit | 0.336, 0.339 pJ/bit | 0.399, 0.401 pJ/bit |
+| Eye height, drawn and doubled | 49.6, 33.0 mV | 71.8, 71.0 mV | 79.1, 80.0 mV |
+| Eye width, drawn and doubled | 0.87, 0.68 UI | 0.88, 0.88 UI | 0.87, 0.87 UI |
+| Energy, drawn and doubled | 0.294, 0.297 pJ/bit | 0.338, 0.341 pJ/bit | 0.400, 0.401 pJ/bit |
 
-The slow run with doubled loads failed the lane's settling check (1s 1.77 %, 0s 1.83 % against 1 %), so signoff took no figure from it and the stretch rows at slow are unmeasured; its figures are read from the run's data (doc/notes/doubled-wires.md).
+The fast column's doubled figures are from before the lane's phase sources became sums of cosines and before the dcc's series switches. The slow run with doubled loads failed the lane's settling check (1s 1.59 %, 0s 1.64 % against 1 %), so signoff took no figure from it and the stretch rows at slow are unmeasured; its figures are read from the run's data (`benches/lane.py --measure-only`, doc/notes/doubled-wires.md).
 
 The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). Its path run carries no monitor on the pads (about 4 fF a pad, 2 % of the pad capacitance). With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, and 0.44 ps at fast from a run of the jitter deck alone, all from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) was 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow, in eye-model runs before the pre-driver and mux changes. These are estimates from the model, and no bathtub is drawn yet.
 
@@ -154,11 +154,11 @@ Bench `model`: the real tscan scans slot 0 of the model's pad, built from the pa
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Pad eye at the monitor's instant, model | 130.6 mV | 135.2 mV | 127.4 mV | |
-| Scan's eye | 129.9 mV | 133.6 mV | 128.3 mV | |
-| Scan against pad | 0.5 % | 1.2 % | 0.7 % | 20 % |
+| Pad eye at the monitor's instant, model | 131.0 mV | 135.2 mV | 127.3 mV | |
+| Scan's eye | 133.1 mV | 133.6 mV | 128.3 mV | |
+| Scan against pad | 1.7 % | 1.2 % | 0.7 % | 20 % |
 
-These are reruns of the model bench at each corner on the tree after the CI run of commit 911e706 (build/signoff/lead-model2-*, model). With each swap state's edge midway between its last clean code and its first hit, the scan reads within about half a step of the pad eye, where the first-hit codes alone read about one step wide (4.0 to 4.7 % in the sign-off run of d6efab0).
+These are from the clean-clone CI run of commit bcfee44 (model). With each swap state's edge midway between its last clean code and its first hit, the scan reads within about half a step of the pad eye, where the first-hit codes alone read about one step wide (4.0 to 4.7 % in the sign-off run of d6efab0).
 
 ### Scan replay on transistors
 
@@ -166,13 +166,13 @@ Bench `lane`: the lane records the pads and phases with the monitor on the pads 
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Upper edge: scan, pad | 69.69 mV, 62.21 mV | 66.80 mV, 63.57 mV | 62.05 mV, 60.08 mV | |
-| Lower edge: scan, pad | -60.53 mV, -62.62 mV | -61.24 mV, -61.82 mV | -57.79 mV, -59.96 mV | |
+| Upper edge: scan, pad | 69.69 mV, 62.56 mV | 66.80 mV, 63.57 mV | 62.05 mV, 60.08 mV | |
+| Lower edge: scan, pad | -60.53 mV, -62.98 mV | -61.24 mV, -61.82 mV | -57.79 mV, -59.96 mV | |
 | First-hit codes, upper and lower (swap 0, swap 1) | 76, 52 and 53, 74 | 77, 51 and 52, 76 | 79, 49 and 50, 78 | |
 | Edges missed | 0 | 0 | 0 | 0 |
-| Replay CPU, with its own monitor levels | 421 s | 342 s | 598 s | |
+| Replay CPU, with its own monitor levels | 658 s | 316 s | 463 s | |
 
-The scan's upper edge lies 7.5 mV outside the pad's at slow, against the 8.5 mV that the row allows. The columns are from the replay alone on the lane recordings of the CI run of commit 911e706, with the midpoint rule (schematic, doc/notes/scan-replay.md). In that CI run itself the replay still took the first-hit codes alone and placed the slow upper edge 10.75 mV outside.
+The scan's upper edge lies 7.1 mV outside the pad's at slow, against the 8.5 mV that the row allows. The columns are from the clean-clone CI run of commit bcfee44 (schematic, doc/notes/scan-replay.md). The replay judged 14 codes at slow, 10 at typical and 12 at fast, each in two rounds, and its sampling instant is now taken beside the lane deck, outside these figures.
 
 ## Power
 
@@ -193,19 +193,19 @@ The lane column is from the sign-off run of this tree. The budget's pre-driver f
 
 ## Bench CPU time
 
-CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 911e706 on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 65.2 minutes: set-up and tests 3, the sign-off stage 59.5 and the planted fault 3. The budgets are the architecture's.
+CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit bcfee44 on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 68.9 minutes: set-up and tests 1.3, the sign-off stage 63.2 and the planted fault 4.4. The budgets are the architecture's.
 
 | Bench | Runs | CPU a run | Wall a run | Budget a run | Largest parts |
 |---|---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 2377 s (slow), 2334 s (typical), 3108 s (fast, 1.5 ps deck, 1 ps replay), 1846 s (typical, doubled loads) | 40 to 54 min; 25 min doubled | 40 min | lane deck, training (coarse and fine passes about 540 s), scan replay with its monitor levels |
-| clocks | 12 | 602 to 728 s | 11 to 12 min | 5 min | trim passes, UI widths deck about 110 s |
-| model | 3 | 824 s (slow), 867 s (typical); the fast run stopped in its detector check | 15 to 16 min | 5 min | training, scan with its monitor levels, detector check |
-| monitor | 3 | 607 to 655 s | 10 to 11 min | 5 min | 20 mismatch seeds, sampling instant, capture margins |
-| serialiser | 3, and 3 for the planted fault | 236 to 258 s; 171 to 182 s with the fault | 3 to 4 min | 5 min | |
-| driver | 1 | 77 s | | 3 min | |
-| logic | 1 | 73 s | | 2 min | |
+| lane | 3 corners, and 2 with doubled wire loads | 2707 s (slow), 2454 s (typical), 3274 s (fast, 1.5 ps deck and replay), 1848 s (typical, doubled loads) | 37.7 to 46.7 min; 28 min doubled | 40 min | lane deck with the model eye and the monitor's instant beside it (1657 to 2165 s), scan replay (316 to 658 s), training (coarse and fine passes 334 to 587 s) |
+| clocks | 12 | 470 to 586 s | 8.2 to 10.5 min | 5 min | coarse pass 161 to 237 s, fine pass 180 to 222 s, UI widths deck 58 to 115 s |
+| model | 3 | 755 s (slow), 788 s (typical), 820 s (fast) | 14.3 to 15.6 min | 5 min | training, scan with its monitor levels (198 to 247 s), detector check (117 to 125 s) |
+| monitor | 3 | 740 to 777 s | 12.6 to 13.4 min | 5 min | 20 mismatch seeds (381 to 392 s), sampling instant, capture margins |
+| serialiser | 3, and 3 for the planted fault | 249 to 273 s; 251 to 263 s with the fault | 3.5 to 4.9 min | 5 min | |
+| driver | 1 | 95 s | 1.9 min | 3 min | |
+| logic | 1 | 78 s | 1.5 min | 2 min | |
 
-The benches printed 365 CPU minutes; the slow doubled-wire lane, which failed its settling check after its whole deck, and the fast model run, which stopped in its check, printed none and add about 45. With the fault's 9 minutes the run cost about 419 CPU minutes against the 360 budgeted. The levers and their side-by-side figures are in doc/notes/ci-time.md. The model bench's detector check now waits 3.5 ns before deciding, and reruns of the model bench cost 588 to 642 CPU s a run on a quiet machine.
+The benches printed 381 CPU minutes with the fault; the slow doubled-wire lane, which failed its settling check after its whole deck, printed none and adds about 31. The run cost about 412 CPU minutes against the 360 budgeted. The clocks runs cost 104 CPU minutes against 131 in the run of 911e706, while the lanes and the unchanged monitor bench cost more on a busier machine. The levers, their side-by-side figures and the order in which signoff starts the runs are in doc/notes/ci-time.md.
 
 ## Crossed corners
 

@@ -2,6 +2,31 @@
 
 Every bench computes what its rows read in its own run folder and reads nothing that another bench or an earlier run made. The CI budget is 360 CPU minutes, the planted fault included, and 60 minutes on 8 cores, with no bench run over 40 minutes of wall time. A landing must finish within 120 minutes.
 
+## Clean-clone run of commit bcfee44
+
+`.ci/run` on a clean clone with an empty HOME and nothing else on the machine took 68.9 minutes and ended SIGNOFF OPEN: set-up and tests 1.3, the sign-off stage 63.2 and the planted fault 4.4. Every row met before was met again, and ui_spread met its twelve points (worst 1.21 ps at typical). CPU seconds as each bench printed them (its own process and its children), and each run's wall time from its start to its last line:
+
+| Bench | Runs | CPU a run (s) | Wall a run (min) | CPU in all (min) | Started (min into the sign-off) |
+|---|---|---|---|---|---|
+| lane | slow, typical, fast | 2707, 2454, 3274 | 44.2, 37.7, 46.7 | 140.6 | 0 |
+| lane, doubled wires | slow, typical | not printed (the slow run failed its settling check after its whole deck), 1848 | 28.0, 28.6 | about 62 | 34.5 |
+| clocks | 12 | 470 to 488 (slow), 494 to 498 (typical), 571 to 586 (fast) | 8.2 to 10.5 | 103.8 | 0 to 18.5 |
+| model | 3 | 755, 788, 820 | 14.3 to 15.6 | 39.4 | 28.1 to 31.7 |
+| monitor | 3 | 740, 769, 777 | 12.6 to 13.4 | 38.1 | 18.5 to 21.1 |
+| serialiser | 3 | 249 to 273 | 3.5 to 4.9 | 13.1 | 37.7 to 42.6 |
+| driver, logic | 1 each | 95, 78 | 1.9, 1.5 | 2.9 | 0, 33.1 |
+| planted fault (serialiser) | 3 | 251 to 263 | 4.4 | 12.8 | after the sign-off |
+
+The benches printed 381 CPU minutes with the fault, and the slow doubled-wire lane about 31 more (its typical twin printed 1848 s), so the run cost about 412 CPU minutes against 360. The fast lane ran 46.7 minutes and the slow lane 44.2, against 40.
+
+Against the run of 911e706 (below), the clocks runs fell from 131 to 104 CPU minutes and the model runs from about 42 to 39, but the lanes rose from 130 to 141, the monitor from 32 to 38 and the fault from 9 to 13 minutes. The monitor and serialiser benches did not change, so their rise is the machine's: the CPU that a deck takes grows with the load. The typical lane's deck and the two parts beside it cost 1722 CPU s together in the first part of the run, while the typical doubled-wire lane's deck alone cost 1359 s near the end, when fewer runs were left. The lanes' CPU figures now hold the model eye and the instant, which ran beside the deck, and their parts were not timed apart. Parts that a bench runs side by side therefore cost some CPU in every bench running at the time, and whether the lanes' side-by-side parts paid for themselves in this run was not measured.
+
+## Order of the runs
+
+Signoff keeps eight runs going and starts them in the order of the rows that read them: the three lanes, the driver, the twelve clocks runs, the monitor, the model and the logic, then the doubled-wire lanes, then the serialiser, whose rows are the project's. The doubled-wire lanes start only when everything ahead of them has started and two slots are free, and each takes about 28 minutes. In this run they started at 34.5 minutes and ended at 63.1, which set the length of the sign-off stage. Everything ahead of them except the lanes came to about 184 CPU minutes, on the five slots that the lanes leave and with the lanes' side-by-side parts taking cores from them early on.
+
+So the sign-off stage ends at about the start of the doubled-wire lanes plus 28 minutes, and the start follows the CPU of the clocks, monitor and model runs. For the whole of CI to fit in 60 minutes, with 1.3 minutes of tests and about 4 of planted fault, the doubled-wire lanes must start by about 26 minutes, which needs the runs ahead of them to cost about 130 CPU minutes or the doubled-wire lanes to run shorter.
+
 ## Clean-clone run of commit 911e706
 
 `.ci/run` on a clean clone with an empty HOME and nothing else on the machine took 65.2 minutes: set-up and tests about 3, the sign-off stage 59.5 and the planted fault 3.0. Signoff started the lane runs first, then the clocks, monitor, model and serialiser runs, and the doubled-wire lanes at about 35 minutes. CPU seconds as each bench printed them (its own process and its children):
@@ -17,9 +42,7 @@ Every bench computes what its rows read in its own run folder and reads nothing 
 | driver, logic | 1 each | 77, 73 | | 2.5 |
 | planted fault (serialiser) | 3 | 171 to 182 | 3 | 8.8 |
 
-The benches printed 365 CPU minutes, and the two runs that stopped early add about 45 more (their decks ran to the end, and the model's rerun at fast cost 642 s on a quiet machine), so the whole run came to about 419 CPU minutes against 360. The fast lane ran 54 minutes and the slow lane 41, against 40.
-
-This run failed two rows, both mended since and rerun alone (the note on the bench script, the note on the scan replay): the model bench at fast stopped in its detector check, and the slow replay missed the upper scan edge by 2.25 mV. A whole CI run of the mended tree did not fit in the session.
+The whole run came to about 419 CPU minutes. It failed two rows, both mended before the run of bcfee44 above: the model bench at fast stopped in its detector check, and the slow replay missed the upper scan edge by 2.25 mV.
 
 ## Levers
 
@@ -32,21 +55,29 @@ This run failed two rows, both mended since and rerun alone (the note on the ben
 | Serialiser from one start | 336 to 237 CPU s at typical, 320 to 235 at slow, 325 to 247 at fast | note on the serialiser bench's single start |
 | Monitor decided only at the codes each bench reads | monitor bench 867 to 893 s down to 607 to 655 s; the model's scan 360 to 227 s; the replay's characterisation 142 s at slow | note on the bench script |
 | Doubled-wire lanes leave out the path run and the monitor | about 250 CPU s a run | note on the bench script |
+| Detector averages held at mid-supply for the first four periods of every trim deck; the fine pass and the widths deck start after 10 periods instead of 22, the coarse pass after 7 instead of 12 | at period 10 an edge sat 0.004 ps off its final delay at typical and 0.006 ps at slow, against 0.097 and 0.222 ps from free averages; a clocks run at typical 595 to 623 CPU s against 656 to 759 s, with ui_spread within 0.05 ps of the earlier runs | note on the trim passes; build/signoff/hold-clocks-typical |
+| Fine pass within 2 dcc codes of the first pass (was 3) and at the first-pass qtrim code alone (was three codes); coarse qtrim at 0 and 63 only (was 0, 16, 48 and 63); UI widths over five periods (was nine) | in 19 earlier trainings no final code lay more than one code from the first pass; the widths moved by 0.0004 ps at most. A clocks run at slow with every change above: 430 to 452 CPU s against 630 to 647 s, ui_spread 0.52 to 0.83 ps against 1.03 to 1.37 ps | note on the bench script; build/signoff/cut-clocks-slow |
+| Replay at the lane's step at fast (1.5 ps instead of 1 ps) | same codes, levels and DAC drift on one recording, rounds 447 against 628 CPU s | note on lane cost |
+| Replay rounds in a deck a search side by side, and the round in one deck when a search alone finds no operating point | first round at fast 74 s of wall time against 5.2 minutes, same codes and levels; the second round fell back to one deck (4 s lost) | note on lane cost |
+| Lane runs its model eye and the monitor's sampling instant beside the lane deck, and the fast lane its trim passes in parts | about 4 minutes of wall time a lane from the model eye and instant, and the training's wall at fast shortened by about a third for about 150 CPU s | note on the bench script |
+| The project's tests in three pytest runs side by side (`make test`) | 66 s of wall time against 221 s in one run, on a loaded machine | Makefile |
 
 ## Still open
 
-- The trim passes start 22 periods from the operating point, because the delays drift with a tail of about 0.85 a period (note on the trim passes). Three decks a clocks run pay it, about a third of the run.
-- The fast lane's replay stays at 1 ps (about 600 CPU s), and its training runs in one deck. Running the replay at 1.5 ps and the trim passes in parts, as the doubled-wire lanes do, would bring the fast lane near 40 minutes.
-- The clocks runs are now the largest item (131 CPU minutes for twelve trainings).
+- CPU: about 412 against 360 CPU minutes. The largest items are the lanes (141), the clocks runs (104) and the doubled-wire lanes (62).
+- CI time: 68.9 against 60 minutes, set by the doubled-wire lanes' place in the queue (see Order of the runs).
+- Wall time: the fast lane 46.7 and the slow lane 44.2 against 40 minutes. The fast lane's training took 6.2 minutes, its lane deck 36.1 and its replay 4.4, so its deck alone nearly fills the 40 minutes on a loaded machine.
+- Parts run side by side inside a bench shorten that bench but cost CPU in every bench running at the time. The lanes' model eye and instant beside the deck, the fast lane's trim passes in parts and the replay's deck a search now do so, and whether they pay for themselves in a whole run was not measured apart.
+- Levers not yet taken: a cheaper monitor bench (its 20 seeds cost about 385 CPU s a run), trim decks at fast that find their operating point (rshunt 1e9 did, by source stepping, in a scratch run), and fewer lane-deck UIs in the doubled-wire lanes, whose rows are stretch rows.
 
 ## Earlier attempts
 
-These were made while the benches still shared results, which they no longer do.
+The first ones were made while the benches still shared results, which they no longer do.
 
 | Attempt | Figure | Kept |
 |---|---|---|
 | Shared training: the clocks case with the bench's errors, the model bench and the lane bench of a corner train once (file lock keyed by every input) | model runs fell from about 1220 to 430 to 470 CPU s, three clocks runs to 111 to 137 CPU s | removed: benches share no results |
-| Trim passes in three parts side by side | a clocks run at typical took 662 s of wall time against about 1050 s, but its passes cost about a quarter more CPU, and at fast one part found no operating point | only in the doubled-wire lanes, which start when cores are idle |
+| Trim passes in three parts side by side | a clocks run at typical took 662 s of wall time against about 1050 s, but its passes cost about a quarter more CPU, and at fast one part found no operating point | in the doubled-wire lanes, which start last, and in the fast lane, the longest run |
 | Doubled-wire lanes leave out the model eye and the scan replay, whose rows hold at the drawn loads | about 75 s and 580 to 960 s of each run | yes |
 | Coarse trim pass at a 4 ps step instead of 2 ps | the stepped deck stalled with "Timestep too small" at 0.35 ns at typical | no |
 | Monitor bench decides its nominal levels at five codes instead of 33 | characterisation fell from about 150 to 87 CPU s | yes |
@@ -57,4 +88,8 @@ These were made while the benches still shared results, which they no longer do.
 | Clock trim decks with sums of cosines instead of PWL sources | a coarse part cost 85 % (146 against 171 CPU s) but stopped with "timestep too small" at its last point, which a stop time half a step past the window would avoid (as in the lane) | not then; since adopted with two-period windows (note on the trim passes) |
 | Coarse trim map taken once a corner with the bench's errors and shared by the four error cases | not run: one pair's trim stood for the other's by up to 1.5 ps under opposite duty errors, so a shared map would steer the fine pass off and cost a second fine pass | no |
 | The co-simulation test's time-out cut from 60 to 15 s | the suite took 2.5 minutes in CI, against about 3.5 | yes |
+| Coarse trim pass at 3 ps and 4 ps on cosine phases (scratch runs at typical) | both decks stopped with "Timestep too small" at ck0, at 2.0 ns and 0.41 ns | no |
+| Replay with a deck a search and no fallback | at fast the second round's deck with one front end found no operating point (singular matrix at a mondac source's drain) | only with the round rerun in one deck on that failure |
+| Fast lane deck at 2 ps | 1372 to 1530 CPU s against 1763 s, but the eye moved by 0.93 mV from the 1 ps run, more than the 0.5 mV we accept from the step | no |
+| Trim decks at fast with rshunt 1e9 instead of 1e12 (scratch, operating point only) | the operating point that failed converged by source stepping in 18.6 CPU s, where a failure and the start from zero cost about 45 s; not compared on delays | not taken |
 
