@@ -482,8 +482,8 @@ def coarse(folder, codes=COARSE, qtrim_codes=COARSE_QTRIM, errors=(0.0, 0.0, 0.0
                                             COARSE_START, errors=errors, accuracy_ps=COARSE_ACCURACY_PS))
 
 
-def fine_codes(code, reach=FINE_REACH, stride=1):
-    return [c for c in range(code - reach, code + reach + 1, stride) if 0 <= c <= 63]
+def fine_codes(code, reach=FINE_REACH):
+    return [c for c in range(code - reach, code + reach + 1) if 0 <= c <= 63]
 
 
 def fine_parts(dcc_i, dcc_q, qtrim_q, split=True):

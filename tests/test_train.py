@@ -461,7 +461,7 @@ def test_table_widths_refuse_a_missing_phase():
         train.table_widths(table, (32, 32, 32), (0.0, 0.0, 0.0))
 
 
-def test_fine_codes_reach_and_stride():
+def test_fine_codes_reach():
     assert clockchar.fine_codes(20) == [18, 19, 20, 21, 22]
     assert clockchar.fine_codes(20, reach=3) == [17, 18, 19, 20, 21, 22, 23]
     assert clockchar.fine_codes(62) == [60, 61, 62, 63]

@@ -156,3 +156,7 @@ The trim passes can also run in parts side by side (`clockchar.characterise_part
 - The clocks run costs 18 CPU minutes and the model run 15, against 5 each. The two stepped passes are 80 % of it. Every period of the clock path costs the same whether a code is settling or being measured, so the cost follows the dwell, and the dwell follows the dcc's bias recovery. Fewer loads on the phases (equivalent capacitors for the muxes and detectors) would save perhaps a third and would no longer be the slice's loads.
 - The path delay depends on the bench's duty error, which the model does not know. At code 32 with I +8 ps and Q -8 ps, the rising edges of p90 and p180 (the phases with a 72 ps high time) arrive about 1.1 ps later, against p0, than the error-free table and the moved bench edges predict, so w0 reads 1.1 ps wide and w2 1.1 ps narrow on the transistors. The same holds at the chosen codes, so the model's codes leave that error in place, and the spread of 1.16 ps carries it. With I -8 ps and Q 0 ps the p0 rise is the late one by about 1.3 ps, and the spread of 2.07 ps misses the row for that reason alone. Characterising at the run's own clock errors would make the table exact for the case that the run judges. The detector check replays the error-free windows with moved edges, so it cannot see this.
 - We have run only the typical corner, and the clocks mode only with I +8 ps and Q -8 ps. The slow and fast corners, the other three error cases and the lane mode have not been run. The lane mode calls `lane.run()` and `eyemodel.model_eye()` as they stand and has not been tried against them.
+
+### Files shared by parts run side by side
+
+The replay's first deck-a-search run stopped at once with "Undefined parameter [cfactor]" in one of its decks. Every deck of a round writes the corner header (corner.spice) into the same run folder before it starts, and one ngspice read the file while another thread had just emptied it to write it again. `spice.header` and `spice.cells` now write to a file of their own and rename it over the old one, so a reader sees the old text or the new, never a part (`spice.write_whole`, with a test that reads while four threads write).
