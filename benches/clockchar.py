@@ -19,7 +19,7 @@ PAIR = {"p0": "i", "p180": "i", "p90": "q", "p270": "q"}
 MIN_DELAY = 20e-12             # an output edge closer than this to its source edge belongs to an earlier one
 SETTLE_TOL_PS = 0.03           # between the two periods of a window, so about 0.025 ps on their mean
 COARSE_TOL_PS = 0.15           # the coarse pass only steers the fine pass
-COARSE = (0, 16, 32, 48, 63)      # steers the fine pass within its reach; nine codes cost 50 % more
+COARSE = (0, 32, 63)              # steers the fine pass within its reach (note on the trim passes, Coarse codes)
 COARSE_QTRIM = (0, 63)            # qtrim is a plain delay, within 0.03 ps of a line through 0, 32 and 63
 FINE_REACH = 2                    # dcc codes either side of the first-pass code
 QTRIM_SPAN = 1                    # qtrim codes either side of the one measured that the table serves
@@ -228,8 +228,9 @@ def plan(dcc_i, dcc_q, qtrim_q):
 
 
 def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PERIODS,
-             accuracy_ps=FINE_ACCURACY_PS):
+             accuracy_ps=FINE_ACCURACY_PS, long=None):
     """Code change times, the window (first and end period index) of every segment, and the stop time.
+    A segment in long gets the window length given there instead of average.
 
     Output edges trail their bench edges by up to about 1.3 periods (the ck270 fall plus the path
     delay), so a code changes 50 ps into the second period after the window it ends."""
@@ -242,8 +243,9 @@ def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PER
             changes.append(T_FIRST + at * PERIOD + 50e-12)
             at += 1
         first = at + dwell(previous, segment, base, start, accuracy_ps)
-        periods.append((first, first + average))
-        at = first + average + 1
+        window = (long or {}).get(tuple(segment), average)
+        periods.append((first, first + window))
+        at = first + window + 1
         previous = segment
     stop = T_FIRST + at * PERIOD + 100e-12
     return changes, periods, stop
@@ -387,12 +389,16 @@ def measure(wave, segments, periods, vdd, errors=(0.0, 0.0, 0.0), tol_ps=SETTLE_
     return out
 
 
-def tables(delays, segments):
+def tables(delays, segments, reference=None):
     """Delay keys of the model's parameter file from the measured segments.
 
     The I phases give the dcc table at dcc_i. The Q phases give the dcc table at dcc_q when their
-    qtrim is at 32, and the qtrim table at qtrim_q when their dcc is at 32."""
+    qtrim is at 32, and the qtrim table at qtrim_q when their dcc is at 32. A segment with both Q
+    codes off 32 gives the qtrim entry as the qtrim's step at that dcc code, measured against the
+    segment at the same dcc code with qtrim at 32, on the reference's entry at qtrim 32. The model
+    then reads exactly the measured delay at that pair of codes."""
     out = {}
+    steps = []
     for index, (i, dq, qq) in enumerate(segments):
         for phase in PHASES:
             for edge in ("rise", "fall"):
@@ -404,16 +410,25 @@ def tables(delays, segments):
                     out[f"delay.{phase}.{edge}.dcc.{dq}"] = value
                 if dq == MID:
                     out[f"delay.{phase}.{edge}.qtrim.{qq}"] = value
+                if MID not in (dq, qq):
+                    steps.append((phase, edge, dq, qq, value))
+    for phase, edge, dq, qq, value in steps:
+        base = out.get(f"delay.{phase}.{edge}.dcc.{dq}")
+        anchor = (reference or {}).get(f"delay.{phase}.{edge}.qtrim.{MID}")
+        if base is None or anchor is None:
+            raise MeasureError(f"qtrim {qq} at dcc_q {dq} needs the segment at dcc_q {dq} with qtrim at 32 "
+                               f"and a reference entry at qtrim 32 ({phase} {edge})")
+        out[f"delay.{phase}.{edge}.qtrim.{qq}"] = anchor + value - base
     return out
 
 
 def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS, timeout=3600,
-                 errors=(0.0, 0.0, 0.0), accuracy_ps=FINE_ACCURACY_PS):
+                 errors=(0.0, 0.0, 0.0), accuracy_ps=FINE_ACCURACY_PS, long=None):
     """One stepped transient over the segments; returns the settled delays of every segment.
 
     The bench phases carry the run's own duty and quadrature errors, because a phase driver's delay
     moves by about 1 ps with its input's high time, which an error-free table would leave out."""
-    changes, periods, stop = schedule(segments, base=base, start=start, accuracy_ps=accuracy_ps)
+    changes, periods, stop = schedule(segments, base=base, start=start, accuracy_ps=accuracy_ps, long=long)
     vdd = spice.vdd()
     text = deck(folder, segments, changes, stop, vdd, errors=errors)
     try:
@@ -424,7 +439,8 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
         # start and detector hold are longer by the periods the clock path takes to pass a clock.
         if not any(sign in str(error) for sign in ("operating point", "initial timepoint", "Timestep too small")):
             raise
-        changes, periods, stop = schedule(segments, base=base, start=start + RAMP_EXTRA, accuracy_ps=accuracy_ps)
+        changes, periods, stop = schedule(segments, base=base, start=start + RAMP_EXTRA, accuracy_ps=accuracy_ps,
+                                          long=long)
         text = deck(folder, segments, changes, stop, vdd, errors=errors, ramp=True)
         spice.run(folder, "clockchar_ramp.cir", text, tstop=stop, timeout=timeout)
         (folder / "clockchar_ramp.cir").replace(folder / "clockchar.cir")
@@ -433,7 +449,7 @@ def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=
 
 
 def characterise_parts(folder, parts, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS,
-                       errors=(0.0, 0.0, 0.0), accuracy_ps=FINE_ACCURACY_PS):
+                       errors=(0.0, 0.0, 0.0), accuracy_ps=FINE_ACCURACY_PS, long=None):
     """Each part in its own stepped transient, side by side in subfolders of folder.
 
     The parts run at once so that a bench's wall time shrinks where the machine has idle cores;
@@ -451,33 +467,43 @@ def characterise_parts(folder, parts, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, sta
         runs.append((sub, list(segments)))
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = [pool.submit(characterise, sub, segments, tol_ps, base, start, errors=errors,
-                               accuracy_ps=accuracy_ps) for sub, segments in runs]
+                               accuracy_ps=accuracy_ps, long=long) for sub, segments in runs]
         results = [future.result() for future in futures]
     return [{"folder": sub, "segments": segments, "periods": periods, "delays": found}
             for (sub, segments), (found, periods) in zip(runs, results)]
 
 
-def merged_tables(parts):
-    out = {}
+def merged_tables(parts, reference=None):
+    """One table from every part's segments, so a qtrim step may lean on a segment of another part."""
+    delays, segments = {}, []
     for part in parts:
-        out.update(tables(part["delays"], part["segments"]))
-    return out
+        for index, segment in enumerate(part["segments"]):
+            for phase in PHASES:
+                for edge in ("rise", "fall"):
+                    delays[(phase, edge, len(segments))] = part["delays"][(phase, edge, index)]
+            segments.append(segment)
+    return tables(delays, segments, reference)
 
 
 def coarse(folder, codes=COARSE, qtrim_codes=COARSE_QTRIM, errors=(0.0, 0.0, 0.0), split=False):
-    """First pass: both dccs step through the coarse codes together with qtrim at 32, then the
-    qtrim steps alone with both dccs at 32. With split, the three groups run side by side, which
-    shortens the wall time by about a third for about a quarter more CPU.
+    """First pass: both dccs step through the coarse codes together with qtrim at 32, and the qtrim
+    steps alone with both dccs at 32 right after the dccs' own segment at 32, so each qtrim step
+    waits one period instead of a dcc jump. With split, the segments run in two parts side by side,
+    which shortens the wall time for more CPU.
 
     Each pair is measured on itself, because under the bench's errors the two pairs sit at
     opposite ends of the dcc range, and one pair's trim stood for the other's by up to 1.5 ps."""
     if MID not in codes:
         raise MeasureError("the coarse codes must hold 32")
-    dcc = [(c, c, MID) for c in codes]
-    half = (len(dcc) + 1) // 2
-    parts = [dcc[:half], dcc[half:], [(MID, MID, q) for q in qtrim_codes if q != MID]]
-    if not split:
-        parts = [[segment for part in parts for segment in part]]
+    segments = []
+    for code in sorted(set(codes)):
+        segments.append((code, code, MID))
+        if code == MID:
+            segments += [(MID, MID, q) for q in sorted(set(qtrim_codes)) if q != MID]
+    parts = [segments]
+    if split:
+        half = (len(segments) + 1) // 2
+        parts = [segments[:half], segments[half:]]
     return merged_tables(characterise_parts(folder, [p for p in parts if p], COARSE_TOL_PS, COARSE_BASE,
                                             COARSE_START, errors=errors, accuracy_ps=COARSE_ACCURACY_PS))
 
@@ -486,24 +512,40 @@ def fine_codes(code, reach=FINE_REACH):
     return [c for c in range(code - reach, code + reach + 1) if 0 <= c <= 63]
 
 
-def fine_parts(dcc_i, dcc_q, qtrim_q, split=True):
-    """Segments of the fine pass: the dcc codes within reach of the first-pass codes, and the first-pass
-    qtrim code alone. qtrim is a plain delay with no bias to recover, within 0.09 ps of a line through
-    0, 32 and 63 at slow, so between its measured code and 32 or a coarse end the table is linear.
-    Split, in two parts of about the same length, else in one."""
+def fine_parts(dcc_i, dcc_q, qtrim_q, split=True, widths=False):
+    """Segments of the fine pass: the dcc codes within reach of the first-pass codes, each pair
+    measured on itself with qtrim at 32, and the first-pass codes with the first-pass qtrim code
+    (with widths, the first-pass codes are measured even when that qtrim code is 32).
+
+    The last of these follows the segment at the first-pass dcc_q, so it waits one period for a
+    qtrim step where a return of the Q dcc to 32 waited seven or eight for the detector tail. qtrim
+    is a plain delay with no bias to recover, within 0.09 ps of a line through 0, 32 and 63 at slow,
+    so between its measured code and 32 or a coarse end the table is linear. Split, the second part
+    starts at the segment at the first-pass codes."""
     i_codes, q_codes = fine_codes(dcc_i), fine_codes(dcc_q)
+    count = max(len(i_codes), len(q_codes))
+    segments = [(i_codes[min(k, len(i_codes) - 1)], q_codes[min(k, len(q_codes) - 1)], MID) for k in range(count)]
+    plan(i_codes, q_codes, [qtrim_q])
+    centre = next(k for k, s in enumerate(segments) if s[1] == dcc_q)
+    first_pass = (dcc_i, dcc_q, qtrim_q)
+    wanted = qtrim_q != MID or (widths and first_pass not in segments)
+    extra = [first_pass] if wanted else []
     if not split:
-        return [plan(i_codes, q_codes, [qtrim_q])]
-    half_i, half_q = (len(i_codes) + 1) // 2, (len(q_codes) + 1) // 2
-    return [plan(i_codes[:half_i], q_codes[:half_q], []), plan(i_codes[half_i:], q_codes[half_q:], [qtrim_q])]
+        return [segments[:centre + 1] + extra + segments[centre + 1:]]
+    return [segments[:centre + 1], extra + segments[centre + 1:]]
 
 
-def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0), split=False):
+def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0), split=False, reference=None, widths=0):
     """Second pass: every code within reach of the first-pass codes, each pair measured on itself.
+    The reference (the coarse table) gives the qtrim entry at 32 that the qtrim step stands on.
+    With widths, the segment at the first-pass codes holds a window of that many periods, from
+    which the UI widths can be taken when the logic keeps those codes.
 
     Returns the table and the runs (their folders, segments and windows, and the clock errors)
     for later replay."""
-    parts = characterise_parts(folder, fine_parts(dcc_i, dcc_q, qtrim_q, split), errors=errors)
+    first_pass = (dcc_i, dcc_q, qtrim_q)
+    parts = characterise_parts(folder, fine_parts(dcc_i, dcc_q, qtrim_q, split, bool(widths)), errors=errors,
+                               long={first_pass: widths} if widths else None)
     record = {"parts": [{key: part[key] for key in ("folder", "segments", "periods")} for part in parts],
-              "errors": tuple(errors)}
-    return merged_tables(parts), record
+              "errors": tuple(errors), "first_pass": first_pass}
+    return merged_tables(parts, reference), record

@@ -24,7 +24,7 @@ QUAD_PS = 0.5
 BAD_DUTY_PS = 30.0                    # I duty error for the flag row, far outside the trim range
 OFFSET_SIGMAS = 3.0
 SIGMA_VT_MV = 30.0                    # per device, divided by sqrt(fins)
-UI_PERIODS = 4                        # widths over five periods, within 0.0004 ps of nine at typical
+UI_PERIODS = 8                        # widths averaged over eight periods (a nine-period window)
 MODEL_SOURCES = ROOT / "model" / "sources.f"
 MODEL_TIMEOUT = 900
 SIM_TIMEOUT = 3600
@@ -355,6 +355,11 @@ def run_widths(name, codes, errors):
         text, (first, last), stop = final_deck(folder, codes, errors, vdd, ramp=True)
         spice.run(folder, "widths.cir", text, tstop=stop, timeout=SIM_TIMEOUT)
     wave = spice.read_wrdata(folder / "wave.dat", list(clockchar.PHASES))
+    return wave_widths(wave, first, last, vdd, errors)
+
+
+def wave_widths(wave, first, last, vdd, errors):
+    """Settled UI widths (ps) over the periods first to last - 1 of a clock-path run."""
     t = wave["time"]
     rises = {}
     for phase in clockchar.PHASES:
@@ -362,6 +367,19 @@ def run_widths(name, codes, errors):
         sources = np.array([clockchar.source_time(phase, True, n, errors) for n in range(first, last)])
         rises[phase] = (sources + delays) * 1e12
     return settled_widths(ui_widths(rises))
+
+
+def fine_widths(record, codes, errors):
+    """UI widths from the fine pass's window at the first-pass codes, or None when the logic chose
+    other codes or the pass held no such window of the widths' length."""
+    if tuple(codes) != tuple(record.get("first_pass", ())):
+        return None
+    for part in record["parts"]:
+        for segment, (first, last) in zip(part["segments"], part["periods"]):
+            if tuple(segment) == tuple(codes) and last - first == UI_PERIODS + 1:
+                wave = spice.read_wrdata(Path(part["folder"]) / "wave.dat", list(clockchar.PHASES))
+                return wave_widths(wave, first, last, spice.vdd(), errors)
+    return None
 
 
 # TRAINING
@@ -381,7 +399,7 @@ def outside_fine(final, centre):
     return [name for name in CODE_FIGURES if abs(final[name] - centre[name]) > reach[name]]
 
 
-def train(folder, errors, log, split=False):
+def train(folder, errors, log, split=False, widths=0):
     """Detectors, coarse trims, model, fine trims, model again. Returns the merged table, the
     detector parameters, the offsets, the model and its figures on the merged table, and the fine run.
     With split, each trim pass runs in parts side by side (see clockchar.coarse)."""
@@ -412,7 +430,8 @@ def train(folder, errors, log, split=False):
     centre = first
     for attempt in range(FINE_PASSES):
         fine, record = timed(log, "fine", clockchar.fine, spice.run_dir(f"train_fine{attempt}"),
-                             centre["dcc_i"], centre["dcc_q"], centre["qtrim_q"], errors=errors, split=split)
+                             centre["dcc_i"], centre["dcc_q"], centre["qtrim_q"], errors=errors, split=split,
+                             reference=merged, widths=widths)
         merged.update(fine)
         params = write_params(folder / "llavo.params", spice.corner(), spice.vdd(), merged, detector)
         final = timed(log, "model", run_model, vvp, params, errors, offsets, folder / f"model{attempt}.log")
@@ -497,9 +516,10 @@ def replay_phases(waves, record, table, codes, errors, vdd):
     """p0..p270 over one period at the given codes with the bench errors, from the fine pass's runs
     (waves holds one recorded run a part of the record).
 
-    The I phases come from the window at dcc_i. The Q phases come from the window at dcc_q with qtrim
-    at 32, their edges moved by the qtrim's change to qtrim_q, or from the window at qtrim_q with dcc
-    at 32, moved by the dcc's change to dcc_q, whichever the run holds. The bench errors then move
+    The I phases come from the window at dcc_i. The Q phases come from the window at both Q codes,
+    else from the window at dcc_q with qtrim at 32, their edges moved by the qtrim's change to
+    qtrim_q, or from the window at qtrim_q with dcc at 32, moved by the dcc's change to dcc_q,
+    whichever the run holds. The bench errors then move
     the edges as they move the bench phases."""
     ci, cq, qq = codes
 
@@ -518,8 +538,11 @@ def replay_phases(waves, record, table, codes, errors, vdd):
     for phase in ("p0", "p180"):
         out[phase] = moved_period(recorded_period(i_wave, phase, i_window), vdd, *shifts[phase])
 
-    q_wave, q_window = window_of(lambda s: s[1] == cq and s[2] == MID)
-    kind, code = "qtrim", qq
+    q_wave, q_window = window_of(lambda s: s[1] == cq and s[2] == qq)
+    kind, code = "qtrim", MID
+    if q_window is None:
+        q_wave, q_window = window_of(lambda s: s[1] == cq and s[2] == MID)
+        kind, code = "qtrim", qq
     if q_window is None:
         q_wave, q_window = window_of(lambda s: s[1] == MID and s[2] == qq)
         kind, code = "dcc", cq
@@ -754,12 +777,17 @@ def model_mode(folder, fig, log):
 
 def clocks_mode(folder, fig, log):
     errors = bench_errors("clocks")
-    merged, detector, offsets, added, vvp, params, final, record = train(folder, errors, log)
+    merged, detector, offsets, added, vvp, params, final, record = train(folder, errors, log, widths=UI_PERIODS + 1)
     codes = tuple(final[name] for name in CODE_FIGURES)
     for name in CODE_FIGURES:
         fig[name] = final[name]
 
-    widths = timed(log, "widths", run_widths, "train_widths", codes, errors)
+    # The fine pass holds the first-pass codes long enough for the widths, so a deck of their own
+    # runs only when the logic chose other codes.
+    widths = timed(log, "widths", fine_widths, record, codes, errors)
+    fig["widths_from_fine_pass"] = int(widths is not None)
+    if widths is None:
+        widths = timed(log, "widths", run_widths, "train_widths", codes, errors)
     widths_32 = table_widths(merged, (MID, MID, MID), errors)
     for k, w in enumerate(widths):
         fig[f"ui_w{k}_ps"] = w

@@ -277,6 +277,7 @@ def test_measure_and_tables_known_answer():
     assert out["delay.p180.rise.dcc.34"] == pytest.approx(90.6, abs=0.02)
     assert out["delay.p90.rise.dcc.32"] == pytest.approx(90.0, abs=0.02)
     assert out["delay.p270.fall.qtrim.36"] == pytest.approx(92.48, abs=0.02)
+    assert out["delay.p90.rise.qtrim.32"] == out["delay.p90.rise.dcc.32"] == pytest.approx(90.0, abs=0.02)
     assert "delay.p90.rise.qtrim.30" not in out
 
 
@@ -468,24 +469,75 @@ def test_fine_codes_reach():
     assert clockchar.fine_codes(0) == [0, 1, 2]
 
 
-def covered(segments):
-    return ({s[0] for s in segments}, {s[1] for s in segments if s[2] == 32},
-            {s[2] for s in segments if s[1] == 32})
-
-
 @pytest.mark.parametrize("codes", [(20, 45, 31), (0, 63, 1), (63, 2, 62)])
-def test_fine_parts_cover_the_single_plan(codes):
+def test_fine_parts_cover_the_codes(codes):
     dcc_i, dcc_q, qtrim_q = codes
-    single = clockchar.plan(clockchar.fine_codes(dcc_i), clockchar.fine_codes(dcc_q), [qtrim_q])
+    single = clockchar.fine_parts(dcc_i, dcc_q, qtrim_q, split=False)
     parts = clockchar.fine_parts(dcc_i, dcc_q, qtrim_q)
-    assert len(parts) == 2 and all(parts)
-    assert abs(len(parts[0]) - len(parts[1])) <= 1
-    assert qtrim_q in covered(single)[2]
-    assert clockchar.fine_parts(dcc_i, dcc_q, qtrim_q, split=False) == [single]
-    joined = covered([s for part in parts for s in part])
-    want = covered(single)
-    assert joined[0] == want[0] and joined[2] >= want[2] and joined[1] >= want[1]
-    assert not covered(parts[0])[0] & covered(parts[1])[0]
+    assert len(single) == 1 and len(parts) == 2 and all(parts)
+    assert sorted(single[0]) == sorted(parts[0] + parts[1])
+    segments = single[0]
+    assert {s[0] for s in segments} == set(clockchar.fine_codes(dcc_i))
+    assert {s[1] for s in segments if s[2] == 32} == set(clockchar.fine_codes(dcc_q))
+    extra = [s for s in segments if s[2] != 32]
+    assert extra == [(dcc_i, dcc_q, qtrim_q)]
+    # the qtrim step follows the segment at its dcc_q, so the Q dcc stays put
+    at = segments.index(extra[0])
+    assert segments[at - 1][1] == dcc_q
+    assert parts[1][0] == extra[0]
+
+
+def test_fine_parts_without_a_qtrim_step_at_32():
+    segments = clockchar.fine_parts(20, 45, 32, split=False)[0]
+    assert all(s[2] == 32 for s in segments)
+
+
+def qtrim_step_delays(segments, base, step):
+    """Delays of every segment: 90 ps plus 0.3 ps a dcc code, plus a qtrim step on the Q phases."""
+    out = {}
+    for index, (i, dq, qq) in enumerate(segments):
+        for phase in PHASES:
+            code = i if phase in ("p0", "p180") else dq
+            for edge in ("rise", "fall"):
+                value = base + 0.3 * (code - 32)
+                if phase in ("p90", "p270") and qq != 32:
+                    value += step
+                out[(phase, edge, index)] = value
+    return out
+
+
+def test_tables_qtrim_step_on_the_reference():
+    segments = [(12, 50, 32), (12, 50, 28)]
+    delays = qtrim_step_delays(segments, 90.0, -0.8)
+    reference = {f"delay.{p}.{e}.qtrim.32": 91.5 for p in ("p90", "p270") for e in ("rise", "fall")}
+    out = clockchar.tables(delays, segments, reference)
+    assert out["delay.p90.rise.dcc.50"] == pytest.approx(95.4)
+    assert out["delay.p270.fall.qtrim.28"] == pytest.approx(91.5 - 0.8)
+    assert "delay.p90.rise.dcc.28" not in out and "delay.p90.rise.qtrim.50" not in out
+    # the model's Q path at (50, 28): dcc + qtrim - qtrim(32) gives the measured delay
+    model = out["delay.p90.rise.dcc.50"] + out["delay.p90.rise.qtrim.28"] - reference["delay.p90.rise.qtrim.32"]
+    assert model == pytest.approx(delays[("p90", "rise", 1)])
+
+
+def test_tables_qtrim_step_needs_its_dcc_segment_and_reference():
+    segments = [(12, 50, 32), (12, 50, 28)]
+    delays = qtrim_step_delays(segments, 90.0, -0.8)
+    with pytest.raises(MeasureError):
+        clockchar.tables(delays, segments)
+    reference = {f"delay.{p}.{e}.qtrim.32": 91.5 for p in ("p90", "p270") for e in ("rise", "fall")}
+    lone = [(12, 51, 28)]
+    with pytest.raises(MeasureError):
+        clockchar.tables(qtrim_step_delays(lone, 90.0, -0.8), lone, reference)
+
+
+def test_merged_tables_lean_across_parts():
+    first, second = [(12, 50, 32)], [(12, 50, 28), (13, 51, 32)]
+    parts = [{"segments": first, "delays": qtrim_step_delays(first, 90.0, 0.0)},
+             {"segments": second, "delays": qtrim_step_delays(second, 90.0, 0.6)}]
+    reference = {f"delay.{p}.{e}.qtrim.32": 92.0 for p in ("p90", "p270") for e in ("rise", "fall")}
+    out = clockchar.merged_tables(parts, reference)
+    assert out["delay.p90.fall.qtrim.28"] == pytest.approx(92.6)
+    assert out["delay.p0.rise.dcc.13"] == pytest.approx(84.3)
 
 
 def test_characterise_parts_refuses_an_empty_part(tmp_path):
@@ -507,12 +559,67 @@ def test_replay_finds_windows_in_any_part():
     out = train.replay_phases([wave_a, wave_b], record, table, (21, 45, 32), (0.0, 0.0, 0.0), VDD)
     assert np.allclose(out["p0"], train.recorded_period(wave_a, "p0", 29), atol=0.05)
     assert not np.allclose(out["p0"], train.recorded_period(wave_b, "p0", 29), atol=0.05)
-    # dcc_q 32 with qtrim at 32 is held only in the second segment of part b
+    # dcc_q 32 with qtrim 30 is held only in the first segment of part b
     out = train.replay_phases([wave_a, wave_b], record, table, (21, 32, 30), (0.0, 0.0, 0.0), VDD)
-    assert np.allclose(out["p90"], train.recorded_period(wave_b, "p90", 25), atol=0.05)
-    assert not np.allclose(out["p90"], train.recorded_period(wave_a, "p90", 25), atol=0.05)
+    assert np.allclose(out["p90"], train.recorded_period(wave_b, "p90", 19), atol=0.05)
+    assert not np.allclose(out["p90"], train.recorded_period(wave_a, "p90", 19), atol=0.05)
     with pytest.raises(MeasureError):
         train.replay_phases([wave_a, wave_b], record, table, (22, 45, 32), (0.0, 0.0, 0.0), VDD)
+
+
+def test_replay_takes_the_window_at_both_q_codes_unmoved():
+    segments = [(20, 45, 32), (20, 45, 30)]
+    record = {"parts": [{"segments": segments, "periods": [(16, 20), (26, 30)]}], "errors": (0.0, 0.0, 0.0)}
+    t = np.arange(0, 40 * clockchar.PERIOD, 1e-12)
+    square = lambda shift: np.where(((t - shift) % clockchar.PERIOD) < clockchar.PERIOD / 2, VDD, 0.0)
+    late = (t > clockchar.T_FIRST + 22 * clockchar.PERIOD) * 7e-12
+    wave = {"time": t, **{p: square(k * 40e-12 + (late if p in ("p90", "p270") else 0.0))
+                          for k, p in enumerate(PHASES)}}
+    table = {f"delay.{p}.{e}.{kind}.{c}": (1.5 * max(0, 32 - c) if kind == "qtrim" and c in (30, 31) else 0.0)
+             for p in PHASES for e in ("rise", "fall") for kind in ("dcc", "qtrim") for c in range(64)}
+    out = train.replay_phases([wave], record, table, (20, 45, 30), (0.0, 0.0, 0.0), VDD)
+    assert np.allclose(out["p90"], train.recorded_period(wave, "p90", 29), atol=0.05)
+    # at qtrim 31 the window at qtrim 32 is moved by the table instead
+    out = train.replay_phases([wave], record, table, (20, 45, 31), (0.0, 0.0, 0.0), VDD)
+    assert not np.allclose(out["p90"], train.recorded_period(wave, "p90", 19), atol=0.05)
+    assert np.allclose(out["p90"], train.moved_period(train.recorded_period(wave, "p90", 19), VDD, 1.5, 1.5),
+                       atol=0.05)
+
+
+def write_wave(path, wave):
+    columns = []
+    for phase in PHASES:
+        columns += [wave["time"], wave[phase]]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_widths_from_the_fine_pass_window(tmp_path, monkeypatch):
+    monkeypatch.setattr(train.spice, "vdd", lambda: VDD)
+    segments = [(12, 50, 32), (13, 52, 29)]
+    window = train.UI_PERIODS + 1
+    changes, periods, stop = clockchar.schedule(segments, long={(13, 52, 29): window})
+    assert periods[1][1] - periods[1][0] == window
+    # Q phases 1.2 ps late in the second segment, so its UI widths are 41.2, 38.8, 41.2, 38.8 ps
+    delays = [{(p, e): 90.0 + (1.2 if k == 1 and p in ("p90", "p270") else 0.0)
+               for p in PHASES for e in ("rise", "fall")} for k in range(2)]
+    write_wave(tmp_path / "wave.dat", square_wave(segments, periods, delays, stop))
+    record = {"parts": [{"folder": tmp_path, "segments": segments, "periods": periods}],
+              "first_pass": (13, 52, 29)}
+    widths = train.fine_widths(record, (13, 52, 29), (0.0, 0.0, 0.0))
+    assert widths == pytest.approx([41.2, 38.8, 41.2, 38.8], abs=0.02)
+    # other codes, or a window shorter than the widths need, give no widths
+    assert train.fine_widths(record, (13, 52, 30), (0.0, 0.0, 0.0)) is None
+    short = dict(record, parts=[dict(record["parts"][0], periods=[periods[0], (periods[1][0], periods[1][0] + 2)])])
+    assert train.fine_widths(short, (13, 52, 29), (0.0, 0.0, 0.0)) is None
+    (tmp_path / "wave.dat").write_text("garbled\n")
+    with pytest.raises(train.spice.SimError):
+        train.fine_widths(record, (13, 52, 29), (0.0, 0.0, 0.0))
+
+
+def test_fine_parts_measure_the_first_pass_codes_for_widths():
+    assert (0, 30, 32) not in clockchar.fine_parts(0, 30, 32, split=False)[0]
+    assert (0, 30, 32) in clockchar.fine_parts(0, 30, 32, split=False, widths=True)[0]
+    assert clockchar.fine_parts(20, 45, 32, split=False, widths=True) == clockchar.fine_parts(20, 45, 32, split=False)
 
 
 def test_doubled_wires_from_signoff_setting_or_header(monkeypatch, tmp_path):

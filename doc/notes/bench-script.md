@@ -42,7 +42,7 @@ Each detector gets an added offset of 3 sigma, with the sign that opposes the co
 
 The model and lane modes use the bench's case (I +8 ps, Q -8 ps, quadrature +0.5 ps). The clocks mode takes its duty errors from `$SIGNOFF_DUTY_I_PS` and `$SIGNOFF_DUTY_Q_PS`, with quadrature +0.5 ps.
 
-The UI widths of the clocks mode are the intervals between the rising edges of p0, p90, p180 and p270, averaged over five periods after the trim passes' start-up. Their halves must agree within 0.05 ps. Over five periods they lie within 0.0004 ps of nine at typical (four cases, build/signoff/hold-clocks-typical).
+The UI widths of the clocks mode are the intervals between the rising edges of p0, p90, p180 and p270, averaged over eight periods (a nine-period window) after the trim passes' start-up, as the architecture (Benches and rows) defines them. Their halves must agree within 0.05 ps. A five-period window gave widths within 0.0004 ps of the nine-period window at typical (four cases, build/signoff/hold-clocks-typical), but it averaged fewer periods than the definition asks, so the window is nine periods again. When the logic keeps the first-pass codes, the widths come from the fine pass's nine-period window at those codes instead of a deck of their own (note on the trim passes, UI widths from the fine pass).
 
 ### Detector check
 

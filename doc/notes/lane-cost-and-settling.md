@@ -149,6 +149,8 @@ The singular matrix came from the gate-only loads, whose source, drain and bulk 
 
 No run reported a singular matrix, where every earlier 2 ps run at fast had reported one right after the start. The repeat at 2 ps gave the same figures to the last digit. The 2 ps step moved the eye by 0.93 mV, three times what it moved at slow, and 1.5 ps moved it by 0.27 mV, so the lane runs at 1.5 ps at fast. The first 2 ps deck's CPU is taken from its wall time, because its bench stopped later in the replay.
 
+A 1.75 ps step at fast was tried as well, on the codes of the CI run of bcfee44 (dcc I 15, dcc Q 49, qtrim Q 30, tail 25, FFE 16/8/0, the lane deck alone in a scratch run). It stopped with "Timestep too small" at 7.05 ns, so the fast lane keeps 1.5 ps.
+
 The scan replay at fast keeps 1 ps. At 1 ps on the 1 ps lane it gave no bracket miss (scan upper 64.09 mV against the pad's 60.09 mV, lower -59.78 against -59.86 mV) for 628 CPU s. At 2 ps on the 2 ps lane its first deck ended on two equal time points, which the measurement refused, and both steps gave singular-matrix warnings at its operating point at the gate-only clock loads of its front end (nld_pcb). On the 1.5 ps lane the 1 ps replay gave the same codes and scan levels, with the pad's edges within 0.04 mV (60.13 and -59.83 mV), for 595 CPU s. Later, with the held clock loads, the replay ran at 1 ps and at 1.5 ps on that same 1.5 ps lane recording, side by side (scratch runs). Both found the same codes (upper 79 and 49, lower 50 and 78), the same scan levels (62.05 and -57.79 mV) and the same DAC drift (0.048 mV), with no bracket miss. Its rounds cost 447 CPU s at 1.5 ps against 628 s at 1 ps, so the replay now takes the lane's step at every corner. Each round now runs a deck for each search side by side. On the fast lane of a later training (scratch runs on one recording) the first round took 74 s of wall time against 5.2 minutes in one deck, with the same codes and levels. At fast a deck with a single front end found no operating point in the second round (singular matrix at a DAC source's drain in mondac), so a round whose search fails that way runs again in one deck, which found its operating point in every run so far. That cost 4 s in the scratch run. The replay's front end now holds the drains of those clock loads off their rails as well, like the slice's loads; that change was first run in the sign-off run that the datasheet names.
 
 Runs: build/signoff/fast-lane-2ps (`signoff sim` of the lane bench with 2 ps at fast, which trained and stopped in the replay), and fast-lane-1ps, fast-lane-1p5ps and fast-lane-2ps-repeat beside it (the lane deck run from that training). The typical and slow lanes were not rerun with the held loads.

@@ -97,6 +97,34 @@ What is left after the hold falls by about half a period, the dcc bias recoverin
 
 At fast about half the decks find no operating point and start from zero with ramped supplies. The clock path then passes no edge for about 7 periods, so such a deck holds the averages for 11 periods and starts its first window after 17 (14 in the coarse pass). Its windows are those of the schedule it ran, which the fine pass's record keeps for the detector check of the model bench.
 
+## Coarse codes and the fine pass's qtrim segment
+
+The coarse pass only steers the fine pass, which covers the dcc codes within two of the first-pass codes and asks for another pass when a final code lands more than one code away. We took the coarse tables of 19 trainings of the clean-clone CI run of bcfee44 (twelve clocks runs, four lanes and three model runs; the slow doubled-wire lane printed no offsets, since it failed its settling check), dropped the entries at dcc codes 16 and 48, and ran the model on what was left, with each run's own detector parameters, offsets and clock errors. In every case the first-pass codes came out within one code of that run's final codes, so none would have needed a second fine pass. A quadratic through codes 0, 32 and 63 did no better than the straight lines that the model draws between table entries. The coarse pass now runs dcc codes 0, 32 and 63, with the two qtrim segments right after the segment at 32, so each qtrim step waits one period instead of a dcc jump. It simulates 5.74 ns where it simulated 7.66 ns.
+
+The fine pass used to measure the first-pass qtrim code with the Q dcc back at 32, and that return of 15 to 25 codes held the deck for seven or eight periods while the detector tail decayed. The qtrim segment now sits at the first-pass dcc codes, right after the segment at those codes with qtrim at 32, so only the qtrim moves. Its table entry is the qtrim's step at that dcc code, measured against the segment before it, added to the coarse table's entry at qtrim 32. The model adds the dcc entry and the qtrim step, so at the first-pass codes it reads exactly the measured delay. The detector check takes the Q phases from this window when the chosen codes are the first-pass codes. The fine pass about codes 13, 52, 29 now simulates 7.02 ns instead of 8.14 ns.
+
+The clocks bench at slow (`signoff sim`, schematic, build/signoff/cut3-clocks-slow) against the CI run of bcfee44, with the same codes in every case:
+
+| Duty error I, Q | ui_spread, CI run | ui_spread, now | Model's spread, CI run | Model's spread, now | Coarse CPU s | Fine CPU s | Bench CPU s |
+|---|---|---|---|---|---|---|---|
+| +8, -8 | 0.8343 ps | 0.8343 ps | 0.975 ps | 0.835 ps | 161 to 115 | 183 to 149 | 470 to 401 |
+| +8, +8 | 0.5229 ps | 0.5231 ps | 0.533 ps | 0.526 ps | 167 to 112 | 199 to 155 | 488 to 408 |
+| -8, -8 | 0.8176 ps | 0.8174 ps | 0.886 ps | 0.813 ps | 162 to 112 | 197 to 155 | 477 to 406 |
+| -8, +8 | 0.6350 ps | 0.6349 ps | 0.625 ps | 0.631 ps | 164 to 118 | 196 to 149 | 482 to 406 |
+
+The model's spread now lies within 0.006 ps of the transistors' in every case, because its Q delay at the chosen codes is a measured one. The widths deck grew from a five-period to a nine-period window (83 to 88 CPU s against 58 to 67 s), so the widths are averaged over the eight periods that the architecture (Benches and rows) defines, and the widths moved by 0.0002 ps at most. The machine's load was near 9 on 8 cores in the new run and about the same in the CI run.
+
+## UI widths from the fine pass
+
+In the clocks bench the fine pass holds its segment at the first-pass codes for nine periods, seven more than the other segments. When the logic keeps those codes, the UI widths come from that window, which opens after at least 27 periods of the deck and one period after a qtrim step. Otherwise the bench runs its widths deck at the chosen codes as before, and the figure widths_from_fine_pass says which. Both windows pass the same check (the halves of each width within 0.05 ps). The clocks bench at typical (`signoff sim`, schematic, build/signoff/cut3-clocks-typical) took the widths from the fine pass in two of its four cases. In those two we ran the widths deck at the same codes afterwards, in the same run folders:
+
+| Duty error I, Q | Codes | Widths, fine pass (ps) | Widths, own deck (ps) | ui_spread, fine pass | ui_spread, own deck | ui_spread, CI run of bcfee44 |
+|---|---|---|---|---|---|---|
+| +8, -8 | 13, 52, 29 | 39.917, 40.115, 40.494, 39.474 | 39.917, 40.116, 40.494, 39.473 | 1.0197 ps | 1.0210 ps | 1.0211 ps |
+| +8, +8 | 13, 13, 26 | 39.766, 40.262, 39.772, 40.201 | 39.765, 40.263, 39.772, 40.200 | 0.4959 ps | 0.4975 ps | 0.4974 ps |
+
+In the other two cases the logic moved qtrim by one code from the first pass, and the widths deck gave 1.2119 ps (-8, -8; 1.2122 ps in the CI run) and 0.9649 ps (-8, +8; 0.9647 ps). A clocks run cost 403 to 406 CPU s with the widths from the fine pass and 489 to 494 s with its own widths deck, on a machine loaded near 6 to 9.
+
 ## Cost
 
 CPU seconds of one training's trim passes (coarse, then one fine pass), run alone at the bench's clock errors:
