@@ -17,6 +17,7 @@ LEVEL_BEFORE_RISE = 2e-12      # the pad level a decision saw
 STEP_FROM, STEP_TO = 65e-12, 110e-12    # after the rising edge, so the sa has decided and the input settles by the next
 CHANGE_BEFORE = 60e-12         # code, swap and start level change this long before a segment's first edge
 SETTLE_CLOCKS = 3              # decisions discarded after a change of code or swap
+SEED_SETTLE_CLOCKS = 2         # seeds only: the bias dip has recovered to 0.01 mV within two decisions
 RESOLUTION_MV = 0.5
 IREF = 25e-6
 MAX_STEP = 2e-12
@@ -30,6 +31,13 @@ SEEDS = range(1, 21)
 LEVEL_CODES = (34, 64, 94)     # about -150, 0 and +150 mV, where the scan meets the pad eye's inner edges
 BITS = 7
 ZERO_CODE = 64
+REFERENCE = (ZERO_CODE, 0)     # a seed's offset is found here first, with the full scan range
+
+# The other five segments of a seed start from the reference's offset on the same 0.25 mV grid, so
+# they end in the same bracket. They differed from it by 8.5 mV at most in the 20 seeds at each corner,
+# so +-15.75 mV of range is enough and saves three decisions a segment.
+NEAR_FIRST_MV, NEAR_DECISIONS = 8.0, 7
+
 # Pad common mode of the lane at each corner; the slow figure is the driver's, the others are its range ends.
 PAD_CM = {"typical": 0.50, "slow": 0.425, "fast": 0.56}
 BIAS_SETTLE_MV = 0.1           # DAC bias, first against last quarter of a segment's last four decisions
@@ -144,8 +152,10 @@ def rise_time(n):
     return FIRST_RISE + n * PERIOD
 
 
-def segment_plan(segments):
+def segment_plan(segments, settle=SETTLE_CLOCKS):
     """Start index of each segment's edges and the run's stop time."""
+    if isinstance(settle, bool) or not isinstance(settle, int) or settle < 1:
+        raise MeasureError(f"a segment discards at least one decision, got {settle!r}")
     starts, n = [], 0
     for code, swap, start_mv, first_mv, count in segments:
         code_bits(code)
@@ -155,7 +165,7 @@ def segment_plan(segments):
             raise MeasureError("a segment needs at least two decisions")
         scalar(start_mv, "start level")
         starts.append(n)
-        n += SETTLE_CLOCKS + count
+        n += settle + count
     return starts, rise_time(n) + PERIOD / 2
 
 
@@ -180,14 +190,14 @@ def pulses_pwl(pulses, tstop, ramp=5e-12):
     return "pwl(" + " ".join(f"{t:.5e} {v:.6g}" for t, v in points) + ")"
 
 
-def segment_deck(folder, segments, cell_text, front, vdd, cm):
+def segment_deck(folder, segments, cell_text, front, vdd, cm, settle=SETTLE_CLOCKS):
     """One transient of the front end running the segments (code, swap, start_mv, first_mv, decisions).
 
     The differential pad level vd is the segment's start level plus an accumulator that the sa's own
     decisions drive, a halving step after each one, down when the pad reads high. The pads are ideal
     sources about a static common mode, so every level is the pad-pin level itself."""
     front_text, (inp, inn) = front
-    starts, tstop = segment_plan(segments)
+    starts, tstop = segment_plan(segments, settle)
     changes = {"base": [], "pol": [], "swap": []} | {f"thr{bit}": [] for bit in range(BITS)}
     steps, resets = [], []
     for (code, swap, start_mv, first_mv, count), n0 in zip(segments, starts):
@@ -199,7 +209,7 @@ def segment_deck(folder, segments, cell_text, front, vdd, cm):
         changes["pol"].append((t, 1.0 if swap == 0 else -1.0))
         resets.append((t - 20e-12, t + 30e-12, 1.0))
         for j in range(count - 1):
-            rise = rise_time(n0 + SETTLE_CLOCKS + j)
+            rise = rise_time(n0 + settle + j)
             steps.append((rise + STEP_FROM, rise + STEP_TO, first_mv * 1e-3 / 2 ** j))
     for name in changes:
         changes[name][0] = (0.0, changes[name][0][1])
@@ -253,9 +263,9 @@ wrdata wave.dat v(clk) vd v(dec) v(iref) cm ivss
 WAVE = ["clk", "vd", "dec", "bias", "cm", "i_vss"]
 
 
-def run_segments(folder, segments, cell_text, front):
+def run_segments(folder, segments, cell_text, front, settle=SETTLE_CLOCKS):
     vdd, cm = spice.vdd(), PAD_CM[spice.corner()]
-    text, tstop, starts = segment_deck(folder, segments, cell_text, front, vdd, cm)
+    text, tstop, starts = segment_deck(folder, segments, cell_text, front, vdd, cm, settle)
     spice.run(folder, "front.cir", text, tstop, timeout=1800)
     wave = spice.read_wrdata(folder / "wave.dat", WAVE)
     return wave, starts, vdd
@@ -313,13 +323,13 @@ def settled(t, y, start, stop, limit, name):
     return window_mean(t, y, start, stop)
 
 
-def segment_flips(wave, segments, starts, vdd):
+def segment_flips(wave, segments, starts, vdd, settle=SETTLE_CLOCKS):
     """Flip level (mV, pad differential) of each segment, with the decisions oriented to the pad."""
     t = wave["time"]
     rises = crosses(t, wave["clk"], vdd / 2, 1)
     out = []
     for k, ((code, swap, _, _, count), n0) in enumerate(zip(segments, starts)):
-        first, last = n0 + SETTLE_CLOCKS, n0 + SETTLE_CLOCKS + count - 1
+        first, last = n0 + settle, n0 + settle + count - 1
         if rises.size < last + 2:
             raise MeasureError(f"segment {k}: {rises.size} clk edges, expected {last + 2}")
         edges = rises[first:last + 1]
@@ -708,19 +718,44 @@ def bench_levels(folder):
     }
 
 
+def last_step(first_mv, decisions):
+    return first_mv / 2 ** (decisions - 2)
+
+
+def grid_shift(offset_mv, step_mv):
+    """The grid point at or below an offset (mV), on a grid of step_mv through zero."""
+    offset = scalar(offset_mv, "offset")
+    step = scalar(step_mv, "grid step", positive=True)
+    return step * float(np.floor(offset / step + 1e-6))     # a point itself must not round to the one below
+
+
 def seed_flips(folder, seed, cells, level, levels_mv):
-    """Flip levels of one mismatch instance at the level codes in both swap states."""
+    """Flip levels of one mismatch instance at the level codes in both swap states.
+
+    The reference segment runs first in a deck of its own, and the others start from the offset
+    it found."""
+    step = last_step(SCAN_FIRST_MV, SCAN_DECISIONS)
+    if last_step(NEAR_FIRST_MV, NEAR_DECISIONS) != step:
+        raise MeasureError("the near searches must end on the reference search's last step")
     draw = mismatch_draw(cells, seed)
     names = {cell: f"{cell}_seed{seed}" for cell in FRONT_CELLS}
     text = cells + "".join(variant(cells, cell, names[cell], draw[cell]) for cell in FRONT_CELLS)
     front = front_end(level, names)
-    segments = []
-    for code in LEVEL_CODES:
-        segments.append((code, 0, levels_mv[code], SCAN_FIRST_MV, SCAN_DECISIONS))
-        segments.append((code, 1, -levels_mv[code], SCAN_FIRST_MV, SCAN_DECISIONS))
-    wave, starts, vdd = run_segments(folder, segments, text, front)
-    flips = segment_flips(wave, segments, starts, vdd)
-    return {(code, swap): flip for (code, swap, _, _, _), flip in zip(segments, flips)}
+    sign = {0: 1.0, 1: -1.0}
+
+    ref_code, ref_swap = REFERENCE
+    reference = [(ref_code, ref_swap, sign[ref_swap] * levels_mv[ref_code], SCAN_FIRST_MV, SCAN_DECISIONS)]
+    wave, starts, vdd = run_segments(subfolder(folder, "reference"), reference, text, front, SEED_SETTLE_CLOCKS)
+    flips = {REFERENCE: segment_flips(wave, reference, starts, vdd, SEED_SETTLE_CLOCKS)[0]}
+
+    # the flip lies half a step past a level the search tried, so the shift keeps every start on its grid
+    shift = grid_shift(sign[ref_swap] * flips[REFERENCE] - levels_mv[ref_code], step)
+    segments = [(code, swap, sign[swap] * (levels_mv[code] + shift), NEAR_FIRST_MV, NEAR_DECISIONS)
+                for code in LEVEL_CODES for swap in (0, 1) if (code, swap) != REFERENCE]
+    wave, starts, vdd = run_segments(subfolder(folder, "near"), segments, text, front, SEED_SETTLE_CLOCKS)
+    found = segment_flips(wave, segments, starts, vdd, SEED_SETTLE_CLOCKS)
+    flips.update({(code, swap): flip for (code, swap, _, _, _), flip in zip(segments, found)})
+    return flips
 
 
 def offset_figures(base, nominal):
@@ -769,6 +804,7 @@ def main():
 
     try:
         instant = sample_instant(spice.run_dir("monitor/sample_instant"))
+        instant_cpu = spice.cpu_seconds()
         margins = timing().capture_margins(spice.run_dir("monitor/capture_margins"))
     except (MeasureError, spice.SimError):
         raise
@@ -779,6 +815,7 @@ def main():
             raise MeasureError(f"montiming gives {name} twice, or one that the front end prints already")
         figures[name] = value
         show(name, value)
+    show("sample_cpu_s", instant_cpu)
     show("cpu_s", spice.cpu_seconds())
 
 

@@ -18,6 +18,7 @@ PHASES = ["ck0", "ck90", "ck180", "ck270"]
 PHASE_EDGE = 25e-12            # 0-100 %, so 15 ps from 20 to 80 %
 FIRST_RISE = 100e-12           # first 50 % rise of ck0
 MAX_STEP = 1e-12
+COARSE_STEP = 2e-12            # the coarse pass only centres the fine one, whose span reaches 0.5 ps past each coarse point
 
 # PATH RUN
 # The lane's codes, PRBS7 in the slice's slot order. Transitions of the first PATH_SKIP bits
@@ -52,12 +53,13 @@ PRECHARGED = ["dn", "dp", "xp", "xn"]    # sa nodes reset high while clk is low
 # for an sa output that settles 28 to 48 ps after clk and is held until the next decision.
 RESET_RELEASE = 0.4e-9         # as the lane
 CAPTURE_FRAMES = 5             # ckdiv4 periods after reset release
+CAPTURE_CUT = 140e-12          # the last ckdiv4 rise comes 40 to 70 ps after ck0 at 3.3 ns, so the run ends at ck0's next rise
 SKIP_FRAMES = 2                # alignment and the first load
 DIN_AFTER_PHASE = 83e-12
 DIN_EDGE = 8e-12
 MARGIN_SETTLE_PS = 2.0
 MARKER_EDGE = {0: -1, 1: -1, 2: 1, 3: 1}    # clk edge of mondes that samples ckdiv4, per ph
-CHECK_STEP = 2e-12
+CHECK_STEP = 3e-12             # moved the margins by 0.5 ps at most against 2 ps at the three corners
 SUPPLY_RAMP = 100e-12
 
 
@@ -295,7 +297,7 @@ def step_points(ph, targets, offsets):
     return points
 
 
-def sweep(folder, name, targets_by_ph, offsets_by_ph):
+def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP):
     """One run with four monclk and sa pairs; decisions per ph and clk delays after the phase."""
     vdd = spice.vdd()
     cycles = len(next(iter(offsets_by_ph.values())))
@@ -308,7 +310,7 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph):
         body += differential_pwl(f"in{ph}", step_points(ph, targets_by_ph[ph], offsets_by_ph[ph]), VCM)
     internal = [f"xsa{ph}.{node}" for ph in range(4) for node in PRECHARGED]
     probes = [f"clk{ph}" for ph in range(4)] + [f"out{ph}" for ph in range(4)] + internal
-    w = deck(folder, name, ["monclk", "sa"], body, stop, MAX_STEP, probes)
+    w = deck(folder, name, ["monclk", "sa"], body, stop, step, probes)
 
     results = {}
     for ph in range(4):
@@ -354,7 +356,7 @@ def sample_instant(folder):
         return {ph: [phase_rise(ph, LEAD_CYCLES + n) + goal[ph] for n in range(count)] for ph in range(4)}
 
     coarse = sweep(spice_folder(folder, "coarse"), "coarse", targets(cycles_coarse),
-                   {ph: COARSE_OFFSETS_PS for ph in range(4)})
+                   {ph: COARSE_OFFSETS_PS for ph in range(4)}, COARSE_STEP)
     centres = {ph: flip_offset(COARSE_OFFSETS_PS, coarse[ph]["decisions"]) for ph in range(4)}
     fine_offsets = {ph: centres[ph] + np.linspace(-FINE_SPAN_PS / 2, FINE_SPAN_PS / 2, FINE_COUNT)
                     for ph in range(4)}
@@ -403,8 +405,9 @@ def capture_margins(folder):
     """Margins of mon[3:0] against rising ckdiv4, and the decision order, at each ph."""
     folder = Path(folder)
     vdd = spice.vdd()
-    stop = RESET_RELEASE + CAPTURE_FRAMES * FRAME
-    cycles = int(np.ceil(stop / PERIOD)) + 1
+    frames_end = RESET_RELEASE + CAPTURE_FRAMES * FRAME
+    stop = frames_end - CAPTURE_CUT
+    cycles = int(np.ceil(frames_end / PERIOD)) + 1
     waves, streams = {}, {}
 
     # One short run a ph, each with its own divider. rstn is released as in the lane but driven
@@ -426,8 +429,9 @@ def capture_margins(folder):
         probes = ["ckdiv4", "clk", "mon0", "mon1", "mon2", "mon3"]
         run = spice_folder(folder, f"capture{ph}")
 
-        # Gear integration and a 2 ps maximum step, because the trapezoidal rule or a 5 ps step
-        # stopped the transient with a time step too small near ck0 edges at typical.
+        # Gear integration and a 3 ps maximum step, because the trapezoidal rule or a 5 ps step
+        # stopped the transient with a time step too small near ck0 edges at typical, and 4 ps
+        # cost more than 3 ps and moved a margin by 0.9 ps.
         waves[ph] = deck(run, "capture", ["monclk", "mondes", "div"], body, stop, CHECK_STEP, probes,
                          from_zero=True, options=" method=gear")
     return capture_figures(waves, streams, vdd)

@@ -309,3 +309,72 @@ def test_dac_reach_is_the_nearer_end():
 def test_bracket_beyond_the_dac_fails():
     with pytest.raises(MeasureError):
         FakeCharacterisation().bracket([(400.0, 1)])
+
+
+# SEED SEARCH
+
+def test_segment_plan_counts_the_settle_clocks():
+    segments = [(34, 0, -150.0, 64.0, 10), (34, 1, 150.0, 16.0, 8)]
+    starts, stop = monitor.segment_plan(segments, settle=2)
+    assert starts == [0, 12]
+    assert stop == pytest.approx(monitor.rise_time(22) + monitor.PERIOD / 2)
+    assert monitor.segment_plan(segments)[0] == [0, 13]
+    for bad in (0, 1.5, True):
+        with pytest.raises(MeasureError):
+            monitor.segment_plan(segments, settle=bad)
+
+
+def test_grid_shift_takes_the_point_below():
+    assert monitor.grid_shift(30.875, 0.25) == pytest.approx(30.75)
+    assert monitor.grid_shift(-30.875, 0.25) == pytest.approx(-31.0)
+    assert monitor.grid_shift(0.125, 0.25) == pytest.approx(0.0)
+    for offset, step in ((float("nan"), 0.25), (1.0, 0.0), (1.0, -0.25)):
+        with pytest.raises(MeasureError):
+            monitor.grid_shift(offset, step)
+
+
+LEVELS = {34: -159.458, 64: 0.86, 94: 160.924}
+
+
+def ideal_seed(monkeypatch, tmp_path, thresholds):
+    """seed_flips on an ideal comparator that reads high above thresholds[(code, swap)]."""
+    def run_segments(folder, segments, text, front, settle):
+        assert settle == monitor.SEED_SETTLE_CLOCKS and "mondac_seed5" in text
+        return None, None, None
+
+    def segment_flips(wave, segments, starts, vdd, settle):
+        out = []
+        for code, swap, start, first, count in segments:
+            levels, reads = search(thresholds[(code, swap)], start, first, count)
+            out.append(monitor.flip_level(levels, reads))
+        return out
+
+    monkeypatch.setattr(monitor, "run_segments", run_segments)
+    monkeypatch.setattr(monitor, "segment_flips", segment_flips)
+    monkeypatch.setattr(monitor, "subfolder", lambda base, name: tmp_path / name)
+    cells = "".join((monitor.spice.ROOT / "circuits" / f"{c}.sp").read_text() for c in monitor.FRONT_CELLS)
+    level = (monitor.spice.ROOT / "circuits" / "monitor.sp").read_text()
+    return monitor.seed_flips(tmp_path, 5, cells, level, LEVELS)
+
+
+def test_seed_search_ends_in_the_full_search_bracket(monkeypatch, tmp_path):
+    offset = {34: 30.93, 64: 30.41, 94: 23.02}
+    thresholds = {}
+    for code, level in LEVELS.items():
+        thresholds[(code, 0)] = level + offset[code]
+        thresholds[(code, 1)] = -(level + offset[code] - 1.7)
+    flips = ideal_seed(monkeypatch, tmp_path, thresholds)
+    assert sorted(flips) == sorted(thresholds)
+    for (code, swap), threshold in thresholds.items():
+        start = LEVELS[code] if swap == 0 else -LEVELS[code]
+        levels, reads = search(threshold, start, monitor.SCAN_FIRST_MV, monitor.SCAN_DECISIONS)
+        assert flips[(code, swap)] == pytest.approx(monitor.flip_level(levels, reads), abs=1e-9)
+        assert flips[(code, swap)] == pytest.approx(threshold, abs=0.125)
+
+
+def test_seed_search_fails_beyond_its_near_range(monkeypatch, tmp_path):
+    thresholds = {(code, 0): level + 30.0 for code, level in LEVELS.items()}
+    thresholds |= {(code, 1): -(level + 30.0) for code, level in LEVELS.items()}
+    thresholds[(94, 1)] -= 20.0
+    with pytest.raises(MeasureError):
+        ideal_seed(monkeypatch, tmp_path, thresholds)

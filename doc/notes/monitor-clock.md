@@ -27,11 +27,11 @@ The deserialiser (mondes) shifts din into four flip-flops on rising clk. din is 
 
 ## Measurement
 
-`sample_instant` first runs the real path (muxes, pre-drivers, driver, pads and channel) with the lane's codes and 36 PRBS7 bits at a 2 ps maximum step, and takes the time from the 50 % rise of the phase that opens each slot to the pad's zero crossing. It then drives four monclk and sa pairs, one for each ph, from ideal phases with 15 ps edges. Each cycle the sa input steps from -40 mV to +40 mV at its own offset from the target. A coarse pass in 3 ps steps and a fine pass in 0.5 ps steps find where the decision flips. The same runs read the sa's precharged nodes (dn, dp, xp, xn) where clk first rises through 10 % of the supply.
+`sample_instant` first runs the real path (muxes, pre-drivers, driver, pads and channel) with the lane's codes and 36 PRBS7 bits at a 2 ps maximum step, and takes the time from the 50 % rise of the phase that opens each slot to the pad's zero crossing. It then drives four monclk and sa pairs, one for each ph, from ideal phases with 15 ps edges. Each cycle the sa input steps from -40 mV to +40 mV at its own offset from the target. A coarse pass in 3 ps steps of offset (at a 2 ps maximum time step, since it only centres the fine pass) and a fine pass in 0.5 ps steps of offset (at 1 ps) find where the decision flips. The same runs read the sa's precharged nodes (dn, dp, xp, xn) where clk first rises through 10 % of the supply.
 
 The target for every ph is the mean over all pad crossings of the run plus half a UI. The crossings fall into two groups about 2.5 ps apart, depending on the bits before them, and with 36 bits one slot may hold only one group (at typical slot 3 has only the late group and slot 2 only the early one). The slot means therefore spread from 23.7 to 28.5 ps at typical by the pattern, not by the slot. The clock delay itself is equal for the four ph within 0.02 ps. The error against each slot's own mean is still reported as `sample_from_slot_middle_ps`.
 
-`capture_margins` makes one short run for each ph. Each run holds ideal phases, the real monclk, the real mondes and the real divider on ck0, with rstn released at 0.4 ns with a 30 ps ramp as in the lane. rstn is driven stiffly rather than through the lane's 1 kohm, because that node stopped the transient with a time step too small. The runs start from zero with the supply ramped over 100 ps, because the latches have many operating points and the operating point did not converge. They use Gear integration and a 2 ps maximum step (see the open points). In these runs ck180 and ck270 are the complements of ck0 and ck90 taken from controlled sources, because four pulse sources put pairs of breakpoints a rounding error apart. `sample_instant` keeps four pulse sources, because its operating point failed with the controlled sources. The sa is replaced by an ideal CMOS din that changes 83 ps after each rise of phase ph and carries a known PRBS7 stretch. clk rises 35 to 55 ps after that edge, so din stands for an sa output that settles 28 to 48 ps after clk. Each run covers 3.6 ns. The words read at the rising ckdiv4 edges from the third one on must match the din stream at exactly one alignment, so a swapped bit order or a slip of one decision fails. The runs also give the time between the clk edge that samples ckdiv4 and the nearest ckdiv4 edge (`marker_gap_ps`). A run counts as settled when clk and ckdiv4 keep their place against the phases within 2 ps over the window.
+`capture_margins` makes one short run for each ph. Each run holds ideal phases, the real monclk, the real mondes and the real divider on ck0, with rstn released at 0.4 ns with a 30 ps ramp as in the lane. rstn is driven stiffly rather than through the lane's 1 kohm, because that node stopped the transient with a time step too small. The runs start from zero with the supply ramped over 100 ps, because the latches have many operating points and the operating point did not converge. They use Gear integration and a 3 ps maximum step (see the open points), and each stops at the ck0 rise that follows the last ckdiv4 rise it reads. In these runs ck180 and ck270 are the complements of ck0 and ck90 taken from controlled sources, because four pulse sources put pairs of breakpoints a rounding error apart. `sample_instant` keeps four pulse sources, because its operating point failed with the controlled sources. The sa is replaced by an ideal CMOS din that changes 83 ps after each rise of phase ph and carries a known PRBS7 stretch. clk rises 35 to 55 ps after that edge, so din stands for an sa output that settles 28 to 48 ps after clk. Each run covers 3.46 ns. The words read at the rising ckdiv4 edges from the third one on must match the din stream at exactly one alignment, so a swapped bit order or a slip of one decision fails. The runs also give the time between the clk edge that samples ckdiv4 and the nearest ckdiv4 edge (`marker_gap_ps`). A run counts as settled when clk and ckdiv4 keep their place against the phases within 2 ps over the window.
 
 ## Results
 
@@ -66,5 +66,5 @@ The sample instant moves by +10.3 ps from typical to slow and by -6.6 ps to fast
 ## Open points
 
 - At slow the sa's dn and dp still start evaluation 14 mV below the supply and 6.6 mV apart, so a small memory of the last decision may remain. Its effect on the threshold has not been measured.
-- `capture_margins` costs 194 to 219 CPU seconds at a corner and `sample_instant` about 130, against the 60 seconds aimed at. With a 5 ps maximum step the capture cost 113 to 140 seconds, but the transient stopped with a time step too small near ck0 edges in some runs (ph 0 at 0.985 ns and ph 2 at 1.065 ns, typical), with either integration method. A 2 ps step with Gear integration completed. The cost is ruled by the device count of mondes and monclk, since the phase edges hold the time step near 2.5 ps.
+- `capture_margins` costs 194 to 219 CPU seconds at a corner and `sample_instant` about 130, against the 60 seconds aimed at. With a 5 ps maximum step the capture cost 113 to 140 seconds, but the transient stopped with a time step too small near ck0 edges in some runs (ph 0 at 0.985 ns and ph 2 at 1.065 ns, typical), with either integration method. A 2 ps step with Gear integration completed. A 3 ps step moved the capture margins by 0.6 ps at most against 2 ps at the three corners and cost less, while a 4 ps step cost more than 3 ps and moved a margin by 0.9 ps, so the runs use 3 ps. The cost is ruled by the device count of mondes and monclk, since the phase edges hold the time step near 2.5 ps.
 - The capture runs use stiff ideal phases, so the four phases see no loading from monclk. In the slice each phase carries one monclk load.

@@ -39,6 +39,8 @@ The bench finds the levels in two ways on nominal devices:
 - Static levels come from operating points with the sa in reset. For each code, two points 1 mV apart about the last estimate give the pad differential at which the sa input differential is zero, and the passes repeat until no level moves by more than 0.05 mV. All 128 codes take one ngspice run a pass.
 - Decided levels come from a transient in which the sa decides once per 160 ps and a halving search moves the pad level, three decisions discarded after every code change.
 
+The mismatch seeds search their flips in one deck a seed. Each seed first decides code 64 in swap state 0 over the full range, then the other five segments (codes 34, 64 and 94 in both swap states) start their halving search from that offset on the same 0.25 mV grid with an 8 mV first step, so they end in the bracket that the full search would reach and take 7 decisions instead of 10. In the CI run of bcfee44 no segment lay more than 8.5 mV from its seed's code-64 offset at any corner, against the ±15.75 mV that the shorter search reaches, and a flip outside that reach fails the bench. A seed deck discards two decisions after each change instead of three, since the bias dip has recovered to 0.01 mV within two (see Bias moved with code changes and sa kicks). At typical, slow and fast (`signoff sim`, schematic) the worst residual moved by 0.001 mV at most and the rms by 0.011 mV at most, and 10 of the 120 flips at typical moved by one 0.25 mV bracket.
+
 Each bench decides levels only at the codes its own rows read, and a read at any other code fails. The monitor bench decides codes 0, 34, 64, 94 and 127. The model bench decides code 64 and each scan edge's code with the code before it. The lane's replay decides the codes of its pad edges and of the edges its search finds. An earlier map took decided levels at 31 grid codes and interpolated between them, which cost about 300 CPU s in every bench that read it.
 
 ## Design failures
