@@ -28,16 +28,21 @@ FRONT_END = ["monswap", "mondac", "monclk", "sa"]
 START_PERIODS = 2              # deck start-up ahead of the first code
 SETTLE_PERIODS = 2             # after every code change
 CODES_A_ROUND = 2              # each search takes its next code and one beyond
+LATER_CODES = 1                # a missed prediction was one code off at every corner, so later rounds judge one code
 MAX_CODES = 12                 # codes judged a search
 MIN_SAMPLES = 8                # 1s and 0s each, in the window
 CODE_EDGE = 10e-12
 CLOCK_TOLERANCE = 20e-12       # replayed monitor clock against the characterised instant
 REPLAY_SKEW = 2e-12            # replayed p0 against the recording
 SETTLE_LIMIT_MV = 0.3          # DAC reference node, a tenth of a step at full scale
+REPLAY_STEP = {"slow": 3e-12}  # same codes and DAC drift as the lane's 2 ps on two slow recordings, a third less CPU
 
 # Joins between replayed segments sit 20 ps ahead of a rising p0, midway between two phase
 # edges, so every phase is flat where the recording restarts.
 JOIN_BEFORE_P0 = 20e-12
+
+POINT_MARKS = ("operating point", "end of operating point")
+FREE_NODES = ("xfe", "iref", "padp", "padn")    # a search's nets that no source drives
 
 
 class Pending(Exception):
@@ -383,11 +388,14 @@ def code_source(name, codes, bit, vdd, joins):
     return f"V{name} {name} 0 pwl(" + " ".join(f"{t:.6g} {v:.4g}" for t, v in points) + ")"
 
 
-def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, table):
+def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, table,
+         voltages=None, operating_point=False):
     """One transient: an own front end for every search, each replaying its codes in turn.
 
     The deck starts from its operating point rather than from zero. The DAC's reference carries
-    its decoupling, which a ramped start leaves several ns from settled."""
+    its decoupling, which a ramped start leaves several ns from settled. With operating_point the
+    deck only solves and prints that point, and voltages (one search's, as from split_point)
+    become the nodeset of a transient."""
     phase = {"ph1": "vdd" if SLOT & 2 else "0", "ph0": "vdd" if SLOT & 1 else "0"}
     lines = ["* Llavo scan replay", f".include {header}", f".include {cells}", front,
              "* RECORDED PADS AND PHASES",
@@ -414,6 +422,12 @@ def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, tabl
                   f"Xfe{k} " + " ".join(pins[name] for name in ports) + " monfront", ""]
         _, _, clk, outp, outn = nets["sa"]
         saved += [f"v(xfe{k}.{net})" for net in (clk, outp, outn)] + [f"v(iref{k})"]
+    if voltages:
+        lines += [f".nodeset v({name})={value:.9g}" for name, value in voltages.items()]
+    if operating_point:
+        lines += [".options klu rshunt=1e12", ".control", "op", f'echo "{POINT_MARKS[0]}"', "print all",
+                  f'echo "{POINT_MARKS[1]}"', ".endc", ".end"]
+        return "\n".join(lines) + "\n", []
     lines += [".options klu rshunt=1e12",
               ".control",
               f"set xtrtol={lane.XTRTOL}",
@@ -479,10 +493,15 @@ def unique_times(data):
     return {name: np.asarray(values)[keep] for name, values in data.items()}
 
 
-def replay_round(folder, number, recording, plans, front, vdd, delay, step=None):
+def replay_step(corner):
+    return REPLAY_STEP.get(corner) or lane.MAX_STEP.get(corner, lane.DEFAULT_STEP)
+
+
+def replay_round(folder, number, recording, plans, front, vdd, delay, step=None, voltages=None, point_only=False):
     """Replay one round of codes. Returns, for each plan, the first hit index of each code
     (None when clean), the largest move of a DAC reference node over a code's window, and the
-    front-end time simulated."""
+    front-end time simulated. The transient's operating point starts from voltages when given.
+    With point_only the deck only solves its operating point, returned for each plan."""
     folder = Path(folder)
     text, ports, nets = front
     lead = START_PERIODS * PERIOD
@@ -497,9 +516,13 @@ def replay_round(folder, number, recording, plans, front, vdd, delay, step=None)
     write_table(folder / table, replay_time, values)
     header = spice.header(folder)
     cells = spice.cells(folder, FRONT_END)
-    # The lane's step. At fast, 1.5 ps found the same codes and edges as 1 ps on one recording.
-    step = step or lane.MAX_STEP.get(spice.corner(), lane.DEFAULT_STEP)
-    text_deck, saved = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table)
+    # Else the lane's step. At fast, 1.5 ps found the same codes and edges as 1 ps on one recording.
+    step = step or replay_step(spice.corner())
+    if point_only:
+        point, _ = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table,
+                        operating_point=True)
+        return split_point(usable_point(spice.run(folder, f"replay{number}_op.sp", point), number), len(plans))
+    text_deck, saved = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table, voltages)
     spice.run(folder, f"replay{number}.sp", text_deck, tstop=tstop)
     data = unique_times(spice.read_wrdata(folder / table.replace(".txt", ".dat"), saved))
     t = data["time"]
@@ -528,6 +551,48 @@ def replay_round(folder, number, recording, plans, front, vdd, delay, step=None)
     return results, drift, tstop * len(plans)
 
 
+def operating_voltages(log_text):
+    """Node voltages that ngspice printed as 'name = value' between the operating point's marks,
+    branch currents left out."""
+    parts = re.split(rf"(?m)^(?:{POINT_MARKS[0]}|{POINT_MARKS[1]})\s*$", log_text)
+    if len(parts) != 3:
+        raise MeasureError("no single marked operating point in the log")
+    voltages = {}
+    for name, value in re.findall(r"(?m)^([a-z0-9_.]+)\s*=\s*(\S+)\s*$", parts[1]):
+        try:
+            voltages[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"node {name} is {value!r} in the operating point") from None
+        if not np.isfinite(voltages[name]):
+            raise MeasureError(f"node {name} is {value} in the operating point")
+    if not any(name.startswith("xfe") for name in voltages):
+        raise MeasureError("no front-end node in the operating point")
+    return voltages
+
+
+def split_point(voltages, count):
+    """Each search's share of a deck's operating point, named as in a deck of its own."""
+    out = []
+    for k in range(count):
+        own = {}
+        for name, value in voltages.items():
+            found = re.fullmatch(rf"({'|'.join(FREE_NODES)}){k}(\..+)?", name)
+            if found:
+                own[f"{found.group(1)}0{found.group(2) or ''}"] = value
+        if not any(name.startswith("xfe0.") for name in own):
+            raise MeasureError(f"no node of search {k} in the operating point")
+        out.append(own)
+    return out
+
+
+def usable_point(log_text, number):
+    """The operating point of a deck, a garbled one counted as none found."""
+    try:
+        return operating_voltages(log_text)
+    except MeasureError as error:
+        raise spice.SimError(f"replay{number}: no usable operating point: {error}") from None
+
+
 def sample_instant(monitor_folder=None):
     """The monitor's sampling instant, characterised in monitor_folder. It needs no recording,
     so a bench can run it beside its lane deck."""
@@ -536,16 +601,28 @@ def sample_instant(monitor_folder=None):
     return monitor.sample_instant(monitor.subfolder(base, "sample_instant"))
 
 
-def replay_searches(folder, number, recording, plans, front, vdd, delay, step=None):
+def replay_searches(folder, number, recording, plans, front, vdd, delay, step=None, jobs=None):
     """One round, a deck for each search side by side, so the round takes the wall time of one
-    front end. At fast a deck with one front end sometimes finds no operating point (a floating
-    DAC source drain), which the deck with every search of the round has always found, so the
-    round then runs in that deck."""
+    front end.
+
+    A deck with one front end sometimes finds no operating point under KLU (NaN from the DAC's
+    reference on, at slow and fast), and a failed attempt costs about as much CPU as the whole
+    transient. The deck with every search of the round has always found its operating point, in
+    about 2 CPU s at slow, so each round first solves that point alone and every search's deck
+    starts from its share of it. A search that still finds none sends the round into that one
+    deck."""
     try:
-        with ThreadPoolExecutor(max_workers=len(plans)) as pool:
-            jobs = [pool.submit(replay_round, folder, f"{number}_{k}", recording, [plan], front, vdd, delay, step)
-                    for k, plan in enumerate(plans)]
-            results = [job.result() for job in jobs]
+        starts = replay_round(folder, number, recording, plans, front, vdd, delay, step, point_only=True)
+    except spice.SimError as error:
+        if "operating point" not in str(error):
+            raise
+        print(f"replay: round {number}, the searches together found no operating point", file=sys.stderr)
+        starts = [None] * len(plans)
+    try:
+        with ThreadPoolExecutor(max_workers=jobs or len(plans)) as pool:
+            futures = [pool.submit(replay_round, folder, f"{number}_{k}", recording, [plan], front, vdd, delay,
+                                   step, start) for k, (plan, start) in enumerate(zip(plans, starts))]
+            results = [future.result() for future in futures]
     except spice.SimError as error:
         if "operating point" not in str(error):
             raise
@@ -555,7 +632,14 @@ def replay_searches(folder, number, recording, plans, front, vdd, delay, step=No
             sum(length for _, _, length in results))
 
 
-def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant=None):
+def round_codes(need, judged, first):
+    """Codes that a search replays in its next round: the code its walk needs and, in the first
+    round, the one it will want after that."""
+    wanted = (need.code, need.ahead)[:CODES_A_ROUND if first else LATER_CODES]
+    return [code for code in wanted if abs(code - MID) <= LAST_STEP and code not in judged]
+
+
+def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant=None, jobs=None):
     """Scan replay on the lane's recorded pads. Returns its figures.
 
     The monitor's sampling instant (unless given, from sample_instant) and its levels on nominal
@@ -599,15 +683,14 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant
             try:
                 edges[key] = walk(judge, outward(*key), starts[key])
             except Pending as need:
-                codes = [c for c in (need.code, need.ahead)[:CODES_A_ROUND]
-                         if abs(c - MID) <= LAST_STEP and c not in judged[key]]
+                codes = round_codes(need, judged[key], rounds == 0)
                 if len(judged[key]) + len(codes) > MAX_CODES:
                     raise MeasureError(f"the {key[0]} edge in swap {key[1]} needs more than {MAX_CODES} codes")
                 plans.append((*key, codes))
         if not plans:
             break
         rounds += 1
-        found, moved, length = replay_searches(folder, rounds, recording, plans, front, vdd, delay, step)
+        found, moved, length = replay_searches(folder, rounds, recording, plans, front, vdd, delay, step, jobs)
         drift = max(drift, moved)
         simulated += length
         for (edge, swap, _), codes in zip(plans, found):
@@ -652,9 +735,10 @@ def main():
     parser.add_argument("--run", default="replay", help="run folder name")
     parser.add_argument("--tstop", type=float, default=None, help="the lane's stop time, else its default")
     parser.add_argument("--step", type=float, default=None, help="maximum time step in ps, else the lane's")
+    parser.add_argument("--jobs", type=int, default=None, help="decks side by side at most, else one a search")
     args = parser.parse_args()
     figures = run(spice.run_dir(args.lane_run), spice.run_dir(args.run), args.tstop,
-                  step=args.step and args.step * 1e-12)
+                  step=args.step and args.step * 1e-12, jobs=args.jobs)
     lane.print_figures(figures)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0

@@ -453,6 +453,7 @@ CHECK_CLOCKS = 3               # decisions a case, the first discarded
 CLK_PERIOD = 640e-12
 CLK_HIGH = 320e-12
 READ_AFTER_RISE = 280e-12
+CHECK_PHASES = {"i": ("p0", "p180"), "q": ("p90", "p270"), "quad": ("p0", "p90", "p180", "p270")}
 EDGE_HOLD_PS = 20.0            # each side of a 50 % crossing that moves as one piece
 HARMONICS = 60                 # up to 375 GHz, for 10 ps edges
 
@@ -626,25 +627,64 @@ def check_cases(codes):
     return [(d, c) for d, c in cases if all(0 <= x <= 63 for x in c)]
 
 
+def load_free(text, name, new_name):
+    """Subckt name as new_name without the instances that only load its ports: those whose own
+    internal nets reach nothing but capacitors. The check drives every phase from an ideal
+    source, so such a load changes no node that a decision reads."""
+    lines = [line.split(";")[0].rstrip() for line in text.splitlines()]
+    heads = [k for k, line in enumerate(lines) if re.match(rf"(?i)^\.subckt\s+{name}\s", line)]
+    if len(heads) != 1:
+        raise MeasureError(f"no single {name} subckt")
+    end = next((k for k in range(heads[0], len(lines)) if re.match(r"(?i)^\.ends\b", lines[k])), None)
+    if end is None:
+        raise MeasureError(f"the {name} subckt has no .ends")
+    body = [line for line in lines[heads[0] + 1:end] if line.strip() and not line.startswith("*")]
+    if any(line.startswith("+") for line in body):
+        raise MeasureError(f"the {name} subckt has continuation lines")
+    ports = set(lines[heads[0]].split()[2:])
+
+    def nets(line):
+        words = [w for w in line.split()[1:] if "=" not in w]
+        return set(words[:-1] if line[0] in "xX" else words[:2])
+
+    dropped = set()
+    for k, line in enumerate(body):
+        if line[0] not in "xX":
+            continue
+        own = nets(line) - ports
+        elsewhere = [other for j, other in enumerate(body) if j != k and own & nets(other)]
+        if own and all(other[0] in "cC" for other in elsewhere):
+            dropped |= {k} | {j for j, other in enumerate(body) if j != k and own & nets(other)}
+    if not dropped:
+        raise MeasureError(f"the {name} subckt has no load-only instance")
+    kept = [line for k, line in enumerate(body) if k not in dropped]
+    head = re.sub(rf"(?i)^\.subckt\s+{name}\b", f".subckt {new_name}", lines[heads[0]])
+    return "\n".join([head] + kept + [f".ends {new_name}"]) + "\n"
+
+
 def check_deck(folder, phases_by_case, cases, added, vdd):
     import detectors
     tstop = CHECK_SETTLE + CHECK_CLOCKS * CLK_PERIOD
     text = "transistor detectors on replayed clock-path phases\n"
     taken = clockchar.SNAPSHOT or clockchar.snapshot(folder)
     text += f".include {spice.header(folder)}\n.include {taken['cells']}\n.include {taken['levels']}\n"
+
+    # The quadrature detector's dummy gates only load the phases, which ideal sources drive here.
+    # Left out, they cut the check's devices by a fifth.
+    text += load_free(Path(taken["levels"]).read_text(), "quaddet", "quaddet_check")
     text += f"Vdd vdd 0 {vdd}\nVhi hi 0 {vdd}\nVclk clk 0 {clk_pwl(vdd, tstop)}\n"
     ic = []
     probes = []
     for k, (block, _) in enumerate(cases):
         ph = phases_by_case[k]
-        for p in clockchar.PHASES:
+        for p in CHECK_PHASES[block]:
             text += f"B{p}_{k} {p}_{k} 0 {fourier(ph[p])}\n"
         dvtp, dvtn = detectors.offset_params(added[block])
         for swap in (0, 1):
             name = f"x{block}_{k}_{swap}"
             pins = {"i": f"p0_{k} p180_{k}", "q": f"p90_{k} p270_{k}",
                     "quad": f"p0_{k} p90_{k} p180_{k} p270_{k}"}[block]
-            sub = "quaddet" if block == "quad" else "dutydet"
+            sub = "quaddet_check" if block == "quad" else "dutydet"
             text += (f"{name} {pins} {'hi' if swap else '0'} clk out_{k}_{swap} vdd 0 {sub} "
                      f"dvtp={dvtp:.6e} dvtn={dvtn:.6e}\n")
             text += f"Cw_out_{k}_{swap} out_{k}_{swap} 0 0.15f\n"

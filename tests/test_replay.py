@@ -350,11 +350,16 @@ def test_missing_recording_fails_before_any_run(tmp_path):
 
 # ROUNDS, A DECK A SEARCH
 
-def fake_rounds(monkeypatch, fail=None):
+def fake_rounds(monkeypatch, fail=None, no_point=False):
     calls = []
 
-    def replay_round(folder, number, recording, plans, front, vdd, delay, step=None):
-        calls.append((number, [p[:2] for p in plans]))
+    def replay_round(folder, number, recording, plans, front, vdd, delay, step=None, voltages=None,
+                     point_only=False):
+        calls.append((number, [p[:2] for p in plans], voltages, point_only))
+        if point_only:
+            if no_point:
+                raise SimError("The operating point could not be simulated")
+            return [{"xfe0.an": 0.5 + 0.01 * k} for k in range(len(plans))]
         if fail and len(plans) == 1 and plans[0][:2] == fail[0]:
             raise SimError(fail[1])
         found = [{code: (None if code % 2 else 5) for code in p[2]} for p in plans]
@@ -366,25 +371,108 @@ def fake_rounds(monkeypatch, fail=None):
 
 
 PLANS = [("upper", 0, [70, 71]), ("upper", 1, [50]), ("lower", 0, [58, 57]), ("lower", 1, [77])]
+FOUND = [{70: 5, 71: None}, {50: 5}, {58: 5, 57: None}, {77: None}]
 
 
-def test_a_round_runs_a_deck_a_search_and_merges_them(monkeypatch):
+def test_a_round_solves_its_point_then_runs_a_deck_a_search_from_it(monkeypatch):
     calls = fake_rounds(monkeypatch)
-    found, moved, length = replay.replay_searches("f", 3, None, PLANS, None, 0.7, 1e-11)
-    assert sorted(number for number, _ in calls) == ["3_0", "3_1", "3_2", "3_3"]
-    assert found == [{70: 5, 71: None}, {50: 5}, {58: 5, 57: None}, {77: None}]
+    found, moved, length = replay.replay_searches("f", 3, None, PLANS, None, 0.7, 1e-11, jobs=2)
+    assert calls[0] == (3, [p[:2] for p in PLANS], None, True)
+    assert sorted(call[0] for call in calls[1:]) == ["3_0", "3_1", "3_2", "3_3"]
+    assert {call[0]: call[2]["xfe0.an"] for call in calls[1:]} == pytest.approx(
+        {"3_0": 0.5, "3_1": 0.51, "3_2": 0.52, "3_3": 0.53})
+    assert found == FOUND
     assert moved == pytest.approx(0.12)
     assert length == pytest.approx(4e-9)
+
+
+def test_without_the_round_point_each_search_starts_on_its_own(monkeypatch):
+    calls = fake_rounds(monkeypatch, no_point=True)
+    found, _, _ = replay.replay_searches("f", 1, None, PLANS, None, 0.7, 1e-11)
+    assert all(call[2] is None and not call[3] for call in calls[1:])
+    assert found == FOUND
 
 
 def test_a_search_without_an_operating_point_runs_the_round_in_one_deck(monkeypatch):
     calls = fake_rounds(monkeypatch, fail=(("lower", 0), "The operating point could not be simulated"))
     found, moved, length = replay.replay_searches("f", 2, None, PLANS, None, 0.7, 1e-11)
-    assert calls[-1] == (2, [p[:2] for p in PLANS])
-    assert found == [{70: 5, 71: None}, {50: 5}, {58: 5, 57: None}, {77: None}]
+    assert calls[-1] == (2, [p[:2] for p in PLANS], None, False)
+    assert found == FOUND
 
 
 def test_any_other_failure_of_a_search_stops_the_replay(monkeypatch):
     fake_rounds(monkeypatch, fail=(("upper", 1), "no such vector"))
     with pytest.raises(SimError):
         replay.replay_searches("f", 1, None, PLANS, None, 0.7, 1e-11)
+
+
+def test_first_round_takes_two_codes_and_later_rounds_one():
+    need = replay.Pending(75, 76)
+    assert replay.round_codes(need, {}, first=True) == [75, 76]
+    assert replay.round_codes(need, {}, first=False) == [75]
+    assert replay.round_codes(need, {76: None}, first=True) == [75]
+    assert replay.round_codes(replay.Pending(127, 128), {}, first=True) == [127]
+
+
+# OPERATING POINT WITHOUT KLU
+
+POINT_LOG = """Using SPARSE 1.3 as Direct Linear Solver
+operating point
+iref0 = 2.943847e-01
+p0 = 1.022561e-02
+xfe0.an = 5.236897e-01
+xfe0.xclk.clkb = 6.649889e-01
+vdd#branch = -1.695560e-04
+end of operating point
+last_time = 2.17611E-08
+"""
+
+
+def test_operating_voltages_known_answer():
+    voltages = replay.operating_voltages(POINT_LOG)
+    assert voltages == {"iref0": pytest.approx(0.2943847), "p0": pytest.approx(0.01022561),
+                        "xfe0.an": pytest.approx(0.5236897), "xfe0.xclk.clkb": pytest.approx(0.6649889)}
+
+
+@pytest.mark.parametrize("log", [POINT_LOG.replace("5.236897e-01", "nan"),
+                                 POINT_LOG.replace("5.236897e-01", "garbled"),
+                                 POINT_LOG.replace("end of operating point", ""),
+                                 "operating point\niref0 = 2.9e-01\np0 = 1.0e-02\nend of operating point\n", ""])
+def test_operating_voltages_refuse_a_garbled_point(log):
+    with pytest.raises(MeasureError):
+        replay.operating_voltages(log)
+
+
+def test_deck_solves_its_point_alone_or_starts_from_a_given_one():
+    front, ports, nets = replay.front_end(MONITOR, DESERIALISER)
+    args = ("corner.spice", "cells.spice", front, ports, nets, [("upper", 0, [70])], 0.7, 1e-9, [], 2e-12,
+            "replay1.txt")
+    point, saved = replay.deck(*args, operating_point=True)
+    assert saved == [] and '\nop\necho "operating point"\nprint all\necho "end of operating point"\n' in point
+    assert ".options klu" in point and "tran " not in point
+    text, _ = replay.deck(*args, voltages={"iref0": 0.29, "xfe0.an": 0.52})
+    assert ".nodeset v(iref0)=0.29\n.nodeset v(xfe0.an)=0.52\n.options klu" in text
+    assert "print all" not in text and "tran " in text
+    assert ".nodeset" not in replay.deck(*args)[0]
+
+
+def test_split_point_gives_each_search_its_own_nodes():
+    point = {"iref0": 0.29, "iref1": 0.30, "xfe0.an": 0.52, "xfe1.an": 0.53, "xfe1.xdac.x2": 0.31,
+             "padp1": 0.55, "padn10": 0.1, "thr1_3": 0.7, "p0": 0.0, "srcp": 0.5}
+    first, second = replay.split_point(point, 2)
+    assert first == {"iref0": 0.29, "xfe0.an": 0.52}
+    assert second == {"iref0": 0.30, "xfe0.an": 0.53, "xfe0.xdac.x2": 0.31, "padp0": 0.55}
+    with pytest.raises(MeasureError):
+        replay.split_point(point, 3)
+
+
+def test_a_garbled_operating_point_counts_as_none_found():
+    with pytest.raises(SimError, match="operating point"):
+        replay.usable_point(POINT_LOG.replace("5.236897e-01", "nan"), "1_0")
+
+
+def test_replay_step_is_the_lanes_except_at_slow():
+    assert replay.replay_step("slow") == pytest.approx(3e-12)
+    assert replay.replay_step("typical") == replay.lane.MAX_STEP["typical"]
+    assert replay.replay_step("fast") == replay.lane.MAX_STEP["fast"]
+    assert replay.replay_step("cross_ss_cold") == replay.lane.DEFAULT_STEP

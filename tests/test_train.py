@@ -782,3 +782,71 @@ def test_a_chosen_code_at_the_edge_of_the_fine_pass_takes_another_pass():
         final = dict(centre, dcc_i=code)
         if not train.outside_fine(final, centre):
             assert {code - 1, code, code + 1} <= set(clockchar.fine_codes(centre["dcc_i"]))
+
+
+# DETECTOR CHECK DECK
+
+QUADDET = """.subckt qdxor a b y vdd vss
+Ninv_an ab a vss vss nmos_lvt l=20n nfin=2
+.ends qdxor
+
+.subckt quaddet ck0 ck90 ck180 ck270 swap clk out vdd vss dvtp=0 dvtn=0
+* GATES
+Xw02 ck0 ck90 w02 vdd vss qdxor    ; high for w0 and w2
+Xw13 ck90 ck180 w13 vdd vss qdxor
+Xdummy1 ck180 ck270 y1 vdd vss qdxor    ; load only
+Xdummy2 ck270 ck0 y2 vdd vss qdxor
+Cw_w02 w02 vss {0.15f*cfactor*wirescale}
+Cw_y1 y1 vss {0.15f*cfactor*wirescale}
+Cw_y2 y2 vss {0.15f*cfactor*wirescale}
+Xavg w02 w13 swap clk out vdd vss dutydet dvtp={dvtp} dvtn={dvtn}
+.ends quaddet
+"""
+
+
+def test_load_free_drops_only_the_dummy_gates():
+    text = train.load_free(QUADDET, "quaddet", "quaddet_check")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt quaddet_check ck0 ck90 ck180 ck270 swap clk out vdd vss dvtp=0 dvtn=0"
+    assert lines[-1] == ".ends quaddet_check"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Xw02", "Xw13", "Cw_w02", "Xavg"]
+
+
+def test_load_free_keeps_a_gate_whose_output_is_used():
+    used = QUADDET.replace("Xavg w02 w13", "Xavg w02 y1")
+    names = [line.split()[0] for line in train.load_free(used, "quaddet", "q").splitlines()[1:-1]]
+    assert names == ["Xw02", "Xdummy1", "Cw_w02", "Cw_y1", "Xavg"]
+
+
+@pytest.mark.parametrize("text", [QUADDET.replace(".ends quaddet", ""), QUADDET.replace("quaddet ck0", "other ck0"),
+                                  QUADDET + QUADDET.split("\n\n")[1],
+                                  QUADDET.replace("Xdummy1 ck180 ck270 y1", "Xdummy1 ck180 ck270 w13")
+                                  .replace("Xdummy2 ck270 ck0 y2", "Xdummy2 ck270 ck0 w02"),
+                                  QUADDET.replace("Xw13 ck90", "Xw13\n+ ck90")])
+def test_load_free_refuses_a_garbled_subckt(text):
+    with pytest.raises(MeasureError):
+        train.load_free(text, "quaddet", "quaddet_check")
+
+
+def test_check_phases_are_the_ones_each_detector_reads():
+    assert train.CHECK_PHASES["i"] == ("p0", "p180")
+    assert train.CHECK_PHASES["q"] == ("p90", "p270")
+    assert set(train.CHECK_PHASES["quad"]) == set(PHASES)
+
+
+def test_check_deck_drives_only_the_phases_each_detector_reads(tmp_path, monkeypatch):
+    (tmp_path / "levels").write_text(QUADDET)
+    (tmp_path / "corner.spice").write_text(".param rfactor=1\n.param cfactor=1\n.param wirescale=1\n")
+    monkeypatch.setattr(clockchar, "SNAPSHOT", {"cells": tmp_path / "cells", "levels": tmp_path / "levels",
+                                                "detectors": False})
+    monkeypatch.setattr(train.spice, "header", lambda folder: tmp_path / "corner.spice")
+    monkeypatch.setattr(train, "HARMONICS", 3)
+    period = np.where((np.arange(160) + 40) % 160 < 80, VDD, 0.0)
+    phases = {p: np.roll(period, 40 * k) for k, p in enumerate(PHASES)}
+    cases = [("i", (31, 32, 32)), ("q", (32, 33, 32)), ("quad", (32, 32, 31))]
+    text, _ = train.check_deck(tmp_path, [phases] * 3, cases, {"i": 1.0, "q": -1.0, "quad": 2.0}, VDD)
+    sources = sorted(line.split()[0] for line in text.splitlines() if line.startswith("B"))
+    assert sources == ["Bp0_0", "Bp0_2", "Bp180_0", "Bp180_2", "Bp270_1", "Bp270_2", "Bp90_1", "Bp90_2"]
+    assert ".subckt quaddet_check" in text and "Xdummy1" not in text
+    detectors = [line.split()[-3] for line in text.splitlines() if line.startswith("x")]
+    assert detectors == ["dutydet"] * 4 + ["quaddet_check"] * 2
