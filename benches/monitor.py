@@ -693,9 +693,9 @@ def timing():
     return montiming
 
 
-def sample_instant(folder):
-    """The monitor's sampling instant after the phase edge (montiming), checked."""
-    instant = timing().sample_instant(folder)
+def sample_instant(folder, phs=(0, 1, 2, 3)):
+    """The monitor's sampling instant after the phase edge (montiming) at the ph settings given, checked."""
+    instant = timing().sample_instant(folder, phs)
     for name in ("sample_after_phase_ps", "mux_to_pad_ps"):
         if name not in instant:
             raise MeasureError(f"montiming.sample_instant gives no {name}")

@@ -298,22 +298,25 @@ def step_points(ph, targets, offsets):
 
 
 def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP):
-    """One run with four monclk and sa pairs; decisions per ph and clk delays after the phase."""
+    """One run with a monclk and sa pair for each ph given; decisions per ph and clk delays after the phase."""
     vdd = spice.vdd()
+    phs = sorted(offsets_by_ph)
+    if not phs or any(ph not in range(4) for ph in phs) or set(targets_by_ph) != set(phs):
+        raise MonTimingError(f"a sweep needs targets and offsets for the same ph settings, 0 to 3: {phs}")
     cycles = len(next(iter(offsets_by_ph.values())))
     stop = FIRST_RISE + (LEAD_CYCLES + cycles + 1.5) * PERIOD
     body = ["* PHASES"] + phase_sources(vdd)
-    for ph in range(4):
+    for ph in phs:
         high, low = ph_pins(ph)
         body += [f"* PH {ph}", f"Xclk{ph} ck0 ck90 ck180 ck270 {high} {low} clk{ph} vdd 0 monclk",
                  f"Xsa{ph} in{ph}p in{ph}n clk{ph} out{ph} outb{ph} vdd 0 sa"]
         body += differential_pwl(f"in{ph}", step_points(ph, targets_by_ph[ph], offsets_by_ph[ph]), VCM)
-    internal = [f"xsa{ph}.{node}" for ph in range(4) for node in PRECHARGED]
-    probes = [f"clk{ph}" for ph in range(4)] + [f"out{ph}" for ph in range(4)] + internal
+    internal = [f"xsa{ph}.{node}" for ph in phs for node in PRECHARGED]
+    probes = [f"clk{ph}" for ph in phs] + [f"out{ph}" for ph in phs] + internal
     w = deck(folder, name, ["monclk", "sa"], body, stop, step, probes)
 
     results = {}
-    for ph in range(4):
+    for ph in phs:
         clk = lanemeas.crossings(w["time"], w[f"clk{ph}"], vdd / 2, 1)
         fall = lanemeas.crossings(w["time"], w[f"clk{ph}"], vdd / 2, -1)
         measured = [phase_rise(ph, LEAD_CYCLES + n) for n in range(cycles)]
@@ -342,29 +345,33 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP):
     return results
 
 
-def sample_instant(folder):
-    """Effective sampling instant of the sa on monclk for each ph, against the pad's slot opening."""
+def sample_instant(folder, phs=(0, 1, 2, 3)):
+    """Effective sampling instant of the sa on monclk for each ph given, against the pad's slot
+    opening. A bench that runs the monitor at one ph setting characterises that one alone."""
     folder = Path(folder)
+    phs = sorted(set(phs))
+    if not phs or any(ph not in range(4) for ph in phs):
+        raise MonTimingError(f"ph settings run from 0 to 3: {phs}")
     path_delays, pooled = mux_to_pad(spice_folder(folder, "path"))
     cycles_coarse = len(COARSE_OFFSETS_PS)
 
     # Every slot aims at the mean over all pad crossings. The slot means of a short run differ
     # by the mix of transitions that falls in each slot, not by the slot itself.
-    goal = {ph: pooled + UI / 2 for ph in range(4)}
+    goal = {ph: pooled + UI / 2 for ph in phs}
 
     def targets(count):
-        return {ph: [phase_rise(ph, LEAD_CYCLES + n) + goal[ph] for n in range(count)] for ph in range(4)}
+        return {ph: [phase_rise(ph, LEAD_CYCLES + n) + goal[ph] for n in range(count)] for ph in phs}
 
     coarse = sweep(spice_folder(folder, "coarse"), "coarse", targets(cycles_coarse),
-                   {ph: COARSE_OFFSETS_PS for ph in range(4)}, COARSE_STEP)
-    centres = {ph: flip_offset(COARSE_OFFSETS_PS, coarse[ph]["decisions"]) for ph in range(4)}
+                   {ph: COARSE_OFFSETS_PS for ph in phs}, COARSE_STEP)
+    centres = {ph: flip_offset(COARSE_OFFSETS_PS, coarse[ph]["decisions"]) for ph in phs}
     fine_offsets = {ph: centres[ph] + np.linspace(-FINE_SPAN_PS / 2, FINE_SPAN_PS / 2, FINE_COUNT)
-                    for ph in range(4)}
+                    for ph in phs}
     fine = sweep(spice_folder(folder, "fine"), "fine", targets(FINE_COUNT), fine_offsets)
 
     figures = {}
     errors, after = [], []
-    for ph in range(4):
+    for ph in phs:
         error = flip_offset(fine_offsets[ph], fine[ph]["decisions"])
         instant = goal[ph] * 1e12 + error
         after.append(instant)
@@ -376,11 +383,11 @@ def sample_instant(folder):
     figures["sample_after_phase_ps"] = float(np.mean(after))
     figures["mux_to_pad_ps"] = pooled * 1e12
     figures["sample_from_slot_middle_ps"] = worst_signed(
-        [after[ph] - (path_delays[ph] + UI / 2) * 1e12 for ph in range(4)])
+        [after[k] - (path_delays[ph] + UI / 2) * 1e12 for k, ph in enumerate(phs)])
     figures["sample_from_ui_middle_ps"] = worst_signed(errors)
-    figures["clk_high_ps"] = float(np.mean([fine[ph]["high_ps"] for ph in range(4)]))
-    figures["sa_precharge_short_mv"] = float(max(fine[ph]["shortfall_mv"] for ph in range(4)))
-    figures["sa_precharge_imbalance_mv"] = float(max(fine[ph]["imbalance_mv"] for ph in range(4)))
+    figures["clk_high_ps"] = float(np.mean([fine[ph]["high_ps"] for ph in phs]))
+    figures["sa_precharge_short_mv"] = float(max(fine[ph]["shortfall_mv"] for ph in phs))
+    figures["sa_precharge_imbalance_mv"] = float(max(fine[ph]["imbalance_mv"] for ph in phs))
     return figures
 
 

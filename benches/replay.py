@@ -598,7 +598,7 @@ def sample_instant(monitor_folder=None):
     so a bench can run it beside its lane deck."""
     monitor = monitor_module()
     base = Path(monitor_folder) if monitor_folder else spice.run_dir("replay_monitor")
-    return monitor.sample_instant(monitor.subfolder(base, "sample_instant"))
+    return monitor.sample_instant(monitor.subfolder(base, "sample_instant"), (SLOT,))
 
 
 def replay_searches(folder, number, recording, plans, front, vdd, delay, step=None, jobs=None):

@@ -302,7 +302,7 @@ def scan_agreement(folder, vvp, params, errors, offsets, final):
     path = timed("path", eyemodel.characterise_path, spice.run_dir("train_scanpath"), ffe, tail)
     pad = pad_characterisation(path)
     base = spice.run_dir("train_monitor")
-    instant = timed("monitor", monitor.sample_instant, monitor.subfolder(base, "sample_instant"))
+    instant = timed("monitor", monitor.sample_instant, monitor.subfolder(base, "sample_instant"), (SCAN_PHASE,))
     characterisation = timed("monitor", monitor.Characterisation, base)
 
     def scan_run(name, levels):

@@ -261,3 +261,34 @@ def test_phase_drift_follows_the_place_in_the_period():
 def test_phase_drift_refuses_a_single_edge():
     with pytest.raises(MeasureError):
         montiming.phase_drift([100 * PS])
+
+
+def test_sweep_and_instant_refuse_ph_settings_out_of_range(tmp_path, monkeypatch):
+    called = []
+    monkeypatch.setattr(montiming, "mux_to_pad", lambda folder: called.append(folder))
+    with pytest.raises(montiming.MonTimingError):
+        montiming.sample_instant(tmp_path, (4,))
+    with pytest.raises(montiming.MonTimingError):
+        montiming.sample_instant(tmp_path, ())
+    assert not called
+    with pytest.raises(montiming.MonTimingError):
+        montiming.sweep(tmp_path, "coarse", {0: [1e-9]}, {1: [0.0]})
+
+
+def test_instant_at_one_ph_runs_that_ph_alone(tmp_path, monkeypatch):
+    seen = []
+
+    def fake_sweep(folder, name, targets, offsets, step=montiming.MAX_STEP):
+        seen.append(sorted(offsets))
+        # decisions flip 1.5 ps after the centre of the offsets given
+        return {ph: {"decisions": [int(o < np.mean(offsets[ph]) + 1.5) for o in offsets[ph]], "clk_ps": 30.0,
+                     "high_ps": 80.0, "shortfall_mv": 1.0, "imbalance_mv": 0.5} for ph in offsets}
+
+    monkeypatch.setattr(montiming, "mux_to_pad", lambda folder: ([40e-12, 41e-12, 42e-12, 43e-12], 41e-12))
+    monkeypatch.setattr(montiming, "sweep", fake_sweep)
+    monkeypatch.setattr(montiming, "spice_folder", lambda base, name: tmp_path / name)
+    out = montiming.sample_instant(tmp_path, (2,))
+    assert seen == [[2], [2]]
+    assert "sample_after_phase_ph2_ps" in out and "sample_after_phase_ph0_ps" not in out
+    assert out["sample_after_phase_ps"] == pytest.approx(out["sample_after_phase_ph2_ps"])
+    assert out["mux_to_pad_slot2_ps"] == pytest.approx(42.0)

@@ -27,7 +27,7 @@ The deserialiser (mondes) shifts din into four flip-flops on rising clk. din is 
 
 ## Measurement
 
-`sample_instant` first runs the real path (muxes, pre-drivers, driver, pads and channel) with the lane's codes and 36 PRBS7 bits at a 2 ps maximum step, and takes the time from the 50 % rise of the phase that opens each slot to the pad's zero crossing. It then drives four monclk and sa pairs, one for each ph, from ideal phases with 15 ps edges. Each cycle the sa input steps from -40 mV to +40 mV at its own offset from the target. A coarse pass in 3 ps steps of offset (at a 2 ps maximum time step, since it only centres the fine pass) and a fine pass in 0.5 ps steps of offset (at 1 ps) find where the decision flips. The same runs read the sa's precharged nodes (dn, dp, xp, xn) where clk first rises through 10 % of the supply.
+`sample_instant` first runs the real path (muxes, pre-drivers, driver, pads and channel) with the lane's codes and 36 PRBS7 bits at a 2 ps maximum step, and takes the time from the 50 % rise of the phase that opens each slot to the pad's zero crossing. It then drives four monclk and sa pairs, one for each ph, from ideal phases with 15 ps edges (one pair in the model's scan and the lane's replay, which run the monitor at ph 0). Each cycle the sa input steps from -40 mV to +40 mV at its own offset from the target. A coarse pass in 3 ps steps of offset (at a 2 ps maximum time step, since it only centres the fine pass) and a fine pass in 0.5 ps steps of offset (at 1 ps) find where the decision flips. The same runs read the sa's precharged nodes (dn, dp, xp, xn) where clk first rises through 10 % of the supply.
 
 The target for every ph is the mean over all pad crossings of the run plus half a UI. The crossings fall into two groups about 2.5 ps apart, depending on the bits before them, and with 36 bits one slot may hold only one group (at typical slot 3 has only the late group and slot 2 only the early one). The slot means therefore spread from 23.7 to 28.5 ps at typical by the pattern, not by the slot. The clock delay itself is equal for the four ph within 0.02 ps. The error against each slot's own mean is still reported as `sample_from_slot_middle_ps`.
 

@@ -48,6 +48,6 @@ At slow both decks ran side by side, so their CPU compares directly (22 % less).
 
 The model bench at slow with the change (`signoff sim` of the model bench, build/signoff/rep-model-slow, schematic) gave the CI run's figures: bring-up in 780 word clocks, the bad clock flagged, a scan eye error of 1.6629 %, no disagreement in 18 decisions and a check margin of 7.9177 mV. Its check cost 101 CPU s against 125 in the CI run. Its scan, whose code did not change, cost 233 s against 198, which shows how far the machine's load moves a CPU figure.
 
-## Scan on the model
+## Sampling instant at the phase setting in use
 
-The scan's cost is the path run (about 55 s), the monitor's sampling instant (about 110 s) and levels (about 20 s), and the model runs (about 11 s). The instant is characterised at all four phase settings and the scan reads their mean, while the scan runs at phase 0. In the CI run's monitor bench the four settings gave the same instant to four decimals at every corner (55.4801, 45.1052 and 38.1069 ps), so a characterisation at phase 0 alone would give the same figure with a quarter of the sweep decks' front ends. That needs a phase argument in the monitor timing bench and was not made here.
+The scan's cost is the path run (about 55 s), the monitor's sampling instant (about 110 s) and levels (about 20 s), and the model runs (about 11 s). The instant was characterised at all four phase settings and the scan read their mean, while the scan and the replay run the monitor at phase setting 0. In the CI run's monitor bench the four settings gave the same instant to four decimals at every corner (55.4801, 45.1052 and 38.1069 ps). The model's scan and the lane's replay now characterise the instant at the setting they use (phase setting 0, the register's reset value), with one monclk and sa pair in each sweep deck instead of four. The monitor bench still characterises all four, since its rows take the worst of them.
