@@ -41,6 +41,8 @@ HOLD_SIEMENS = 1e-3            # ten times the first resistor of an average
 AVERAGES = ("xddi.ap", "xddi.an", "xddi.bp", "xddi.bn", "xddq.ap", "xddq.an", "xddq.bp", "xddq.bn",
             "xqd.xavg.ap", "xqd.xavg.an", "xqd.xavg.bp", "xqd.xavg.bn")
 STEP = 2e-12                   # duties and UI widths within 0.04 ps of a 0.5 ps step, at 33 to 42 % of its CPU
+SHUNTS = (1e9, 1e8)            # rshunt of the first and second start from the operating point
+START_FAILURES = ("operating point", "initial timepoint", "Timestep too small")    # the last, a stall at a code step
 DETECTORS = ("sa", "dutydet", "quaddet")
 
 
@@ -253,7 +255,8 @@ def schedule(segments, base=DWELL_BASE, average=AVERAGE_PERIODS, start=START_PER
 
 # DECK
 
-def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP, options="", ramp=False):
+def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP, options="", ramp=False,
+         shunt=SHUNTS[0]):
     detectors = (SNAPSHOT or snapshot(folder))["detectors"]
     i_codes = [s[0] for s in segments]
     dq_codes = [s[1] for s in segments]
@@ -278,7 +281,7 @@ def deck(folder, segments, starts, stop, vdd, errors=(0.0, 0.0, 0.0), step=STEP,
     # sources. It is kept for the supply ramp of a start from zero.
     # rshunt lets the operating point of the current-fed bias diodes converge, and KLU shortens it.
     text += options + f"""
-.option minbreak=1e-14 rshunt=1e12
+.option minbreak=1e-14 rshunt={shunt:g}
 .options klu
 .tran {step:.3e} {lane.run_stop(stop, step):.6e}{f" 0 {step:.3e} uic" if ramp else ""}
 .control
@@ -422,28 +425,46 @@ def tables(delays, segments, reference=None):
     return out
 
 
+def run_started(folder, name, build, timeout, failures=START_FAILURES):
+    """Run a deck from its operating point, again at the second shunt when that fails, and at last
+    from zero with the supplies ramped. build(shunt, ramp) gives the deck text, its stop time and what
+    the caller keeps of its schedule, which is returned for the deck that ran. Each try keeps its log.
+
+    At fast the qtrim varactors leave the solver a singular matrix at the operating point, and at
+    rshunt 1e12 13 of 19 decks of a fast training found none. 1e9 leaves 2 of them and moves the delays
+    by up to 0.002 ps. 1e8 found all 19 but moves the delays by about 0.008 ps, so it comes second.
+    A deck that starts from zero passes no clock for 7 periods, so its start and hold are longer."""
+    folder = Path(folder)
+    stem = Path(name).stem
+    tries = [(shunt, False, name if k == 0 else f"{stem}_shunt{k}.cir") for k, shunt in enumerate(SHUNTS)]
+    tries.append((SHUNTS[0], True, f"{stem}_ramp.cir"))
+    for index, (shunt, ramp, deck_name) in enumerate(tries):
+        text, stop, kept = build(shunt, ramp)
+        try:
+            spice.run(folder, deck_name, text, tstop=stop, timeout=timeout)
+        except spice.SimError as error:
+            if index + 1 == len(tries) or not any(sign in str(error) for sign in failures):
+                raise
+            continue
+        if deck_name != name:
+            (folder / deck_name).replace(folder / name)
+        return kept
+
+
 def characterise(folder, segments, tol_ps=SETTLE_TOL_PS, base=DWELL_BASE, start=START_PERIODS, timeout=3600,
                  errors=(0.0, 0.0, 0.0), accuracy_ps=FINE_ACCURACY_PS, long=None):
     """One stepped transient over the segments; returns the settled delays of every segment.
 
     The bench phases carry the run's own duty and quadrature errors, because a phase driver's delay
     moves by about 1 ps with its input's high time, which an error-free table would leave out."""
-    changes, periods, stop = schedule(segments, base=base, start=start, accuracy_ps=accuracy_ps, long=long)
     vdd = spice.vdd()
-    text = deck(folder, segments, changes, stop, vdd, errors=errors)
-    try:
-        spice.run(folder, "clockchar.cir", text, tstop=stop, timeout=timeout)
-    except spice.SimError as error:
-        # At fast some code sets give the stepped deck no operating point, and some stall the
-        # solver at a code step. The deck then starts from zero with the supplies ramped, and its
-        # start and detector hold are longer by the periods the clock path takes to pass a clock.
-        if not any(sign in str(error) for sign in ("operating point", "initial timepoint", "Timestep too small")):
-            raise
-        changes, periods, stop = schedule(segments, base=base, start=start + RAMP_EXTRA, accuracy_ps=accuracy_ps,
-                                          long=long)
-        text = deck(folder, segments, changes, stop, vdd, errors=errors, ramp=True)
-        spice.run(folder, "clockchar_ramp.cir", text, tstop=stop, timeout=timeout)
-        (folder / "clockchar_ramp.cir").replace(folder / "clockchar.cir")
+
+    def build(shunt, ramp):
+        changes, periods, stop = schedule(segments, base=base, start=start + (RAMP_EXTRA if ramp else 0),
+                                          accuracy_ps=accuracy_ps, long=long)
+        return deck(folder, segments, changes, stop, vdd, errors=errors, ramp=ramp, shunt=shunt), stop, periods
+
+    periods = run_started(folder, "clockchar.cir", build, timeout)
     wave = spice.read_wrdata(folder / "wave.dat", list(PHASES))
     return measure(wave, segments, periods, vdd, errors=errors, tol_ps=tol_ps), periods
 

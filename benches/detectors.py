@@ -652,31 +652,35 @@ def run_sar(folder, variants):
 
 # FIGURES
 
-def detector_figures(folder, block):
-    """Gain, offset, poles and power of one detector at the corner of the run."""
+def detector_figures(folder, block, clocks=WINDOW_CLOCKS, sar=None):
+    """Gain, offset, poles and power of one detector at the corner of the run.
+
+    sar is the (offsets, slowest decision) of an sa search already run at the corner. Both blocks hold
+    the same sa, so a second search would give the same figures."""
     error = GAIN_DUTY_PS if block == "dutydet" else GAIN_SKEW_PS
     base = spice.run_dir(f"{block}_figures") if folder is None else folder
-    clocked_dir, sar_dir, ac_dir = (subfolder(base, name) for name in ("clocked", "sar", "ac"))
+    clocked_dir, ac_dir = subfolder(base, "clocked"), subfolder(base, "ac")
 
     def static_runs():
-        return run_sar(sar_dir, [("sa", None)]), run_poles(ac_dir, block)
+        found = run_sar(subfolder(base, "sar"), [("sa", None)]) if sar is None else sar
+        return found, run_poles(ac_dir, block)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        clocked = pool.submit(run_clocked, clocked_dir, block, [(error, 0, 0, 0.0), (-error, 0, 0, 0.0)])
+        clocked = pool.submit(run_clocked, clocked_dir, block, [(error, 0, 0, 0.0), (-error, 0, 0, 0.0)], clocks)
         static = pool.submit(static_runs)
         wave, vdd = clocked.result()
         (offsets, slowest), poles = static.result()
-    return summarise(block, wave, vdd, error, offsets[0], slowest, poles)
+    return summarise(block, wave, vdd, error, offsets[0], slowest, poles, clocks)
 
 
-def summarise(block, wave, vdd, error, sa_offset_mv, slowest_ps, poles):
+def summarise(block, wave, vdd, error, sa_offset_mv, slowest_ps, poles, clocks=WINDOW_CLOCKS):
     """Figures from the +error and -error instances; away from the threshold their decisions hold still.
 
     The gain is taken at the decision instants. The zero error is taken from the means, since the
     clock ripple at the decision instant depends on where clk sits against the phases."""
     error = scalar(error, "error", positive=True)
     t = wave["time"]
-    start, stop = measuring_window()
+    start, stop = measuring_window(clocks)
     plus, minus = (settled_difference(t, wave["clk"], wave[f"bp{k}"], wave[f"bn{k}"], vdd, start, stop,
                                       f"{block} at {sign}{error} ps") for k, sign in ((0, "+"), (1, "-")))
     gain = (plus[1] - minus[1]) / (2 * error) * 1e3
@@ -694,12 +698,12 @@ def summarise(block, wave, vdd, error, sa_offset_mv, slowest_ps, poles):
     }
 
 
-def dutydet_figures(folder=None):
-    return detector_figures(folder, "dutydet")
+def dutydet_figures(folder=None, clocks=WINDOW_CLOCKS, sar=None):
+    return detector_figures(folder, "dutydet", clocks, sar)
 
 
-def quaddet_figures(folder=None):
-    return detector_figures(folder, "quaddet")
+def quaddet_figures(folder=None, clocks=WINDOW_CLOCKS, sar=None):
+    return detector_figures(folder, "quaddet", clocks, sar)
 
 
 def decide_all(folder, block, conditions):

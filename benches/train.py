@@ -25,6 +25,7 @@ BAD_DUTY_PS = 30.0                    # I duty error for the flag row, far outsi
 OFFSET_SIGMAS = 3.0
 SIGMA_VT_MV = 30.0                    # per device, divided by sqrt(fins)
 UI_PERIODS = 8                        # widths averaged over eight periods (a nine-period window)
+DETECTOR_CLOCKS = 2                   # gain window, within 0.43 % of four clocks at every corner
 MODEL_SOURCES = ROOT / "model" / "sources.f"
 MODEL_TIMEOUT = 900
 SIM_TIMEOUT = 3600
@@ -191,8 +192,9 @@ def run_model(vvp, params, errors, offsets=None, log=None):
 def detector_parameters():
     """Gain, offset and poles of the transistor detectors at the corner, one run of each block."""
     import detectors
-    duty = detectors.dutydet_figures(spice.run_dir("train_dutydet"))
-    quad = detectors.quaddet_figures(spice.run_dir("train_quaddet"))
+    duty = detectors.dutydet_figures(spice.run_dir("train_dutydet"), DETECTOR_CLOCKS)
+    searched = ([duty["offset_mv"]], duty["decide_ps"])
+    quad = detectors.quaddet_figures(spice.run_dir("train_quaddet"), DETECTOR_CLOCKS, sar=searched)
     return {
         "dutydet.i.gain_mv_per_ps": duty["gain_mv_per_ps"],
         "dutydet.i.offset_mv": duty["offset_mv"],
@@ -333,27 +335,26 @@ def spread(widths):
 
 # TRANSISTOR CLOCK PATH AT FIXED CODES
 
-def final_deck(folder, codes, errors, vdd, ramp=False):
+def final_deck(folder, codes, errors, vdd, ramp=False, shunt=clockchar.SHUNTS[0]):
     """The clock path at static codes with the bench errors, held for the start-up and the window."""
     segments = [tuple(codes)]
     start = clockchar.START_PERIODS + (clockchar.RAMP_EXTRA if ramp else 0)
     changes, periods, stop = clockchar.schedule(segments, average=UI_PERIODS + 1, start=start)
-    text = clockchar.deck(folder, segments, changes, stop, vdd, errors=errors, ramp=ramp)
+    text = clockchar.deck(folder, segments, changes, stop, vdd, errors=errors, ramp=ramp, shunt=shunt)
     return text, periods[0], stop
 
 
 def run_widths(name, codes, errors):
     folder = spice.run_dir(name)
     vdd = spice.vdd()
-    text, (first, last), stop = final_deck(folder, codes, errors, vdd)
-    try:
-        spice.run(folder, "widths.cir", text, tstop=stop, timeout=SIM_TIMEOUT)
-    except spice.SimError as error:
-        # the same fallback as the stepped characterisation: start from zero, supplies ramped
-        if "operating point" not in str(error) and "initial timepoint" not in str(error):
-            raise
-        text, (first, last), stop = final_deck(folder, codes, errors, vdd, ramp=True)
-        spice.run(folder, "widths.cir", text, tstop=stop, timeout=SIM_TIMEOUT)
+
+    def build(shunt, ramp):
+        text, window, stop = final_deck(folder, codes, errors, vdd, ramp, shunt)
+        return text, stop, window
+
+    # the starts of the stepped characterisation, a stalled run excepted
+    first, last = clockchar.run_started(folder, "widths.cir", build, SIM_TIMEOUT,
+                                        ("operating point", "initial timepoint"))
     wave = spice.read_wrdata(folder / "wave.dat", list(clockchar.PHASES))
     return wave_widths(wave, first, last, vdd, errors)
 

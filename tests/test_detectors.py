@@ -337,6 +337,53 @@ def test_summarise_refuses_a_swapped_sign():
         detectors.summarise("dutydet", wave, VDD, 4.0, 0.0, 30.0, (0.7e-9, 1.4e-9))
 
 
+def test_summarise_reads_only_the_window_of_its_clocks():
+    start, _ = detectors.measuring_window(2)
+    _, stop = detectors.measuring_window(4)
+    t = grid(stop + 50 * PS, knots=np.arange(0, stop, PERIOD / 2))
+    skip = int(round((start - CLK_FIRST) / CLK_PERIOD))
+    wave = detector_wave(t, 2, [41e-3, -35e-3], [[1] * (skip + 4), [0] * (skip + 4)])
+    later = t > start + 2 * CLK_PERIOD + CLK_PERIOD / 2
+    for k, shift in ((0, 8e-3), (1, -2e-3)):
+        wave[f"bp{k}"] = wave[f"bp{k}"] + np.where(later, shift / 2, 0.0)
+        wave[f"bn{k}"] = wave[f"bn{k}"] - np.where(later, shift / 2, 0.0)
+        power_wave(wave, k, 4e-6, 30e-6, PINS["quaddet"])
+    fig = detectors.summarise("quaddet", wave, VDD, 2.0, 0.0, 31.0, (0.7e-9, 1.4e-9), clocks=2)
+    assert fig["gain_mv_per_ps"] == pytest.approx((41 + 35) / 4, rel=1e-6)
+    with pytest.raises(MeasureError):
+        detectors.summarise("quaddet", wave, VDD, 2.0, 0.0, 31.0, (0.7e-9, 1.4e-9), clocks=4)
+
+
+def test_detector_figures_take_a_given_sa_search(tmp_path, monkeypatch):
+    (tmp_path / ".spiceinit").write_text("")
+    start, stop = detectors.measuring_window(2)
+    t = grid(stop + 50 * PS, knots=np.arange(0, stop, PERIOD / 2))
+    skip = int(round((start - CLK_FIRST) / CLK_PERIOD))
+    wave = detector_wave(t, 2, [30e-3, -34e-3], [[1] * (skip + 2), [0] * (skip + 2)])
+    for k in range(2):
+        power_wave(wave, k, 4e-6, 30e-6, PINS["dutydet"])
+    windows = []
+
+    def clocked(folder, block, cases, clocks=detectors.WINDOW_CLOCKS, toggle=None):
+        windows.append(clocks)
+        return wave, VDD
+
+    def searched(folder, variants):
+        return np.array([-0.7]), 25.0
+
+    monkeypatch.setattr(detectors, "run_clocked", clocked)
+    monkeypatch.setattr(detectors, "run_poles", lambda folder, block: (0.8e-9, 1.3e-9))
+    monkeypatch.setattr(detectors, "run_sar", searched)
+    fig = detectors.dutydet_figures(tmp_path, clocks=2)
+    assert (fig["offset_mv"], fig["decide_ps"]) == (-0.7, 25.0)
+    assert fig["gain_mv_per_ps"] == pytest.approx((30 + 34) / 8, rel=1e-6)
+
+    monkeypatch.setattr(detectors, "run_sar", lambda folder, variants: pytest.fail("searched again"))
+    fig = detectors.dutydet_figures(tmp_path, clocks=2, sar=([0.4], 19.0))
+    assert (fig["offset_mv"], fig["decide_ps"]) == (0.4, 19.0)
+    assert windows == [2, 2]
+
+
 # RC POLES
 
 def two_poles(freq, tau1, tau2, gain=1.0):

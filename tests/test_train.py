@@ -350,6 +350,40 @@ def test_deck_stops_half_a_step_past_the_window(tmp_path, monkeypatch):
     assert stop > clockchar.source_time("p270", False, periods[-1][1] - 1)
 
 
+def test_deck_shunts_every_node_and_starts_from_its_operating_point(tmp_path, monkeypatch):
+    monkeypatch.setattr(clockchar, "SNAPSHOT", {"cells": tmp_path / "cells", "levels": tmp_path / "levels",
+                                                "detectors": False})
+    segments = [(0, 0, 32), (32, 32, 32)]
+    changes, periods, stop = clockchar.schedule(segments)
+    text = clockchar.deck(tmp_path, segments, changes, stop, VDD)
+    assert re.findall(r"(?m)^\.options?\s.*\brshunt=(\S+)", text) == ["1e+09"]
+    assert re.findall(r"rshunt=(\S+)", clockchar.deck(tmp_path, segments, changes, stop, VDD, shunt=1e8)) == ["1e+08"]
+    assert "uic" not in text and "pwl(0 0" not in text
+    ramped = clockchar.deck(tmp_path, segments, changes, stop, VDD, ramp=True)
+    assert "uic" in ramped and "pwl(0 0" in ramped
+
+
+def test_detector_parameters_search_the_sa_once(monkeypatch, tmp_path):
+    import detectors
+    calls = []
+
+    def figures(name, gain, offset):
+        def run(folder, clocks=detectors.WINDOW_CLOCKS, sar=None):
+            calls.append((name, clocks, sar))
+            return {"gain_mv_per_ps": gain, "offset_mv": offset if sar is None else sar[0][0],
+                    "decide_ps": 27.0, "zero_error_mv": 0.1, "tau1_ns": 0.9, "tau2_ns": 1.6}
+        return run
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(detectors, "dutydet_figures", figures("dutydet", 9.5, -0.3))
+    monkeypatch.setattr(detectors, "quaddet_figures", figures("quaddet", 20.1, 5.0))
+    found, raw = train.detector_parameters()
+    assert [(name, clocks) for name, clocks, _ in calls] == [("dutydet", 2), ("quaddet", 2)]
+    assert calls[0][2] is None and calls[1][2] == ([-0.3], 27.0)
+    assert (found["dutydet.i.gain_mv_per_ps"], found["quaddet.gain_mv_per_ps"]) == (9.5, 20.1)
+    assert found["quaddet.offset_mv"] == found["dutydet.q.offset_mv"] == -0.3
+
+
 def test_code_driver_levels_follow_each_bit():
     text = clockchar.code_driver("di", [5, 6, 6, 32], [0.0, 1e-9, 2e-9, 3e-9], VDD)
     levels = {}
@@ -746,27 +780,56 @@ def test_average_hold_refuses_a_detector_without_its_nodes():
         clockchar.average_hold(VDD, "")
 
 
-def test_a_start_from_zero_moves_the_windows_later(tmp_path, monkeypatch):
+def fake_starts(monkeypatch, failures):
+    """characterise with a run that fails its first tries with the given messages."""
     calls = []
 
     def fake_run(folder, name, text, tstop=None, timeout=None):
-        calls.append(text)
-        if len(calls) == 1:
-            raise clockchar.spice.SimError("The operating point could not be simulated successfully")
-        (Path(folder) / "clockchar_ramp.cir").write_text(text)
+        calls.append((name, text))
+        if len(calls) <= len(failures):
+            raise clockchar.spice.SimError(failures[len(calls) - 1])
+        (Path(folder) / name).write_text(text)
 
     monkeypatch.setattr(clockchar.spice, "run", fake_run)
     monkeypatch.setattr(clockchar.spice, "vdd", lambda: VDD)
     monkeypatch.setattr(clockchar.spice, "read_wrdata", lambda path, names: {})
     monkeypatch.setattr(clockchar, "measure", lambda wave, segments, periods, vdd, errors, tol_ps: "measured")
-    monkeypatch.setattr(clockchar, "deck", lambda folder, segments, changes, stop, vdd, errors, ramp=False:
-                        f"ramp={ramp} stop={stop}")
+    monkeypatch.setattr(clockchar, "deck", lambda folder, segments, changes, stop, vdd, errors, ramp=False, shunt=0:
+                        f"ramp={ramp} shunt={shunt:g} stop={stop}")
+    return calls
+
+
+def test_a_start_from_zero_moves_the_windows_later(tmp_path, monkeypatch):
+    no_op = "The operating point could not be simulated successfully"
+    calls = fake_starts(monkeypatch, [no_op, "doAnalyses: TRAN: Timestep too small; initial timepoint"])
     segments = [(30, 32, 32), (31, 32, 32)]
     found, periods = clockchar.characterise(tmp_path, segments)
     assert found == "measured"
     assert periods[0][0] == clockchar.START_PERIODS + clockchar.RAMP_EXTRA
-    assert calls[0].startswith("ramp=False") and calls[1].startswith("ramp=True")
+    assert [text.split(" stop")[0] for _, text in calls] == ["ramp=False shunt=1e+09", "ramp=False shunt=1e+08",
+                                                              "ramp=True shunt=1e+09"]
+    assert [name for name, _ in calls] == ["clockchar.cir", "clockchar_shunt1.cir", "clockchar_ramp.cir"]
+    assert (tmp_path / "clockchar.cir").read_text() == calls[-1][1]
     assert periods == clockchar.schedule(segments, start=clockchar.START_PERIODS + clockchar.RAMP_EXTRA)[1]
+
+
+def test_the_second_shunt_keeps_the_start_from_the_operating_point(tmp_path, monkeypatch):
+    calls = fake_starts(monkeypatch, ["The operating point could not be simulated successfully"])
+    segments = [(30, 32, 32), (31, 32, 32)]
+    found, periods = clockchar.characterise(tmp_path, segments)
+    assert periods == clockchar.schedule(segments)[1]
+    assert [text.split(" stop")[0] for _, text in calls] == ["ramp=False shunt=1e+09", "ramp=False shunt=1e+08"]
+    assert (tmp_path / "clockchar.cir").read_text() == calls[-1][1]
+    assert not (tmp_path / "clockchar_shunt1.cir").exists()
+
+
+def test_a_failure_after_the_start_or_of_every_start_is_raised(tmp_path, monkeypatch):
+    fake_starts(monkeypatch, ["transient ended at 3e-09, not 5e-09"])
+    with pytest.raises(clockchar.spice.SimError):
+        clockchar.characterise(tmp_path, [(30, 32, 32)])
+    fake_starts(monkeypatch, ["no operating point"] * 3)
+    with pytest.raises(clockchar.spice.SimError):
+        clockchar.characterise(tmp_path, [(30, 32, 32)])
 
 
 def test_a_chosen_code_at_the_edge_of_the_fine_pass_takes_another_pass():

@@ -26,7 +26,7 @@ Delays are taken from the bench phase's 50 % crossing to the phase driver output
 | Dwell after a qtrim step | 1 period | The qtrim moves no bias, and its delay follows at once. |
 | Window | 2 periods, compared | On smooth phases the two periods of a settled window agree within 0.015 ps. |
 
-The deck keeps `.option minbreak=1e-14` and `rshunt=1e12` with KLU for the operating point of the current-fed bias diodes.
+The deck keeps `.option minbreak=1e-14` and KLU, and `rshunt` for the operating point of the current-fed bias diodes and the qtrim varactors: 1e9, then 1e8 where that finds no operating point, then a start from zero (note on trim characterisation at fast).
 
 ## Detector offsets
 

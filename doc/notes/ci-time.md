@@ -60,6 +60,8 @@ The whole run came to about 419 CPU minutes. It failed two rows, both mended bef
 | Replay at the lane's step at fast (1.5 ps instead of 1 ps) | same codes, levels and DAC drift on one recording, rounds 447 against 628 CPU s | note on lane cost |
 | Replay rounds in a deck a search side by side, and the round in one deck when a search alone finds no operating point | first round at fast 74 s of wall time against 5.2 minutes, same codes and levels; the second round fell back to one deck (4 s lost) | note on lane cost |
 | Lane runs its model eye and the monitor's sampling instant beside the lane deck, and the fast lane its trim passes in parts | about 4 minutes of wall time a lane from the model eye and instant, and the training's wall at fast shortened by about a third for about 150 CPU s | note on the bench script |
+| Trim decks start at rshunt 1e9 and try 1e8 before a start from zero (was 1e12, then zero) | at fast every deck of the four clocks cases found its operating point, where 13 of 19 did not; side by side at 1e8, a fine deck 160 against 199 CPU s, the coarse pass 165 against 240 s, widths decks 74 and 79 against 97 and 118 s; tables within 0.017 ps of the start from zero at 1e9 | note on trim characterisation at fast |
+| The training's detectors over two clk periods instead of four, with one sa search for both | gains 0.30 to 0.43 % lower, offset and poles unchanged; 42 against 58 CPU s at fast, run one after the other | note on the detectors |
 | The project's tests in three pytest runs side by side (`make test`) | 66 s of wall time against 221 s in one run, on a loaded machine | Makefile |
 
 ## Still open
@@ -68,7 +70,7 @@ The whole run came to about 419 CPU minutes. It failed two rows, both mended bef
 - CI time: 68.9 against 60 minutes, set by the doubled-wire lanes' place in the queue (see Order of the runs).
 - Wall time: the fast lane 46.7 and the slow lane 44.2 against 40 minutes. The fast lane's training took 6.2 minutes, its lane deck 36.1 and its replay 4.4, so its deck alone nearly fills the 40 minutes on a loaded machine.
 - Parts run side by side inside a bench shorten that bench but cost CPU in every bench running at the time. The lanes' model eye and instant beside the deck, the fast lane's trim passes in parts and the replay's deck a search now do so, and whether they pay for themselves in a whole run was not measured apart.
-- Levers not yet taken: a cheaper monitor bench (its 20 seeds cost about 385 CPU s a run), trim decks at fast that find their operating point (rshunt 1e9 did, by source stepping, in a scratch run), and fewer lane-deck UIs in the doubled-wire lanes, whose rows are stretch rows.
+- Levers not yet taken: a cheaper monitor bench (its 20 seeds cost about 385 CPU s a run) and fewer lane-deck UIs in the doubled-wire lanes, whose rows are stretch rows.
 
 ## Earlier attempts
 
@@ -91,5 +93,5 @@ The first ones were made while the benches still shared results, which they no l
 | Coarse trim pass at 3 ps and 4 ps on cosine phases (scratch runs at typical) | both decks stopped with "Timestep too small" at ck0, at 2.0 ns and 0.41 ns | no |
 | Replay with a deck a search and no fallback | at fast the second round's deck with one front end found no operating point (singular matrix at a mondac source's drain) | only with the round rerun in one deck on that failure |
 | Fast lane deck at 2 ps | 1372 to 1530 CPU s against 1763 s, but the eye moved by 0.93 mV from the 1 ps run, more than the 0.5 mV we accept from the step | no |
-| Trim decks at fast with rshunt 1e9 instead of 1e12 (scratch, operating point only) | the operating point that failed converged by source stepping in 18.6 CPU s, where a failure and the start from zero cost about 45 s; not compared on delays | not taken |
+| Trim decks at fast with rshunt 1e9 instead of 1e12 (scratch, operating point only) | the operating point that failed converged by source stepping in 18.6 CPU s, where a failure and the start from zero cost about 45 s; not compared on delays | since taken, with 1e8 as a second try (levers above) |
 

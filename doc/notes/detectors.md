@@ -97,16 +97,23 @@ The quadrature detector's zero error (the averaged difference at zero skew, befo
 
 benches/detectors.py drives each detector from the slice's phdrv, fed by a 50 ohm source with 15 ps edges and loaded by 12 fF, as in the clock path bench. clk is high for 320 ps in every 640 ps. Each case runs in its own deck, since cases that share one step at each other's edges. Two short runs (0.7 ns) first find where each RC settles, taking the sag of the XOR's output resistance and the charge of the first partial period into account, and the long run starts there. The figures are taken over four clk periods after 2.4 ns. The first and last quarter of that window must agree within 0.5 mV, a fifth of a qtrim step at the quaddet input, or the bench fails. The gain comes from a +4 and a -4 ps duty error (+2 and -2 ps of skew), the offset from a successive approximation on the sa alone, the poles from an ac run through each side's driver held high or low, and the power from the block's supply plus the positive current of every clock pin times vdd.
 
+The training of the bench script reads only the gains, the offset and the poles, and it runs a cheaper characterisation:
+
+- The gain window is two clk periods after 2.4 ns instead of four, so each long run stops at 3.80 ns instead of 5.08 ns. The settling check stays, on the first and the last clk period of the window.
+- The sa search runs once, for the duty detector, and the quadrature detector takes its result. Both blocks hold the same sa netlist, so the second search gave the same deck and the same figures.
+
+On the 40 characterisations of the clean-clone CI run of bcfee44 (20 trainings, three corners, both wire loads), the two-period window moved the gains by -0.30 to -0.43 % against the four-period one, and every window passed its settling check. A window of two periods from 1.84 ns moved them by up to 1.28 %, and one of three periods from 1.2 ns failed the check. The offset and the poles do not change. At fast the training's characterisation took 42 CPU s against 58 s before, run one after the other (gains 10.10 and 21.10 mV/ps against 10.14 and 21.19).
+
 | Function | Returns | CPU at typical |
 |---|---|---|
-| `dutydet_figures(folder=None)` | dict: gain_mv_per_ps, offset_mv, zero_error_mv, tau1_ns, tau2_ns, power_mw, decide_ps | 8 s |
-| `quaddet_figures(folder=None)` | the same for the quadrature detector, gain per ps of (w0 + w2 - w1 - w3) / 4 | 31 s |
+| `dutydet_figures(folder=None, clocks=4, sar=None)` | dict: gain_mv_per_ps, offset_mv, zero_error_mv, tau1_ns, tau2_ns, power_mw, decide_ps | 8 s |
+| `quaddet_figures(folder=None, clocks=4, sar=None)` | the same for the quadrature detector, gain per ps of (w0 + w2 - w1 - w3) / 4 | 31 s |
 | `decide(folder, block, error_ps, swap, offset_mv=0.0)` | 0 or 1, block "dutydet" (error is the duty error e) or "quaddet" (error is the skew q) | 5 s (dutydet), 23 s (quaddet) |
 | `decide_all(folder, block, conditions)` | a list of 0 or 1 for (error_ps, swap, offset_mv) conditions | the same for each (error, offset) pair |
 | `sa_mismatch(folder=None, seeds=range(1, 21))` | offsets in mV | 88 s |
 | `sa_sensitivity(folder=None)` | offset per mV and sigma share of each device | 88 s |
 
-folder None uses spice.run_dir. decide_all runs one deck for each (error, offset) pair and takes both swap states from it: three decisions, a swap in a clk low phase, one discarded, two more. It fails when a group of decisions disagrees or the RC has not settled. `python3 benches/detectors.py` prints both detectors' figures for SIGNOFF_CORNER and cpu_s, and `--mismatch` adds the seed loop.
+folder None uses spice.run_dir. clocks is the length of the measuring window in clk periods, and sar an sa search (offsets and slowest decision) already made at the corner, which is then not run again. decide_all runs one deck for each (error, offset) pair and takes both swap states from it: three decisions, a swap in a clk low phase, one discarded, two more. It fails when a group of decisions disagrees or the RC has not settled. `python3 benches/detectors.py` prints both detectors' figures for SIGNOFF_CORNER and cpu_s, and `--mismatch` adds the seed loop.
 
 ## Results
 

@@ -95,7 +95,7 @@ The typical and slow decks held codes 13, 13, 26 and 7, 58, 30 under bench error
 
 What is left after the hold falls by about half a period, the dcc bias recovering from the operating point. The fine pass and the widths deck now start their first window after 10 periods instead of 22, and the coarse pass after 7 instead of 12.
 
-At fast about half the decks find no operating point and start from zero with ramped supplies. The clock path then passes no edge for about 7 periods, so such a deck holds the averages for 11 periods and starts its first window after 17 (14 in the coarse pass). Its windows are those of the schedule it ran, which the fine pass's record keeps for the detector check of the model bench.
+A deck that finds no operating point starts from zero with ramped supplies. The clock path then passes no edge for about 7 periods, so such a deck holds the averages for 11 periods and starts its first window after 17 (14 in the coarse pass). Its windows are those of the schedule it ran, which the fine pass's record keeps for the detector check of the model bench. At fast about half the decks did so at `rshunt=1e12`. They now start at 1e9 and try 1e8 before a start from zero, and at fast every deck of the four clock-error cases found its operating point (note on trim characterisation at fast).
 
 ## Coarse codes and the fine pass's qtrim segment
 
