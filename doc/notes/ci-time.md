@@ -62,6 +62,13 @@ The whole run came to about 419 CPU minutes. It failed two rows, both mended bef
 | Lane runs its model eye and the monitor's sampling instant beside the lane deck, and the fast lane its trim passes in parts | about 4 minutes of wall time a lane from the model eye and instant, and the training's wall at fast shortened by about a third for about 150 CPU s | note on the bench script |
 | Trim decks start at rshunt 1e9 and try 1e8 before a start from zero (was 1e12, then zero) | at fast every deck of the four clocks cases found its operating point, where 13 of 19 did not; side by side at 1e8, a fine deck 160 against 199 CPU s, the coarse pass 165 against 240 s, widths decks 74 and 79 against 97 and 118 s; tables within 0.017 ps of the start from zero at 1e9 | note on trim characterisation at fast |
 | The training's detectors over two clk periods instead of four, with one sa search for both | gains 0.30 to 0.43 % lower, offset and poles unchanged; 42 against 58 CPU s at fast, run one after the other | note on the detectors |
+| Coarse pass at dcc codes 0, 32 and 63 (was 0, 16, 32, 48 and 63), the qtrim steps right after the segment at 32 | 5.74 against 7.66 ns simulated; on the coarse tables of 19 trainings of the run of bcfee44 the model's first-pass codes stayed within one code of the final codes; a clocks run at slow 112 to 118 against 161 to 167 CPU s for the pass | note on the trim passes |
+| Fine pass measures the first-pass qtrim code at the first-pass dcc codes (was with the Q dcc back at 32) | 7.02 against 8.14 ns simulated about codes 13, 52, 29; the model's spread within 0.006 ps of the transistors' at slow | note on the trim passes |
+| Clocks bench takes the UI widths from the fine pass's nine-period window at the first-pass codes when the logic keeps them, else from its own deck; widths over eight periods again (a nine-period window, was five) | widths within 0.001 ps of the own deck; a clocks run at typical 403 to 406 CPU s with the widths from the fine pass and 489 to 494 s with its own deck | note on the trim passes |
+| Monitor seeds search their five other segments near the seed's own offset and discard two decisions; the instant's coarse sweep at 2 ps; capture runs at 3 ps and stopped after the last ckdiv4 edge read | monitor bench 622 against 765 CPU s at typical, side by side; residuals within 0.011 mV, capture margins within 0.6 ps | notes on the monitor front end and the monitor clock |
+| The model's scan and the lane's replay characterise the sampling instant at the phase setting they run (one sweep pair instead of four) | the four settings gave the same instant to four decimals at every corner in the run of bcfee44 | note on the replay and check cost |
+| Replay searches start from the operating point of the round's whole deck, later rounds replay one code, slow replay at 3 ps | slow replay decks 237 against 626 CPU s, same codes and scan edges; typical 252 against 293 s, fast 368 against 438 s | note on the replay and check cost |
+| Detector check without the quadrature detector's dummy XORs | 104 against 133 CPU s at slow side by side, the same 18 decisions | note on the replay and check cost |
 | The project's tests in three pytest runs side by side (`make test`) | 66 s of wall time against 221 s in one run, on a loaded machine | Makefile |
 
 ## Still open

@@ -114,6 +114,17 @@ The clocks bench at slow (`signoff sim`, schematic, build/signoff/cut3-clocks-sl
 
 The model's spread now lies within 0.006 ps of the transistors' in every case, because its Q delay at the chosen codes is a measured one. The widths deck grew from a five-period to a nine-period window (83 to 88 CPU s against 58 to 67 s), so the widths are averaged over the eight periods that the architecture (Benches and rows) defines, and the widths moved by 0.0002 ps at most. The machine's load was near 9 on 8 cores in the new run and about the same in the CI run.
 
+At fast (`signoff sim`, schematic, build/signoff/cut3-clocks-fast), with the trim decks starting from their operating point at rshunt 1e9 or 1e8 (note on trim characterisation at fast), the logic chose the CI run's codes in every case:
+
+| Duty error I, Q | Codes | ui_spread, CI run of bcfee44 | ui_spread, now | Model's spread, now | Widths from | Bench CPU s, CI run / now |
+|---|---|---|---|---|---|---|
+| +8, -8 | 15, 49, 30 | 1.0284 ps | 1.0656 ps | 1.065 ps | fine pass | 586 / 326 |
+| +8, +8 | 15, 15, 27 | 0.6603 ps | 0.6607 ps | 0.666 ps | own deck | 571 / 404 |
+| -8, -8 | 49, 49, 30 | 1.0608 ps | 1.0880 ps | 1.088 ps | fine pass | 582 / 325 |
+| -8, +8 | 49, 15, 27 | 0.9439 ps | 0.9559 ps | 0.959 ps | own deck | 586 / 465 |
+
+The CI run's widths decks at fast had started from zero, and a widths deck that starts from its operating point settles to a spread up to 0.04 ps larger at the same codes, both flat within 0.0005 ps (note on trim characterisation at fast). The two largest moves above are of that kind.
+
 ## UI widths from the fine pass
 
 In the clocks bench the fine pass holds its segment at the first-pass codes for nine periods, seven more than the other segments. When the logic keeps those codes, the UI widths come from that window, which opens after at least 27 periods of the deck and one period after a qtrim step. Otherwise the bench runs its widths deck at the chosen codes as before, and the figure widths_from_fine_pass says which. Both windows pass the same check (the halves of each width within 0.05 ps). The clocks bench at typical (`signoff sim`, schematic, build/signoff/cut3-clocks-typical) took the widths from the fine pass in two of its four cases. In those two we ran the widths deck at the same codes afterwards, in the same run folders:
