@@ -553,7 +553,7 @@ def fine_parts(dcc_i, dcc_q, qtrim_q, split=True, widths=False):
     extra = [first_pass] if wanted else []
     if not split:
         return [segments[:centre + 1] + extra + segments[centre + 1:]]
-    return [segments[:centre + 1], extra + segments[centre + 1:]]
+    return [part for part in (segments[:centre + 1], extra + segments[centre + 1:]) if part]
 
 
 def fine(folder, dcc_i, dcc_q, qtrim_q, errors=(0.0, 0.0, 0.0), split=False, reference=None, widths=0):

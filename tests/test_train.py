@@ -521,6 +521,12 @@ def test_fine_parts_cover_the_codes(codes):
     assert parts[1][0] == extra[0]
 
 
+def test_fine_parts_split_at_the_end_of_the_range_leaves_no_empty_part():
+    parts = clockchar.fine_parts(62, 63, 32)
+    assert parts and all(parts)
+    assert sorted(s for part in parts for s in part) == sorted(clockchar.fine_parts(62, 63, 32, split=False)[0])
+
+
 def test_fine_parts_without_a_qtrim_step_at_32():
     segments = clockchar.fine_parts(20, 45, 32, split=False)[0]
     assert all(s[2] == 32 for s in segments)
