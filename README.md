@@ -30,17 +30,17 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Far-end eye height | 30 mV or more at slow | 49.6 mV | 71.8 mV | 79.1 mV | lane, schematic |
 | Far-end eye width | 0.45 UI or more at slow | 0.87 UI | 0.88 UI | 0.87 UI | lane, schematic |
 | Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.294 pJ/bit | 0.338 pJ/bit | 0.400 pJ/bit | lane, schematic |
-| Model's eye against the transistors | 20 % or less | 4.8 % | 0.6 % | 0.1 % | lane, model and schematic |
-| Spread of the four UI widths after correction, worst of four error cases (I and Q each +-8 ps) | 2 ps or less | 0.83 ps | 1.21 ps | 1.06 ps | clocks, schematic |
+| Model's eye against the transistors | 20 % or less | 4.8 % | 0.4 % | 0.1 % | lane, model and schematic |
+| Spread of the four UI widths after correction, worst of four error cases (I and Q each +-8 ps) | 2 ps or less | 0.83 ps | 1.21 ps | 1.09 ps | clocks, schematic |
 | Cold bring-up | 4096 word clocks or less | 780 | 697 | 631 | model |
 | Clock error beyond range flagged | flag raised, never locks | raised | raised | raised | model |
 | Detector decisions disagreeing with the model (project row) | 0 | 0 of 18 | 0 of 18 | 0 of 18 | model, schematic against model |
 | Monitor's residual offset after swap averaging, worst of 20 seeds | 6 mV or less | 3.87 mV | 2.87 mV | 3.00 mV | monitor, schematic |
 | Monitor DAC reach at the pads | 320 mV or more | 385.7 mV | 339.6 mV | 273.8 mV (pending) | monitor, schematic |
-| Threshold scan against the model's pad eye | 20 % or less | 1.7 % | 1.2 % | 0.7 % | model |
+| Threshold scan against the model's pad eye | 20 % or less | 1.5 % | 1.2 % | 0.7 % | model |
 | Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 (7.13 mV at worst) | 0 | 0 | lane, schematic replay |
 | Monitor sampling instant against the middle of the pad UI (project row) | 10 ps or less | +6.25 ps | +0.75 ps | -2.25 ps | monitor, schematic |
-| Monitor capture margin against rising ckdiv4, four phase settings (project row) | 200 ps or more | 220 ps | 229 ps | 239 ps | monitor, schematic |
+| Monitor capture margin against rising ckdiv4, four phase settings (project row) | 200 ps or more | 221 ps | 230 ps | 238 ps | monitor, schematic |
 | Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 405.8 mVppd | 398.2 mVppd | 383.2 mVppd | driver |
 | Largest de-emphasis | 8 dB or more at slow | 9.42 dB | 9.50 dB | 9.52 dB | driver |
 | Largest de-emphasis step | 2 dB or less at slow | 1.14 dB | 1.16 dB | 1.16 dB | driver |
@@ -48,9 +48,9 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Flow rows | | not built | | | |
 
-The figures above are from `.ci/run` on a clean clone of commit bcfee44 with an empty HOME and nothing else on the machine, which took 68.9 minutes on 8 cores and ended SIGNOFF OPEN: every row failed is on the pending list. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. These plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
+The figures above are from `.ci/run` on a clean clone of commit 6c9d4b8 with an empty HOME and nothing else on the machine, which took 65.6 minutes on 8 cores, cost about 346 CPU minutes and ended SIGNOFF OPEN: every row failed is on the pending list. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. These plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
 
-Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the mismatch bench and its three rows, the monitor DAC's reach at fast, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the CI's CPU budget (about 412 against 360 CPU minutes), its time (68.9 against 60 minutes) and the lanes' wall time (fast 46.7 and slow 44.2 against 40 minutes), the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run at the crossed corners.
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the mismatch bench and its three rows, the monitor DAC's reach at fast, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the CI's time (65.6 against 60 minutes) and the fast lane's wall time (41.1 against 40 minutes), each after three recorded attempts, the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run at the crossed corners.
 
 ### Doubled wire loads
 
@@ -63,7 +63,7 @@ Every wire load doubled (wirescale 2), lane bench with the bench's clock errors 
 | Eye width | 0.87 UI | 0.68 UI | 0.88 UI | 0.88 UI | 0.87 UI | 0.87 UI |
 | Energy | 0.294 pJ/bit | 0.297 pJ/bit | 0.338 pJ/bit | 0.341 pJ/bit | 0.400 pJ/bit | 0.401 pJ/bit |
 
-The drawn columns and the slow and typical doubled columns are from the CI run of bcfee44 named above. The slow doubled run failed its own settling check (1s at 1.59 %, 0s at 1.64 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured; its figures here are read from that run's data (`benches/lane.py --measure-only`). Its 33.0 mV would meet the 30 mV stretch row. The fast doubled column is from `make wires CORNER=fast` on commit 4b6a588, before the lane's phase sources became sums of cosines and before the dcc's series switches, and was not rerun. Doubling the loads costs 17 mV and 0.19 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), and about 1 mV at typical.
+The drawn columns and the typical doubled column are from the CI run of 6c9d4b8 named above, and the slow doubled column from the CI run of bcfee44, where the same figures came out in the drawn and typical columns. The slow doubled run failed, in both runs, its own settling check (1s at 1.59 %, 0s at 1.64 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured; its figures here are read from that run's data (`benches/lane.py --measure-only`). Its 33.0 mV would meet the 30 mV stretch row. The fast doubled column is from `make wires CORNER=fast` on commit 4b6a588, before the lane's phase sources became sums of cosines and before the dcc's series switches, and was not rerun. Doubling the loads costs 17 mV and 0.19 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), and about 1 mV at typical.
 
 ## Set-up and use
 

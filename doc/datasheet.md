@@ -14,26 +14,28 @@ The bench drives four 6.25 GHz phases from 0.7 V sources through 50 ohm with 15 
 
 ## Clocking and training
 
-Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (coarse codes, then every dcc code within two of the model's first codes and the first qtrim code) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
+Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (dcc codes 0, 32 and 63 with qtrim 0 and 63, then every dcc code within two of the model's first codes and the first qtrim code at the first dcc codes) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
 
 UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q, qtrim Q), and before correction (all codes at 32):
 
 | Case (I, Q duty error) | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| +8, -8 ps | 0.83 (7, 57, 30), before 21.6 | 1.02 (13, 52, 29), before 18.0 | 1.03 (15, 49, 30), before 16.8 | 2 ps |
-| +8, +8 ps | 0.52 (7, 7, 27), before 21.6 | 0.50 (13, 13, 26), before 18.1 | 0.66 (15, 15, 27), before 17.0 | 2 ps |
-| -8, -8 ps | 0.82 (57, 57, 30), before 21.4 | 1.21 (52, 52, 30), before 17.8 | 1.06 (49, 49, 30), before 16.6 | 2 ps |
-| -8, +8 ps | 0.64 (57, 7, 27), before 21.3 | 0.96 (52, 13, 27), before 17.9 | 0.94 (49, 15, 27), before 16.7 | 2 ps |
+| +8, -8 ps | 0.83 (7, 57, 30), before 21.5 | 1.02 (13, 52, 29), before 18.0 | 1.07 (15, 49, 30), before 16.8 | 2 ps |
+| +8, +8 ps | 0.53 (7, 7, 27), before 21.5 | 0.50 (13, 13, 26), before 18.0 | 0.66 (15, 15, 27), before 17.0 | 2 ps |
+| -8, -8 ps | 0.81 (57, 57, 30), before 21.5 | 1.21 (52, 52, 30), before 17.8 | 1.09 (49, 49, 30), before 16.6 | 2 ps |
+| -8, +8 ps | 0.63 (57, 7, 27), before 21.4 | 0.96 (52, 13, 27), before 17.9 | 0.96 (49, 15, 27), before 16.7 | 2 ps |
 
-All twelve cases are from the clean-clone CI run of commit bcfee44. The model's own spread at the same codes agrees with the transistors within 0.15 ps in every case.
+All twelve cases are from the clean-clone CI run of commit 6c9d4b8. The widths are averaged over eight periods, from the fine pass's window at the first-pass codes where the logic kept them (seven cases) and from a deck of their own otherwise. The model's own spread at the same codes agrees with the transistors within 0.006 ps in every case, since its Q delay at the first-pass codes is a measured one (doc/notes/trim-passes.md). At fast the trim decks now start from their operating point, and two spreads read up to 0.04 ps more than in the run of bcfee44, whose widths decks there had started from zero (doc/notes/clockchar-fast-operating-point.md).
 
 The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs of an earlier sign-off run and a later fast run, before the monitor and the mux change, which moved the spreads by up to 0.06 ps). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
 
 | Model figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Cold bring-up, reset release to ready | 714 word clocks | 697 word clocks | 648 word clocks | 4096 |
+| Cold bring-up, reset release to ready | 780 word clocks | 697 word clocks | 631 word clocks | 4096 |
 | Duty error of 30 ps flagged, never locks | yes | yes | yes | flag |
 | Transistor detector decisions against the model (chosen code and either side, both swap states) | 0 of 18 disagree | 0 of 18 disagree | 0 of 18 disagree | 0 (project row) |
+
+The model figures are from the model bench in the clean-clone CI run of commit 6c9d4b8 (model, with the detector decisions on transistors).
 
 | Block figure | typical | slow | fast | Target |
 |---|---|---|---|---|
@@ -51,12 +53,12 @@ The dcc and qtrim figures come from the clock-path sweep (`make clockpath`, doc/
 
 ## Transmitter timing
 
-The lane prints the four UI widths at the phase drivers and at the pad (mean crossing time of each slot's transitions). Typical, codes from the logic (dcc I 12, dcc Q 52, qtrim Q 29), schematic:
+The lane prints the four UI widths at the phase drivers and at the pad (mean crossing time of each slot's transitions). Typical, codes from the logic (dcc I 13, dcc Q 52, qtrim Q 29), schematic, lane bench in the clean-clone CI run of commit 6c9d4b8:
 
 | Width | w0 | w1 | w2 | w3 | Spread |
 |---|---|---|---|---|---|
-| At the phase drivers | 39.79 ps | 39.89 ps | 40.34 ps | 39.98 ps | 0.55 ps |
-| At the pad | 39.53 ps | 40.20 ps | 40.38 ps | 39.89 ps | 0.86 ps |
+| At the phase drivers | 39.88 ps | 40.15 ps | 40.49 ps | 39.48 ps | 1.02 ps |
+| At the pad | 39.68 ps | 40.41 ps | 40.52 ps | 39.38 ps | 1.14 ps |
 
 Latency from the capture edge of the first word to the far-end sampler is 58 UI at typical.
 
@@ -71,15 +73,15 @@ Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor 
 | Eye height | 49.6 mV | 71.8 mV | 79.1 mV | 30 mV at slow |
 | Eye width | 0.87 UI | 0.88 UI | 0.87 UI | 0.45 UI at slow |
 | Energy per bit | 0.294 pJ/bit | 0.338 pJ/bit | 0.400 pJ/bit | 1.0 pJ/bit at typical (stretch 0.6) |
-| Model's eye height (model) | 52.0 mV | 71.4 mV | 79.2 mV | |
-| Model against transistors | +4.8 % | -0.6 % | +0.1 % | 20 % |
+| Model's eye height (model) | 52.0 mV | 71.6 mV | 79.0 mV | |
+| Model against transistors | +4.8 % | -0.4 % | -0.1 % | 20 % |
 | Settling: driver current, 1s, 0s | -0.23, 0.51, 0.22 % | -0.18, 0.28, 0.14 % | -0.53, 0.47, 0.22 % | 1 % |
 | UI spread at the phase drivers | 0.82 ps | 1.02 ps | 1.04 ps | |
 | Monitor power in the lane | 0.19 mW | 0.22 mW | 0.27 mW | |
 
-Every column is from the clean-clone CI run of commit bcfee44, schematic with the logic's codes. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1.5 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md).
+Every column is from the clean-clone CI run of commit 6c9d4b8, schematic with the logic's codes, and every transistor figure in it is the same as in the run of bcfee44. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1.5 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md).
 
-With every wire load doubled, from the same CI run at slow and typical and from `make wires CORNER=fast` on commit 4b6a588:
+With every wire load doubled, from the CI run of bcfee44 at slow, the CI run of 6c9d4b8 at typical (the same figures as in the run of bcfee44) and `make wires CORNER=fast` on commit 4b6a588:
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
@@ -87,7 +89,7 @@ With every wire load doubled, from the same CI run at slow and typical and from 
 | Eye width, drawn and doubled | 0.87, 0.68 UI | 0.88, 0.88 UI | 0.87, 0.87 UI |
 | Energy, drawn and doubled | 0.294, 0.297 pJ/bit | 0.338, 0.341 pJ/bit | 0.400, 0.401 pJ/bit |
 
-The fast column's doubled figures are from before the lane's phase sources became sums of cosines and before the dcc's series switches. The slow run with doubled loads failed the lane's settling check (1s 1.59 %, 0s 1.64 % against 1 %), so signoff took no figure from it and the stretch rows at slow are unmeasured; its figures are read from the run's data (`benches/lane.py --measure-only`, doc/notes/doubled-wires.md).
+The fast column's doubled figures are from before the lane's phase sources became sums of cosines and before the dcc's series switches. The slow run with doubled loads failed the lane's settling check in both CI runs (1s 1.59 %, 0s 1.64 % against 1 %), so signoff took no figure from it and the stretch rows at slow are unmeasured; its figures are read from the run's data (`benches/lane.py --measure-only`, doc/notes/doubled-wires.md).
 
 The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). Its path run carries no monitor on the pads (about 4 fF a pad, 2 % of the pad capacitance). With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, and 0.44 ps at fast from a run of the jitter deck alone, all from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) was 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow, in eye-model runs before the pre-driver and mux changes. These are estimates from the model, and no bathtub is drawn yet.
 
@@ -135,18 +137,18 @@ Bench `monitor`, schematic, nominal monclk and mondes, 20 fixed mismatch seeds o
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Residual offset after swap averaging, worst of 20 seeds at -160, 0 and +160 mV | 3.75 mV | 2.63 mV | 2.75 mV | 6 mV |
-| Residual offset, rms | 1.44 mV | 1.23 mV | 1.28 mV | |
+| Residual offset after swap averaging, worst of 20 seeds at -160, 0 and +160 mV | 3.87 mV | 2.87 mV | 3.00 mV | 6 mV |
+| Residual offset, rms | 1.49 mV | 1.31 mV | 1.36 mV | |
 | sa offset at the pads before swap averaging, sigma | 26.1 mV | 29.4 mV | 35.9 mV | |
 | DAC step, mean | 6.11 mV | 5.39 mV | 4.36 mV | |
-| DAC range | -390.7 to +385.6 mV | -345.2 to +339.6 mV | -279.7 to +273.7 mV | +-320 mV at typical |
+| DAC range | -390.6 to +385.7 mV | -345.2 to +339.6 mV | -279.7 to +273.8 mV | +-320 mV |
 | Sampling instant after the rising edge of phase ph | 55.5 ps | 45.1 ps | 38.2 ps | |
 | Mux-to-pad delay, mean over the pad crossings | 29.2 ps | 24.4 ps | 20.4 ps | |
 | Sampling instant against the middle of the pad UI | +6.25 ps | +0.75 ps | -2.25 ps | 10 ps (project row) |
-| Capture margin of mon[3:0] against rising ckdiv4, worst of four ph | 220.2 ps | 229.5 ps | 238.5 ps | 200 ps (project row) |
+| Capture margin of mon[3:0] against rising ckdiv4, worst of four ph | 220.6 ps | 229.6 ps | 238.2 ps | 200 ps (project row) |
 | Front-end power | 0.113 mW | 0.126 mW | 0.143 mW | 0.1 mW for the monitor (plan) |
 
-The figures are from the sign-off run of commit d6efab0 (notes monitor-front-end.md and monitor-clock.md). The levels behind the offset check now come from the characterisation that the model and lane benches use (decisions at 33 grid codes, in one run), where they came from a run at five codes, so the residual offsets moved by up to 0.25 mV. The DAC step follows rfactor, since it is a resistor times a current mirrored from the ideal reference, so the scan converts codes through the levels characterised at the corner. In the lane the whole monitor draws about 0.22 mW (0.009 pJ/bit), over the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5 mV step from that resistance sets the DAC current.
+The figures are from the clean-clone CI run of commit 6c9d4b8 (notes monitor-front-end.md and monitor-clock.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The DAC step follows rfactor, since it is a resistor times a current mirrored from the ideal reference, so the scan converts codes through the levels characterised at the corner. In the lane the whole monitor draws about 0.22 mW (0.009 pJ/bit), over the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5 mV step from that resistance sets the DAC current.
 
 ### Scan on the model
 
@@ -154,11 +156,11 @@ Bench `model`: the real tscan scans slot 0 of the model's pad, built from the pa
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Pad eye at the monitor's instant, model | 131.0 mV | 135.2 mV | 127.3 mV | |
+| Pad eye at the monitor's instant, model | 131.1 mV | 135.2 mV | 127.4 mV | |
 | Scan's eye | 133.1 mV | 133.6 mV | 128.3 mV | |
-| Scan against pad | 1.7 % | 1.2 % | 0.7 % | 20 % |
+| Scan against pad | 1.5 % | 1.2 % | 0.7 % | 20 % |
 
-These are from the clean-clone CI run of commit bcfee44 (model). With each swap state's edge midway between its last clean code and its first hit, the scan reads within about half a step of the pad eye, where the first-hit codes alone read about one step wide (4.0 to 4.7 % in the sign-off run of d6efab0).
+These are from the clean-clone CI run of commit 6c9d4b8 (model), with the sampling instant characterised at phase setting 0, which the scan runs. With each swap state's edge midway between its last clean code and its first hit, the scan reads within about half a step of the pad eye, where the first-hit codes alone read about one step wide (4.0 to 4.7 % in the sign-off run of d6efab0).
 
 ### Scan replay on transistors
 
@@ -170,9 +172,9 @@ Bench `lane`: the lane records the pads and phases with the monitor on the pads 
 | Lower edge: scan, pad | -60.53 mV, -62.98 mV | -61.24 mV, -61.82 mV | -57.79 mV, -59.96 mV | |
 | First-hit codes, upper and lower (swap 0, swap 1) | 76, 52 and 53, 74 | 77, 51 and 52, 76 | 79, 49 and 50, 78 | |
 | Edges missed | 0 | 0 | 0 | 0 |
-| Replay CPU, with its own monitor levels | 658 s | 316 s | 463 s | |
+| Replay CPU, with its own monitor levels | 251 s | 290 s | 429 s | |
 
-The scan's upper edge lies 7.1 mV outside the pad's at slow, against the 8.5 mV that the row allows. The columns are from the clean-clone CI run of commit bcfee44 (schematic, doc/notes/scan-replay.md). The replay judged 14 codes at slow, 10 at typical and 12 at fast, each in two rounds, and its sampling instant is now taken beside the lane deck, outside these figures.
+The scan's upper edge lies 7.1 mV outside the pad's at slow, against the 8.5 mV that the row allows. The columns are from the clean-clone CI run of commit 6c9d4b8 (schematic, doc/notes/scan-replay.md), with the same codes and edges as the run of bcfee44. The replay judged 11 codes at slow, 9 at typical and 10 at fast, each in two rounds, and the slow replay ran at 3 ps (doc/notes/replay-and-check-cost.md). Its sampling instant is taken beside the lane deck at phase setting 0, outside these figures.
 
 ## Power
 
@@ -193,19 +195,19 @@ The lane column is from the sign-off run of this tree. The budget's pre-driver f
 
 ## Bench CPU time
 
-CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit bcfee44 on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 68.9 minutes: set-up and tests 1.3, the sign-off stage 63.2 and the planted fault 4.4. The budgets are the architecture's.
+CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 6c9d4b8 on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 65.6 minutes: set-up and tests 1.3, the sign-off stage 58.8 and the planted fault 5.5. The budgets are the architecture's.
 
 | Bench | Runs | CPU a run | Wall a run | Budget a run | Largest parts |
 |---|---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 2707 s (slow), 2454 s (typical), 3274 s (fast, 1.5 ps deck and replay), 1848 s (typical, doubled loads) | 37.7 to 46.7 min; 28 min doubled | 40 min | lane deck with the model eye and the monitor's instant beside it (1657 to 2165 s), scan replay (316 to 658 s), training (coarse and fine passes 334 to 587 s) |
-| clocks | 12 | 470 to 586 s | 8.2 to 10.5 min | 5 min | coarse pass 161 to 237 s, fine pass 180 to 222 s, UI widths deck 58 to 115 s |
-| model | 3 | 755 s (slow), 788 s (typical), 820 s (fast) | 14.3 to 15.6 min | 5 min | training, scan with its monitor levels (198 to 247 s), detector check (117 to 125 s) |
-| monitor | 3 | 740 to 777 s | 12.6 to 13.4 min | 5 min | 20 mismatch seeds (381 to 392 s), sampling instant, capture margins |
-| serialiser | 3, and 3 for the planted fault | 249 to 273 s; 251 to 263 s with the fault | 3.5 to 4.9 min | 5 min | |
-| driver | 1 | 95 s | 1.9 min | 3 min | |
-| logic | 1 | 78 s | 1.5 min | 2 min | |
+| lane | 3 corners, and 2 with doubled wire loads | 2002 s (slow), 2138 s (typical), 2823 s (fast, 1.5 ps deck), 1989 s (typical, doubled loads) | 31.1 to 41.1 min; 31.3 and 32.7 min doubled | 40 min | lane deck with the model eye and the monitor's instant beside it (1451 to 1985 s), scan replay (251 to 429 s), training (coarse and fine passes 256 to 362 s) |
+| clocks | 12 | 305 to 469 s | 5.4 to 8.6 min | 5 min | coarse pass 105 to 135 s, fine pass 156 to 200 s, UI widths deck 74 to 102 s in the five cases that need it |
+| model | 3 | 548 s (slow), 567 s (typical), 611 s (fast) | 9.9 to 11.6 min | 5 min | training, scan with its monitor levels (150 to 177 s), detector check (90 to 97 s) |
+| monitor | 3 | 537 to 544 s | 9.1 to 9.2 min | 5 min | 20 mismatch seeds (256 to 263 s), capture margins (151 to 159 s), sampling instant at four phase settings (100 to 106 s) |
+| serialiser | 3, and 3 for the planted fault | 270 to 306 s; 308 to 321 s with the fault | 5.1 to 5.8 min | 5 min | |
+| driver | 1 | 89 s | 1.7 min | 3 min | |
+| logic | 1 | 84 s | 1.4 min | 2 min | |
 
-The benches printed 381 CPU minutes with the fault; the slow doubled-wire lane, which failed its settling check after its whole deck, printed none and adds about 31. The run cost about 412 CPU minutes against the 360 budgeted. The clocks runs cost 104 CPU minutes against 131 in the run of 911e706, while the lanes and the unchanged monitor bench cost more on a busier machine. The levers, their side-by-side figures and the order in which signoff starts the runs are in doc/notes/ci-time.md.
+The benches printed 313 CPU minutes with the fault; the slow doubled-wire lane, which failed its settling check after its whole deck, printed none and adds about 33. The run cost about 346 CPU minutes, within the 360 budgeted, against about 412 in the run of bcfee44. The fast lane's 41.1 minutes and the whole run's 65.6 minutes are over the 40 and 60 budgeted, and stand in signoff/pending. The levers, their side-by-side figures and the order in which signoff starts the runs are in doc/notes/ci-time.md.
 
 ## Crossed corners
 

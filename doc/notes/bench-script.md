@@ -7,12 +7,12 @@ One script, `benches/train.py`, stands behind the benches `model`, `clocks` and 
 Every mode starts the same way:
 
 1. The detector figures at the corner come from `benches/detectors.py` (gain, offset and both RC poles of the duty and quadrature detectors). The I and Q duty detectors are one subckt and share the figures.
-2. The coarse pass (`benches/clockchar.py`) steps both dccs together through codes 0, 16, 32, 48 and 63 with qtrim at 32, then the qtrim to 0 and 63 with both dccs at 32, all in one transient. The qtrim is a plain delay, within 0.03 ps (typical) and 0.09 ps (slow) of a line through codes 0, 32 and 63 in the earlier coarse tables with five qtrim codes. Each pair is measured on itself, since under the bench's errors the two pairs sit at opposite ends of the dcc range. This pass only steers the fine pass.
+2. The coarse pass (`benches/clockchar.py`) steps both dccs together through codes 0, 32 and 63 with qtrim at 32, with the qtrim stepped to 0 and 63 right after the segment at 32, all in one transient. The qtrim is a plain delay, within 0.03 ps (typical) and 0.09 ps (slow) of a line through codes 0, 32 and 63 in the earlier coarse tables with five qtrim codes. Each pair is measured on itself, since under the bench's errors the two pairs sit at opposite ends of the dcc range. This pass only steers the fine pass.
 3. The model runs on the coarse table with the run's clock errors and the added detector offsets, and gives the first-pass codes.
-4. The fine pass measures every dcc code within 2 of the first-pass codes and the first-pass qtrim code, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim with the Q dcc at 32. Between the measured qtrim code and 32 or a coarse end its table is linear.
+4. The fine pass measures every dcc code within 2 of the first-pass codes and the first-pass qtrim code, each pair on itself: the I dcc, the Q dcc with qtrim at 32, and the qtrim at the first-pass dcc codes, whose table entry is its step from qtrim 32 at that dcc code. Between the measured qtrim code and 32 or a coarse end its table is linear. In the clocks bench the segment at the first-pass codes holds nine periods, so that the UI widths can come from it.
 5. The model runs again on the merged table. When a final dcc code lies more than 1 from its first-pass code, or the qtrim code more than 1, a second fine pass centres on the new codes, and a second such move fails the run. The detector check replays the chosen dcc codes and one code either side from the fine pass's windows, so they must all lie in it. In 19 earlier trainings (clocks, model and lane runs at the three corners, with a reach of 3), no final code lay more than 1 from its first-pass code.
 
-The fast lane and the doubled-wire lanes run each pass in parts side by side (three coarse, two fine), which shortens their wall time for the start-up periods of the extra parts.
+The fast lane and the doubled-wire lanes run each pass in two parts side by side, which shortens their wall time for the start-up periods of the extra parts.
 
 The characterisation deck is the slice's clock path: both dccs, both qtrims (the I pair's tied to 32 as in the slice), the four phase drivers, the slice's phase loads and the three detectors with their clocks low. The phase loads are both mux4 instances with an alternating bit in the slots, one ckdummy per phase (the divider's clock pin on p0 matches it), and the serialiser's first clock inverter with the fins of its output net (`benches/train_loads.sp`). The bench phases are sums of cosines of 25 ps trapezoids (15 ps 20-80 %) through 50 ohm, with the run's own clock errors, and the transient stops half a step past the last window. The code pins are driven through bench inverters from tanh steps. The netlist is copied once at the start of a run, so every deck of one run sees the same circuits while they are being edited.
 
@@ -101,7 +101,7 @@ CPU seconds of each part in the two runs above. The characterisation decks cost 
 
 ### Shorter passes
 
-The coarse pass first stepped the dccs through nine codes (0, 8, ..., 56, 63), and the fine pass measured every qtrim code within 3. A CI run with every bench side by side took 96 minutes on 8 cores, over its 90, and the two passes were most of every model, clocks and lane run. The coarse pass now takes five dcc codes (0, 16, 32, 48, 63), since it only steers the fine pass, and the fine pass takes every other qtrim code within 2. The dcc codes of the fine pass stay at every code within 3, since the dcc's steps are not even across its carries (doc/notes/clock-dcc-trim-dnl.md) and the duty loops settle on single codes.
+The coarse pass first stepped the dccs through nine codes (0, 8, ..., 56, 63), and the fine pass measured every qtrim code within 3. A CI run with every bench side by side took 96 minutes on 8 cores, over its 90, and the two passes were most of every model, clocks and lane run. The coarse pass then took five dcc codes (0, 16, 32, 48, 63), and now takes three (0, 32, 63), since it only steers the fine pass (note on the trim passes). The fine pass kept every dcc code within 3 at the time (now within 2), since the dcc's steps are not even across its carries (doc/notes/clock-dcc-trim-dnl.md) and the duty loops settle on single codes.
 
 Runs outside signoff on this machine, one thread each, with 7 or 8 simulations on its 8 cores, `SIGNOFF_CORNER=C [SIGNOFF_DUTY_I_PS=.. SIGNOFF_DUTY_Q_PS=..] python3 benches/train.py MODE` (schematic). CPU seconds:
 

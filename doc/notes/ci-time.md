@@ -2,6 +2,25 @@
 
 Every bench computes what its rows read in its own run folder and reads nothing that another bench or an earlier run made. The CI budget is 360 CPU minutes, the planted fault included, and 60 minutes on 8 cores, with no bench run over 40 minutes of wall time. A landing must finish within 120 minutes.
 
+## Clean-clone run of commit 6c9d4b8
+
+`.ci/run` on a clean clone with an empty HOME and nothing else on the machine took 65.6 minutes and ended SIGNOFF OPEN: set-up and tests 1.3, the sign-off stage 58.8 and the planted fault 5.5. Every row met before was met again, and ui_spread met its twelve points (worst 1.21 ps at typical). CPU seconds as each bench printed them, and each run's wall time from its start to its last line (minutes from the start of `.ci/run`):
+
+| Bench | Runs | CPU a run (s) | Wall a run (min) | CPU in all (min) | Started (min) |
+|---|---|---|---|---|---|
+| lane | slow, typical, fast | 2002, 2138, 2823 | 31.1, 33.2, 41.1 | 116.0 | 1.3 |
+| lane, doubled wires | slow, typical | not printed (the slow run failed its settling check after its whole deck), 1989 | 31.3, 32.7 | about 66 | 26.3, 27.4 |
+| clocks | 12 | 305 to 406 (slow), 337 to 430 (typical), 348 to 469 (fast) | 5.4 to 8.6 | 75.3 | 1.3 to 13.5 |
+| model | 3 | 548, 567, 611 | 9.9 to 11.6 | 28.7 | 19.5 to 24.5 |
+| monitor | 3 | 537, 544, 539 | 9.1 to 9.2 | 27.0 | 15.4 to 18.2 |
+| serialiser | 3 | 270 to 306 | 5.1 to 5.8 | 14.2 | 29.4 to 32.4 |
+| driver, logic | 1 each | 89, 84 | 1.7, 1.4 | 2.9 | 1.3, 24.9 |
+| planted fault (serialiser) | 3 | 308 to 321 | 5.5 | 15.8 | after the sign-off |
+
+The benches printed 313 CPU minutes with the fault, and the slow doubled-wire lane about 33 more (its typical twin printed 1989 s), so the run cost about 346 CPU minutes, within the 360 budgeted. The clocks runs took their UI widths from the fine pass in seven of the twelve cases. The fast lane ran 41.1 minutes against 40: its training took 4.3 minutes, its lane deck with the model eye and the instant beside it 33.9 minutes, and its replay with the measurements after the deck 2.9 minutes. The whole of CI took 65.6 minutes against 60.
+
+The doubled-wire lanes started at 26.3 and 27.4 minutes, against 34.5 in the run of bcfee44, and set the end of the sign-off stage at 60.1 minutes. They ran longer than before (31.3 and 32.7 minutes against 28.0 and 28.6): the typical one's lane deck, the same deck with the same codes, cost 1583 CPU s against 1359 s, and the unchanged serialiser cost 270 to 306 s against 249 to 273 s and 308 to 321 s against 251 to 263 s in the fault stage. Both ran in the last part of the run, with fewer runs left on the machine, so the CPU that a deck takes does not follow this machine's own load alone.
+
 ## Clean-clone run of commit bcfee44
 
 `.ci/run` on a clean clone with an empty HOME and nothing else on the machine took 68.9 minutes and ended SIGNOFF OPEN: set-up and tests 1.3, the sign-off stage 63.2 and the planted fault 4.4. Every row met before was met again, and ui_spread met its twelve points (worst 1.21 ps at typical). CPU seconds as each bench printed them (its own process and its children), and each run's wall time from its start to its last line:
@@ -23,9 +42,9 @@ Against the run of 911e706 (below), the clocks runs fell from 131 to 104 CPU min
 
 ## Order of the runs
 
-Signoff keeps eight runs going and starts them in the order of the rows that read them: the three lanes, the driver, the twelve clocks runs, the monitor, the model and the logic, then the doubled-wire lanes, then the serialiser, whose rows are the project's. The doubled-wire lanes start only when everything ahead of them has started and two slots are free, and each takes about 28 minutes. In this run they started at 34.5 minutes and ended at 63.1, which set the length of the sign-off stage. Everything ahead of them except the lanes came to about 184 CPU minutes, on the five slots that the lanes leave and with the lanes' side-by-side parts taking cores from them early on.
+Signoff keeps eight runs going and starts them in the order of the rows that read them: the three lanes, the driver, the twelve clocks runs, the monitor, the model and the logic, then the doubled-wire lanes, then the serialiser, whose rows are the project's. The doubled-wire lanes start only when everything ahead of them has started and two slots are free. In the run of bcfee44 they started at 34.5 minutes and ended at 63.1 minutes into the sign-off. In the run of 6c9d4b8 the runs ahead of them cost 134 CPU minutes instead of about 184, and they started at 25.0 and 26.1 minutes into the sign-off, but at 31 to 33 minutes each they still set its end at 58.8.
 
-So the sign-off stage ends at about the start of the doubled-wire lanes plus 28 minutes, and the start follows the CPU of the clocks, monitor and model runs. For the whole of CI to fit in 60 minutes, with 1.3 minutes of tests and about 4 of planted fault, the doubled-wire lanes must start by about 26 minutes, which needs the runs ahead of them to cost about 130 CPU minutes or the doubled-wire lanes to run shorter.
+So the sign-off stage ends at about the start of the doubled-wire lanes plus their own length, which is their training (about 5 minutes, split in parts) and their lane deck (1359 to 1583 CPU s at typical, 23 to 27 minutes). With 1.3 minutes of tests and 4.4 to 5.5 of planted fault, CI fits in 60 minutes only if the doubled-wire lanes end by about 53 minutes into the sign-off: a start near 25 minutes leaves them 28 minutes, which the run of bcfee44 met and the run of 6c9d4b8 missed.
 
 ## Clean-clone run of commit 911e706
 
@@ -73,11 +92,17 @@ The whole run came to about 419 CPU minutes. It failed two rows, both mended bef
 
 ## Still open
 
-- CPU: about 412 against 360 CPU minutes. The largest items are the lanes (141), the clocks runs (104) and the doubled-wire lanes (62).
-- CI time: 68.9 against 60 minutes, set by the doubled-wire lanes' place in the queue (see Order of the runs).
-- Wall time: the fast lane 46.7 and the slow lane 44.2 against 40 minutes. The fast lane's training took 6.2 minutes, its lane deck 36.1 and its replay 4.4, so its deck alone nearly fills the 40 minutes on a loaded machine.
-- Parts run side by side inside a bench shorten that bench but cost CPU in every bench running at the time. The lanes' model eye and instant beside the deck, the fast lane's trim passes in parts and the replay's deck a search now do so, and whether they pay for themselves in a whole run was not measured apart.
-- Levers not yet taken: a cheaper monitor bench (its 20 seeds cost about 385 CPU s a run) and fewer lane-deck UIs in the doubled-wire lanes, whose rows are stretch rows.
+Three runs with every bench on its own runs are recorded above, each after its own levers: 911e706, bcfee44 and 6c9d4b8.
+
+| Target | 911e706 | bcfee44 | 6c9d4b8 |
+|---|---|---|---|
+| CPU, 360 minutes | about 419 | about 412 | about 346 (met) |
+| CI, 60 minutes | 65.2 (two rows failed) | 68.9 | 65.6 |
+| Longest bench run, 40 minutes | 54 (fast lane) | 46.7 (fast lane) | 41.1 (fast lane) |
+
+- CI time: the doubled-wire lanes now start at about 25 minutes into the sign-off, where 60 minutes for the whole of CI needs them to end by about 53. Their lane deck alone costs 23 to 27 minutes, and their training about 5 in parts. The levers left are the deck's own cost (2.7 to 3.1 CPU s a UI over 509 UI, which the architecture aims at 1.5) and a shorter training for these two runs.
+- Fast lane wall: its lane deck at 1.5 ps costs about 1750 CPU s on its own, so training, deck and replay come to 36 to 37 minutes with a core to itself, and 41.1 minutes in the run of 6c9d4b8. A step of 1.75 ps stopped with "Timestep too small" (note on lane cost), and 2 ps moves the eye by 0.93 mV. The levers left are the detectors beside the coarse pass in the split training, the monitor's instant beside the training instead of beside the deck, and the deck's own cost.
+- Parts run side by side inside a bench shorten that bench but cost CPU in every bench running at the time, and the same deck cost up to 16 % more CPU from one run to the next, so each figure here comes with that spread.
 
 ## Earlier attempts
 
@@ -102,3 +127,4 @@ The first ones were made while the benches still shared results, which they no l
 | Fast lane deck at 2 ps | 1372 to 1530 CPU s against 1763 s, but the eye moved by 0.93 mV from the 1 ps run, more than the 0.5 mV we accept from the step | no |
 | Trim decks at fast with rshunt 1e9 instead of 1e12 (scratch, operating point only) | the operating point that failed converged by source stepping in 18.6 CPU s, where a failure and the start from zero cost about 45 s; not compared on delays | since taken, with 1e8 as a second try (levers above) |
 
+| Fast lane deck at 1.75 ps (the deck alone, codes of the run of bcfee44) | stopped with "Timestep too small" at 7.05 ns | no |

@@ -26,7 +26,7 @@ Replay alone on the recordings of the lanes of that CI run (`replay.py` with the
 | typical | 77, 51 | 52, 76 | 66.80 / -61.24 | 10, now 9 | 293 | 252 |
 | fast | 79, 49 | 50, 78 | 62.05 / -57.79 | 12, now 10 | 438 | 368 |
 
-The codes, the scan edges and the DAC drift (0.020, 0.029 and 0.048 mV) are those of the CI run. The deck CPU leaves out the characterisation, 32, 23 and 25 s in the CI run, which the standalone run repeats with the sampling instant (about 130 s under load). In the lane the replay should then print about 270 CPU s at slow. Runs: build/signoff/rep-replay-slow3 (2 ps), rep-replay-slow-3ps, rep-replay-typical and rep-replay-fast.
+The codes, the scan edges and the DAC drift (0.020, 0.029 and 0.048 mV) are those of the CI run. The deck CPU leaves out the characterisation, 32, 23 and 25 s in the CI run, which the standalone run repeats with the sampling instant (about 130 s under load). In the lane the replay should then print about 270 CPU s at slow. Runs: build/signoff/rep-replay-slow3 (2 ps), rep-replay-slow-3ps, rep-replay-typical and rep-replay-fast. In a whole lane run at slow afterwards (`signoff sim`, schematic, build/signoff/cut3-lane-slow), the replay printed 237 CPU s with its characterisation (33 s), found the same codes and no bracket miss.
 
 ## Step at slow
 
