@@ -27,7 +27,7 @@ UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q,
 
 All twelve cases are from the clean-clone CI run of commit 6c9d4b8. The widths are averaged over eight periods, from the fine pass's window at the first-pass codes where the logic kept them (seven cases) and from a deck of their own otherwise. The model's own spread at the same codes agrees with the transistors within 0.006 ps in every case, since its Q delay at the first-pass codes is a measured one (doc/notes/trim-passes.md). At fast the trim decks now start from their operating point, and two spreads read up to 0.04 ps more than in the run of bcfee44, whose widths decks there had started from zero (doc/notes/clockchar-fast-operating-point.md).
 
-The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs of an earlier sign-off run and a later fast run, before the monitor and the mux change, which moved the spreads by up to 0.06 ps). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
+The UI widths before and after correction are plotted in doc/plots/ui_widths.png (made by `benches/plot_ui_widths.py` from the printed figures of the clocks runs of the clean-clone CI run of commit 6c9d4b8: I +8, Q -8 ps at each corner and I -8, Q -8 ps at typical). The training trace of the model at typical is in doc/plots/training_trace.png (made by `benches/plot_training.py` from the parameter file of the typical lane run, with the same offsets).
 
 | Model figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
