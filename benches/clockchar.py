@@ -543,10 +543,9 @@ def fine_parts(dcc_i, dcc_q, qtrim_q, split=True, widths=False):
     is a plain delay with no bias to recover, within 0.09 ps of a line through 0, 32 and 63 at slow,
     so between its measured code and 32 or a coarse end the table is linear. Split, the second part
     starts at the segment at the first-pass codes."""
-    i_codes, q_codes = fine_codes(dcc_i), fine_codes(dcc_q)
-    count = max(len(i_codes), len(q_codes))
-    segments = [(i_codes[min(k, len(i_codes) - 1)], q_codes[min(k, len(q_codes) - 1)], MID) for k in range(count)]
-    plan(i_codes, q_codes, [qtrim_q])
+    if not isinstance(qtrim_q, (int, np.integer)) or not 0 <= qtrim_q <= 63:
+        raise MeasureError(f"qtrim_q must be an integer from 0 to 63: {qtrim_q}")
+    segments = plan(fine_codes(dcc_i), fine_codes(dcc_q), [])
     centre = next(k for k, s in enumerate(segments) if s[1] == dcc_q)
     first_pass = (dcc_i, dcc_q, qtrim_q)
     wanted = qtrim_q != MID or (widths and first_pass not in segments)

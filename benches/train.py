@@ -403,7 +403,8 @@ def outside_fine(final, centre):
 def train(folder, errors, log, split=False, widths=0):
     """Detectors, coarse trims, model, fine trims, model again. Returns the merged table, the
     detector parameters, the offsets, the model and its figures on the merged table, and the fine run.
-    With split, each trim pass runs in parts side by side (see clockchar.coarse)."""
+    With split, each trim pass runs in parts side by side (see clockchar.coarse). With widths, the
+    fine pass holds its segment at the first-pass codes for that many periods (clockchar.fine)."""
     detector, raw = timed(log, "detectors", detector_parameters)
     sigma = offset_sigma_mv(sa_input_fins())
     log["offset_sigma_mv"] = sigma

@@ -527,6 +527,12 @@ def test_fine_parts_split_at_the_end_of_the_range_leaves_no_empty_part():
     assert sorted(s for part in parts for s in part) == sorted(clockchar.fine_parts(62, 63, 32, split=False)[0])
 
 
+def test_fine_parts_refuse_a_qtrim_code_out_of_range():
+    for bad in (64, -1, 30.0):
+        with pytest.raises(MeasureError):
+            clockchar.fine_parts(20, 45, bad)
+
+
 def test_fine_parts_without_a_qtrim_step_at_32():
     segments = clockchar.fine_parts(20, 45, 32, split=False)[0]
     assert all(s[2] == 32 for s in segments)
