@@ -48,9 +48,9 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Flow rows | | not built | | | |
 
-The figures above are from `.ci/run` on a clean clone of commit 6c9d4b8 with an empty HOME and nothing else on the machine, which took 65.6 minutes on 8 cores, cost about 346 CPU minutes and ended SIGNOFF OPEN: every row failed is on the pending list. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the CI run named above. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
+The figures above are from `.ci/run` on a clean clone of commit 6c9d4b8 with an empty HOME and nothing else on the machine, which took 65.6 minutes on 8 cores, cost about 346 CPU minutes and ended SIGNOFF OPEN. A later clean-clone run of commit 9935f0d, with one change to the benches that left their decks as they were, gave the same figures in 56.2 minutes and about 315 CPU minutes. In both runs every row failed is on the pending list. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the CI run named above. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
 
-Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the mismatch bench and its three rows, the monitor DAC's reach at fast, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the CI's time (65.6 against 60 minutes) and the fast lane's wall time (41.1 against 40 minutes), each after three recorded attempts, the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run at the crossed corners.
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the mismatch bench and its three rows, the monitor DAC's reach at fast, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the CPU a run of the clocks, model and monitor benches against their budgets, the monitor's timing blocks without mismatch, the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run at the crossed corners.
 
 ### Doubled wire loads
 

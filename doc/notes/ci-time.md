@@ -2,6 +2,25 @@
 
 Every bench computes what its rows read in its own run folder and reads nothing that another bench or an earlier run made. The CI budget is 360 CPU minutes, the planted fault included, and 60 minutes on 8 cores, with no bench run over 40 minutes of wall time. A landing must finish within 120 minutes.
 
+## Clean-clone run of commit 9935f0d
+
+The tree of 6c9d4b8 with one change to the benches (the fine pass builds its dcc segments with `plan`, the same segments as before) and documents. `.ci/run` on a clean clone with the shared documents beside it, an empty HOME and nothing else on the machine took 56.2 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests 1.6, the sign-off stage 49.8 and the planted fault 4.8. Every row met before was met again with the same figures (ui_spread worst 1.21 ps at typical, eye at slow 49.6 mV, 0 errors at every corner, no bracket miss).
+
+| Bench | Runs | CPU a run (s) | Wall a run (min) | CPU in all (min) | Started (min) |
+|---|---|---|---|---|---|
+| lane | slow, typical, fast | 1905, 2026, 2655 | 29.5, 31.7, 38.4 | 109.8 | 1.6 |
+| lane, doubled wires | slow, typical | not printed (the slow run failed its settling check after its whole deck), 1611 | 23.6, 25.2 | about 54 | 25.1, 26.2 |
+| clocks | 12 | 279 to 474 | 4.7 to 8.2 | 71.5 | 1.6 to 13.4 |
+| model | 3 | 520, 541, 557 | 9.6 to 10.1 | 27.0 | 19.3 to 22.8 |
+| monitor | 3 | 501, 503, 529 | 8.4 to 8.9 | 25.6 | 14.4 to 17.6 |
+| serialiser | 3 | 205 to 223 | 3.7 to 4.4 | 10.7 | 29.1 to 31.1 |
+| driver, logic | 1 each | 95, 68 | 1.8, 1.1 | 2.7 | 1.6, 24.0 |
+| planted fault (serialiser) | 3 | 262 to 284 | 4.8 | 13.7 | after the sign-off |
+
+The benches printed 288 CPU minutes with the fault, and the slow doubled-wire lane about 27 more (its typical twin printed 1611 s), so the run cost about 315 CPU minutes against 360. The fast lane ran 38.4 minutes (training 4.1, lane deck with the model eye and instant beside it 31.7, replay 2.5) against 40, and the whole of CI 56.2 minutes against 60. All three targets were met.
+
+The run of 6c9d4b8 below, with the same benches but for the one change above, took 65.6 minutes, its fast lane 41.1, and about 346 CPU minutes. The same decks cost 5 to 20 % less CPU in this run (the typical doubled-wire lane 1611 against 1989 s, the serialiser 205 to 223 against 270 to 306 s), so the machine, not the change, moved them. The margins on the two wall-time targets (3.8 and 1.6 minutes) are smaller than that spread.
+
 ## Clean-clone run of commit 6c9d4b8
 
 `.ci/run` on a clean clone with an empty HOME and nothing else on the machine took 65.6 minutes and ended SIGNOFF OPEN: set-up and tests 1.3, the sign-off stage 58.8 and the planted fault 5.5. Every row met before was met again, and ui_spread met its twelve points (worst 1.21 ps at typical). CPU seconds as each bench printed them, and each run's wall time from its start to its last line (minutes from the start of `.ci/run`):
@@ -92,17 +111,18 @@ The whole run came to about 419 CPU minutes. It failed two rows, both mended bef
 
 ## Still open
 
-Three runs with every bench on its own runs are recorded above, each after its own levers: 911e706, bcfee44 and 6c9d4b8.
+Four runs with every bench on its own runs are recorded here, each after its own levers: 911e706, bcfee44, 6c9d4b8 and 9935f0d.
 
-| Target | 911e706 | bcfee44 | 6c9d4b8 |
-|---|---|---|---|
-| CPU, 360 minutes | about 419 | about 412 | about 346 (met) |
-| CI, 60 minutes | 65.2 (two rows failed) | 68.9 | 65.6 |
-| Longest bench run, 40 minutes | 54 (fast lane) | 46.7 (fast lane) | 41.1 (fast lane) |
+| Target | 911e706 | bcfee44 | 6c9d4b8 | 9935f0d |
+|---|---|---|---|---|
+| CPU, 360 minutes | about 419 | about 412 | about 346 | about 315 |
+| CI, 60 minutes | 65.2 (two rows failed) | 68.9 | 65.6 | 56.2 |
+| Longest bench run, 40 minutes | 54 (fast lane) | 46.7 (fast lane) | 41.1 (fast lane) | 38.4 (fast lane) |
 
-- CI time: the doubled-wire lanes now start at about 25 minutes into the sign-off, where 60 minutes for the whole of CI needs them to end by about 53. Their lane deck alone costs 23 to 27 minutes, and their training about 5 in parts. The levers left are the deck's own cost (2.7 to 3.1 CPU s a UI over 509 UI, which the architecture aims at 1.5) and a shorter training for these two runs.
-- Fast lane wall: its lane deck at 1.5 ps costs about 1750 CPU s on its own, so training, deck and replay come to 36 to 37 minutes with a core to itself, and 41.1 minutes in the run of 6c9d4b8. A step of 1.75 ps stopped with "Timestep too small" (note on lane cost), and 2 ps moves the eye by 0.93 mV. The levers left are the detectors beside the coarse pass in the split training, the monitor's instant beside the training instead of beside the deck, and the deck's own cost.
-- Parts run side by side inside a bench shorten that bench but cost CPU in every bench running at the time, and the same deck cost up to 16 % more CPU from one run to the next, so each figure here comes with that spread.
+- The last run met every target, but the run before it, with the same benches, missed the two wall-time targets, because the same decks cost up to 20 % more CPU there. The doubled-wire lanes end the sign-off: they start at about 25 minutes into it and take 23 to 33 minutes, most of it their lane deck. The fast lane's deck at 1.5 ps costs about 1750 CPU s on its own.
+- Levers left for margin: the lane deck's own cost (2.7 to 3.1 CPU s a UI over 509 UI, which the architecture aims at 1.5), the detectors beside the coarse pass in the split trainings, and the monitor's instant beside the training instead of beside the deck.
+- The clocks, model and monitor benches still cost more than their 5 CPU minutes a run (signoff/pending).
+- Parts run side by side inside a bench shorten that bench but cost CPU in every bench running at the time.
 
 ## Earlier attempts
 
