@@ -469,4 +469,5 @@ if __name__ == "__main__":
         main()
     except (spice.SimError, MeasureError, OSError, ValueError) as err:
         print(f"clockpath: {err}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

@@ -336,4 +336,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, MeasureError, ValueError, OSError) as error:
         print(f"driver: {error}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

@@ -824,4 +824,5 @@ if __name__ == "__main__":
         main()
     except (spice.SimError, MeasureError, OSError, ValueError) as err:
         print(f"monitor: {err}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

@@ -515,4 +515,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, MeasureError, MonTimingError, eyemodel.EyeModelError, OSError) as error:
         print(f"montiming: {error}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

@@ -474,4 +474,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, MeasureError) as error:
         print(f"serialiser: {error}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

@@ -35,6 +35,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def print_cpu():
+    """The bench's CPU line, printed on every way out, a stop by its own check included."""
+    print(f"cpu_s = {cpu_seconds():.1f}", flush=True)
+
+
 def corner():
     return os.environ.get("SIGNOFF_CORNER", "typical")
 

@@ -928,4 +928,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, MeasureError, ModelError, OSError, ValueError, subprocess.SubprocessError) as err:
         print(f"train: {err}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

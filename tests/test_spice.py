@@ -92,3 +92,11 @@ def test_a_header_written_from_many_threads_is_always_whole(tmp_path):
     reader.join()
     assert seen and all(text in texts for text in seen)
     assert [p.name for p in tmp_path.iterdir()] == ["corner.spice"]
+
+
+def test_print_cpu_gives_one_parsable_line(capsys):
+    spice.print_cpu()
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 1
+    name, value = lines[0].split(" = ")
+    assert name == "cpu_s" and float(value) > 0
