@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan later added four cases (C1 to C4). After the first lane, a second round read the plan for training, the monitor and the flow against the built netlists (R14 to R20), and a review of the built lane added R21. A third round read the trained lane with its monitor four times, once for each kind of failure (circuits, logic and model, bench cost, provenance of the printed figures), and ran small decks of its own beside a clean-clone CI run (R22 to R39). Each finding below keeps its failing case, its severity, the fix taken into the design, and the test or run that covers it. The last column says whether that test exists yet.
+The plan was reviewed before any circuit was designed, by reviewers who had no part in it and who read only the specification and the plan. They worked concrete cases by hand and ran no simulation. A second reading of the plan later added four cases (C1 to C4). After the first lane, a second round read the plan for training, the monitor and the flow against the built netlists (R14 to R20), and a review of the built lane added R21. A third round read the trained lane with its monitor four times, once for each kind of failure (circuits, logic and model, bench cost, provenance of the printed figures), and ran small decks of its own beside a clean-clone CI run (R22 to R39). A fourth round read the redesigned dcc, the trim passes, the monitor and replay changes, the solver aids and the cost work, ran the dcc alone with one device offset at a time, and took R48 from the doubled-wire lanes' own data in a clean-clone CI run (R40 to R48). Each finding below keeps its failing case, its severity, the fix taken into the design, and the test or run that covers it. The last column says whether that test exists yet.
 
 Findings
 --------
@@ -274,3 +274,57 @@ Findings
      - The model's channel response includes the driver's output admittance, characterised at the corner.
      - A channel variant with discontinuities in tests/cases/, run once at slow and recorded.
      - No
+   * - R40
+     - The redesigned dcc keeps a bias per pair with its legs in weak inversion: one sigma on Nref moves the pair's centre about 4.7 ps, which falls on a qtrim of +-3.3 ps. On eight seeds at typical none met 2 ps (three did not lock, one lost p0 at dcc code 0, four locked at 2.41 to 6.31 ps with the model within 0.03 ps).
+     - Serious
+     - One reference shared by both dccs and both qtrims and mirrored, legs in strong inversion or degenerated, bias devices sized for matching; the mismatch bench first, and the clock path tuned against it.
+     - ui_spread_mismatch and false_flags_mismatch at every corner (mismatch bench, clock path's part); a test that a phase toggles at every trim code on the worst seed.
+     - No (the mismatch bench holds the driver's part only; both rows in the pending list)
+   * - R41
+     - The series-switched dcc reaches only +4.49 / -4.73 ps at ss, 105 C, 0.665 V with cfactor 0.8, against 7 ps, and the clocks bench there flags both duty loops.
+     - Serious
+     - A leg current that tracks the ramp capacitor; make crossings rerun on each new dcc, with each pending row carrying its present figure.
+     - make crossings, recorded; the crossing rows leave the pending list only with their figures met.
+     - No (crossing rows in the pending list)
+   * - R42
+     - CI's 60-minute budget is met or missed by the machine's load (five runs 53.5 to 68.9 minutes), the fast lane's 2429 to 2655 CPU s are not listed against its 40 CPU minutes, the datasheet prints CPU budgets as wall time, and the slow doubled-wire lane prints no CPU because its own check stops it.
+     - Serious
+     - Every bench prints its CPU also when its own check stops it; the pending list names every bench over its CPU budget a run; the datasheet's budgets say CPU minutes.
+     - The bench CPU table of the datasheet from a named clean-clone run; bench/run-budgets in the pending list; tests/test_spice.py for the CPU line.
+     - RESULT_R42
+   * - R43
+     - Solver aids sit in product netlists: 12 never-on Nhold devices in dcc.sp and ckdummy in txslice.sp, an ideal capacitor that moves the opposite way to the gate it replaced.
+     - Minor
+     - Product netlists hold only devices with a circuit purpose; solver aids live in the benches, with their effect on each figure stated.
+     - Review of the netlists with the clock path's redesign.
+     - No
+   * - R44
+     - dcc.sp is 290 lines, 223 of them one repeated pattern, with one comment repeated 72 times.
+     - Minor
+     - One trim-slice subcircuit with its weight as m, called once a bit.
+     - The clock path's redesign.
+     - No
+   * - R45
+     - The detector check drives the detectors from ideal B-source replays of the phases, so it cannot see the clock path's kickback or the detectors' own load on it.
+     - Minor
+     - Drive the check from the clock path's transistor outputs, or say in the detectors' note what it leaves out.
+     - The detectors' note and the model bench's detector check.
+     - No
+   * - R46
+     - make crossings reads every earlier run's results back and reports them together, mixing dcc versions.
+     - Minor
+     - Each run reports only what it ran.
+     - make crossings.
+     - No
+   * - R47
+     - bench/lane-cost in the pending list cites a run from before the last round of cost changes.
+     - Minor
+     - Every pending row cites the run that made its figure, from the present tree.
+     - The pending list against the CI run named in the datasheet.
+     - RESULT_R47
+   * - R48
+     - The lane's settling check fits the far-end samples and reads the fit's misfit as drift: the slow lane with doubled wire loads fails it at 1.59 and 1.64 % against 1 %, while samples a PRBS7 period apart moved -0.43 and 0.00 %.
+     - Minor
+     - Measure the drift between samples a PRBS period apart, with the limit scaled to the span, so the check stays no looser than 1 % across the window.
+     - Tests of the drift measure in tests/test_lanemeas.py (a ramp caught, a settled signal with heavy ISI passed); the stretch rows at slow with doubled wire loads in the sign-off.
+     - RESULT_R48

@@ -197,15 +197,15 @@ The lane column is from the sign-off run of this tree. The budget's pre-driver f
 
 CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 9935f0d on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 56.2 minutes: set-up and tests 1.6, the sign-off stage 49.8 and the planted fault 4.8. The budgets are the architecture's. Every figure elsewhere on this page that names the run of 6c9d4b8 came out the same in this run.
 
-| Bench | Runs | CPU a run | Wall a run | Budget a run | Largest parts |
+| Bench | Runs | CPU a run | Wall a run | CPU budget a run | Largest parts |
 |---|---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 1905 s (slow), 2026 s (typical), 2655 s (fast, 1.5 ps deck), 1611 s (typical, doubled loads) | 29.5 to 38.4 min; 23.6 and 25.2 min doubled | 40 min | lane deck with the model eye and the monitor's instant beside it, scan replay, training |
-| clocks | 12 | 279 to 474 s | 4.7 to 8.2 min | 5 min | coarse and fine passes, and the UI widths deck in the cases that need it |
-| model | 3 | 520 s (slow), 557 s (typical), 541 s (fast) | 9.6 to 10.1 min | 5 min | training, scan with its monitor levels, detector check |
-| monitor | 3 | 501 to 529 s | 8.4 to 8.9 min | 5 min | 20 mismatch seeds, capture margins, sampling instant at four phase settings |
-| serialiser | 3, and 3 for the planted fault | 205 to 223 s; 262 to 284 s with the fault | 3.7 to 4.4 min | 5 min | |
-| driver | 1 | 95 s | 1.8 min | 3 min | |
-| logic | 1 | 68 s | 1.1 min | 2 min | |
+| lane | 3 corners, and 2 with doubled wire loads | 1905 s (slow), 2026 s (typical), 2655 s (fast, 1.5 ps deck), 1611 s (typical, doubled loads) | 29.5 to 38.4 min; 23.6 and 25.2 min doubled | 40 CPU min | lane deck with the model eye and the monitor's instant beside it, scan replay, training |
+| clocks | 12 | 279 to 474 s | 4.7 to 8.2 min | 5 CPU min | coarse and fine passes, and the UI widths deck in the cases that need it |
+| model | 3 | 520 s (slow), 557 s (typical), 541 s (fast) | 9.6 to 10.1 min | 5 CPU min | training, scan with its monitor levels, detector check |
+| monitor | 3 | 501 to 529 s | 8.4 to 8.9 min | 5 CPU min | 20 mismatch seeds, capture margins, sampling instant at four phase settings |
+| serialiser | 3, and 3 for the planted fault | 205 to 223 s; 262 to 284 s with the fault | 3.7 to 4.4 min | 5 CPU min | |
+| driver | 1 | 95 s | 1.8 min | 3 CPU min | |
+| logic | 1 | 68 s | 1.1 min | 2 CPU min | |
 
 The benches printed 288 CPU minutes with the fault; the slow doubled-wire lane, which failed its settling check after its whole deck, printed none and adds about 27. The run cost about 315 CPU minutes against the 360 budgeted, and no run took more than 40 minutes. The clocks, model and monitor benches cost more than their budget a run (signoff/pending). In the CI run of 6c9d4b8, with the same benches but for one change that left the fine pass's segments as they were, the same decks cost 5 to 20 % more CPU: about 346 CPU minutes, 65.6 minutes for the whole of CI and 41.1 minutes for the fast lane. The levers, their side-by-side figures and the order in which signoff starts the runs are in doc/notes/ci-time.md.
 
