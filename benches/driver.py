@@ -156,10 +156,14 @@ def deck(folder, cml_inputs, source_lines):
 
 
 # STATIC LEVELS
+def swing_states(code):
+    """All segments on cursor at one code, cursor 1 and then cursor 0."""
+    return [dict(code=code, setting=SETTINGS[0], cursor=bit, post=0) for bit in (1, 0)]
+
+
 def static_states():
     """Code sweep with all segments on cursor, then every setting at the default code."""
-    states = [dict(code=code, setting=SETTINGS[0], cursor=bit, post=0)
-              for code in SWEEP_CODES for bit in (1, 0)]
+    states = [state for code in SWEEP_CODES for state in swing_states(code)]
     for setting in SETTINGS:
         for post in (0, 1):
             state = dict(code=DEFAULT_CODE, setting=setting, cursor=1, post=post)
@@ -194,9 +198,14 @@ def static_levels(cml_inputs):
     # no operating point at typical and fast.
     lines = deck(folder, cml_inputs, lines) + [".options klu rshunt=1e12"] + control + [".endc", ".end"]
     log = spice.run(folder, "static.sp", "\n".join(lines) + "\n")
+    return read_states(log, states)
+
+
+def read_states(log_text, states):
+    """Pad levels and supply current of each state from the lines state<N>_<name> of the log."""
     for index, state in enumerate(states):
         for key in ("txp", "txn", "supply"):
-            state[key] = echoed(log, f"state{index}_{key}")
+            state[key] = echoed(log_text, f"state{index}_{key}")
         state["diff"] = state["txp"] - state["txn"]
     return states
 
@@ -219,6 +228,13 @@ def find_state(states, **wanted):
     if len(found) != 1:
         raise MeasureError(f"{len(found)} states match {wanted}")
     return found[0]
+
+
+def swing_mvppd(states, code):
+    """Differential swing with all segments on cursor, from the static levels of both polarities."""
+    high = find_state(states, code=code, setting=SETTINGS[0], cursor=1, post=0)
+    low = find_state(states, code=code, setting=SETTINGS[0], cursor=0, post=0)
+    return (high["diff"] - low["diff"]) * 1e3
 
 
 # TRANSIENT
@@ -284,8 +300,7 @@ def static_figures(states):
                "pad_low_mv": min(one["txp"], one["txn"]) * 1e3}
     for code in SWEEP_CODES:
         high = find_state(states, code=code, setting=SETTINGS[0], cursor=1, post=0)
-        low = find_state(states, code=code, setting=SETTINGS[0], cursor=0, post=0)
-        figures[f"swing_code{code}_mvppd"] = (high["diff"] - low["diff"]) * 1e3
+        figures[f"swing_code{code}_mvppd"] = swing_mvppd(states, code)
         figures[f"supply_code{code}_ma"] = high["supply"] * 1e3
 
     # de-emphasis from the settled levels of cursor 1 with post-cursor 0 and with post-cursor 1
