@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import re
-import shutil
 import sys
 from pathlib import Path
 

@@ -205,7 +205,7 @@ Cctap ctap 0 10p
 
 * The reference diodes are current-fed, so the shunt keeps the operating point from settling
 * on a garbage solution. A seed starts from the nominal operating point (nodeset.spice), because
-* from scratch some seeds found no operating point at typical and fast.
+* from scratch one seed at typical found none.
 .options klu rshunt=1e12
 
 .control

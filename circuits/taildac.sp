@@ -1,8 +1,8 @@
 .subckt taildac iref c4 c3 c2 c1 c0 bias vdd vss
 
 * REFERENCE
-* Each mirror runs at a low density over a source resistor. The ideal resistors carry no offset,
-* so a device's threshold offset moves the tail current about four times less than without them.
+* Each mirror runs at a low density over a source resistor. The ideal resistors carry no offset
+* and halve the current's change for a millivolt of offset, and the wide devices draw small ones.
 NNref iref iref sref vss nmos_lvt l=20n nfin=96     ; 0.26 uA a fin, offset sigma 3.1 mV
 Rref sref vss {6k*rfactor}                         ; 0.15 V at 25 uA
 NNmir pg iref smir vss nmos_lvt l=20n nfin=256     ; density of NNref, 66.7 uA into the PMOS diode
@@ -47,7 +47,7 @@ NPw0 bias c0b d0 vdd pmos_lvt l=20n nfin=6
 * tail ratio because its drain sits at the bias level, well above the low pad.
 * The replica tail's offset moves every segment tail, and it cannot take a source resistor that
 * the segment tails lack, so it is sized for matching by its current alone (167 uA at code 25).
-* With the lane's boosted reference the driver current is within 0.1 % of its final value 4 ns
+* With the lane's boosted reference the driver current is within 0.1 % of its final value about 4 ns
 * after power-up at typical and slow, long before the lane's first compared bit. With a quarter
 * of this replica and 1 pF the driver current was still rising 20 ns after power-up.
 NNrs bias vdd rs vss nmos_lvt l=20n nfin=12
