@@ -21,8 +21,7 @@ SEGMENTS = 24
 
 # BENCH SETTINGS
 # The slice sends zeros until the logic leaves reset, and the channel's slow tail carries that
-# offset for several ns of PRBS, so the first 80 bits sent are left out. They also give the
-# level check its history.
+# offset for several ns of PRBS, so the first 80 bits sent are left out.
 SETTLE_BITS = 80
 COMPARED_BITS = 260
 RESET_RELEASE = 0.4e-9
@@ -83,11 +82,6 @@ MONITOR_LOAD = 1e-15
 MONITOR_OUTPUTS = ["mon3", "mon2", "mon1", "mon0"]
 
 SETTLE_LIMIT_PCT = 1.0
-
-# The far-end levels depend on the pattern and on the slot, by up to 15 % between the quarters
-# of the window at slow, so the level check fits both out. It takes this many bits sent before
-# the window as history.
-LEVEL_HISTORY = 64
 
 def code_bits(value, width):
     if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value < 2 ** width:
@@ -320,13 +314,12 @@ def measure(folder, tstop):
 
     # settling
     figures["settle_driver_pct"] = lanemeas.quarter_change(time, -data["i_driver"], t_start, t_stop)
-    # reference bit i leaves in slot (SETTLE_BITS + i + 1) mod 4, see the pad widths below
-    start = first + SETTLE_BITS
-    history = sent[start - LEVEL_HISTORY:start + result["bits"]]
-    high, low, misfit = lanemeas.level_drift(time, data["rxdiff"], UI, result["centre_time"], history,
-                                             LEVEL_HISTORY, first_slot=(SETTLE_BITS + 1) % 4)
+    # The far-end levels depend on the pattern by up to 15 % between the quarters of the window
+    # at slow, so each sample is compared with its twin a PRBS7 period later instead. Reference
+    # bit i leaves in slot (SETTLE_BITS + i + 1) mod 4, see the pad widths below.
+    high, low = lanemeas.period_drift(time, data["rxdiff"], UI, result["centre_time"], reference[:result["bits"]],
+                                      first_slot=(SETTLE_BITS + 1) % 4)
     figures["settle_high_pct"], figures["settle_low_pct"] = high, low
-    figures["settle_misfit_mv"] = misfit * 1e3
 
     # UI widths at the phase drivers and at the pad
     widths = lanemeas.phase_widths(time, [data[p] for p in PHASES], vdd / 2, t_start, t_stop)

@@ -391,95 +391,70 @@ def quarter_change(time, values, t_start, t_stop):
     return 100 * (last - first) / abs(last)
 
 
-NEIGHBOURS = (-1, 1, 2)               # following, preceding and second preceding bit, as lags
-LINEAR_HISTORY = 8                    # preceding bits with their own interference term
-TAIL_BANDS = ((9, 16), (17, 32), (33, 64))   # preceding bits averaged into one term each
+PRBS7_PERIOD = 127
+SLOT_NEIGHBOURS = (-1, 1, 2)          # following, preceding and second preceding bit, as lags
+MIN_PAIRS_A_TERM = 4
 
 
-def _pattern_terms(stream, history, count, slots):
-    """Regressors of the interference for samples history .. history + count - 1 of the bits."""
-    k = history + np.arange(count)
-    symbols = 2.0 * stream - 1
-    value = stream[k]
+def period_drift(time, v, ui, centre_time, bits, first_slot):
+    """Drift of the 1 and 0 levels at the sampling instants, each sample against the one a PRBS7 period later.
 
-    # The driver and channel respond to the nearest bits nonlinearly, so every combination of
-    # a bit with its NEIGHBOURS gets its own level. The first combination of each bit value is
-    # left to the slot constants.
-    code = sum(stream[k - lag].astype(int) << n for n, lag in enumerate(NEIGHBOURS))
-    columns = [((value == level) & (code == group)).astype(float)
-               for level in (1, 0) for group in range(1, 2 ** len(NEIGHBOURS))]
-
-    # Slot-dependent edges, against slot 0 since the combinations above hold the mean effect
-    for slot in range(1, 4):
-        here = (slots == slot).astype(float)
-        columns += [here * symbols[k - 1], here * symbols[k + 1]]
-
-    # Longer history, linear
-    columns += [symbols[k - lag] for lag in range(max(NEIGHBOURS) + 1, LINEAR_HISTORY + 1)]
-    columns += [np.mean([symbols[k - lag] for lag in range(low, high + 1)], axis=0) for low, high in TAIL_BANDS]
-    return columns
-
-
-def level_drift(time, v, ui, centre_time, bits, history, first_slot):
-    """Change of the 1 and 0 levels at the sampling instants over the window, pattern and slot fitted out.
-
-    bits holds history bits, the sampled bits and one bit after them. Sample k is taken at
-    centre_time + k ui, carries bits[history + k] and leaves in slot (first_slot + k) mod 4.
-    The samples are fitted to slot constants, the pattern terms and a ramp for each bit value.
-    What the fit leaves without its ramps is compared between the first and last quarters.
-    Returns (ones, zeros, misfit): 100 (last - first) / |mean level| for each bit value, and
-    the rms misfit in volts.
+    Sample k is taken at centre_time + k ui, carries bits[k] (PRBS7) and leaves in slot
+    (first_slot + k) mod 4. A sample and its twin 127 UI later carry the same bits and the same
+    interference, but the twin leaves three slots later (127 mod 4). The differences of each bit
+    value are fitted to a constant, the drift a period, and to the change of slot, alone and
+    with each of the following, preceding and second preceding bits. The drift is given in percent of the mean level
+    of its bit value and scaled from 127 UI to the span between the centres of the window's
+    first and last quarters (3/4 of its samples), so it reads against the same limit as a change
+    between the quarter means. Returns (ones, zeros).
     """
     t, y = _series(time, v=v)
     ui = _number(ui, "ui", positive=True)
     centre = _number(centre_time, "centre_time")
     stream = _bits(bits, "bits")
-    if isinstance(history, bool) or not isinstance(history, (int, np.integer)) \
-            or history < TAIL_BANDS[-1][1]:
-        raise MeasureError(f"history must be an integer of at least {TAIL_BANDS[-1][1]} bits, got {history!r}")
     if isinstance(first_slot, bool) or not isinstance(first_slot, (int, np.integer)) \
             or not 0 <= first_slot < 4:
         raise MeasureError(f"first_slot must be 0..3, got {first_slot!r}")
-    count = stream.size - history - 1
-    instants = centre + ui * np.arange(max(count, 0))
-    if count < 1 or instants[0] < t[0] or instants[-1] > t[-1]:
+
+    # Every position of the pattern is compared at least once, so no part of it is left out.
+    count = stream.size
+    if count < 2 * PRBS7_PERIOD:
+        raise MeasureError(f"{count} samples are too few, two PRBS7 periods ({2 * PRBS7_PERIOD}) are needed")
+    if prbs7_violations(stream):
+        raise MeasureError("the bits are not PRBS7, so they do not repeat every 127 UI")
+    instants = centre + ui * np.arange(count)
+    if instants[0] < t[0] or instants[-1] > t[-1]:
         raise MeasureError("the sampling instants lie outside the data")
     samples = np.interp(instants, t, y)
 
-    # Design matrix
-    value = stream[history:history + count].astype(float)
-    slots = (first_slot + np.arange(count)) % 4
-    columns = []
-    for level in (value, 1 - value):
-        columns += [level * (slots == slot) for slot in range(4)]
-    columns += _pattern_terms(stream, history, count, slots)
-    ramp = (np.arange(count) - (count - 1) / 2) / count
-    columns += [value * ramp, (1 - value) * ramp]
-    design = np.column_stack(columns)
+    # Pairs, with the bits before the window taken from a period later
+    pairs = np.arange(count - PRBS7_PERIOD)
+    change = samples[pairs + PRBS7_PERIOD] - samples[pairs]
+    value = stream[pairs]
+    neighbours = [2.0 * stream[(pairs - lag) % PRBS7_PERIOD] - 1 for lag in SLOT_NEIGHBOURS]
+    slot = (first_slot + pairs) % 4
+    twin = (slot + PRBS7_PERIOD) % 4
 
-    # Too few samples would let the fit absorb a drift.
-    if count < 4 * design.shape[1]:
-        raise MeasureError(f"{count} samples are too few for {design.shape[1]} fitted terms")
-    if np.linalg.matrix_rank(design) < design.shape[1]:
-        raise MeasureError("the bits do not separate every slot, bit value and neighbour")
-    fitted, *_ = np.linalg.lstsq(design, samples, rcond=None)
-    left = samples - design[:, :-2] @ fitted[:-2]
-    misfit = float(np.sqrt(np.mean((samples - design @ fitted) ** 2)))
-
-    changes = []
-    quarter = count // 4
+    drifts = []
     for level in (1, 0):
-        chosen = value == level
-        first, last = chosen[:quarter], chosen[count - quarter:]
-        if np.count_nonzero(first) < 2 or np.count_nonzero(last) < 2:
-            raise MeasureError(f"fewer than 2 {level}s in a quarter")
-        mean = samples[chosen].mean()
-        if mean == 0 or np.sign(mean) != (1 if level else -1):
+        mean = samples[stream == level].mean()
+        if np.sign(mean) != (1 if level else -1):
             raise MeasureError(f"the mean {level} level is {mean:.3e} V")
-        before = left[:quarter][first].mean()
-        after = left[count - quarter:][last].mean()
-        changes.append(100 * (after - before) / abs(mean))
-    return changes[0], changes[1], misfit
+
+        # Slot terms against slot 0, since a part common to every slot cancels in the pair
+        chosen = value == level
+        columns = [np.ones(np.count_nonzero(chosen))]
+        for other in range(1, 4):
+            moved = (twin[chosen] == other).astype(float) - (slot[chosen] == other)
+            columns += [moved] + [moved * bit[chosen] for bit in neighbours]
+        design = np.column_stack(columns)
+        if design.shape[0] < MIN_PAIRS_A_TERM * design.shape[1]:
+            raise MeasureError(f"{design.shape[0]} pairs of {level}s are too few for {design.shape[1]} terms")
+        if np.linalg.matrix_rank(design) < design.shape[1]:
+            raise MeasureError(f"the pairs of {level}s do not separate every slot and neighbour")
+        fitted, *_ = np.linalg.lstsq(design, change[chosen], rcond=None)
+        drifts.append(100 * fitted[0] / abs(mean) * 0.75 * count / PRBS7_PERIOD)
+    return float(drifts[0]), float(drifts[1])
 
 
 # UI WIDTHS

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from lanemeas import (MeasureError, crossings, energy_per_bit, lane, level_drift,  # noqa: E402
+from lanemeas import (MeasureError, crossings, energy_per_bit, lane, period_drift,  # noqa: E402
                       phase_widths, plot_eye, quarter_change, slot_widths,
                       prbs7_violations, sent_bits)
 from spice import read_wrdata  # noqa: E402
@@ -466,10 +466,12 @@ def test_quarter_change_refuses_garbled_input():
         quarter_change(time, np.zeros_like(time), 0.0, 300 * PS)
 
 
-LEVEL_COUNT = 254
-HISTORY = 64
+LEVEL_COUNT = 259
+HISTORY = 400
 FIRST_SLOT = 1
 CENTRE = 30 * PS
+SLOT_LEVELS = np.array([[0.0015, -0.0010, 0.0020, -0.0005],        # 1s
+                        [-0.0010, 0.0005, 0.0015, 0.0]])           # 0s
 
 
 def sampled(values):
@@ -479,10 +481,12 @@ def sampled(values):
 
 
 def link_levels(ramp_ones=0.0, ramp_zeros=0.0, count=LEVEL_COUNT):
-    """PRBS7 bits with history, and the levels of the sampled bits.
+    """PRBS7 bits of the window and their levels at the sampling instants.
 
-    The levels carry slot offsets, nonlinear and slot-dependent interference from the nearest
-    bits, a long tail, and a linear ramp of each bit value over the window (volts end to end).
+    The levels carry a long-tailed pulse response (a tail of 300 UI, longer than two pattern
+    periods), interference from the nearest bits that depends on the slot and is nonlinear,
+    slot offsets for each bit value, and a linear ramp of each bit value, in percent of its
+    level from the first sample to the last.
     """
     stream = prbs7(HISTORY + count + 1)
     symbols = 2.0 * stream - 1
@@ -491,92 +495,91 @@ def link_levels(ramp_ones=0.0, ramp_zeros=0.0, count=LEVEL_COUNT):
     slots = (FIRST_SLOT + np.arange(count)) % 4
     before, after, second = symbols[k - 1], symbols[k + 1], symbols[k - 2]
 
-    levels = np.where(value == 1, 0.045, -0.040)
-    levels += np.where(value == 1, np.array([0.0015, -0.0010, 0.0020, -0.0005])[slots],
-                       np.array([-0.0010, 0.0005, 0.0015, 0.0])[slots])
-    levels += 0.009 * before - 0.004 * after + 0.003 * second
+    tail = 0.004 * np.exp(-np.arange(1, 301) / 60.0)
+    levels = 0.030 * symbols[k] + 0.009 * before - 0.004 * after + 0.003 * second
+    levels += np.array([symbols[k - 1 - np.arange(tail.size)] @ tail for k in k])
     levels += 0.002 * before * after + 0.0015 * symbols[k] * before * second
     levels += np.array([0.0, 0.001, -0.0015, 0.0005])[slots] * after
-    levels += 0.002 * np.mean([symbols[k - lag] for lag in range(17, 33)], axis=0)
-    ramp = (np.arange(count) - (count - 1) / 2) / count
-    levels += np.where(value == 1, ramp_ones, ramp_zeros) * ramp
-    return stream, levels
+    levels += np.array([0.0005, -0.0015, 0.0, 0.001])[slots] * before
+    levels += np.where(value == 1, SLOT_LEVELS[0][slots], SLOT_LEVELS[1][slots])
+
+    ramp = np.arange(count) / (count - 1)
+    mean_one, mean_zero = levels[value == 1].mean(), levels[value == 0].mean()
+    levels += np.where(value == 1, ramp_ones / 100 * abs(mean_one), ramp_zeros / 100 * abs(mean_zero)) * ramp
+    return value, levels
 
 
-def quarter_shift(levels, chosen, ramp):
-    """Expected change: the ramp's mean over the chosen samples of the last quarter less the first's."""
-    count = levels.size
-    quarter = count // 4
-    position = (np.arange(count) - (count - 1) / 2) / count * ramp
-    first, last = chosen[:quarter], chosen[count - quarter:]
-    change = position[count - quarter:][last].mean() - position[:quarter][first].mean()
-    return 100 * change / abs(levels[chosen].mean())
+def expected_drift(ramp, count=LEVEL_COUNT):
+    """A ramp end to end, read between the centres of the quarters (3/4 of the window)."""
+    return ramp * 0.75 * count / (count - 1)
 
 
-def test_level_drift_of_a_settled_link_is_zero_although_the_quarters_differ():
-    stream, levels = link_levels()
+def test_period_drift_of_a_settled_link_is_zero_although_the_quarters_differ():
+    bits, levels = link_levels()
     time, v = sampled(levels)
-    ones, zeros, misfit = level_drift(time, v, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
-    assert ones == pytest.approx(0.0, abs=1e-6)
-    assert zeros == pytest.approx(0.0, abs=1e-6)
-    assert misfit < 1e-9
+    ones, zeros = period_drift(time, v, UI, CENTRE, bits, FIRST_SLOT)
+    assert abs(ones) < 0.05
+    assert abs(zeros) < 0.05
 
-    # plain quarter means of the 1s differ by more than the limit
-    value = stream[HISTORY:-1] == 1
+    # plain quarter means of the 1s and of the 0s differ by more than the limit
     quarter = LEVEL_COUNT // 4
-    plain = levels[-quarter:][value[-quarter:]].mean() - levels[:quarter][value[:quarter]].mean()
-    assert abs(plain) / levels[value].mean() > 0.01
+    for level in (1, 0):
+        chosen = bits == level
+        plain = levels[-quarter:][chosen[-quarter:]].mean() - levels[:quarter][chosen[:quarter]].mean()
+        assert abs(plain) / abs(levels[chosen].mean()) > 0.01
 
 
-@pytest.mark.parametrize("ramp_ones, ramp_zeros", [(0.0012, 0.0), (0.0, -0.0011), (-0.0012, 0.0), (0.0, 0.0011)])
-def test_level_drift_finds_the_level_that_moved(ramp_ones, ramp_zeros):
-    stream, levels = link_levels(ramp_ones, ramp_zeros)
+def test_period_drift_cancels_the_slot_levels():
+    bits, levels = link_levels()
+    slots = (FIRST_SLOT + np.arange(LEVEL_COUNT)) % 4
+    levels = levels + np.where(bits == 1, 4, 3) * SLOT_LEVELS[0][slots]
     time, v = sampled(levels)
-    ones, zeros, _ = level_drift(time, v, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
-    value = stream[HISTORY:-1]
-    expected_ones = quarter_shift(levels, value == 1, ramp_ones)
-    expected_zeros = quarter_shift(levels, value == 0, ramp_zeros)
-    assert ones == pytest.approx(expected_ones, abs=1e-6)
-    assert zeros == pytest.approx(expected_zeros, abs=1e-6)
-
-    # about 2 % on the side that moved, with its sign
-    moved = ones if ramp_ones else zeros
-    assert 1.8 < abs(moved) < 2.4
-    assert np.sign(moved) == np.sign(ramp_ones or ramp_zeros)
-    assert abs(zeros if ramp_ones else ones) < 1e-6
+    ones, zeros = period_drift(time, v, UI, CENTRE, bits, FIRST_SLOT)
+    assert abs(ones) < 0.05 and abs(zeros) < 0.05
 
 
-def test_level_drift_sees_a_drift_under_slot_offsets_and_noise():
-    stream, levels = link_levels(0.0012, 0.0011)
-    levels += np.random.default_rng(3).normal(0.0, 0.0003, levels.size)
+@pytest.mark.parametrize("ramp", [2.0, -2.0])
+def test_period_drift_catches_a_ramp_with_its_sign(ramp):
+    bits, levels = link_levels(ramp, ramp)
     time, v = sampled(levels)
-    ones, zeros, misfit = level_drift(time, v, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
-    assert 1.5 < ones < 2.7
-    assert 1.5 < zeros < 2.7
-    assert 0.2e-3 < misfit < 0.4e-3
+    ones, zeros = period_drift(time, v, UI, CENTRE, bits, FIRST_SLOT)
+    assert ones == pytest.approx(expected_drift(ramp), abs=0.1)
+    assert zeros == pytest.approx(expected_drift(ramp), abs=0.1)
 
 
-def test_level_drift_refuses_garbled_input():
-    stream, levels = link_levels()
+@pytest.mark.parametrize("ramp_ones, ramp_zeros", [(1.6, -0.4), (-0.4, 1.6)])
+def test_period_drift_keeps_the_1s_and_0s_apart(ramp_ones, ramp_zeros):
+    bits, levels = link_levels(ramp_ones, ramp_zeros)
+    time, v = sampled(levels)
+    ones, zeros = period_drift(time, v, UI, CENTRE, bits, FIRST_SLOT)
+    assert ones == pytest.approx(expected_drift(ramp_ones), abs=0.1)
+    assert zeros == pytest.approx(expected_drift(ramp_zeros), abs=0.1)
+
+
+def test_period_drift_refuses_garbled_input():
+    bits, levels = link_levels()
     time, v = sampled(levels)
     bad = [
-        (time, v, CENTRE, np.where(stream == 1, 2, 0), HISTORY, FIRST_SLOT),
-        (time, v, CENTRE, None, HISTORY, FIRST_SLOT),
-        (time, v, CENTRE, stream, 32, FIRST_SLOT),
-        (time, v, CENTRE, stream, 64.0, FIRST_SLOT),
-        (time, v, CENTRE, stream, HISTORY, 4),
-        (time, v, CENTRE, stream, HISTORY, True),
-        (time, v, CENTRE + 10 * UI, stream, HISTORY, FIRST_SLOT),
-        (time, v, CENTRE, stream[:HISTORY + 100], HISTORY, FIRST_SLOT),
-        (time, -v, CENTRE, stream, HISTORY, FIRST_SLOT),
-        (time, v, CENTRE, np.ones_like(stream), HISTORY, FIRST_SLOT),
+        (time, v, CENTRE, None, FIRST_SLOT),
+        (time, v, CENTRE, np.where(bits == 1, 2, 0), FIRST_SLOT),
+        (time, v, CENTRE, bits[:2 * 127 - 1], FIRST_SLOT),
+        (time, v, CENTRE, np.roll(bits, 5), FIRST_SLOT),
+        (time, v, CENTRE, 1 - bits, FIRST_SLOT),
+        (time, v, CENTRE, np.ones_like(bits), FIRST_SLOT),
+        (time, v, CENTRE, np.append(bits, prbs7(HISTORY + 40)[-40:]), FIRST_SLOT),
+        (time, v, CENTRE + 10 * UI, bits, FIRST_SLOT),
+        (time, -v, CENTRE, bits, FIRST_SLOT),
+        (time, v, CENTRE, bits, 4),
+        (time, v, CENTRE, bits, True),
+        (time, v, CENTRE, bits, 1.0),
+        (time, v, np.nan, bits, FIRST_SLOT),
     ]
-    for t, y, centre, bits, history, slot in bad:
+    for t, y, centre, stream, slot in bad:
         with pytest.raises(MeasureError):
-            level_drift(t, y, UI, centre, bits, history, slot)
+            period_drift(t, y, UI, centre, stream, slot)
     for _, t, y in garbled(time, v):
         with pytest.raises(MeasureError):
-            level_drift(t, y, UI, CENTRE, stream, HISTORY, FIRST_SLOT)
+            period_drift(t, y, UI, CENTRE, bits, FIRST_SLOT)
 
 
 @pytest.mark.parametrize("name", ["settle_driver_pct", "settle_high_pct", "settle_low_pct"])
