@@ -425,6 +425,11 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
+    except SettlingError as error:
+        # its figures, cpu_s among them, are printed already
+        print(f"lane: {error}", file=sys.stderr)
+        sys.exit(1)
     except (spice.SimError, lanemeas.MeasureError, cosim.CosimError, ValueError) as error:
         print(f"lane: {error}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

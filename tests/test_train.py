@@ -731,6 +731,45 @@ def test_lane_at_drawn_wires_runs_the_model_eye_and_the_replay(monkeypatch, tmp_
     assert fig["model_eye_error_pct"] == pytest.approx(4.0)
 
 
+def run_main_block(monkeypatch, tmp_path, lane_run):
+    """train.py run as a script for the doubled-wire lane, on stand-ins for the training and the lane."""
+    import lane
+    final = {"dcc_i": 12, "dcc_q": 52, "qtrim_q": 29, "tail": 25, "ffe_cursor": 16, "ffe_post": 8, "ffe_lift": 0,
+             "seg": "c" * 16 + "p" * 8}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_WIRESCALE", "2")
+    monkeypatch.setattr(sys, "argv", ["train.py", "lane"])
+    monkeypatch.setattr(clockchar, "snapshot", lambda folder: {"detectors": True})
+    monkeypatch.setattr(train, "train", lambda *args, **kwargs: (None,) * 6 + (final, None))
+    monkeypatch.setattr(lane, "run", lane_run)
+    source = Path(train.__file__).read_text()
+    block = source[source.index('if __name__ == "__main__":'):]
+    with pytest.raises(SystemExit) as stop:
+        exec(compile(block, train.__file__, "exec"), dict(vars(train), __name__="__main__"))
+    return stop.value.code
+
+
+def test_lane_stopped_by_its_settling_check_prints_its_cpu_once(monkeypatch, tmp_path, capsys):
+    import lane
+
+    def unsettled(*args, **kwargs):
+        raise lane.SettlingError("the link is not settled: settle_high_pct = 1.59 (limit 1.0 %)",
+                                 {"settle_high_pct": 1.59})
+
+    assert run_main_block(monkeypatch, tmp_path, unsettled) == 1
+    printed = capsys.readouterr()
+    assert len(re.findall(r"(?m)^cpu_s = \d+\.\d$", printed.out)) == 1
+    assert "settle_high_pct = 1.59" in printed.err
+
+
+def test_settled_lane_prints_its_cpu_once(monkeypatch, tmp_path, capsys):
+    figures = {"eye_height_mv": 34.0, "eye_width_ui": 0.7, "cpu_s": 1500.0, "cpu_s_per_ui": 2.9}
+    assert run_main_block(monkeypatch, tmp_path, lambda *args, **kwargs: figures) == 0
+    printed = capsys.readouterr().out
+    assert len(re.findall(r"(?m)^cpu_s = \d+\.\d$", printed)) == 1
+    assert "eye_height_mv = 34.0000" in printed
+
+
 def test_timed_counts_the_bench_process_too():
     log = {}
 
