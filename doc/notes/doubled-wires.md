@@ -25,7 +25,7 @@ Sign-off run of commit 4b6a588 (mux with the data-side PMOS, monitor on the pads
 | Energy (pJ/bit) | 0.292 | 0.295 | 0.336 | 0.339 | 0.399 | 0.401 |
 | Settling, 1s / 0s level (%) | 0.60 / 0.33 | 1.78 / 1.93 (fails) | 0.43 / 0.22 | 0.39 / -0.03 | 0.52 / 0.23 | passes |
 
-The slow doubled run failed its own settling check, so signoff took no figure from it and the two stretch rows at slow stay unmeasured. Its figures above are read from the run's data with the lane's own measurement. The 34.4 mV would meet the 30 mV stretch row. The `make wires` target exits with an error even when the lane passes, because the doubled-wire run leaves out the rows that hold at the drawn loads (the model's eye and the scan replay), which `signoff sim` then reports as unmeasured.
+The slow doubled run failed its own settling check, so signoff took no figure from it and the two stretch rows at slow stay unmeasured. Its figures above are read from the run's data with the lane's own measurement. The lane now compares each far-end sample with its twin a PRBS7 period later. In run lane-slow of commit 1cb0692 the slow doubled lane still fails that check (1s 1.27 %, 0s 2.47 %), with 0 errors in 259 bits, 32.9 mV, 0.675 UI and 0.297 pJ/bit read from its data, for 1063.8 CPU s. Twins 508 UI apart, in the same slot, show the link settled within 0.43 % over the window, so the stretch rows are held back by the check's scatter and not by the link (see the note on lane settling at the slow corner). The 34.4 mV would meet the 30 mV stretch row. The `make wires` target exits with an error even when the lane passes, because the doubled-wire run leaves out the rows that hold at the drawn loads (the model's eye and the scan replay), which `signoff sim` then reports as unmeasured.
 
 The earlier runs before the mux change (sign-off run of 149dfd8 and run base2x) gave 44.0 and 29.4 mV at slow, 74.1 and 71.4 mV at typical.
 
@@ -59,6 +59,8 @@ In run base2x the driver current moved by -0.28 %, the 1s level by 1.00 % and th
 So we see no sign that the link settles more slowly than at the drawn loads. The same offset drift of a few tenths of a millivolt, most likely the channel's long tail of the zeros sent before the PRBS, is measured with more scatter. The scatter of one quarter's mean is about misfit / sqrt(32), which gives about 0.6 % for the difference of two quarters at 1.14 mV of misfit on a 44.7 mV level, and about 0.4 % with the 0.66 mV of misfit at the drawn loads. The doubled loads raise the misfit mostly through the slots, which the mux makes differ more: the four slot widths at the pad spread by 2.0 ps, against a spread of 0.92 ps at the phase drivers. The driver current and the pad common mode move by less than 0.3 % and 0.1 % over the window, well inside the limit.
 
 A mux change that takes back most of the lost eye is recorded in the note on the slow-corner eye margin. It raises the misfit further (1.40 mV), and its lane run fails the check at 1.7 %.
+
+The period comparison that replaced this fit cancels the pattern exactly but not the slot, and with the slots alternating between long and short at doubled loads it scatters about as much as the fit did. The note on lane settling at the slow corner gives its figures.
 
 ## Runs
 
