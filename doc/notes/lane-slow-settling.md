@@ -15,7 +15,7 @@ The drift is given in percent of the mean level of its bit value over the window
 
 ## Results
 
-Lane bench through `signoff sim signoff/llavo.toml lane --corner X` on commit 1cb0692, schematic, with the codes that the logic found (slow dcc I 7, dcc Q 57, qtrim Q 30, typical 13, 52, 29, tail 25, FFE 16/8/0 at both). Each `signoff sim` of the lane runs the drawn and the doubled wire loads at its corner.
+Lane bench through `signoff sim signoff/llavo.toml lane --corner X` on commit 1cb0692, schematic, with the codes that the logic found (slow dcc I 7, dcc Q 57, qtrim Q 30, typical 13, 52, 29, fast 15, 49, 30, tail 25 and FFE 16/8/0 at each). Each `signoff sim` of the lane runs the drawn and the doubled wire loads at its corner.
 
 | Run | Driver (%) | 1s (%) | 0s (%) | Check | Eye (mV) | Width (UI) | Errors / bits | Energy (pJ/bit) | Bench cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
@@ -23,6 +23,8 @@ Lane bench through `signoff sim signoff/llavo.toml lane --corner X` on commit 1c
 | slow, doubled loads | -0.22 | 1.27 | 2.47 | fails | 32.9 | 0.675 | 0 / 259 | 0.297 | 1063.8 |
 | typical, drawn loads | -0.18 | 0.30 | 0.36 | passes | 71.8 | 0.875 | 0 / 260 | 0.338 | 1083.6 |
 | typical, doubled loads | -0.18 | 0.24 | 0.14 | passes | 71.0 | 0.880 | 0 / 259 | 0.341 | 938.7 |
+| fast, drawn loads | -0.53 | 0.48 | 0.39 | passes | 79.1 | 0.865 | 0 / 256 | 0.400 | 1404.2 |
+| fast, doubled loads | -0.53 | 0.51 | 0.38 | passes | 78.6 | 0.865 | 0 / 256 | 0.402 | 1151.5 |
 
 The slow drawn lane gives the same eye, width and errors as before the change. The slow doubled lane still fails, so signoff takes no figure from it and the rows eye_height_doubled_wires and eye_width_doubled_wires stay unmeasured. Its eye, width and energy above are read from the run's data with the lane's own measurement, and the bench printed cpu_s once on its stop path.
 
@@ -64,6 +66,7 @@ The lane starts from zero and sends a constant level until the dividers run and 
 |---|---|---|
 | lane-slow | `signoff sim signoff/llavo.toml lane --corner slow` on 1cb0692, drawn and doubled loads side by side | 1202.5 and 1063.8 s printed |
 | lane-typical | `signoff sim signoff/llavo.toml lane --corner typical` on 1cb0692, drawn and doubled loads side by side | 1083.6 and 938.7 s printed |
+| lane-fast | `signoff sim signoff/llavo.toml lane --corner fast` on d7cfd1f (same bench code), drawn and doubled loads side by side | 1404.2 and 1151.5 s printed |
 | slow2x-long | the lane deck of the slow doubled run of lane-slow, extended to 41.6 ns, run alone in ngspice | about 24 minutes of wall time on one thread, CPU not recorded |
 
 All figures are from the schematic.
