@@ -15,7 +15,7 @@ The drift is given in percent of the mean level of its bit value over the window
 
 ## Results
 
-Lane bench through `signoff sim signoff/llavo.toml lane --corner X` on commit 1cb0692, schematic, with the codes that the logic found (slow dcc I 7, dcc Q 57, qtrim Q 30, typical 13, 52, 29, fast 15, 49, 30, tail 25 and FFE 16/8/0 at each). Each `signoff sim` of the lane runs the drawn and the doubled wire loads at its corner.
+Lane bench through `signoff sim signoff/llavo.toml lane --corner X` on commit 1cb0692 (fast on d7cfd1f, with the same bench code), schematic, with the codes that the logic found (slow dcc I 7, dcc Q 57, qtrim Q 30, typical 13, 52, 29, fast 15, 49, 30, tail 25 and FFE 16/8/0 at each). Each `signoff sim` of the lane runs the drawn and the doubled wire loads at its corner.
 
 | Run | Driver (%) | 1s (%) | 0s (%) | Check | Eye (mV) | Width (UI) | Errors / bits | Energy (pJ/bit) | Bench cpu_s |
 |---|---|---|---|---|---|---|---|---|---|
