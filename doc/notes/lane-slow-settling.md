@@ -41,7 +41,7 @@ To find the true drift we extended the same lane deck (same netlist, header, cod
 | present check (127 UI, slot terms fitted) | 1.26 | 2.48 |
 | earlier check (pattern and slot fit, quarter comparison) | 1.59 | 1.65 |
 
-The offset against the twin shrinks from -0.29 mV in the first quarter to -0.10 mV in the last, and the mean levels over 508 UI rise by less than 0.1 mV over the next 500 UI. So the link drifts by well under 1 % over the window. We then slid a 259-bit window over the 790 bits in steps of 8 UI (67 windows). The present check read from -1.8 to +1.7 % for the 1s and from -3.4 to +3.6 % for the 0s (standard deviations 0.8 % and 1.8 %), and the earlier fit from -2.0 to +2.1 % and -3.4 to +2.2 %. Each failed 60 % of the windows on the same settled link. At the slow corner with doubled loads, neither check resolves 1 %.
+The offset against the twin shrinks from -0.29 mV in the first quarter to -0.10 mV in the last, and the mean levels over 508 UI rise by less than 0.1 mV over the next 500 UI. So the link drifts by well under 1 % over the window. We then slid a 259-bit window over the 790 bits in steps of 8 UI (67 windows). The present check read from -1.8 to +1.7 % for the 1s and from -3.4 to +3.6 % for the 0s (standard deviations 0.8 % and 1.8 %), and the earlier fit from -2.0 to +2.1 % and -3.4 to +2.2 %. Each failed 60 % of the windows on the same settled link. The two simpler estimators of the same pairs do no better over the 67 windows. The plain mean of the differences read -3.1 to +4.0 % for the 1s and -2.8 to +3.4 % for the 0s (standard deviations 1.5 % and 1.3 %) and failed 48 % and 43 % of the windows, and equal weights for the four slots read -1.7 to +2.5 % and -2.6 to +3.0 % (0.9 % and 1.2 %) and failed 21 % and 45 %. So the plain mean passes the signoff window (-0.46 and 0.07 %) by chance, and we keep the slot fit, whose figures at drawn loads are the ones the lane reports. Even the time average of the far-end differential over a whole period, against the next period's, scatters by 1.5 % over the same windows. At the slow corner with doubled loads, no comparison over 127 UI resolves 1 % in a 259-bit window.
 
 A check that compares twins 508 UI apart cancels both the pattern and the slot exactly. It needs a whole period of pairs, so 635 compared bits instead of 259, and the lane would simulate about 890 UI instead of 509, which is about 75 % more CPU at every corner. A design that brings the slot widths at the pad closer together at doubled loads would shrink the scatter at its source. Neither has been done.
 
