@@ -64,7 +64,7 @@ Latency from the capture edge of the first word to the far-end sampler is 58 UI 
 
 ## Eye
 
-Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor ckdiv4), every block of the data path as transistors, far-end differential at the sampler input. 80 settling bits, then the compared bits. The lane fails unless the driver current and the far-end levels (pattern and slot fitted out) over the first and last quarters of the compared window agree within 1 %.
+Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor ckdiv4), every block of the data path as transistors, far-end differential at the sampler input. 80 settling bits, then the compared bits. The lane fails unless the driver current over the first and last quarters of the compared window agrees within 1 %, and the far-end levels of the 1s and of the 0s, each sample against its twin a PRBS7 period later with the change of slot fitted out and the drift scaled to the span between the quarters' centres, move by less than 1 %.
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
