@@ -480,7 +480,11 @@ def bias_currents(library, counts, code=TAIL_CODE):
     if counts.get("monitor"):
         sources = sum(fins(library, "mondac", item.name) for item in library["mondac"].elements
                       if item.kind == "mos" and item.name.startswith("nsrc"))
-        current["monitor"] = counts["monitor"] * REFERENCE * (1 + sources / fins(library, "mondac", "Nref"))
+        # The DAC's reference is 0.37 vdd over Rx, held by a pair whose tail is the 25 uA pin.
+        top, bottom = resistance(library, "mondac", "Rdt"), resistance(library, "mondac", "Rdb")
+        loop = VDD * top / (top + bottom) / resistance(library, "mondac", "Rx")
+        divider = VDD / (top + bottom)
+        current["monitor"] = counts["monitor"] * (REFERENCE + divider + loop * (1 + sources / fins(library, "mondac", "Nref")))
     return current
 
 
