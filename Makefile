@@ -4,7 +4,7 @@ CONFIG = signoff/llavo.toml
 CORNER ?= typical
 export TMPDIR ?= /tmp
 
-.PHONY: deps test test-cosim test-long test-rest lane wires bench signoff channel eye eye-wires clockpath budget crossings clean
+.PHONY: deps test test-cosim test-long test-rest lane wires bench signoff channel eye eye-wires clockpath budget crossings replay-seed clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -50,6 +50,12 @@ eye: deps
 eye-wires: deps
 	$(if $(and $(SINGLE),$(DOUBLED)),,$(error give SINGLE=folder DOUBLED=folder))
 	$(PYTHON) benches/plot_eyes.py $(SINGLE) $(DOUBLED) --out doc/plots/eye_slow_wires.png
+
+# Scan replay of a finished lane run folder with one monitor mismatch seed on the front end
+# (make replay-seed LANE=build/signoff/lane-slow/.../train_lane SEED=6 CORNER=slow)
+replay-seed: deps
+	$(if $(and $(LANE),$(SEED)),,$(error give LANE=folder SEED=N))
+	SIGNOFF_CORNER=$(CORNER) timeout 7200 $(PYTHON) benches/replay.py --lane-folder $(LANE) --seed $(SEED) --run replay_seed$(SEED)
 
 clockpath: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/clockpath.py

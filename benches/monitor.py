@@ -59,6 +59,13 @@ GAIN_RANGE = (0.05, 1.0)       # pad to sa input at DC, about 0.37
 FRONT_CELLS = ("monswap", "mondac", "sa")
 FRONT_INSTANCES = {"monswap": "xswap", "mondac": "xdac", "sa": "xsa"}
 
+# monclk and mondes take their draws after the front end's from the same generator, so each seed's
+# front-end offsets are the ones its residual row always had.
+CLOCK_CELLS = ("monclk", "mondes")
+TIMING_CELLS = FRONT_CELLS + CLOCK_CELLS + ("div",)
+TIMING_SEEDS = SEEDS
+PHS = (0, 1, 2, 3)
+
 
 # NETLIST PIECES
 
@@ -104,11 +111,92 @@ def variant(text, name, new_name, shifts):
     return "\n".join(lines) + "\n"
 
 
-def mismatch_draw(text, seed):
-    """delvtrand of every front-end device for one seed, in file order, sigma 30 mV / sqrt(fins)."""
+def subckt_names(text):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+
+
+def parameter_value(word, parameters, what):
+    """A whole number written out or as {name} of a subckt parameter."""
+    found = re.fullmatch(r"\{(\w+)\}", word)
+    value = parameters.get(found.group(1).lower()) if found else word
+    try:
+        return int(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} is {word!r}, not a whole number") from None
+
+
+def tree_devices(text, name, parameters=None, path=""):
+    """Devices of subckt name and of every subckt instanced below it, as (path, fins) in file order.
+    A path names the instances down to the device (Xa0.NPd), and fins are nfin times m."""
+    defined = subckt_names(text)
+    lines = subckt_text(text, name).splitlines()
+    given = dict(re.findall(r"(\w+)=(\S+)", lines[0].lower()))
+    given.update(parameters or {})
+    out = []
+    for line in lines[1:]:
+        words = line.split(";")[0].split()
+        if not words:
+            continue
+        settings = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
+        if re.match(r"(?i)^N\w+$", words[0]):
+            if "nfin" not in settings:
+                raise MeasureError(f"no nfin on {words[0]} in {name}")
+            fins = parameter_value(settings["nfin"], given, f"nfin of {path}{words[0]}")
+            fins *= parameter_value(settings.get("m", "1"), given, f"m of {path}{words[0]}")
+            out.append((path + words[0], fins))
+        elif words[0][0] in "xX":
+            model = [word for word in words[1:] if "=" not in word][-1]
+            if model.lower() in defined:
+                out += tree_devices(text, model, settings, f"{path}{words[0]}.")
+    if not out and not path:
+        raise MeasureError(f"the {name} subckt holds no devices")
+    return out
+
+
+def tree_variant(text, name, new_name, shifts, path=""):
+    """Copies of subckt name and of every subckt below it, one copy for each instance so no two
+    instances share an offset, with delvtrand (volts) set on the devices given by path."""
+    if not path:
+        unknown = set(shifts) - {device for device, _ in tree_devices(text, name)}
+        if unknown:
+            raise MeasureError(f"no device {sorted(unknown)} in {name}")
+    defined = subckt_names(text)
+    lines, copies = [], []
+    for line in subckt_text(text, name).splitlines():
+        words = line.split(";")[0].split()
+        if re.match(rf"(?i)^\.subckt\s+{name}\b", line):
+            line = re.sub(rf"(?i)^\.subckt\s+{name}\b", f".subckt {new_name}", line)
+        elif re.match(r"(?i)^\.ends\b", line):
+            line = f".ends {new_name}"
+        elif words and re.match(r"(?i)^N\w+$", words[0]) and path + words[0] in shifts:
+            line = re.sub(r"(?i)\s+delvtrand=\S+", "", line.split(";")[0])
+            line = f"{line.rstrip()} delvtrand={shifts[path + words[0]]:.6e}"
+        elif words and words[0][0] in "xX":
+            pins = [word for word in words[1:] if "=" not in word]
+            if pins[-1].lower() in defined:
+                child = f"{new_name}_{words[0].lower()}"
+                copies.append(tree_variant(text, pins[-1], child, shifts, f"{path}{words[0]}."))
+                index = len(words) - 1 - words[::-1].index(pins[-1])
+                line = " ".join(words[:index] + [child] + words[index + 1:])
+        lines.append(line)
+    return "\n".join(lines) + "\n" + "".join(copies)
+
+
+def mismatch_draw(text, seed, cells=FRONT_CELLS):
+    """delvtrand of every device of the cells for one seed, in file order, sigma 30 mV / sqrt(fins),
+    keyed by device path within each cell."""
     rng = np.random.default_rng(seed)
     return {cell: {device: rng.normal(0.0, SIGMA_VT_MV * 1e-3 / np.sqrt(fins))
-                   for device, fins in devices(text, cell)} for cell in FRONT_CELLS}
+                   for device, fins in tree_devices(text, cell)} for cell in cells}
+
+
+def seed_cells(text, seed):
+    """The monitor's cells as mismatch copies for one seed: their names, their text, and the draw."""
+    draw = mismatch_draw(text, seed, FRONT_CELLS + CLOCK_CELLS)
+    names = {cell: f"{cell}_seed{seed}" for cell in draw}
+    copies = "".join(variant(text, cell, names[cell], draw[cell]) for cell in FRONT_CELLS)
+    copies += "".join(tree_variant(text, cell, names[cell], draw[cell]) for cell in CLOCK_CELLS)
+    return names, copies, draw
 
 
 def front_end(monitor_text, names):
@@ -694,12 +782,9 @@ def timing():
 
 
 def sample_instant(folder, phs=(0, 1, 2, 3)):
-    """The monitor's sampling instant after the phase edge (montiming) at the ph settings given, checked."""
-    instant = timing().sample_instant(folder, phs)
-    for name in ("sample_after_phase_ps", "mux_to_pad_ps"):
-        if name not in instant:
-            raise MeasureError(f"montiming.sample_instant gives no {name}")
-    return {name: scalar(value, name) for name, value in instant.items()}
+    """The monitor's sampling instant after the phase edge (montiming) at the ph settings given,
+    through the nominal front end, checked."""
+    return checked_instant(timing().sample_instant(folder, phs))
 
 
 def bench_levels(folder):
@@ -759,19 +844,110 @@ def seed_flips(folder, seed, cells, level, levels_mv):
 
 
 def offset_figures(base, nominal):
+    """Residual offset figures over the seeds, each seed's worst residual, and each seed's flip
+    level at code 64 in swap state 0, where its timing steps centre."""
     cells, level = read_cells(base)
-    all_residuals, raw = [], []
+    all_residuals, raw, worst, centres = [], [], {}, {}
     for seed in SEEDS:
         folder = spice.run_dir(f"monitor/seed{seed}")
         flips = seed_flips(folder, seed, cells, level, nominal["levels_mv"])
-        all_residuals += residuals(nominal["levels_mv"], flips)
+        found = residuals(nominal["levels_mv"], flips)
+        all_residuals += found
+        worst[seed] = worst_abs(found)
+        centres[seed] = flips[REFERENCE]
         raw.append(flips[(ZERO_CODE, 0)] - nominal["levels_mv"][ZERO_CODE])
-    return {
+    figures = {
         "offset_residual_mv": worst_abs(all_residuals),
         "offset_residual_rms_mv": float(np.sqrt(np.mean(np.square(all_residuals)))),
         "raw_offset_sigma_mv": float(np.std(raw, ddof=1)),
         "raw_offset_max_mv": worst_abs(raw),
+        "offset_worst_seed": worst_seed(worst, largest=True),
     }
+    figures |= {f"seed{seed}_offset_residual_mv": value for seed, value in worst.items()}
+    return figures, centres
+
+
+def worst_seed(values, largest):
+    """The seed with the largest (or least) figure, the lower seed on a tie."""
+    if not values:
+        raise MeasureError("no seeds")
+    checked = {seed: scalar(value, f"seed {seed}") for seed, value in values.items()}
+    pick = max if largest else min
+    best = pick(checked.values())
+    return min(seed for seed, value in checked.items() if value == best)
+
+
+# TIMING
+
+def timing_cells(folder):
+    """Cell text of the timing decks: the front end, monclk, mondes and the divider."""
+    return spice.cells(folder, list(TIMING_CELLS)).read_text()
+
+
+def nominal_timing(folder, cells):
+    """Sampling instant and capture margins on nominal devices."""
+    montiming = timing()
+    instant = montiming.sample_instant(subfolder(folder, "sample_instant"), PHS, montiming.Front(cells))
+    margins = montiming.capture_margins(subfolder(folder, "capture_margins"))
+    return checked_instant(instant), margins
+
+
+def seed_timing(folder, seed, cells, centre_mv, nominal):
+    """Sampling instant and capture margin of one seed, every device of the monitor offset.
+
+    The steps centre on the seed's own flip level, and one pass about the nominal flip finds the
+    instant unless a flip falls outside it. The mux-to-pad path is the nominal run's, since no
+    device of it belongs to the monitor."""
+    montiming = timing()
+    names, copies, draw = seed_cells(cells, seed)
+    front = montiming.Front(cells, names, copies, draw["mondes"])
+    path = ([scalar(nominal[f"mux_to_pad_slot{ph}_ps"], "mux to pad") * 1e-12 for ph in PHS],
+            scalar(nominal["mux_to_pad_ps"], "mux to pad") * 1e-12)
+    near = {ph: nominal[f"sample_from_ui_middle_ph{ph}_ps"] for ph in PHS}
+    instant = montiming.sample_instant(subfolder(folder, "instant"), PHS, front, centre_mv, path, near)
+    figures = {"sample_from_ui_middle_ps": instant["sample_from_ui_middle_ps"],
+               "sample_after_phase_ps": instant["sample_after_phase_ps"],
+               "clk_after_phase_ps": max(instant[f"clk_after_phase_ph{ph}_ps"] for ph in PHS)}
+
+    # A seed whose words come out of order has no margin to report. The bench goes on with the
+    # other seeds and fails at the end.
+    try:
+        margins = montiming.capture_margins(subfolder(folder, "capture"), cells + copies, names)
+    except montiming.CaptureOrderError as error:
+        print(f"monitor: seed {seed}: {error}", file=sys.stderr, flush=True)
+        return figures | {"capture_order_ok": 0.0}
+    return figures | {"capture_margin_ps": margins["capture_margin_ps"], "marker_gap_ps": margins["marker_gap_ps"],
+                      "capture_order_ok": 1.0}
+
+
+def worst_timing(nominal, seeds):
+    """The rows' figures over the nominal run and the seeds: the instant of largest magnitude
+    (signed) and the least capture margin, the seed that set each (0 for nominal devices), and
+    the seeds' spread. nominal and each seed hold sample_from_ui_middle_ps and capture_margin_ps."""
+    if not seeds:
+        raise MeasureError("no seed timing")
+    runs = {0: nominal} | dict(seeds)
+    if 0 in seeds:
+        raise MeasureError("seed 0 stands for the nominal devices")
+    instant = {seed: scalar(run["sample_from_ui_middle_ps"], f"instant of seed {seed}") for seed, run in runs.items()}
+    margin = {seed: scalar(run["capture_margin_ps"], f"capture margin of seed {seed}") for seed, run in runs.items()}
+    sample_seed = worst_seed({seed: abs(value) for seed, value in instant.items()}, largest=True)
+    capture_seed = worst_seed(margin, largest=False)
+    seed_instants = [instant[seed] for seed in seeds]
+    seed_margins = [margin[seed] for seed in seeds]
+    return {"sample_from_ui_middle_ps": instant[sample_seed],
+            "sample_worst_seed": sample_seed,
+            "sample_seed_spread_ps": max(seed_instants) - min(seed_instants),
+            "capture_margin_ps": margin[capture_seed],
+            "capture_worst_seed": capture_seed,
+            "capture_seed_spread_ps": max(seed_margins) - min(seed_margins)}
+
+
+def checked_instant(instant):
+    for name in ("sample_after_phase_ps", "mux_to_pad_ps", "sample_from_ui_middle_ps"):
+        if name not in instant:
+            raise MeasureError(f"montiming.sample_instant gives no {name}")
+    return {name: scalar(value, name) for name, value in instant.items()}
 
 
 def show(name, value):
@@ -796,26 +972,45 @@ def main():
         show(name, value)
     show("char_cpu_s", spice.cpu_seconds())
 
-    # resistors are ideal, and monclk and mondes stay nominal since they only set timing
-    for name, value in offset_figures(folder, nominal).items():
+    # resistors are ideal
+    offsets, centres = offset_figures(folder, nominal)
+    for name, value in offsets.items():
         figures[name] = value
         show(name, value)
-    show("offset_cpu_s", spice.cpu_seconds())
+    mark = spice.cpu_seconds()
+    show("offset_cpu_s", mark)
 
+    # nominal timing; the two rows are printed below as the worst over this run and the seeds
+    cells = timing_cells(spice.run_dir("monitor/timing"))
     try:
-        instant = sample_instant(spice.run_dir("monitor/sample_instant"))
-        instant_cpu = spice.cpu_seconds()
-        margins = timing().capture_margins(spice.run_dir("monitor/capture_margins"))
+        instant, margins = nominal_timing(spice.run_dir("monitor/timing"), cells)
+        runs = {}
+        for seed in TIMING_SEEDS:
+            runs[seed] = seed_timing(spice.run_dir(f"monitor/timing_seed{seed}"), seed, cells, centres[seed], instant)
+            for name, value in runs[seed].items():
+                show(f"seed{seed}_{name}", value)
     except (MeasureError, spice.SimError):
         raise
     except Exception as error:
         raise MeasureError(f"montiming failed: {type(error).__name__}: {error}") from error
+    nominal_rows = {"sample_from_ui_middle_ps": instant["sample_from_ui_middle_ps"],
+                    "capture_margin_ps": margins["capture_margin_ps"]}
     for name, value in list(instant.items()) + list(margins.items()):
+        if name in nominal_rows:
+            name = f"nominal_{name}"
         if name in figures:
             raise MeasureError(f"montiming gives {name} twice, or one that the front end prints already")
         figures[name] = value
         show(name, value)
-    show("sample_cpu_s", instant_cpu)
+    disordered = [seed for seed, run in runs.items() if not run["capture_order_ok"]]
+    show("capture_order_failures", len(disordered))
+    for name, value in worst_timing(nominal_rows, {seed: run for seed, run in runs.items()
+                                                   if seed not in disordered}).items():
+        figures[name] = value
+        show(name, value)
+    show("timing_cpu_s", spice.cpu_seconds() - mark)
+    if disordered:
+        raise MeasureError(f"mondes put the decisions out of order under seeds {disordered}")
     show("cpu_s", spice.cpu_seconds())
 
 

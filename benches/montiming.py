@@ -32,20 +32,30 @@ PATH_STEP = 2e-12
 CM_SETTLE_PCT = 1.0            # pad common mode, first against last quarter
 
 # SAMPLING INSTANT
-# Each cycle the sa input steps from -STEP_MV to +STEP_MV at its own offset from the target
-# (half a UI after the slot opens at the pad) and steps back STEP_BACK after the target.
-# A coarse pass finds the flip and a fine pass resolves it.
-VCM = 0.5                      # pad common mode
-STEP_MV = 40.0
+# The pads step through their source resistance into the monitor's own front end (swap gates,
+# DAC level shift and sa, code 64 in swap state 0) clocked by monclk. Each cycle the pads step from
+# PAD_STEP_MV below the centre level to as far above it at their own offset from the target (half
+# a UI after the slot opens at the pad) and step back STEP_BACK after the target. A coarse pass
+# finds the flip and a fine pass resolves it.
+PAD_STEP_MV = 100.0            # about 37 mV at the sa inputs
+SOURCE_OHM = 25                # driver's 50 ohm beside the line, as in the scan replay
+PAD_CM = {"typical": 0.50, "slow": 0.425, "fast": 0.56}    # the lane's pad common mode, as the monitor bench
+IREF = 25e-6
+THRESHOLD_CODE = 64
 STEP_EDGE = 4e-12
 STEP_BACK = 70e-12
 LEAD_CYCLES = 3                # clk settles before the first step counts
 COARSE_OFFSETS_PS = np.arange(-12.0, 12.01, 3.0)
 FINE_SPAN_PS = 4.0
 FINE_COUNT = 9
+NEAR_SPAN_PS = 6.0             # a mismatch seed's single pass about the nominal flip
+NEAR_COUNT = 13
 CLK_SETTLE_PS = 0.2            # clk delay, first against last quarter of the cycles
+BIAS_SETTLE_MV = 0.3           # DAC bias over the same cycles, a tenth of a step at full scale
 READ_BEFORE = 5e-12            # a decision is read this long before the next clk rise
 PRECHARGED = ["dn", "dp", "xp", "xn"]    # sa nodes reset high while clk is low
+FRONT_CELLS = ["monswap", "mondac", "sa", "monclk", "mondes"]
+
 
 # CAPTURE
 # The sa is replaced by an ideal CMOS source (din) that changes DIN_AFTER_PHASE after each rise
@@ -65,6 +75,10 @@ SUPPLY_RAMP = 100e-12
 
 class MonTimingError(RuntimeError):
     pass
+
+
+class CaptureOrderError(MeasureError):
+    """The words read at ckdiv4 are not the decisions in the order sent."""
 
 
 # MEASUREMENTS
@@ -213,15 +227,20 @@ def phase_rise(ph, cycle):
     return FIRST_RISE + ph * UI + cycle * PERIOD
 
 
-def deck(folder, name, cells, body, stop, step, probes, from_zero=False, options=""):
+def deck(folder, name, cells, body, stop, step, probes, from_zero=False, options="", solver=" klu"):
+    """One transient of the body on the cells, a list of cell names or the netlist text itself."""
     header = spice.header(folder)
-    netlist = spice.cells(folder, cells)
+    if isinstance(cells, str):
+        netlist = Path(folder) / "netlist.spice"
+        spice.write_whole(netlist, cells)
+    else:
+        netlist = spice.cells(folder, cells)
 
     # the latches have many operating points, so a deck with them starts from zero
     supply = f"Vdd vdd 0 pwl(0 0 {SUPPLY_RAMP * 1e12:g}p {{vdd}})" if from_zero else "Vdd vdd 0 {vdd}"
     start = " uic" if from_zero else ""
     lines = [f"* monitor timing, {name}", f".include {header}", f".include {netlist}", supply] + body + [
-        f".options klu{options}", ".control", f"tran {step * 1e12:g}p {stop * 1e12:.4f}p 0 {step * 1e12:g}p{start}",
+        f".options{solver}{options}", ".control", f"tran {step * 1e12:g}p {stop * 1e12:.4f}p 0 {step * 1e12:g}p{start}",
         "let tlast = time[length(time)-1]", 'echo "last_time = $&tlast"',
         f"wrdata {name}.dat " + " ".join(f"v({p})" for p in probes), ".endc", ".end"]
     spice.run(folder, f"{name}.sp", "\n".join(lines) + "\n", tstop=stop, timeout=1800)
@@ -285,75 +304,155 @@ def mux_to_pad(folder):
 
 # SAMPLING INSTANT
 
-def step_points(ph, targets, offsets):
-    """Differential input of one sa: a step at target + offset in each measured cycle."""
-    amplitude = STEP_MV * 1e-3
-    points = [(0.0, -amplitude)]
+class Front:
+    """The monitor without its deserialiser (monfront, as the scan replay builds it) and the cell
+    text that it needs. names maps a cell to a mismatch copy of it, whose text extra holds, and
+    load_shifts gives the deserialiser's clock loads their offsets."""
+
+    def __init__(self, cells_text, names=None, extra="", load_shifts=None):
+        try:
+            import replay
+        except ImportError as error:
+            raise MonTimingError(f"the front end needs benches/replay.py: {error}") from None
+        level = (ROOT / "circuits" / "monitor.sp").read_text()
+        names = {cell: name for cell, name in (names or {}).items() if cell.lower() != "mondes"}
+        self.text, self.ports, nets = replay.front_end(level, cells_text, names, load_shifts)
+        self.cells = cells_text + extra
+        self.inp, self.inn, self.clk, self.outp, self.outn = nets["sa"]
+        _, body = replay.subckt_lines(level, "monitor")
+        found = [line.split()[0].lower() for line in body
+                 if line.split()[0][0] in "xX" and line.split()[-1].lower() == "sa"]
+        if len(found) != 1:
+            raise MonTimingError("the monitor holds no single sa")
+        self.sa = found[0]
+
+    def pins(self, ph, k):
+        """Nets of instance k at ph: its own pads and reference, code 64, swap state 0."""
+        high, low = ph_pins(ph)
+        bits = [(THRESHOLD_CODE >> bit) & 1 for bit in range(7)]
+        pins = {"padp": f"padp{k}", "padn": f"padn{k}", "swap": "0", "ph1": high, "ph0": low,
+                "ck0": "ck0", "ck90": "ck90", "ck180": "ck180", "ck270": "ck270", "ckdiv4": "0",
+                "rstn": "0", "iref": f"iref{k}", "vdd": "vdd", "vss": "0"}
+        pins.update({f"thr{bit}": "vdd" if bits[bit] else "0" for bit in range(7)})
+        pins.update({f"mon{bit}": "0" for bit in range(4)})
+        missing = [port for port in self.ports if port not in pins]
+        if missing:
+            raise MonTimingError(f"the monitor has ports that the sweep does not drive: {missing}")
+        return " ".join(pins[port] for port in self.ports)
+
+
+def nominal_front(folder):
+    return Front(spice.cells(folder, FRONT_CELLS).read_text())
+
+
+def pad_cm():
+    corner = spice.corner()
+    if corner not in PAD_CM:
+        raise MonTimingError(f"no pad common mode for corner {corner}")
+    return PAD_CM[corner]
+
+
+def step_points(targets, offsets, centre_mv=0.0):
+    """Differential pad level: a step up through centre_mv at target + offset in each measured cycle."""
+    centre = lanemeas.scalar(centre_mv, "centre level") * 1e-3
+    amplitude = PAD_STEP_MV * 1e-3
+    points = [(0.0, centre - amplitude)]
     for target, offset in zip(targets, offsets):
         rise = target + offset * 1e-12
         back = target + STEP_BACK
-        points += [(rise - STEP_EDGE / 2, -amplitude), (rise + STEP_EDGE / 2, amplitude),
-                   (back - STEP_EDGE / 2, amplitude), (back + STEP_EDGE / 2, -amplitude)]
+        points += [(rise - STEP_EDGE / 2, centre - amplitude), (rise + STEP_EDGE / 2, centre + amplitude),
+                   (back - STEP_EDGE / 2, centre + amplitude), (back + STEP_EDGE / 2, centre - amplitude)]
     return points
 
 
-def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP):
-    """One run with a monclk and sa pair for each ph given; decisions per ph and clk delays after the phase."""
+def quarter_move(time, values, start, stop):
+    """Mean over the last quarter of [start, stop] less the mean over the first."""
+    quarter = (stop - start) / 4
+    return (lanemeas.window_mean(time, values, stop - quarter, stop)
+            - lanemeas.window_mean(time, values, start, start + quarter))
+
+
+def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None, centre_mv=0.0):
+    """One run with a monitor front end and monclk for each ph given, stepped at the pads;
+    decisions per ph and clk delays after the phase."""
     vdd = spice.vdd()
     phs = sorted(offsets_by_ph)
     if not phs or any(ph not in range(4) for ph in phs) or set(targets_by_ph) != set(phs):
         raise MonTimingError(f"a sweep needs targets and offsets for the same ph settings, 0 to 3: {phs}")
     cycles = len(next(iter(offsets_by_ph.values())))
     stop = FIRST_RISE + (LEAD_CYCLES + cycles + 1.5) * PERIOD
+    front = front or nominal_front(folder)
+    cm = pad_cm()
     body = ["* PHASES"] + phase_sources(vdd)
     for ph in phs:
-        high, low = ph_pins(ph)
-        body += [f"* PH {ph}", f"Xclk{ph} ck0 ck90 ck180 ck270 {high} {low} clk{ph} vdd 0 monclk",
-                 f"Xsa{ph} in{ph}p in{ph}n clk{ph} out{ph} outb{ph} vdd 0 sa"]
-        body += differential_pwl(f"in{ph}", step_points(ph, targets_by_ph[ph], offsets_by_ph[ph]), VCM)
-    internal = [f"xsa{ph}.{node}" for ph in phs for node in PRECHARGED]
-    probes = [f"clk{ph}" for ph in phs] + [f"out{ph}" for ph in phs] + internal
-    w = deck(folder, name, ["monclk", "sa"], body, stop, step, probes)
+        body += [f"* PH {ph}",
+                 *differential_pwl(f"src{ph}", step_points(targets_by_ph[ph], offsets_by_ph[ph], centre_mv), cm),
+                 f"Rp{ph} src{ph}p padp{ph} {SOURCE_OHM}",
+                 f"Rn{ph} src{ph}n padn{ph} {SOURCE_OHM}",
+                 f"Iref{ph} vdd iref{ph} {IREF:.4g}",
+                 f"Xfe{ph} {front.pins(ph, ph)} monfront"]
+    clk = {ph: f"xfe{ph}.{front.clk}" for ph in phs}
+    out = {ph: f"xfe{ph}.{front.outp}" for ph in phs}
+    internal = {ph: [f"xfe{ph}.{front.sa}.{node}" for node in PRECHARGED] for ph in phs}
+    probes = (list(clk.values()) + list(out.values()) + [f"iref{ph}" for ph in phs]
+              + [node for ph in phs for node in internal[ph]])
+    # The sparse solver, because KLU found no operating point for the front end of one seed
+    # (seed 4 at typical) where the sparse solver did.
+    w = deck(folder, name, front.cells + front.text, body, stop, step, probes, solver="")
 
     results = {}
     for ph in phs:
-        clk = lanemeas.crossings(w["time"], w[f"clk{ph}"], vdd / 2, 1)
-        fall = lanemeas.crossings(w["time"], w[f"clk{ph}"], vdd / 2, -1)
+        rises = lanemeas.crossings(w["time"], w[clk[ph]], vdd / 2, 1)
+        fall = lanemeas.crossings(w["time"], w[clk[ph]], vdd / 2, -1)
         measured = [phase_rise(ph, LEAD_CYCLES + n) for n in range(cycles)]
         edges, decisions = [], []
         for rise in measured:
-            later = clk[(clk > rise) & (clk < rise + PERIOD)]
+            later = rises[(rises > rise) & (rises < rise + PERIOD)]
             if later.size != 1:
                 raise MonTimingError(f"ph {ph}: {later.size} clk rises in the period after {rise * 1e12:.0f} ps")
             edges.append(later[0])
             read = later[0] + PERIOD - READ_BEFORE
             if read > w["time"][-1]:
                 raise MonTimingError("the run ends before the last decision is read")
-            decisions.append(int(np.interp(read, w["time"], w[f"out{ph}"]) > vdd / 2))
+            decisions.append(int(np.interp(read, w["time"], w[out[ph]]) > vdd / 2))
         delays = np.array(edges) - np.array(measured)
         quarter = max(len(delays) // 4, 1)
         if abs(delays[:quarter].mean() - delays[-quarter:].mean()) > CLK_SETTLE_PS * 1e-12:
             raise MonTimingError(f"ph {ph}: the clk delay has not settled")
+        bias = quarter_move(w["time"], w[f"iref{ph}"], measured[0], edges[-1])
+        if abs(bias) > BIAS_SETTLE_MV * 1e-3:
+            raise MonTimingError(f"ph {ph}: the DAC bias moved by {bias * 1e3:.3f} mV over the cycles")
         falls = fall[fall > edges[0]]
         if falls.size == 0:
             raise MonTimingError(f"ph {ph}: clk never falls")
-        shortfall, imbalance = precharge_left(w["time"], w[f"clk{ph}"],
-                                              [w[f"xsa{ph}.{node}"] for node in PRECHARGED], vdd, measured)
+        shortfall, imbalance = precharge_left(w["time"], w[clk[ph]], [w[node] for node in internal[ph]],
+                                              vdd, measured)
         results[ph] = {"decisions": decisions, "clk_ps": float(delays.mean() * 1e12),
                        "high_ps": float((falls[0] - edges[0]) * 1e12),
                        "shortfall_mv": shortfall * 1e3, "imbalance_mv": imbalance * 1e3}
     return results
 
 
-def sample_instant(folder, phs=(0, 1, 2, 3)):
-    """Effective sampling instant of the sa on monclk for each ph given, against the pad's slot
-    opening. A bench that runs the monitor at one ph setting characterises that one alone."""
+def flip_inside(decisions):
+    """True when a sweep's decisions start at 1 and end at 0, so its flip lies between its offsets."""
+    d = lanemeas.bit_array(decisions, "decisions")
+    return d.size >= 2 and d[0] == 1 and d[-1] == 0
+
+
+def sample_instant(folder, phs=(0, 1, 2, 3), front=None, centre_mv=0.0, path=None, near=None):
+    """Effective sampling instant of the monitor at the pads for each ph given, against the pad's
+    slot opening. A bench that runs the monitor at one ph setting characterises that one alone.
+
+    front is the monitor's front end (nominal unless given) and centre_mv the pad level the steps
+    pass through, its flip level at code 64. path is the mux-to-pad result where it is known
+    already. near (flip offset in ps by ph) replaces the coarse and fine passes by one pass about
+    it, which falls back to both when a flip lies outside it."""
     folder = Path(folder)
     phs = sorted(set(phs))
     if not phs or any(ph not in range(4) for ph in phs):
         raise MonTimingError(f"ph settings run from 0 to 3: {phs}")
-    path_delays, pooled = mux_to_pad(spice_folder(folder, "path"))
-    cycles_coarse = len(COARSE_OFFSETS_PS)
+    path_delays, pooled = path if path is not None else mux_to_pad(spice_folder(folder, "path"))
+    front = front or nominal_front(folder)
 
     # Every slot aims at the mean over all pad crossings. The slot means of a short run differ
     # by the mix of transitions that falls in each slot, not by the slot itself.
@@ -362,12 +461,25 @@ def sample_instant(folder, phs=(0, 1, 2, 3)):
     def targets(count):
         return {ph: [phase_rise(ph, LEAD_CYCLES + n) + goal[ph] for n in range(count)] for ph in phs}
 
-    coarse = sweep(spice_folder(folder, "coarse"), "coarse", targets(cycles_coarse),
-                   {ph: COARSE_OFFSETS_PS for ph in phs}, COARSE_STEP)
-    centres = {ph: flip_offset(COARSE_OFFSETS_PS, coarse[ph]["decisions"]) for ph in phs}
-    fine_offsets = {ph: centres[ph] + np.linspace(-FINE_SPAN_PS / 2, FINE_SPAN_PS / 2, FINE_COUNT)
-                    for ph in phs}
-    fine = sweep(spice_folder(folder, "fine"), "fine", targets(FINE_COUNT), fine_offsets)
+    fine = None
+    if near is not None:
+        if set(near) != set(phs):
+            raise MonTimingError(f"a near pass needs a flip offset for each ph {phs}")
+        fine_offsets = {ph: lanemeas.scalar(near[ph], "near offset") + np.linspace(-NEAR_SPAN_PS / 2, NEAR_SPAN_PS / 2,
+                                                                                   NEAR_COUNT) for ph in phs}
+        fine = sweep(spice_folder(folder, "near"), "near", targets(NEAR_COUNT), fine_offsets,
+                     front=front, centre_mv=centre_mv)
+        if not all(flip_inside(fine[ph]["decisions"]) for ph in phs):
+            fine = None
+    if fine is None:
+        cycles_coarse = len(COARSE_OFFSETS_PS)
+        coarse = sweep(spice_folder(folder, "coarse"), "coarse", targets(cycles_coarse),
+                       {ph: COARSE_OFFSETS_PS for ph in phs}, COARSE_STEP, front=front, centre_mv=centre_mv)
+        centres = {ph: flip_offset(COARSE_OFFSETS_PS, coarse[ph]["decisions"]) for ph in phs}
+        fine_offsets = {ph: centres[ph] + np.linspace(-FINE_SPAN_PS / 2, FINE_SPAN_PS / 2, FINE_COUNT)
+                        for ph in phs}
+        fine = sweep(spice_folder(folder, "fine"), "fine", targets(FINE_COUNT), fine_offsets,
+                     front=front, centre_mv=centre_mv)
 
     figures = {}
     errors, after = [], []
@@ -408,9 +520,12 @@ def din_points(ph, bits, vdd):
     return points
 
 
-def capture_margins(folder):
-    """Margins of mon[3:0] against rising ckdiv4, and the decision order, at each ph."""
+def capture_margins(folder, netlist=None, names=None):
+    """Margins of mon[3:0] against rising ckdiv4, and the decision order, at each ph. netlist (text)
+    and names (cell to subckt) put mismatch copies of monclk and mondes in place of the cells."""
     folder = Path(folder)
+    names = names or {}
+    cells = netlist if netlist is not None else ["monclk", "mondes", "div"]
     vdd = spice.vdd()
     frames_end = RESET_RELEASE + CAPTURE_FRAMES * FRAME
     stop = frames_end - CAPTURE_CUT
@@ -430,16 +545,16 @@ def capture_margins(folder):
             f"Vrst rstn 0 pwl(0 0 {RESET_RELEASE * 1e12:g}p 0 {RESET_RELEASE * 1e12 + 30:g}p {vdd})",
             "Xdiv ck0 rstn ckdiv2 ckdiv4 vdd 0 div",
             f"* PH {ph}",
-            f"Xclk ck0 ck90 ck180 ck270 {high} {low} clk vdd 0 monclk",
+            f"Xclk ck0 ck90 ck180 ck270 {high} {low} clk vdd 0 {names.get('monclk', 'monclk')}",
             f"Vdin din 0 pwl({din})",
-            f"Xdes din clk ckdiv4 {high} {low} rstn mon3 mon2 mon1 mon0 vdd 0 mondes"]
+            f"Xdes din clk ckdiv4 {high} {low} rstn mon3 mon2 mon1 mon0 vdd 0 {names.get('mondes', 'mondes')}"]
         probes = ["ckdiv4", "clk", "mon0", "mon1", "mon2", "mon3"]
         run = spice_folder(folder, f"capture{ph}")
 
         # Gear integration and a 3 ps maximum step, because the trapezoidal rule or a 5 ps step
         # stopped the transient with a time step too small near ck0 edges at typical, and 4 ps
         # cost more than 3 ps and moved a margin by 0.9 ps.
-        waves[ph] = deck(run, "capture", ["monclk", "mondes", "div"], body, stop, CHECK_STEP, probes,
+        waves[ph] = deck(run, "capture", cells, body, stop, CHECK_STEP, probes,
                          from_zero=True, options=" method=gear")
     return capture_figures(waves, streams, vdd)
 
@@ -475,7 +590,10 @@ def capture_figures(waves, streams, vdd):
         # words read at every rising ckdiv4 in the window, against the decisions made
         reads = rises[SKIP_FRAMES:]
         words = [[int(np.interp(r, t, w[f"mon{b}"]) > vdd / 2) for b in range(4)] for r in reads]
-        first = word_alignment(words, streams[ph])
+        try:
+            first = word_alignment(words, streams[ph])
+        except MeasureError as error:
+            raise CaptureOrderError(f"ph {ph}: {error}") from None
 
         # where mondes samples ckdiv4 for its frame marker
         samples = lanemeas.crossings(t, w["clk"], vdd / 2, MARKER_EDGE[ph])

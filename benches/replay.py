@@ -293,14 +293,16 @@ def subckt_lines(text, name):
     return lines[head], [line for line in lines[head + 1:ends] if line.strip() and not line.startswith("*")]
 
 
-def clock_loads(deserialiser_text, clk):
-    """The deserialiser's own devices gated by its clock pin, as gate loads on clk.
+def clock_loads(deserialiser_text, clk, shifts=None):
+    """The deserialiser's own devices gated by its clock pin, as gate loads on clk, each with its
+    delvtrand from shifts (volts, by device name) where given.
 
     Each load's drain sits on a node of its own, held just off the rail by a 1-fin device of the
     same type that never turns on, because a load with every terminal on one rail gave the solver
     a singular matrix at fast (as in the dcc)."""
     head, body = subckt_lines(deserialiser_text, "mondes")
     pin = head.split()[3]
+    shifts = shifts or {}
     loads = []
     for line in body:
         words = line.split()
@@ -308,21 +310,27 @@ def clock_loads(deserialiser_text, clk):
             pmos = "pmos" in words[5].lower()
             rail, other = ("vdd", "vss") if pmos else ("vss", "vdd")
             name = words[0][1:]
-            loads.append(f"Nld_{name} ld_{name} {clk} {rail} {rail} " + " ".join(words[5:]))
+            parameters = [word for word in words[5:] if not word.lower().startswith("delvtrand=")]
+            if words[0] in shifts:
+                parameters.append(f"delvtrand={shifts[words[0]]:.6e}")
+            loads.append(f"Nld_{name} ld_{name} {clk} {rail} {rail} " + " ".join(parameters))
             loads.append(f"Nhold_{name} ld_{name} {rail} {other} {rail} {words[5]} l=20n nfin=1")
     if not loads:
         raise MeasureError("the deserialiser has no device on its clock pin")
     return loads
 
 
-def front_end(monitor_text, deserialiser_text):
+def front_end(monitor_text, deserialiser_text, names=None, load_shifts=None):
     """The monitor level without its deserialiser, as subckt monfront on the same ports, and the
     nets of the sa and the DAC inside it.
 
     The deserialiser's clock devices stay on the monitor clock as gate-only loads, so the sa is
-    clocked as in the monitor. Its data input is a pass gate and is left out."""
+    clocked as in the monitor. Its data input is a pass gate and is left out. names maps a cell to
+    the subckt that stands for it (a mismatch copy), and load_shifts gives the clock loads their
+    offsets."""
     head, lines = subckt_lines(monitor_text, "monitor")
-    body, nets = [], {}
+    names = {cell.lower(): name for cell, name in (names or {}).items()}
+    body, nets, used = [], {}, set()
     for line in lines:
         words = line.split()
         if words[0][0] in "xX":
@@ -334,10 +342,15 @@ def front_end(monitor_text, deserialiser_text):
                 nets["sa"] = pins[:5]
             if model == "mondac":
                 nets["dac"] = pins[:2] + pins[10:12]
+            if model in names:
+                used.add(model)
+                line = " ".join(word if word != pins[-1] else names[model] for word in words)
         body.append(line)
     if set(nets) != {"sa", "dac"}:
         raise MeasureError("the monitor holds no sa or no mondac")
-    body += clock_loads(deserialiser_text, nets["sa"][2])
+    if set(names) - used:
+        raise MeasureError(f"the monitor has no instance of {sorted(set(names) - used)}")
+    body += clock_loads(deserialiser_text, nets["sa"][2], load_shifts)
     ports = head.split()[2:]
     text = "\n".join([".subckt monfront " + " ".join(ports)] + body + [".ends monfront"]) + "\n"
     return text, ports, nets
@@ -607,12 +620,15 @@ def replay_searches(folder, number, recording, plans, front, vdd, delay, step=No
 
     A deck with one front end sometimes finds no operating point under KLU (NaN from the DAC's
     reference on, at slow and fast), and a failed attempt costs about as much CPU as the whole
-    transient. The deck with every search of the round has always found its operating point, in
-    about 2 CPU s at slow, so each round first solves that point alone and every search's deck
-    starts from its share of it. A search that still finds none sends the round into that one
-    deck."""
+    transient. A deck with all four searches has always found its operating point, in about 2 CPU s
+    at slow, so each round first solves that point alone, with the searches that have found their
+    edge back at code 64, and every search's deck starts from its share of it. A search that still
+    finds none sends the round into one deck."""
+    present = {plan[:2] for plan in plans}
+    fillers = [(edge, swap, [MID]) for edge, swap in SEARCHES if (edge, swap) not in present]
     try:
-        starts = replay_round(folder, number, recording, plans, front, vdd, delay, step, point_only=True)
+        starts = replay_round(folder, number, recording, plans + fillers, front, vdd, delay, step,
+                              point_only=True)[:len(plans)]
     except spice.SimError as error:
         if "operating point" not in str(error):
             raise
@@ -639,12 +655,46 @@ def round_codes(need, judged, first):
     return [code for code in wanted if abs(code - MID) <= LAST_STEP and code not in judged]
 
 
-def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant=None, jobs=None):
+def seeded_front(folder, seed):
+    """The monitor's front end with one mismatch seed's offsets on every device, the same draw as
+    the monitor bench's, and that draw. The seed's copies of the cells go ahead of monfront."""
+    monitor = monitor_module()
+    cells = spice.cells(monitor.subfolder(folder, "seed_cells"), list(monitor.TIMING_CELLS)).read_text()
+    names, copies, draw = monitor.seed_cells(cells, seed)
+    names = {cell: name for cell, name in names.items() if cell != "mondes"}
+    text, ports, nets = front_end((ROOT / "circuits" / "monitor.sp").read_text(), cells, names, draw["mondes"])
+    return (copies + text, ports, nets), cells
+
+
+def seed_errors(folder, seed, cells, characterisation):
+    """A seed's flip errors (mV) against the nominal levels at the monitor bench's level codes, in
+    swap state 0 and 1, as functions of the swap-0 level."""
+    monitor = monitor_module()
+    levels = characterisation.decide((monitor.ZERO_CODE,) + monitor.LEVEL_CODES)
+    level = (ROOT / "circuits" / "monitor.sp").read_text()
+    flips = monitor.seed_flips(monitor.subfolder(folder, "seed_flips"), seed, cells, level, levels)
+    codes = sorted(monitor.LEVEL_CODES)
+    points = [levels[code] for code in codes]
+    errors = {0: [flips[(code, 0)] - levels[code] for code in codes],
+              1: [flips[(code, 1)] + levels[code] for code in codes]}
+    return lambda swap, at: float(np.interp(at, points, errors[swap]))
+
+
+def seeded_target(edge, swap, edge_mv, error):
+    """search_target for a front end whose flips lie error(swap, level) off the nominal levels."""
+    target, direction = search_target(edge, swap, edge_mv)
+    shift = error(swap, target)
+    return (target - shift if swap == 0 else target + shift), direction
+
+
+def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant=None, jobs=None, seed=None):
     """Scan replay on the lane's recorded pads. Returns its figures.
 
     The monitor's sampling instant (unless given, from sample_instant) and its levels on nominal
     devices are characterised here, in monitor_folder, the levels only at the codes that the
-    searches need."""
+    searches need. With a seed, the replayed front end carries that mismatch seed's offsets while
+    the scan still converts its codes through the nominal levels, as the logic does; the walks
+    start from the seed's own flips at the monitor bench's level codes."""
     if not (Path(lane_folder) / "lane.dat").is_file():
         raise MeasureError(f"no lane recording in {lane_folder}")
     before = spice.cpu_seconds()
@@ -659,12 +709,20 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant
 
     recording = Recording(lane_folder, tstop or lane.lane_stop(), delay)
     pad = {"upper": recording.upper * 1e3, "lower": recording.lower * 1e3}
-    front = front_end((ROOT / "circuits" / "monitor.sp").read_text(), (ROOT / "circuits" / "mondes.sp").read_text())
+    if seed is None:
+        front = front_end((ROOT / "circuits" / "monitor.sp").read_text(), (ROOT / "circuits" / "mondes.sp").read_text())
+    else:
+        front, seed_text = seeded_front(folder, seed)
 
     # walks, each starting just inside the edge that the levels predict
     mark = spice.cpu_seconds()
     characterisation = monitor.Characterisation(base)
-    predicted = characterisation.bracket([search_target(*key, pad[key[0]]) for key in SEARCHES])
+    if seed is None:
+        targets = [search_target(*key, pad[key[0]]) for key in SEARCHES]
+    else:
+        error = seed_errors(folder, seed, seed_text, characterisation)
+        targets = [seeded_target(*key, pad[key[0]], error) for key in SEARCHES]
+    predicted = characterisation.bracket(targets)
     starts = {key: code - outward(*key) for key, code in zip(SEARCHES, predicted)}
     characterise_cpu += spice.cpu_seconds() - mark
 
@@ -706,18 +764,19 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant
     characterise_cpu += spice.cpu_seconds() - mark
 
     figures = {}
-    misses = 0
+    misses, worst = 0, 0.0
     for edge in ("upper", "lower"):
         straight, swapped = edges[(edge, 0)], edges[(edge, 1)]
         scan = scan_edge_mv(levels, edge, straight, swapped)
         misses += abs(scan - pad[edge]) > MISS_MV
+        worst = max(worst, abs(scan - pad[edge]))
         figures[f"scan_{edge}_mv"] = scan
         figures[f"pad_{edge}_mv"] = pad[edge]
         figures[f"scan_{edge}_error_mv"] = scan - pad[edge]
         figures[f"scan_code_{edge}_straight"] = straight
         figures[f"scan_code_{edge}_swapped"] = swapped
     codes_replayed = sum(len(found) for found in judged.values())
-    figures = {"scan_bracket_misses": int(misses), **figures,
+    figures = {"scan_bracket_misses": int(misses), "scan_worst_error_mv": worst, **figures,
                "replay_samples": int(recording.instants.size),
                "replay_rounds": rounds,
                "replay_codes": codes_replayed,
@@ -731,14 +790,21 @@ def run(lane_folder, folder, tstop=None, monitor_folder=None, step=None, instant
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--lane-run", default="lane", help="run folder of the lane whose pads are replayed")
+    parser.add_argument("--lane-run", default="lane", help="run folder name of the lane whose pads are replayed")
+    parser.add_argument("--lane-folder", default=None, help="path of a finished lane's run folder, in place of --lane-run")
     parser.add_argument("--run", default="replay", help="run folder name")
     parser.add_argument("--tstop", type=float, default=None, help="the lane's stop time, else its default")
     parser.add_argument("--step", type=float, default=None, help="maximum time step in ps, else the lane's")
     parser.add_argument("--jobs", type=int, default=None, help="decks side by side at most, else one a search")
+    parser.add_argument("--seed", type=int, default=None, help="the monitor bench's mismatch seed on the front end")
     args = parser.parse_args()
-    figures = run(spice.run_dir(args.lane_run), spice.run_dir(args.run), args.tstop,
-                  step=args.step and args.step * 1e-12, jobs=args.jobs)
+    if args.seed is not None and args.seed not in monitor_module().SEEDS:
+        raise MeasureError(f"seed {args.seed} is not one of the monitor bench's seeds")
+    lane_folder = Path(args.lane_folder) if args.lane_folder else spice.run_dir(args.lane_run)
+    figures = run(lane_folder, spice.run_dir(args.run), args.tstop,
+                  step=args.step and args.step * 1e-12, jobs=args.jobs, seed=args.seed)
+    if args.seed is not None:
+        figures["replay_seed"] = args.seed
     lane.print_figures(figures)
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
     return 0
@@ -749,4 +815,5 @@ if __name__ == "__main__":
         sys.exit(main())
     except (spice.SimError, MeasureError, ValueError) as error:
         print(f"replay: {error}", file=sys.stderr)
+        spice.print_cpu()
         sys.exit(1)

@@ -378,3 +378,107 @@ def test_seed_search_fails_beyond_its_near_range(monkeypatch, tmp_path):
     thresholds[(94, 1)] -= 20.0
     with pytest.raises(MeasureError):
         ideal_seed(monkeypatch, tmp_path, thresholds)
+
+
+# MISMATCH OF THE CLOCK AND DESERIALISER
+
+def timing_cells():
+    return "".join((monitor.spice.ROOT / "circuits" / f"{c}.sp").read_text() + "\n" for c in monitor.TIMING_CELLS)
+
+
+TREE = """.subckt leaf a y vdd vss n=2
+NP y a vdd vdd pmos_rvt l=20n nfin=1
+NN y a vss vss nmos_rvt l=20n nfin={n}
+.ends leaf
+.subckt top a y vdd vss
+Xone a b vdd vss leaf n=3    ; first
+Xtwo b y vdd vss leaf
+Nbig y a vss vss nmos_lvt l=20n nfin=4 m=2
+.ends top
+"""
+
+
+def test_tree_devices_resolve_parameters_per_instance():
+    assert monitor.tree_devices(TREE, "top") == [("Xone.NP", 1), ("Xone.NN", 3), ("Xtwo.NP", 1),
+                                                 ("Xtwo.NN", 2), ("Nbig", 8)]
+    with pytest.raises(MeasureError):
+        monitor.tree_devices(TREE.replace("nfin={n}", "nfin={width}"), "top")
+    with pytest.raises(MeasureError):
+        monitor.tree_devices(TREE.replace("nfin=4 m=2", "m=2"), "top")
+
+
+def test_tree_variant_gives_each_instance_its_own_copy():
+    text = monitor.tree_variant(TREE, "top", "top_s1", {"Xone.NN": 0.02, "Xtwo.NN": -0.01, "Nbig": 0.005})
+    assert ".subckt top_s1_xone a y vdd vss n=2" in text and ".subckt top_s1_xtwo" in text
+    assert "Xone a b vdd vss top_s1_xone n=3" in text and "Xtwo b y vdd vss top_s1_xtwo" in text
+    one = monitor.subckt_text(text, "top_s1_xone")
+    two = monitor.subckt_text(text, "top_s1_xtwo")
+    assert "delvtrand=2.000000e-02" in one and "delvtrand=-1.000000e-02" in two
+    assert "delvtrand" not in one.split("NN")[0]
+    assert "Nbig y a vss vss nmos_lvt l=20n nfin=4 m=2 delvtrand=5.000000e-03" in text
+    with pytest.raises(MeasureError):
+        monitor.tree_variant(TREE, "top", "top_s1", {"Xthree.NN": 0.01})
+
+
+def test_clock_draws_leave_the_front_end_draw_alone():
+    cells = timing_cells()
+    front = monitor.mismatch_draw(cells, 7)
+    whole = monitor.mismatch_draw(cells, 7, monitor.FRONT_CELLS + monitor.CLOCK_CELLS)
+    assert all(whole[cell] == front[cell] for cell in monitor.FRONT_CELLS)
+    clock = whole["monclk"]
+    assert len(clock) == 66 and len(whole["mondes"]) == 416
+    assert clock["Xa0.NPd"] != clock["Xa1.NPd"]
+    assert whole["mondes"]["Xs0.Xm.NNi"] != whole["mondes"]["Xs1.Xm.NNi"]
+    draws = np.array([monitor.mismatch_draw(cells, seed, monitor.CLOCK_CELLS)["mondes"]["Xm0.NP"]
+                      for seed in range(1, 201)])
+    assert 0.022 < np.std(draws) < 0.038        # one fin, sigma 30 mV
+
+
+def test_seed_cells_copy_every_cell_with_the_seed_in_its_name():
+    names, copies, draw = monitor.seed_cells(timing_cells(), 3)
+    assert names == {cell: f"{cell}_seed3" for cell in monitor.FRONT_CELLS + monitor.CLOCK_CELLS}
+    assert ".subckt monclk_seed3_xa0 " in copies and ".subckt mondes_seed3_xs0_xm " in copies
+    assert copies.count("delvtrand=") == sum(len(values) for values in draw.values())
+
+
+# WORST OVER SEEDS
+
+NOMINAL = {"sample_from_ui_middle_ps": -2.75, "capture_margin_ps": 230.0}
+
+
+def test_worst_timing_in_both_orders():
+    seeds = {1: {"sample_from_ui_middle_ps": -3.25, "capture_margin_ps": 226.0},
+             2: {"sample_from_ui_middle_ps": 3.75, "capture_margin_ps": 231.0},
+             3: {"sample_from_ui_middle_ps": -1.0, "capture_margin_ps": 224.5}}
+    for order in (seeds, dict(reversed(list(seeds.items())))):
+        out = monitor.worst_timing(NOMINAL, order)
+        assert out["sample_from_ui_middle_ps"] == 3.75 and out["sample_worst_seed"] == 2
+        assert out["capture_margin_ps"] == 224.5 and out["capture_worst_seed"] == 3
+        assert out["sample_seed_spread_ps"] == pytest.approx(7.0)
+        assert out["capture_seed_spread_ps"] == pytest.approx(6.5)
+
+
+def test_worst_timing_keeps_a_nominal_worst():
+    seeds = {4: {"sample_from_ui_middle_ps": 1.0, "capture_margin_ps": 240.0},
+             5: {"sample_from_ui_middle_ps": -2.0, "capture_margin_ps": 235.0}}
+    out = monitor.worst_timing(NOMINAL, seeds)
+    assert out["sample_from_ui_middle_ps"] == -2.75 and out["sample_worst_seed"] == 0
+    assert out["capture_margin_ps"] == 230.0 and out["capture_worst_seed"] == 0
+
+
+@pytest.mark.parametrize("seeds", [
+    {},
+    {1: {"sample_from_ui_middle_ps": float("nan"), "capture_margin_ps": 230.0}},
+    {1: {"capture_margin_ps": 230.0}},
+    {0: {"sample_from_ui_middle_ps": 1.0, "capture_margin_ps": 230.0}},
+])
+def test_worst_timing_garbled_fails(seeds):
+    with pytest.raises((MeasureError, KeyError)):
+        monitor.worst_timing(NOMINAL, seeds)
+
+
+def test_worst_seed_in_both_orders():
+    assert monitor.worst_seed({3: 1.5, 8: 2.5, 11: 0.5}, largest=True) == 8
+    assert monitor.worst_seed({11: 0.5, 8: 2.5, 3: 1.5}, largest=False) == 11
+    with pytest.raises(MeasureError):
+        monitor.worst_seed({}, largest=True)

@@ -278,7 +278,7 @@ def test_sweep_and_instant_refuse_ph_settings_out_of_range(tmp_path, monkeypatch
 def test_instant_at_one_ph_runs_that_ph_alone(tmp_path, monkeypatch):
     seen = []
 
-    def fake_sweep(folder, name, targets, offsets, step=montiming.MAX_STEP):
+    def fake_sweep(folder, name, targets, offsets, step=montiming.MAX_STEP, front=None, centre_mv=0.0):
         seen.append(sorted(offsets))
         # decisions flip 1.5 ps after the centre of the offsets given
         return {ph: {"decisions": [int(o < np.mean(offsets[ph]) + 1.5) for o in offsets[ph]], "clk_ps": 30.0,
@@ -292,3 +292,81 @@ def test_instant_at_one_ph_runs_that_ph_alone(tmp_path, monkeypatch):
     assert "sample_after_phase_ph2_ps" in out and "sample_after_phase_ph0_ps" not in out
     assert out["sample_after_phase_ps"] == pytest.approx(out["sample_after_phase_ph2_ps"])
     assert out["mux_to_pad_slot2_ps"] == pytest.approx(42.0)
+
+
+# SWEEP THROUGH THE FRONT END
+
+def test_step_points_step_the_pads_about_the_centre():
+    points = montiming.step_points([1000 * PS], [2.0], centre_mv=12.0)
+    low, high = 0.012 - montiming.PAD_STEP_MV * 1e-3, 0.012 + montiming.PAD_STEP_MV * 1e-3
+    assert points[0] == (0.0, pytest.approx(low))
+    times = [t for t, _ in points]
+    values = [v for _, v in points]
+    assert np.interp(1002 * PS - 0.1 * PS, times, values) == pytest.approx(0.012, abs=0.02)
+    assert np.interp(1001 * PS, times, values) < 0.012 < np.interp(1003 * PS, times, values)
+    assert np.interp(1040 * PS, times, values) == pytest.approx(high)
+    assert np.interp(1000 * PS + montiming.STEP_BACK + 3 * PS, times, values) == pytest.approx(low)
+    with pytest.raises(MeasureError):
+        montiming.step_points([1000 * PS], [0.0], centre_mv=float("nan"))
+
+
+def test_front_drives_code_64_in_swap_zero_and_takes_copies():
+    cells = "".join((montiming.ROOT / "circuits" / f"{c}.sp").read_text() + "\n"
+                    for c in montiming.FRONT_CELLS)
+    front = montiming.Front(cells)
+    pins = dict(zip(front.ports, front.pins(2, 5).split()))
+    assert pins["thr6"] == "vdd" and all(pins[f"thr{b}"] == "0" for b in range(6))
+    assert pins["swap"] == "0" and pins["padp"] == "padp5" and pins["iref"] == "iref5"
+    assert (pins["ph1"], pins["ph0"]) == ("vdd", "0")
+    assert (front.clk, front.outp, front.sa) == ("clk", "dec", "xsa")
+    assert "Nld_Pcb" in front.text and "mondes" not in front.text.replace("Nld_", "")
+    copy = montiming.Front(cells, {"sa": "sa_seed4", "mondes": "mondes_seed4"}, "* copies\n", {"NPcb": 0.01})
+    assert " sa_seed4" in copy.text and copy.cells.endswith("* copies\n")
+    assert "delvtrand=1.000000e-02" in copy.text
+
+
+def fake_sweeps(monkeypatch, tmp_path, flip_ps):
+    """sweep on an ideal monitor whose decisions flip flip_ps after the target, for every ph."""
+    calls = []
+
+    def sweep(folder, name, targets, offsets, step=montiming.MAX_STEP, front=None, centre_mv=0.0):
+        calls.append((name, centre_mv))
+        return {ph: {"decisions": [int(o < flip_ps) for o in offsets[ph]], "clk_ps": 40.0, "high_ps": 80.0,
+                     "shortfall_mv": 1.0, "imbalance_mv": 0.5} for ph in offsets}
+
+    monkeypatch.setattr(montiming, "sweep", sweep)
+    monkeypatch.setattr(montiming, "spice_folder", lambda base, name: tmp_path / name)
+    return calls
+
+
+PATH = ([24 * PS, 25 * PS, 26 * PS, 27 * PS], 25 * PS)
+
+
+def test_near_pass_alone_when_every_flip_lies_inside(tmp_path, monkeypatch):
+    calls = fake_sweeps(monkeypatch, tmp_path, 1.3)
+    out = montiming.sample_instant(tmp_path, (0, 1, 2, 3), front=object(), centre_mv=-7.5, path=PATH,
+                                   near={0: 0.5, 1: 0.5, 2: 1.0, 3: 2.0})
+    assert calls == [("near", -7.5)]
+    assert out["sample_from_ui_middle_ps"] == pytest.approx(1.25)
+    assert out["sample_after_phase_ps"] == pytest.approx(25 + 20 + 1.25)
+
+
+def test_near_pass_falls_back_to_coarse_and_fine(tmp_path, monkeypatch):
+    calls = fake_sweeps(monkeypatch, tmp_path, -6.2)
+    out = montiming.sample_instant(tmp_path, (1, 3), front=object(), path=PATH, near={1: 0.5, 3: 0.5})
+    assert [name for name, _ in calls] == ["near", "coarse", "fine"]
+    assert out["sample_from_ui_middle_ps"] == pytest.approx(-6.25)
+
+
+def test_near_pass_needs_every_ph(tmp_path, monkeypatch):
+    fake_sweeps(monkeypatch, tmp_path, 1.3)
+    with pytest.raises(montiming.MonTimingError):
+        montiming.sample_instant(tmp_path, (0, 1), front=object(), path=PATH, near={0: 0.5})
+
+
+def test_flip_inside():
+    assert montiming.flip_inside([1, 1, 0, 0])
+    assert not montiming.flip_inside([0, 0, 0, 0])
+    assert not montiming.flip_inside([1, 1, 1, 1])
+    with pytest.raises(MeasureError):
+        montiming.flip_inside([1, 2, 0])

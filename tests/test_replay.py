@@ -386,6 +386,14 @@ def test_a_round_solves_its_point_then_runs_a_deck_a_search_from_it(monkeypatch)
     assert length == pytest.approx(4e-9)
 
 
+def test_a_round_of_one_search_solves_its_point_with_all_four(monkeypatch):
+    calls = fake_rounds(monkeypatch)
+    found, _, _ = replay.replay_searches("f", 2, None, PLANS[3:], None, 0.7, 1e-11)
+    assert calls[0] == (2, [("lower", 1), ("upper", 0), ("upper", 1), ("lower", 0)], None, True)
+    assert calls[1][0] == "2_0" and calls[1][2]["xfe0.an"] == pytest.approx(0.5)
+    assert found == FOUND[3:]
+
+
 def test_without_the_round_point_each_search_starts_on_its_own(monkeypatch):
     calls = fake_rounds(monkeypatch, no_point=True)
     found, _, _ = replay.replay_searches("f", 1, None, PLANS, None, 0.7, 1e-11)
@@ -476,3 +484,57 @@ def test_replay_step_is_the_lanes_except_at_slow():
     assert replay.replay_step("typical") == replay.lane.MAX_STEP["typical"]
     assert replay.replay_step("fast") == replay.lane.MAX_STEP["fast"]
     assert replay.replay_step("cross_ss_cold") == replay.lane.DEFAULT_STEP
+
+
+# SEEDED FRONT END
+
+def test_front_end_takes_copies_and_load_offsets():
+    text, _, _ = replay.front_end(MONITOR, DESERIALISER, {"sa": "sa_seed2", "monclk": "monclk_seed2"},
+                                  {"NPcb": 0.012, "Xs0.Xm.NNi": 0.03})
+    assert "Xsa ap an clk dec decb vdd vss sa_seed2" in text
+    assert "monclk_seed2" in text
+    assert "Nld_Pcb ld_Pcb clk vdd vdd pmos_rvt l=20n nfin=3 delvtrand=1.200000e-02" in text
+    assert "Nld_Ncb ld_Ncb clk vss vss nmos_rvt l=20n nfin=3\n" in text
+    with pytest.raises(MeasureError):
+        replay.front_end(MONITOR, DESERIALISER, {"other": "other_seed2"})
+
+
+def test_seeded_target_moves_each_swap_state_its_own_way():
+    def error(swap, at):
+        return 5.0 if swap == 0 else -3.0
+    assert replay.seeded_target("upper", 0, 60.0, error) == (55.0, 1)
+    assert replay.seeded_target("upper", 1, 60.0, error) == (-63.0, -1)
+    assert replay.seeded_target("lower", 0, -40.0, error) == (-45.0, -1)
+    assert replay.seeded_target("lower", 1, -40.0, error) == (37.0, 1)
+
+
+class FakeCharacterisation:
+    def decide(self, codes):
+        return {34: -150.0, 64: 1.0, 94: 152.0}
+
+
+def test_seed_errors_against_the_nominal_levels(monkeypatch, tmp_path):
+    monitor = replay.monitor_module()
+    flips = {(34, 0): -140.0, (64, 0): 9.0, (94, 0): 158.0, (34, 1): 146.0, (64, 1): -5.0, (94, 1): -150.0}
+    monkeypatch.setattr(monitor, "seed_flips", lambda folder, seed, cells, level, levels: flips)
+    monkeypatch.setattr(monitor, "subfolder", lambda base, name: tmp_path / name)
+    error = replay.seed_errors(tmp_path, 6, "", FakeCharacterisation())
+    assert error(0, -150.0) == pytest.approx(10.0) and error(0, 152.0) == pytest.approx(6.0)
+    assert error(1, -150.0) == pytest.approx(-4.0) and error(1, 152.0) == pytest.approx(2.0)
+    assert error(0, 76.5) == pytest.approx(7.0)
+
+
+def test_seeded_front_uses_the_monitor_benchs_draw(tmp_path):
+    monitor = replay.monitor_module()
+    (text, ports, nets), cells = replay.seeded_front(tmp_path, 9)
+    names, copies, draw = monitor.seed_cells(cells, 9)
+    assert text.startswith(copies)
+    assert " mondac_seed9" in text and " monclk_seed9" in text and "Xdes" not in text
+    assert f"delvtrand={draw['mondes']['NPcb']:.6e}" in text
+    assert nets["sa"][2] == "clk"
+
+
+def test_replay_refuses_a_seed_the_monitor_bench_does_not_run(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["replay.py", "--lane-folder", "nowhere", "--seed", "99"])
+    with pytest.raises(MeasureError):
+        replay.main()
