@@ -52,7 +52,7 @@ eye-wires: deps
 	$(PYTHON) benches/plot_eyes.py $(SINGLE) $(DOUBLED) --out doc/plots/eye_slow_wires.png
 
 # Scan replay of a finished lane run folder with one monitor mismatch seed on the front end
-# (make replay-seed LANE=build/signoff/lane-slow/.../train_lane SEED=6 CORNER=slow)
+# (make replay-seed LANE=build/signoff/lane-slow/spec/lane/slow/train_lane SEED=20 CORNER=slow)
 replay-seed: deps
 	$(if $(and $(LANE),$(SEED)),,$(error give LANE=folder SEED=N))
 	SIGNOFF_CORNER=$(CORNER) timeout 7200 $(PYTHON) benches/replay.py --lane-folder $(LANE) --seed $(SEED) --run replay_seed$(SEED)

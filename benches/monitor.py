@@ -923,24 +923,30 @@ def seed_timing(folder, seed, cells, centre_mv, nominal):
 def worst_timing(nominal, seeds):
     """The rows' figures over the nominal run and the seeds: the instant of largest magnitude
     (signed) and the least capture margin, the seed that set each (0 for nominal devices), and
-    the seeds' spread. nominal and each seed hold sample_from_ui_middle_ps and capture_margin_ps."""
+    the seeds' spread. nominal and each seed hold sample_from_ui_middle_ps and capture_margin_ps,
+    except that a seed whose words came out of order (capture_order_ok 0) has no margin."""
     if not seeds:
         raise MeasureError("no seed timing")
-    runs = {0: nominal} | dict(seeds)
     if 0 in seeds:
         raise MeasureError("seed 0 stands for the nominal devices")
+    runs = {0: nominal} | dict(seeds)
     instant = {seed: scalar(run["sample_from_ui_middle_ps"], f"instant of seed {seed}") for seed, run in runs.items()}
-    margin = {seed: scalar(run["capture_margin_ps"], f"capture margin of seed {seed}") for seed, run in runs.items()}
+    margin = {}
+    for seed, run in runs.items():
+        if "capture_margin_ps" in run:
+            margin[seed] = scalar(run["capture_margin_ps"], f"capture margin of seed {seed}")
+        elif seed == 0 or run.get("capture_order_ok") != 0:
+            raise MeasureError(f"seed {seed} has no capture margin and no order failure")
     sample_seed = worst_seed({seed: abs(value) for seed, value in instant.items()}, largest=True)
     capture_seed = worst_seed(margin, largest=False)
     seed_instants = [instant[seed] for seed in seeds]
-    seed_margins = [margin[seed] for seed in seeds]
+    seed_margins = [margin[seed] for seed in seeds if seed in margin]
     return {"sample_from_ui_middle_ps": instant[sample_seed],
             "sample_worst_seed": sample_seed,
             "sample_seed_spread_ps": max(seed_instants) - min(seed_instants),
             "capture_margin_ps": margin[capture_seed],
             "capture_worst_seed": capture_seed,
-            "capture_seed_spread_ps": max(seed_margins) - min(seed_margins)}
+            "capture_seed_spread_ps": max(seed_margins) - min(seed_margins) if seed_margins else 0.0}
 
 
 def checked_instant(instant):
@@ -1004,8 +1010,7 @@ def main():
         show(name, value)
     disordered = [seed for seed, run in runs.items() if not run["capture_order_ok"]]
     show("capture_order_failures", len(disordered))
-    for name, value in worst_timing(nominal_rows, {seed: run for seed, run in runs.items()
-                                                   if seed not in disordered}).items():
+    for name, value in worst_timing(nominal_rows, runs).items():
         figures[name] = value
         show(name, value)
     show("timing_cpu_s", spice.cpu_seconds() - mark)

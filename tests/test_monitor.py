@@ -466,9 +466,19 @@ def test_worst_timing_keeps_a_nominal_worst():
     assert out["capture_margin_ps"] == 230.0 and out["capture_worst_seed"] == 0
 
 
+def test_worst_timing_takes_the_instant_of_a_seed_without_a_margin():
+    seeds = {1: {"sample_from_ui_middle_ps": 7.25, "capture_order_ok": 0.0},
+             2: {"sample_from_ui_middle_ps": 6.75, "capture_margin_ps": 210.8, "capture_order_ok": 1.0}}
+    out = monitor.worst_timing(NOMINAL, seeds)
+    assert out["sample_from_ui_middle_ps"] == 7.25 and out["sample_worst_seed"] == 1
+    assert out["capture_margin_ps"] == 210.8 and out["capture_worst_seed"] == 2
+    assert out["sample_seed_spread_ps"] == pytest.approx(0.5)
+
+
 @pytest.mark.parametrize("seeds", [
     {},
     {1: {"sample_from_ui_middle_ps": float("nan"), "capture_margin_ps": 230.0}},
+    {1: {"sample_from_ui_middle_ps": 1.0, "capture_order_ok": 1.0}},
     {1: {"capture_margin_ps": 230.0}},
     {0: {"sample_from_ui_middle_ps": 1.0, "capture_margin_ps": 230.0}},
 ])
