@@ -396,9 +396,7 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
     internal = {ph: [f"xfe{ph}.{front.sa}.{node}" for node in PRECHARGED] for ph in phs}
     probes = (list(clk.values()) + list(out.values()) + [f"iref{ph}" for ph in phs]
               + [node for ph in phs for node in internal[ph]])
-    # The sparse solver, because KLU found no operating point for the front end of one seed
-    # (seed 4 at typical) where the sparse solver did.
-    w = deck(folder, name, front.cells + front.text, body, stop, step, probes, solver="")
+    w = deck_either_solver(folder, name, front.cells + front.text, body, stop, step, probes)
 
     results = {}
     for ph in phs:
@@ -431,6 +429,21 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
                        "high_ps": float((falls[0] - edges[0]) * 1e12),
                        "shortfall_mv": shortfall * 1e3, "imbalance_mv": imbalance * 1e3}
     return results
+
+
+def deck_either_solver(folder, name, cells, body, stop, step, probes):
+    """deck under KLU, and again under the sparse solver when KLU finds no operating point.
+
+    KLU found none for the front end of one seed (seed 4 at typical) and the sparse solver none
+    on nominal devices at fast, each where the other did."""
+    try:
+        return deck(folder, name, cells, body, stop, step, probes)
+    except spice.SimError as error:
+        if "operating point" not in str(error):
+            raise
+        print(f"montiming: {name}: no operating point under KLU, run again on the sparse solver",
+              file=sys.stderr, flush=True)
+        return deck(folder, name, cells, body, stop, step, probes, solver="")
 
 
 def flip_inside(decisions):

@@ -370,3 +370,26 @@ def test_flip_inside():
     assert not montiming.flip_inside([1, 1, 1, 1])
     with pytest.raises(MeasureError):
         montiming.flip_inside([1, 2, 0])
+
+
+def test_a_deck_without_an_operating_point_runs_again_on_the_sparse_solver(monkeypatch):
+    solvers = []
+
+    def deck(folder, name, cells, body, stop, step, probes, from_zero=False, options="", solver=" klu"):
+        solvers.append(solver)
+        if solver:
+            raise montiming.spice.SimError("Error: The operating point could not be simulated successfully.")
+        return {"time": [0.0]}
+
+    monkeypatch.setattr(montiming, "deck", deck)
+    assert montiming.deck_either_solver("f", "near", "", [], 1e-9, 1e-12, []) == {"time": [0.0]}
+    assert solvers == [" klu", ""]
+
+
+def test_any_other_deck_failure_stops_the_sweep(monkeypatch):
+    def deck(*args, **kwargs):
+        raise montiming.spice.SimError("no such vector")
+
+    monkeypatch.setattr(montiming, "deck", deck)
+    with pytest.raises(montiming.spice.SimError):
+        montiming.deck_either_solver("f", "near", "", [], 1e-9, 1e-12, [])
