@@ -431,19 +431,22 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
     return results
 
 
-def deck_either_solver(folder, name, cells, body, stop, step, probes):
-    """deck under KLU, and again under the sparse solver when KLU finds no operating point.
+# Solver settings tried in turn while a deck finds no operating point: KLU found none for the
+# front end of one seed (seed 4 at typical), and at fast neither solver found one for seed 1 until
+# every node had a 1 Gohm shunt, which leaks under 1 nA.
+SOLVERS = (" klu", "", " klu rshunt=1e9")
 
-    KLU found none for the front end of one seed (seed 4 at typical) and the sparse solver none
-    on nominal devices at fast, each where the other did."""
-    try:
-        return deck(folder, name, cells, body, stop, step, probes)
-    except spice.SimError as error:
-        if "operating point" not in str(error):
-            raise
-        print(f"montiming: {name}: no operating point under KLU, run again on the sparse solver",
-              file=sys.stderr, flush=True)
-        return deck(folder, name, cells, body, stop, step, probes, solver="")
+
+def deck_either_solver(folder, name, cells, body, stop, step, probes):
+    """deck under each of SOLVERS in turn until one finds the operating point."""
+    for k, solver in enumerate(SOLVERS):
+        try:
+            return deck(folder, name, cells, body, stop, step, probes, solver=solver)
+        except spice.SimError as error:
+            if "operating point" not in str(error) or k == len(SOLVERS) - 1:
+                raise
+            print(f"montiming: {name}: no operating point with options{solver or ' (sparse)'}, "
+                  f"run again with options{SOLVERS[k + 1] or ' (sparse)'}", file=sys.stderr, flush=True)
 
 
 def flip_inside(decisions):
