@@ -27,7 +27,7 @@ The deserialiser (mondes) shifts din into four flip-flops on rising clk. din is 
 
 ## Measurement
 
-`sample_instant` first runs the real path (muxes, pre-drivers, driver, pads and channel) with the lane's codes and 36 PRBS7 bits at a 2 ps maximum step, and takes the time from the 50 % rise of the phase that opens each slot to the pad's zero crossing. It then drives four monclk and sa pairs, one for each ph, from ideal phases with 15 ps edges (one pair in the model's scan and the lane's replay, which run the monitor at ph 0). Each cycle the sa input steps from -40 mV to +40 mV at its own offset from the target. A coarse pass in 3 ps steps of offset (at a 2 ps maximum time step, since it only centres the fine pass) and a fine pass in 0.5 ps steps of offset (at 1 ps) find where the decision flips. The same runs read the sa's precharged nodes (dn, dp, xp, xn) where clk first rises through 10 % of the supply.
+`sample_instant` first runs the real path (muxes, pre-drivers, driver, pads and channel) with the lane's codes and 36 PRBS7 bits at a 2 ps maximum step, and takes the time from the 50 % rise of the phase that opens each slot to the pad's zero crossing. It then steps the pads of four monitors, one for each ph, from ideal phases with 15 ps edges (one monitor in the model's scan and the lane's replay, which run the monitor at ph 0). Each monitor is the monitor level without its deserialiser, as the scan replay builds it: swap gates, DAC with its level shift, sa, monclk, the wire loads and the deserialiser's clock buffer as a gate load on clk. Its pads are driven through 25 ohm each (the driver's 50 ohm beside the line) about the lane's pad common mode, with code 64 in swap state 0 and its own 25 uA reference. Each cycle the pad differential steps from 100 mV below to 100 mV above the flip level at code 64 (about 37 mV at the sa inputs) at its own offset from the target. A coarse pass in 3 ps steps of offset (at a 2 ps maximum time step, since it only centres the fine pass) and a fine pass in 0.5 ps steps of offset (at 1 ps) find where the decision flips. The same runs read the sa's precharged nodes (dn, dp, xp, xn) where clk first rises through 10 % of the supply, and check that the clk delay and the DAC bias have settled. The note on monitor timing under mismatch gives the instant before and after the front end was put in the sweep.
 
 The target for every ph is the mean over all pad crossings of the run plus half a UI. The crossings fall into two groups about 2.5 ps apart, depending on the bits before them, and with 36 bits one slot may hold only one group (at typical slot 3 has only the late group and slot 2 only the early one). The slot means therefore spread from 23.7 to 28.5 ps at typical by the pattern, not by the slot. The clock delay itself is equal for the four ph within 0.02 ps. The error against each slot's own mean is still reported as `sample_from_slot_middle_ps`.
 
@@ -35,7 +35,7 @@ The target for every ph is the mean over all pad crossings of the run plus half 
 
 ## Results
 
-Schematic, nominal devices, runs `build/h2/runs/<corner>/sample_instant` and `build/h2/runs/<corner>/capture_margins`. All use monclk with 6 PMOS fins on the a side and mondes with the marker latch.
+Schematic, nominal devices, runs `build/h2/runs/<corner>/sample_instant` and `build/h2/runs/<corner>/capture_margins`, with the sweep still at the sa inputs. All use monclk with 6 PMOS fins on the a side and mondes with the marker latch. The note on monitor timing under mismatch has the instant through the front end and the figures under mismatch.
 
 | Figure | typical | slow | fast |
 |---|---|---|---|

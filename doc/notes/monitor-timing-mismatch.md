@@ -1,0 +1,99 @@
+# Monitor timing through the front end and under mismatch
+
+## Sampling instant through the front end
+
+The sampling-instant sweep now steps the pads, not the sa inputs. Each of its four monitors (one for each ph) is the monitor level without its deserialiser, built by the same function as the scan replay's front end: swap gates, DAC with its level shift, sa, monclk, the monitor's wire loads and the deserialiser's clock buffer as a gate load on clk. The pads are driven through 25 ohm each about the lane's pad common mode (0.50, 0.425 and 0.56 V), at code 64 in swap state 0, and the pad differential steps 100 mV either side of the flip level at code 64. That is about 37 mV at the sa inputs, close to the 40 mV that the earlier sweep put there directly. The note on the monitor clock describes the passes.
+
+The monitor bench, the lane's scan replay and the model's scan all take the instant from this one function (`montiming.sample_instant`, reached through `monitor.sample_instant` and `replay.sample_instant`), so none of them needed a change of its own. The lane passes the instant from its own run to the replay as before.
+
+Nominal devices, schematic. Before: the sweep at the sa inputs on commit df82151 (scratch runs of `sample_instant` alone). After: the monitor bench runs of this branch named in the table of seed figures below.
+
+| Figure | Typical before | Typical after | Slow before | Slow after | Fast before | Fast after |
+|---|---|---|---|---|---|---|
+| sample_from_ui_middle_ps (worst ph) | +0.75 | -1.75 | +6.25 | +3.25 | -2.25 | -4.75 |
+| sample_after_phase_ps | 45.11 | 42.61 | 55.48 | 52.48 | 38.11 | 35.61 |
+| clk_after_phase_ps (ph 0) | 42.94 | 43.40 | 52.44 | 53.11 | 36.46 | 36.84 |
+
+The instant moved 2.5 ps earlier at typical, 3.0 ps at slow and 2.5 ps at fast. The front end delays the pad step by 2.9 to 3.7 ps, while the clock's extra load (the deserialiser's clock buffer and the clk wire) makes clk 0.4 to 0.7 ps later. The instant through the front end cost 68 CPU s at typical against 47 before (scratch runs of `sample_instant` alone). That is at the low end of the 3 to 5 ps estimated from the front end's pole of 4.8 to 6.7 ps. The four ph settings still give the same instant within the fine pass's 0.5 ps.
+
+The sweep checks that the DAC bias (the iref node of each monitor) moves by less than 0.3 mV between the first and last quarter of the measured cycles, beside the clk delay check it had.
+
+## Mismatch of the clock and deserialiser
+
+Each seed of the monitor bench now offsets every device of monclk (66 devices) and mondes (416) as well, with the same sigma of 30 mV / sqrt(fins). The draws come after the front end's from the same generator, so each seed's swap, DAC and sa offsets are the ones its residual row always had (the residual figures are unchanged). monclk and mondes are built from small subcircuits (tri-state inverters, latches, gates), and a value written inside a subcircuit would be shared by all its instances, so every instance gets its own copy of its subcircuit with its own draws (`tree_variant`). The divider stays nominal, since it is not a monitor device.
+
+For each seed the bench measures:
+
+- the sampling instant at all four ph settings, with every monitor device offset. The pad steps centre on the seed's own flip level at code 64 (found in its offset search), so its offset does not shift the crossing. One pass of 13 offsets over 6 ps about the nominal flip finds the flip at 0.5 ps, and a seed whose flip falls outside it gets the coarse and fine passes. The mux-to-pad delay is the nominal run's.
+- the capture margin at all four ph settings, from the same four capture runs as the nominal devices, with the seed's monclk and mondes.
+
+`sample_from_ui_middle_ps` and `capture_margin_ps` are now the worst over the nominal run and every seed (the instant of largest magnitude with its sign, the least margin). The bench prints the nominal figures as `nominal_sample_from_ui_middle_ps` and `nominal_capture_margin_ps`, each seed's figures as `seed<N>_...`, the seed that set each row, and the seeds' spread. A seed whose deserialiser words come out of order has no margin. The bench goes on with the other seeds, prints `capture_order_failures`, and then fails.
+
+All 20 seeds are timed. At slow a seed cost about 115 CPU s (the instant's pass and the four capture runs) and the bench 2621 CPU s (44 minutes) against about 8.5 minutes before, far over the 12 minutes aimed at and the 5 budgeted. At typical a seed cost about 115 CPU s and the bench 2574 CPU s. At fast a seed cost about 130 CPU s, with the failed attempts of decks that found no operating point, and the bench 2889 CPU s (48 minutes). Timing ten seeds would save about 20 minutes a corner, but seeds 11, 18 and 20 show failures at slow that the first ten do not, so we kept all 20.
+
+Schematic, `signoff sim signoff/llavo.toml monitor --corner X` on this branch, runs build/signoff/monitor-X: typical and fast on the benches of c17e7c4, slow on the benches of 91ba5f2 less their solver fallback (no slow deck needed one). The slow run printed +6.75 ps as its worst instant, because it left the six seeds with disordered words out of the instant as well as the margin. That is fixed, and the table takes the worst over all 20 seeds from the seeds' own lines. A first typical run without the fallback stopped at seed 19 (see below), and its 18 seeds gave the same instants and margins as the run in the table.
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Instant from the UI middle, nominal (ps) | -1.75 | +3.25 | -4.75 |
+| Seeds' instants, least to most (ps) | -5.75 to +2.75 | +2.25 to +7.25 | -8.25 to -2.75 |
+| Worst over nominal and seeds (seed) | -5.75 (9) | +7.25 (3) | -8.25 (15) |
+| Seeds' spread, standard deviation (ps) | 8.5, 2.9 | 5.0, 1.5 | 5.5, 1.7 |
+| clk after the phase, nominal and seeds' latest ph (ps) | 43.40, 42.36 to 48.08 | 53.11, 52.10 to 57.31 | 36.84, 35.91 to 42.02 |
+| Capture margin, nominal (ps) | 229.6 | 220.6 | 238.2 |
+| Least capture margin over the seeds (seed) | 221.0 (20) | 210.8 (10) | 232.0 (20) |
+| Seeds with words out of order | none | 6 (3, 4, 7, 11, 18, 20) | none |
+| CPU s: offset seeds, timing, whole bench | 138, 2436, 2574 | 149, 2472, 2621 | 129, 2760, 2889 |
+
+Against the ±10 ps of monitor_sample_point, the worst seed leaves 2.75 ps at slow, 4.25 ps at typical and 1.75 ps at fast. The instant moves with the seed's clk, and the sa, DAC and swap gates add a few ps of their own: at typical seeds 8 and 14 have clk within 0.11 ps of each other and instants 4.5 ps apart.
+
+## Slow scan replay with the worst seed
+
+The seed with the largest residual offset at slow is seed 20 (3.875 mV at code 34, in the bench run above and in a scratch run of the offset loop alone). `benches/replay.py --seed N` (`make replay-seed LANE=folder SEED=N CORNER=slow`) replays a finished lane run folder with that seed's offsets on every device of the replayed monitor (swap, DAC, sa, monclk and the deserialiser's clock loads), the same draw as the monitor bench's. The scan still converts its codes through the nominal levels, as the logic does. The walks start from the seed's own flips at codes 34, 64 and 94 (one offset search of the seed, about 10 CPU s), so the search does not walk from the nominal codes.
+
+The lane ran once at slow (`signoff sim signoff/llavo.toml lane --corner slow`, tree of df82151, 1207 CPU s, folder build/signoff/lane-slow, recorded outside CI). Its own replay used the instant of the sweep at the sa inputs. Both replays below ran on its recorded pads with the instant through the front end (52.48 ps after the phase at slow), which moves the pad edges.
+
+| Figure (mV) | Lane's own replay, nominal, old instant | Nominal, new instant | Seed 20, new instant |
+|---|---|---|---|
+| Pad upper edge E | 62.56 | 67.28 | 67.28 |
+| Scan upper edge (codes straight / swapped) | 69.69 (76 / 52) | 69.69 (76 / 52) | 63.75 (78 / 56) |
+| Upper error | +7.13 | +2.41 | -3.54 |
+| Pad lower edge E | -62.98 | -63.62 | -63.62 |
+| Scan lower edge (codes straight / swapped) | -60.53 (53 / 74) | -60.52 (53 / 74) | -60.78 (57 / 78) |
+| Lower error | +2.46 | +3.10 | +2.84 |
+| Misses (beyond 8.5 mV) | 0 | 0 | 0 |
+| Worst distance | 7.13 | 3.10 | 3.54 |
+| Replay CPU s | 144 | 126 | 154 |
+
+Runs: build/runs/slow/replay_nominal and build/runs/slow/replay_seed20 on build/signoff/lane-slow/spec/lane/slow/train_lane. Seed 20 moves the upper edge by 5.9 mV and the lower by 0.3 mV against the nominal front end, within the 8.5 mV allowed. The 7.85 mV of the design review (and 7.13 mV in this lane's own replay) came with the instant taken at the sa inputs: sampled 3 ps earlier, the pad's upper edge lies 4.7 mV further out and the scan's edge codes do not move.
+
+## Design failures
+
+### Deserialiser words out of order under mismatch at slow
+
+Symptom: the monitor bench at slow (run above) found the deserialiser's words in no alignment of the decisions sent for 6 of the 20 seeds: seeds 4 and 18 at ph 0, 3 and 7 at ph 2, 11 and 20 at ph 3 (the first ph to fail stops a seed's capture runs). The bench then failed, so none of its rows was measured at slow. On nominal devices, and on every seed at typical and fast, the words came out in order.
+
+Cause: mondes takes din (the sa's outp) into its first flip-flop on the rising clk edge through its own clock buffer, two inverters of 3 fins that drive 17 flip-flops. At slow ckp rises 48 ps after clk on nominal devices and 52 ps under seed 20, and the master latch's PMOS pass gate, whose gate is ckp, stays on until then. The sa's output changes 29 to 42 ps after clk at slow (the instant sweep's own runs) and the capture runs' stand-in din 31 to 34 ps after clk, so the next decision reaches the master latch 14 to 21 ps before it closes. A rising din passes the PMOS fully and a falling one only partly, so the bit taken depends on the data and on each seed's offsets (traced on seed 20 at ph 3 in a scratch run with the shift register and load nets probed, build/runs/slow/seedtest). On nominal devices the race already has no hold margin.
+
+Fix (not applied here, since circuits/ is being changed elsewhere): take din on the falling clk edge, where the decision has settled for about 45 ps and holds for about 75 ps more, for example a latch open while clk is low ahead of the first flip-flop, or a first flip-flop clocked from the inverted clk. Then rerun the monitor bench at every corner. A smaller change, a first flip-flop on its own early clock, leaves the race to the buffer's mismatch.
+
+Note that the capture runs' stand-in changes din 83 ps after the phase at every corner, which is 40 ps after clk at typical and 46 ps at fast, while the sa's own output changes 23 to 28 ps after clk at typical. The stand-in is therefore later than the sa at typical and fast and hides the race there. The capture runs should place din at the sa's measured clock-to-output delay at each corner.
+
+### Replay round of one search found no operating point
+
+Symptom: the nominal replay at slow with the new instant stopped in its second round ("Transient op failed, timestep too small", singular matrix at the sa's SR latch under KLU, first attempt of build/runs/slow/replay_nominal). That round replayed one search (lower edge, swap 1), so the deck of "every search of the round" that solves the shared operating point held one front end, which is the case known to fail.
+
+Fix: every round solves its operating point with all four searches present, the searches that have found their edge held at code 64, and each search's deck starts from its share. The rerun went through both rounds.
+
+### No operating point for the front end in the sweep
+
+Symptom: the first typical run stopped at seed 4 (and, with the sparse solver, at seed 19) and the first fast runs on nominal devices and at seed 1, each with "Transient op failed, timestep too small" and "trouble with node padp0" in a sweep deck (build/signoff/monitor-typical-first and build/signoff/monitor-fast, since overwritten).
+
+Cause: the deck holds four monitors with their latches, decoders and 2 pF bias nodes, and neither KLU nor the sparse solver finds its operating point in every case. The earlier sweep had no DAC or swap gates and always did.
+
+Fix: a deck tries KLU, then the sparse solver, then KLU with a 1 Gohm shunt on every node. At fast the shunt was needed in 16 of the 20 seeds. On the nominal fine pass at fast the shunt moved clk by up to 0.23 ps and changed one decision at ph 3, so a fast seed's instant can carry about one 0.5 ps step from it.
+
+## Open points
+
+- The monitor bench costs 43 to 48 CPU minutes a corner against the 5 budgeted. A cheaper instant per seed is a halving search in time driven by the sa's own decisions, as the level search already is, in about 10 periods instead of 16.
+- monclk's small devices (1-fin decode, 3 to 6 fin tri-states, 2-fin first buffer) spread clk over 5.2 ps at slow and 5.7 ps at typical across the seeds, and the sa, DAC and swap gates move the instant by a few ps more. Wider devices in the interpolator and the first buffer stage would cut the spread.
