@@ -84,17 +84,20 @@ Cw_m m vss {0.15f*cfactor*wirescale}
 .subckt mondes din clk ckdiv4 ph1 ph0 rstn mon3 mon2 mon1 mon0 vdd vss
 
 * CLOCK BUFFERS
-NPcb ckb clk vdd vdd pmos_rvt l=20n nfin=3    ; 17 flip-flops and the din latch
+NPcb ckb clk vdd vdd pmos_rvt l=20n nfin=3    ; 17 flip-flops
 NNcb ckb clk vss vss nmos_rvt l=20n nfin=3
 NPcp ckp ckb vdd vdd pmos_rvt l=20n nfin=3
 NNcp ckp ckb vss vss nmos_rvt l=20n nfin=3
 
 * SHIFT REGISTER
-* The sa's latch changes din 25 to 45 ps after the rising clk edge, before ckp rises at slow, so a
+* The sa's latch changes din 23 to 42 ps after the rising clk edge, before ckp rises at slow, so a
 * flip-flop on ckp alone took the new decision on some seeds and the old one on others. A latch
-* open while clk is low holds the previous decision from the rising clk edge, its PMOS gate on
-* clk itself so that it closes before din moves, and the first flip-flop takes it on ckp.
-Xs0l din ckb clk dl vdd vss mondes_latch
+* open while clk is low holds the previous decision from the rising clk edge, and the first
+* flip-flop takes it on ckp. The latch closes on clk itself and on its own lightly loaded inverter,
+* since the shared ckb falls too slowly for the 23 ps between clk and a new din.
+NPl ckl clk vdd vdd pmos_rvt l=20n nfin=2    ; one latch's pass gate and keeper
+NNl ckl clk vss vss nmos_rvt l=20n nfin=2
+Xs0l din ckl clk dl vdd vss mondes_latch
 Xs0 dl ckp ckb s0 vdd vss mondes_dff
 Xs1 s0 ckp ckb s1 vdd vss mondes_dff
 Xs2 s1 ckp ckb s2 vdd vss mondes_dff
@@ -161,6 +164,7 @@ Xm3 r3 mon3 vdd vss mondes_inv
 Cw_ckb ckb vss {0.15f*cfactor*wirescale}
 Cw_ckp ckp vss {0.15f*cfactor*wirescale}
 Cw_dl dl vss {0.15f*cfactor*wirescale}
+Cw_ckl ckl vss {0.15f*cfactor*wirescale}
 Cw_s0 s0 vss {0.15f*cfactor*wirescale}
 Cw_s1 s1 vss {0.15f*cfactor*wirescale}
 Cw_s2 s2 vss {0.15f*cfactor*wirescale}
