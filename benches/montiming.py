@@ -69,6 +69,7 @@ DIN_AFTER_PHASE = 83e-12
 DIN_EDGE = 8e-12
 MARGIN_SETTLE_PS = 2.0
 MARKER_EDGE = {0: -1, 1: -1, 2: 1, 3: 1}    # clk edge of mondes that samples ckdiv4, per ph
+RETRY_STEP = 2e-12
 CHECK_STEP = 3e-12             # moved the margins by 0.5 ps at most against 2 ps at the three corners
 SUPPLY_RAMP = 100e-12
 
@@ -570,8 +571,18 @@ def capture_margins(folder, netlist=None, names=None):
         # Gear integration and a 3 ps maximum step, because the trapezoidal rule or a 5 ps step
         # stopped the transient with a time step too small near ck0 edges at typical, and 4 ps
         # cost more than 3 ps and moved a margin by 0.9 ps.
-        waves[ph] = deck(run, "capture", cells, body, stop, CHECK_STEP, probes,
-                         from_zero=True, options=" method=gear")
+        try:
+            waves[ph] = deck(run, "capture", cells, body, stop, CHECK_STEP, probes,
+                             from_zero=True, options=" method=gear")
+        except spice.SimError as error:
+            # At fast one run met a time step too small at a divider node with 3 ps, and went
+            # through with 2 ps.
+            if "timestep too small" not in str(error).lower():
+                raise
+            print(f"montiming: capture{ph}: time step too small, run again at {RETRY_STEP * 1e12:g} ps",
+                  file=sys.stderr, flush=True)
+            waves[ph] = deck(run, "capture", cells, body, stop, RETRY_STEP, probes,
+                             from_zero=True, options=" method=gear")
     return capture_figures(waves, streams, vdd)
 
 

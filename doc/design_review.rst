@@ -189,7 +189,7 @@ Findings
      - Serious
      - Reference mirror and replica sized for matching at the same currents.
      - swing_mismatch at slow (mismatch bench).
-     - No (pending)
+     - Yes (mismatch bench, 20 seeds at every corner: worst 389.0 mVppd at slow, seed 20)
    * - R26
      - The logic cannot close timing at 640 ps: the PRBS checker's path arrives at 2185 ps at the slow library, 217 endpoints fail, and ORFS maps the adders to ripple chains.
      - Serious
@@ -213,7 +213,7 @@ Findings
      - Serious
      - The sweep steps the pads through the real front end; the DAC's unit current tracks its resistor; tscan places each edge midway between the last clean and the first hit code.
      - monitor_sample_point, monitor_range, a replay at slow with the worst seed's offsets.
-     - Partly (monitor_sample_point exists at the StrongARM; the monitor bench prints the DAC's reach, 273.8 mV at fast, pending; tscan, the replay and the model's scan place each edge midway between the last clean and the first hit code)
+     - Partly (the DAC's unit current is a fraction of vdd over a resistor of its own kind, reach 341.5 to 363.2 mV; the instant is swept at the pads through the front end; the slow replay with the worst seed, seed 18, missed no edge; the seeds' timing runs outside CI and finds the deserialiser out of order on some seeds at slow, in the pending list)
    * - R30
      - The dcc's gain follows cfactor alone: range 5.1 ps at ss with R and C at 0.8, step 0.62 ps at ff with R and C at 1.2.
      - Serious
@@ -291,7 +291,7 @@ Findings
      - Serious
      - Every bench prints its CPU also when its own check stops it; the pending list names every bench over its CPU budget a run; the datasheet's budgets say CPU minutes.
      - The bench CPU table of the datasheet from a named clean-clone run; bench/run-budgets in the pending list; tests/test_spice.py for the CPU line.
-     - RESULT_R42
+     - Yes (every bench prints its CPU on its stop path, tests/test_spice.py and tests/test_train.py; the datasheet's budgets in CPU minutes; bench/run-budgets in the pending list from the CI run named in the datasheet)
    * - R43
      - Solver aids sit in product netlists: 12 never-on Nhold devices in dcc.sp and ckdummy in txslice.sp, an ideal capacitor that moves the opposite way to the gate it replaced.
      - Minor
@@ -321,10 +321,10 @@ Findings
      - Minor
      - Every pending row cites the run that made its figure, from the present tree.
      - The pending list against the CI run named in the datasheet.
-     - RESULT_R47
+     - Yes (bench/lane-cost and bench/run-budgets cite the CI run named in the datasheet)
    * - R48
      - The lane's settling check fits the far-end samples and reads the fit's misfit as drift: the slow lane with doubled wire loads fails it at 1.59 and 1.64 % against 1 %, while samples a PRBS7 period apart moved -0.43 and 0.00 %.
      - Minor
      - Measure the drift between samples a PRBS period apart, with the limit scaled to the span, so the check stays no looser than 1 % across the window.
      - Tests of the drift measure in tests/test_lanemeas.py (a ramp caught, a settled signal with heavy ISI passed); the stretch rows at slow with doubled wire loads in the sign-off.
-     - RESULT_R48
+     - Partly (the period check and its tests exist; the slow doubled-wire lane still fails it at 1.27 and 2.47 %, so the stretch rows at slow stay unmeasured, in the pending list)

@@ -29,7 +29,7 @@ For each seed the bench measures:
 
 `sample_from_ui_middle_ps` and `capture_margin_ps` are now the worst over the nominal run and every seed (the instant of largest magnitude with its sign, the least margin). The bench prints the nominal figures as `nominal_sample_from_ui_middle_ps` and `nominal_capture_margin_ps`, each seed's figures as `seed<N>_...`, the seed that set each row, and the seeds' spread. A seed whose deserialiser words come out of order has no margin. The bench goes on with the other seeds, prints `capture_order_failures`, and then fails.
 
-All 20 seeds are timed. At slow a seed cost about 115 CPU s (the instant's pass and the four capture runs) and the bench 2621 CPU s (44 minutes) against about 8.5 minutes before, far over the 12 minutes aimed at and the 5 budgeted. At typical a seed cost about 115 CPU s and the bench 2574 CPU s. At fast a seed cost about 130 CPU s, with the failed attempts of decks that found no operating point, and the bench 2889 CPU s (48 minutes). Timing ten seeds would save about 20 minutes a corner, but seeds 11, 18 and 20 show failures at slow that the first ten do not, so we kept all 20.
+All 20 seeds are timed, four side by side. At slow a seed cost about 115 CPU s (the instant's pass and the four capture runs) and the bench 2621 CPU s (44 minutes) against about 8.5 minutes before, far over the 12 minutes aimed at and the 5 budgeted. At typical a seed cost about 115 CPU s and the bench 2574 CPU s. At fast a seed cost about 130 CPU s, with the failed attempts of decks that found no operating point, and the bench 2889 CPU s (48 minutes). Timing ten seeds would save about 20 minutes a corner, but seeds 11, 18 and 20 show failures at slow that the first ten do not, so we kept all 20. At that cost the sign-off run takes monitor_sample_point and monitor_capture_margin from the nominal devices, and the seeds' timing runs as `make monitor-timing CORNER=X` (`benches/monitor.py --timing-seeds`), whose results are recorded here.
 
 Schematic, `signoff sim signoff/llavo.toml monitor --corner X` on this branch, runs build/signoff/monitor-X: typical and fast on the benches of c17e7c4, slow on the benches of 91ba5f2 less their solver fallback (no slow deck needed one). The slow run printed +6.75 ps as its worst instant, because it left the six seeds with disordered words out of the instant as well as the margin. That is fixed, and the table takes the worst over all 20 seeds from the seeds' own lines. A first typical run without the fallback stopped at seed 19 (see below), and its 18 seeds gave the same instants and margins as the run in the table.
 
@@ -75,7 +75,15 @@ Symptom: the monitor bench at slow (run above) found the deserialiser's words in
 
 Cause: mondes takes din (the sa's outp) into its first flip-flop on the rising clk edge through its own clock buffer, two inverters of 3 fins that drive 17 flip-flops. At slow ckp rises 48 ps after clk on nominal devices and 52 ps under seed 20, and the master latch's PMOS pass gate, whose gate is ckp, stays on until then. The sa's output changes 29 to 42 ps after clk at slow (the instant sweep's own runs) and the capture runs' stand-in din 31 to 34 ps after clk, so the next decision reaches the master latch 14 to 21 ps before it closes. A rising din passes the PMOS fully and a falling one only partly, so the bit taken depends on the data and on each seed's offsets (traced on seed 20 at ph 3 in a scratch run with the shift register and load nets probed, build/runs/slow/seedtest). On nominal devices the race already has no hold margin.
 
-Fix (not applied here, since circuits/ is being changed elsewhere): take din on the falling clk edge, where the decision has settled for about 45 ps and holds for about 75 ps more, for example a latch open while clk is low ahead of the first flip-flop, or a first flip-flop clocked from the inverted clk. Then rerun the monitor bench at every corner. A smaller change, a first flip-flop on its own early clock, leaves the race to the buffer's mismatch.
+Fix, in three attempts (monitor bench at slow with every seed timed, schematic):
+
+| Attempt | Change in mondes | Result at slow |
+|---|---|---|
+| 1 | First flip-flop clocked on the falling clk edge (ckb and ckp swapped) | Nominal devices lose single 1s at ph 1: the slave is open only while the heavily loaded ckb is high, about 50 ps at slow, too short for the minimum latches |
+| 2 | A latch open while clk is low ahead of the first flip-flop, its NMOS gate on the shared ckb and its PMOS gate on clk | Nominal devices in order at every corner; seeds 4 and 7 out of order at ph 0. ckb falls about 20 ps after clk at slow, and the stand-in din moves 26 to 31 ps after clk there |
+| 3 | As 2, the latch's NMOS gate on its own 2-fin inverter of clk | Nominal devices in order at every corner (monitor bench, nominal timing, three corners); seed 4 still out of order at ph 0. The run was stopped before the other seeds were reported, and the cause of seed 4 is not traced |
+
+The latch holds the previous decision from the rising clk edge, so the first flip-flop takes it on ckp with about 80 ps to spare each side, and the words carry the decision before the one the race mostly let through. tscan finds the bit alignment by search, so nothing downstream depends on which decision the first stage takes. The replay's and the instant sweep's clock loads are read from the devices of mondes whose gate is its clk pin, so they carry the new inverter but not the latch's own PMOS pass gate and keeper on clk (3 fins).
 
 Note that the capture runs' stand-in changes din 83 ps after the phase at every corner, which is 40 ps after clk at typical and 46 ps at fast, while the sa's own output changes 23 to 28 ps after clk at typical. The stand-in is therefore later than the sa at typical and fast and hides the race there. The capture runs should place din at the sa's measured clock-to-output delay at each corner.
 
