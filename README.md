@@ -27,30 +27,43 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Row (specification) | Limit | slow | typical | fast | Bench, source |
 |---|---|---|---|---|---|
 | PRBS7 errors / bits compared | 0 errors, 254 bits or more | 0 / 259 | 0 / 260 | 0 / 256 | lane, schematic |
-| Far-end eye height | 30 mV or more at slow | 49.6 mV | 71.8 mV | 79.1 mV | lane, schematic |
+| Far-end eye height | 30 mV or more at slow | 49.7 mV | 71.9 mV | 77.4 mV | lane, schematic |
 | Far-end eye width | 0.45 UI or more at slow | 0.87 UI | 0.88 UI | 0.87 UI | lane, schematic |
-| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.294 pJ/bit | 0.338 pJ/bit | 0.400 pJ/bit | lane, schematic |
-| Model's eye against the transistors | 20 % or less | 4.8 % | 0.4 % | 0.1 % | lane, model and schematic |
+| Energy per bit, serialiser input to pads | 1.0 pJ/bit or less at typical (stretch 0.6) | 0.303 pJ/bit | 0.341 pJ/bit | 0.396 pJ/bit | lane, schematic |
+| Model's eye against the transistors | 20 % or less | 4.7 % | 0.4 % | 0.3 % | lane, model and schematic |
 | Spread of the four UI widths after correction, worst of four error cases (I and Q each +-8 ps) | 2 ps or less | 0.83 ps | 1.21 ps | 1.09 ps | clocks, schematic |
 | Cold bring-up | 4096 word clocks or less | 780 | 697 | 631 | model |
 | Clock error beyond range flagged | flag raised, never locks | raised | raised | raised | model |
 | Detector decisions disagreeing with the model (project row) | 0 | 0 of 18 | 0 of 18 | 0 of 18 | model, schematic against model |
-| Monitor's residual offset after swap averaging, worst of 20 seeds | 6 mV or less | 3.87 mV | 2.87 mV | 3.00 mV | monitor, schematic |
-| Monitor DAC reach at the pads | 320 mV or more | 385.7 mV | 339.6 mV | 273.8 mV (pending) | monitor, schematic |
-| Threshold scan against the model's pad eye | 20 % or less | 1.5 % | 1.2 % | 0.7 % | model |
-| Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 (7.13 mV at worst) | 0 | 0 | lane, schematic replay |
-| Monitor sampling instant against the middle of the pad UI (project row) | 10 ps or less | +6.25 ps | +0.75 ps | -2.25 ps | monitor, schematic |
-| Monitor capture margin against rising ckdiv4, four phase settings (project row) | 200 ps or more | 221 ps | 230 ps | 238 ps | monitor, schematic |
-| Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 405.8 mVppd | 398.2 mVppd | 383.2 mVppd | driver |
-| Largest de-emphasis | 8 dB or more at slow | 9.42 dB | 9.50 dB | 9.52 dB | driver |
-| Largest de-emphasis step | 2 dB or less at slow | 1.14 dB | 1.16 dB | 1.16 dB | driver |
+| Monitor's residual offset after swap averaging, worst of 20 seeds | 6 mV or less | 3.25 mV | 3.00 mV | 3.12 mV | monitor, schematic |
+| Monitor DAC reach at the pads | 320 mV or more | 341.5 mV | 351.9 mV | 363.2 mV | monitor, schematic |
+| Threshold scan against the model's pad eye | 20 % or less | 1.2 % | 0.6 % | 0.03 % | model |
+| Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 (1.65 mV at worst) | 0 (3.26 mV) | 0 (3.50 mV) | lane, schematic replay |
+| Monitor sampling instant against the middle of the pad UI, pads stepped through the front end (project row) | 10 ps or less | +3.25 ps | -1.75 ps | -4.75 ps | monitor, schematic |
+| Monitor capture margin against rising ckdiv4, four phase settings (project row) | 200 ps or more | 220 ps | 229 ps | 238 ps | monitor, schematic |
+| Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 414.9 mVppd | 397.9 mVppd | not rerun | driver |
+| Swing over 20 mismatch seeds, worst | 300 mVppd or more at slow | 389.0 mVppd | 340.9 mVppd | 305.9 mVppd | mismatch, schematic |
+| Largest de-emphasis | 8 dB or more at slow | 9.41 dB | 9.50 dB | not rerun | driver |
+| Largest de-emphasis step | 2 dB or less at slow | 1.14 dB | 1.16 dB | not rerun | driver |
 | Serialiser bits out of order (project row) | 0 | 0 | 0 | 0 | serialiser |
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Flow rows | | not built | | | |
 
-The figures above are from `.ci/run` on a clean clone of commit 6c9d4b8 with an empty HOME and nothing else on the machine, which took 65.6 minutes on 8 cores, cost about 346 CPU minutes and ended SIGNOFF OPEN. A later clean-clone run of commit 9935f0d, with one change to the benches that left their decks as they were, gave the same figures in 56.2 minutes and about 315 CPU minutes. In both runs every row failed is on the pending list. The driver's typical and fast figures come from runs of the driver bench at those corners before the monitor was added, since its rows sit at slow and its circuits did not change. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the CI run named above. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
+The figures above are from `.ci/run` on a clean clone of commit 55d158f with an empty HOME and nothing else on the machine, which took 31.4 minutes on 8 cores, printed 175 CPU minutes and ended SIGNOFF OPEN with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the CI run named above. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
 
-Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the mismatch bench and its three rows, the monitor DAC's reach at fast, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the CPU a run of the clocks, model and monitor benches against their budgets, the monitor's timing blocks without mismatch, the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run at the crossed corners.
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the benches over their CPU budget a run, the monitor's timing with every monclk and mondes device offset (run outside CI, where one seed at slow still puts the deserialiser's words out of order), the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run whole at the crossed corners.
+
+### Mismatch and the monitor's DAC
+
+The mismatch bench gives every device of the tail DAC, its replica and the 24 segments its own threshold offset (sigma_vt = 30 mV / sqrt(nfin x m)) over 20 fixed seeds, numpy default_rng seeds 1 to 20, and reads the swing into 100 ohm with all segments on cursor at code 25:
+
+| Figure | slow | typical | fast |
+|---|---|---|---|
+| Worst seed | 389.0 mVppd (seed 20) | 340.9 mVppd (seed 20) | 305.9 mVppd (seed 20) |
+| Nominal | 415.1 mVppd | 397.8 mVppd | 372.4 mVppd |
+| Spread, highest less lowest | 46.4 mV | 110.4 mV | 134.1 mV |
+
+The swing_mismatch row reads the slow column. The monitor's DAC reaches 341.5 mV, 351.9 mV and 363.2 mV at slow, typical and fast, with a step of 5.41, 5.59 and 5.77 mV, since its unit current is now a fraction of vdd over a resistor of the same kind as its level shift. The figures are from the CI run named above (doc/notes/taildac-matching.md, doc/notes/monitor-dac-reach.md).
 
 ### Doubled wire loads
 
@@ -59,11 +72,11 @@ Every wire load doubled (wirescale 2), lane bench with the bench's clock errors 
 | Figure | slow, drawn | slow, doubled | typical, drawn | typical, doubled | fast, drawn | fast, doubled |
 |---|---|---|---|---|---|---|
 | Errors / bits | 0 / 259 | 0 / 259 | 0 / 260 | 0 / 259 | 0 / 256 | 0 / 256 |
-| Eye height | 49.6 mV | 33.0 mV | 71.8 mV | 71.0 mV | 79.1 mV | 80.0 mV |
-| Eye width | 0.87 UI | 0.68 UI | 0.88 UI | 0.88 UI | 0.87 UI | 0.87 UI |
-| Energy | 0.294 pJ/bit | 0.297 pJ/bit | 0.338 pJ/bit | 0.341 pJ/bit | 0.400 pJ/bit | 0.401 pJ/bit |
+| Eye height | 49.7 mV | 32.8 mV | 71.9 mV | 71.0 mV | 79.1 mV | 78.6 mV |
+| Eye width | 0.87 UI | 0.67 UI | 0.88 UI | 0.88 UI | 0.87 UI | 0.87 UI |
+| Energy | 0.303 pJ/bit | 0.307 pJ/bit | 0.341 pJ/bit | 0.343 pJ/bit | 0.400 pJ/bit | 0.402 pJ/bit |
 
-The drawn columns and the typical doubled column are from the CI run of 6c9d4b8 named above, and the slow doubled column from the CI run of bcfee44, where the same figures came out in the drawn and typical columns. The slow doubled run failed, in both runs, its own settling check (1s at 1.59 %, 0s at 1.64 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured; its figures here are read from that run's data (`benches/lane.py --measure-only`). Its 33.0 mV would meet the 30 mV stretch row. The fast doubled column is from `make wires CORNER=fast` on commit 4b6a588, before the lane's phase sources became sums of cosines and before the dcc's series switches, and was not rerun. Doubling the loads costs 17 mV and 0.19 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), and about 1 mV at typical.
+The slow and typical columns are from the CI run named above, the fast columns from the lane bench at fast on commit 1cb0692, before the tail DAC and monitor DAC changes (the CI run's fast lane at drawn loads read 77.4 mV, 0.87 UI and 0.396 pJ/bit). The slow doubled run failed its own settling check, which now compares each far-end sample with its twin a PRBS7 period later (1s 1.39 %, 0s 2.33 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured. Its figures here are read from that run's data (`benches/lane.py --measure-only`), and its 32.8 mV would meet the 30 mV stretch row. A longer run of the same deck shows that link settled within 0.43 % over the window, but with doubled loads the pad's slots alternate long and short, and every comparison over 127 UI then scatters by about 1 to 2 % (doc/notes/lane-slow-settling.md). Doubling the loads costs 17 mV and 0.20 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), and about 1 mV at typical.
 
 ## Set-up and use
 
@@ -74,7 +87,7 @@ The sign-off command `signoff` must be installed on the machine. It judges every
 | `make lane` | Trains the model at the typical corner and runs the whole transistor lane with the logic's codes, through `signoff sim` |
 | `make test` | Runs the project's own tests (measurements, channel, RTL, model, co-simulation) |
 
-`make bench BENCH=clocks CORNER=slow` runs one bench at one corner (the clocks bench also needs `SIGNOFF_DUTY_I_PS` and `SIGNOFF_DUTY_Q_PS` outside signoff). `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make budget` prints the power budget worked out from the netlists, `make crossings` runs each block's short bench at the crossed corners, and `make wires CORNER=fast` runs the lane bench with every wire load doubled (all outside CI).
+`make bench BENCH=clocks CORNER=slow` runs one bench at one corner (the clocks bench also needs `SIGNOFF_DUTY_I_PS` and `SIGNOFF_DUTY_Q_PS` outside signoff). `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make budget` prints the power budget worked out from the netlists, `make crossings` runs each block's short bench at the crossed corners, `make wires CORNER=fast` runs the lane bench with every wire load doubled, `make monitor-timing CORNER=slow` runs the monitor bench with every seed's monclk and mondes offset and timed, and `make replay-seed LANE=folder SEED=N CORNER=slow` replays a finished lane run's pads into the monitor front end of one mismatch seed (all outside CI).
 
 ## Slice ports
 

@@ -70,26 +70,26 @@ Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor 
 |---|---|---|---|---|
 | Codes from the logic (dcc I, dcc Q, qtrim Q) | 7, 57, 30 | 13, 52, 29 | 15, 49, 30 | |
 | Errors / bits compared | 0 / 259 | 0 / 260 | 0 / 256 | 0 errors, 254 bits or more |
-| Eye height | 49.6 mV | 71.8 mV | 79.1 mV | 30 mV at slow |
+| Eye height | 49.7 mV | 71.9 mV | 77.4 mV | 30 mV at slow |
 | Eye width | 0.87 UI | 0.88 UI | 0.87 UI | 0.45 UI at slow |
-| Energy per bit | 0.294 pJ/bit | 0.338 pJ/bit | 0.400 pJ/bit | 1.0 pJ/bit at typical (stretch 0.6) |
-| Model's eye height (model) | 52.0 mV | 71.6 mV | 79.0 mV | |
-| Model against transistors | +4.8 % | -0.4 % | -0.1 % | 20 % |
-| Settling: driver current, 1s, 0s | -0.23, 0.51, 0.22 % | -0.18, 0.28, 0.14 % | -0.53, 0.47, 0.22 % | 1 % |
+| Energy per bit | 0.303 pJ/bit | 0.341 pJ/bit | 0.396 pJ/bit | 1.0 pJ/bit at typical (stretch 0.6) |
+| Model's eye height (model) | 52.1 mV | 71.5 mV | 77.1 mV | |
+| Model against transistors | +4.7 % | -0.4 % | -0.3 % | 20 % |
+| Settling: driver current, 1s, 0s | -0.49, 0.68, 0.27 % | -0.30, 0.30, 0.35 % | -0.68, 0.48, 0.38 % | 1 % |
 | UI spread at the phase drivers | 0.82 ps | 1.02 ps | 1.04 ps | |
-| Monitor power in the lane | 0.19 mW | 0.22 mW | 0.27 mW | |
+| Monitor power in the lane | 0.18 mW | 0.21 mW | 0.26 mW | |
 
-Every column is from the clean-clone CI run of commit 6c9d4b8, schematic with the logic's codes, and every transistor figure in it is the same as in the run of bcfee44. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1.5 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md).
+Every column is from the clean-clone CI run of commit 55d158f, schematic with the logic's codes. Against the run of 6c9d4b8 the tail DAC sized for matching and the monitor's new DAC reference moved the eye by +0.1 mV at slow and typical and by -1.7 mV at fast, and the energy by +0.009, +0.003 and -0.004 pJ/bit. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1.5 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md).
 
-With every wire load doubled, from the CI run of bcfee44 at slow, the CI run of 6c9d4b8 at typical (the same figures as in the run of bcfee44) and `make wires CORNER=fast` on commit 4b6a588:
+With every wire load doubled, from the CI run of 55d158f at slow and typical and the lane bench at fast on commit 1cb0692 (before the tail DAC and monitor DAC changes):
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| Eye height, drawn and doubled | 49.6, 33.0 mV | 71.8, 71.0 mV | 79.1, 80.0 mV |
-| Eye width, drawn and doubled | 0.87, 0.68 UI | 0.88, 0.88 UI | 0.87, 0.87 UI |
-| Energy, drawn and doubled | 0.294, 0.297 pJ/bit | 0.338, 0.341 pJ/bit | 0.400, 0.401 pJ/bit |
+| Eye height, drawn and doubled | 49.7, 32.8 mV | 71.9, 71.0 mV | 79.1, 78.6 mV |
+| Eye width, drawn and doubled | 0.87, 0.67 UI | 0.88, 0.88 UI | 0.87, 0.87 UI |
+| Energy, drawn and doubled | 0.303, 0.307 pJ/bit | 0.341, 0.343 pJ/bit | 0.400, 0.402 pJ/bit |
 
-The fast column's doubled figures are from before the lane's phase sources became sums of cosines and before the dcc's series switches. The slow run with doubled loads failed the lane's settling check in both CI runs (1s 1.59 %, 0s 1.64 % against 1 %), so signoff took no figure from it and the stretch rows at slow are unmeasured; its figures are read from the run's data (`benches/lane.py --measure-only`, doc/notes/doubled-wires.md).
+The slow run with doubled loads failed the lane's settling check (1s 1.39 %, 0s 2.33 % against 1 %, each sample against its twin a PRBS7 period later), so signoff took no figure from it and the stretch rows at slow are unmeasured. Its figures are read from the run's data (`benches/lane.py --measure-only`), and it printed its CPU on its stop path. Twins 508 UI apart in a longer run of the same deck show that link settled within 0.43 %, while every comparison over 127 UI scatters by about 1 to 2 % there, because the pad's slots alternate long and short (doc/notes/lane-slow-settling.md, doc/notes/doubled-wires.md).
 
 The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). Its path run carries no monitor on the pads (about 4 fF a pad, 2 % of the pad capacitance). With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, and 0.44 ps at fast from a run of the jitter deck alone, all from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) was 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow, in eye-model runs before the pre-driver and mux changes. These are estimates from the model, and no bathtub is drawn yet.
 
@@ -101,12 +101,26 @@ Bench `driver`: 24 segments with the real pre-drivers into 200 fF pads and 100 o
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Swing, all segments on cursor, code 25 | 405.8 mVppd | 398.2 mVppd | 383.2 mVppd | 300 mVppd at slow |
-| Largest de-emphasis (16/8/0) | 9.42 dB | 9.50 dB | 9.52 dB | 8 dB at slow |
-| Largest step between settings | 1.14 dB | 1.16 dB | 1.16 dB | 2 dB at slow |
-| Driver power | 5.07 mW | 5.65 mW | 6.42 mW | |
+| Swing, all segments on cursor, code 25 | 414.9 mVppd | 397.9 mVppd | not rerun | 300 mVppd at slow |
+| Largest de-emphasis (16/8/0) | 9.41 dB | 9.50 dB | not rerun | 8 dB at slow |
+| Largest step between settings | 1.14 dB | 1.16 dB | not rerun | 2 dB at slow |
+| Driver power | 5.28 mW | 5.74 mW | not rerun | |
 
-Slow is from the sign-off run, typical and fast from `benches/driver.py` at those corners.
+Slow is from the sign-off run, typical from the driver bench at typical on commit 9905225, both with the tail DAC sized for matching (note taildac-matching.md). The fast column of the earlier DAC (383.2 mVppd, 9.52 and 1.16 dB, 6.42 mW) was not rerun. The new DAC draws 0.13 mA more at typical, its own bias, while each segment's tail current stays within 0.1 % of the earlier DAC's.
+
+### Swing under mismatch
+
+Bench `mismatch`: the driver's operating point with all segments on cursor at code 25, in both data polarities, on 20 fixed seeds (numpy default_rng seeds 1 to 20). Every device of the tail DAC, its replica and the 24 segments carries its own threshold offset, drawn with sigma_vt = 30 mV / sqrt(nfin x m), and each segment instance has its own draw. Schematic.
+
+| Figure | slow | typical | fast | Limit |
+|---|---|---|---|---|
+| Nominal swing | 415.1 mVppd | 397.8 mVppd | 372.4 mVppd | |
+| Worst seed | 389.0 mVppd (seed 20) | 340.9 mVppd (seed 20) | 305.9 mVppd (seed 20) | 300 mVppd at slow |
+| Spread over the seeds, highest less lowest | 46.4 mV | 110.4 mV | 134.1 mV | |
+| Standard deviation over the seeds | 12.1 mV | 27.9 mV | 34.1 mV | |
+| Earlier DAC, worst seed | 146.1 mVppd (seed 13) | 91.4 mVppd (seed 13) | no operating point on seed 9 | |
+
+The figures are from the mismatch bench on commit 9905225 (`signoff sim signoff/llavo.toml mismatch --corner X`). The earlier DAC's row is the same bench on the DAC of commit df82151. Seeds 13 and 3 are the draws on which the earlier 2-fin mirror failed. At typical and fast the replica tail sets most of the spread, since the segment tails run at a higher gm/Id there (note taildac-matching.md).
 
 ## Serialiser
 
@@ -120,7 +134,7 @@ Bench `serialiser`: div and ser16to4 with two mux4 and two pre-drivers as their 
 
 ## Pad monitor
 
-The monitor reads the pads through swap gates, a resistive level shift and the shared StrongARM. Each pad passes a transmission gate (monswap) and a 2.7k series resistor to the sa input, which a 2k resistor pulls to vdd. A 7-bit current-steering DAC (mondac) sinks 128 units of 0.83 uA between the two sa inputs through one cascode a side, so a code moves the threshold by about 5 mV at the pads at typical. The monitor clock (monclk) selects phase ph and phase ph + 1 and blends them 4 to 3, so the sa decides once per 160 ps in the middle of slot ph at the pad. The deserialiser (mondes) shifts four decisions and loads mon[3:0] on the monitor clock once every four, at the edge furthest from rising ckdiv4 for the chosen ph. The scan (tscan in the logic) places each swap state's edge midway between its last clean code and its first hit, and takes the midpoint of the two states, which cancels the sa's offset.
+The monitor reads the pads through swap gates, a resistive level shift and the shared StrongARM. Each pad passes a transmission gate (monswap) and a 2.7k series resistor to the sa input, which a 2k resistor pulls to vdd. A 7-bit current-steering DAC (mondac) sinks 128 units of 0.87 uA between the two sa inputs through one cascode a side, so a code moves the threshold by about 5.5 mV at the pads. The unit is 1/30 of the current that a small loop forces through a resistor of the same kind as the level shift's, with 0.37 vdd across it, so the step follows vdd and not rfactor. The monitor clock (monclk) selects phase ph and phase ph + 1 and blends them 4 to 3, so the sa decides once per 160 ps in the middle of slot ph at the pad. The deserialiser (mondes) takes each decision through a latch that is open while the monitor clock is low, shifts four decisions and loads mon[3:0] on the monitor clock once every four, at the edge furthest from rising ckdiv4 for the chosen ph. The scan (tscan in the logic) places each swap state's edge midway between its last clean code and its first hit, and takes the midpoint of the two states, which cancels the sa's offset.
 
 | Port | Function |
 |---|---|
@@ -133,22 +147,24 @@ The monitor reads the pads through swap gates, a resistive level shift and the s
 | iref | 25 uA reference |
 | mon[3:0] | four decisions 4 UI apart, mon[0] the earliest, each held 640 ps |
 
-Bench `monitor`, schematic, nominal monclk and mondes, 20 fixed mismatch seeds on every swap, DAC and sa device (sigma_vt = 30 mV / sqrt(fins), resistors ideal):
+Bench `monitor`, schematic, 20 fixed mismatch seeds on every swap, DAC and sa device (sigma_vt = 30 mV / sqrt(fins), resistors ideal), sampling instant and capture margin on nominal devices:
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Residual offset after swap averaging, worst of 20 seeds at -160, 0 and +160 mV | 3.87 mV | 2.87 mV | 3.00 mV | 6 mV |
-| Residual offset, rms | 1.49 mV | 1.31 mV | 1.36 mV | |
-| sa offset at the pads before swap averaging, sigma | 26.1 mV | 29.4 mV | 35.9 mV | |
-| DAC step, mean | 6.11 mV | 5.39 mV | 4.36 mV | |
-| DAC range | -390.6 to +385.7 mV | -345.2 to +339.6 mV | -279.7 to +273.8 mV | +-320 mV |
-| Sampling instant after the rising edge of phase ph | 55.5 ps | 45.1 ps | 38.2 ps | |
-| Mux-to-pad delay, mean over the pad crossings | 29.2 ps | 24.4 ps | 20.4 ps | |
-| Sampling instant against the middle of the pad UI | +6.25 ps | +0.75 ps | -2.25 ps | 10 ps (project row) |
-| Capture margin of mon[3:0] against rising ckdiv4, worst of four ph | 220.6 ps | 229.6 ps | 238.2 ps | 200 ps (project row) |
-| Front-end power | 0.113 mW | 0.126 mW | 0.143 mW | 0.1 mW for the monitor (plan) |
+| Residual offset after swap averaging, worst of 20 seeds at -160, 0 and +160 mV | 3.25 mV | 3.00 mV | 3.12 mV | 6 mV |
+| Residual offset, rms | 1.08 mV | 1.13 mV | 1.24 mV | |
+| sa offset at the pads before swap averaging, sigma | 21.9 mV | 23.9 mV | 27.2 mV | |
+| DAC step, mean | 5.41 mV | 5.59 mV | 5.77 mV | |
+| DAC range | -345.9 to +341.5 mV | -357.5 to +351.9 mV | -369.5 to +363.2 mV | +-320 mV |
+| Sampling instant after the rising edge of phase ph, pads stepped through the front end | 52.5 ps | 42.6 ps | 35.6 ps | |
+| Mux-to-pad delay, mean over the pad crossings | 29.3 ps | 24.4 ps | 20.3 ps | |
+| Sampling instant against the middle of the pad UI | +3.25 ps | -1.75 ps | -4.75 ps | 10 ps (project row) |
+| Capture margin of mon[3:0] against rising ckdiv4, worst of four ph | 219.8 ps | 229.0 ps | 238.1 ps | 200 ps (project row) |
+| Front-end power | 0.118 mW | 0.148 mW | 0.195 mW | 0.1 mW for the monitor (plan) |
 
-The figures are from the clean-clone CI run of commit 6c9d4b8 (notes monitor-front-end.md and monitor-clock.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The DAC step follows rfactor, since it is a resistor times a current mirrored from the ideal reference, so the scan converts codes through the levels characterised at the corner. In the lane the whole monitor draws about 0.22 mW (0.009 pJ/bit), over the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5 mV step from that resistance sets the DAC current.
+The figures are from runs of the monitor bench on the circuits of commit 55d158f (`signoff sim signoff/llavo.toml monitor --corner X`, notes monitor-dac-reach.md, monitor-front-end.md, monitor-clock.md and monitor-timing-mismatch.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The scan converts codes through the levels characterised at the corner. The step moves by -4.5 and +4.6 % with vdd at -5 and +5 %, and by -2.2 to +2.9 % with rfactor from 1.2 to 0.8 (static operating points, note monitor-dac-reach.md), where the earlier DAC moved by 16 %. The DAC's loop raised the front end's power from 0.126 to 0.148 mW at typical. In the lane the whole monitor draws more than the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5.5 mV step from that resistance sets the DAC current.
+
+The sampling instant moved 2.5 to 3.0 ps later against the sweep that stepped the sa inputs directly, the delay of the swap gates and the level shift. With every monclk and mondes device offset as well (`make monitor-timing`, outside CI, rising-edge first stage), the seeds' instants reached -5.75, +7.25 and -8.25 ps at typical, slow and fast, and at slow the deserialiser put its words out of order on 6 of 20 seeds. With the din latch of this tree the nominal devices keep their words in order at every corner, but seed 4 at slow still put its words out of order in a run that was stopped before the other seeds were reported, and its cause is not traced yet (signoff/pending, note monitor-timing-mismatch.md).
 
 ### Scan on the model
 
@@ -156,11 +172,11 @@ Bench `model`: the real tscan scans slot 0 of the model's pad, built from the pa
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Pad eye at the monitor's instant, model | 131.1 mV | 135.2 mV | 127.4 mV | |
-| Scan's eye | 133.1 mV | 133.6 mV | 128.3 mV | |
-| Scan against pad | 1.5 % | 1.2 % | 0.7 % | 20 % |
+| Pad eye at the monitor's instant, model | 140.1 mV | 135.1 mV | 126.0 mV | |
+| Scan's eye | 138.4 mV | 135.9 mV | 126.0 mV | |
+| Scan against pad | 1.2 % | 0.6 % | 0.03 % | 20 % |
 
-These are from the clean-clone CI run of commit 6c9d4b8 (model), with the sampling instant characterised at phase setting 0, which the scan runs. With each swap state's edge midway between its last clean code and its first hit, the scan reads within about half a step of the pad eye, where the first-hit codes alone read about one step wide (4.0 to 4.7 % in the sign-off run of d6efab0).
+These are from the clean-clone CI run of commit 55d158f (model), with the sampling instant characterised at phase setting 0, which the scan runs, with the pads stepped through the front end. With each swap state's edge midway between its last clean code and its first hit, the scan reads within about half a step of the pad eye, where the first-hit codes alone read about one step wide (4.0 to 4.7 % in the sign-off run of d6efab0).
 
 ### Scan replay on transistors
 
@@ -168,13 +184,13 @@ Bench `lane`: the lane records the pads and phases with the monitor on the pads 
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
-| Upper edge: scan, pad | 69.69 mV, 62.56 mV | 66.80 mV, 63.57 mV | 62.05 mV, 60.08 mV | |
-| Lower edge: scan, pad | -60.53 mV, -62.98 mV | -61.24 mV, -61.82 mV | -57.79 mV, -59.96 mV | |
-| First-hit codes, upper and lower (swap 0, swap 1) | 76, 52 and 53, 74 | 77, 51 and 52, 76 | 79, 49 and 50, 78 | |
+| Upper edge: scan, pad | 69.31 mV, 69.02 mV | 66.49 mV, 64.69 mV | 60.07 mV, 58.60 mV | |
+| Lower edge: scan, pad | -63.69 mV, -65.34 mV | -58.00 mV, -61.26 mV | -54.45 mV, -57.95 mV | |
+| First-hit codes, upper and lower (swap 0, swap 1) | 77, 50 and 51, 76 | 76, 51 and 53, 75 | 75, 53 and 54, 74 | |
 | Edges missed | 0 | 0 | 0 | 0 |
-| Replay CPU, with its own monitor levels | 251 s | 290 s | 429 s | |
+| Replay CPU, with its own monitor levels | 96 s | 153 s | 156 s | |
 
-The scan's upper edge lies 7.1 mV outside the pad's at slow, against the 8.5 mV that the row allows. The columns are from the clean-clone CI run of commit 6c9d4b8 (schematic, doc/notes/scan-replay.md), with the same codes and edges as the run of bcfee44. The replay judged 11 codes at slow, 9 at typical and 10 at fast, each in two rounds, and the slow replay ran at 3 ps (doc/notes/replay-and-check-cost.md). Its sampling instant is taken beside the lane deck at phase setting 0, outside these figures.
+The worst edge lies 3.5 mV from the pad's (fast, lower), against the 8.5 mV that the row allows. At slow the upper edge now lies 0.3 mV from the pad's, where it lay 7.1 mV outside with the instant taken at the sa inputs (the run of 6c9d4b8). The columns are from the clean-clone CI run of commit 55d158f (schematic, doc/notes/scan-replay.md). The replay judged 8 codes at slow, 10 at typical and 9 at fast, and the slow replay ran at 3 ps (doc/notes/replay-and-check-cost.md). The same slow lane replayed with the monitor of seed 18, the worst residual offset at slow, is in doc/notes/monitor-timing-mismatch.md. Its sampling instant is taken beside the lane deck at phase setting 0, outside these figures.
 
 ## Power
 
@@ -182,32 +198,33 @@ Measured by block in the lane at typical from the slice's separate supplies (sch
 
 | Part | Lane, typical | Budget | Planned |
 |---|---|---|---|
-| Clock path: dccs, qtrims, phase drivers and their loads | 0.71 mW | 0.78 mW | 2.15 mW |
+| Clock path: dccs, qtrims, phase drivers and their loads | 0.75 mW | 0.82 mW | 2.15 mW |
 | Divider and serialiser | 0.17 mW | 0.15 mW | 0.65 mW |
 | Muxes | 0.03 mW | 0.06 mW | 0.8 mW |
 | Pre-drivers | 1.58 mW | 2.59 mW | 2.0 mW |
-| Driver with loads and tail DAC | 5.62 mW | 5.34 mW | 5.75 mW |
+| Driver with loads and tail DAC | 5.70 mW | 5.43 mW | 5.75 mW |
 | Detectors | 0.07 mW | 0.08 mW | 0.2 mW |
-| Pad monitor | 0.22 mW | 0.27 mW | 0.1 mW, counted in the line above |
-| Whole slice | 8.41 mW, 0.336 pJ/bit | 9.26 mW, 0.370 pJ/bit | 11.55 mW, 0.46 pJ/bit |
+| Pad monitor | 0.21 mW | 0.30 mW | 0.1 mW, counted in the line above |
+| Whole slice | 8.52 mW, 0.341 pJ/bit | 9.42 mW, 0.377 pJ/bit | 11.55 mW, 0.46 pJ/bit |
 
-The lane column is from the sign-off run of this tree. The budget's pre-driver figure is high because its tail runs near triode, which the mirror ratio cannot see.
+The lane column is from the clean-clone CI run of commit 55d158f. The budget's pre-driver figure is high because its tail runs near triode, which the mirror ratio cannot see.
 
 ## Bench CPU time
 
-CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 9935f0d on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 56.2 minutes: set-up and tests 1.6, the sign-off stage 49.8 and the planted fault 4.8. The budgets are the architecture's. Every figure elsewhere on this page that names the run of 6c9d4b8 came out the same in this run.
+CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 55d158f on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 31.4 minutes: set-up and tests about 1, the sign-off stage 28.3 and the planted fault 2.3. The budgets are the architecture's, in CPU minutes a run.
 
-| Bench | Runs | CPU a run | Wall a run | CPU budget a run | Largest parts |
-|---|---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 1905 s (slow), 2026 s (typical), 2655 s (fast, 1.5 ps deck), 1611 s (typical, doubled loads) | 29.5 to 38.4 min; 23.6 and 25.2 min doubled | 40 CPU min | lane deck with the model eye and the monitor's instant beside it, scan replay, training |
-| clocks | 12 | 279 to 474 s | 4.7 to 8.2 min | 5 CPU min | coarse and fine passes, and the UI widths deck in the cases that need it |
-| model | 3 | 520 s (slow), 557 s (typical), 541 s (fast) | 9.6 to 10.1 min | 5 CPU min | training, scan with its monitor levels, detector check |
-| monitor | 3 | 501 to 529 s | 8.4 to 8.9 min | 5 CPU min | 20 mismatch seeds, capture margins, sampling instant at four phase settings |
-| serialiser | 3, and 3 for the planted fault | 205 to 223 s; 262 to 284 s with the fault | 3.7 to 4.4 min | 5 CPU min | |
-| driver | 1 | 95 s | 1.8 min | 3 CPU min | |
-| logic | 1 | 68 s | 1.1 min | 2 CPU min | |
+| Bench | Runs | CPU a run | CPU budget a run | Largest parts |
+|---|---|---|---|---|
+| lane | 3 corners, and 2 with doubled wire loads | 1070 s (slow), 1173 s (typical), 1463 s (fast, 1.5 ps deck), 850 s (slow, doubled loads, stopped by its settling check), 916 s (typical, doubled loads) | 40 CPU min | lane deck with the model eye and the monitor's instant beside it, scan replay, training |
+| clocks | 12 | 149 to 241 s | 5 CPU min | coarse and fine passes, and the UI widths deck in the cases that need it |
+| model | 3 | 269 s (slow), 265 s (typical), 293 s (fast) | 5 CPU min | training, scan with its monitor levels, detector check |
+| monitor | 3 | 287 s (slow), 291 s (typical), 381 s (fast) | 5 CPU min | 20 mismatch seeds, capture margins, sampling instant at four phase settings |
+| mismatch | 3 | 16 s (slow), 11 s (typical), 13 s (fast) | 8 CPU min, 2 for the driver's part | 20 seeds of the driver's operating point |
+| serialiser | 3, and 3 for the planted fault | 137 to 145 s; 118 to 140 s with the fault | 5 CPU min | |
+| driver | 1 | 54 s | 3 CPU min | |
+| logic | 1 | 28 s | 2 CPU min | |
 
-The benches printed 288 CPU minutes with the fault; the slow doubled-wire lane, which failed its settling check after its whole deck, printed none and adds about 27. The run cost about 315 CPU minutes against the 360 budgeted, and no run took more than 40 minutes. The clocks, model and monitor benches cost more than their budget a run (signoff/pending). In the CI run of 6c9d4b8, with the same benches but for one change that left the fine pass's segments as they were, the same decks cost 5 to 20 % more CPU: about 346 CPU minutes, 65.6 minutes for the whole of CI and 41.1 minutes for the fast lane. The levers, their side-by-side figures and the order in which signoff starts the runs are in doc/notes/ci-time.md.
+The benches printed 175 CPU minutes with the fault, the slow doubled-wire lane included. The monitor at fast is the one run over its budget (signoff/pending). Against the run of 9935f0d (about 315 CPU minutes, 56.2 minutes), every bench cost 30 to 50 % less CPU, the clocks runs 149 to 241 s against 279 to 474 s and the typical lane 1173 s against 2026 s, although their decks changed little. As in earlier runs, the machine moved the CPU that the same decks take, so the margin under the budget is smaller than these figures suggest. The levers and the order in which signoff starts the runs are in doc/notes/ci-time.md.
 
 ## Crossed corners
 

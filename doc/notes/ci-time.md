@@ -2,6 +2,24 @@
 
 Every bench computes what its rows read in its own run folder and reads nothing that another bench or an earlier run made. The CI budget is 360 CPU minutes, the planted fault included, and 60 minutes on 8 cores, with no bench run over 40 minutes of wall time. A landing must finish within 120 minutes.
 
+## Clean-clone run of commit 55d158f
+
+This tree adds the mismatch bench (the driver's part), the tail DAC sized for matching, the monitor DAC's resistor loop, the instant swept through the monitor's front end, the din latch of the deserialiser and the period settling check. The monitor's seeds are timed outside CI (`make monitor-timing`), since they cost about 40 CPU minutes a corner. `.ci/run` on a clean clone with the shared documents beside it, an empty HOME and nothing else on the machine took 31.4 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests about 1, the sign-off stage 28.3 and the planted fault 2.3. Every row met before was met again.
+
+| Bench | Runs | CPU a run (s) | CPU in all (min) |
+|---|---|---|---|
+| lane | slow, typical, fast | 1070, 1173, 1463 | 61.8 |
+| lane, doubled wires | slow (stopped by its settling check), typical | 850, 916 | 29.4 |
+| clocks | 12 | 149 to 241 | 38.6 |
+| model | 3 | 265 to 293 | 13.8 |
+| monitor | 3 | 287, 291, 381 | 16.0 |
+| serialiser | 3 | 137 to 145 | 7.0 |
+| mismatch | 3 | 11 to 16 | 0.7 |
+| driver, logic | 1 each | 54, 28 | 1.4 |
+| planted fault (serialiser) | 3 | 118 to 140 | 6.4 |
+
+The benches printed 175 CPU minutes, the slow doubled-wire lane included, which now prints its CPU on its stop path. The same decks took 30 to 50 % less CPU than in the run of 9935f0d (the clocks runs, whose decks did not change, 149 to 241 s against 279 to 474 s), so most of the fall is the machine's and not the tree's. The monitor at fast (381 s) is the one run over its budget a run.
+
 ## Clean-clone run of commit 9935f0d
 
 The tree of 6c9d4b8 with one change to the benches (the fine pass builds its dcc segments with `plan`, the same segments as before) and documents. `.ci/run` on a clean clone with the shared documents beside it, an empty HOME and nothing else on the machine took 56.2 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests 1.6, the sign-off stage 49.8 and the planted fault 4.8. Every row met before was met again with the same figures (ui_spread worst 1.21 ps at typical, eye at slow 49.6 mV, 0 errors at every corner, no bracket miss).

@@ -67,6 +67,19 @@ The lane ran once at slow (`signoff sim signoff/llavo.toml lane --corner slow`, 
 
 Runs: build/runs/slow/replay_nominal and build/runs/slow/replay_seed20 on build/signoff/lane-slow/spec/lane/slow/train_lane. Seed 20 moves the upper edge by 5.9 mV and the lower by 0.3 mV against the nominal front end, within the 8.5 mV allowed. The 7.85 mV of the design review (and 7.13 mV in this lane's own replay) came with the instant taken at the sa inputs: sampled 3 ps earlier, the pad's upper edge lies 4.7 mV further out and the scan's edge codes do not move.
 
+With the monitor DAC's resistor loop and the din latch of commit 55d158f, the worst residual offset at slow belongs to seed 18 (3.25 mV, monitor bench of that commit). We replayed the slow lane of the clean-clone CI run of 55d158f with seed 18's offsets (`make replay-seed LANE=build/signoff/llavo/spec/lane/slow/train_lane SEED=18 CORNER=slow`, schematic, 149 CPU s):
+
+| Figure (mV) | Lane's own replay, nominal | Seed 18 |
+|---|---|---|
+| Pad upper edge E | 69.02 | 69.02 |
+| Scan upper edge (codes straight / swapped) | 69.31 (77 / 50) | 69.07 (78 / 51) |
+| Pad lower edge E | -65.34 | -65.34 |
+| Scan lower edge (codes straight / swapped) | -63.69 (51 / 76) | -61.12 (53 / 77) |
+| Misses (beyond 8.5 mV) | 0 | 0 |
+| Worst distance | 1.65 | 4.22 |
+
+The same replay on the slow lane of commit 4697c8c, whose circuits differ only in the deserialiser, gave the same edges and codes.
+
 ## Design failures
 
 ### Deserialiser words out of order under mismatch at slow
@@ -100,6 +113,12 @@ Symptom: the first typical run stopped at seed 4 (and, with the sparse solver, a
 Cause: the deck holds four monitors with their latches, decoders and 2 pF bias nodes, and neither KLU nor the sparse solver finds its operating point in every case. The earlier sweep had no DAC or swap gates and always did.
 
 Fix: a deck tries KLU, then the sparse solver, then KLU with a 1 Gohm shunt on every node. At fast the shunt was needed in 16 of the 20 seeds. On the nominal fine pass at fast the shunt moved clk by up to 0.23 ps and changed one decision at ph 3, so a fast seed's instant can carry about one 0.5 ps step from it.
+
+### Capture run stopped at fast
+
+Symptom: the monitor bench at fast on the tree with the din latch stopped in the capture run of ph 0 with "Timestep too small" at node xdiv.ckb, 2.13 ns into the run (3 ps maximum step, Gear).
+
+Fix: a capture run that stops so runs again at a 2 ps maximum step. The same deck at 2 ps went through, and the rerun of the bench at fast met every monitor row (capture margin 238.1 ps). Whether the retry was taken is printed on stderr.
 
 ## Open points
 
