@@ -321,7 +321,7 @@ Findings
      - Minor
      - Every pending row cites the run that made its figure, from the present tree.
      - The pending list against the CI run named in the datasheet.
-     - Yes (bench/lane-cost and bench/run-budgets cite the CI run named in the datasheet)
+     - Yes (bench/run-budgets cites the CI run of 55d158f; bench/lane-cost left the pending list, since the typical lane bench printed 1173 CPU s there with its training and replay, 40 % of the first lane's 2898 s, in a run where the machine took 30 to 50 % less CPU for unchanged decks)
    * - R48
      - The lane's settling check fits the far-end samples and reads the fit's misfit as drift: the slow lane with doubled wire loads fails it at 1.59 and 1.64 % against 1 %, while samples a PRBS7 period apart moved -0.43 and 0.00 %.
      - Minor

@@ -20,6 +20,8 @@ This tree adds the mismatch bench (the driver's part), the tail DAC sized for ma
 
 The benches printed 175 CPU minutes, the slow doubled-wire lane included, which now prints its CPU on its stop path. The same decks took 30 to 50 % less CPU than in the run of 9935f0d (the clocks runs, whose decks did not change, 149 to 241 s against 279 to 474 s), so most of the fall is the machine's and not the tree's. The monitor at fast (381 s) is the one run over its budget a run.
 
+The typical lane bench, with its training, its lane deck and its replay, printed 1173 CPU s, 40 % of the first lane's 2898 s against the 50 % aimed at, so the lane-cost item left the pending list. In the run of 9935f0d the same bench printed 2026 s (70 %), and the decks changed little between the two, so this figure rests on the machine as much as on the lane.
+
 ## Clean-clone run of commit 9935f0d
 
 The tree of 6c9d4b8 with one change to the benches (the fine pass builds its dcc segments with `plan`, the same segments as before) and documents. `.ci/run` on a clean clone with the shared documents beside it, an empty HOME and nothing else on the machine took 56.2 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests 1.6, the sign-off stage 49.8 and the planted fault 4.8. Every row met before was met again with the same figures (ui_spread worst 1.21 ps at typical, eye at slow 49.6 mV, 0 errors at every corner, no bracket miss).
