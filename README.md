@@ -49,9 +49,9 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Flow rows | | not built | | | |
 
-The figures above are from `.ci/run` on a clean clone of commit 55d158f with an empty HOME and nothing else on the machine, which took 31.4 minutes on 8 cores, printed 175 CPU minutes and ended SIGNOFF OPEN with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the CI run named above. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
+The figures above are from `.ci/run` on a clean clone of commit 55d158f with an empty HOME and nothing else on the machine, which took 31.4 minutes on 8 cores, printed 175 CPU minutes and ended SIGNOFF OPEN with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the clean-clone CI run of commit 6c9d4b8, whose clock path is the one of this tree. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
 
-Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the benches over their CPU budget a run, the monitor's timing with every monclk and mondes device offset (run outside CI, where one seed at slow still puts the deserialiser's words out of order), the lane's cost against the first lane's, and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run whole at the crossed corners.
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the monitor bench's CPU at fast against its budget a run, the monitor's timing with every monclk and mondes device offset (run outside CI, where one seed at slow still puts the deserialiser's words out of order), and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run whole at the crossed corners.
 
 ### Mismatch and the monitor's DAC
 
