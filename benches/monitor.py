@@ -42,6 +42,7 @@ NEAR_FIRST_MV, NEAR_DECISIONS = 8.0, 7
 
 # Pad common mode of the lane at each corner; the slow figure is the driver's, the others are its range ends.
 PAD_CM = {"typical": 0.50, "slow": 0.425, "fast": 0.56}
+DAC_BIAS = "xdac.g"            # gate node of the DAC's sources, inside the monitor's Xdac
 BIAS_SETTLE_MV = 0.1           # DAC bias, first against last quarter of a segment's last four decisions
 CM_SETTLE_MV = 1.0             # sa input common mode, the same window
 
@@ -342,7 +343,7 @@ echo "last_time = $&tlast"
 let vd = v(padp) - v(padn)
 let cm = (v(xfront.{inp}) + v(xfront.{inn}))/2
 let ivss = i(vss)
-wrdata wave.dat v(clk) vd v(dec) v(iref) cm ivss
+wrdata wave.dat v(clk) vd v(dec) v(xfront.{DAC_BIAS}) cm ivss
 .endc
 .end
 """

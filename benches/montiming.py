@@ -51,6 +51,7 @@ FINE_COUNT = 9
 NEAR_SPAN_PS = 6.0             # a mismatch seed's single pass about the nominal flip
 NEAR_COUNT = 13
 CLK_SETTLE_PS = 0.2            # clk delay, first against last quarter of the cycles
+DAC_BIAS = "xdac.g"            # gate node of the DAC's sources, inside the monitor's Xdac
 BIAS_SETTLE_MV = 0.3           # DAC bias over the same cycles, a tenth of a step at full scale
 READ_BEFORE = 5e-12            # a decision is read this long before the next clk rise
 PRECHARGED = ["dn", "dp", "xp", "xn"]    # sa nodes reset high while clk is low
@@ -395,7 +396,8 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
     clk = {ph: f"xfe{ph}.{front.clk}" for ph in phs}
     out = {ph: f"xfe{ph}.{front.outp}" for ph in phs}
     internal = {ph: [f"xfe{ph}.{front.sa}.{node}" for node in PRECHARGED] for ph in phs}
-    probes = (list(clk.values()) + list(out.values()) + [f"iref{ph}" for ph in phs]
+    bias = {ph: f"xfe{ph}.{DAC_BIAS}" for ph in phs}
+    probes = (list(clk.values()) + list(out.values()) + list(bias.values())
               + [node for ph in phs for node in internal[ph]])
     w = deck_either_solver(folder, name, front.cells + front.text, body, stop, step, probes)
 
@@ -418,7 +420,7 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
         quarter = max(len(delays) // 4, 1)
         if abs(delays[:quarter].mean() - delays[-quarter:].mean()) > CLK_SETTLE_PS * 1e-12:
             raise MonTimingError(f"ph {ph}: the clk delay has not settled")
-        bias = quarter_move(w["time"], w[f"iref{ph}"], measured[0], edges[-1])
+        bias = quarter_move(w["time"], w[f"xfe{ph}.{DAC_BIAS}"], measured[0], edges[-1])
         if abs(bias) > BIAS_SETTLE_MV * 1e-3:
             raise MonTimingError(f"ph {ph}: the DAC bias moved by {bias * 1e3:.3f} mV over the cycles")
         falls = fall[fall > edges[0]]

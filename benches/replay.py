@@ -34,7 +34,8 @@ MIN_SAMPLES = 8                # 1s and 0s each, in the window
 CODE_EDGE = 10e-12
 CLOCK_TOLERANCE = 20e-12       # replayed monitor clock against the characterised instant
 REPLAY_SKEW = 2e-12            # replayed p0 against the recording
-SETTLE_LIMIT_MV = 0.3          # DAC reference node, a tenth of a step at full scale
+SETTLE_LIMIT_MV = 0.3          # DAC bias node, a tenth of a step at full scale
+DAC_BIAS = "xdac.g"            # gate node of the DAC's sources, inside the monitor's Xdac
 REPLAY_STEP = {"slow": 3e-12}  # same codes and DAC drift as the lane's 2 ps on two slow recordings, a third less CPU
 
 # Joins between replayed segments sit 20 ps ahead of a rising p0, midway between two phase
@@ -434,7 +435,7 @@ def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, tabl
                   f"Iref{k} vdd iref{k} {lane.REFERENCE:.3g}",
                   f"Xfe{k} " + " ".join(pins[name] for name in ports) + " monfront", ""]
         _, _, clk, outp, outn = nets["sa"]
-        saved += [f"v(xfe{k}.{net})" for net in (clk, outp, outn)] + [f"v(iref{k})"]
+        saved += [f"v(xfe{k}.{net})" for net in (clk, outp, outn)] + [f"v(xfe{k}.{DAC_BIAS})"]
     if voltages:
         lines += [f".nodeset v({name})={value:.9g}" for name, value in voltages.items()]
     if operating_point:
@@ -558,7 +559,7 @@ def replay_round(folder, number, recording, plans, front, vdd, delay, step=None,
             index = first_hit(hits(edge, swap, recording.bits, read))
             if code not in found:
                 found[code] = index
-            moved = quarter_shift(t, data[f"v(iref{k})"], instants[0], instants[-1])
+            moved = quarter_shift(t, data[f"v(xfe{k}.{DAC_BIAS})"], instants[0], instants[-1])
             drift = max(drift, abs(moved) * 1e3)
         results.append(found)
     return results, drift, tstop * len(plans)
