@@ -16,7 +16,7 @@ Nominal devices, schematic. Before: the sweep at the sa inputs on commit df82151
 
 The instant moved 2.5 ps earlier at typical, 3.0 ps at slow and 2.5 ps at fast. The front end delays the pad step by 2.9 to 3.7 ps, while the clock's extra load (the deserialiser's clock buffer and the clk wire) makes clk 0.4 to 0.7 ps later. The instant through the front end cost 68 CPU s at typical against 47 before (scratch runs of `sample_instant` alone). That is at the low end of the 3 to 5 ps estimated from the front end's pole of 4.8 to 6.7 ps. The four ph settings still give the same instant within the fine pass's 0.5 ps.
 
-The sweep checks that the DAC bias (the iref node of each monitor) moves by less than 0.3 mV between the first and last quarter of the measured cycles, beside the clk delay check it had.
+The sweep checks that the DAC bias (node g inside each monitor's Xdac) moves by less than 0.3 mV between the first and last quarter of the measured cycles, beside the clk delay check it had. The monitor bench's segment decks and the replay check the same node. They read the iref pin until commit 39c93ba, and with the DAC's resistor loop that pin is the tail of the loop's amplifier, which follows the DAC's bias only loosely. On the node itself the slow replay of the CI run of 55d158f moved 0.020 mV, and the monitor bench at slow and fast met every row with the same figures.
 
 ## Mismatch of the clock and deserialiser
 
