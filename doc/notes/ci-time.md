@@ -22,6 +22,8 @@ The benches printed 175 CPU minutes, the slow doubled-wire lane included, which 
 
 The typical lane bench, with its training, its lane deck and its replay, printed 1173 CPU s, 40 % of the first lane's 2898 s against the 50 % aimed at, so the lane-cost item left the pending list. In the run of 9935f0d the same bench printed 2026 s (70 %), and the decks changed little between the two, so this figure rests on the machine as much as on the lane.
 
+A second clean-clone run, of commit 39c93ba, whose benches check the settling of the DAC's bias node instead of its reference pin, took 29.2 minutes, printed 162.5 CPU minutes and ended SIGNOFF OPEN with exit 0 and the same figures. The monitor at fast printed 374 s there.
+
 ## Clean-clone run of commit 9935f0d
 
 The tree of 6c9d4b8 with one change to the benches (the fine pass builds its dcc segments with `plan`, the same segments as before) and documents. `.ci/run` on a clean clone with the shared documents beside it, an empty HOME and nothing else on the machine took 56.2 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests 1.6, the sign-off stage 49.8 and the planted fault 4.8. Every row met before was met again with the same figures (ui_spread worst 1.21 ps at typical, eye at slow 49.6 mV, 0 errors at every corner, no bracket miss).
