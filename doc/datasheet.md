@@ -164,7 +164,7 @@ Bench `monitor`, schematic, 20 fixed mismatch seeds on every swap, DAC and sa de
 
 The figures are from runs of the monitor bench on the circuits of commit 55d158f (`signoff sim signoff/llavo.toml monitor --corner X`, notes monitor-dac-reach.md, monitor-front-end.md, monitor-clock.md and monitor-timing-mismatch.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The scan converts codes through the levels characterised at the corner. The step moves by -4.5 and +4.6 % with vdd at -5 and +5 %, and by -2.2 to +2.9 % with rfactor from 1.2 to 0.8 (static operating points, note monitor-dac-reach.md), where the earlier DAC moved by 16 %. The DAC's loop raised the front end's power from 0.126 to 0.148 mW at typical. In the lane the whole monitor draws more than the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5.5 mV step from that resistance sets the DAC current.
 
-The sampling instant moved 2.5 to 3.0 ps later against the sweep that stepped the sa inputs directly, the delay of the swap gates and the level shift. With every monclk and mondes device offset as well (`make monitor-timing`, outside CI, rising-edge first stage), the seeds' instants reached -5.75, +7.25 and -8.25 ps at typical, slow and fast, and at slow the deserialiser put its words out of order on 6 of 20 seeds. With the din latch of this tree the nominal devices keep their words in order at every corner, but seed 4 at slow still put its words out of order in a run that was stopped before the other seeds were reported, and its cause is not traced yet (signoff/pending, note monitor-timing-mismatch.md).
+The sampling instant moved 2.5 to 3.0 ps later against the sweep that stepped the sa inputs directly, the delay of the swap gates and the level shift. With every monclk and mondes device offset as well (`make monitor-timing`, outside CI, rising-edge first stage), the seeds' instants reached -5.75, +7.25 and -8.25 ps at typical, slow and fast, and at slow the deserialiser put its words out of order on 6 of 20 seeds. With the din latch of this tree the nominal devices keep their words in order at every corner, but seed 4 at slow still put its words out of order in a run that was stopped before the other seeds were reported, and a scratch capture run traced it to a setup miss of one output register, whose load pulse comes too late at slow (signoff/pending, note monitor-timing-mismatch.md).
 
 ### Scan on the model
 

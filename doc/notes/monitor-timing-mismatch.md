@@ -98,6 +98,20 @@ Fix, in three attempts (monitor bench at slow with every seed timed, schematic):
 
 The latch holds the previous decision from the rising clk edge, so the first flip-flop takes it on ckp with about 80 ps to spare each side, and the words carry the decision before the one the race mostly let through. tscan finds the bit alignment by search, so nothing downstream depends on which decision the first stage takes. The replay's and the instant sweep's clock loads are read from the devices of mondes whose gate is its clk pin, so they carry the new inverter but not the latch's own PMOS pass gate and keeper on clk (3 fins).
 
+Seed 4 at slow ph 0 with the din latch fails in the output register, not at din. In a scratch capture run of that seed and ph (schematic, tree of 5155761 with a clock-load reading that also takes the latch's gates, build/runs/slow/scratch/seed4_ph0, 24 CPU s, not kept in the tree) the latch, ckl, ckb, ckp and the shift register hold every decision in order, and the load pulse comes every fourth cycle. The load path is too slow for one register:
+
+| Event | Time after clk (ps) |
+|---|---|
+| ckb falls | 18 |
+| ckp rises | about 50 |
+| Johnson counter j0 and j1 change | 56 to 84 |
+| load rises | 101.7 |
+| loadb falls | 118.7 |
+| Node m of the mux Xo3 crosses | 135 |
+| o3b falls | 158.4 |
+
+o3b falls 2 ps before the next clk edge, because Xo3 passes s0 through its 1-fin pass gates. The master latch of Xr3 closes when ckb falls 18 ps after that edge, and its node x had fallen only to 0.22 V, so it returned high and mon3 kept its old bit. The fix, not made yet, is a shorter load path: a wider NOR for load with a 2-fin inverter for loadb, or load decoded from the counter's next state one cycle ahead.
+
 Note that the capture runs' stand-in changes din 83 ps after the phase at every corner, which is 40 ps after clk at typical and 46 ps at fast, while the sa's own output changes 23 to 28 ps after clk at typical. The stand-in is therefore later than the sa at typical and fast and hides the race there. The capture runs should place din at the sa's measured clock-to-output delay at each corner.
 
 ### Replay round of one search found no operating point
