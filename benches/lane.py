@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -23,7 +24,6 @@ SEGMENTS = 24
 # The slice sends zeros until the logic leaves reset, and the channel's slow tail carries that
 # offset for several ns of PRBS, so the first 80 bits sent are left out.
 SETTLE_BITS = 80
-COMPARED_BITS = 260
 RESET_RELEASE = 0.4e-9
 SUPPLY_RAMP = 100e-12          # the latches have many operating points, so the run starts from zero
 PHASE_EDGE = 25e-12            # 0-100 %, so 15 ps from 20 to 80 %
@@ -55,7 +55,13 @@ REFERENCE_BOOST_TIME = 400e-12
 # Start-up allowance to the first far-end bit: clock path bias, four ckdiv4 edges of logic
 # reset, the first word, 786 ps of serialiser and about 1.5 ns of channel
 START_UP = 6.6e-9
-MIN_COMPARED_BITS = 254
+
+# Far-end settling by wire load. With doubled loads the pad's slots alternate long and short, and
+# at slow a twin one PRBS7 period later, three slots on, scatters by about 1 % after the slot fit.
+# Twins four periods (508 UI) apart share slot and bits, so those lanes compare 635 bits and more.
+DRIFT_PERIODS_DRAWN = 1
+DRIFT_PERIODS_DOUBLED = 4
+SPARE_BITS = 6                 # the latency search compares up to 4 bits fewer than the window holds
 
 DEFAULT_CODES = {"dcc_i": 32, "dcc_q": 32, "qtrim_q": 32, "tail": 25, "ffe": (16, 8, 0)}
 BENCH_ERRORS = {"duty_i_ps": 8.0, "duty_q_ps": -8.0, "quad_ps": 0.5}
@@ -243,8 +249,26 @@ def run_stop(tstop, step):
     return tstop + step / 2
 
 
-def lane_stop():
-    return START_UP + (SETTLE_BITS + COMPARED_BITS + 4) * UI
+def wire_scale(wirescale=None):
+    """The run's wirescale: the one given, else signoff's setting, else its header's, else 1."""
+    value = wirescale if wirescale is not None else os.environ.get("SIGNOFF_WIRESCALE")
+    if value is None and os.environ.get("SIGNOFF_HEADER"):
+        found = re.findall(r"(?m)^\.param\s+wirescale\s*=\s*(\S+)", Path(os.environ["SIGNOFF_HEADER"]).read_text())
+        value = found[-1] if found else None
+    return 1.0 if value is None else lanemeas.scalar(value, "wirescale", positive=True)
+
+
+def drift_periods(wirescale=None):
+    return DRIFT_PERIODS_DRAWN if wire_scale(wirescale) == 1 else DRIFT_PERIODS_DOUBLED
+
+
+def min_compared_bits(periods):
+    """Bits the far-end check needs: its twin spacing and one whole period of pairs."""
+    return (periods + 1) * lanemeas.PRBS7_PERIOD
+
+
+def lane_stop(periods=DRIFT_PERIODS_DRAWN):
+    return START_UP + (SETTLE_BITS + min_compared_bits(periods) + SPARE_BITS + 4) * UI
 
 
 def check_inputs(codes, errors):
@@ -278,8 +302,8 @@ def sent_reference(data, vdd):
     return sent, first, edges[first // 16]
 
 
-def measure(folder, tstop):
-    """Figures from the run folder's lane.dat."""
+def measure(folder, tstop, periods=DRIFT_PERIODS_DRAWN):
+    """Figures from the run folder's lane.dat, the far-end twins the given PRBS7 periods apart."""
     data = spice.read_wrdata(folder / "lane.dat", saved_vectors())
     time = data["time"]
     vdd = spice.vdd()
@@ -292,8 +316,9 @@ def measure(folder, tstop):
     result = lanemeas.lane(time, data["rxdiff"], UI, launch, t_stop, reference,
                            max_shift=int((t_stop - launch) / UI) - 20)
     t_start = launch + result["shift"] * UI
-    if result["bits"] < MIN_COMPARED_BITS:
-        raise lanemeas.MeasureError(f"only {result['bits']} bits compared, {MIN_COMPARED_BITS} needed")
+    needed = min_compared_bits(periods)
+    if result["bits"] < needed:
+        raise lanemeas.MeasureError(f"only {result['bits']} bits compared, {needed} needed")
 
     figures = {
         "errors": result["errors"],
@@ -315,11 +340,12 @@ def measure(folder, tstop):
     # settling
     figures["settle_driver_pct"] = lanemeas.quarter_change(time, -data["i_driver"], t_start, t_stop)
     # The far-end levels depend on the pattern by up to 15 % between the quarters of the window
-    # at slow, so each sample is compared with its twin a PRBS7 period later instead. Reference
-    # bit i leaves in slot (SETTLE_BITS + i + 1) mod 4, see the pad widths below.
+    # at slow, so each sample is compared with its twin whole PRBS7 periods later instead.
+    # Reference bit i leaves in slot (SETTLE_BITS + i + 1) mod 4, see the pad widths below.
     high, low = lanemeas.period_drift(time, data["rxdiff"], UI, result["centre_time"], reference[:result["bits"]],
-                                      first_slot=(SETTLE_BITS + 1) % 4)
+                                      first_slot=(SETTLE_BITS + 1) % 4, periods=periods)
     figures["settle_high_pct"], figures["settle_low_pct"] = high, low
+    figures["settle_periods"] = periods
 
     # UI widths at the phase drivers and at the pad
     widths = lanemeas.phase_widths(time, [data[p] for p in PHASES], vdd / 2, t_start, t_stop)
@@ -365,7 +391,8 @@ def run(folder, codes=None, errors=None, wirescale=None, standins=(), step=None,
     """
     codes, errors = check_inputs(codes, errors)
     folder = Path(folder)
-    tstop = tstop or lane_stop()
+    periods = drift_periods(wirescale)
+    tstop = tstop or lane_stop(periods)
     step = step or MAX_STEP.get(spice.corner(), DEFAULT_STEP)
     before = spice.cpu_seconds()
     if not measure_only:
@@ -373,7 +400,7 @@ def run(folder, codes=None, errors=None, wirescale=None, standins=(), step=None,
         log = spice.run(folder, "lane.sp", text, tstop=tstop)
         cosim.check_log(log)
     cpu = spice.cpu_seconds() - before
-    figures, result, (t_start, t_stop) = measure(folder, tstop)
+    figures, result, (t_start, t_stop) = measure(folder, tstop, periods)
     figures["cpu_s"] = cpu
     figures["cpu_s_per_ui"] = cpu / (tstop / UI)
     figures["simulated_ui"] = tstop / UI

@@ -396,17 +396,18 @@ SLOT_NEIGHBOURS = (-1, 1, 2)          # following, preceding and second precedin
 MIN_PAIRS_A_TERM = 4
 
 
-def period_drift(time, v, ui, centre_time, bits, first_slot):
-    """Drift of the 1 and 0 levels at the sampling instants, each sample against the one a PRBS7 period later.
+def period_drift(time, v, ui, centre_time, bits, first_slot, periods=1):
+    """Drift of the 1 and 0 levels at the sampling instants, each sample against its twin some PRBS7 periods later.
 
     Sample k is taken at centre_time + k ui, carries bits[k] (PRBS7) and leaves in slot
-    (first_slot + k) mod 4. A sample and its twin 127 UI later carry the same bits and the same
-    interference, but the twin leaves three slots later (127 mod 4). The differences of each bit
-    value are fitted to a constant, the drift a period, and to the change of slot, alone and
-    with each of the following, preceding and second preceding bits. The drift is given in percent of the mean level
-    of its bit value and scaled from 127 UI to the span between the centres of the window's
-    first and last quarters (3/4 of its samples), so it reads against the same limit as a change
-    between the quarter means. Returns (ones, zeros).
+    (first_slot + k) mod 4. A sample and its twin 127 x periods UI later carry the same bits and
+    the same interference. The twin leaves (127 x periods) mod 4 slots later, so unless periods is a
+    multiple of 4 the differences of each bit value are fitted to a constant, the drift over the
+    spacing, and to the change of slot, alone and with each of the following, preceding and second
+    preceding bits. With periods a multiple of 4 only the constant is left. The drift is given in
+    percent of the mean level of its bit value and scaled from the spacing to the span between the
+    centres of the window's first and last quarters (3/4 of its samples), so it reads against the
+    same limit as a change between the quarter means. Returns (ones, zeros).
     """
     t, y = _series(time, v=v)
     ui = _number(ui, "ui", positive=True)
@@ -415,11 +416,15 @@ def period_drift(time, v, ui, centre_time, bits, first_slot):
     if isinstance(first_slot, bool) or not isinstance(first_slot, (int, np.integer)) \
             or not 0 <= first_slot < 4:
         raise MeasureError(f"first_slot must be 0..3, got {first_slot!r}")
+    if isinstance(periods, bool) or not isinstance(periods, (int, np.integer)) or periods < 1:
+        raise MeasureError(f"periods must be a positive integer, got {periods!r}")
+    spacing = int(periods) * PRBS7_PERIOD
 
-    # Every position of the pattern is compared at least once, so no part of it is left out.
+    # The pairs cover a whole period, so every position of the pattern is compared at least once.
     count = stream.size
-    if count < 2 * PRBS7_PERIOD:
-        raise MeasureError(f"{count} samples are too few, two PRBS7 periods ({2 * PRBS7_PERIOD}) are needed")
+    needed = spacing + PRBS7_PERIOD
+    if count < needed:
+        raise MeasureError(f"{count} samples are too few, {periods + 1} PRBS7 periods ({needed}) are needed")
     if prbs7_violations(stream):
         raise MeasureError("the bits are not PRBS7, so they do not repeat every 127 UI")
     instants = centre + ui * np.arange(count)
@@ -428,12 +433,12 @@ def period_drift(time, v, ui, centre_time, bits, first_slot):
     samples = np.interp(instants, t, y)
 
     # Pairs, with the bits before the window taken from a period later
-    pairs = np.arange(count - PRBS7_PERIOD)
-    change = samples[pairs + PRBS7_PERIOD] - samples[pairs]
+    pairs = np.arange(count - spacing)
+    change = samples[pairs + spacing] - samples[pairs]
     value = stream[pairs]
     neighbours = [2.0 * stream[(pairs - lag) % PRBS7_PERIOD] - 1 for lag in SLOT_NEIGHBOURS]
     slot = (first_slot + pairs) % 4
-    twin = (slot + PRBS7_PERIOD) % 4
+    twin = (slot + spacing) % 4
 
     drifts = []
     for level in (1, 0):
@@ -444,16 +449,17 @@ def period_drift(time, v, ui, centre_time, bits, first_slot):
         # Slot terms against slot 0, since a part common to every slot cancels in the pair
         chosen = value == level
         columns = [np.ones(np.count_nonzero(chosen))]
-        for other in range(1, 4):
-            moved = (twin[chosen] == other).astype(float) - (slot[chosen] == other)
-            columns += [moved] + [moved * bit[chosen] for bit in neighbours]
+        if spacing % 4:
+            for other in range(1, 4):
+                moved = (twin[chosen] == other).astype(float) - (slot[chosen] == other)
+                columns += [moved] + [moved * bit[chosen] for bit in neighbours]
         design = np.column_stack(columns)
         if design.shape[0] < MIN_PAIRS_A_TERM * design.shape[1]:
             raise MeasureError(f"{design.shape[0]} pairs of {level}s are too few for {design.shape[1]} terms")
         if np.linalg.matrix_rank(design) < design.shape[1]:
             raise MeasureError(f"the pairs of {level}s do not separate every slot and neighbour")
         fitted, *_ = np.linalg.lstsq(design, change[chosen], rcond=None)
-        drifts.append(100 * fitted[0] / abs(mean) * 0.75 * count / PRBS7_PERIOD)
+        drifts.append(100 * fitted[0] / abs(mean) * 0.75 * count / spacing)
     return float(drifts[0]), float(drifts[1])
 
 
