@@ -24,11 +24,18 @@ def _number(value, name, positive=False):
     return x
 
 
+def _floats(values, name):
+    try:
+        return np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} holds values that are not numbers") from None
+
+
 def _series(time, **signals):
     """Time and signals as float arrays of one length, time strictly increasing."""
     if time is None:
         raise MeasureError("time is missing")
-    t = np.asarray(time, dtype=float)
+    t = _floats(time, "time")
     if t.ndim != 1 or t.size < 2:
         raise MeasureError(f"time must be 1-D with at least 2 points, got shape {t.shape}")
     if not np.all(np.isfinite(t)):
@@ -40,7 +47,7 @@ def _series(time, **signals):
     for name, values in signals.items():
         if values is None:
             raise MeasureError(f"{name} is missing")
-        y = np.asarray(values, dtype=float)
+        y = _floats(values, name)
         if y.shape != t.shape:
             raise MeasureError(f"{name} has shape {y.shape}, time has {t.shape}")
         if not np.all(np.isfinite(y)):
@@ -438,7 +445,14 @@ def period_drift(time, v, ui, centre_time, bits, first_slot, periods=1):
     value = stream[pairs]
     neighbours = [2.0 * stream[(pairs - lag) % PRBS7_PERIOD] - 1 for lag in SLOT_NEIGHBOURS]
     slot = (first_slot + pairs) % 4
-    twin = (slot + spacing) % 4
+
+    # Slot changes against slot 0, since a part common to every slot cancels in the pair. With
+    # twins two slots on, a pair sees only slots 0 and 2 or 1 and 3, so the changes are reduced
+    # to the combinations that the pairs can tell apart (none at a whole number of slot cycles).
+    moves = np.array([[float((start + spacing) % 4 == other) - float(start == other) for other in (1, 2, 3)]
+                      for start in range(4)])
+    _, strengths, directions = np.linalg.svd(moves)
+    steps = moves @ directions[strengths > 1e-9].T
 
     drifts = []
     for level in (1, 0):
@@ -446,13 +460,10 @@ def period_drift(time, v, ui, centre_time, bits, first_slot, periods=1):
         if np.sign(mean) != (1 if level else -1):
             raise MeasureError(f"the mean {level} level is {mean:.3e} V")
 
-        # Slot terms against slot 0, since a part common to every slot cancels in the pair
         chosen = value == level
         columns = [np.ones(np.count_nonzero(chosen))]
-        if spacing % 4:
-            for other in range(1, 4):
-                moved = (twin[chosen] == other).astype(float) - (slot[chosen] == other)
-                columns += [moved] + [moved * bit[chosen] for bit in neighbours]
+        for moved in steps[slot[chosen]].T:
+            columns += [moved] + [moved * bit[chosen] for bit in neighbours]
         design = np.column_stack(columns)
         if design.shape[0] < MIN_PAIRS_A_TERM * design.shape[1]:
             raise MeasureError(f"{design.shape[0]} pairs of {level}s are too few for {design.shape[1]} terms")

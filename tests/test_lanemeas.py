@@ -582,6 +582,172 @@ def test_period_drift_refuses_garbled_input():
             period_drift(t, y, UI, CENTRE, bits, FIRST_SLOT)
 
 
+# TWINS SEVERAL PERIODS APART
+
+WIDE_COUNT = 641
+SLOT_WIDTHS = np.array([0.59, -0.74, 1.29, -1.14]) * PS     # long and short in turn, about 40 ps
+
+
+def alternating_levels(count=WIDE_COUNT):
+    """A settled PRBS7 link whose slots alternate long and short.
+
+    Besides a long tail and nonlinear interference, the level of each bit follows the width of
+    its slot and of the slot before, in proportion to the length of the run it ends and to bits
+    three and four back, so no slot term in the three nearest bits describes it.
+    """
+    stream = prbs7(HISTORY + count + 1)
+    symbols = 2.0 * stream - 1
+    k = HISTORY + np.arange(count)
+    slots = (FIRST_SLOT + np.arange(count)) % 4
+
+    tail = 0.006 * np.exp(-np.arange(1, 301) / 60.0)
+    levels = (0.030 * symbols[k] + 0.012 * symbols[k - 1] - 0.005 * symbols[k + 1]
+              + 0.004 * symbols[k - 2] + 0.002 * symbols[k - 3])
+    levels += np.array([symbols[k - 1 - np.arange(tail.size)] @ tail for k in k])
+    levels += 0.002 * symbols[k - 1] * symbols[k + 1] + 0.0015 * symbols[k] * symbols[k - 1] * symbols[k - 2]
+
+    runs = np.zeros(count)
+    for index, bit in enumerate(k):
+        while runs[index] < 6 and stream[bit - 1 - int(runs[index])] == stream[bit]:
+            runs[index] += 1
+    own, before = SLOT_WIDTHS[slots] / PS, SLOT_WIDTHS[(slots - 1) % 4] / PS
+    levels += 0.0012 * own * symbols[k] * (1 + runs) * (1 + 0.5 * symbols[k - 3] * symbols[k - 4])
+    levels += 0.0008 * before * symbols[k - 1] * symbols[k - 2] * symbols[k]
+    return stream[k], levels
+
+
+def with_ramps(bits, levels, slope_ones, slope_zeros):
+    """The levels with a ramp of each bit value (V a UI) and the readings it must give."""
+    slopes = np.where(bits == 1, slope_ones, slope_zeros)
+    ramped = levels + slopes * np.arange(bits.size)
+    readings = [100 * slope * 0.75 * bits.size / abs(ramped[bits == level].mean())
+                for level, slope in ((1, slope_ones), (0, slope_zeros))]
+    return ramped, readings
+
+
+RAMP = 0.15e-3 / 260                  # about 0.5 % of the 0s' level across 260 bits
+
+
+@pytest.mark.parametrize("periods, count, settled", [
+    (1, LEVEL_COUNT, link_levels), (1, WIDE_COUNT, link_levels), (2, WIDE_COUNT, link_levels),
+    (3, WIDE_COUNT, link_levels), (4, WIDE_COUNT, link_levels), (4, WIDE_COUNT, alternating_levels)])
+@pytest.mark.parametrize("slope_ones, slope_zeros", [(3 * RAMP, -RAMP), (-RAMP, 3 * RAMP)])
+def test_period_drift_reads_a_known_ramp_at_any_twin_spacing(periods, count, settled, slope_ones, slope_zeros):
+    bits, levels = settled(count=count)
+    levels, (ones_expected, zeros_expected) = with_ramps(bits, levels, slope_ones, slope_zeros)
+    time, v = sampled(levels)
+    ones, zeros = period_drift(time, v, UI, CENTRE, bits, FIRST_SLOT, periods=periods)
+    assert ones == pytest.approx(ones_expected, rel=0.01)
+    assert zeros == pytest.approx(zeros_expected, rel=0.01)
+    assert np.sign(ones) == np.sign(slope_ones) and np.sign(zeros) == np.sign(slope_zeros)
+
+
+def test_period_drift_of_opposite_ramps_reads_opposite_signs():
+    bits, levels = alternating_levels()
+    readings = []
+    for slope in (2 * RAMP, -2 * RAMP):
+        ramped, _ = with_ramps(bits, levels, slope, slope)
+        time, v = sampled(ramped)
+        readings.append(period_drift(time, v, UI, CENTRE, bits, FIRST_SLOT, periods=4))
+    (ones_up, zeros_up), (ones_down, zeros_down) = readings
+    assert ones_up > 0.3 and zeros_up > 0.3
+    assert ones_down == pytest.approx(-ones_up, rel=0.05)
+    assert zeros_down == pytest.approx(-zeros_up, rel=0.05)
+
+
+def test_period_drift_over_four_periods_passes_alternating_slots_that_one_period_reads_as_drift():
+    bits, levels = alternating_levels()
+    slots = (FIRST_SLOT + np.arange(bits.size)) % 4
+    ones_by_slot = [levels[(bits == 1) & (slots == slot)].mean() for slot in range(4)]
+    assert ones_by_slot[0] > ones_by_slot[1] < ones_by_slot[2] > ones_by_slot[3] < ones_by_slot[0]
+
+    time, v = sampled(levels)
+    ones, zeros = period_drift(time, v, UI, CENTRE, bits, FIRST_SLOT, periods=4)
+    assert abs(ones) < 0.01 and abs(zeros) < 0.01
+
+    # The same settled link read over one period in the drawn lane's window
+    short_bits, short_levels = alternating_levels(LEVEL_COUNT)
+    time, v = sampled(short_levels)
+    ones, zeros = period_drift(time, v, UI, CENTRE, short_bits, FIRST_SLOT)
+    assert max(abs(ones), abs(zeros)) > 0.9
+
+
+def test_period_drift_needs_a_whole_period_of_pairs():
+    bits, levels = link_levels(count=WIDE_COUNT)
+    time, v = sampled(levels)
+    for periods in (1, 2, 4):
+        needed = (periods + 1) * 127
+        period_drift(time, v, UI, CENTRE, bits[:needed], FIRST_SLOT, periods=periods)
+        with pytest.raises(MeasureError, match="too few"):
+            period_drift(time, v, UI, CENTRE, bits[:needed - 1], FIRST_SLOT, periods=periods)
+
+
+def test_period_drift_over_four_periods_refuses_garbled_input():
+    bits, levels = alternating_levels()
+    time, v = sampled(levels)
+    scrambled = bits.copy()
+    scrambled[300] ^= 1
+    nan = v.copy()
+    nan[v.size // 2] = np.nan
+    bad = [
+        (time, v, bits, 0), (time, v, bits, -4), (time, v, bits, 4.0), (time, v, bits, True),
+        (time, v, bits, "4"), (time, v, bits, None),
+        (time, v, scrambled, 4), (time, v, np.roll(bits, 5), 4), (time, v, np.where(bits == 1, 0.5, 0.0), 4),
+        (time, v, "".join(map(str, bits)), 4), (time, v, [None] * bits.size, 4), (time, v, dict(enumerate(bits)), 4),
+        (time, v, list(bits[:-1]) + ["x"], 4),
+        (time, nan, bits, 4), (time, "levels", bits, 4), (time, None, bits, 4), (None, v, bits, 4),
+        (time, -v, bits, 4),
+    ]
+    for t, y, stream, periods in bad:
+        with pytest.raises(MeasureError):
+            period_drift(t, y, UI, CENTRE, stream, FIRST_SLOT, periods=periods)
+    for _, t, y in garbled(time, v):
+        with pytest.raises(MeasureError):
+            period_drift(t, y, UI, CENTRE, bits, FIRST_SLOT, periods=4)
+
+
+# LANE SETTLING BY WIRE LOAD
+
+def test_lane_picks_four_periods_at_doubled_wire_loads(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_WIRESCALE", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert lanebench.drift_periods() == 1
+    assert lanebench.drift_periods(2) == 4 and lanebench.drift_periods("1") == 1
+    monkeypatch.setenv("SIGNOFF_WIRESCALE", "2")
+    assert lanebench.drift_periods() == 4
+    assert lanebench.drift_periods(1) == 1
+    monkeypatch.delenv("SIGNOFF_WIRESCALE")
+    header = tmp_path / "corner.spice"
+    header.write_text("* slow\n.param wirescale = 2\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    assert lanebench.drift_periods() == 4
+    for garbage in ("two", "0", "nan", "-2"):
+        with pytest.raises(MeasureError):
+            lanebench.drift_periods(garbage)
+
+
+def test_lane_windows_hold_the_bits_each_check_needs():
+    assert lanebench.min_compared_bits(1) == 254
+    assert lanebench.min_compared_bits(4) == 635
+    assert lanebench.lane_stop() == pytest.approx(20.36e-9, abs=1e-18)
+    assert lanebench.lane_stop(4) == pytest.approx(20.36e-9 + 381 * UI, abs=1e-18)
+
+
+@pytest.mark.parametrize("wirescale, periods", [("1", 1), ("2", 4)])
+def test_lane_run_gives_its_check_the_stop_time_and_periods(monkeypatch, tmp_path, wirescale, periods):
+    seen = {}
+
+    def measure(folder, tstop, given):
+        seen.update(tstop=tstop, periods=given)
+        figures = {"settle_driver_pct": 0.1, "settle_high_pct": 0.2, "settle_low_pct": -0.2}
+        return figures, {}, (0.0, tstop)
+
+    monkeypatch.setenv("SIGNOFF_WIRESCALE", wirescale)
+    monkeypatch.setattr(lanebench, "measure", measure)
+    lanebench.run(tmp_path, measure_only=True)
+    assert seen == {"tstop": pytest.approx(lanebench.lane_stop(periods)), "periods": periods}
+
+
 @pytest.mark.parametrize("name", ["settle_driver_pct", "settle_high_pct", "settle_low_pct"])
 @pytest.mark.parametrize("moved", [1.2, -1.2])
 def test_lane_settling_fails_on_any_figure_in_either_direction(name, moved):
