@@ -62,7 +62,8 @@ def read_eye(folder, corner):
     saved = os.environ.get("SIGNOFF_VDD")
     os.environ["SIGNOFF_VDD"] = repr(vdd)
     try:
-        figures, result, (t_start, t_stop) = lane.measure(folder, float(data["time"][-1]))
+        figures, result, (t_start, t_stop) = lane.measure(folder, float(data["time"][-1]),
+                                                          lane.drift_periods(wirescale))
     finally:
         if saved is None:
             del os.environ["SIGNOFF_VDD"]

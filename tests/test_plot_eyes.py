@@ -33,7 +33,7 @@ def nrz(time, bits, start, high, low):
 def write_run(folder, amplitude, wirescale, vdd=VDD):
     """A lane run folder whose far end carries the sent PRBS7 at +-amplitude, so its eye is 2 amplitude."""
     folder.mkdir(parents=True, exist_ok=True)
-    stop = lane.lane_stop()
+    stop = lane.lane_stop(lane.drift_periods(wirescale))
     time = np.arange(0, stop + STEP / 2, STEP)
     word_period = 16 * UI
     words = int((stop - FIRST_FALL) / word_period) + 1
@@ -77,6 +77,8 @@ def test_eye_height_and_centre_follow_the_far_end(runs):
     assert single["figures"]["eye_height_mv"] == pytest.approx(40.0, rel=0.02)
     assert doubled["figures"]["eye_height_mv"] == pytest.approx(24.0, rel=0.02)
     assert single["figures"]["errors"] == 0
+    assert single["figures"]["settle_periods"] == 1 and doubled["figures"]["settle_periods"] == 4
+    assert doubled["figures"]["bits"] >= 635
 
     # at the sampling instant every trace sits on its flat level
     middle = single["traces"][:, single["traces"].shape[1] // 2]
