@@ -91,6 +91,8 @@ With every wire load doubled, from the CI run of 55d158f at slow and typical and
 
 The slow run with doubled loads failed the lane's settling check (1s 1.39 %, 0s 2.33 % against 1 %, each sample against its twin a PRBS7 period later), so signoff took no figure from it and the stretch rows at slow are unmeasured. Its figures are read from the run's data (`benches/lane.py --measure-only`), and it printed its CPU on its stop path. Twins 508 UI apart in a longer run of the same deck show that link settled within 0.43 %, while every comparison over 127 UI scatters by about 1 to 2 % there, because the pad's slots alternate long and short (doc/notes/lane-slow-settling.md, doc/notes/doubled-wires.md).
 
+The doubled-wire lanes now compare twins four PRBS7 periods (508 UI) apart, which share slot and bits, over 640 compared bits. In the lane bench at slow on commit 98d7a48 the doubled lane passed that check (1s 0.50 %, 0s 0.21 %) with no error in 640 bits, 31.5 mV, 0.645 UI and 0.306 pJ/bit, so signoff measures both stretch rows, and the eye meets its 30 mV. The 640 bits show every bit of the pattern in every slot, and over the first 259 bits of the same run the eye reads 32.8 mV and 0.67 UI. Its bench printed 1179 CPU s.
+
 The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). Its path run carries no monitor on the pads (about 4 fF a pad, 2 % of the pad capacitance). With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, and 0.44 ps at fast from a run of the jitter deck alone, all from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) was 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow, in eye-model runs before the pre-driver and mux changes. These are estimates from the model, and no bathtub is drawn yet.
 
 The eye at typical is plotted in doc/plots/eye_far_typical.png (from the first lane, with ideal clocks, not rerun), and the slow eye at the drawn and doubled wire loads in doc/plots/eye_slow_wires.png.

@@ -60,7 +60,7 @@ So we see no sign that the link settles more slowly than at the drawn loads. The
 
 A mux change that takes back most of the lost eye is recorded in the note on the slow-corner eye margin. It raises the misfit further (1.40 mV), and its lane run fails the check at 1.7 %.
 
-The period comparison that replaced this fit cancels the pattern exactly but not the slot, and with the slots alternating between long and short at doubled loads it scatters about as much as the fit did. The note on lane settling at the slow corner gives its figures.
+The period comparison that replaced this fit cancels the pattern exactly but not the slot, and with the slots alternating between long and short at doubled loads it scatters about as much as the fit did. The note on lane settling at the slow corner gives its figures. The doubled-wire lanes now compare twins four periods apart, which share the slot as well, and the slow doubled lane passes its check with that comparison (same note).
 
 ## Runs
 

@@ -18,7 +18,7 @@ The bench fails unless the link is settled over the compared window:
 | Figure | Compared | Limit |
 |---|---|---|
 | settle_driver_pct | mean driver supply current, last quarter of the window against the first | 1 % |
-| settle_high_pct | far-end level of the 1s at the sampling instant, each sample against its twin a PRBS7 period later, scaled to the span between the quarters' centres | 1 % |
+| settle_high_pct | far-end level of the 1s at the sampling instant, each sample against its twin one PRBS7 period later (four at doubled wire loads), scaled to the span between the quarters' centres | 1 % |
 | settle_low_pct | the same for the 0s | 1 % |
 
 The far-end figures come from the period comparison described in the note on lane settling at the slow corner. The fit below was the check until then, and its figures in this note were made with it.
