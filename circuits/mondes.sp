@@ -84,7 +84,7 @@ Cw_m m vss {0.15f*cfactor*wirescale}
 .subckt mondes din clk ckdiv4 ph1 ph0 rstn mon3 mon2 mon1 mon0 vdd vss
 
 * CLOCK BUFFERS
-NPcb ckb clk vdd vdd pmos_rvt l=20n nfin=3    ; 17 flip-flops
+NPcb ckb clk vdd vdd pmos_rvt l=20n nfin=3    ; 18 flip-flops and a latch
 NNcb ckb clk vss vss nmos_rvt l=20n nfin=3
 NPcp ckp ckb vdd vdd pmos_rvt l=20n nfin=3
 NNcp ckp ckb vss vss nmos_rvt l=20n nfin=3
@@ -138,12 +138,32 @@ Xclr fab pv al clr vdd vss mondes_nor3
 * Two-stage Johnson counter, cleared to 00 by clr. load is high for one cycle in four.
 Xj0n j1 clr j0n vdd vss mondes_nor2
 Xj0 j0n ckp ckb rstn j0 vdd vss mondes_rdff
-Xj0b j0 j0b vdd vss mondes_inv
+NPj0b j0b j0 vdd vdd pmos_rvt l=20n nfin=2    ; counter and load decode
+NNj0b j0b j0 vss vss nmos_rvt l=20n nfin=2
 Xj1n j0b clr j1n vdd vss mondes_nor2
 Xj1 j1n ckp ckb rstn j1 vdd vss mondes_rdff
 Xj1b j1 j1b vdd vss mondes_inv
-Xld j1b j0 load vdd vss mondes_nor2
-Xldb load loadb vdd vss mondes_inv
+
+* LOAD
+* load is decoded from the counter's state ahead (j0 and j1 high, no clr) and registered, so it
+* changes with the other flip-flop outputs. Decoded from j0 and j1 it rose 102 ps after clk at
+* slow, and the output register missed its setup under mismatch. Two flip-flops give load and
+* loadb together, since an inverter between them would leave both mux sides on. They need no
+* reset, because the cleared counter decodes to load low.
+NPn0 pn0 j0b vdd vdd pmos_rvt l=20n nfin=3    ; three in series
+NPn1 pn1 j1b pn0 vdd pmos_rvt l=20n nfin=3
+NPn2 nextload clr pn1 vdd pmos_rvt l=20n nfin=3
+NNn0 nextload j0b vss vss nmos_rvt l=20n nfin=2    ; its fall starts the loadb flip-flop's setup path
+NNn1 nextload j1b vss vss nmos_rvt l=20n nfin=2
+NNn2 nextload clr vss vss nmos_rvt l=20n nfin=2
+NPnb nextloadb nextload vdd vdd pmos_rvt l=20n nfin=2    ; the same path
+NNnb nextloadb nextload vss vss nmos_rvt l=20n nfin=2
+Xla nextload ckp ckb loadreg vdd vss mondes_dff
+Xlb nextloadb ckp ckb loadbreg vdd vss mondes_dff
+NPlb loadb loadreg vdd vdd pmos_rvt l=20n nfin=3    ; four output muxes
+NNlb loadb loadreg vss vss nmos_rvt l=20n nfin=3
+NPld load loadbreg vdd vdd pmos_rvt l=20n nfin=3    ; four output muxes
+NNld load loadbreg vss vss nmos_rvt l=20n nfin=3
 
 * OUTPUT REGISTER
 * mon0 takes the earliest of the four decisions.
@@ -194,6 +214,12 @@ Cw_j0b j0b vss {0.15f*cfactor*wirescale}
 Cw_j1n j1n vss {0.15f*cfactor*wirescale}
 Cw_j1 j1 vss {0.15f*cfactor*wirescale}
 Cw_j1b j1b vss {0.15f*cfactor*wirescale}
+Cw_pn0 pn0 vss {0.15f*cfactor*wirescale}
+Cw_pn1 pn1 vss {0.15f*cfactor*wirescale}
+Cw_nextload nextload vss {0.15f*cfactor*wirescale}
+Cw_nextloadb nextloadb vss {0.15f*cfactor*wirescale}
+Cw_loadreg loadreg vss {0.15f*cfactor*wirescale}
+Cw_loadbreg loadbreg vss {0.15f*cfactor*wirescale}
 Cw_load load vss {0.15f*cfactor*wirescale}
 Cw_loadb loadb vss {0.15f*cfactor*wirescale}
 Cw_o0b o0b vss {0.15f*cfactor*wirescale}

@@ -426,7 +426,7 @@ def test_clock_draws_leave_the_front_end_draw_alone():
     whole = monitor.mismatch_draw(cells, 7, monitor.FRONT_CELLS + monitor.CLOCK_CELLS)
     assert all(whole[cell] == front[cell] for cell in monitor.FRONT_CELLS)
     clock = whole["monclk"]
-    assert len(clock) == 66 and len(whole["mondes"]) == 426
+    assert len(clock) == 66 and len(whole["mondes"]) == 464
     assert clock["Xa0.NPd"] != clock["Xa1.NPd"]
     assert whole["mondes"]["Xs0.Xm.NNi"] != whole["mondes"]["Xs1.Xm.NNi"]
     draws = np.array([monitor.mismatch_draw(cells, seed, monitor.CLOCK_CELLS)["mondes"]["Xm0.NP"]
