@@ -4,7 +4,7 @@ CONFIG = signoff/llavo.toml
 CORNER ?= typical
 export TMPDIR ?= /tmp
 
-.PHONY: deps test test-cosim test-long test-rest lane wires bench signoff channel eye eye-wires clockpath budget crossings replay-seed monitor-timing clean
+.PHONY: deps test test-cosim test-long test-rest lane wires bench signoff channel eye eye-wires clockpath budget crossings replay-seed clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -56,10 +56,6 @@ eye-wires: deps
 replay-seed: deps
 	$(if $(and $(LANE),$(SEED)),,$(error give LANE=folder SEED=N))
 	SIGNOFF_CORNER=$(CORNER) timeout 7200 $(PYTHON) benches/replay.py --lane-folder $(LANE) --seed $(SEED) --run replay_seed$(SEED)
-
-# Monitor bench with every seed's monclk and mondes offset and timed, outside CI (make monitor-timing CORNER=slow)
-monitor-timing: deps
-	SIGNOFF_CORNER=$(CORNER) timeout 10800 $(PYTHON) benches/monitor.py --timing-seeds
 
 clockpath: deps
 	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/clockpath.py

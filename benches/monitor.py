@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -891,9 +890,9 @@ def timing_cells(folder):
 def nominal_timing(folder, cells):
     """Sampling instant and capture margins on nominal devices."""
     montiming = timing()
-    instant = montiming.sample_instant(subfolder(folder, "sample_instant"), PHS, montiming.Front(cells))
-    margins = montiming.capture_margins(subfolder(folder, "capture_margins"))
-    return checked_instant(instant), margins
+    instant = checked_instant(montiming.sample_instant(subfolder(folder, "sample_instant"), PHS, montiming.Front(cells)))
+    margins = montiming.capture_margins(subfolder(folder, "capture_margins"), montiming.din_after(instant))
+    return instant, margins
 
 
 def seed_timing(folder, seed, cells, centre_mv, nominal):
@@ -912,11 +911,13 @@ def seed_timing(folder, seed, cells, centre_mv, nominal):
     figures = {"sample_from_ui_middle_ps": instant["sample_from_ui_middle_ps"],
                "sample_after_phase_ps": instant["sample_after_phase_ps"],
                "clk_after_phase_ps": max(instant[f"clk_after_phase_ph{ph}_ps"] for ph in PHS)}
+    figures |= {f"sa_{edge}_ph{ph}_ps": instant[f"sa_{edge}_ph{ph}_ps"] for edge in ("rise", "fall") for ph in PHS}
 
     # A seed whose words come out of order has no margin to report. The bench goes on with the
     # other seeds and fails at the end.
     try:
-        margins = montiming.capture_margins(subfolder(folder, "capture"), cells + copies, names)
+        margins = montiming.capture_margins(subfolder(folder, "capture"), montiming.din_after(instant), cells + copies,
+                                            names)
     except montiming.CaptureOrderError as error:
         print(f"monitor: seed {seed}: {error}", file=sys.stderr, flush=True)
         return figures | {"capture_order_ok": 0.0}
@@ -965,11 +966,7 @@ def show(name, value):
     print(f"{name} = {value:.4f}", flush=True)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="monitor bench")
-    parser.add_argument("--timing-seeds", action="store_true",
-                        help="also time every seed with monclk and mondes offset (make monitor-timing, outside CI)")
-    args = parser.parse_args(argv)
+def main():
     folder = spice.run_dir("monitor")
     nominal = bench_levels(spice.run_dir("monitor/characterise"))
     figures = {
@@ -994,16 +991,14 @@ def main(argv=None):
     mark = spice.cpu_seconds()
     show("offset_cpu_s", mark)
 
-    # nominal timing; the two rows are printed below as the worst over this run and the seeds
+    # nominal and seed timing; the two rows are printed below as the worst over all of them
     cells = timing_cells(spice.run_dir("monitor/timing"))
     try:
         instant, margins = nominal_timing(spice.run_dir("monitor/timing"), cells)
-        runs = {}
-        if args.timing_seeds:
-            with ThreadPoolExecutor(max_workers=TIMING_JOBS) as pool:
-                jobs = {seed: pool.submit(seed_timing, spice.run_dir(f"monitor/timing_seed{seed}"), seed, cells,
-                                          centres[seed], instant) for seed in TIMING_SEEDS}
-                runs = {seed: job.result() for seed, job in jobs.items()}
+        with ThreadPoolExecutor(max_workers=TIMING_JOBS) as pool:
+            jobs = {seed: pool.submit(seed_timing, spice.run_dir(f"monitor/timing_seed{seed}"), seed, cells,
+                                      centres[seed], instant) for seed in TIMING_SEEDS}
+            runs = {seed: job.result() for seed, job in jobs.items()}
         for seed, run in runs.items():
             for name, value in run.items():
                 show(f"seed{seed}_{name}", value)
@@ -1020,12 +1015,9 @@ def main(argv=None):
             raise MeasureError(f"montiming gives {name} twice, or one that the front end prints already")
         figures[name] = value
         show(name, value)
-    # The seeds' timing costs about 40 CPU minutes a corner, so the sign-off run takes the rows
-    # from the nominal devices and the seeds run as a make target whose results are recorded.
     disordered = [seed for seed, run in runs.items() if not run["capture_order_ok"]]
-    rows = worst_timing(nominal_rows, runs) if runs else nominal_rows
-    if runs:
-        show("capture_order_failures", len(disordered))
+    rows = worst_timing(nominal_rows, runs)
+    show("capture_order_failures", len(disordered))
     for name, value in rows.items():
         figures[name] = value
         show(name, value)

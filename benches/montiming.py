@@ -45,6 +45,10 @@ THRESHOLD_CODE = 64
 STEP_EDGE = 4e-12
 STEP_BACK = 70e-12
 LEAD_CYCLES = 3                # clk settles before the first step counts
+# Lead cycle PROBE_CYCLE steps the pads well ahead of the sample, so outp rises there and falls in
+# the cycle after. Their delays after clk are the sa's own, which the capture runs' din takes.
+PROBE_CYCLE = 1
+PROBE_OFFSET_PS = -15.0
 COARSE_OFFSETS_PS = np.arange(-12.0, 12.01, 3.0)
 FINE_SPAN_PS = 4.0
 FINE_COUNT = 9
@@ -59,14 +63,13 @@ FRONT_CELLS = ["monswap", "mondac", "sa", "monclk", "mondes"]
 
 
 # CAPTURE
-# The sa is replaced by an ideal CMOS source (din) that changes DIN_AFTER_PHASE after each rise
-# of phase ph. clk rises 35 to 55 ps after that phase edge at the three corners, so din stands
-# for an sa output that settles 28 to 48 ps after clk and is held until the next decision.
+# The sa is replaced by an ideal CMOS source (din) that changes after each rise of phase ph at
+# the sa's own delay, which the instant sweep measures: its clk delay after the phase and its
+# outp delay after clk, rising and falling apart.
 RESET_RELEASE = 0.4e-9         # as the lane
 CAPTURE_FRAMES = 5             # ckdiv4 periods after reset release
 CAPTURE_CUT = 140e-12          # the last ckdiv4 rise comes 40 to 70 ps after ck0 at 3.3 ns, so the run ends at ck0's next rise
 SKIP_FRAMES = 2                # alignment and the first load
-DIN_AFTER_PHASE = 83e-12
 DIN_EDGE = 8e-12
 MARGIN_SETTLE_PS = 2.0
 MARKER_EDGE = {0: -1, 1: -1, 2: 1, 3: 1}    # clk edge of mondes that samples ckdiv4, per ph
@@ -271,6 +274,24 @@ def precharge_left(time, clk, nodes, vdd, starts):
     return float(max(shortfall)), float(max(imbalance))
 
 
+def output_delay(time, clk, out, vdd, after, direction):
+    """Time from the first clk rise after `after` to the crossing of out through vdd / 2 in the
+    direction given (1 rising, -1 falling), which must come once before the next clk rise."""
+    t, c = lanemeas.series(time, clk=clk)
+    o = lanemeas.series(time, out=out)[1]
+    vdd = lanemeas.scalar(vdd, "vdd", positive=True)
+    rises = lanemeas.crossings(t, c, vdd / 2, 1)
+    later = rises[rises > lanemeas.scalar(after, "start")]
+    if later.size < 2:
+        raise MeasureError(f"no whole clk period after {after * 1e12:.0f} ps")
+    found = lanemeas.crossings(t, o, vdd / 2, direction)
+    found = found[(found > later[0]) & (found < later[1])]
+    edge = "rise" if direction == 1 else "fall"
+    if found.size != 1:
+        raise MeasureError(f"{found.size} {edge}s of the output in the clk period from {later[0] * 1e12:.1f} ps")
+    return float(found[0] - later[0])
+
+
 # MUX TO PAD
 
 def mux_to_pad(folder):
@@ -354,12 +375,16 @@ def pad_cm():
     return PAD_CM[corner]
 
 
-def step_points(targets, offsets, centre_mv=0.0):
-    """Differential pad level: a step up through centre_mv at target + offset in each measured cycle."""
+def step_points(targets, offsets, centre_mv=0.0, probe=None):
+    """Differential pad level: a step up through centre_mv at target + offset in each measured cycle,
+    and one PROBE_OFFSET_PS ahead of the probe target where given."""
     centre = lanemeas.scalar(centre_mv, "centre level") * 1e-3
     amplitude = PAD_STEP_MV * 1e-3
     points = [(0.0, centre - amplitude)]
-    for target, offset in zip(targets, offsets):
+    steps = list(zip(targets, offsets))
+    if probe is not None:
+        steps = [(probe, PROBE_OFFSET_PS)] + steps
+    for target, offset in steps:
         rise = target + offset * 1e-12
         back = target + STEP_BACK
         points += [(rise - STEP_EDGE / 2, centre - amplitude), (rise + STEP_EDGE / 2, centre + amplitude),
@@ -387,8 +412,9 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
     cm = pad_cm()
     body = ["* PHASES"] + phase_sources(vdd)
     for ph in phs:
+        probe = targets_by_ph[ph][0] - (LEAD_CYCLES - PROBE_CYCLE) * PERIOD
         body += [f"* PH {ph}",
-                 *differential_pwl(f"src{ph}", step_points(targets_by_ph[ph], offsets_by_ph[ph], centre_mv), cm),
+                 *differential_pwl(f"src{ph}", step_points(targets_by_ph[ph], offsets_by_ph[ph], centre_mv, probe), cm),
                  f"Rp{ph} src{ph}p padp{ph} {SOURCE_OHM}",
                  f"Rn{ph} src{ph}n padn{ph} {SOURCE_OHM}",
                  f"Iref{ph} vdd iref{ph} {IREF:.4g}",
@@ -428,7 +454,13 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
             raise MonTimingError(f"ph {ph}: clk never falls")
         shortfall, imbalance = precharge_left(w["time"], w[clk[ph]], [w[node] for node in internal[ph]],
                                               vdd, measured)
+        try:
+            rise, fall = (output_delay(w["time"], w[clk[ph]], w[out[ph]], vdd, phase_rise(ph, PROBE_CYCLE + k),
+                                       direction) for k, direction in ((0, 1), (1, -1)))
+        except MeasureError as error:
+            raise MonTimingError(f"ph {ph}: sa delay: {error}") from None
         results[ph] = {"decisions": decisions, "clk_ps": float(delays.mean() * 1e12),
+                       "sa_rise_ps": rise * 1e12, "sa_fall_ps": fall * 1e12,
                        "high_ps": float((falls[0] - edges[0]) * 1e12),
                        "shortfall_mv": shortfall * 1e3, "imbalance_mv": imbalance * 1e3}
     return results
@@ -511,6 +543,8 @@ def sample_instant(folder, phs=(0, 1, 2, 3), front=None, centre_mv=0.0, path=Non
         figures[f"sample_from_ui_middle_ph{ph}_ps"] = error
         figures[f"mux_to_pad_slot{ph}_ps"] = path_delays[ph] * 1e12
         figures[f"clk_after_phase_ph{ph}_ps"] = fine[ph]["clk_ps"]
+        figures[f"sa_rise_ph{ph}_ps"] = fine[ph]["sa_rise_ps"]
+        figures[f"sa_fall_ph{ph}_ps"] = fine[ph]["sa_fall_ps"]
     figures["sample_after_phase_ps"] = float(np.mean(after))
     figures["mux_to_pad_ps"] = pooled * 1e12
     figures["sample_from_slot_middle_ps"] = worst_signed(
@@ -529,21 +563,39 @@ def decision_bits(ph, count):
     return lanemeas.prbs7(count, skip=17 * ph + 5)
 
 
-def din_points(ph, bits, vdd):
-    """Stand-in for the sa's outp: bit n from DIN_AFTER_PHASE after rise n of phase ph to the next."""
+def din_after(instant):
+    """Times after the phase rise (s) at which the sa's outp rises and falls, by ph, from the
+    instant figures: clk delay after the phase plus the sa's delay after clk."""
+    placed = {}
+    for ph in range(4):
+        clk, rise, fall = (lanemeas.scalar(instant.get(f"{name}_ph{ph}_ps"), f"{name} at ph {ph}", positive=True)
+                           for name in ("clk_after_phase", "sa_rise", "sa_fall"))
+        placed[ph] = ((clk + rise) * 1e-12, (clk + fall) * 1e-12)
+    return placed
+
+
+def din_points(ph, bits, vdd, rise_after, fall_after):
+    """Stand-in for the sa's outp: bit n from rise n of phase ph to the next, changing rise_after
+    the phase rise when it rises and fall_after when it falls."""
+    for name, value in (("rise", rise_after), ("fall", fall_after)):
+        if not 0 < lanemeas.scalar(value, f"din {name} delay") < PERIOD - DIN_EDGE:
+            raise MonTimingError(f"a din {name} {value * 1e12:.1f} ps after the phase lies outside its period")
     points = [(0.0, vdd * bits[0])]
     for n in range(1, len(bits)):
-        change = phase_rise(ph, n) + DIN_AFTER_PHASE
+        change = phase_rise(ph, n) + (rise_after if bits[n] > bits[n - 1] else fall_after)
         if bits[n] != bits[n - 1]:
             points += [(change - DIN_EDGE / 2, vdd * bits[n - 1]), (change + DIN_EDGE / 2, vdd * bits[n])]
     return points
 
 
-def capture_margins(folder, netlist=None, names=None):
-    """Margins of mon[3:0] against rising ckdiv4, and the decision order, at each ph. netlist (text)
-    and names (cell to subckt) put mismatch copies of monclk and mondes in place of the cells."""
+def capture_margins(folder, placed, netlist=None, names=None):
+    """Margins of mon[3:0] against rising ckdiv4, and the decision order, at each ph. placed gives
+    din's rise and fall after the phase by ph (din_after). netlist (text) and names (cell to subckt)
+    put mismatch copies of monclk and mondes in place of the cells."""
     folder = Path(folder)
     names = names or {}
+    if set(placed) != set(range(4)):
+        raise MonTimingError(f"din placement for ph {sorted(placed)}, not 0 to 3")
     cells = netlist if netlist is not None else ["monclk", "mondes", "div"]
     vdd = spice.vdd()
     frames_end = RESET_RELEASE + CAPTURE_FRAMES * FRAME
@@ -558,7 +610,7 @@ def capture_margins(folder, netlist=None, names=None):
     for ph in range(4):
         high, low = ph_pins(ph)
         streams[ph] = decision_bits(ph, cycles)
-        din = " ".join(f"{t * 1e12:.4f}p {v:.4f}" for t, v in din_points(ph, streams[ph], vdd))
+        din = " ".join(f"{t * 1e12:.4f}p {v:.4f}" for t, v in din_points(ph, streams[ph], vdd, *placed[ph]))
         body = ["* PHASES"] + phase_sources(vdd, complements=True) + [
             "* RESET AND DIVIDER",
             f"Vrst rstn 0 pwl(0 0 {RESET_RELEASE * 1e12:g}p 0 {RESET_RELEASE * 1e12 + 30:g}p {vdd})",
@@ -572,20 +624,26 @@ def capture_margins(folder, netlist=None, names=None):
 
         # Gear integration and a 3 ps maximum step, because the trapezoidal rule or a 5 ps step
         # stopped the transient with a time step too small near ck0 edges at typical, and 4 ps
-        # cost more than 3 ps and moved a margin by 0.9 ps.
+        # cost more than 3 ps and moved a margin by 0.9 ps. At fast three of the four nominal runs
+        # stopped at 3 ps, so fast starts at 2 ps, which cost 78 CPU s against 100 with the retries.
+        step = RETRY_STEP if spice.corner() == "fast" else CHECK_STEP
         try:
-            waves[ph] = deck(run, "capture", cells, body, stop, CHECK_STEP, probes,
+            waves[ph] = deck(run, "capture", cells, body, stop, step, probes,
                              from_zero=True, options=" method=gear")
         except spice.SimError as error:
             # At fast one run met a time step too small at a divider node with 3 ps, and went
             # through with 2 ps.
-            if "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower() or step == RETRY_STEP:
                 raise
             print(f"montiming: capture{ph}: time step too small, run again at {RETRY_STEP * 1e12:g} ps",
                   file=sys.stderr, flush=True)
             waves[ph] = deck(run, "capture", cells, body, stop, RETRY_STEP, probes,
                              from_zero=True, options=" method=gear")
-    return capture_figures(waves, streams, vdd)
+    figures = capture_figures(waves, streams, vdd)
+    for ph in range(4):
+        figures[f"din_rise_after_phase_ph{ph}_ps"] = placed[ph][0] * 1e12
+        figures[f"din_fall_after_phase_ph{ph}_ps"] = placed[ph][1] * 1e12
+    return figures
 
 
 def capture_figures(waves, streams, vdd):
@@ -650,7 +708,7 @@ def spice_folder(base, name):
 def main():
     folder = spice.run_dir("montiming")
     figures = sample_instant(folder)
-    figures.update(capture_margins(folder))
+    figures.update(capture_margins(folder, din_after(figures)))
     for name, value in figures.items():
         print(f"{name} = {value:.2f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")

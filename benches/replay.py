@@ -294,28 +294,67 @@ def subckt_lines(text, name):
     return lines[head], [line for line in lines[head + 1:ends] if line.strip() and not line.startswith("*")]
 
 
+def gated_devices(text, name, clocks, parameters=None, path=""):
+    """Devices of subckt name and of every subckt instanced below it whose gate net is one of
+    clocks (local net names), as (path, device words) with {parameter} values filled in. A path
+    names the instances down to the device (Xs0l.NPi), as the monitor bench's tree_devices does."""
+    head, body = subckt_lines(text, name)
+    defined = {found.lower() for found in re.findall(r"(?im)^\.subckt\s+(\S+)", text)}
+    values = {key.lower(): value for key, value in re.findall(r"(\w+)=(\S+)", head)}
+    values.update(parameters or {})
+
+    def filled(word):
+        key, _, value = word.partition("=")
+        braced = re.fullmatch(r"\{(\w+)\}", value)
+        if not braced:
+            return word
+        if braced.group(1).lower() not in values:
+            raise MeasureError(f"{path}{name}: no value for {{{braced.group(1)}}}")
+        return f"{key}={values[braced.group(1).lower()]}"
+
+    found = []
+    for line in body:
+        words = line.split()
+        if words[0][0] in "nN" and len(words) > 5:
+            if words[2] in clocks:
+                found.append((path + words[0], words[:5] + [filled(word) for word in words[5:]]))
+        elif words[0][0] in "xX":
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            if model.lower() not in defined:
+                continue
+            child_head, _ = subckt_lines(text, model)
+            ports = [word for word in child_head.split()[2:] if "=" not in word]
+            if len(ports) != len(nodes):
+                raise MeasureError(f"{path}{words[0]} gives {len(nodes)} nets to the {len(ports)} ports of {model}")
+            inner = {port for port, node in zip(ports, nodes) if node in clocks}
+            if inner:
+                settings = {key.lower(): filled(f"{key}={value}").split("=", 1)[1]
+                            for key, value in (word.split("=", 1) for word in words[1:] if "=" in word)}
+                found += gated_devices(text, model, inner, settings, f"{path}{words[0]}.")
+    return found
+
+
 def clock_loads(deserialiser_text, clk, shifts=None):
-    """The deserialiser's own devices gated by its clock pin, as gate loads on clk, each with its
-    delvtrand from shifts (volts, by device name) where given.
+    """The deserialiser's devices gated by its clock pin, at any depth of its cells, as gate loads
+    on clk, each with its delvtrand from shifts (volts, by device path) where given.
 
     Each load's drain sits on a node of its own, held just off the rail by a 1-fin device of the
     same type that never turns on, because a load with every terminal on one rail gave the solver
     a singular matrix at fast (as in the dcc)."""
-    head, body = subckt_lines(deserialiser_text, "mondes")
+    head, _ = subckt_lines(deserialiser_text, "mondes")
     pin = head.split()[3]
     shifts = shifts or {}
     loads = []
-    for line in body:
-        words = line.split()
-        if words[0][0] in "nN" and len(words) > 5 and words[2] == pin:
-            pmos = "pmos" in words[5].lower()
-            rail, other = ("vdd", "vss") if pmos else ("vss", "vdd")
-            name = words[0][1:]
-            parameters = [word for word in words[5:] if not word.lower().startswith("delvtrand=")]
-            if words[0] in shifts:
-                parameters.append(f"delvtrand={shifts[words[0]]:.6e}")
-            loads.append(f"Nld_{name} ld_{name} {clk} {rail} {rail} " + " ".join(parameters))
-            loads.append(f"Nhold_{name} ld_{name} {rail} {other} {rail} {words[5]} l=20n nfin=1")
+    for path, words in gated_devices(deserialiser_text, "mondes", {pin}):
+        pmos = "pmos" in words[5].lower()
+        rail, other = ("vdd", "vss") if pmos else ("vss", "vdd")
+        name = path[1:].replace(".", "_") if "." not in path else path.replace(".", "_")
+        parameters = [word for word in words[5:] if not word.lower().startswith("delvtrand=")]
+        if path in shifts:
+            parameters.append(f"delvtrand={shifts[path]:.6e}")
+        loads.append(f"Nld_{name} ld_{name} {clk} {rail} {rail} " + " ".join(parameters))
+        loads.append(f"Nhold_{name} ld_{name} {rail} {other} {rail} {words[5]} l=20n nfin=1")
     if not loads:
         raise MeasureError("the deserialiser has no device on its clock pin")
     return loads

@@ -147,11 +147,83 @@ def test_word_alignment_refuses_garbled_words():
 
 def test_din_points_change_after_each_phase_rise():
     bits = [0, 1, 1, 0]
-    points = montiming.din_points(2, bits, 0.7)
+    points = montiming.din_points(2, bits, 0.7, 80 * PS, 70 * PS)
     middles = [(points[k][0] + points[k + 1][0]) / 2 for k in range(1, len(points), 2)]
-    first = montiming.FIRST_RISE + 2 * UI + montiming.DIN_AFTER_PHASE
-    assert middles == pytest.approx([first + 160 * PS, first + 3 * 160 * PS])
+    phase = montiming.FIRST_RISE + 2 * UI
+    assert middles == pytest.approx([phase + 160 * PS + 80 * PS, phase + 3 * 160 * PS + 70 * PS])
     assert [v for _, v in points[2::2]] == pytest.approx([0.7, 0.0])
+
+
+def test_din_points_refuse_a_change_outside_its_period():
+    for rise, fall in ((-5 * PS, 70 * PS), (80 * PS, 160 * PS), (float("nan"), 70 * PS), (None, 70 * PS)):
+        with pytest.raises((MeasureError, montiming.MonTimingError)):
+            montiming.din_points(0, [0, 1, 0], 0.7, rise, fall)
+
+
+def test_din_after_adds_the_sa_delay_to_the_clk_delay():
+    instant = {}
+    for ph in range(4):
+        instant |= {f"clk_after_phase_ph{ph}_ps": 50.0 + ph, f"sa_rise_ph{ph}_ps": 35.0, f"sa_fall_ph{ph}_ps": 28.0}
+    placed = montiming.din_after(instant)
+    assert placed[3] == pytest.approx((88e-12, 81e-12))
+    assert placed[0] == pytest.approx((85e-12, 78e-12))
+    del instant["sa_fall_ph2_ps"]
+    with pytest.raises(MeasureError):
+        montiming.din_after(instant)
+    instant["sa_fall_ph2_ps"] = -3.0
+    with pytest.raises(MeasureError):
+        montiming.din_after(instant)
+
+
+def test_capture_needs_din_placed_at_every_ph(tmp_path):
+    with pytest.raises(montiming.MonTimingError):
+        montiming.capture_margins(tmp_path, {0: (80e-12, 75e-12)})
+
+
+# SA DELAY
+
+def sa_waves(rise_ps, fall_ps):
+    """clk rising at 100 ps and every 160 ps after, high for 80 ps; outp rising rise_ps after the
+    rise at 260 ps and falling fall_ps after the one at 420 ps."""
+    t = np.arange(0, 800, 0.25) * PS
+    clk = np.interp((t - 100 * PS) % (160 * PS), [0, 5 * PS, 75 * PS, 80 * PS, 160 * PS], [0.35, 0.7, 0.7, 0.0, 0.0])
+    clk[t < 97.5 * PS] = 0.0
+    up, down = 260 * PS + rise_ps * PS, 420 * PS + fall_ps * PS
+    outp = np.interp(t, [0, up - 2 * PS, up + 2 * PS, down - 2 * PS, down + 2 * PS, 800 * PS], [0, 0, 0.7, 0.7, 0, 0])
+    return t, clk, outp
+
+
+def test_output_delay_of_each_edge():
+    t, clk, outp = sa_waves(36.0, 24.0)
+    assert montiming.output_delay(t, clk, outp, 0.7, 200 * PS, 1) == pytest.approx(36 * PS, abs=0.3 * PS)
+    assert montiming.output_delay(t, clk, outp, 0.7, 380 * PS, -1) == pytest.approx(24 * PS, abs=0.3 * PS)
+    t, clk, outp = sa_waves(18.0, 48.0)
+    assert montiming.output_delay(t, clk, outp, 0.7, 200 * PS, 1) == pytest.approx(18 * PS, abs=0.3 * PS)
+    assert montiming.output_delay(t, clk, outp, 0.7, 380 * PS, -1) == pytest.approx(48 * PS, abs=0.3 * PS)
+
+
+def test_output_delay_refuses_a_missing_or_swapped_edge():
+    t, clk, outp = sa_waves(36.0, 24.0)
+    with pytest.raises(MeasureError):
+        montiming.output_delay(t, clk, outp, 0.7, 200 * PS, -1)
+    with pytest.raises(MeasureError):
+        montiming.output_delay(t, clk, outp, 0.7, 380 * PS, 1)
+    with pytest.raises(MeasureError):
+        montiming.output_delay(t, clk, np.zeros(t.size), 0.7, 200 * PS, 1)
+    with pytest.raises(MeasureError):
+        montiming.output_delay(t, clk, outp, 0.7, 700 * PS, 1)
+
+
+def test_output_delay_refuses_garbled_input():
+    t, clk, outp = sa_waves(36.0, 24.0)
+    bad = outp.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        montiming.output_delay(t, clk, bad, 0.7, 200 * PS, 1)
+    with pytest.raises(MeasureError):
+        montiming.output_delay(t, clk, outp[:-1], 0.7, 200 * PS, 1)
+    with pytest.raises(MeasureError):
+        montiming.output_delay(t, clk, outp, 0.7, 200 * PS, 0)
 
 
 # SA PRECHARGE
@@ -282,7 +354,8 @@ def test_instant_at_one_ph_runs_that_ph_alone(tmp_path, monkeypatch):
         seen.append(sorted(offsets))
         # decisions flip 1.5 ps after the centre of the offsets given
         return {ph: {"decisions": [int(o < np.mean(offsets[ph]) + 1.5) for o in offsets[ph]], "clk_ps": 30.0,
-                     "high_ps": 80.0, "shortfall_mv": 1.0, "imbalance_mv": 0.5} for ph in offsets}
+                     "high_ps": 80.0, "shortfall_mv": 1.0, "imbalance_mv": 0.5, "sa_rise_ps": 30.0,
+                     "sa_fall_ps": 25.0} for ph in offsets}
 
     monkeypatch.setattr(montiming, "mux_to_pad", lambda folder: ([40e-12, 41e-12, 42e-12, 43e-12], 41e-12))
     monkeypatch.setattr(montiming, "sweep", fake_sweep)
@@ -310,6 +383,18 @@ def test_step_points_step_the_pads_about_the_centre():
         montiming.step_points([1000 * PS], [0.0], centre_mv=float("nan"))
 
 
+def test_step_points_put_the_probe_ahead_of_its_target():
+    points = montiming.step_points([1000 * PS], [2.0], probe=680 * PS)
+    times = [t for t, _ in points]
+    values = [v for _, v in points]
+    assert times == sorted(times)
+    assert np.interp(680 * PS + montiming.PROBE_OFFSET_PS * PS - 3 * PS, times, values) < 0
+    assert np.interp(680 * PS + montiming.PROBE_OFFSET_PS * PS + 3 * PS, times, values) > 0
+    assert np.interp(680 * PS, times, values) > 0
+    assert np.interp(680 * PS + montiming.STEP_BACK + 3 * PS, times, values) < 0
+    assert np.interp(1001 * PS, times, values) < 0 < np.interp(1003 * PS, times, values)
+
+
 def test_front_drives_code_64_in_swap_zero_and_takes_copies():
     cells = "".join((montiming.ROOT / "circuits" / f"{c}.sp").read_text() + "\n"
                     for c in montiming.FRONT_CELLS)
@@ -332,7 +417,8 @@ def fake_sweeps(monkeypatch, tmp_path, flip_ps):
     def sweep(folder, name, targets, offsets, step=montiming.MAX_STEP, front=None, centre_mv=0.0):
         calls.append((name, centre_mv))
         return {ph: {"decisions": [int(o < flip_ps) for o in offsets[ph]], "clk_ps": 40.0, "high_ps": 80.0,
-                     "shortfall_mv": 1.0, "imbalance_mv": 0.5} for ph in offsets}
+                     "shortfall_mv": 1.0, "imbalance_mv": 0.5, "sa_rise_ps": 30.0, "sa_fall_ps": 25.0}
+                for ph in offsets}
 
     monkeypatch.setattr(montiming, "sweep", sweep)
     monkeypatch.setattr(montiming, "spice_folder", lambda base, name: tmp_path / name)

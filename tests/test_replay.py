@@ -295,6 +295,61 @@ def test_front_end_drops_the_deserialiser_and_keeps_its_clock_load():
     assert "ckp" not in text
 
 
+NESTED = """.subckt latch d en enb q vdd vss
+NNi x en d vss nmos_rvt l=20n nfin=2
+NPi x enb d vdd pmos_rvt l=20n nfin={pf}
+NNk x enb q vss nmos_rvt l=20n nfin=1
+.ends latch
+.subckt pair a b vdd vss
+Xin a b b a vdd vss latch pf=4
+.ends pair
+.subckt mondes din clk ckdiv4 ph1 ph0 rstn mon3 mon2 mon1 mon0 vdd vss
+NPcb ckb clk vdd vdd pmos_rvt l=20n nfin=3
+NNs clk ckb n1 vss nmos_rvt l=20n nfin=5
+Xs0l din ckl clk dl vdd vss latch pf=2
+Xs1 dl clk ckb s1 vdd vss latch pf=6
+Xp ckb clk vdd vss pair
+.ends mondes
+"""
+
+
+def load_lines(text, shifts=None):
+    return {line.split()[0]: line for line in replay.clock_loads(text, "clk", shifts) if line.startswith("Nld_")}
+
+
+def test_clock_loads_reach_gates_inside_cells():
+    loads = load_lines(NESTED)
+    assert sorted(loads) == ["Nld_Pcb", "Nld_Xp_Xin_NNi", "Nld_Xp_Xin_NNk", "Nld_Xp_Xin_NPi", "Nld_Xs0l_NNk", "Nld_Xs0l_NPi",
+                             "Nld_Xs1_NNi"]
+    assert loads["Nld_Xs0l_NPi"] == "Nld_Xs0l_NPi ld_Xs0l_NPi clk vdd vdd pmos_rvt l=20n nfin=2"
+    assert loads["Nld_Xp_Xin_NPi"].endswith("nfin=4")
+    assert loads["Nld_Xs1_NNi"] == "Nld_Xs1_NNi ld_Xs1_NNi clk vss vss nmos_rvt l=20n nfin=2"
+
+
+def test_clock_loads_leave_out_a_drain_or_source_on_clk():
+    loads = load_lines(NESTED)
+    assert "Nld_Ns" not in loads
+    assert "Nld_Xs1_NPi" not in loads and "Nld_Xs1_NNk" not in loads
+
+
+def test_clock_load_offsets_land_on_their_device():
+    shifts = {"Xs0l.NPi": 0.02, "Xs1.NNi": -0.01, "Xs1.NPi": 0.5, "NPcb": 0.003}
+    loads = load_lines(NESTED, shifts)
+    assert loads["Nld_Xs0l_NPi"].endswith("nfin=2 delvtrand=2.000000e-02")
+    assert loads["Nld_Xs1_NNi"].endswith("nfin=2 delvtrand=-1.000000e-02")
+    assert loads["Nld_Pcb"].endswith("nfin=3 delvtrand=3.000000e-03")
+    assert "delvtrand" not in loads["Nld_Xs0l_NNk"] and "delvtrand" not in loads["Nld_Xp_Xin_NPi"]
+
+
+def test_clock_loads_without_a_gate_on_clk_fail():
+    text = NESTED.replace("NPcb ckb clk", "NPcb ckb din").replace("Xs0l din ckl clk", "Xs0l din ckl ckx")
+    text = text.replace("Xs1 dl clk ckb", "Xs1 dl ckx ckb").replace("Xp ckb clk", "Xp ckb ckx")
+    with pytest.raises(MeasureError):
+        replay.clock_loads(text, "clk")
+    with pytest.raises(MeasureError):
+        replay.clock_loads(NESTED.replace("Xp ckb clk vdd vss pair", "Xp ckb clk vdd pair"), "clk")
+
+
 def test_front_end_without_an_sa_fails():
     with pytest.raises(MeasureError):
         replay.front_end(MONITOR.replace(" sa\n", " other\n"), DESERIALISER)

@@ -87,7 +87,7 @@ The sign-off command `signoff` must be installed on the machine. It judges every
 | `make lane` | Trains the model at the typical corner and runs the whole transistor lane with the logic's codes, through `signoff sim` |
 | `make test` | Runs the project's own tests (measurements, channel, RTL, model, co-simulation) |
 
-`make bench BENCH=clocks CORNER=slow` runs one bench at one corner (the clocks bench also needs `SIGNOFF_DUTY_I_PS` and `SIGNOFF_DUTY_Q_PS` outside signoff). `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make budget` prints the power budget worked out from the netlists, `make crossings` runs each block's short bench at the crossed corners, `make wires CORNER=fast` runs the lane bench with every wire load doubled, `make monitor-timing CORNER=slow` runs the monitor bench with every seed's monclk and mondes offset and timed, and `make replay-seed LANE=folder SEED=N CORNER=slow` replays a finished lane run's pads into the monitor front end of one mismatch seed (all outside CI).
+`make bench BENCH=clocks CORNER=slow` runs one bench at one corner (the clocks bench also needs `SIGNOFF_DUTY_I_PS` and `SIGNOFF_DUTY_Q_PS` outside signoff). `make signoff` runs the whole sign-off, as CI does after the tests (`.ci/run`). `make budget` prints the power budget worked out from the netlists, `make crossings` runs each block's short bench at the crossed corners, `make wires CORNER=fast` runs the lane bench with every wire load doubled, and `make replay-seed LANE=folder SEED=N CORNER=slow` replays a finished lane run's pads into the monitor front end of one mismatch seed (all outside CI).
 
 ## Slice ports
 
