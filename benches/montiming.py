@@ -468,8 +468,9 @@ def sweep(folder, name, targets_by_ph, offsets_by_ph, step=MAX_STEP, front=None,
 
 # Solver settings tried in turn while a deck finds no operating point: KLU found none for the
 # front end of one seed (seed 4 at typical), and at fast neither solver found one for seed 1 until
-# every node had a 1 Gohm shunt, which leaks under 1 nA.
-SOLVERS = (" klu", "", " klu rshunt=1e9")
+# every node had a 1 Gohm shunt, which leaks under 1 nA. Seed 2's near pass at fast found none
+# under KLU with the shunt either, and went through on the sparse solver with it.
+SOLVERS = (" klu", "", " klu rshunt=1e9", " rshunt=1e9")
 
 
 def deck_either_solver(folder, name, cells, body, stop, step, probes):

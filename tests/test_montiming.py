@@ -472,7 +472,7 @@ def test_a_deck_without_an_operating_point_runs_again_on_the_sparse_solver(monke
     assert solvers == [" klu", ""]
 
 
-def test_the_last_solver_shunts_every_node_and_then_the_sweep_stops(monkeypatch):
+def test_the_last_solvers_shunt_every_node_and_then_the_sweep_stops(monkeypatch):
     solvers = []
 
     def deck(folder, name, cells, body, stop, step, probes, from_zero=False, options="", solver=" klu"):
@@ -482,7 +482,7 @@ def test_the_last_solver_shunts_every_node_and_then_the_sweep_stops(monkeypatch)
     monkeypatch.setattr(montiming, "deck", deck)
     with pytest.raises(montiming.spice.SimError):
         montiming.deck_either_solver("f", "near", "", [], 1e-9, 1e-12, [])
-    assert solvers == [" klu", "", " klu rshunt=1e9"]
+    assert solvers == [" klu", "", " klu rshunt=1e9", " rshunt=1e9"]
 
 
 def test_any_other_deck_failure_stops_the_sweep(monkeypatch):
