@@ -39,8 +39,8 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Monitor DAC reach at the pads | 320 mV or more | 341.5 mV | 351.9 mV | 363.2 mV | monitor, schematic |
 | Threshold scan against the model's pad eye | 20 % or less | 1.2 % | 0.6 % | 0.03 % | model |
 | Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 (1.65 mV at worst) | 0 (3.26 mV) | 0 (3.50 mV) | lane, schematic replay |
-| Monitor sampling instant against the middle of the pad UI, pads stepped through the front end (project row) | 10 ps or less | +3.25 ps | -1.75 ps | -4.75 ps | monitor, schematic |
-| Monitor capture margin against rising ckdiv4, four phase settings (project row) | 200 ps or more | 220 ps | 229 ps | 238 ps | monitor, schematic |
+| Monitor sampling instant against the middle of the pad UI, pads stepped through the front end, worst of nominal devices and 20 seeds (project row) | 10 ps or less | +7.75 ps | -6.25 ps | -8.75 ps | monitor, schematic |
+| Monitor capture margin against rising ckdiv4, four phase settings, worst of nominal devices and 20 seeds (project row) | 200 ps or more | 207.5 ps | 216.9 ps | 227.6 ps | monitor, schematic |
 | Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 414.9 mVppd | 397.9 mVppd | not rerun | driver |
 | Swing over 20 mismatch seeds, worst | 300 mVppd or more at slow | 389.0 mVppd | 340.9 mVppd | 305.9 mVppd | mismatch, schematic |
 | Largest de-emphasis | 8 dB or more at slow | 9.41 dB | 9.50 dB | not rerun | driver |
@@ -49,9 +49,9 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Flow rows | | not built | | | |
 
-The figures above are from `.ci/run` on a clean clone of commit 55d158f with an empty HOME and nothing else on the machine, which took 31.4 minutes on 8 cores, printed 175 CPU minutes and ended SIGNOFF OPEN with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the clean-clone CI run of commit 6c9d4b8, whose clock path is the one of this tree. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
+The figures above are from `.ci/run` on a clean clone of commit 55d158f with an empty HOME and nothing else on the machine, which took 31.4 minutes on 8 cores, printed 175 CPU minutes and ended SIGNOFF OPEN with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The two monitor timing rows, which now take every seed's monclk and mondes offsets as well, come from the monitor bench alone on commit 112403e at slow and typical and f640f71 at fast (doc/notes/monitor-timing-mismatch.md). The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the clean-clone CI run of commit 6c9d4b8, whose clock path is the one of this tree. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
 
-Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the monitor bench's CPU at fast against its budget a run, the monitor's timing with every monclk and mondes device offset (run outside CI, where one seed at slow still puts the deserialiser's words out of order), and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run whole at the crossed corners.
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, the monitor bench's CPU at every corner against its budget a run (40 to 60 CPU minutes, with every seed timed), and the stretch rows of the slow lane with doubled wire loads, whose run fails its own settling check. The monitor has not been run whole at the crossed corners.
 
 ### Mismatch and the monitor's DAC
 

@@ -134,7 +134,7 @@ Bench `serialiser`: div and ser16to4 with two mux4 and two pre-drivers as their 
 
 ## Pad monitor
 
-The monitor reads the pads through swap gates, a resistive level shift and the shared StrongARM. Each pad passes a transmission gate (monswap) and a 2.7k series resistor to the sa input, which a 2k resistor pulls to vdd. A 7-bit current-steering DAC (mondac) sinks 128 units of 0.87 uA between the two sa inputs through one cascode a side, so a code moves the threshold by about 5.5 mV at the pads. The unit is 1/30 of the current that a small loop forces through a resistor of the same kind as the level shift's, with 0.37 vdd across it, so the step follows vdd and not rfactor. The monitor clock (monclk) selects phase ph and phase ph + 1 and blends them 4 to 3, so the sa decides once per 160 ps in the middle of slot ph at the pad. The deserialiser (mondes) takes each decision through a latch that is open while the monitor clock is low, shifts four decisions and loads mon[3:0] on the monitor clock once every four, at the edge furthest from rising ckdiv4 for the chosen ph. The scan (tscan in the logic) places each swap state's edge midway between its last clean code and its first hit, and takes the midpoint of the two states, which cancels the sa's offset.
+The monitor reads the pads through swap gates, a resistive level shift and the shared StrongARM. Each pad passes a transmission gate (monswap) and a 2.7k series resistor to the sa input, which a 2k resistor pulls to vdd. A 7-bit current-steering DAC (mondac) sinks 128 units of 0.87 uA between the two sa inputs through one cascode a side, so a code moves the threshold by about 5.5 mV at the pads. The unit is 1/30 of the current that a small loop forces through a resistor of the same kind as the level shift's, with 0.37 vdd across it, so the step follows vdd and not rfactor. The monitor clock (monclk) selects phase ph and phase ph + 1 and blends them 4 to 3, so the sa decides once per 160 ps in the middle of slot ph at the pad. The deserialiser (mondes) takes each decision through a latch that is open while the monitor clock is low, shifts four decisions and loads mon[3:0] on the monitor clock once every four, through a load select that its counter decodes a cycle ahead and registers, at the edge furthest from rising ckdiv4 for the chosen ph. The scan (tscan in the logic) places each swap state's edge midway between its last clean code and its first hit, and takes the midpoint of the two states, which cancels the sa's offset.
 
 | Port | Function |
 |---|---|
@@ -147,7 +147,7 @@ The monitor reads the pads through swap gates, a resistive level shift and the s
 | iref | 25 uA reference |
 | mon[3:0] | four decisions 4 UI apart, mon[0] the earliest, each held 640 ps |
 
-Bench `monitor`, schematic, 20 fixed mismatch seeds on every swap, DAC and sa device (sigma_vt = 30 mV / sqrt(fins), resistors ideal), sampling instant and capture margin on nominal devices:
+Bench `monitor`, schematic, 20 fixed mismatch seeds on every swap, DAC, sa, monclk and mondes device (sigma_vt = 30 mV / sqrt(fins), resistors ideal). The sampling instant and the capture margin are the worst over the nominal devices and every seed:
 
 | Figure | slow | typical | fast | Limit |
 |---|---|---|---|---|
@@ -156,15 +156,17 @@ Bench `monitor`, schematic, 20 fixed mismatch seeds on every swap, DAC and sa de
 | sa offset at the pads before swap averaging, sigma | 21.9 mV | 23.9 mV | 27.2 mV | |
 | DAC step, mean | 5.41 mV | 5.59 mV | 5.77 mV | |
 | DAC range | -345.9 to +341.5 mV | -357.5 to +351.9 mV | -369.5 to +363.2 mV | +-320 mV |
-| Sampling instant after the rising edge of phase ph, pads stepped through the front end | 52.5 ps | 42.6 ps | 35.6 ps | |
+| Sampling instant after the rising edge of phase ph, pads stepped through the front end, nominal devices | 52.5 ps | 42.6 ps | 36.1 ps | |
 | Mux-to-pad delay, mean over the pad crossings | 29.3 ps | 24.4 ps | 20.3 ps | |
-| Sampling instant against the middle of the pad UI | +3.25 ps | -1.75 ps | -4.75 ps | 10 ps (project row) |
-| Capture margin of mon[3:0] against rising ckdiv4, worst of four ph | 219.8 ps | 229.0 ps | 238.1 ps | 200 ps (project row) |
+| Sampling instant against the middle of the pad UI, nominal devices | +3.25 ps | -1.75 ps | -4.25 ps | |
+| Sampling instant against the middle of the pad UI, worst of nominal and 20 seeds (seed) | +7.75 ps (14) | -6.25 ps (19) | -8.75 ps (19) | 10 ps (project row) |
+| Capture margin of mon[3:0] against rising ckdiv4, worst of four ph, nominal devices | 218.8 ps | 225.7 ps | 234.8 ps | |
+| Capture margin, worst of nominal and 20 seeds (seed) | 207.5 ps (14) | 216.9 ps (14) | 227.6 ps (14) | 200 ps (project row) |
 | Front-end power | 0.118 mW | 0.148 mW | 0.195 mW | 0.1 mW for the monitor (plan) |
 
-The figures are from runs of the monitor bench on the circuits of commit 55d158f (`signoff sim signoff/llavo.toml monitor --corner X`, notes monitor-dac-reach.md, monitor-front-end.md, monitor-clock.md and monitor-timing-mismatch.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The scan converts codes through the levels characterised at the corner. The step moves by -4.5 and +4.6 % with vdd at -5 and +5 %, and by -2.2 to +2.9 % with rfactor from 1.2 to 0.8 (static operating points, note monitor-dac-reach.md), where the earlier DAC moved by 16 %. The DAC's loop raised the front end's power from 0.126 to 0.148 mW at typical. In the lane the whole monitor draws more than the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5.5 mV step from that resistance sets the DAC current.
+The offset, DAC and power figures are from runs of the monitor bench on the circuits of commit 55d158f, and the timing figures from the monitor bench on commit 112403e at slow and typical and f640f71 at fast, which gave the same offset and DAC figures (`signoff sim signoff/llavo.toml monitor --corner X`, notes monitor-dac-reach.md, monitor-front-end.md, monitor-clock.md and monitor-timing-mismatch.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The scan converts codes through the levels characterised at the corner. The step moves by -4.5 and +4.6 % with vdd at -5 and +5 %, and by -2.2 to +2.9 % with rfactor from 1.2 to 0.8 (static operating points, note monitor-dac-reach.md), where the earlier DAC moved by 16 %. The DAC's loop raised the front end's power from 0.126 to 0.148 mW at typical. In the lane the whole monitor draws more than the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5.5 mV step from that resistance sets the DAC current.
 
-The sampling instant moved 2.5 to 3.0 ps later against the sweep that stepped the sa inputs directly, the delay of the swap gates and the level shift. With every monclk and mondes device offset as well (`make monitor-timing`, outside CI, rising-edge first stage), the seeds' instants reached -5.75, +7.25 and -8.25 ps at typical, slow and fast, and at slow the deserialiser put its words out of order on 6 of 20 seeds. With the din latch of this tree the nominal devices keep their words in order at every corner, but seed 4 at slow still put its words out of order in a run that was stopped before the other seeds were reported, and a scratch capture run traced it to a setup miss of one output register, whose load pulse comes too late at slow (signoff/pending, note monitor-timing-mismatch.md).
+The sampling instant moved 2.5 to 3.0 ps later against the sweep that stepped the sa inputs directly, the delay of the swap gates and the level shift. Every seed's monclk and mondes devices are offset and timed in the bench's own run, and every seed keeps the deserialiser's words in order at every ph and corner. Before the load select was registered, the load pulse came too late at slow, and with the first stage on the rising clk edge 6 of 20 seeds put their words out of order there. The seeds' instants spread over 5.75, 9.5 and 7.5 ps at slow, typical and fast, mostly with their clk (note monitor-timing-mismatch.md). The capture runs change their stand-in for the sa's output at the sa's own delay, which the instant sweep measures (outp rises 37.6 ps and falls 28.0 ps after clk at slow on nominal devices).
 
 ### Scan on the model
 
@@ -218,13 +220,13 @@ CPU seconds of each bench run as the bench printed them (its own process and its
 | lane | 3 corners, and 2 with doubled wire loads | 1070 s (slow), 1173 s (typical), 1463 s (fast, 1.5 ps deck), 850 s (slow, doubled loads, stopped by its settling check), 916 s (typical, doubled loads) | 40 CPU min | lane deck with the model eye and the monitor's instant beside it, scan replay, training |
 | clocks | 12 | 149 to 241 s | 5 CPU min | coarse and fine passes, and the UI widths deck in the cases that need it |
 | model | 3 | 269 s (slow), 265 s (typical), 293 s (fast) | 5 CPU min | training, scan with its monitor levels, detector check |
-| monitor | 3 | 287 s (slow), 291 s (typical), 381 s (fast) | 5 CPU min | 20 mismatch seeds, capture margins, sampling instant at four phase settings |
+| monitor | 3 | 287 s (slow), 291 s (typical), 381 s (fast) | 5 CPU min | 20 mismatch seeds, capture margins, sampling instant at four phase settings, nominal timing only |
 | mismatch | 3 | 16 s (slow), 11 s (typical), 13 s (fast) | 8 CPU min, 2 for the driver's part | 20 seeds of the driver's operating point |
 | serialiser | 3, and 3 for the planted fault | 137 to 145 s; 118 to 140 s with the fault | 5 CPU min | |
 | driver | 1 | 54 s | 3 CPU min | |
 | logic | 1 | 28 s | 2 CPU min | |
 
-The benches printed 175 CPU minutes with the fault, the slow doubled-wire lane included. The monitor at fast is the one run over its budget (signoff/pending). Against the run of 9935f0d (about 315 CPU minutes, 56.2 minutes), every bench cost 30 to 50 % less CPU, the clocks runs 149 to 241 s against 279 to 474 s and the typical lane 1173 s against 2026 s, although their decks changed little. As in earlier runs, the machine moved the CPU that the same decks take, so the margin under the budget is smaller than these figures suggest. The levers and the order in which signoff starts the runs are in doc/notes/ci-time.md.
+The benches printed 175 CPU minutes with the fault, the slow doubled-wire lane included. The monitor at fast is the one run over its budget (signoff/pending). The monitor bench now times every seed's monclk and mondes in its run as well, and printed 2399, 2719 and 3625 CPU s at slow, typical and fast on commits 112403e and f640f71 (bench runs alone, note monitor-timing-mismatch.md), against its 5 CPU minutes. The whole CI has not been run with it. Against the run of 9935f0d (about 315 CPU minutes, 56.2 minutes), every bench cost 30 to 50 % less CPU, the clocks runs 149 to 241 s against 279 to 474 s and the typical lane 1173 s against 2026 s, although their decks changed little. As in earlier runs, the machine moved the CPU that the same decks take, so the margin under the budget is smaller than these figures suggest. The levers and the order in which signoff starts the runs are in doc/notes/ci-time.md.
 
 ## Crossed corners
 

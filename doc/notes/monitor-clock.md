@@ -31,7 +31,7 @@ The deserialiser (mondes) shifts din into four flip-flops on rising clk. din is 
 
 The target for every ph is the mean over all pad crossings of the run plus half a UI. The crossings fall into two groups about 2.5 ps apart, depending on the bits before them, and with 36 bits one slot may hold only one group (at typical slot 3 has only the late group and slot 2 only the early one). The slot means therefore spread from 23.7 to 28.5 ps at typical by the pattern, not by the slot. The clock delay itself is equal for the four ph within 0.02 ps. The error against each slot's own mean is still reported as `sample_from_slot_middle_ps`.
 
-`capture_margins` makes one short run for each ph. Each run holds ideal phases, the real monclk, the real mondes and the real divider on ck0, with rstn released at 0.4 ns with a 30 ps ramp as in the lane. rstn is driven stiffly rather than through the lane's 1 kohm, because that node stopped the transient with a time step too small. The runs start from zero with the supply ramped over 100 ps, because the latches have many operating points and the operating point did not converge. They use Gear integration and a 3 ps maximum step (see the open points), and each stops at the ck0 rise that follows the last ckdiv4 rise it reads. In these runs ck180 and ck270 are the complements of ck0 and ck90 taken from controlled sources, because four pulse sources put pairs of breakpoints a rounding error apart. `sample_instant` keeps four pulse sources, because its operating point failed with the controlled sources. The sa is replaced by an ideal CMOS din that changes 83 ps after each rise of phase ph and carries a known PRBS7 stretch. clk rises 35 to 55 ps after that edge, so din stands for an sa output that settles 28 to 48 ps after clk. Each run covers 3.46 ns. The words read at the rising ckdiv4 edges from the third one on must match the din stream at exactly one alignment, so a swapped bit order or a slip of one decision fails. The runs also give the time between the clk edge that samples ckdiv4 and the nearest ckdiv4 edge (`marker_gap_ps`). A run counts as settled when clk and ckdiv4 keep their place against the phases within 2 ps over the window.
+`capture_margins` makes one short run for each ph. Each run holds ideal phases, the real monclk, the real mondes and the real divider on ck0, with rstn released at 0.4 ns with a 30 ps ramp as in the lane. rstn is driven stiffly rather than through the lane's 1 kohm, because that node stopped the transient with a time step too small. The runs start from zero with the supply ramped over 100 ps, because the latches have many operating points and the operating point did not converge. They use Gear integration and a 3 ps maximum step (see the open points), and each stops at the ck0 rise that follows the last ckdiv4 rise it reads. In these runs ck180 and ck270 are the complements of ck0 and ck90 taken from controlled sources, because four pulse sources put pairs of breakpoints a rounding error apart. `sample_instant` keeps four pulse sources, because its operating point failed with the controlled sources. The sa is replaced by an ideal CMOS din that carries a known PRBS7 stretch. It changed 83 ps after each rise of phase ph at first, and now changes at the sa's own delay, which the instant sweep measures (note on monitor timing under mismatch, section on din at the sa's own delay). Each run covers 3.46 ns. The words read at the rising ckdiv4 edges from the third one on must match the din stream at exactly one alignment, so a swapped bit order or a slip of one decision fails. The runs also give the time between the clk edge that samples ckdiv4 and the nearest ckdiv4 edge (`marker_gap_ps`). A run counts as settled when clk and ckdiv4 keep their place against the phases within 2 ps over the window.
 
 ## Results
 
