@@ -442,7 +442,7 @@ def code_source(name, codes, bit, vdd, joins):
 
 
 def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, table,
-         voltages=None, operating_point=False):
+         voltages=None, operating_point=False, options=None):
     """One transient: an own front end for every search, each replaying its codes in turn.
 
     The deck starts from its operating point rather than from zero. The DAC's reference carries
@@ -477,11 +477,12 @@ def deck(header, cells, front, ports, nets, plans, vdd, tstop, joins, step, tabl
         saved += [f"v(xfe{k}.{net})" for net in (clk, outp, outn)] + [f"v(xfe{k}.{DAC_BIAS})"]
     if voltages:
         lines += [f".nodeset v({name})={value:.9g}" for name, value in voltages.items()]
+    options = f".options{options or SOLVERS[0]}"
     if operating_point:
-        lines += [".options klu rshunt=1e12", ".control", "op", f'echo "{POINT_MARKS[0]}"', "print all",
+        lines += [options, ".control", "op", f'echo "{POINT_MARKS[0]}"', "print all",
                   f'echo "{POINT_MARKS[1]}"', ".endc", ".end"]
         return "\n".join(lines) + "\n", []
-    lines += [".options klu rshunt=1e12",
+    lines += [options,
               ".control",
               f"set xtrtol={lane.XTRTOL}",
               f"tran {step:.3g} {lane.run_stop(tstop, step):.6g} 0 {step:.3g}",
@@ -546,6 +547,28 @@ def unique_times(data):
     return {name: np.asarray(values)[keep] for name, values in data.items()}
 
 
+# Solver settings tried in turn while a deck finds no operating point. At fast the round deck of
+# four searches found none under KLU with the 1 Tohm shunt, and went through at once with 1 Gohm,
+# which leaks under 1 nA. The sparse solver took 82 CPU s to fail on the same deck.
+SOLVERS = (" klu rshunt=1e12", " klu rshunt=1e9", " rshunt=1e9")
+
+
+def run_either_solver(folder, name, make_deck, tstop=None, check=None):
+    """Run the deck that make_deck(options) writes under each of SOLVERS in turn until one finds
+    its operating point, and return the log. check (on the log) may raise SimError as well."""
+    for k, options in enumerate(SOLVERS):
+        try:
+            log = spice.run(folder, name, make_deck(options), tstop=tstop)
+            if check:
+                check(log)
+            return log
+        except spice.SimError as error:
+            if "operating point" not in str(error).lower() or k == len(SOLVERS) - 1:
+                raise
+            print(f"replay: {name}: no operating point with options{options}, "
+                  f"run again with options{SOLVERS[k + 1]}", file=sys.stderr, flush=True)
+
+
 def replay_step(corner):
     return REPLAY_STEP.get(corner) or lane.MAX_STEP.get(corner, lane.DEFAULT_STEP)
 
@@ -572,11 +595,14 @@ def replay_round(folder, number, recording, plans, front, vdd, delay, step=None,
     # Else the lane's step. At fast, 1.5 ps found the same codes and edges as 1 ps on one recording.
     step = step or replay_step(spice.corner())
     if point_only:
-        point, _ = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table,
-                        operating_point=True)
-        return split_point(usable_point(spice.run(folder, f"replay{number}_op.sp", point), number), len(plans))
-    text_deck, saved = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table, voltages)
-    spice.run(folder, f"replay{number}.sp", text_deck, tstop=tstop)
+        log = run_either_solver(folder, f"replay{number}_op.sp", lambda options: deck(
+            header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table, operating_point=True,
+            options=options)[0], check=lambda log: usable_point(log, number))
+        return split_point(usable_point(log, number), len(plans))
+    saved = deck(header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table, voltages)[1]
+    run_either_solver(folder, f"replay{number}.sp", lambda options: deck(
+        header, cells, text, ports, nets, plans, vdd, tstop, joins, step, table, voltages, options=options)[0],
+        tstop=tstop)
     data = unique_times(spice.read_wrdata(folder / table.replace(".txt", ".dat"), saved))
     t = data["time"]
 

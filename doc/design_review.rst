@@ -213,7 +213,7 @@ Findings
      - Serious
      - The sweep steps the pads through the real front end; the DAC's unit current tracks its resistor; tscan places each edge midway between the last clean and the first hit code.
      - monitor_sample_point, monitor_range, a replay at slow with the worst seed's offsets.
-     - Partly (the DAC's unit current is a fraction of vdd over a resistor of its own kind, reach 341.5 to 363.2 mV; the instant is swept at the pads through the front end; the slow replay with the worst seed, seed 18, missed no edge; the seeds' timing runs outside CI and finds the deserialiser out of order on some seeds at slow, in the pending list)
+     - Yes (the DAC's unit current is a fraction of vdd over a resistor of its own kind, reach 341.5 to 363.2 mV; the instant is swept at the pads through the front end; the slow replay with the worst seed, seed 18, missed no edge; the monitor bench times every seed with monclk and mondes offset in the sign-off run, and with the registered load of the deserialiser every seed keeps its words in order, worst instants +7.75, -6.25 and -8.75 ps and least capture margins 207.5, 216.9 and 227.6 ps at slow, typical and fast, monitor bench runs of 112403e and f640f71)
    * - R30
      - The dcc's gain follows cfactor alone: range 5.1 ps at ss with R and C at 0.8, step 0.62 ps at ff with R and C at 1.2.
      - Serious
@@ -327,4 +327,4 @@ Findings
      - Minor
      - Measure the drift between samples a PRBS period apart, with the limit scaled to the span, so the check stays no looser than 1 % across the window.
      - Tests of the drift measure in tests/test_lanemeas.py (a ramp caught, a settled signal with heavy ISI passed); the stretch rows at slow with doubled wire loads in the sign-off.
-     - Partly (the period check and its tests exist; the slow doubled-wire lane still fails it at 1.27 and 2.47 %, so the stretch rows at slow stay unmeasured, in the pending list)
+     - Yes (the period check and its tests exist; the doubled-wire lanes compare twins four periods, 508 UI, apart over 640 bits, which share slot and bits; the slow doubled lane passed at 0.50 and 0.21 % with 31.5 mV and 0.645 UI, lane bench run of 98d7a48, and signoff prints both stretch rows at slow)

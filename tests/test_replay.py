@@ -593,3 +593,51 @@ def test_replay_refuses_a_seed_the_monitor_bench_does_not_run(monkeypatch):
     monkeypatch.setattr(sys, "argv", ["replay.py", "--lane-folder", "nowhere", "--seed", "99"])
     with pytest.raises(MeasureError):
         replay.main()
+
+
+# SOLVER FALLBACK
+
+def fake_solver_runs(monkeypatch, outcomes):
+    """spice.run that answers each call in turn, raising where an outcome is an error text."""
+    calls = []
+
+    def run(folder, name, text, tstop=None, timeout=None):
+        calls.append(text)
+        outcome = outcomes[len(calls) - 1]
+        if outcome.startswith("Error"):
+            raise replay.spice.SimError(outcome)
+        return outcome
+    monkeypatch.setattr(replay.spice, "run", run)
+    return calls
+
+
+def test_a_deck_without_an_operating_point_runs_again_under_the_next_solver(monkeypatch):
+    calls = fake_solver_runs(monkeypatch, ["Error: The operating point could not be simulated successfully.", "log"])
+    log = replay.run_either_solver("folder", "replay1.sp", lambda options: f".options{options}")
+    assert log == "log"
+    assert calls == [".options klu rshunt=1e12", ".options klu rshunt=1e9"]
+
+
+def test_a_garbled_point_counts_as_none_found(monkeypatch):
+    calls = fake_solver_runs(monkeypatch, ["no marks", "log"])
+
+    def check(log):
+        if log == "no marks":
+            raise replay.spice.SimError("replay1: no usable operating point: no marks")
+    assert replay.run_either_solver("folder", "replay1_op.sp", lambda options: options, check=check) == "log"
+    assert len(calls) == 2
+
+
+def test_another_failure_is_not_retried(monkeypatch):
+    calls = fake_solver_runs(monkeypatch, ["Error: timestep too small at 2.1 ns", "log"])
+    with pytest.raises(replay.spice.SimError, match="timestep"):
+        replay.run_either_solver("folder", "replay1.sp", lambda options: options)
+    assert len(calls) == 1
+
+
+def test_no_operating_point_under_any_solver_fails(monkeypatch):
+    failure = "Error: The operating point could not be simulated successfully."
+    calls = fake_solver_runs(monkeypatch, [failure] * 3)
+    with pytest.raises(replay.spice.SimError, match="operating point"):
+        replay.run_either_solver("folder", "replay1.sp", lambda options: options)
+    assert calls == list(replay.SOLVERS)

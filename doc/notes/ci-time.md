@@ -2,6 +2,23 @@
 
 Every bench computes what its rows read in its own run folder and reads nothing that another bench or an earlier run made. The CI budget is 360 CPU minutes, the planted fault included, and 60 minutes on 8 cores, with no bench run over 40 minutes of wall time. A landing must finish within 120 minutes.
 
+## Clean-clone run of commit e060296
+
+This tree times every monitor seed's monclk and mondes in the sign-off run, registers the deserialiser's load select, and runs the doubled-wire lanes over 640 compared bits. `.ci/run` on a clean clone with the shared documents beside it and an empty HOME took 51.6 minutes and ended SIGNOFF FAIL with exit 1, because the fast lane stopped in its scan replay (no operating point, note on the scan replay), so its rows gave no value. Every other row met before was met again, the two stretch rows at slow with doubled wire loads were measured (31.54 mV against 30 mV, 0.645 UI), and the planted fault was caught.
+
+| Bench | CPU s a run |
+|---|---|
+| monitor | 2977, 3280, 4033 (slow, typical, fast) |
+| lane, drawn loads | 1002, 1106, 1325 (fast stopped in its replay) |
+| lane, doubled loads | 1307, 1392 (slow, typical) |
+| model | 256, 254, 299 |
+| clocks | 148 to 224 (12 runs) |
+| serialiser | 120, 129, 131 |
+| mismatch, driver, logic | 15 to 18, 31, 33 |
+| fault (serialiser, three corners) | 105 to 111 |
+
+The benches printed 336 CPU minutes. The monitor takes 171 of them, against 16 in the run of 55d158f, and its seeds cost about 20 % more here than in runs of the bench alone (2399, 2719 and 3625 s), since three monitor benches ran four seeds each beside the lanes on 8 cores. With the fast lane's replay the total would be about 340 CPU minutes, close to the 360 of the budget, so the kernel's count of the whole run may pass it.
+
 ## Clean-clone run of commit 55d158f
 
 This tree adds the mismatch bench (the driver's part), the tail DAC sized for matching, the monitor DAC's resistor loop, the instant swept through the monitor's front end, the din latch of the deserialiser and the period settling check. The monitor's seeds are timed outside CI (`make monitor-timing`), since they cost about 40 CPU minutes a corner. `.ci/run` on a clean clone with the shared documents beside it, an empty HOME and nothing else on the machine took 31.4 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests about 1, the sign-off stage 28.3 and the planted fault 2.3. Every row met before was met again.

@@ -135,3 +135,9 @@ Replay alone on the recordings of that CI run's lanes, with the midpoint rule (s
 | fast | 1.97 mV | 2.18 mV | 0 | 598 s |
 
 A positive lower error lies inside the eye. The first-hit codes are unchanged (slow 76, 52 and 53, 74), since only the conversion moved.
+
+## No operating point for a round at fast
+
+Symptom: in the clean-clone CI run of e060296 the fast lane stopped in its replay. Round 1's deck of all four searches found no operating point under KLU with the 1 Tohm shunt, then the first search alone found none from a zero start, and the round in one deck failed the same way ("Transient op failed, timestep too small", trouble with node padp0). So the lane printed none of its rows at fast. The tree had just added the din latch's two gates to the replay's clock loads, each with a never-on holder of its own.
+
+Fix: every replay deck, the operating-point deck included, now runs under KLU with the 1 Tohm shunt, then KLU with a 1 Gohm shunt, then the sparse solver with 1 Gohm, until one finds its point (`replay.run_either_solver`), and prints on stderr each time it moves on. A garbled point counts as none found. The same round-1 operating-point deck of that run solved at once under KLU with 1 Gohm (0.6 CPU s), and in 1.8 CPU s under the sparse solver with 1 Gohm, while the sparse solver with 1 Tohm failed after 82 CPU s, so that setting is not tried. A 1 Gohm shunt leaks under 1 nA a node. The replay of that run's recorded fast pads with the fix (`benches/replay.py --lane-folder` on the run's train_lane, SIGNOFF_CORNER=fast, schematic, 179 CPU s) took the second setting in round 1 and missed no edge, with a worst distance of 3.60 mV (lower edge) against 8.5 mV.
