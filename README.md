@@ -37,8 +37,8 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Detector decisions disagreeing with the model (project row) | 0 | 0 of 18 | 0 of 18 | 0 of 18 | model, schematic against model |
 | Monitor's residual offset after swap averaging, worst of 20 seeds | 6 mV or less | 3.25 mV | 3.00 mV | 3.12 mV | monitor, schematic |
 | Monitor DAC reach at the pads | 320 mV or more | 341.5 mV | 351.9 mV | 363.2 mV | monitor, schematic |
-| Threshold scan against the model's pad eye | 20 % or less | 1.2 % | 0.6 % | 0.03 % | model |
-| Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 (1.65 mV at worst) | 0 (3.26 mV) | 0 (3.50 mV) | lane, schematic replay |
+| Threshold scan against the model's pad eye | 20 % or less | 1.2 % | 0.6 % | 0.27 % | model |
+| Pad eye edges the transistor scan misses by more than 8.5 mV | 0 | 0 (1.65 mV at worst) | 0 (3.26 mV) | 0 (3.60 mV) | lane, schematic replay |
 | Monitor sampling instant against the middle of the pad UI, pads stepped through the front end, worst of nominal devices and 20 seeds (project row) | 10 ps or less | +7.75 ps | -6.25 ps | -8.75 ps | monitor, schematic |
 | Monitor capture margin against rising ckdiv4, four phase settings, worst of nominal devices and 20 seeds (project row) | 200 ps or more | 207.5 ps | 216.9 ps | 227.6 ps | monitor, schematic |
 | Swing into 100 ohm, all segments on cursor | 300 mVppd or more at slow | 414.9 mVppd | 397.9 mVppd | not rerun | driver |
@@ -49,7 +49,7 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 | Logic bench failures / cases, reset unknowns | 0 failures, 5 cases or more, 0 unknowns | 0 failures in 16 cases, 0 unknowns | | | logic (Icarus, model) |
 | Flow rows | | not built | | | |
 
-The figures above are from `.ci/run` on a clean clone of commit 55d158f with an empty HOME and nothing else on the machine, which took 31.4 minutes on 8 cores, printed 175 CPU minutes and ended SIGNOFF OPEN with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The two monitor timing rows, which now take every seed's monclk and mondes offsets as well, come from the monitor bench alone on commit 112403e at slow and typical and f640f71 at fast (doc/notes/monitor-timing-mismatch.md). The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the clean-clone CI run of commit 6c9d4b8, whose clock path is the one of this tree. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
+The figures above are from `.ci/run` on a clean clone of commit 8bcc6cc with an empty HOME and nothing else on the machine, which took 53.8 minutes on 8 cores, printed 353 CPU minutes and ended SIGNOFF OPEN, exit 0, with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The two monitor timing rows take every seed's monclk and mondes offsets as well (doc/notes/monitor-timing-mismatch.md). The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the clean-clone CI run of commit 6c9d4b8, whose clock path is the one of this tree. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
 
 Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, and the monitor bench's CPU at every corner against its budget a run (50 to 67 CPU minutes in the CI run of e060296, with every seed timed), which brings the whole CI close to its 360 CPU minutes. The monitor has not been run whole at the crossed corners.
 
@@ -71,12 +71,12 @@ Every wire load doubled (wirescale 2), lane bench with the bench's clock errors 
 
 | Figure | slow, drawn | slow, doubled | typical, drawn | typical, doubled | fast, drawn | fast, doubled |
 |---|---|---|---|---|---|---|
-| Errors / bits | 0 / 259 | 0 / 259 | 0 / 260 | 0 / 259 | 0 / 256 | 0 / 256 |
-| Eye height | 49.7 mV | 32.8 mV | 71.9 mV | 71.0 mV | 79.1 mV | 78.6 mV |
-| Eye width | 0.87 UI | 0.67 UI | 0.88 UI | 0.88 UI | 0.87 UI | 0.87 UI |
-| Energy | 0.303 pJ/bit | 0.307 pJ/bit | 0.341 pJ/bit | 0.343 pJ/bit | 0.400 pJ/bit | 0.402 pJ/bit |
+| Errors / bits | 0 / 259 | 0 / 640 | 0 / 260 | 0 / 640 | 0 / 256 | 0 / 637 |
+| Eye height | 49.7 mV | 31.5 mV | 71.9 mV | 71.0 mV | 77.4 mV | 76.9 mV |
+| Eye width | 0.87 UI | 0.65 UI | 0.88 UI | 0.88 UI | 0.87 UI | 0.86 UI |
+| Energy | 0.303 pJ/bit | 0.306 pJ/bit | 0.341 pJ/bit | 0.343 pJ/bit | 0.396 pJ/bit | 0.398 pJ/bit |
 
-The slow and typical columns are from the CI run named above, the fast columns from the lane bench at fast on commit 1cb0692, before the tail DAC and monitor DAC changes (the CI run's fast lane at drawn loads read 77.4 mV, 0.87 UI and 0.396 pJ/bit). The slow doubled run failed its own settling check, which now compares each far-end sample with its twin a PRBS7 period later (1s 1.39 %, 0s 2.33 % against 1 %), so signoff took no figure from it and the two stretch rows at slow stay unmeasured. Its figures here are read from that run's data (`benches/lane.py --measure-only`), and its 32.8 mV would meet the 30 mV stretch row. A longer run of the same deck shows that link settled within 0.43 % over the window, but with doubled loads the pad's slots alternate long and short, and every comparison over 127 UI then scatters by about 1 to 2 % (doc/notes/lane-slow-settling.md). The doubled-wire lanes now compare twins four periods (508 UI) apart over 640 bits, and in the lane bench at slow on commit 98d7a48 the doubled lane passed that check (1s 0.50 %, 0s 0.21 %) with 0 errors, 31.5 mV and 0.645 UI, so signoff measures both stretch rows. Doubling the loads costs 17 mV and 0.20 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), and about 1 mV at typical.
+The slow and typical columns are from the clean-clone CI run of commit 8bcc6cc, the fast columns from the lane bench at fast on commit f2ada18 (the CI runs no doubled lane at fast). The doubled-wire lanes compare 640 bits and check their settling on twins four PRBS7 periods (508 UI) apart, which share slot and bits, because with doubled loads the pad's slots alternate long and short, and every comparison over 127 UI scatters by about 1 to 2 % at slow (doc/notes/lane-slow-settling.md). The slow doubled lane passes that check (1s 0.50 %, 0s 0.22 %), so signoff measures both stretch rows, and its eye meets the 30 mV row by 1.5 mV. Over its first 259 bits the same run reads 32.8 mV and 0.67 UI, so the longer window, which shows every bit of the pattern in every slot, costs about 1.3 mV. Doubling the loads costs 18 mV and 0.22 UI at slow, almost all of it in the mux (doc/notes/doubled-wires.md), and about 1 mV at typical.
 
 ## Set-up and use
 

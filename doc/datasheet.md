@@ -81,17 +81,16 @@ Bench `lane`: PRBS7 from the RTL (rtl/prbs.sv through d_cosim on the transistor 
 
 Every column is from the clean-clone CI run of commit 55d158f, schematic with the logic's codes. Against the run of 6c9d4b8 the tail DAC sized for matching and the monitor's new DAC reference moved the eye by +0.1 mV at slow and typical and by -1.7 mV at fast, and the energy by +0.009, +0.003 and -0.004 pJ/bit. The bench's phases are sums of cosines of 25 ps trapezoids; the fast lane runs at a 1.5 ps maximum step, slow and typical at 2 ps (doc/notes/lane-cost-and-settling.md).
 
-With every wire load doubled, from the CI run of 55d158f at slow and typical and the lane bench at fast on commit 1cb0692 (before the tail DAC and monitor DAC changes):
+With every wire load doubled, from the clean-clone CI run of commit 8bcc6cc at slow and typical and the lane bench at fast on commit f2ada18:
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| Eye height, drawn and doubled | 49.7, 32.8 mV | 71.9, 71.0 mV | 79.1, 78.6 mV |
-| Eye width, drawn and doubled | 0.87, 0.67 UI | 0.88, 0.88 UI | 0.87, 0.87 UI |
-| Energy, drawn and doubled | 0.303, 0.307 pJ/bit | 0.341, 0.343 pJ/bit | 0.400, 0.402 pJ/bit |
+| Eye height, drawn and doubled | 49.7, 31.5 mV | 71.9, 71.0 mV | 77.4, 76.9 mV |
+| Eye width, drawn and doubled | 0.87, 0.65 UI | 0.88, 0.88 UI | 0.87, 0.86 UI |
+| Energy, drawn and doubled | 0.303, 0.306 pJ/bit | 0.341, 0.343 pJ/bit | 0.396, 0.398 pJ/bit |
+| Errors / bits, doubled | 0 / 640 | 0 / 640 | 0 / 637 |
 
-The slow run with doubled loads failed the lane's settling check (1s 1.39 %, 0s 2.33 % against 1 %, each sample against its twin a PRBS7 period later), so signoff took no figure from it and the stretch rows at slow are unmeasured. Its figures are read from the run's data (`benches/lane.py --measure-only`), and it printed its CPU on its stop path. Twins 508 UI apart in a longer run of the same deck show that link settled within 0.43 %, while every comparison over 127 UI scatters by about 1 to 2 % there, because the pad's slots alternate long and short (doc/notes/lane-slow-settling.md, doc/notes/doubled-wires.md).
-
-The doubled-wire lanes now compare twins four PRBS7 periods (508 UI) apart, which share slot and bits, over 640 compared bits. In the lane bench at slow on commit 98d7a48 the doubled lane passed that check (1s 0.50 %, 0s 0.21 %) with no error in 640 bits, 31.5 mV, 0.645 UI and 0.306 pJ/bit, so signoff measures both stretch rows, and the eye meets its 30 mV. The 640 bits show every bit of the pattern in every slot, and over the first 259 bits of the same run the eye reads 32.8 mV and 0.67 UI. Its bench printed 1179 CPU s.
+The doubled-wire lanes compare 640 bits and check their far-end settling on twins four PRBS7 periods (508 UI) apart, which share slot and bits. With doubled loads the pad's slots alternate long and short, so a twin one period later lands in another kind of slot, and that comparison scatters by about 1 to 2 % at slow over a 259-bit window (doc/notes/lane-slow-settling.md, doc/notes/doubled-wires.md). The slow doubled lane passes the four-period check (1s 0.50 %, 0s 0.22 %), so signoff measures both stretch rows, and the eye meets its 30 mV by 1.5 mV. Over the first 259 bits of the same run it reads 32.8 mV and 0.67 UI, so the longer window, which shows every bit of the pattern in every slot, costs about 1.3 mV.
 
 The model's far-end eye uses the lane's own eye definitions on a waveform built from characterised responses of the transistor data path and channel (doc/notes/eye-model.md). Its path run carries no monitor on the pads (about 4 fF a pad, 2 % of the pad capacitance). With the voltage noise at the sampler (0.32 mV rms at typical, 0.27 mV at slow, from .noise runs) and an upper estimate of the phase drivers' random jitter (0.57 ps rms at typical, 0.60 ps at slow, and 0.44 ps at fast from a run of the jitter deck alone, all from .noise runs), the model's eye at an estimated 1e-12 error rate (2 x 7.03 sigma taken off) was 68.4 mV and 0.74 UI at typical and 36.0 mV and 0.59 UI at slow, in eye-model runs before the pre-driver and mux changes. These are estimates from the model, and no bathtub is drawn yet.
 
@@ -166,7 +165,7 @@ Bench `monitor`, schematic, 20 fixed mismatch seeds on every swap, DAC, sa, monc
 | Capture margin, worst of nominal and 20 seeds (seed) | 207.5 ps (14) | 216.9 ps (14) | 227.6 ps (14) | 200 ps (project row) |
 | Front-end power | 0.118 mW | 0.148 mW | 0.195 mW | 0.1 mW for the monitor (plan) |
 
-The offset, DAC and power figures are from runs of the monitor bench on the circuits of commit 55d158f, and the timing figures from the monitor bench on commit 112403e at slow and typical and f640f71 at fast, which gave the same offset and DAC figures (`signoff sim signoff/llavo.toml monitor --corner X`, notes monitor-dac-reach.md, monitor-front-end.md, monitor-clock.md and monitor-timing-mismatch.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The scan converts codes through the levels characterised at the corner. The step moves by -4.5 and +4.6 % with vdd at -5 and +5 %, and by -2.2 to +2.9 % with rfactor from 1.2 to 0.8 (static operating points, note monitor-dac-reach.md), where the earlier DAC moved by 16 %. The DAC's loop raised the front end's power from 0.126 to 0.148 mW at typical. In the lane the whole monitor draws more than the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5.5 mV step from that resistance sets the DAC current.
+The offset, DAC and power figures are from runs of the monitor bench on the circuits of commit 55d158f, and the timing figures from the monitor bench on commit 112403e at slow and typical and f640f71 at fast, which gave the same offset and DAC figures. The clean-clone CI run of commit 8bcc6cc gave the same offset, DAC, instant and margin figures at every corner (`signoff sim signoff/llavo.toml monitor --corner X`, notes monitor-dac-reach.md, monitor-front-end.md, monitor-clock.md and monitor-timing-mismatch.md). The nominal levels behind the offset check are decided at the level and end codes (0, 34, 64, 94 and 127), and each seed searches its five other flips near its own offset at code 64. The scan converts codes through the levels characterised at the corner. The step moves by -4.5 and +4.6 % with vdd at -5 and +5 %, and by -2.2 to +2.9 % with rfactor from 1.2 to 0.8 (static operating points, note monitor-dac-reach.md), where the earlier DAC moved by 16 %. The DAC's loop raised the front end's power from 0.126 to 0.148 mW at typical. In the lane the whole monitor draws more than the 0.1 mW planned, because a 5 ps pole at the sa input asks for about 1.5k there and a 5.5 mV step from that resistance sets the DAC current.
 
 The sampling instant moved 2.5 to 3.0 ps later against the sweep that stepped the sa inputs directly, the delay of the swap gates and the level shift. Every seed's monclk and mondes devices are offset and timed in the bench's own run, and every seed keeps the deserialiser's words in order at every ph and corner. Before the load select was registered, the load pulse came too late at slow, and with the first stage on the rising clk edge 6 of 20 seeds put their words out of order there. The seeds' instants spread over 5.75, 9.5 and 7.5 ps at slow, typical and fast, mostly with their clk (note monitor-timing-mismatch.md). The capture runs change their stand-in for the sa's output at the sa's own delay, which the instant sweep measures (outp rises 37.6 ps and falls 28.0 ps after clk at slow on nominal devices).
 
@@ -215,20 +214,20 @@ The lane column is from the clean-clone CI run of commit 55d158f. The budget's p
 
 ## Bench CPU time
 
-CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 55d158f on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 31.4 minutes: set-up and tests about 1, the sign-off stage 28.3 and the planted fault 2.3. The budgets are the architecture's, in CPU minutes a run.
+CPU seconds of each bench run as the bench printed them (its own process and its children) in the clean-clone CI run of commit 8bcc6cc on 8 cores, with every bench side by side and nothing else on the machine. No bench reads another bench's results or an earlier run's. The whole of CI took 53.8 minutes: set-up and tests about 1, the sign-off stage 50.9 and the planted fault 2.1. The budgets are the architecture's, in CPU minutes a run.
 
 | Bench | Runs | CPU a run | CPU budget a run | Largest parts |
 |---|---|---|---|---|
-| lane | 3 corners, and 2 with doubled wire loads | 1070 s (slow), 1173 s (typical), 1463 s (fast, 1.5 ps deck), 850 s (slow, doubled loads, stopped by its settling check), 916 s (typical, doubled loads) | 40 CPU min | lane deck with the model eye and the monitor's instant beside it, scan replay, training |
-| clocks | 12 | 149 to 241 s | 5 CPU min | coarse and fine passes, and the UI widths deck in the cases that need it |
-| model | 3 | 269 s (slow), 265 s (typical), 293 s (fast) | 5 CPU min | training, scan with its monitor levels, detector check |
-| monitor | 3 | 287 s (slow), 291 s (typical), 381 s (fast) | 5 CPU min | 20 mismatch seeds, capture margins, sampling instant at four phase settings, nominal timing only |
-| mismatch | 3 | 16 s (slow), 11 s (typical), 13 s (fast) | 8 CPU min, 2 for the driver's part | 20 seeds of the driver's operating point |
-| serialiser | 3, and 3 for the planted fault | 137 to 145 s; 118 to 140 s with the fault | 5 CPU min | |
-| driver | 1 | 54 s | 3 CPU min | |
-| logic | 1 | 28 s | 2 CPU min | |
+| lane | 3 corners, and 2 with doubled wire loads | 1020 s (slow), 1111 s (typical), 1429 s (fast, 1.5 ps deck), 1384 s (slow, doubled loads, 640 bits), 1441 s (typical, doubled loads, 640 bits) | 40 CPU min | lane deck with the model eye and the monitor's instant beside it, scan replay, training |
+| clocks | 12 | 140 to 214 s | 5 CPU min | coarse and fine passes, and the UI widths deck in the cases that need it |
+| model | 3 | 275 s (slow), 262 s (typical), 313 s (fast) | 5 CPU min | training, scan with its monitor levels, detector check |
+| monitor | 3 | 3169 s (slow), 3483 s (typical), 4320 s (fast) | 5 CPU min | timing of 20 seeds with monclk and mondes offset (instant passes and four capture runs each), 20 mismatch seeds' offsets, nominal timing |
+| mismatch | 3 | 14 s (slow), 11 s (typical), 13 s (fast) | 8 CPU min, 2 for the driver's part | 20 seeds of the driver's operating point |
+| serialiser | 3, and 3 for the planted fault | 132 to 144 s; 115 to 123 s with the fault | 5 CPU min | |
+| driver | 1 | 35 s | 3 CPU min | |
+| logic | 1 | 32 s | 2 CPU min | |
 
-The benches printed 175 CPU minutes with the fault, the slow doubled-wire lane included. The monitor at fast is the one run over its budget (signoff/pending). The monitor bench now times every seed's monclk and mondes in its run as well, and printed 2399, 2719 and 3625 CPU s at slow, typical and fast on commits 112403e and f640f71 (bench runs alone, note monitor-timing-mismatch.md), against its 5 CPU minutes. The whole CI has not been run with it. Against the run of 9935f0d (about 315 CPU minutes, 56.2 minutes), every bench cost 30 to 50 % less CPU, the clocks runs 149 to 241 s against 279 to 474 s and the typical lane 1173 s against 2026 s, although their decks changed little. As in earlier runs, the machine moved the CPU that the same decks take, so the margin under the budget is smaller than these figures suggest. The levers and the order in which signoff starts the runs are in doc/notes/ci-time.md.
+The benches printed 353 CPU minutes with the fault, against the 360 of the architecture's budget. The monitor takes 183 of them, since it times every seed's monclk and mondes in its own run, and it is the one bench over its budget a run (signoff/pending). Its seeds cost 20 to 30 % more CPU here than in runs of the bench alone (2399, 2719 and 3625 s on commits 112403e and f640f71), because three monitor benches time four seeds each beside the lanes on 8 cores. The kernel's count of a whole run has been about 9 % above the benches' own in earlier runs, so this CI run may well have passed 360 CPU minutes by that count, which was not measured. As in earlier runs, the machine moved the CPU that the same decks take. The levers and the order in which signoff starts the runs are in doc/notes/ci-time.md.
 
 ## Crossed corners
 

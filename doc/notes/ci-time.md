@@ -2,6 +2,23 @@
 
 Every bench computes what its rows read in its own run folder and reads nothing that another bench or an earlier run made. The CI budget is 360 CPU minutes, the planted fault included, and 60 minutes on 8 cores, with no bench run over 40 minutes of wall time. A landing must finish within 120 minutes.
 
+## Clean-clone run of commit 8bcc6cc
+
+The same tree with the replay's solver fallback. `.ci/run` on a clean clone with the shared documents beside it and an empty HOME took 53.8 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests about 1, the sign-off stage 50.9 and the planted fault 2.1. Every row met before was met again, the two stretch rows at slow with doubled wire loads were measured (31.54 mV and 0.645 UI), and the fast lane's replay took the second solver setting in round 1 and missed no edge (worst 3.60 mV).
+
+| Bench | CPU s a run |
+|---|---|
+| monitor | 3169, 3483, 4320 (slow, typical, fast) |
+| lane, drawn loads | 1020, 1111, 1429 |
+| lane, doubled loads | 1384, 1441 (slow, typical) |
+| model | 275, 262, 313 |
+| clocks | 140 to 214 (12 runs) |
+| serialiser | 132, 139, 144 |
+| mismatch, driver, logic | 11 to 14, 35, 32 |
+| fault (serialiser, three corners) | 115 to 123 |
+
+The benches printed 353 CPU minutes, of which the monitor took 183. That is within 7 CPU minutes of the budget by the benches' own count, and the kernel's count, which was not taken, has run about 9 % higher. The wall time of 53.8 minutes is set by the three monitor benches, which started together with the lanes and ran to the end of the sign-off stage. On a machine with 2 cores the run would take about three hours. The seeds' near pass is the lever to take first: 7 or 8 seeds a corner fall outside it and run the coarse and fine passes as well, about 300 CPU s a corner.
+
 ## Clean-clone run of commit e060296
 
 This tree times every monitor seed's monclk and mondes in the sign-off run, registers the deserialiser's load select, and runs the doubled-wire lanes over 640 compared bits. `.ci/run` on a clean clone with the shared documents beside it and an empty HOME took 51.6 minutes and ended SIGNOFF FAIL with exit 1, because the fast lane stopped in its scan replay (no operating point, note on the scan replay), so its rows gave no value. Every other row met before was met again, the two stretch rows at slow with doubled wire loads were measured (31.54 mV against 30 mV, 0.645 UI), and the planted fault was caught.

@@ -140,6 +140,17 @@ With the monitor DAC's resistor loop and the din latch of commit 55d158f, the wo
 
 The same replay on the slow lane of commit 4697c8c, whose circuits differ only in the deserialiser, gave the same edges and codes.
 
+With the registered load in mondes and the clock loads taken at any depth of its cells, seed 18 still has the worst residual offset at slow (3.25 mV, CI run of 8bcc6cc). We replayed the slow lane of that clean-clone CI run with seed 18's offsets (`benches/replay.py --lane-folder` on its train_lane with `--seed 18`, SIGNOFF_CORNER=slow, schematic, 141 CPU s):
+
+| Figure (mV) | Lane's own replay, nominal | Seed 18 |
+|---|---|---|
+| Pad upper edge E | 69.03 | 69.03 |
+| Scan upper edge (codes straight / swapped) | 69.31 (77 / 50) | 69.07 (78 / 51) |
+| Pad lower edge E | -65.34 | -65.34 |
+| Scan lower edge (codes straight / swapped) | -63.69 (51 / 76) | -63.70 (52 / 77) |
+| Misses (beyond 8.5 mV) | 0 | 0 |
+| Worst distance | 1.65 | 1.65 |
+
 ## Design failures
 
 ### Deserialiser words out of order under mismatch at slow
