@@ -475,14 +475,8 @@ SOLVERS = (" klu", "", " klu rshunt=1e9", " rshunt=1e9")
 
 def deck_either_solver(folder, name, cells, body, stop, step, probes):
     """deck under each of SOLVERS in turn until one finds the operating point."""
-    for k, solver in enumerate(SOLVERS):
-        try:
-            return deck(folder, name, cells, body, stop, step, probes, solver=solver)
-        except spice.SimError as error:
-            if "operating point" not in str(error) or k == len(SOLVERS) - 1:
-                raise
-            print(f"montiming: {name}: no operating point with options{solver or ' (sparse)'}, "
-                  f"run again with options{SOLVERS[k + 1] or ' (sparse)'}", file=sys.stderr, flush=True)
+    return spice.either_solver(lambda solver: deck(folder, name, cells, body, stop, step, probes, solver=solver),
+                               SOLVERS, f"montiming: {name}")
 
 
 def flip_inside(decisions):

@@ -556,17 +556,12 @@ SOLVERS = (" klu rshunt=1e12", " klu rshunt=1e9", " rshunt=1e9")
 def run_either_solver(folder, name, make_deck, tstop=None, check=None):
     """Run the deck that make_deck(options) writes under each of SOLVERS in turn until one finds
     its operating point, and return the log. check (on the log) may raise SimError as well."""
-    for k, options in enumerate(SOLVERS):
-        try:
-            log = spice.run(folder, name, make_deck(options), tstop=tstop)
-            if check:
-                check(log)
-            return log
-        except spice.SimError as error:
-            if "operating point" not in str(error).lower() or k == len(SOLVERS) - 1:
-                raise
-            print(f"replay: {name}: no operating point with options{options}, "
-                  f"run again with options{SOLVERS[k + 1]}", file=sys.stderr, flush=True)
+    def attempt(options):
+        log = spice.run(folder, name, make_deck(options), tstop=tstop)
+        if check:
+            check(log)
+        return log
+    return spice.either_solver(attempt, SOLVERS, f"replay: {name}")
 
 
 def replay_step(corner):

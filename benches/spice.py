@@ -2,6 +2,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import threading
 from pathlib import Path
 
@@ -96,6 +97,19 @@ def cells(folder, names):
     path = Path(folder) / "cells.spice"
     write_whole(path, "".join((ROOT / "circuits" / f"{n}.sp").read_text() + "\n" for n in names))
     return path
+
+
+def either_solver(attempt, solvers, label):
+    """attempt(options) under each solver setting in turn until one finds its operating point.
+    Any other failure, or none found under the last setting, is raised."""
+    for k, options in enumerate(solvers):
+        try:
+            return attempt(options)
+        except SimError as error:
+            if "operating point" not in str(error).lower() or k == len(solvers) - 1:
+                raise
+            print(f"{label}: no operating point with options{options or ' (sparse)'}, "
+                  f"run again with options{solvers[k + 1] or ' (sparse)'}", file=sys.stderr, flush=True)
 
 
 def run(folder, deck_name, text, tstop=None, timeout=None):
