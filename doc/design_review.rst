@@ -135,13 +135,13 @@ Findings
      - Serious
      - dcc range trimmed to +-7 ps with its largest step at 0.35 ps or less at every corner; the model characterises each trim at every code near the first-pass code.
      - Clock-path sweep at three corners (range, largest step); ui_spread at every corner and error case.
-     - Yes at the three signoff corners (range 8.0 to 8.7 ps, largest step 0.31 to 0.33 ps with 6 + j periods a code); ui_spread 1.36 ps at worst. At crossed corners the range and step miss (crossing rows)
+     - No. The series-switched dcc reaches 6.37 ps at slow and steps 0.399 ps at fast (pending). ui_spread 1.36 ps at worst. At crossed corners the range and step miss (crossing rows)
    * - R17
      - The qtrim range has no room for the quadrature detector's offset: a 60 mV offset (4 sigma of an unsized comparator) flags a good clock, and a model without the offset passes.
      - Serious
      - StrongARM input devices sized for 4 sigma of offset at 30 mV or less; qtrim range budgeted in codes; the model's detectors carry the clocks bench's 3 sigma offsets.
      - ui_spread with 3 sigma detector offsets; logic bench case with the largest offset that still locks.
-     - Yes (sa sized for 4 sigma of 20 to 26 mV; logic bench case with the largest offset; clocks bench with 3 sigma offsets)
+     - Partly. At slow the dcc codes for the bench's clock errors leave a duty loop less room than four sigma of the sa's offset (pending).
    * - R18
      - The benches overran their CPU budgets: a full replay, trims re-characterised at nine codes in every run, and detector checks in every clocks run.
      - Serious

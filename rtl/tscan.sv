@@ -22,8 +22,8 @@ module tscan #(
   output logic       aligned,
   output logic       upper_valid,
   output logic       lower_valid,
-  output logic [7:0] upper_edge,          // signed, 2.5 mV units, 0 if not valid
-  output logic [7:0] lower_edge,
+  output logic [7:0] upper_edge,          // signed, half DAC steps, 0 if not valid
+  output logic [7:0] lower_edge,          // signed, half DAC steps, 0 if not valid
   output logic [6:0] upper_straight,      // first-hit code, swap 0, 0 if none
   output logic [6:0] upper_swapped,       // first-hit code, swap 1
   output logic [6:0] lower_straight,

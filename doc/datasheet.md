@@ -14,7 +14,7 @@ The bench drives four 6.25 GHz phases from 0.7 V sources through 50 ohm with 15 
 
 ## Clocking and training
 
-Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (dcc codes 0, 32 and 63 with qtrim 0 and 63, then every dcc code within two of the model's first codes and the first qtrim code at the first dcc codes) and runs the logic on the model with the detectors' 3 sigma offsets (13.0 mV) set against the correction.
+Bench `clocks` (schematic clock path with the slice's loads and the detectors on the phases, codes from the logic on the model) and bench `model` (model). Each run characterises the trims at its own clock errors in two passes (dcc codes 0, 32 and 63 with qtrim 0 and 63, then every dcc code within two of the model's first codes and the first qtrim code at the first dcc codes) and runs the logic on the model with 3 sigma of the sa input pair's offset alone (13.0 mV) set against the correction.
 
 UI spread after correction (ps, schematic) with the logic's codes (dcc I, dcc Q, qtrim Q), and before correction (all codes at 32):
 
@@ -39,9 +39,8 @@ The model figures are from the model bench in the clean-clone CI run of commit 6
 
 | Block figure | typical | slow | fast | Target |
 |---|---|---|---|---|
-| dcc range, plus / minus | 8.01 / 8.27 ps | 8.04 / 8.30 ps | 8.70 / 8.97 ps | 7 ps or more |
-| dcc largest step in the sweep (6 + j periods a code) | 0.311 ps | 0.314 ps | 0.330 ps | 0.35 ps or less |
-| dcc step across the 31 to 32 carry, settled | 0.253 ps | 0.255 ps | 0.267 ps | |
+| dcc range, plus / minus | 7.05 / 7.29 ps | 6.37 / 6.59 ps, misses | 7.78 / 8.06 ps | 7 ps or more |
+| dcc largest step | 0.310 ps | 0.262 ps | 0.399 ps (0.369 ps with the end codes held nine periods), misses | 0.35 ps or less |
 | qtrim range, plus / minus | 3.32 / 3.58 ps | 3.81 / 4.10 ps | 3.33 / 3.61 ps | about 3 ps (R17 budget 2.3 ps) |
 | qtrim largest step | 0.124 ps | 0.133 ps | 0.136 ps | 0.15 ps or less |
 | Duty detector gain | 9.50 mV/ps | 8.91 mV/ps | 10.18 mV/ps | 8.3 mV/ps at slow |
@@ -49,7 +48,7 @@ The model figures are from the model bench in the clean-clone CI run of commit 6
 | Detector RC poles (duty) | 0.76, 1.36 ns | 1.07, 1.97 ns | 0.50, 0.90 ns | two near 1 ns |
 | StrongARM 4 sigma offset, 20 seeds | 24.3 mV | 26.1 mV | not run | 30 mV or less |
 
-The dcc and qtrim figures come from the clock-path sweep (`make clockpath`, doc/notes/clock-path.md; the dcc range and largest step from its rerun with 6 + j periods a code, the other rows from the first sweep), the detector figures from `benches/detectors.py` (doc/notes/detectors.md), all schematic.
+The dcc figures are those of the shipped dcc with series-switched trim groups (doc/notes/clock-path.md): at typical from the whole clock-path sweep (`SIGNOFF_CORNER=typical python3 benches/clockpath.py`, run folder build/signoff/dcc-clockpath-typical), at slow and fast from short stepped decks at codes 32, 31, 0, 1, 63 and 62 (run folders build/signoff/dcc-ends-slow and build/signoff/dcc-ends-fast), which give the range and the end steps but not every step. The qtrim figures come from the first clock-path sweep (`make clockpath`), the detector figures from `benches/detectors.py` (doc/notes/detectors.md), all schematic.
 
 ## Transmitter timing
 
@@ -231,4 +230,4 @@ The benches printed 353 CPU minutes with the fault, against the 360 of the archi
 
 ## Crossed corners
 
-Each block's short bench ran once outside CI at four crossings that the specification's ranges allow (`make crossings`, doc/notes/crossed-corners.md). The driver, serialiser and qtrim hold their rows at all four. The dcc misses its range at ss with R and C at 0.8 (5.1 ps) and at ff, 105 C, 0.665 V (6.5 ps), and its step at ff with R and C at 1.2 (0.62 ps), because its ramp capacitor follows cfactor while its leg current does not. The quadrature detector's bench misses its own settling check at ff with R and C at 1.2. These stand in signoff/pending.
+Each block's short bench ran once outside CI at four crossings that the specification's ranges allow (`make crossings`, doc/notes/crossed-corners.md). The driver, serialiser and qtrim hold their rows at all four. The dcc figures here are the earlier dcc's, which switched its leg gates between the bias and the rail; they were not rerun on the shipped dcc with series-switched trim groups. The earlier dcc misses its range at ss with R and C at 0.8 (5.1 ps) and at ff, 105 C, 0.665 V (6.5 ps), and its step at ff with R and C at 1.2 (0.62 ps), because its ramp capacitor follows cfactor while its leg current does not. The quadrature detector's bench misses its own settling check at ff with R and C at 1.2. These stand in signoff/pending.

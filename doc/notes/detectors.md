@@ -56,7 +56,7 @@ The bench's sensitivity run shifts one device at a time by 10 mV and finds the c
 | Nlatp_n, Nlatp_p | -0.07, +0.06 / -0.08, +0.09 | 0.70, 0.66 / 0.90, 0.93 |
 | Reset, inverters, SR latch, tail | 0.01 or less | 0.2 or less |
 
-The root sum of squares is 5.00 mV at typical and 5.43 mV at slow, so four sigma is 20.0 and 21.7 mV against the 30 mV that the dcc and qtrim ranges assume.
+The root sum of squares is 5.00 mV at typical and 5.43 mV at slow, so four sigma is 20.0 and 21.7 mV. At slow, the dcc codes that the bench's clock errors need leave a duty loop less room than this four sigma, so a duty detector with such an offset drives its loop to a code end and the loop flags.
 
 The seed loop draws delvtrand for every device of the sa at that sigma (numpy default_rng, seeds 1 to 20) and finds each offset by successive approximation on ideal inputs.
 

@@ -58,7 +58,7 @@ Addresses not listed read 0. Bits not listed are reserved and read 0.
 | 0x5 | DCC | ro | [5:0] dcc_i, [13:8] dcc_q | |
 | 0x6 | QTRIM | ro | [5:0] qtrim_q, [12:8] tail code on the pins | |
 | 0x7 | SCAN_STATUS | ro | [0] busy, [1] done, [2] aligned, [3] upper edge valid, [4] lower edge valid | |
-| 0x8 | EDGES | ro | [7:0] upper edge, [15:8] lower edge, signed, in 2.5 mV, 0 if not valid | |
+| 0x8 | EDGES | ro | [7:0] upper edge, [15:8] lower edge, signed, in half DAC steps, 0 if not valid | |
 | 0x9 | UPPER_CODES | ro | [6:0] first-hit code with swap 0, [14:8] with swap 1, 0 if none | |
 | 0xA | LOWER_CODES | ro | as UPPER_CODES, for the lower edge | |
 | 0xB | CHECK_STATUS | ro | [0] checker lock, [1] locked with bits checked and no error | |
@@ -121,11 +121,13 @@ The number of evaluations is about |c0 - f0| + |f0 - f1| + 3, with c0 = 32 on a 
 | offsets_reversed | -30, +30, -30 | 1093 | 19, 46, 28 |
 | fine_steps (0.2 ps, I -8 ps, Q 0 ps) | 0, +20, 0 | 549 | 52, 32, 28 (52, 32, 27.8) |
 
+These are the architecture's gains. With the slice's own gains at slow, the bench_case offsets fail: both duty loops flag.
+
 The count runs from the release of the logic's reset to ready. The quadrature step is the longest because of its small gain a code. With both time-outs the sequence ends after about 6810 cycles (3405 word clocks) at most, so even a flagged bring-up ends inside the 4096 word clocks of the specification.
 
 ## Threshold scan
 
-tscan measures the inner edges of the pad eye through the monitor (architecture, Blocks: monitor, and design review R10, R12 and R14). Threshold code c gives (c - 64) x 5 mV, so code 64 is 0 mV, code 0 is -320 mV and code 127 is +315 mV. The scan only uses codes 1 to 127, and between scans mon_thr stays at 64 and mon_swap at 0. mon_ph is loaded from the SCAN register when a scan starts, and the scan waits 16 cycles for the monitor to realign before it reads.
+tscan measures the inner edges of the pad eye through the monitor (architecture, Blocks: monitor, and design review R10, R12 and R14). Threshold code 64 is 0 mV, and each code moves the threshold by one DAC step at the pads, about 5.4 to 5.8 mV on average at the three corners (datasheet, Pad monitor), so a code is converted through the levels characterised at the corner. The scan only uses codes 1 to 127, and between scans mon_thr stays at 64 and mon_swap at 0. mon_ph is loaded from the SCAN register when a scan starts, and the scan waits 16 cycles for the monitor to realign before it reads.
 
 mon is registered once on entry. The scan keeps its own copy of the PRBS7 period and rotates it by 16 bits each cycle, so bits 0, 4, 8 and 12 of the copy are the bits expected for mon[0] to mon[3]. Only PRBS7 can be scanned. With another source or pattern the alignment fails.
 
@@ -133,7 +135,7 @@ The scan runs these steps:
 
 1. **Alignment.** At code 64 with swap 0, each of the 127 possible alignments is tried in turn. A decision that differs from the expected bit moves the copy by one more bit, to the next alignment. An alignment stands after 32 cycles (128 decisions, every bit of the period) without a mismatch. A wrong alignment differs in half the bits, so it fails within a few cycles. If none of the 127 stands, the scan ends with aligned low and no edges.
 2. **Edges.** The scan takes four walks in order: upper edge with swap 0, upper with swap 1, lower with swap 0, lower with swap 1. A walk counts, at each code, the 1s read low (upper edge) or the 0s read high (lower edge), with read = mon XOR swap. A code is held for up to 32 cycles after 8 cycles of settling and is left at its first hit. The walk starts at mid threshold and moves outward while the code is clean, or inward while it hits, and the edge code is the first code that hits, seen from the eye.
-3. **Result.** Each walk is counted in pad-referred steps s from mid threshold, with code 64 + s under swap 0 and 64 - s under swap 1, because the swap negates the pad voltage at the sampler. The offset moves the two states' s in opposite directions, so the edge is the midpoint of the two. Each state's edge is placed midway between its last clean code and its first hit, half a step inside the first hit, so the upper edge is reported as s0 + s1 - 1 and the lower as s0 + s1 + 1, in 2.5 mV units. The first-hit midpoint alone lay up to a whole step outside the true edge, which at slow, with a 6.1 mV step, left the lane's replay 10.75 mV outside the pad's upper edge against the 8.5 mV allowed (note on the scan replay).
+3. **Result.** Each walk is counted in pad-referred steps s from mid threshold, with code 64 + s under swap 0 and 64 - s under swap 1, because the swap negates the pad voltage at the sampler. The offset moves the two states' s in opposite directions, so the edge is the midpoint of the two. Each state's edge is placed midway between its last clean code and its first hit, half a step inside the first hit, so the upper edge is reported as s0 + s1 - 1 and the lower as s0 + s1 + 1, in half DAC steps. EDGES counts half DAC steps, not 2.5 mV. The first-hit midpoint alone lay up to a whole step outside the true edge, which at slow, with a 6.1 mV step, left the lane's replay 10.75 mV outside the pad's upper edge against the 8.5 mV allowed (note on the scan replay).
 
 No edge lies inside the DAC's range if a walk leaves |s| <= 63 without a flip, or if its first hit lands on an end code (1 or 127). The edge then reads invalid, and both the edge and its code read 0, so an end code is never reported as an edge. A change of pattern or source clears the results and stops a running scan.
 
