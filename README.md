@@ -51,7 +51,7 @@ Every transistor figure below is from the schematic (ngspice on the hand-written
 
 The figures above are from `.ci/run` on a clean clone of commit 8bcc6cc with an empty HOME and nothing else on the machine, which took 53.8 minutes on 8 cores, printed 353 CPU minutes and ended SIGNOFF OPEN, exit 0, with every row that failed on the pending list. The driver's typical figures come from the driver bench at typical on commit 9905225, with the same tail DAC, since its rows sit at slow, and its fast figures were not rerun with the new DAC. The two monitor timing rows take every seed's monclk and mondes offsets as well (doc/notes/monitor-timing-mismatch.md). The datasheet (doc/datasheet.md) has the block figures, the monitor, the power by block against the budget, the eye model's noise and jitter, and each bench's CPU time. The training trace on the model is in doc/plots/training_trace.png, the UI widths before and after correction in doc/plots/ui_widths.png, the slow eye at drawn and doubled wire loads in doc/plots/eye_slow_wires.png, and the model's threshold scan in doc/plots/scan_slow.png. The UI widths plot is from the clean-clone CI run of commit 6c9d4b8, whose clock path is the one of this tree. The other plots are from earlier runs, which the datasheet names where it shows them, and were not redrawn.
 
-Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, which the built clock path already fails at slow, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, and the monitor bench's CPU at every corner against its budget a run (50 to 67 CPU minutes in the CI run of e060296, with every seed timed), which brings the whole CI close to its 360 CPU minutes or past them: the clean-clone CI run of 123c8a6, with the circuits of 8bcc6cc, printed 429 CPU minutes against 353 and took 63.7 minutes on 8 cores. The monitor has not been run whole at the crossed corners.
+Not met, each with its reason and figure in `signoff/pending`: the logic's OpenROAD flow and its six rows, the planted faults other than the serialiser's, the clock path's part of the mismatch bench and its two rows, which the built clock path already fails at slow, the dcc's range at slow and its largest step at fast since its trim groups were switched in series, the dcc at the crossed corners and the quadrature detector's bench at one, and the CPU of the monitor bench (60 to 78 CPU minutes a corner, with every seed timed), of the model and of three clocks runs against their budgets a run, with which the clean-clone CI run of 123c8a6 printed 429 CPU minutes and took 63.7 minutes on 8 cores, past its 360 and 60 (doc/notes/ci-time.md). The monitor has not been run whole at the crossed corners.
 
 ### Mismatch and the monitor's DAC
 

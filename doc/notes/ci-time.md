@@ -2,6 +2,23 @@
 
 Every bench computes what its rows read in its own run folder and reads nothing that another bench or an earlier run made. The CI budget is 360 CPU minutes, the planted fault included, and 60 minutes on 8 cores, with no bench run over 40 minutes of wall time. A landing must finish within 120 minutes.
 
+## Clean-clone run of commit 123c8a6
+
+The circuits and benches of 266b299, whose clean-clone run printed 330 CPU minutes in 51.1 minutes; 123c8a6 changed documents and two port comments only. `.ci/run` on a clean clone with the shared documents beside it and an empty HOME took 63.7 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests about 1, the sign-off stage 60.5 and the planted fault 2.2. The same 27 of 35 spec items passed and the fault was caught.
+
+| Bench | CPU s a run |
+|---|---|
+| monitor | 3594, 3904, 4651 (slow, typical, fast) |
+| lane, drawn loads | 1473, 1618, 1946 |
+| lane, doubled loads | 1451, 1539 (slow, typical) |
+| model | 379, 412, 352 |
+| clocks | 234 to 391 (12 runs) |
+| serialiser | 141, 170, 146 |
+| mismatch, driver, logic | 25 to 28, 53, 31 |
+| fault (serialiser, three corners) | 117 to 131 |
+
+The benches printed 429 CPU minutes, past the 360 of the budget, and the run passed its 60 minutes. Every bench printed more than in the run of 8bcc6cc on the same circuits; the cause was not looked into. Read from the first and last file of each run folder, the fast monitor ran about 41 minutes of wall time and the fast lane about 39, against 40. The model, three of the clocks runs and the monitor passed their budgets a run; the overrun stands in signoff/pending (bench/run-budgets).
+
 ## Clean-clone run of commit 8bcc6cc
 
 The same tree with the replay's solver fallback. `.ci/run` on a clean clone with the shared documents beside it and an empty HOME took 53.8 minutes and ended SIGNOFF OPEN with exit 0: set-up and tests about 1, the sign-off stage 50.9 and the planted fault 2.1. Every row met before was met again, the two stretch rows at slow with doubled wire loads were measured (31.54 mV and 0.645 UI), and the fast lane's replay took the second solver setting in round 1 and missed no edge (worst 3.60 mV).

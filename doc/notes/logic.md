@@ -135,7 +135,7 @@ The scan runs these steps:
 
 1. **Alignment.** At code 64 with swap 0, each of the 127 possible alignments is tried in turn. A decision that differs from the expected bit moves the copy by one more bit, to the next alignment. An alignment stands after 32 cycles (128 decisions, every bit of the period) without a mismatch. A wrong alignment differs in half the bits, so it fails within a few cycles. If none of the 127 stands, the scan ends with aligned low and no edges.
 2. **Edges.** The scan takes four walks in order: upper edge with swap 0, upper with swap 1, lower with swap 0, lower with swap 1. A walk counts, at each code, the 1s read low (upper edge) or the 0s read high (lower edge), with read = mon XOR swap. A code is held for up to 32 cycles after 8 cycles of settling and is left at its first hit. The walk starts at mid threshold and moves outward while the code is clean, or inward while it hits, and the edge code is the first code that hits, seen from the eye.
-3. **Result.** Each walk is counted in pad-referred steps s from mid threshold, with code 64 + s under swap 0 and 64 - s under swap 1, because the swap negates the pad voltage at the sampler. The offset moves the two states' s in opposite directions, so the edge is the midpoint of the two. Each state's edge is placed midway between its last clean code and its first hit, half a step inside the first hit, so the upper edge is reported as s0 + s1 - 1 and the lower as s0 + s1 + 1, in half DAC steps. EDGES counts half DAC steps, not 2.5 mV. The first-hit midpoint alone lay up to a whole step outside the true edge, which at slow, with a 6.1 mV step, left the lane's replay 10.75 mV outside the pad's upper edge against the 8.5 mV allowed (note on the scan replay).
+3. **Result.** Each walk is counted in pad-referred steps s from mid threshold, with code 64 + s under swap 0 and 64 - s under swap 1, because the swap negates the pad voltage at the sampler. The offset moves the two states' s in opposite directions, so the edge is the midpoint of the two. Each state's edge is placed midway between its last clean code and its first hit, half a step inside the first hit, so the upper edge is reported as s0 + s1 - 1 and the lower as s0 + s1 + 1, in half DAC steps, not in mV; EDGES holds both. The first-hit midpoint alone lay up to a whole step outside the true edge, which at slow, with a 6.1 mV step, left the lane's replay 10.75 mV outside the pad's upper edge against the 8.5 mV allowed (note on the scan replay).
 
 No edge lies inside the DAC's range if a walk leaves |s| <= 63 without a flip, or if its first hit lands on an end code (1 or 127). The edge then reads invalid, and both the edge and its code read 0, so an end code is never reported as an edge. A change of pattern or source clears the results and stops a running scan.
 
